@@ -1,0 +1,26 @@
+# okegyratorsynth
+
+PYTHON ?= python3
+CONFIG := signoff/okegyratorsynth.toml
+REPORT := build/signoff/okegyratorsynth/report.json
+
+.PHONY: all signoff results test sim-% clean
+
+all: signoff results
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log
+
+results:
+	$(PYTHON) tools/results.py $(REPORT) signoff/pending README.md
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at the typical corner, while working
+sim-%:
+	signoff sim $(CONFIG) $* --corner typical
+
+clean:
+	rm -rf build

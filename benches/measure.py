@@ -1,0 +1,146 @@
+"""Measurements on simulated waveforms and tuning tables."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise MeasureError(f"time and value must be 1-D and of equal length, got {time.shape} and {value.shape}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where the waveform crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _series(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency from successive edge times of one kind."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("a frequency needs at least two edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(rises, falls):
+    """Share of each period spent high, in percent, averaged over whole periods."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2 or falls.size < 1:
+        raise MeasureError("a duty cycle needs two rising edges and a falling edge between them")
+    high = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasureError("each period must hold exactly one falling edge")
+        high.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(high))
+
+
+def phase_errors(reference, feedback):
+    """Feedback edge time less reference edge time, for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, so the error
+    is positive when the feedback clock lags. A reference edge with no
+    feedback edge within half a reference period is an error.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2:
+        raise MeasureError("phase errors need at least two reference edges")
+    if feedback.size < 1:
+        raise MeasureError("there are no feedback edges")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("edge times must rise strictly")
+    period = float(np.median(np.diff(reference)))
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_error(reference, feedback, cycles=20):
+    """Largest phase error magnitude over the last cycles reference edges."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < cycles:
+        raise MeasureError(f"lock error needs {cycles} reference edges, got {reference.size}")
+    errors = phase_errors(reference[-cycles:], feedback)
+    return float(np.max(np.abs(errors)))
+
+
+def band_overlap(bands):
+    """Smallest overlap of adjacent bands, in percent of the narrower band.
+
+    bands is a list of (lowest, highest) frequency of each band code in code
+    order. Two adjacent bands that leave a gap give a negative overlap.
+    """
+    if len(bands) < 2:
+        raise MeasureError("overlap needs at least two bands")
+    worst = math.inf
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        for number in (low_a, high_a, low_b, high_b):
+            if not math.isfinite(number) or number <= 0:
+                raise MeasureError(f"a band edge is not a positive frequency: {number!r}")
+        if high_a <= low_a or high_b <= low_b:
+            raise MeasureError("a band's highest frequency must lie above its lowest")
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        worst = min(worst, 100.0 * shared / narrower)
+    return worst
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean supply power over [start, stop]; current is drawn from the supply."""
+    time, current = _series(time, current)
+    if not start < stop:
+        raise MeasureError("the window must have start before stop")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+    return volts * float(np.trapezoid(samples, grid)) / (stop - start)
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file as arrays, with the time in the first."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path} has shape {rows.shape}, expected {2 * len(columns)} columns and two rows at least")
+    time = rows[:, 0]
+    table = {"time": time}
+    for index, name in enumerate(columns):
+        if not np.array_equal(rows[:, 2 * index], time):
+            raise MeasureError(f"{path}: column {name} does not share the time axis")
+        table[name] = rows[:, 2 * index + 1]
+    return table
