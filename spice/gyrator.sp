@@ -1,0 +1,85 @@
+* Gyrator cell
+
+.subckt gyrator x tail load_bias vctrl band0 band1 band2 band3 ivco_ref enable vdd vss
+
+* reference mirrors
+Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} psej={junction_perimeter(20)} pdej={junction_perimeter(20)} ; half of ivco_ref, 0.5 uA a fin
+Noff ivco_ref enable vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds every mirror off while disabled
+Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 5 uA into the tail reference
+Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the tail legs
+Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 5 uA into the follower reference
+Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the follower sink
+
+* control current into the tail reference
+* The source resistor sets the gain and keeps it near linear above threshold.
+Ntune tune_mirror vctrl tune_source vss nmos_slvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; control transconductor
+Rtune tune_source vss {12.18k*rscale}
+Ntune_mirror tune_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; folds the control current up
+Ntune_feed tail_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; adds it to the tail reference
+
+* tail current, base and band legs
+Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band 0 current
+Nleg0 leg0 tail_mirror vss vss nmos_lvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band bit 0 weight
+Nleg0_switch tail band0 leg0 vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; sized for 20 mV drop
+Nleg1 leg1 tail_mirror vss vss nmos_lvt l=40n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; band bit 1 weight
+Nleg1_switch tail band1 leg1 vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; sized for 20 mV drop
+Nleg2 leg2 tail_mirror vss vss nmos_lvt l=40n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; band bit 2 weight
+Nleg2_switch tail band2 leg2 vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; sized for 20 mV drop
+Nleg3 leg3 tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; band bit 3 weight
+Nleg3_switch tail band3 leg3 vss nmos_lvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; sized for 20 mV drop
+
+* gyrator core
+* N1 is the common-source transconductor from x to node1, N2 the follower back from node2 to x.
+N1 node1 x tail vss nmos_slvt l=20n nfin=31 asej={junction_area(31)} adej={junction_area(31)} psej={junction_perimeter(31)} pdej={junction_perimeter(31)} ; weak inversion, gm/Id near 20
+N2 vdd node2 x vss nmos_slvt l=20n nfin=59 asej={junction_area(59)} adej={junction_area(59)} psej={junction_perimeter(59)} pdej={junction_perimeter(59)} ; follower, low Vgs for headroom
+Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=33 asej={junction_area(33)} adej={junction_area(33)} psej={junction_perimeter(33)} pdej={junction_perimeter(33)} ; follower bias
+Nload node1 load_bias vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; node1 load, weak inversion
+Ncap x vdd x vss nmos_slvt l=100n nfin=37 asej={junction_area(37)} adej={junction_area(37)} psej={junction_perimeter(37)} pdej={junction_perimeter(37)} ; tank capacitance, inverted so it holds over corners
+
+* common-mode feedback
+* The load gate follows the mean of both node1s, so the loads pass the tail current at any corner.
+* For the differential mode load_bias is a virtual ground and the loads stay current sources.
+Rcommon node1 load_bias {1000k*rscale}
+
+* feedback resistor bank, a set band bit shorts its segment
+Rfeedback node1 rf1 {21.249k*rscale}
+Rsegment0 rf1 rf2 {3.761k*rscale}
+Rsegment1 rf2 rf3 {4k*rscale}
+Rsegment2 rf3 rf4 {8k*rscale}
+Rsegment3 rf4 node2 {16k*rscale}
+Nbypass0 rf1 band0_b rf2 vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on-resistance well below its segment
+Nbypass1 rf2 band1_b rf3 vdd pmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; on-resistance well below its segment
+Nbypass2 rf3 band2_b rf4 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
+Nbypass3 rf4 band3_b node2 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
+
+* band bit complements
+Nband0_p band0_b band0 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband0_n band0_b band0 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband1_p band1_b band1 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband1_n band1_b band1 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband2_p band2_b band2 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband2_n band2_b band2 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband3_p band3_b band3 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+
+* wire loads
+Cw_node1 node1 vss {0.15f*wire_scale*cscale}
+Cw_node2 node2 vss {0.15f*wire_scale*cscale}
+Cw_rf1 rf1 vss {0.15f*wire_scale*cscale}
+Cw_rf2 rf2 vss {0.15f*wire_scale*cscale}
+Cw_rf3 rf3 vss {0.15f*wire_scale*cscale}
+Cw_rf4 rf4 vss {0.15f*wire_scale*cscale}
+Cw_tail_mirror tail_mirror vss {0.15f*wire_scale*cscale}
+Cw_follow_mirror follow_mirror vss {0.15f*wire_scale*cscale}
+Cw_tune_mirror tune_mirror vss {0.15f*wire_scale*cscale}
+Cw_tune_source tune_source vss {0.15f*wire_scale*cscale}
+Cw_leg0 leg0 vss {0.15f*wire_scale*cscale}
+Cw_leg1 leg1 vss {0.15f*wire_scale*cscale}
+Cw_leg2 leg2 vss {0.15f*wire_scale*cscale}
+Cw_leg3 leg3 vss {0.15f*wire_scale*cscale}
+Cw_band0_b band0_b vss {0.15f*wire_scale*cscale}
+Cw_band1_b band1_b vss {0.15f*wire_scale*cscale}
+Cw_band2_b band2_b vss {0.15f*wire_scale*cscale}
+Cw_band3_b band3_b vss {0.15f*wire_scale*cscale}
+
+.ends gyrator
