@@ -1,8 +1,9 @@
 # okegyratorsynth
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/okegyratorsynth.toml
-REPORT := build/signoff/okegyratorsynth/report.json
 
 .PHONY: all signoff results test sim-% clean
 
@@ -13,7 +14,7 @@ signoff:
 	signoff run $(CONFIG) | tee build/signoff.log
 
 results:
-	$(PYTHON) tools/results.py $(REPORT) signoff/pending README.md
+	$(PYTHON) tools/results.py build/signoff/okegyratorsynth/spec/values.csv signoff/okegyratorsynth.limits.toml signoff/pending README.md
 
 test:
 	$(PYTHON) -m pytest -q tests

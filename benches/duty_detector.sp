@@ -16,6 +16,7 @@
 .include spice/duty_detector.sp
 
 .options method=trap
+.nodeset v(vbn)=0.3
 
 * supplies
 Vdd_detector vdd_detector 0 {vsup}
@@ -59,7 +60,7 @@ Nlogic_n logic_in duty_hi 0 0 nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej
 Nlogic_p logic_in duty_hi vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * start the averages near 49.7% duty
-.ic v(xdetector.clk_filter)=0.341 v(xdetector.clk_average)=0.341 v(xdetector.clkb_filter)=0.352 v(xdetector.clkb_average)=0.352
+.nodeset v(xdetector.clk_filter)=0.341 v(xdetector.clk_average)=0.341 v(xdetector.clkb_filter)=0.352 v(xdetector.clkb_average)=0.352
 
 .control
 tran 1p 830n 0 2p

@@ -74,12 +74,12 @@ def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
     lines += [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
     lines += ["", "* start near lock",
-              f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.integrator)={control:.6g}",
+              f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}",
               "" if "vco" in standins else ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4", "",
-              ".options method=trap",
+              ".options method=trap klu",
               ".control",
               "save ref_in xtop.fb_clk xtop.vctrl i(vsupply)",
-              f"tran 2p {stop:.6g} 0 4p",
+              f"tran 4p {stop:.6g}",
               "wrdata loop.txt v(ref_in) v(xtop.fb_clk) v(xtop.vctrl) i(vsupply)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]

@@ -67,10 +67,10 @@ def deck(corner, kit, plan, extra=""):
               "* control voltage",
               f"vcontrol vctrl_source 0 {_steps_pwl([level for _, level in plan], starts)}",
               "Rcontrol vctrl_source vctrl 1k", extra, "",
-              ".options method=trap",
+              ".options method=trap klu",
               ".control",
               "save clk_out",
-              f"tran 2p {stop:.6g} 0 4p",
+              f"tran 4p {stop:.6g}",
               "wrdata scan.txt v(clk_out)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]

@@ -1,0 +1,130 @@
+* Charge pump
+
+.subckt charge_pump up upb dn dnb icp_ref band0 band1 band2 band3 vctrl dummy vdd vss
+
+* reference diode
+* The 55 mV source resistors divide the mirror offset by about 2.5. A larger
+* drop would starve the bias block's icp_ref sink at slow and cold.
+Rreference vdd reference_source {5.5k*rscale}
+Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; 0.83 uA a fin at 10 uA
+
+* band legs
+* Each leg runs at the reference density and carries its resistor scaled by
+* 12/nfin. Sink current = 10 uA*(29 + code)/12, Icp = 32/15 of that.
+Rbase vdd base_source {2.276k*rscale}
+Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=29 asej={junction_area(29)} adej={junction_area(29)} psej={junction_perimeter(29)} pdej={junction_perimeter(29)} ; sets Ibase, 51.6 uA
+Rleg0 vdd leg0_source {66k*rscale}
+Nleg0 leg0 icp_ref leg0_source vdd pmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band0, one step of 1.78 uA
+Rleg1 vdd leg1_source {33k*rscale}
+Nleg1 leg1 icp_ref leg1_source vdd pmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band1, two steps
+Rleg2 vdd leg2_source {16.5k*rscale}
+Nleg2 leg2 icp_ref leg2_source vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band2, four steps
+Rleg3 vdd leg3_source {8.25k*rscale}
+Nleg3 leg3 icp_ref leg3_source vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; band3, eight steps
+Nswitch0 leg0 band0 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 0.83 uA
+Nswitch1 leg1 band1 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 1.7 uA
+Nswitch2 leg2 band2 nbias vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; carries 3.3 uA
+Nswitch3 leg3 band3 nbias vss nmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; carries 6.7 uA
+
+* sink diode
+Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=15 asej={junction_area(15)} adej={junction_area(15)} psej={junction_perimeter(15)} pdej={junction_perimeter(15)} ; stack of the DN sink at 15/32
+Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=15 asej={junction_area(15)} adej={junction_area(15)} psej={junction_perimeter(15)} pdej={junction_perimeter(15)} ; stack of the DN sink at 15/32
+
+* DN sink
+Ndn_top dn_source nbias dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
+Ndn_bottom dn_mid nbias vss vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
+
+* DN steering
+Ndn_on_n dn_source dn vctrl vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; carries DN at low vctrl
+Ndn_on_p dn_source dnb vctrl vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; helps at mid and high vctrl
+Ndn_off_n dn_source dnb dummy vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; copy of the vctrl branch
+Ndn_off_p dn_source dn dummy vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; copy of the vctrl branch
+
+* UP source
+Nup_top up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 78 uA with 115 mV at slow
+Nup_bottom up_source pgate up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 78 uA with 115 mV at slow
+
+* UP steering
+Nup_on_p up_source upb vctrl vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 25 mV drop at 0.55 V and slow
+Nup_on_n up_source up vctrl vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; carries UP at low vctrl
+Nup_off_p up_source up dummy vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the vctrl branch
+Nup_off_n up_source upb dummy vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; copy of the vctrl branch
+
+* replica branch
+* Full-size copies of the sources and of the on switches, so the replica node
+* sees exactly the drops of the pump output.
+Nreplica_up_top replica_up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the UP source
+Nreplica_up_bottom replica_up pgate replica_up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the UP source
+Nreplica_up_p replica_up vss replica vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; on copy of the UP switch
+Nreplica_up_n replica_up vdd replica vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on copy of the UP switch
+Nreplica_dn_n replica_dn vdd replica vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; on copy of the DN switch
+Nreplica_dn_p replica_dn vss replica vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on copy of the DN switch
+Nreplica_dn_top replica_dn nbias replica_dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the DN sink
+Nreplica_dn_bottom replica_dn_mid nbias vss vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the DN sink
+
+* replica lag network
+* The replica node has a gain near 30 from pgate. Rlag and Clag cut it to
+* about 1.5 above 27 MHz, which keeps the loop stable with a small Ccomp.
+Rlag replica lag {3k*rscale}
+Clag lag vss {2p*cscale}
+
+* amplifier bias
+Nbias_sink amp_bias nbias vss vss nmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; about 5 uA
+Nbias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; p tail reference
+
+* amplifier, n input pair
+Ntail_n ntail nbias vss vss nmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; about 5 uA
+Ninput_n_replica first replica ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
+Ninput_n_vctrl nload vctrl ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
+Nload_diode nload nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
+Nload_mirror first nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
+
+* amplifier, p input pair folded into the n pair load
+Ntail_p ptail amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; about 5 uA
+Ninput_p_replica fold_replica replica ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
+Ninput_p_vctrl fold_vctrl vctrl ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
+Nfold_diode_replica fold_replica fold_replica vss vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; fins for offset
+Nfold_diode_vctrl fold_vctrl fold_vctrl vss vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; fins for offset
+Nfold_replica nload fold_replica vss vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; fins for offset
+Nfold_vctrl first fold_vctrl vss vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; fins for offset
+
+* amplifier, second stage
+Nsecond pgate first vdd vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; density of the load diode
+Nsecond_sink pgate nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 10 uA
+Ccomp pgate comp {600f*cscale}
+Rcomp comp first {4.5k*rscale}
+
+* wire loads
+Cw_reference_source reference_source vss {0.15f*wire_scale*cscale}
+Cw_base_source base_source vss {0.15f*wire_scale*cscale}
+Cw_leg0_source leg0_source vss {0.15f*wire_scale*cscale}
+Cw_leg1_source leg1_source vss {0.15f*wire_scale*cscale}
+Cw_leg2_source leg2_source vss {0.15f*wire_scale*cscale}
+Cw_leg3_source leg3_source vss {0.15f*wire_scale*cscale}
+Cw_leg0 leg0 vss {0.15f*wire_scale*cscale}
+Cw_leg1 leg1 vss {0.15f*wire_scale*cscale}
+Cw_leg2 leg2 vss {0.15f*wire_scale*cscale}
+Cw_leg3 leg3 vss {0.15f*wire_scale*cscale}
+Cw_nbias nbias vss {0.15f*wire_scale*cscale}
+Cw_diode_mid diode_mid vss {0.15f*wire_scale*cscale}
+Cw_dn_source dn_source vss {0.15f*wire_scale*cscale}
+Cw_dn_mid dn_mid vss {0.15f*wire_scale*cscale}
+Cw_up_source up_source vss {0.15f*wire_scale*cscale}
+Cw_up_mid up_mid vss {0.15f*wire_scale*cscale}
+Cw_pgate pgate vss {0.15f*wire_scale*cscale}
+Cw_replica replica vss {0.15f*wire_scale*cscale}
+Cw_replica_up replica_up vss {0.15f*wire_scale*cscale}
+Cw_replica_up_mid replica_up_mid vss {0.15f*wire_scale*cscale}
+Cw_replica_dn replica_dn vss {0.15f*wire_scale*cscale}
+Cw_replica_dn_mid replica_dn_mid vss {0.15f*wire_scale*cscale}
+Cw_lag lag vss {0.15f*wire_scale*cscale}
+Cw_amp_bias amp_bias vss {0.15f*wire_scale*cscale}
+Cw_ntail ntail vss {0.15f*wire_scale*cscale}
+Cw_nload nload vss {0.15f*wire_scale*cscale}
+Cw_first first vss {0.15f*wire_scale*cscale}
+Cw_ptail ptail vss {0.15f*wire_scale*cscale}
+Cw_fold_replica fold_replica vss {0.15f*wire_scale*cscale}
+Cw_fold_vctrl fold_vctrl vss {0.15f*wire_scale*cscale}
+Cw_comp comp vss {0.15f*wire_scale*cscale}
+
+.ends charge_pump

@@ -1,0 +1,20 @@
+* Loop filter
+
+.subckt loop_filter vctrl preset vmid vdd vss
+
+* filter
+Rzero vctrl zero {25k*rscale}
+Czero zero vss {2.74p*cscale}
+Cpole vctrl vss {0.098p*cscale}
+
+* preset switch
+Npreset_n vctrl preset vmid vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; lvt and long for 1 nA off at fast hot
+Npreset_p vctrl presetb vmid vdd pmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; lvt and long for 1 nA off at fast hot
+Ninvert_n presetb preset vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives 8 fins
+Ninvert_p presetb preset vdd vdd pmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives 8 fins
+
+* wire loads
+Cw_zero zero vss {0.15f*wire_scale*cscale}
+Cw_presetb presetb vss {0.15f*wire_scale*cscale}
+
+.ends loop_filter
