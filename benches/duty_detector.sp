@@ -16,7 +16,6 @@
 .include spice/duty_detector.sp
 
 .options method=trap
-.nodeset v(vbn)=0.3
 
 * supplies
 Vdd_detector vdd_detector 0 {vsup}
@@ -60,10 +59,10 @@ Nlogic_n logic_in duty_hi 0 0 nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej
 Nlogic_p logic_in duty_hi vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * start the averages near 49.7% duty
-.nodeset v(xdetector.clk_filter)=0.341 v(xdetector.clk_average)=0.341 v(xdetector.clkb_filter)=0.352 v(xdetector.clkb_average)=0.352
+.ic v(xdetector.clk_filter)=0.341 v(xdetector.clk_average)=0.341 v(xdetector.clkb_filter)=0.352 v(xdetector.clkb_average)=0.352
 
 .control
-tran 1p 830n 0 2p
+tran 1p 830n 0 2p uic
 let end_ns = 1e9*time[length(time)-1]
 echo "sim_end_ns = $&end_ns"
 

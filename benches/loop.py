@@ -39,7 +39,7 @@ def operating_point(corner, folder):
 def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
     """The analog top with its stimulus; the reference starts toggling at reference_start."""
     vdd = corner.vdd
-    composing = ["vco.sp", "divider.sp", "okegyratorsynth.sp"]
+    composing = [name for name in ("vco.sp", "divider.sp") if name[:-3] not in standins] + ["okegyratorsynth.sp"]
     top = (spicerun.ROOT / "spice" / "okegyratorsynth.sp").read_text()
     extra = []
     for block in standins:
@@ -47,7 +47,7 @@ def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
         extra.append(f'.include "{spicerun.ROOT / "benches" / "standins" / (STANDINS[block] + ".sp")}"')
     if standins:
         (corner.folder / "top_with_standins.sp").write_text(top)
-        composing = ["vco.sp", "divider.sp"]
+        composing = composing[:-1]
         extra.append(f'.include "{corner.folder / "top_with_standins.sp"}"')
     codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     codes |= {"swallow0": 1, "swallow1": 1, "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,
@@ -98,7 +98,11 @@ def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    band, control = operating_point(corner, folder)
+    if "vco" in standins:
+        band, control = 7, 0.35
+        print("behavioural oscillator: preset band 7 and its centre, 0.35 V")
+    else:
+        band, control = operating_point(corner, folder)
 
     # find where the feedback edges fall with the PFD held in reset
     first = 24e-9

@@ -116,6 +116,48 @@ def band_overlap(bands):
     return worst
 
 
+def search_reach(middle, low_target, high_target):
+    """How far the end bands reach past the range ends at vmid, in percent.
+
+    middle holds each band's frequency at vmid in code order. The search can
+    land up to half a band step from its target, so an end band counts as
+    reaching when it comes within half of its own step of the range end.
+    Returns (bottom, top); a negative value is a shortfall.
+    """
+    middle = [float(value) for value in middle]
+    if len(middle) < 2:
+        raise MeasureError("the reach needs at least two bands")
+    if any(not math.isfinite(value) or value <= 0 for value in middle):
+        raise MeasureError("a band frequency is not a positive number")
+    if middle[1] <= middle[0] or middle[-1] <= middle[-2]:
+        raise MeasureError("the end bands must rise with the code")
+    bottom = math.log(low_target / middle[0]) + math.log(middle[1] / middle[0]) / 2
+    top = math.log(middle[-1] / high_target) + math.log(middle[-1] / middle[-2]) / 2
+    return 100 * bottom, 100 * top
+
+
+def drift_margin(low, centre, high, half_step, drifts):
+    """Control range left after drift, as a fraction of frequency.
+
+    low, centre and high are the band's frequencies at the bottom, middle and
+    top of the control range; half_step is the largest offset of the lock point
+    from the middle, as a fraction; drifts are the fractional frequency moves
+    at a fixed code over temperature and supply. The search may run at one end
+    of those ranges and the die move to the other, so the whole spread of the
+    drifts counts against the tighter side.
+    """
+    for value in (low, centre, high):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"a band frequency is not a positive number: {value!r}")
+    if not low < centre < high:
+        raise MeasureError("the band's frequency must rise with vctrl")
+    drifts = [float(value) for value in drifts]
+    if not drifts or any(not math.isfinite(value) for value in drifts) or half_step < 0:
+        raise MeasureError("drifts and half step must be finite, with at least one drift")
+    room = min(math.log(centre / low), math.log(high / centre)) - half_step
+    return room - (max(drifts + [0.0]) - min(drifts + [0.0]))
+
+
 def average_power(time, current, volts, start, stop):
     """Mean supply power over [start, stop]; current is drawn from the supply."""
     time, current = _series(time, current)

@@ -1,50 +1,49 @@
-"""Oscillator runs: the VCO with both converters, stepped through band codes and control voltages."""
+"""Oscillator runs: the VCO with both converters, one run a band, stepped through control voltages."""
+
+import itertools
 
 import numpy as np
 
 from benches import measure, spicerun
 
-BAND_SETTLE = 1.2e-9     # after a band step, before counting edges
-CONTROL_SETTLE = 0.6e-9  # after a control step alone
+START = 2.0e-9           # oscillator start-up from the operating point
+SETTLE = 0.6e-9          # after a control step, before counting edges
 WINDOW = 0.9e-9          # edges counted in each step
-START = 2.0e-9           # oscillator start-up from enable
-EDGE = 20e-12            # code and control edges
+EDGE = 20e-12            # control edges
 
 
 def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def _steps_pwl(levels, starts):
-    """A waveform that holds each level from its start, moving in EDGE at each start."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        points += [(starts[index] - EDGE, levels[index - 1]), (starts[index], levels[index])]
-    return _pwl(points)
+def schedule(count):
+    """Start and counting window of each control step of one run."""
+    starts = [START + index * (SETTLE + WINDOW) for index in range(count)]
+    windows = [(start + SETTLE, start + SETTLE + WINDOW) for start in starts]
+    return starts, windows, starts[-1] + SETTLE + WINDOW
 
 
-def schedule(plan):
-    """Start and counting window of each (band, vctrl) step."""
-    starts, windows, time, previous = [], [], START, None
-    for band, _ in plan:
-        settle = BAND_SETTLE if band != previous else CONTROL_SETTLE
-        starts.append(time)
-        windows.append((time + settle, time + settle + WINDOW))
-        time += settle + WINDOW
-        previous = band
-    return starts, windows, time
+def deck(corner, kit, band, controls, temp=None, vdd=None):
+    """Deck that holds one band and each control voltage for one step, and records clk_out.
 
-
-def deck(corner, kit, plan, extra=""):
-    """Deck that holds each (band, vctrl) of plan for one step and records clk_out."""
-    starts, _, stop = schedule(plan)
-    vdd = corner.vdd
-    lines = [f"* oscillator scan at {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
+    temp and vdd move the run away from the corner's own temperature and supply. Each
+    run starts from its own operating point, because the cell's level shift into node2
+    settles with a time constant of about 10 ns after a band change.
+    """
+    starts, _, stop = schedule(len(controls))
+    vdd = corner.vdd if vdd is None else vdd
+    override = [] if temp is None else [f".temp {temp}"]
+    bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
+    points = [(0.0, controls[0])]
+    for index in range(1, len(controls)):
+        points += [(starts[index] - EDGE, controls[index - 1]), (starts[index], controls[index])]
+    lines = [f"* oscillator at band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
              "* supplies, the block's own and the bench's",
              f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
              "* bias, oscillator and both converters at mid-trim",
-             "xbias enable icp_ref ivco_ref vbn vmid vdd 0 bias",
-             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref enable vdd 0 vco",
+             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+             "Ricp vdd icp_ref 20k",
+             f"xvco outp outn vctrl {bits} ivco_ref high vdd 0 vco",
              "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
              "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos", "",
              "* next stages: the output buffer and the prescaler",
@@ -52,21 +51,16 @@ def deck(corner, kit, plan, extra=""):
              "Cload clk_out 0 1f",
              "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
              "* wire loads between blocks"]
-    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid",
-                "vctrl", "band0", "band1", "band2", "band3"):
+    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
-    lines += ["", "* codes through kit inverters; each source is the complement of its code"]
-    for bit in range(4):
-        levels = [vdd * (1 - ((band >> bit) & 1)) for band, _ in plan]
-        lines.append(f"vband{bit}_in band{bit}_in 0 {_steps_pwl(levels, starts)}")
-        lines.append(f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R")
-    lines += [f"venable_in enable_in 0 {_pwl([(0, vdd), (0.2e-9, vdd), (0.2e-9 + EDGE, 0)])}",
-              "xenable 0 vddb enable_in enable INVx2_ASAP7_75t_R",
+    lines += ["", "* codes from kit inverters",
               "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
               "xlow 0 vddb vddb low INVx2_ASAP7_75t_R", "",
               "* control voltage",
-              f"vcontrol vctrl_source 0 {_steps_pwl([level for _, level in plan], starts)}",
-              "Rcontrol vctrl_source vctrl 1k", extra, "",
+              f"vcontrol vctrl_source 0 {_pwl(points)}",
+              "Rcontrol vctrl_source vctrl 1k", "",
+              "* start the pair off balance",
+              ".ic v(xvco.xp.node1)=0.5 v(xvco.xn.node1)=0.4", "",
               ".options method=trap klu",
               ".control",
               "save clk_out",
@@ -74,21 +68,23 @@ def deck(corner, kit, plan, extra=""):
               "wrdata scan.txt v(clk_out)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]
-    return "\n".join(lines), stop
+    return "\n".join(lines)
 
 
-def frequencies(corner, folder, plan, name="scan"):
-    """Run the plan and return the clk_out frequency of each step; a step with no clean clock raises."""
+def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None):
+    """Frequency of clk_out at each (band, vctrl) of plan; a step with no clean clock raises."""
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    text, stop = deck(corner, kit, plan)
-    spicerun.run(text, name, folder)
-    table = measure.read_table(folder / "scan.txt", ["clk_out"])
-    rises = measure.crossings(table["time"], table["clk_out"], corner.vdd / 2, "rise")
-    _, windows, _ = schedule(plan)
+    level = (corner.vdd if vdd is None else vdd) / 2
     found = []
-    for (band, control), (begin, end) in zip(plan, windows):
-        edges = rises[(rises >= begin) & (rises <= end)]
-        if edges.size < 3:
-            raise measure.MeasureError(f"band {band} at {control} V: only {edges.size} clock edges in {WINDOW * 1e9:.1f} ns")
-        found.append(measure.frequency(edges))
+    for band, steps in itertools.groupby(plan, key=lambda step: step[0]):
+        controls = [control for _, control in steps]
+        spicerun.run(deck(corner, kit, band, controls, temp, vdd), f"{name}_band{band}", folder)
+        table = measure.read_table(folder / "scan.txt", ["clk_out"])
+        rises = measure.crossings(table["time"], table["clk_out"], level, "rise")
+        _, windows, _ = schedule(len(controls))
+        for control, (begin, end) in zip(controls, windows):
+            edges = rises[(rises >= begin) & (rises <= end)]
+            if edges.size < 3:
+                raise measure.MeasureError(f"band {band} at {control:.3f} V: only {edges.size} clock edges in {WINDOW * 1e9:.1f} ns")
+            found.append(measure.frequency(edges))
     return np.array(found)

@@ -141,6 +141,58 @@ def test_band_overlap_refuses_garbled_bands(bands):
         measure.band_overlap(bands)
 
 
+# search reach of the end bands
+
+def test_search_reach_of_known_bands():
+    # bottom band 2 % below 4.00 GHz with a 4 % step: it reaches by 2 % + 2 %
+    middle = [3.92, 3.92 * 1.04, 4.9, 4.9 * 1.04]
+    bottom, top = measure.search_reach(middle, 4.00, 4.75)
+    assert bottom == pytest.approx(100 * (math.log(4.00 / 3.92) + math.log(1.04) / 2))
+    assert top == pytest.approx(100 * (math.log(4.9 * 1.04 / 4.75) + math.log(1.04) / 2))
+
+
+def test_search_reach_is_negative_for_a_short_band_set():
+    middle = [4.30, 4.40, 4.50, 4.60]
+    bottom, top = measure.search_reach(middle, 4.00, 4.75)
+    assert bottom < 0 and top < 0
+    assert bottom == pytest.approx(100 * (math.log(4.00 / 4.30) + math.log(4.40 / 4.30) / 2))
+
+
+@pytest.mark.parametrize("middle", [[4.0], [4.0, math.nan, 4.8], [4.2, 4.1, 4.8], [4.0, 4.2, 4.8, 4.7], [0.0, 4.2, 4.8]])
+def test_search_reach_refuses_garbled_bands(middle):
+    with pytest.raises(MeasureError):
+        measure.search_reach(middle, 4.00, 4.75)
+
+
+# drift margin
+
+def test_drift_margin_of_a_known_band():
+    # 10 % of room each side, 2 % half step, drift from -3 % to +4 %: 8 % - 7 % = 1 %
+    low, centre, high = 4.75 / math.exp(0.10), 4.75, 4.75 * math.exp(0.10)
+    margin = measure.drift_margin(low, centre, high, 0.02, [-0.03, 0.04, 0.01])
+    assert margin == pytest.approx(0.01)
+
+
+def test_drift_margin_takes_the_tighter_side_in_either_order():
+    centre = 4.75
+    tight_low = measure.drift_margin(centre / math.exp(0.05), centre, centre * math.exp(0.12), 0.0, [0.01])
+    tight_high = measure.drift_margin(centre / math.exp(0.12), centre, centre * math.exp(0.05), 0.0, [0.01])
+    assert tight_low == pytest.approx(0.04) and tight_high == pytest.approx(0.04)
+
+
+def test_drift_margin_counts_the_spread_not_the_mean():
+    band = (4.75 / math.exp(0.1), 4.75, 4.75 * math.exp(0.1))
+    assert measure.drift_margin(*band, 0.0, [0.05, 0.06]) == pytest.approx(0.04)
+    assert measure.drift_margin(*band, 0.0, [-0.05, 0.05]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("band, drifts", [((4.8, 4.7, 4.9), [0.0]), ((4.6, 4.7, 4.9), []), ((4.6, 4.7, 4.9), [math.nan]),
+                                          ((0.0, 4.7, 4.9), [0.0])])
+def test_drift_margin_refuses_garbled_input(band, drifts):
+    with pytest.raises(MeasureError):
+        measure.drift_margin(*band, 0.01, drifts)
+
+
 # power
 
 def test_average_power_of_a_known_current():
