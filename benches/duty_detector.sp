@@ -31,8 +31,10 @@ Cw_vbn vbn 0 {1f*wire_scale*cscale}
 Vtriangle triangle 0 pulse(0 1 0 {0.5/fin-0.05p} {0.5/fin-0.05p} 0.1p {1/fin})
 Vlevel level 0 pwl(0 {1-duty_low} 20n {1-duty_low} 170n {1-duty_high} 180n {1-duty_high} 330n {1-duty_low}
 + 340n {1-duty_low} 490n {1-duty_high} 500n {1-duty_high} 650n {1-duty_low} 660n {1-duty_low} 661n 0.58 720n 0.58 721n 0.492)
-Bclk_raw clk_raw 0 v={vsup}*(0.5+0.5*tanh(200*(v(triangle)-v(level))))
-Bclkb_raw clkb_raw 0 v={vsup}*(0.5-0.5*tanh(200*(v(triangle)-v(level))))
+Bclk_raw clk_source 0 v={vsup}*(0.5+0.5*tanh(50*(v(triangle)-v(level))))
+Bclkb_raw clkb_source 0 v={vsup}*(0.5-0.5*tanh(50*(v(triangle)-v(level))))
+Rclk_source clk_source clk_raw 1k
+Rclkb_source clkb_source clkb_raw 1k
 .subckt logic_driver in out vdd
 Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)}
 Np1 mid in vdd vdd pmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)}
@@ -62,7 +64,7 @@ Nlogic_p logic_in duty_hi vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej={juncti
 .ic v(xdetector.clk_filter)=0.341 v(xdetector.clk_average)=0.341 v(xdetector.clkb_filter)=0.352 v(xdetector.clkb_average)=0.352
 
 .control
-tran 1p 830n 0 2p uic
+tran 1p 830n 0 2p
 let end_ns = 1e9*time[length(time)-1]
 echo "sim_end_ns = $&end_ns"
 
@@ -123,6 +125,12 @@ echo "builtin_offset = $&builtin_offset"
 echo "systematic_offset = $&systematic_offset"
 echo "filter_lag = $&filter_lag"
 echo "complement_error = $&complement_error"
+
+* check the duty measurement on the 51.3% hold
+let window = (t_start ge 170n) and (t_end le 180n)
+let share = mean(interval*window)
+let duty_check = (100*mean(high_clk*interval*window)/share - 100*mean(high_clkb*interval*window)/share)/2 + 50
+echo "duty_check = $&duty_check"
 
 * check that the swap leaves the decision low at 49.7% duty
 meas tran swap_glitch max v(duty_hi) from=345n to=420n

@@ -20,7 +20,7 @@ STANDINS = {"vco": "vco_standin", "divider": "divider_standin", "pfd": "pfd_stan
 
 
 def operating_point(corner, folder):
-    """Band nearest the target at mid-control, as the band search picks it, and vctrl for the target."""
+    """Band nearest the target at mid-control, as the band search picks it, vctrl for the target and the gain there."""
     middle = corner.vdd / 2
     found = oscillator.frequencies(corner, folder, [(band, middle) for band in range(16)], "band_scan")
     band = int(np.argmin(np.abs(found - TARGET)))
@@ -32,8 +32,9 @@ def operating_point(corner, folder):
         raise measure.MeasureError(f"band {band} spans {curve.min() / 1e9:.3f} to {curve.max() / 1e9:.3f} GHz, not {TARGET / 1e9} GHz")
     order = np.argsort(curve)
     control = float(np.interp(TARGET, curve[order], controls[order]))
-    print(f"preset: band {band}, vctrl {control:.4f} V")
-    return band, control
+    gain = float(np.interp(control, (controls[:-1] + controls[1:]) / 2, np.diff(curve) / np.diff(controls)))
+    print(f"preset: band {band}, vctrl {control:.4f} V, gain {gain / 1e9:.2f} GHz/V")
+    return band, control, gain
 
 
 def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
@@ -76,7 +77,8 @@ def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
     lines += ["", "* start near lock",
               f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}",
               "" if "vco" in standins else ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4", "",
-              ".options method=trap klu",
+              "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
+              ".options method=trap klu rshunt=1e10",
               ".control",
               "save ref_in xtop.fb_clk xtop.vctrl i(vsupply)",
               f"tran 4p {stop:.6g}",
@@ -99,22 +101,27 @@ def main():
     folder = corner.folder
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
     if "vco" in standins:
-        band, control = 7, 0.35
+        band, control, gain = 7, 0.35, 2e9
         print("behavioural oscillator: preset band 7 and its centre, 0.35 V")
     else:
-        band, control = operating_point(corner, folder)
+        band, control, gain = operating_point(corner, folder)
 
-    # find where the feedback edges fall with the PFD held in reset
+    # find where the feedback edges fall with the PFD held in reset, and trim vctrl once
+    # so that the free-running feedback clock sits on the reference frequency
     first = 24e-9
-    text = loop_deck(corner, kit, band, control, first + 100e-9, first, standins)
-    spicerun.run(text, "free_run", folder)
-    free = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply"])
-    feedback = measure.crossings(free["time"], free["fb_clk"], corner.vdd / 2, "rise")
-    late = feedback[feedback > first - 9e-9]
-    if late.size < 2:
-        raise measure.MeasureError(f"the divider gave {feedback.size} feedback edges in {first * 1e9:.0f} ns")
-    period = float(np.diff(late).mean())
-    print(f"free-running feedback period {period * 1e9:.4f} ns ({RATIO / period / 1e9:.4f} GHz at the VCO)")
+    for attempt in range(2):
+        text = loop_deck(corner, kit, band, control, first + 100e-9, first, standins)
+        spicerun.run(text, f"free_run{attempt}", folder)
+        free = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply"])
+        feedback = measure.crossings(free["time"], free["fb_clk"], corner.vdd / 2, "rise")
+        late = feedback[feedback > first - 9e-9]
+        if late.size < 2:
+            raise measure.MeasureError(f"the divider gave {feedback.size} feedback edges in {first * 1e9:.0f} ns")
+        period = float(np.diff(late).mean())
+        print(f"free-running feedback period {period * 1e9:.4f} ns ({RATIO / period / 1e9:.4f} GHz at the VCO) at vctrl {control:.4f} V")
+        if attempt == 0:
+            control += (TARGET - RATIO / period) / gain
+            print(f"vctrl trimmed to {control:.4f} V")
     next_edge = late[-1] + period
     reference_start = next_edge - PHASE_STEP
 

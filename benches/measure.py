@@ -180,9 +180,14 @@ def read_table(path, columns):
     if rows.shape[0] < 2 or rows.shape[1] != 2 * len(columns):
         raise MeasureError(f"{path} has shape {rows.shape}, expected {2 * len(columns)} columns and two rows at least")
     time = rows[:, 0]
-    table = {"time": time}
     for index, name in enumerate(columns):
         if not np.array_equal(rows[:, 2 * index], time):
             raise MeasureError(f"{path}: column {name} does not share the time axis")
-        table[name] = rows[:, 2 * index + 1]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice; keep the later sample of each time
+    keep = np.append(np.diff(time) > 0, True)
+    table = {"time": time[keep]}
+    for index, name in enumerate(columns):
+        table[name] = rows[keep, 2 * index + 1]
     return table

@@ -8,7 +8,7 @@ from benches import measure, spicerun
 
 START = 2.0e-9           # oscillator start-up from the operating point
 SETTLE = 0.6e-9          # after a control step, before counting edges
-WINDOW = 0.9e-9          # edges counted in each step
+WINDOW = 1.2e-9          # edges counted in each step, three or more at 2.5 GHz
 EDGE = 20e-12            # control edges
 
 
@@ -61,7 +61,8 @@ def deck(corner, kit, band, controls, temp=None, vdd=None):
               "Rcontrol vctrl_source vctrl 1k", "",
               "* start the pair off balance",
               ".ic v(xvco.xp.node1)=0.5 v(xvco.xn.node1)=0.4", "",
-              ".options method=trap klu",
+              "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
+              ".options method=trap klu rshunt=1e10",
               ".control",
               "save clk_out",
               f"tran 4p {stop:.6g}",

@@ -37,8 +37,8 @@ N8 vbn vbn vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction
 * and the vbn density error at typical.
 N9 icp_ref sink_gate sense vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; density of the vbn diode
 Rcp sense vss {23.25k*rscale}
-N10 ivco_ref sink_gate vco_source vss nmos_slvt l=40n nfin=7 asej={junction_area(7)} adej={junction_area(7)} psej={junction_perimeter(7)} pdej={junction_perimeter(7)} ; 34 uA at the density of N9
-Rvco vco_source vss {6.80k*rscale}
+N10 ivco_ref sink_gate vco_source vss nmos_slvt l=40n nfin=11 asej={junction_area(11)} adej={junction_area(11)} psej={junction_perimeter(11)} pdej={junction_perimeter(11)} ; 53 uA at the density of N9
+Rvco vco_source vss {4.41k*rscale}
 
 * wire loads
 Cw_vref vref vss {0.15f*wire_scale*cscale}

@@ -13,8 +13,10 @@ Rclkb_second clkb_filter clkb_average {200k*rscale}
 Cclkb_second clkb_average vss {25f*cscale}
 
 * half-step threshold offset
-* The divider scales the clk average by 0.9802 (49.5 to 1), so duty_hi rises at 50.5% duty. It sits ahead of
-* the swap to keep its sign when the inputs are exchanged, and the resistor ratio holds at every corner.
+* The divider scales the clk average by 0.9802 (49.5 to 1), so duty_hi rises at 50.5% duty instead of 50%. A
+* higher trim code gives a higher duty and the search keeps a bit while duty_hi is low, so it ends on the last
+* code at or below 50.5%, which is the code nearest 50%. The divider sits ahead of the swap to keep its sign
+* when the inputs are exchanged, and its resistor ratio holds at every corner.
 Roffset clk_filter offset_return {4.95meg*rscale}
 N1 offset_return det_en vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt for low leakage, on-resistance 0.5% of the divider
 
@@ -29,7 +31,7 @@ N7 clkb_average det_swap plus vss nmos_slvt l=20n nfin=1 asej={junction_area(1)}
 * first stage
 N8 tail vbn tail_enable vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 10 uA tail
 N9 tail_enable det_en vss vss nmos_rvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; enable switch, rvt for low leakage
-N10 mirror plus tail vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; 3.8 mV offset sigma
+N10 mirror plus tail vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; 5.3 mV pair offset sigma
 N11 first_stage minus tail vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; matches N10
 N12 mirror mirror vdd vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; long for gain and matching
 N13 first_stage mirror vdd vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; matches N12

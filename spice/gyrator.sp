@@ -5,36 +5,36 @@
 * reference mirrors
 Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} psej={junction_perimeter(20)} pdej={junction_perimeter(20)} ; half of ivco_ref, 0.5 uA a fin
 Noff ivco_ref enable vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds every mirror off while disabled
-Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=40 asej={junction_area(40)} adej={junction_area(40)} psej={junction_perimeter(40)} pdej={junction_perimeter(40)} ; tail reference at vctrl = 0.15 V
+Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=82 asej={junction_area(82)} adej={junction_area(82)} psej={junction_perimeter(82)} pdej={junction_perimeter(82)} ; tail reference at vctrl = 0.15 V
 Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the tail legs
 Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 5 uA into the follower reference
 Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the follower sink
 
 * control current into the tail reference
 * The source resistor sets the gain and keeps it near linear above threshold.
-Ntune tune_mirror vctrl tune_source vss nmos_slvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; control transconductor
-Rtune tune_source vss {8.647k*rscale}
+Ntune tune_mirror vctrl tune_source vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; control transconductor
+Rtune tune_source vss {5.33k*rscale}
 Ntune_mirror tune_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; folds the control current up
-Ntune_feed tail_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=11 asej={junction_area(11)} adej={junction_area(11)} psej={junction_perimeter(11)} pdej={junction_perimeter(11)} ; adds it to the tail reference
+Ntune_feed tail_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=19 asej={junction_area(19)} adej={junction_area(19)} psej={junction_perimeter(19)} pdej={junction_perimeter(19)} ; adds it to the tail reference
 
 * tail current, base and band legs
-Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band 0 current
-Nleg0 leg0 tail_mirror vss vss nmos_lvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band bit 0 weight
+Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=17 asej={junction_area(17)} adej={junction_area(17)} psej={junction_perimeter(17)} pdej={junction_perimeter(17)} ; band 0 current
+Nleg0 leg0 tail_mirror vss vss nmos_lvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band bit 0 weight
 Nleg0_switch tail band0 leg0 vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; sized for 20 mV drop
-Nleg1 leg1 tail_mirror vss vss nmos_lvt l=40n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; band bit 1 weight
+Nleg1 leg1 tail_mirror vss vss nmos_lvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band bit 1 weight
 Nleg1_switch tail band1 leg1 vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; sized for 20 mV drop
-Nleg2 leg2 tail_mirror vss vss nmos_lvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band bit 2 weight
+Nleg2 leg2 tail_mirror vss vss nmos_lvt l=40n nfin=5 asej={junction_area(5)} adej={junction_area(5)} psej={junction_perimeter(5)} pdej={junction_perimeter(5)} ; band bit 2 weight
 Nleg2_switch tail band2 leg2 vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; sized for 20 mV drop
-Nleg3 leg3 tail_mirror vss vss nmos_lvt l=40n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; band bit 3 weight
+Nleg3 leg3 tail_mirror vss vss nmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; band bit 3 weight
 Nleg3_switch tail band3 leg3 vss nmos_lvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; sized for 20 mV drop
 
 * gyrator core
 * N1 is the common-source transconductor from x to node1, N2 the follower back from node2 to x.
-N1 node1 x tail vss nmos_slvt l=20n nfin=53 asej={junction_area(53)} adej={junction_area(53)} psej={junction_perimeter(53)} pdej={junction_perimeter(53)} ; weak inversion, gm/Id near 20
-N2 vdd node2 x vss nmos_slvt l=20n nfin=51 asej={junction_area(51)} adej={junction_area(51)} psej={junction_perimeter(51)} pdej={junction_perimeter(51)} ; follower, low Vgs for headroom
-Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=53 asej={junction_area(53)} adej={junction_area(53)} psej={junction_perimeter(53)} pdej={junction_perimeter(53)} ; follower bias
-Nload node1 load_bias vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; node1 load, weak inversion
-Ncap vss x vss vss nmos_slvt l=100n nfin=110 asej={junction_area(110)} adej={junction_area(110)} psej={junction_perimeter(110)} pdej={junction_perimeter(110)} ; tank capacitance, inverted, so it holds over corners
+N1 node1 x tail vss nmos_slvt l=20n nfin=102 asej={junction_area(102)} adej={junction_area(102)} psej={junction_perimeter(102)} pdej={junction_perimeter(102)} ; weak inversion, gm/Id near 20
+N2 vdd node2 x vss nmos_slvt l=20n nfin=59 asej={junction_area(59)} adej={junction_area(59)} psej={junction_perimeter(59)} pdej={junction_perimeter(59)} ; follower, low Vgs for headroom
+Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; follower bias
+Nload node1 load_bias vdd vdd pmos_slvt l=40n nfin=41 asej={junction_area(41)} adej={junction_area(41)} psej={junction_perimeter(41)} pdej={junction_perimeter(41)} ; node1 load, weak inversion
+Ncap vss x vss vss nmos_slvt l=100n nfin=900 asej={junction_area(900)} adej={junction_area(900)} psej={junction_perimeter(900)} pdej={junction_perimeter(900)} ; tank capacitance, inverted, so it holds over corners
 
 * common-mode feedback
 * The load gate follows the mean of both node1s, so the loads pass the tail current at any corner.
@@ -42,23 +42,26 @@ Ncap vss x vss vss nmos_slvt l=100n nfin=110 asej={junction_area(110)} adej={jun
 Rcommon node1 load_bias {1000k*rscale}
 
 * feedback resistor bank, a set band bit shorts its segment
-Rfeedback node1 rf1 {20.923k*rscale}
-Rsegment0 rf1 rf2 {3.745k*rscale}
-Rsegment1 rf2 rf3 {5.452k*rscale}
-Rsegment2 rf3 rf4 {11.471k*rscale}
-Rsegment3 rf4 rf5 {19.849k*rscale}
-Nbypass0 rf1 band0_b rf2 vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on-resistance well below its segment
-Nbypass1 rf2 band1_b rf3 vdd pmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; on-resistance well below its segment
-Nbypass2 rf3 band2_b rf4 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
-Nbypass3 rf4 band3_b rf5 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
+* The least significant segment sits next to node2, where the switch's channel
+* capacitance adds least to the nodes between the resistors.
+Rfeedback node1 rf1 {18k*rscale}
+Rsegment3 rf1 rf2 {39.4k*rscale}
+Rsegment2 rf2 rf3 {13k*rscale}
+Rsegment1 rf3 rf4 {6.36k*rscale}
+Rsegment0 rf4 rf5 {4.5k*rscale}
+Nbypass3 rf1 band3_b rf2 vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on-resistance well below its segment
+Nbypass2 rf2 band2_b rf3 vdd pmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; on-resistance well below its segment
+Nbypass1 rf3 band1_b rf4 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
+Nbypass0 rf4 band0_b rf5 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; on-resistance well below its segment
+
 * level shift into node2
 * The coupling capacitor lets node2 sit near vdd, so the follower leaves x high enough
 * for the tail to stay in saturation at the top band.
-Ccouple rf5 node2 {20f*cscale}
-Rlevel vdd node2 {500k*rscale}
+Ccouple rf5 node2 {54f*cscale}
+Rlevel vdd node2 {590k*rscale}
 
 * tuning varactor, its capacitance falls as vctrl rises
-Nvaractor vctrl node1 vctrl vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; sets the tuning width in the top bands
+Nvaractor vctrl node1 vctrl vss nmos_slvt l=40n nfin=45 asej={junction_area(45)} adej={junction_area(45)} psej={junction_perimeter(45)} pdej={junction_perimeter(45)} ; sets the tuning width in the top bands
 
 * band bit complements
 Nband0_p band0_b band0 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static

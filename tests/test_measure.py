@@ -225,7 +225,16 @@ def test_read_table_of_a_wrdata_file(tmp_path):
     assert table["b"] == pytest.approx([5, 6, 7])
 
 
-@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1 0 5\n1e-9 x 1e-9 6\n", "0 1 0 5\n1e-9 2 2e-9 6\n"])
+def test_read_table_keeps_the_later_sample_of_a_repeated_time(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    table = measure.read_table(path, ["a"])
+    assert table["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert table["a"] == pytest.approx([1, 3, 4])
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1 0 5\n1e-9 x 1e-9 6\n", "0 1 0 5\n1e-9 2 2e-9 6\n",
+                                  "0 1 0 5\n2e-9 2 2e-9 6\n1e-9 3 1e-9 7\n"])
 def test_read_table_refuses_a_garbled_file(tmp_path, text):
     path = tmp_path / "table.txt"
     path.write_text(text)
