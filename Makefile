@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/okegyratorsynth.toml
 
-.PHONY: all signoff results test sim-% clean
+.PHONY: all signoff results plots test sim-% clean
 
 all: signoff results
 
@@ -15,6 +15,9 @@ signoff:
 
 results:
 	$(PYTHON) tools/results.py build/signoff/okegyratorsynth/spec/values.csv signoff/okegyratorsynth.limits.toml signoff/pending README.md
+
+plots:
+	$(PYTHON) tools/plots.py build/signoff/okegyratorsynth/spec doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -82,7 +82,9 @@ Rcheck check 0 1k
 let stop_time = 16*code_time
 tran 1p $&stop_time
 let end_ns = 1e9*time[length(time)-1]
+let sim_complete = end_ns ge (1e9*stop_time - 0.001)
 echo "sim_end_ns = $&end_ns"
+echo "sim_complete = $&sim_complete"
 
 * take the high-time share of each sample interval, crossings interpolated
 let threshold = vsupply/2
@@ -116,11 +118,22 @@ while code < 16
     let duty_divider = 100*mean(high_divider_clk*interval*window)/share
     let current_main = -1e6*mean(i(vdd_main)*interval*window)/share
     let current_divider = -1e6*mean(i(vdd_divider)*interval*window)/share
+    let window_start = window_end - 9*period
   end
   let code = code + 1
 end
 echo "duty_outb_code8 = $&duty_outb_code8"
 echo "duty_divider = $&duty_divider"
+
+* check the swing at code 8
+meas tran out_high max v(out) from=$&window_start to=$&window_end
+meas tran out_low min v(out) from=$&window_start to=$&window_end
+meas tran divider_high max v(divider_clk) from=$&window_start to=$&window_end
+meas tran divider_low min v(divider_clk) from=$&window_start to=$&window_end
+let out_swing = (out_high - out_low)/vsupply
+let divider_swing = (divider_high - divider_low)/vsupply
+echo "out_swing_fraction = $&out_swing"
+echo "divider_swing_fraction = $&divider_swing"
 
 * summarise the trim
 let steps = duty[1,15] - duty[0,14]
@@ -128,6 +141,8 @@ let step_min = vecmin(steps)
 let step_max = vecmax(steps)
 let range_low = duty[0] - duty[8]
 let range_high = duty[15] - duty[8]
+let monotonic = step_min gt 0
+echo "trim_monotonic = $&monotonic"
 echo "trim_step_min = $&step_min"
 echo "trim_step_max = $&step_max"
 echo "trim_range_low = $&range_low"

@@ -7,7 +7,8 @@
 
 * stimulus
 * The clock duty ramps from 49.7% to 51.3% and back in 150 ns each way, first with det_swap low, then high.
-* Averaging the up and down crossings removes the lag of the averaging filters.
+* Averaging the up and down crossings removes the lag of the averaging filters. The duty then holds at 42% and
+* steps to 50.8% at 721 ns to time a decision, and det_en falls at 800 ns for the off current.
 .param fin=4.75g duty_low=0.497 duty_high=0.513
 .csparam vsupply={vsup}
 .csparam frequency_in={fin}
@@ -66,7 +67,9 @@ Nlogic_p logic_in duty_hi vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej={juncti
 .control
 tran 1p 830n 0 2p
 let end_ns = 1e9*time[length(time)-1]
+let sim_complete = end_ns ge 829.999
 echo "sim_end_ns = $&end_ns"
+echo "sim_complete = $&sim_complete"
 
 * find the crossings of duty_hi
 let threshold = vsupply/2

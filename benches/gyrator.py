@@ -15,8 +15,8 @@ from benches import measure, spicerun  # noqa: E402
 CELL = "n.xvco.xp"
 SEGMENTS = (("rfeedback", None), ("rsegment0", 0), ("rsegment1", 1), ("rsegment2", 2), ("rsegment3", 3))
 # devices whose drains (d), gates (g) or sources (s) sit on each node of the cell
-NODE1 = (("nload", "cdd"), ("n1", "cdd"), ("nvaractor", "cgg"))
-NODE2 = (("n2", "cgg"),)
+NODE1 = (("nload", "cdd"), ("n1", "cdd"), ("nvaractor1", "cgg"))
+NODE2 = (("n2", "cgg"), ("nvaractor2", "cgg"))
 
 
 def deck(corner, kit, band):

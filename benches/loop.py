@@ -20,11 +20,26 @@ STANDINS = {"vco": "vco_standin", "divider": "divider_standin", "pfd": "pfd_stan
 
 
 def operating_point(corner, folder):
-    """Band nearest the target at mid-control, as the band search picks it, vctrl for the target and the gain there."""
+    """Band as the band search picks it at mid-control, vctrl for the target and the gain there.
+
+    The search sets the band bits from the top, keeps a bit while the count is at or
+    below the target, and then takes the nearer of the last code kept and the next one.
+    """
     middle = corner.vdd / 2
-    found = oscillator.frequencies(corner, folder, [(band, middle) for band in range(16)], "band_scan")
-    band = int(np.argmin(np.abs(found - TARGET)))
-    print("band scan at vmid (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in found))
+    counted = {}
+
+    def count(band):
+        if band not in counted:
+            counted[band] = oscillator.frequencies(corner, folder, [(band, middle)], "band_search")[0]
+        return counted[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) <= TARGET:
+            band |= bit
+    nearest = [band] + [band + 1] * (band < 15)
+    band = min(nearest, key=lambda code: abs(count(code) - TARGET))
+    print("band search at vmid (GHz): " + " ".join(f"{code}:{value / 1e9:.3f}" for code, value in sorted(counted.items())))
     controls = np.linspace(0.15, 0.55, 5)
     curve = oscillator.frequencies(corner, folder, [(band, float(control)) for control in controls], "control_scan")
     print(f"band {band} control scan (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in curve))

@@ -99,12 +99,18 @@ def band_overlap(bands):
     """Smallest overlap of adjacent bands, in percent of the narrower band.
 
     bands is a list of (lowest, highest) frequency of each band code in code
-    order. Two adjacent bands that leave a gap give a negative overlap.
+    order, or None for a band that did not oscillate. Two adjacent bands that
+    leave a gap give a negative overlap; a band that did not oscillate leaves a
+    whole band's gap on each side, -100 %.
     """
     if len(bands) < 2:
         raise MeasureError("overlap needs at least two bands")
     worst = math.inf
-    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+    for first, second in zip(bands[:-1], bands[1:]):
+        if first is None or second is None:
+            worst = min(worst, -100.0)
+            continue
+        (low_a, high_a), (low_b, high_b) = first, second
         for number in (low_a, high_a, low_b, high_b):
             if not math.isfinite(number) or number <= 0:
                 raise MeasureError(f"a band edge is not a positive frequency: {number!r}")

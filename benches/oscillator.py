@@ -6,9 +6,9 @@ import numpy as np
 
 from benches import measure, spicerun
 
-START = 2.0e-9           # oscillator start-up from the operating point
+START = 5.0e-9           # start-up, and the level shift into node2 settling (about 5 ns)
 SETTLE = 0.6e-9          # after a control step, before counting edges
-WINDOW = 1.2e-9          # edges counted in each step, three or more at 2.5 GHz
+WINDOW = 1.5e-9          # edges counted in each step, three or more at 2 GHz
 EDGE = 20e-12            # control edges
 
 
@@ -72,8 +72,11 @@ def deck(corner, kit, band, controls, temp=None, vdd=None):
     return "\n".join(lines)
 
 
-def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None):
-    """Frequency of clk_out at each (band, vctrl) of plan; a step with no clean clock raises."""
+def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None, dead_ok=False):
+    """Frequency of clk_out at each (band, vctrl) of plan.
+
+    A step with no clean clock raises, or with dead_ok gives nan and a note.
+    """
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
     level = (corner.vdd if vdd is None else vdd) / 2
     found = []
@@ -86,6 +89,11 @@ def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None):
         for control, (begin, end) in zip(controls, windows):
             edges = rises[(rises >= begin) & (rises <= end)]
             if edges.size < 3:
-                raise measure.MeasureError(f"band {band} at {control:.3f} V: only {edges.size} clock edges in {WINDOW * 1e9:.1f} ns")
+                message = f"band {band} at {control:.3f} V: only {edges.size} clock edges in {WINDOW * 1e9:.1f} ns"
+                if not dead_ok:
+                    raise measure.MeasureError(message)
+                print(f"note: {message}, no oscillation counted")
+                found.append(np.nan)
+                continue
             found.append(measure.frequency(edges))
     return np.array(found)

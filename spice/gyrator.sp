@@ -5,17 +5,10 @@
 * reference mirrors
 Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} psej={junction_perimeter(20)} pdej={junction_perimeter(20)} ; half of ivco_ref, 0.5 uA a fin
 Noff ivco_ref enable vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds every mirror off while disabled
-Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=82 asej={junction_area(82)} adej={junction_area(82)} psej={junction_perimeter(82)} pdej={junction_perimeter(82)} ; tail reference at vctrl = 0.15 V
-Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the tail legs
+Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=46 asej={junction_area(46)} adej={junction_area(46)} psej={junction_perimeter(46)} pdej={junction_perimeter(46)} ; sets the tail's current density
+Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; reference of the tail legs
 Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 5 uA into the follower reference
 Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the follower sink
-
-* control current into the tail reference
-* The source resistor sets the gain and keeps it near linear above threshold.
-Ntune tune_mirror vctrl tune_source vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; control transconductor
-Rtune tune_source vss {5.33k*rscale}
-Ntune_mirror tune_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; folds the control current up
-Ntune_feed tail_mirror tune_mirror vdd vdd pmos_lvt l=40n nfin=19 asej={junction_area(19)} adej={junction_area(19)} psej={junction_perimeter(19)} pdej={junction_perimeter(19)} ; adds it to the tail reference
 
 * tail current, base and band legs
 Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=17 asej={junction_area(17)} adej={junction_area(17)} psej={junction_perimeter(17)} pdej={junction_perimeter(17)} ; band 0 current
@@ -30,11 +23,11 @@ Nleg3_switch tail band3 leg3 vss nmos_lvt l=20n nfin=4 asej={junction_area(4)} a
 
 * gyrator core
 * N1 is the common-source transconductor from x to node1, N2 the follower back from node2 to x.
-N1 node1 x tail vss nmos_slvt l=20n nfin=102 asej={junction_area(102)} adej={junction_area(102)} psej={junction_perimeter(102)} pdej={junction_perimeter(102)} ; weak inversion, gm/Id near 20
+N1 node1 x tail vss nmos_slvt l=40n nfin=137 asej={junction_area(137)} adej={junction_area(137)} psej={junction_perimeter(137)} pdej={junction_perimeter(137)} ; weak inversion, 2x length for node1's resistance
 N2 vdd node2 x vss nmos_slvt l=20n nfin=59 asej={junction_area(59)} adej={junction_area(59)} psej={junction_perimeter(59)} pdej={junction_perimeter(59)} ; follower, low Vgs for headroom
 Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; follower bias
-Nload node1 load_bias vdd vdd pmos_slvt l=40n nfin=41 asej={junction_area(41)} adej={junction_area(41)} psej={junction_perimeter(41)} pdej={junction_perimeter(41)} ; node1 load, weak inversion
-Ncap vss x vss vss nmos_slvt l=100n nfin=900 asej={junction_area(900)} adej={junction_area(900)} psej={junction_perimeter(900)} pdej={junction_perimeter(900)} ; tank capacitance, inverted, so it holds over corners
+Nload node1 load_bias vdd vdd pmos_slvt l=80n nfin=96 asej={junction_area(96)} adej={junction_area(96)} psej={junction_perimeter(96)} pdej={junction_perimeter(96)} ; node1 load, long for node1's resistance
+Ncap vss x vss vss nmos_slvt l=100n nfin=486 asej={junction_area(486)} adej={junction_area(486)} psej={junction_perimeter(486)} pdej={junction_perimeter(486)} ; tank capacitance, inverted, so it holds over corners
 
 * common-mode feedback
 * The load gate follows the mean of both node1s, so the loads pass the tail current at any corner.
@@ -44,10 +37,10 @@ Rcommon node1 load_bias {1000k*rscale}
 * feedback resistor bank, a set band bit shorts its segment
 * The least significant segment sits next to node2, where the switch's channel
 * capacitance adds least to the nodes between the resistors.
-Rfeedback node1 rf1 {18k*rscale}
-Rsegment3 rf1 rf2 {39.4k*rscale}
-Rsegment2 rf2 rf3 {13k*rscale}
-Rsegment1 rf3 rf4 {6.36k*rscale}
+Rfeedback node1 rf1 {15.4k*rscale}
+Rsegment3 rf1 rf2 {33.1k*rscale}
+Rsegment2 rf2 rf3 {13.4k*rscale}
+Rsegment1 rf3 rf4 {7.12k*rscale}
 Rsegment0 rf4 rf5 {4.5k*rscale}
 Nbypass3 rf1 band3_b rf2 vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on-resistance well below its segment
 Nbypass2 rf2 band2_b rf3 vdd pmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; on-resistance well below its segment
@@ -57,11 +50,14 @@ Nbypass0 rf4 band0_b rf5 vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej
 * level shift into node2
 * The coupling capacitor lets node2 sit near vdd, so the follower leaves x high enough
 * for the tail to stay in saturation at the top band.
-Ccouple rf5 node2 {54f*cscale}
-Rlevel vdd node2 {590k*rscale}
+Ccouple rf5 node2 {60f*cscale}
+Rlevel vdd node2 {100k*rscale}
 
-* tuning varactor, its capacitance falls as vctrl rises
-Nvaractor vctrl node1 vctrl vss nmos_slvt l=40n nfin=45 asej={junction_area(45)} adej={junction_area(45)} psej={junction_perimeter(45)} pdej={junction_perimeter(45)} ; sets the tuning width in the top bands
+* tuning varactors, their capacitance falls as vctrl rises
+* node1 sits near 0.35 V and node2 near the supply, so the first varactor tunes the
+* lower half of the control range and the second the upper half.
+Nvaractor1 vctrl node1 vctrl vss nmos_slvt l=40n nfin=90 asej={junction_area(90)} adej={junction_area(90)} psej={junction_perimeter(90)} pdej={junction_perimeter(90)} ; lower half of the tuning range
+Nvaractor2 vctrl node2 vctrl vss nmos_slvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; upper half, small to keep node2 light
 
 * band bit complements
 Nband0_p band0_b band0 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
@@ -83,8 +79,6 @@ Cw_rf4 rf4 vss {0.15f*wire_scale*cscale}
 Cw_rf5 rf5 vss {0.15f*wire_scale*cscale}
 Cw_tail_mirror tail_mirror vss {0.15f*wire_scale*cscale}
 Cw_follow_mirror follow_mirror vss {0.15f*wire_scale*cscale}
-Cw_tune_mirror tune_mirror vss {0.15f*wire_scale*cscale}
-Cw_tune_source tune_source vss {0.15f*wire_scale*cscale}
 Cw_leg0 leg0 vss {0.15f*wire_scale*cscale}
 Cw_leg1 leg1 vss {0.15f*wire_scale*cscale}
 Cw_leg2 leg2 vss {0.15f*wire_scale*cscale}

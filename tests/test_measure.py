@@ -131,6 +131,11 @@ def test_band_overlap_picks_the_worst_pair_in_either_order():
     assert measure.band_overlap([(4.45, 4.85), (4.35, 4.75), (4.0, 4.4)]) == pytest.approx(12.5)
 
 
+def test_band_overlap_counts_a_dead_band_as_a_whole_gap():
+    assert measure.band_overlap([(4.0, 4.4), None, (4.3, 4.7)]) == pytest.approx(-100.0)
+    assert measure.band_overlap([(4.0, 4.4), (4.2, 4.6), None]) == pytest.approx(-100.0)
+
+
 def test_band_overlap_reports_a_gap_as_negative():
     assert measure.band_overlap([(4.0, 4.2), (4.3, 4.5)]) == pytest.approx(-50.0)
 

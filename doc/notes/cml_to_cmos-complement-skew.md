@@ -4,4 +4,4 @@ In the first sweep the duties of out and outb, both taken at half the supply, ad
 
 outb was made by a 1-fin NMOS and 2-fin PMOS inverter from out. Its threshold sat well above half the supply, and the edges of out, loaded by the BUFx12f input, are slow enough (about 20 ps) that the threshold error became skew.
 
-The inverter is now 3 fins NMOS and 4 fins PMOS, whose threshold is within 2 mV of half the supply at typical and tracks it at the corners. The sum is now 100.2% to 100.6% over the corners.
+The inverter is now 3 fins NMOS and 4 fins PMOS, whose threshold is within 2 mV of half the supply at typical and tracks it at the corners. The sum is now 100.2% to 100.7% over the five corners (benches/cml_trim.sp, duty_outb_code8 plus duty_code8), which moves the trimmed duty by a third of a percent at most.
