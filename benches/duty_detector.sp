@@ -130,7 +130,7 @@ echo "filter_lag = $&filter_lag"
 echo "complement_error = $&complement_error"
 
 * check the duty measurement on the 51.3% hold
-let window = (t_start ge 170n) and (t_end le 180n)
+let window = (t_start ge 170n) and (t_end le 170n + 40*period)
 let share = mean(interval*window)
 let duty_check = (100*mean(high_clk*interval*window)/share - 100*mean(high_clkb*interval*window)/share)/2 + 50
 echo "duty_check = $&duty_check"

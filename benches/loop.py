@@ -91,7 +91,12 @@ def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
     lines += [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
     lines += ["", "* start near lock",
               f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}",
-              "" if "vco" in standins else ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4", "",
+              "" if "vco" in standins else ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4",
+              "* the divider's state nodes low, without which the operating point does not converge",
+              "" if "divider" in standins else (".ic v(xtop.xdivider.xprescaler.q1_bar)=0 v(xtop.xdivider.xprescaler.q2)=0 "
+                                                "v(xtop.xdivider.xprescaler.q3_bar)=0 v(xtop.xdivider.xprogram_counter.a)=0 "
+                                                "v(xtop.xdivider.xprogram_counter.b_bar)=0 v(xtop.xdivider.xswallow_counter.first_bar)=0 "
+                                                "v(xtop.xdivider.xswallow_counter.second)=0"), "",
               "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
               ".options method=trap klu rshunt=1e10",
               ".control",

@@ -4,4 +4,4 @@ With every transistor in slvt, the detector still drew 22 nA at typical with det
 
 Every current path was already opened, so this was off-state leakage. slvt leaks about two decades more than rvt, and the enable switches, the pull-up that parks the second stage and the output logic hold the full supply across an off device.
 
-The offset-divider switch, both enable switches, the park pull-up, the swap inverter and the output logic are now rvt. The swap pass gates stay slvt, because they must pass 0.35 V with only the supply on their gates. Off current at fast and hot is now about 15 nA.
+The offset-divider switch, both enable switches, the park pull-up, the swap inverter and the output logic are now rvt. The swap pass gates stay slvt, because they must pass 0.35 V with only the supply on their gates. Off current is now 9 nA to 19 nA over the five corners, the highest fast and hot at 0.665 V.
