@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/okegyratorsynth.toml
 
-.PHONY: all signoff results plots test sim-% clean
+.PHONY: all signoff results plots drift test sim-% clean
 
 all: signoff results
 
@@ -18,6 +18,11 @@ results:
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/okegyratorsynth/spec doc
+
+# frequency drift at a fixed band over temperature and supply, at each corner
+drift:
+	mkdir -p build
+	signoff sim $(CONFIG) drift --corner typical,slow,fast | tee build/drift.log
 
 test:
 	$(PYTHON) -m pytest -q tests

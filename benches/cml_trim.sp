@@ -14,9 +14,9 @@
 .include spice/junction.inc
 .include spice/cml_to_cmos.sp
 
-* Copy the kit cell into the run folder before the run:
-* python3 benches/extract_kit_cell.py BUFx12f_ASAP7_75t_R /tmp/okg/cml/BUFx12f_ASAP7_75t_R.sp
-.include /tmp/okg/cml/BUFx12f_ASAP7_75t_R.sp
+* Copy the kit cell into the build folder before the run:
+* python3 benches/extract_kit_cell.py BUFx12f_ASAP7_75t_R build/kit/BUFx12f_ASAP7_75t_R.sp
+.include build/kit/BUFx12f_ASAP7_75t_R.sp
 
 .options method=trap
 

@@ -35,12 +35,22 @@ def main():
         # the step to the neighbouring band, half of which the search can leave
         neighbours = [scan[other] for other in (band - 1, band + 1) if 0 <= other < 16]
         half_step = max(abs(np.log(other / scan[band])) for other in neighbours) / 2
-        drifts = []
+        drifts, stopped = [], []
         for temp in TEMPERATURES:
             for vdd in SUPPLIES:
-                moved = oscillator.frequencies(corner, folder, [(band, vdd / 2)], f"drift_{band}_{temp:g}C_{vdd:g}V", temp, vdd)[0]
+                moved = oscillator.frequencies(corner, folder, [(band, vdd / 2)], f"drift_{band}_{temp:g}C_{vdd:g}V", temp, vdd,
+                                               dead_ok=True)[0]
+                if np.isnan(moved):
+                    print(f"band {band} at {temp:g} C, {vdd:g} V: no oscillation")
+                    stopped.append((temp, vdd))
+                    continue
                 drifts.append(np.log(moved / centre))
                 print(f"band {band} at {temp:g} C, {vdd:g} V: {moved / 1e9:.4f} GHz ({100 * drifts[-1]:+.2f} %)")
+        if stopped:
+            # an oscillator that stops has no room left at all
+            print(f"band {band} stops at {stopped}, so its margin is counted as -100 %")
+            worst = min(worst, -1.0)
+            continue
         margin = measure.drift_margin(low, centre, high, half_step, drifts)
         print(f"band {band} for {target / 1e9:.2f} GHz: {low / 1e9:.4f} / {centre / 1e9:.4f} / {high / 1e9:.4f} GHz at "
               f"vctrl 0.15 / vmid / 0.55 V, half step {100 * half_step:.2f} %, drift {100 * min(drifts):+.2f} to "

@@ -9,10 +9,11 @@ project's junction geometry is added from nfin. Extraction comments ($X=...)
 are removed. The copy goes to OUTPUT and never into the project tree.
 """
 
+import os
 import re
 import sys
 
-KIT_NETLIST = "/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_NETLIST = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist", "asap7sc7p5t_28_R.sp")
 
 
 def cell_lines(netlist_text, cell):

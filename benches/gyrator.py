@@ -109,12 +109,17 @@ def main():
         admittance = 1 / impedance
         resonance = measure.crossings(frequency, admittance.imag, 0.0, "rise")
         if resonance.size == 0:
-            raise measure.MeasureError(f"band {band}: the cell shows no parallel resonance")
+            print(f"note: band {band}: the cell shows no parallel resonance, so it has no oscillation point")
+            continue
         resonance = float(resonance[0])
+        if np.interp(resonance, frequency, admittance.real) >= 0:
+            print(f"note: band {band}: the resistance at resonance is positive, so the pair does not start here")
+            continue
         turns_positive = measure.crossings(frequency, admittance.real, 0.0, "rise")
         turns_positive = turns_positive[turns_positive > resonance]
         if turns_positive.size == 0:
-            raise measure.MeasureError(f"band {band}: the resistance never turns positive above the resonance")
+            print(f"note: band {band}: the resistance stays negative up to {frequency[-1] / 1e9:.0f} GHz")
+            continue
 
         gm1, gm2 = point[("n1", "gm")], point[("n2", "gm")]
         node1 = sum(point[key] for key in NODE1) + 0.15e-15 * corner.wire_scale * corner.cscale

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. A second review of the plan added two cases (S1 and S2).
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. A second review of the plan added two cases (S1 and S2); both held when simulated.
 
 "Not yet run" marks a covering test that belongs to a part not built yet; such parts stand in ``signoff/pending``.
 
@@ -22,8 +22,8 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - R2
      - The band set misses 4.00 or 4.75 GHz at the corners, since frequency follows the resistor spread as well as the transistors.
      - Serious
-     - The tuning bench ran at all three corners before the gyrator cell was fixed. The cell's tank capacitance is an inverted MOS capacitor, so it does not follow cscale, and the bands are wide (15 to 25 % of their centre) so that steps of up to about 10 % keep 30 % overlap.
-     - Tuning bench rows range_low, range_high and band_overlap at typical, slow and fast.
+     - The tuning bench ran at all three corners while the gyrator cell was sized. The tank capacitance is an inverted MOS capacitor, so it does not follow cscale, and the bands are wide (8 to 25 % of their centre). Typical and fast now cover 4.00 to 4.75 GHz with 51 and 62 % overlap; slow tops out at 4.62 GHz and loses band 7, so R2 is still open at slow (first attempt of three).
+     - Tuning bench rows range_low, range_high and band_overlap at typical, slow and fast; slow listed as unmet.
    * - R3
      - Slow corner, vctrl = 0.55 V: UP at half of DN with a 52 ps reset pulse gives a 52 ps static phase error.
      - Serious
@@ -82,10 +82,10 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
    * - S1
      - The band is searched once at -40 C; the die then heats to 125 C and drifts by more than the band has left on one side, so vctrl leaves its range and the core loses its clock.
      - Serious
-     - Bands are wide, and the cell bias is a supply-fraction over resistor current that holds the drift at a fixed code small. See the datasheet for the drift bench and the margin left.
-     - Drift run of the tuning bench over temperature and supply (datasheet).
+     - Confirmed by the drift bench: at a fixed band the frequency moves by up to 17 %, and some bands stop at 125 C. No fix yet; the oscillator needs a bias that holds gm over temperature, and then bands wide enough for the drift.
+     - ``make drift`` (drift bench at each process corner over -40 to 125 C and 0.665 to 0.735 V); still open and listed.
    * - S2
      - Slow corner with N = 19 (or fast with N = 16): the end band reaches the target only at the end of its control range, so the search at vmid reports out of range though the range rows pass.
      - Serious
-     - Bands sized so that codes 0 and 15 at vmid come within half a step of 4.00 and 4.75 GHz at every corner.
-     - Tuning bench at vmid (datasheet) and the model's search for N = 16 and 19 at each corner: not yet run.
+     - Holds at slow: band 15 at vmid is 6.3 % below 4.75 GHz. Typical and fast reach both ends within half a step. The fix is the same bias change as R2 and S1.
+     - Tuning bench figures search_top_pct and search_bottom_pct at each corner; the model's search for N = 16 and 19 at each corner: not yet run.
