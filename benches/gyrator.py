@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -78,24 +77,6 @@ def resistor_values(corner):
     return values
 
 
-def fit_inductance(frequency, impedance, resonance):
-    """Fit G + jwC + 1/(R + jwL) to the cell admittance around its resonance."""
-    admittance = 1 / impedance
-    keep = (frequency > 0.3 * resonance) & (frequency < 1.5 * resonance)
-    omega = 2 * np.pi * frequency[keep]
-    target = admittance[keep]
-
-    def residual(parameters):
-        conductance, capacitance, resistance, inductance = parameters
-        model = conductance + 1j * omega * capacitance * 1e-15 + 1 / (resistance + 1j * omega * inductance * 1e-9)
-        error = (model - target) / np.abs(target)
-        return np.concatenate((error.real, error.imag))
-
-    start = (0.0, 10.0, 0.0, 1 / ((2 * np.pi * resonance) ** 2 * 10e-15) * 1e9)
-    result = least_squares(residual, start, x_scale=(1e-4, 10, 1e3, start[3]))
-    return result.x[3] * 1e-9
-
-
 def main():
     corner = spicerun.corner_from_environment()
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R"], corner.folder)
@@ -128,11 +109,11 @@ def main():
         feedback = segments_in_path(band, resistors)
         inductance = (node1 + node2 + feedback * node2 / output) / (gm1 * gm2)
         bound = math.sqrt(gm2 / (feedback * point[("n2", "cgs")] * point[("n1", "cgd")])) / (2 * math.pi)
-        fitted = fit_inductance(frequency, impedance, resonance)
+        _, fitted = measure.tank_from_susceptance(frequency, admittance.imag, resonance)
 
         print(f"band {band}: resonance {resonance / 1e9:.3f} GHz, Rf {feedback / 1e3:.1f} kOhm, gm1 {gm1 * 1e6:.0f} uS, "
               f"gm2 {gm2 * 1e6:.0f} uS, C1 {node1 * 1e15:.2f} fF, C2 {node2 * 1e15:.2f} fF, Ro {output / 1e3:.1f} kOhm")
-        print(f"band {band}: L fitted {fitted * 1e9:.1f} nH, L_eff {inductance * 1e9:.1f} nH; resistance positive above "
+        print(f"band {band}: L from the simulated susceptance {fitted * 1e9:.1f} nH, L_eff {inductance * 1e9:.1f} nH; resistance positive above "
               f"{turns_positive[0] / 1e9:.2f} GHz, bound {bound / 1e9:.2f} GHz")
         print(f"leff_ratio = {fitted / inductance:.4f}")
         print(f"fneg_ratio = {turns_positive[0] / bound:.4f}")

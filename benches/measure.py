@@ -142,6 +142,30 @@ def search_reach(middle, low_target, high_target):
     return 100 * bottom, 100 * top
 
 
+def tank_from_susceptance(frequency, susceptance, resonance, spread=1.25):
+    """Parallel C and L whose susceptance wC - 1/(wL) matches the simulated one.
+
+    The match is made at resonance/spread and resonance*spread, so both values
+    describe the cell near its oscillation point. Returns (capacitance, inductance).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != susceptance.shape or frequency.size < 2:
+        raise MeasureError("frequency and susceptance must be 1-D and of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(susceptance))) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise and every value must be finite")
+    low, high = resonance / spread, resonance * spread
+    if not (spread > 1 and frequency[0] <= low and high <= frequency[-1]):
+        raise MeasureError(f"the sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not hold {low:.3g} to {high:.3g} Hz")
+    omega_low, omega_high = 2 * np.pi * low, 2 * np.pi * high
+    b_low, b_high = np.interp(low, frequency, susceptance), np.interp(high, frequency, susceptance)
+    capacitance = (b_high * omega_high - b_low * omega_low) / (omega_high ** 2 - omega_low ** 2)
+    inverse = omega_low ** 2 * capacitance - b_low * omega_low
+    if capacitance <= 0 or inverse <= 0:
+        raise MeasureError("the susceptance does not look like a parallel tank near this frequency")
+    return float(capacitance), float(1 / inverse)
+
+
 def drift_margin(low, centre, high, half_step, drifts):
     """Control range left after drift, as a fraction of frequency.
 

@@ -2,6 +2,7 @@
 
 .subckt divider clk swallow0 swallow1 pre_clk fb_clk vdd vss
 
+* prescaler and counters
 Xprescaler clk mc pre_clk vdd vss prescaler
 Xswallow_counter pre_clk load swallow0 swallow1 mc vdd vss swallow_counter
 Xprogram_counter pre_clk load fb_clk vdd vss program_counter

@@ -169,6 +169,29 @@ def test_search_reach_refuses_garbled_bands(middle):
         measure.search_reach(middle, 4.00, 4.75)
 
 
+# tank from the susceptance
+
+def test_tank_of_a_known_parallel_lc():
+    capacitance, inductance = 20e-15, 60e-9
+    frequency = np.linspace(1e9, 20e9, 4001)
+    omega = 2 * np.pi * frequency
+    susceptance = omega * capacitance - 1 / (omega * inductance)
+    resonance = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    found_c, found_l = measure.tank_from_susceptance(frequency, susceptance, resonance)
+    assert found_c == pytest.approx(capacitance, rel=1e-3)
+    assert found_l == pytest.approx(inductance, rel=1e-3)
+
+
+def test_tank_refuses_a_capacitor_alone_and_a_short_sweep():
+    frequency = np.linspace(1e9, 20e9, 401)
+    with pytest.raises(MeasureError):
+        measure.tank_from_susceptance(frequency, -2 * np.pi * frequency * 20e-15, 5e9)
+    with pytest.raises(MeasureError):
+        measure.tank_from_susceptance(frequency, 2 * np.pi * frequency * 20e-15, 18e9)
+    with pytest.raises(MeasureError):
+        measure.tank_from_susceptance(frequency[::-1], 2 * np.pi * frequency * 20e-15, 5e9)
+
+
 # drift margin
 
 def test_drift_margin_of_a_known_band():
