@@ -3,15 +3,15 @@
 .subckt gyrator x tail load_bias vctrl band0 band1 band2 band3 ivco_ref enable vdd vss
 
 * reference mirrors
-Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} psej={junction_perimeter(20)} pdej={junction_perimeter(20)} ; half of ivco_ref, 0.5 uA a fin
+Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} psej={junction_perimeter(20)} pdej={junction_perimeter(20)} ; takes half of ivco_ref, 1.3 uA a fin
 Noff ivco_ref enable vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds every mirror off while disabled
-Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=46 asej={junction_area(46)} adej={junction_area(46)} psej={junction_perimeter(46)} pdej={junction_perimeter(46)} ; sets the tail's current density
-Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; reference of the tail legs
-Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 5 uA into the follower reference
-Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 0.6 uA a fin for the follower sink
+Ntail_feed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=46 asej={junction_area(46)} adej={junction_area(46)} psej={junction_perimeter(46)} pdej={junction_perimeter(46)} ; about 60 uA into the tail reference
+Ntail_mirror tail_mirror tail_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 7.6 uA a fin for the tail legs
+Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 13 uA into the follower reference
+Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 1.65 uA a fin for the follower sink
 
 * tail current, base and band legs
-Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=17 asej={junction_area(17)} adej={junction_area(17)} psej={junction_perimeter(17)} pdej={junction_perimeter(17)} ; band 0 current
+Ntail tail tail_mirror vss vss nmos_lvt l=40n nfin=17 asej={junction_area(17)} adej={junction_area(17)} psej={junction_perimeter(17)} pdej={junction_perimeter(17)} ; 130 uA at band 0
 Nleg0 leg0 tail_mirror vss vss nmos_lvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band bit 0 weight
 Nleg0_switch tail band0 leg0 vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; sized for 20 mV drop
 Nleg1 leg1 tail_mirror vss vss nmos_lvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band bit 1 weight
@@ -25,7 +25,7 @@ Nleg3_switch tail band3 leg3 vss nmos_lvt l=20n nfin=4 asej={junction_area(4)} a
 * N1 is the common-source transconductor from x to node1, N2 the follower back from node2 to x.
 N1 node1 x tail vss nmos_slvt l=40n nfin=137 asej={junction_area(137)} adej={junction_area(137)} psej={junction_perimeter(137)} pdej={junction_perimeter(137)} ; weak inversion, 2x length for node1's resistance
 N2 vdd node2 x vss nmos_slvt l=20n nfin=59 asej={junction_area(59)} adej={junction_area(59)} psej={junction_perimeter(59)} pdej={junction_perimeter(59)} ; follower, low Vgs for headroom
-Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; follower bias
+Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; 350 uA keeps the follower's output low-impedance
 Nload node1 load_bias vdd vdd pmos_slvt l=80n nfin=96 asej={junction_area(96)} adej={junction_area(96)} psej={junction_perimeter(96)} pdej={junction_perimeter(96)} ; node1 load, long for node1's resistance
 Ncap vss x vss vss nmos_slvt l=100n nfin=486 asej={junction_area(486)} adej={junction_area(486)} psej={junction_perimeter(486)} pdej={junction_perimeter(486)} ; tank capacitance, inverted, so it holds over corners
 

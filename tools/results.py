@@ -70,7 +70,8 @@ def table(limits, values, pending, run):
             else:
                 cells.append("pending" if name in pending else "not run")
         label = f"{name}{' (stretch)' if spec.get('stretch') else ''}"
-        lines.append(f"| {label} | {limit_text(spec)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} | {run}, bench {bench} |")
+        made = f"{run}, bench {bench}" if any((name, corner) in values for corner in CORNERS) else "not run yet"
+        lines.append(f"| {label} | {limit_text(spec)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} | {made} |")
     return "\n".join(lines)
 
 
@@ -80,13 +81,14 @@ def main():
     parser.add_argument("limits", help="the locked limits file")
     parser.add_argument("pending", help="signoff/pending")
     parser.add_argument("readme", help="README.md to rewrite")
+    parser.add_argument("--run", default="sign-off run", help="what made the values, such as 'CI run'")
     arguments = parser.parse_args()
     for path in (arguments.values, arguments.limits, arguments.pending, arguments.readme):
         if not Path(path).is_file():
             raise SystemExit(f"{path} is missing; run the sign-off first")
     limits = tomllib.loads(Path(arguments.limits).read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    run = f"sign-off run of {datetime.date.today().isoformat()} at {commit}"
+    run = f"{arguments.run} of {datetime.date.today().isoformat()} at {commit}"
     text = Path(arguments.readme).read_text()
     if START not in text or END not in text:
         raise SystemExit(f"{arguments.readme} has no results table markers")

@@ -16,9 +16,37 @@ The design is pre-layout: every block is a hand-written SPICE subcircuit of ASAP
 
 ## Results
 
-Each figure comes from the run named in its row. A figure of a transistor bench comes from the schematic netlists simulated with ngspice, with junction areas from the fin count and estimated wire loads (0.15 fF inside a block, 1 fF between blocks). "pending" means the row stands in `signoff/pending` with its reason; "not run" means no bench printed the figure in that run.
+Each figure comes from the run named in its row; the datasheet (`doc/datasheet.md`) gives the tuning curves, the lock transient, the drift over temperature and supply, and the CPU time of each bench. A figure of a transistor bench comes from the schematic netlists simulated with ngspice, with junction areas from the fin count and estimated wire loads (0.15 fF inside a block, 1 fF between blocks). "pending" means the row stands in `signoff/pending` with its reason; "not run" means no bench printed the figure in that run.
 
 <!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->
+| Row | Limit | Typical | Slow | Fast | From | Run |
+|---|---|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 2.68 | 2.306 | 2.991 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
+| range_high | at least 4.75 GHz | 5.603 | 4.621 | 6.523 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
+| band_overlap | at least 30 % | 51.47 | -100 | 61.55 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
+| jitter | at most 5.0 ps | pending | — | — | model estimate | not run yet |
+| jitter_stretch (stretch) | at most 3.5 ps | pending | — | — | model estimate | not run yet |
+| static_phase_error | at most 20 ps | pending | pending | pending | transistors | not run yet |
+| reference_spur | at most -32 dBc | — | pending | — | transistors | not run yet |
+| duty_cycle | 48 to 52 % | pending | pending | pending | transistors | not run yet |
+| duty_cycle_stretch (stretch) | 49 to 51 % | pending | pending | pending | transistors | not run yet |
+| duty_untrimmed (stretch) | reported | pending | pending | pending | transistors | not run yet |
+| bandwidth | 8 to 16 MHz | pending | pending | pending | model | not run yet |
+| phase_margin | at least 50 deg | pending | pending | pending | model | not run yet |
+| lock_time | at most 3.0 us | pending | pending | pending | model | not run yet |
+| lock_typical | at most 50 ps | 4.681 | — | — | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench loop |
+| lock_corners | at most 50 ps | pending | pending | pending | transistors | not run yet |
+| model_agreement | at most 20 % | pending | pending | pending | transistors | not run yet |
+| power | at most 13 mW | 1.574 | — | — | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench loop |
+| gyrator_inductance (stretch) | reported | 2.433 | 2.05 | 2.506 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench gyrator |
+| gyrator_negative_resistance (stretch) | reported | 0.1638 | 0.137 | 0.1832 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench gyrator |
+| logic_failures | at most 0 count | pending | — | — | logic | not run yet |
+| logic_cases | at least 6 count | pending | — | — | logic | not run yet |
+| logic_reset | at most 0 count | pending | — | — | logic | not run yet |
+| flow_route | at most 0 count | pending | — | — | layout flow | not run yet |
+| flow_antenna | at most 0 count | pending | — | — | layout flow | not run yet |
+| flow_setup | at least 0 ns | pending | — | — | layout flow | not run yet |
+| flow_hold | at least 0 ns | pending | — | — | layout flow | not run yet |
 <!-- end of results table -->
 
 ## Using the project
@@ -31,6 +59,8 @@ You need the tools of this machine's image on `PATH`: ngspice 45 with the BSIM-C
 | `make test` | Runs the project's own tests (pytest) |
 | `make` | Runs the whole sign-off and rewrites the results table above |
 | `make sim-BENCH` | Runs one bench at the typical corner, for example `make sim-tuning` |
+| `make drift` | Runs the drift bench at the three corners |
+| `make plots` | Redraws the datasheet's plots from the last sign-off run |
 
 On a fresh machine, `.ci/run` sets everything up; afterwards `make` and `make test` work in the environment it leaves in `build/venv` (`source build/venv/bin/activate`).
 
@@ -43,4 +73,4 @@ On a fresh machine, `.ci/run` sets everything up; afterwards `make` and `make te
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the project's own measurements and netlist rules |
 | `doc/` | Design review table, datasheet and notes on design failures |
-| `tools/` | The results-table writer |
+| `tools/` | The results-table and plot writers |

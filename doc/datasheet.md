@@ -29,7 +29,7 @@ Band bits short segments of the feedback resistor and add tail current. vctrl tu
 
 ### Tuning range
 
-From the tuning bench of the sign-off run named in the README (transistors, both converters as load):
+From the tuning bench of the CI run of 2026-12-21 at 6ebf868 (transistors, both converters as load):
 
 | Corner | Lowest (band 0, 0.15 V) | Highest (band 15, 0.55 V) | Smallest overlap | Band 0 and 15 at vmid |
 |---|---|---|---|---|
@@ -43,11 +43,11 @@ The slow corner misses range_high and band_overlap. At 125 C and 0.665 V the cel
 
 ### Drift at a fixed band
 
-`make drift` holds the band that the search picks for 4.00 and for 4.75 GHz and moves temperature over -40 to 125 C and supply over 0.665 to 0.735 V at each process corner. In a session run of the drift bench (transistors) the frequency moved by up to 17 % at the slow process, more than the band's control range leaves, and at 125 C some bands stop (band 13 at the typical process, band 6 at the fast process). The band set does not yet hold lock over temperature; `signoff/pending` carries this as frequency_drift.
+`make drift` holds the band that the search picks for 4.00 and for 4.75 GHz and moves temperature over -40 to 125 C and supply over 0.665 to 0.735 V at each process corner. In the drift run of 2026-12-21 (the drift bench through `signoff sim` on the circuit of 34cd628, transistors) the frequency moved by up to 17 % at the slow process, more than the band's control range leaves, and at 125 C some bands stop (band 13 at the typical process, band 6 at the fast process). The band set does not yet hold lock over temperature; `signoff/pending` carries this as frequency_drift.
 
 ## Closed loop
 
-The loop bench runs the whole transistor deck. It picks the band as the logic's search does (bits from the top at vmid, then the nearer of the last two codes), trims vctrl once in a free run with the PFD held in reset, then starts the reference 200 ps ahead of the feedback clock and runs 260 ns.
+From the loop bench of the same CI run (transistors). The loop bench runs the whole transistor deck. It picks the band as the logic's search does (bits from the top at vmid, then the nearer of the last two codes), trims vctrl once in a free run with the PFD held in reset, then starts the reference 200 ps ahead of the feedback clock and runs 260 ns.
 
 | Corner | Band | Lock error, last 20 cycles | Power in lock at 4.75 GHz |
 |---|---|---|---|
@@ -59,11 +59,12 @@ The loop bench runs the whole transistor deck. It picks the band as the logic's 
 
 ## Bench run time
 
-CPU time of each bench's ngspice runs, printed as "bench cpu seconds" in the CI log. The figures of the last CI run are kept in the README's results section; the session runs above used a faster build of ngspice, so CI takes about four to five times as long. The closed loop at typical takes about 30 minutes in CI, over the 20 minutes aimed for, so the two-run form of the specification is planned for the corners.
+CPU time of each bench's ngspice runs, printed as "bench cpu seconds" in the CI log of the CI run of 2026-12-21 at 6ebf868 (.ci/run on a clean clone, the stock ngspice 45, one thread a run). The whole CI run took 40 minutes of wall time on 8 cores.
 
-| Bench | What runs | Session CPU a corner |
-|---|---|---|
-| gyrator | 16 AC analyses of the cell pair | 33 s |
-| tuning | 16 runs of 5 control steps | 150 to 170 s |
-| loop | 5 band counts, control scan, 2 free runs, 260 ns closed loop | 365 to 370 s |
-| drift | 16 band counts and 14 runs over temperature and supply (make target) | about 250 s |
+| Bench | What runs | Typical | Slow | Fast |
+|---|---|---|---|---|
+| gyrator | 16 AC analyses of the cell pair | 40 s | 17 s (8 bands with no oscillation point) | 38 s |
+| tuning | 16 runs of 5 control steps | 522 s | 514 s | 596 s |
+| loop | band search, control scan, 2 free runs, 260 ns closed loop | 1592 s | stops after the search | 1698 s |
+
+The closed loop at typical takes 26.5 minutes, over the 20 minutes aimed for and under 30. The specification's two-run form (behavioural oscillator and dividers for the settling run, ten reference cycles on transistors started in lock) is planned for the corners, since each transistor loop run costs a core for close to half an hour. The drift bench is a make target, not part of CI.
