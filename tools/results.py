@@ -82,12 +82,13 @@ def main():
     parser.add_argument("pending", help="signoff/pending")
     parser.add_argument("readme", help="README.md to rewrite")
     parser.add_argument("--run", default="sign-off run", help="what made the values, such as 'CI run'")
+    parser.add_argument("--commit", help="the commit that the run checked out (default: HEAD)")
     arguments = parser.parse_args()
     for path in (arguments.values, arguments.limits, arguments.pending, arguments.readme):
         if not Path(path).is_file():
             raise SystemExit(f"{path} is missing; run the sign-off first")
     limits = tomllib.loads(Path(arguments.limits).read_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     run = f"{arguments.run} of {datetime.date.today().isoformat()} at {commit}"
     text = Path(arguments.readme).read_text()
     if START not in text or END not in text:

@@ -25,12 +25,12 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 | range_high | at least 4.75 GHz | 5.603 | 4.621 | 6.523 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
 | band_overlap | at least 30 % | 51.47 | -100 | 61.55 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
 | jitter | at most 5.0 ps | pending | — | — | model estimate | not run yet |
-| jitter_stretch (stretch) | at most 3.5 ps | pending | — | — | model estimate | not run yet |
+| jitter_stretch (stretch) | at most 3.5 ps | not run | — | — | model estimate | not run yet |
 | static_phase_error | at most 20 ps | pending | pending | pending | transistors | not run yet |
 | reference_spur | at most -32 dBc | — | pending | — | transistors | not run yet |
 | duty_cycle | 48 to 52 % | pending | pending | pending | transistors | not run yet |
-| duty_cycle_stretch (stretch) | 49 to 51 % | pending | pending | pending | transistors | not run yet |
-| duty_untrimmed (stretch) | reported | pending | pending | pending | transistors | not run yet |
+| duty_cycle_stretch (stretch) | 49 to 51 % | not run | not run | not run | transistors | not run yet |
+| duty_untrimmed (stretch) | reported | not run | not run | not run | transistors | not run yet |
 | bandwidth | 8 to 16 MHz | pending | pending | pending | model | not run yet |
 | phase_margin | at least 50 deg | pending | pending | pending | model | not run yet |
 | lock_time | at most 3.0 us | pending | pending | pending | model | not run yet |
