@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/okegyratorsynth.toml
 
-.PHONY: all signoff results plots drift test sim-% clean
+.PHONY: all signoff results plots drift test logic sim-% clean
 
 all: signoff results
 
@@ -26,6 +26,11 @@ drift:
 
 test:
 	$(PYTHON) -m pytest -q tests
+	tb/synth_check.sh
+
+# the control logic's bench around the typical models, without the sign-off
+logic:
+	$(PYTHON) tb/run_logic.py --folder build/logic
 
 # one bench at the typical corner, while working
 sim-%:

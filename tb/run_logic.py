@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Logic bench: every case around the typical block models, and the reset test."""
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import logic_sim  # noqa: E402
+from benches.spicerun import cpu_seconds  # noqa: E402
+
+ROOT = logic_sim.ROOT
+TYPICAL = ROOT / "tests" / "cases" / "model_typical.txt"
+RESET_TEST = ROOT / "tb" / "reset_test.sv"
+UNKNOWN_LINE = re.compile(r"^unknown_outputs (\d+)$", re.M)
+
+
+@dataclasses.dataclass
+class Case:
+    name: str
+    scenario: str
+    nsel: int
+    vary: object = None
+    plusargs: dict = dataclasses.field(default_factory=dict)
+
+
+# parameter variations
+
+def vmid_index(params):
+    """Index of vmid on the vctrl grid."""
+    grid = [params[f"vctrl_{index}"] for index in range(int(params["vctrl_points"]))]
+    for index, level in enumerate(grid):
+        if abs(level - params["vmid"]) < 1e-9:
+            return index
+    raise logic_sim.LogicSimError("vmid is not a point of the vctrl grid")
+
+
+def scale_bands(params, factor, gain=1.0):
+    """Every band's frequency times factor, and its gain around vmid times gain."""
+    varied = dict(params)
+    centre = vmid_index(params)
+    for band in range(16):
+        middle = params[f"vco_hz_{band}_{centre}"]
+        for index in range(int(params["vctrl_points"])):
+            own = params[f"vco_hz_{band}_{index}"]
+            varied[f"vco_hz_{band}_{index}"] = factor * middle * (1 + gain * (own / middle - 1))
+    return varied
+
+
+def band_at_vmid(params, band):
+    return params[f"vco_hz_{band}_{vmid_index(params)}"]
+
+
+def code_zero(params):
+    """Bands moved up so that N = 16 ends on code 0, 0.4 % above the target."""
+    return scale_bands(params, 4.0e9 * 1.004 / band_at_vmid(params, 0))
+
+
+def band_gap(params):
+    """Narrow bands, with the N = 18 target two counts below the band above it."""
+    narrow = scale_bands(params, 1.0, gain=0.5)
+    target = 4.5e9
+    above = next(band for band in range(16) if band_at_vmid(narrow, band) > target)
+    return scale_bands(narrow, (288 + 2) / 64e-9 / band_at_vmid(narrow, above))
+
+
+def dead_oscillator(params):
+    """No band oscillates anywhere."""
+    return {name: 0.0 if name.startswith("vco_hz_") else value for name, value in params.items()}
+
+
+def shift_duty(offset):
+    def vary(params):
+        varied = dict(params)
+        for code in range(16):
+            varied[f"duty_pct_{code}"] = params[f"duty_pct_{code}"] + offset
+        return varied
+    return vary
+
+
+CASES = [
+    Case("lock_n16", "lock", 0),
+    Case("lock_n17", "lock", 1),
+    Case("lock_n18", "lock", 2),
+    Case("lock_n19", "lock", 3),
+    Case("reference_high", "out_of_range", 3, plusargs={"ref_ns": 3.3333, "expect_error": 0}),
+    Case("reference_low", "out_of_range", 0, plusargs={"ref_ns": 6.25, "expect_error": 1}),
+    Case("no_oscillation", "out_of_range", 0, vary=dead_oscillator, plusargs={"expect_error": 5}),
+    Case("search_code_zero", "lock", 0, vary=code_zero),
+    Case("band_gap", "lock", 2, vary=band_gap),
+    Case("pclk_from_reference", "lock", 1, plusargs={"pclk_divide": 2}),
+    Case("stop_with_pclk", "ref_stop", 1, plusargs={"pclk_divide": 4}),
+    Case("stop_own_pclk", "ref_stop", 1),
+    Case("lost_lock", "lost_lock", 1),
+    Case("new_divide", "new_divide", 0),
+    Case("two_errors", "two_errors", 2),
+    Case("duty_above_range", "duty_range", 0, vary=shift_duty(12.0), plusargs={"expect_trim": 0}),
+    Case("duty_below_range", "duty_range", 0, vary=shift_duty(-10.0), plusargs={"expect_trim": 15}),
+    Case("frequency_error", "slow_drift", 0),
+    Case("registers", "registers", 1),
+]
+
+
+def run_case(case, params, folder):
+    """Failed checks of one case; a case that cannot run counts as one failure."""
+    try:
+        varied = case.vary(params) if case.vary else params
+        run = logic_sim.simulate(folder, case.name, varied, case.scenario, nsel=case.nsel, **case.plusargs)
+    except logic_sim.LogicSimError as error:
+        print(f"case {case.name}: could not run: {error}", flush=True)
+        return 1
+    for name, _, detail in run.failed:
+        print(f"  failed {name}: {detail}")
+    for line in run.model_errors:
+        print(f"  model assertion: {line}")
+    if not run.finished:
+        print(f"  the bench stopped before its end; see {run.log}")
+    if not run.checks:
+        print(f"  no check ran; see {run.log}")
+        return run.failures + 1
+    verdict = "pass" if run.failures == 0 else f"{run.failures} failures"
+    print(f"case {case.name}: {verdict} ({len(run.checks)} checks)", flush=True)
+    return run.failures
+
+
+def reset_test(folder):
+    """Unknown output bits in and after reset, from Icarus."""
+    program = Path(folder).resolve() / "reset_test.vvp"
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    print("running the reset test", flush=True)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, rtl), str(RESET_TEST)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise logic_sim.LogicSimError(f"iverilog failed on the reset test:\n{done.stdout}{done.stderr}")
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    (Path(folder) / "reset_test.log").write_text(done.stdout + done.stderr)
+    print(done.stdout.strip())
+    found = UNKNOWN_LINE.findall(done.stdout)
+    if done.returncode != 0 or len(found) != 1:
+        raise logic_sim.LogicSimError("the reset test printed no count of unknown outputs")
+    return int(found[0])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/work/logic/bench"))
+    parser.add_argument("--case", action="append", help="run only these cases")
+    options = parser.parse_args(arguments)
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    params = logic_sim.read_params(TYPICAL)
+    chosen = [case for case in CASES if not options.case or case.name in options.case]
+    if not chosen:
+        print(f"no case named {options.case}")
+        return 1
+
+    failures = sum(run_case(case, params, folder) for case in chosen)
+    unknown = reset_test(folder)
+
+    print(f"cases = {len(chosen)}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"bench cpu seconds: {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

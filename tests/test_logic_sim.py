@@ -1,0 +1,207 @@
+"""Known-answer tests of the logic bench's measurements and parameter files."""
+
+import math
+import shutil
+import subprocess
+
+import pytest
+
+from benches import logic_sim
+from benches.logic_sim import LogicSimError
+from tb import run_logic
+
+TRACE = [(0.0, "locked", "0"), (0.0, "clk_en", "0"), (24.0, "reset", "1"), (1558.0, "state", "3"),
+         (1822.0, "locked", "1"), (1822.0, "vctrl", "0.3360"), (2146.0, "clk_en", "1")]
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus is not on PATH")
+
+
+# lock and gate times from a trace
+
+def test_lock_time_counts_from_the_reset_release():
+    assert logic_sim.lock_time_us(TRACE) == pytest.approx(1.798, abs=1e-9)
+
+
+def test_gate_time_counts_from_the_reset_release():
+    assert logic_sim.gate_open_us(TRACE) == pytest.approx(2.122, abs=1e-9)
+
+
+def test_lock_before_the_reset_is_not_counted():
+    trace = [(10.0, "locked", "1"), (24.0, "reset", "1"), (30.0, "locked", "0"), (1024.0, "locked", "1")]
+    assert logic_sim.lock_time_us(trace) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("trace", [
+    [(1822.0, "locked", "1")],
+    [(24.0, "reset", "1"), (1822.0, "locked", "0")],
+    [(1822.0, "locked", "1"), (2000.0, "reset", "1")],
+    [],
+])
+def test_lock_time_needs_a_reset_and_a_lock_after_it(trace):
+    with pytest.raises(LogicSimError):
+        logic_sim.lock_time_us(trace)
+
+
+def test_last_value_before_a_time():
+    trace = [(0.0, "band", "8"), (100.0, "band", "4"), (200.0, "band", "6")]
+    assert logic_sim.last_value(trace, "band", 150.0) == "4"
+    assert logic_sim.last_value(trace, "band") == "6"
+    with pytest.raises(LogicSimError):
+        logic_sim.last_value(trace, "trim")
+
+
+# phase error after the step
+
+def test_phase_error_is_reference_minus_feedback():
+    reference = [4.0 * cycle + 0.2 for cycle in range(40)]
+    feedback = [4.0 * cycle for cycle in range(40)]
+    errors = logic_sim.phase_errors_ps(reference, feedback)
+    assert len(errors) == logic_sim.STEP_CYCLES
+    assert errors[0] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_phase_error_sign_follows_the_later_edge():
+    reference = [4.0 * cycle for cycle in range(40)]
+    feedback = [4.0 * cycle + 0.05 for cycle in range(40)]
+    assert logic_sim.phase_errors_ps(reference, feedback)[5] == pytest.approx(-50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([4.0 * cycle for cycle in range(10)], [4.0 * cycle for cycle in range(40)]),
+    ([4.0 * cycle for cycle in range(40)], [1.0]),
+    ([4.0 * cycle for cycle in range(40)], [8.0, 4.0, 12.0]),
+])
+def test_phase_error_refuses_short_or_unordered_edges(reference, feedback):
+    with pytest.raises(LogicSimError):
+        logic_sim.phase_errors_ps(reference, feedback)
+
+
+# bench output
+
+def test_parse_counts_failed_checks_and_model_errors():
+    text = "\n".join(["check lock_band pass band 8", "check lock_vctrl FAIL vctrl 0.51 V",
+                      "ERROR: model/vco_model.sv:38: vco_model: band is unknown while enabled",
+                      "trace 24.000 reset 1", "sample 128.000 0.35000 4.000000e+09", "bench done"])
+    run = logic_sim.parse(text)
+    assert [name for name, _, _ in run.failed] == ["lock_vctrl"]
+    assert run.failures == 2
+    assert run.samples == [(128.0, 0.35, 4.0e9)]
+
+
+def test_parse_counts_a_run_that_stopped_early():
+    run = logic_sim.parse("check lock_band pass band 8\n")
+    assert run.failures == 1
+
+
+@pytest.mark.parametrize("line", ["check lock_band maybe", "trace 24.0 reset", "sample 1.0 0.35", "edge ref x"])
+def test_parse_refuses_a_garbled_line(line):
+    with pytest.raises(LogicSimError):
+        logic_sim.parse(line + "\nbench done\n")
+
+
+# parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    params = {"vdd": 0.7, "vco_hz_3_2": 4.2e9, "filter_c2_farad": 9.8e-14}
+    path = logic_sim.write_params(params, tmp_path / "params.txt")
+    assert logic_sim.read_params(path) == params
+
+
+@pytest.mark.parametrize("text", ["vdd 0.7 V\n", "vdd\n", "vdd 0.7\nvdd 0.7\n", "vdd abc\n", "two words 0.7\n"])
+def test_parameter_file_refuses_a_garbled_line(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text("# typical\n" + text)
+    with pytest.raises(LogicSimError):
+        logic_sim.read_params(path)
+
+
+def test_parameter_file_must_exist(tmp_path):
+    with pytest.raises(LogicSimError):
+        logic_sim.read_params(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.7"])
+def test_parameter_values_must_be_finite_numbers(tmp_path, value):
+    with pytest.raises(LogicSimError):
+        logic_sim.write_params({"vdd": value}, tmp_path / "params.txt")
+
+
+def test_typical_file_is_what_its_generator_writes():
+    from tb import typical_params
+    assert logic_sim.read_params(run_logic.TYPICAL) == pytest.approx(typical_params.parameters(), rel=1e-5)
+
+
+# case variations
+
+def test_code_zero_puts_band_zero_0p4_percent_above_16_n():
+    varied = run_logic.code_zero(logic_sim.read_params(run_logic.TYPICAL))
+    assert run_logic.band_at_vmid(varied, 0) * 64e-9 == pytest.approx(256 * 1.004, abs=1e-6)
+
+
+def test_band_gap_puts_the_band_above_two_counts_over_the_target():
+    typical = logic_sim.read_params(run_logic.TYPICAL)
+    varied = run_logic.band_gap(typical)
+    counts = [run_logic.band_at_vmid(varied, band) * 64e-9 for band in range(16)]
+    above = next(band for band, count in enumerate(counts) if count > 288)
+    assert counts[above] == pytest.approx(290.0, abs=0.01)
+    assert counts[above - 1] < 288 * 0.97
+    centre = run_logic.vmid_index(typical)
+    assert varied["vco_hz_5_4"] / varied[f"vco_hz_5_{centre}"] - 1 == pytest.approx(
+        (typical["vco_hz_5_4"] / typical[f"vco_hz_5_{centre}"] - 1) / 2, rel=1e-9)
+
+
+# the model parameter loader in SystemVerilog
+
+LOADER_TOP = """`timescale 1ns / 1fs
+module loader_top;
+  import model_params::*;
+  initial begin
+    $display("vdd %0.3f band 3 at 0.30 V %0.4e", get("vdd"), lookup(VCO, 3, 0.30));
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def loader(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loader")
+    (folder / "top.sv").write_text(LOADER_TOP)
+    program = folder / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic_sim.ROOT / "model" / "model_params.sv"),
+                    str(folder / "top.sv")], check=True)
+    return program
+
+
+def load(program, lines, folder):
+    path = folder / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return subprocess.run(["vvp", "-n", str(program), f"+params={path}"], capture_output=True, text=True)
+
+
+@needs_icarus
+def test_loader_interpolates_the_table(loader, tmp_path):
+    lines = [f"{name} {value!r}" for name, value in logic_sim.read_params(run_logic.TYPICAL).items()]
+    done = load(loader, lines, tmp_path)
+    assert done.returncode == 0, done.stdout
+    typical = logic_sim.read_params(run_logic.TYPICAL)
+    expected = (typical["vco_hz_3_1"] + typical["vco_hz_3_2"]) / 2
+    assert f"band 3 at 0.30 V {expected:.4e}" in done.stdout
+
+
+@needs_icarus
+@pytest.mark.parametrize("change", ["missing", "garbled", "unknown", "repeated"])
+def test_loader_stops_on_a_bad_file(loader, tmp_path, change):
+    lines = [f"{name} {value!r}" for name, value in logic_sim.read_params(run_logic.TYPICAL).items()]
+    if change == "missing":
+        lines = [line for line in lines if not line.startswith("pfd_reset_ps ")]
+    elif change == "garbled":
+        lines.append("gate_delay_ps fifteen")
+    elif change == "unknown":
+        lines.append("vco_gain 1.0")
+    else:
+        lines.append(lines[5])
+    done = load(loader, lines, tmp_path)
+    assert done.returncode != 0
+    assert "model parameters" in done.stdout
