@@ -9,17 +9,18 @@ Rreference vdd reference_source {5.5k*rscale}
 Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; 0.83 uA a fin at 10 uA
 
 * band legs
-* Each leg runs at the reference density and carries its resistor scaled by
-* 12/nfin. Sink current = 10 uA*(29 + code)/12, Icp = 32/15 of that.
-Rbase vdd base_source {2.276k*rscale}
+* Every fin of a leg adds 1.78 uA to Icp, so Icp = 1.78 uA*(29 + code) with
+* the present weights. To reweight a code, change a leg's fins and the divisor
+* of its resistor together, which keeps the leg at the reference density.
+Rbase vdd base_source {66k/29*rscale}
 Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=29 asej={junction_area(29)} adej={junction_area(29)} psej={junction_perimeter(29)} pdej={junction_perimeter(29)} ; sets Ibase, 51.6 uA
-Rleg0 vdd leg0_source {66k*rscale}
+Rleg0 vdd leg0_source {66k/1*rscale}
 Nleg0 leg0 icp_ref leg0_source vdd pmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band0, one step of 1.78 uA
-Rleg1 vdd leg1_source {33k*rscale}
+Rleg1 vdd leg1_source {66k/2*rscale}
 Nleg1 leg1 icp_ref leg1_source vdd pmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band1, two steps
-Rleg2 vdd leg2_source {16.5k*rscale}
+Rleg2 vdd leg2_source {66k/4*rscale}
 Nleg2 leg2 icp_ref leg2_source vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band2, four steps
-Rleg3 vdd leg3_source {8.25k*rscale}
+Rleg3 vdd leg3_source {66k/8*rscale}
 Nleg3 leg3 icp_ref leg3_source vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; band3, eight steps
 Nswitch0 leg0 band0 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 0.83 uA
 Nswitch1 leg1 band1 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 1.7 uA

@@ -1,0 +1,61 @@
+"""The pump bench's figures on a synthetic lock run with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import pump
+
+VDD = 0.7
+ICP = 65e-6
+RESET = 30e-12
+
+
+def synthetic_run(lead_charge, ripple=0.0):
+    """A run of the bench's schedule: ideal edges, a pump of ICP and a fixed extra charge each cycle."""
+    reference, feedback, _ = pump.schedule()
+    time = np.arange(0, reference[-1] + pump.PERIOD, 0.5e-12)
+    table = {"time": time}
+
+    def pulses(starts, ends, edge=10e-12):
+        wave = np.zeros_like(time)
+        for start, end in zip(starts, ends):
+            wave += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - end) / edge + 0.5, 0, 1)
+        return VDD * wave
+
+    clear = np.maximum(reference, feedback) + RESET
+    table["ref_in"] = pulses(reference, reference + pump.PERIOD / 2)
+    table["fb_clk"] = pulses(feedback, feedback + pump.PERIOD / 2)
+    table["up"] = pulses(reference, clear)
+    table["dn"] = pulses(feedback, clear)
+    table["upb"] = VDD - table["up"]
+    table["dnb"] = VDD - table["dn"]
+    steps = ICP * (feedback - reference) + lead_charge
+    charge = np.zeros_like(time)
+    for when, step in zip(clear, steps):
+        charge[time >= when] += step
+    table["charge"] = 2.84e-12 * 0.35 + charge
+    table["vctrl"] = 0.35 + charge / 2.84e-12 + ripple * np.cos(2 * np.pi * pump.REFERENCE * time)
+    table["dummy"] = table["vctrl"] + 2e-3
+    return table
+
+
+def test_static_phase_of_a_known_extra_charge():
+    # 0.195 fC of extra UP charge a cycle is cancelled with the feedback edge 3 ps early
+    found = pump.lock_figures(synthetic_run(0.195e-15), VDD)
+    assert found["phase"] == pytest.approx(-3e-12, abs=0.05e-12)
+    found = pump.lock_figures(synthetic_run(-0.195e-15), VDD)
+    assert found["phase"] == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_reset_pulse_skew_and_buffer_offset():
+    found = pump.lock_figures(synthetic_run(0.0), VDD)
+    assert found["reset"] == pytest.approx(RESET, abs=1e-12)
+    assert found["skew"] == pytest.approx(0.0, abs=1e-12)
+    assert found["swing"] == pytest.approx(1.0)
+    assert found["buffer"] == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_ripple_at_the_lock_point():
+    # the staircase of each offset cancels at the lock point, leaving the 0.5 mV ripple
+    found = pump.lock_figures(synthetic_run(0.1e-15, ripple=0.5e-3), VDD)
+    assert abs(found["ripple"]) == pytest.approx(0.5e-3, rel=0.02)
