@@ -12,8 +12,9 @@ from pathlib import Path
 START = "<!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORNERS = ("typical", "slow", "fast")
-SOURCES = {"tuning": "transistors", "gyrator": "transistors", "loop": "transistors", "pump": "transistors",
-           "buffer": "transistors", "noise": "model estimate", "model": "model", "logic": "logic", "flow": "layout flow"}
+SOURCES = {"tuning": "schematic", "gyrator": "schematic", "drift": "schematic", "gate": "schematic", "loop": "schematic",
+           "pump": "schematic", "buffer": "schematic", "noise": "model estimate", "model": "model", "logic": "logic",
+           "flow": "layout flow"}
 
 
 def read_values(path):
@@ -23,8 +24,26 @@ def read_values(path):
         raise SystemExit(f"{path}: columns row, where and value expected, found {sorted(rows[0])}")
     values = {}
     for row in rows:
-        values.setdefault((row["row"], row["where"]), row["value"])
+        values.setdefault((row["row"], row["where"]), []).append(row["value"])
     return values
+
+
+def worst(spec, texts):
+    """The value that the row judges: the largest against a max, the smallest against a min."""
+    numbers = []
+    for text in texts:
+        try:
+            numbers.append(float(text))
+        except ValueError:
+            return text
+    if "min" in spec and "max" in spec:
+        centre = (spec["min"] + spec["max"]) / 2
+        return max(numbers, key=lambda value: abs(value - centre))
+    if "max" in spec:
+        return max(numbers)
+    if "min" in spec:
+        return min(numbers)
+    return numbers[0]
 
 
 def read_pending(path):
@@ -48,11 +67,9 @@ def limit_text(spec):
     return "reported"
 
 
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return text
+def number(value):
+    if isinstance(value, str):
+        return value
     return f"{value:.4g}"
 
 
@@ -66,7 +83,7 @@ def table(limits, values, pending, run):
             if spec.get("corners") and corner not in spec["corners"]:
                 cells.append("—")
             elif (name, corner) in values:
-                cells.append(number(values[(name, corner)]))
+                cells.append(number(worst(spec, values[(name, corner)])))
             else:
                 cells.append("pending" if name in pending else "not run")
         label = f"{name}{' (stretch)' if spec.get('stretch') else ''}"
@@ -79,6 +96,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of the sign-off run")
     parser.add_argument("limits", help="the locked limits file")
+    parser.add_argument("--project", default="signoff/okegyratorsynth.toml", help="the configuration with the project's own rows")
     parser.add_argument("pending", help="signoff/pending")
     parser.add_argument("readme", help="README.md to rewrite")
     parser.add_argument("--run", default="sign-off run", help="what made the values, such as 'CI run'")
@@ -88,6 +106,8 @@ def main():
         if not Path(path).is_file():
             raise SystemExit(f"{path} is missing; run the sign-off first")
     limits = tomllib.loads(Path(arguments.limits).read_text())
+    own = tomllib.loads(Path(arguments.project).read_text()).get("spec", [])
+    limits["spec"] = limits["spec"] + own
     commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     run = f"{arguments.run} of {datetime.date.today().isoformat()} at {commit}"
     text = Path(arguments.readme).read_text()
