@@ -1,174 +1,158 @@
-"""Closed loop on transistors: band, N and vctrl preset near lock, then a 200 ps phase step."""
+"""Transistor loop deck"""
 
-import argparse
-import sys
-from pathlib import Path
+import dataclasses
+import re
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from benches import measure, oscillator, spicerun  # noqa: E402
+from benches import measure, spicerun
 
 REFERENCE = 250e6
-RATIO = 19
-TARGET = RATIO * REFERENCE
 PHASE_STEP = 200e-12
-SETTLE_RUN = 260e-9       # closed-loop time after the step
+FREE_RUN = 24e-9          # oscillator start and divider edges before the loop closes
+SETTLE = 150e-9           # from the loop closing to the step in lock
+AFTER_STEP = 40           # reference cycles recorded after the step
 LOCK_CYCLES = 20
-STANDINS = {"vco": "vco_standin", "divider": "divider_standin", "pfd": "pfd_standin", "charge_pump": "charge_pump_standin"}
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
+RESULT_LINE = re.compile(r"^(release_time|step_time|free_period) = (\S+)\s*$", re.M)
 
 
-def operating_point(corner, folder):
-    """Band as the band search picks it at mid-control, vctrl for the target and the gain there.
-
-    The search sets the band bits from the top, keeps a bit while the count is at or
-    below the target, and then takes the nearer of the last code kept and the next one.
-    """
-    middle = corner.vdd / 2
-    counted = {}
-
-    def count(band):
-        if band not in counted:
-            counted[band] = oscillator.frequencies(corner, folder, [(band, middle)], "band_search")[0]
-        return counted[band]
-
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if count(band | bit) <= TARGET:
-            band |= bit
-    nearest = [band] + [band + 1] * (band < 15)
-    band = min(nearest, key=lambda code: abs(count(code) - TARGET))
-    print("band search at vmid (GHz): " + " ".join(f"{code}:{value / 1e9:.3f}" for code, value in sorted(counted.items())))
-    controls = np.linspace(0.15, 0.55, 5)
-    curve = oscillator.frequencies(corner, folder, [(band, float(control)) for control in controls], "control_scan")
-    print(f"band {band} control scan (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in curve))
-    if not (curve.min() <= TARGET <= curve.max()):
-        raise measure.MeasureError(f"band {band} spans {curve.min() / 1e9:.3f} to {curve.max() / 1e9:.3f} GHz, not {TARGET / 1e9} GHz")
-    order = np.argsort(curve)
-    control = float(np.interp(TARGET, curve[order], controls[order]))
-    gain = float(np.interp(control, (controls[:-1] + controls[1:]) / 2, np.diff(curve) / np.diff(controls)))
-    print(f"preset: band {band}, vctrl {control:.4f} V, gain {gain / 1e9:.2f} GHz/V")
-    return band, control, gain
+def top_ports():
+    """Port names of the analog top, in order."""
+    text = (spicerun.ROOT / "spice" / "okegyratorsynth.sp").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"^\.subckt\s+okegyratorsynth\s+(.*)$", joined, re.M | re.I)
+    if not found:
+        raise measure.MeasureError("spice/okegyratorsynth.sp has no .subckt okegyratorsynth line")
+    return found.group(1).split()
 
 
-def loop_deck(corner, kit, band, control, reference_start, stop, standins=()):
-    """The analog top with its stimulus; the reference starts toggling at reference_start."""
-    vdd = corner.vdd
-    composing = [name for name in ("vco.sp", "divider.sp") if name[:-3] not in standins] + ["okegyratorsynth.sp"]
-    top = (spicerun.ROOT / "spice" / "okegyratorsynth.sp").read_text()
-    extra = []
-    for block in standins:
-        top = top.replace(f" {block}\n", f" {STANDINS[block]}\n")
-        extra.append(f'.include "{spicerun.ROOT / "benches" / "standins" / (STANDINS[block] + ".sp")}"')
-    if standins:
-        (corner.folder / "top_with_standins.sp").write_text(top)
-        composing = composing[:-1]
-        extra.append(f'.include "{corner.folder / "top_with_standins.sp"}"')
+def static_codes(band, ratio):
+    """Level of every static input while the loop runs."""
+    swallow = ratio - 16
+    if not (0 <= band <= 15 and 0 <= swallow <= 3):
+        raise measure.MeasureError(f"band {band} or N = {ratio} is outside the codes of the top")
     codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    codes |= {"swallow0": 1, "swallow1": 1, "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,
-              "enable": 1, "preset": 0, "det_en": 1, "det_swap": 0}
-    enable_time = reference_start - 1e-9
-    ports = ("ref_in clk_out pre_clk duty_hi band0 band1 band2 band3 swallow0 swallow1 trim0 trim1 trim2 trim3 "
-             "enable preset pfd_en det_en det_swap vdd 0")
-    lines = [f"* closed loop at {corner.name}", spicerun.includes(corner, *composing), *extra, f'.include "{kit}"', "",
+    codes |= {f"swallow{bit}": (swallow >> bit) & 1 for bit in range(2)}
+    codes |= {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1, "enable": 1, "preset": 0, "det_en": 1, "det_zero": 0,
+              "clk_en": 1}
+    return codes
+
+
+@dataclasses.dataclass
+class Plan:
+    """Times of the run; the loop closes and the step falls on reference edges found while it runs."""
+
+    free_run: float = FREE_RUN
+    settle: float = SETTLE
+    after_step: int = AFTER_STEP
+
+    @property
+    def stop(self):
+        # the release waits up to three feedback periods past the free run
+        return self.free_run + 3 / REFERENCE + self.settle + (self.after_step + 1) / REFERENCE
+
+
+def deck(corner, kit, band, ratio, control, plan=None):
+    """The analog top on transistors, with band, N and vctrl preset and the PFD held until the loop closes.
+
+    The run stops after the free run, places the reference edge PHASE_STEP
+    behind a coming feedback edge, releases the PFD and runs on. It stops
+    again in lock, delays the reference by PHASE_STEP and records the response.
+    """
+    plan = plan or Plan()
+    vdd = corner.vdd
+    level = vdd / 2
+    period = 1 / REFERENCE
+    codes = static_codes(band, ratio)
+    ports = top_ports()
+    expected = set(codes) | {"ref_in", "pfd_en", "clk_out", "pre_clk", "duty_hi", "vdd", "vss"}
+    if set(ports) != expected:
+        raise measure.MeasureError(f"the top's ports {sorted(set(ports) ^ expected)} do not match the loop deck")
+    nets = ["0" if port == "vss" else port for port in ports]
+    pulse = f"{vdd} 0 {{}} 20p 20p {0.5 * period - 20e-12:.6g} {period:.6g}"
+    lines = [f"* closed loop at {corner.name}, band {band}, N = {ratio}",
+             spicerun.includes(corner, "vco.sp", "divider.sp", "okegyratorsynth.sp"), f'.include "{kit}"', "",
              "* supplies, the block's own and the bench's",
              f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             "* the synthesizer", f"xtop {ports} okegyratorsynth", "",
-             "* output load",
+             "* the synthesizer", f"xtop {' '.join(nets)} okegyratorsynth", "",
+             "* loads: the output buffer, and the logic's counter on pre_clk",
              "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
-             "Cload clk_out 0 1f",
-             "Cload_pre pre_clk 0 1f", "",
-             "* reference through a kit inverter; its source is the complement",
-             f"vreference reference_in 0 pulse({vdd} 0 {reference_start - 10e-12:.6g} 20p 20p {0.5 / REFERENCE - 20e-12:.6g} {1 / REFERENCE:.6g})",
+             "Cload clk_out 0 1f", "Cload_pre pre_clk 0 1f", "Cload_duty duty_hi 0 1f", "",
+             "* reference through a kit inverter, from its complement, moved while the run stops",
+             f"vreference reference_in 0 pulse({pulse.format('1n')})",
              "xreference 0 vddb reference_in ref_in INVx2_ASAP7_75t_R", "",
-             "* PFD release",
-             f"venable_pfd pfd_en_in 0 pwl(0 {vdd} {enable_time:.6g} {vdd} {enable_time + 20e-12:.6g} 0)",
+             "* PFD release, set while the run stops",
+             f"venable_pfd pfd_en_in 0 pwl(0 {vdd} 1 {vdd})",
              "xpfd_en 0 vddb pfd_en_in pfd_en INVx2_ASAP7_75t_R", "",
              "* static codes from kit inverters",
              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
     lines += [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
-    lines += ["", "* start near lock",
+    lines += ["", "* start near lock: vctrl and the filter's zero node preset, the pair off balance",
               f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}",
-              "" if "vco" in standins else ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4",
+              ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4",
               "* the divider's state nodes low, without which the operating point does not converge",
-              "" if "divider" in standins else (".ic v(xtop.xdivider.xprescaler.q1_bar)=0 v(xtop.xdivider.xprescaler.q2)=0 "
-                                                "v(xtop.xdivider.xprescaler.q3_bar)=0 v(xtop.xdivider.xprogram_counter.a)=0 "
-                                                "v(xtop.xdivider.xprogram_counter.b_bar)=0 v(xtop.xdivider.xswallow_counter.first_bar)=0 "
-                                                "v(xtop.xdivider.xswallow_counter.second)=0"), "",
+              ".ic v(xtop.xdivider.xprescaler.q1_bar)=0 v(xtop.xdivider.xprescaler.q2)=0 v(xtop.xdivider.xprescaler.q3_bar)=0",
+              ".ic v(xtop.xdivider.xprogram_counter.a)=0 v(xtop.xdivider.xprogram_counter.b_bar)=0",
+              ".ic v(xtop.xdivider.xswallow_counter.first_bar)=0 v(xtop.xdivider.xswallow_counter.second)=0",
+              "* and the clock gate's synchroniser cleared, for the same reason",
+              ".ic v(xtop.xgate.second_q)=0 v(xtop.xgate.enable)=0 v(xtop.xgate.first_precharge)=0", "",
               "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
               ".options method=trap klu rshunt=1e10",
               ".control",
-              "save ref_in xtop.fb_clk xtop.vctrl i(vsupply)",
-              f"tran 4p {stop:.6g}",
-              "wrdata loop.txt v(ref_in) v(xtop.fb_clk) v(xtop.vctrl) i(vsupply)",
+              "save ref_in xtop.fb_clk xtop.vctrl clk_out i(vsupply)",
+              f"stop when time > {plan.free_run:.6g}",
+              f"tran 4p {plan.stop:.6g}", "",
+              "* feedback period and phase from the free run, and the inverter's delay on the reference",
+              f"meas tran fb_last when v(xtop.fb_clk)={level} rise=last",
+              f"meas tran fb_first when v(xtop.fb_clk)={level} rise=1 td={plan.free_run - 14e-9:.6g}",
+              f"meas tran ref_last when v(ref_in)={level} rise=last",
+              f"let cycles = floor((fb_last - fb_first)/{period:.6g} + 0.5)",
+              "let free_period = (fb_last - fb_first)/cycles",
+              f"let lag = ref_last - 1n - {period:.6g}*floor((ref_last - 1n)/{period:.6g})", "",
+              "* close the loop with the reference PHASE_STEP behind the third feedback edge to come",
+              f"let release_time = fb_last + 3*free_period + {PHASE_STEP:.6g}",
+              "let delay = release_time - lag",
+              "let enable_time = release_time - 1n",
+              "let enable_end = enable_time + 20p",
+              f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]",
+              f"alter @venable_pfd[pwl] = [ 0 {vdd} $&enable_time {vdd} $&enable_end 0 1 0 ]", "",
+              "* stop again in lock, in the reference's low phase",
+              f"let step_time = release_time + {period:.6g}*floor({plan.settle:.6g}/{period:.6g}) + 3n",
+              "delete all",
+              "stop when time > $&step_time",
+              "resume", "",
+              "* delay the reference by PHASE_STEP",
+              f"let delay = delay + {PHASE_STEP:.6g}",
+              f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]",
+              "delete all",
+              "resume", "",
+              "echo \"free_period = $&free_period\"",
+              "echo \"release_time = $&release_time\"",
+              "echo \"step_time = $&step_time\"",
+              "wrdata loop.txt v(ref_in) v(xtop.fb_clk) v(xtop.vctrl) i(vsupply) v(clk_out)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
-    arguments = parser.parse_args()
-    standins = [name for name in arguments.standin.split(",") if name]
-    unknown = set(standins) - set(STANDINS)
-    if unknown:
-        parser.error(f"no stand-in for {', '.join(sorted(unknown))}")
-
-    corner = spicerun.corner_from_environment()
-    folder = corner.folder
-    kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    if "vco" in standins:
-        band, control, gain = 7, 0.35, 2e9
-        print("behavioural oscillator: preset band 7 and its centre, 0.35 V")
-    else:
-        band, control, gain = operating_point(corner, folder)
-
-    # find where the feedback edges fall with the PFD held in reset, and trim vctrl once
-    # so that the free-running feedback clock sits on the reference frequency
-    first = 24e-9
-    for attempt in range(2):
-        text = loop_deck(corner, kit, band, control, first + 100e-9, first, standins)
-        spicerun.run(text, f"free_run{attempt}", folder)
-        free = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply"])
-        feedback = measure.crossings(free["time"], free["fb_clk"], corner.vdd / 2, "rise")
-        late = feedback[feedback > first - 9e-9]
-        if late.size < 2:
-            raise measure.MeasureError(f"the divider gave {feedback.size} feedback edges in {first * 1e9:.0f} ns")
-        period = float(np.diff(late).mean())
-        print(f"free-running feedback period {period * 1e9:.4f} ns ({RATIO / period / 1e9:.4f} GHz at the VCO) at vctrl {control:.4f} V")
-        if attempt == 0:
-            control += (TARGET - RATIO / period) / gain
-            print(f"vctrl trimmed to {control:.4f} V")
-    next_edge = late[-1] + period
-    reference_start = next_edge - PHASE_STEP
-
-    # close the loop with the reference leading the next feedback edge
-    stop = reference_start + SETTLE_RUN
-    spicerun.run(loop_deck(corner, kit, band, control, reference_start, stop, standins), "closed_loop", folder)
-    run = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply"])
-    level = corner.vdd / 2
-    reference = measure.crossings(run["time"], run["ref_in"], level, "rise")
-    feedback = measure.crossings(run["time"], run["fb_clk"], level, "rise")
-    reference = reference[reference < stop - 2e-9]
-    errors = measure.phase_errors(reference, feedback)
-    lock_error = measure.lock_error(reference, feedback, LOCK_CYCLES)
-    window = (reference[-LOCK_CYCLES], reference[-1])
-    power = measure.average_power(run["time"], -run["supply"], corner.vdd, *window)
-
-    (folder / "phase_error.csv").write_text("reference_edge_ns,phase_error_ps,vctrl_v\n" + "".join(
-        f"{edge * 1e9:.4f},{error * 1e12:.3f},{np.interp(edge, run['time'], run['vctrl']):.5f}\n"
-        for edge, error in zip(reference, errors)))
-    print(f"initial phase error {errors[0] * 1e12:.1f} ps, final {errors[-1] * 1e12:.1f} ps over {len(reference)} reference cycles")
-    print(f"vctrl from {control:.4f} V to {np.interp(reference[-1], run['time'], run['vctrl']):.4f} V")
-    if standins:
-        print(f"stand-ins in this run: {', '.join(standins)}; its figures are not the transistor loop's")
-    print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+def read_times(log):
+    """Free-running feedback period, loop release and step times that the run printed."""
+    found = dict(RESULT_LINE.findall(log))
+    missing = {"free_period", "release_time", "step_time"} - set(found)
+    if missing:
+        raise measure.MeasureError(f"the loop run did not print {', '.join(sorted(missing))}")
+    try:
+        return {name: float(value) for name, value in found.items()}
+    except ValueError as error:
+        raise measure.MeasureError(f"the loop run printed a time that is not a number: {error}") from None
 
 
-if __name__ == "__main__":
-    main()
+def step_errors(reference, feedback, step_time, cycles):
+    """Reference edge less the nearest feedback edge, for the first cycles reference edges after step_time."""
+    reference = np.asarray(reference, dtype=float)
+    after = reference[reference > step_time]
+    if after.size < cycles:
+        raise measure.MeasureError(f"{after.size} reference edges after the step, {cycles} needed")
+    return -measure.phase_errors(after[:cycles], feedback)

@@ -1,4 +1,4 @@
-"""Draw the datasheet's tuning curves and lock transient from the last sign-off run."""
+"""Datasheet plots"""
 
 import argparse
 import csv
@@ -39,19 +39,34 @@ def tuning(run, output):
 
 
 def lock(run, output):
-    path = run / "loop" / "typical" / "phase_error.csv"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing; run the loop bench first")
-    rows = read(path)
-    time = [float(row["reference_edge_ns"]) for row in rows]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.plot(time, [float(row["phase_error_ps"]) for row in rows], marker=".", lw=1)
-    top.axhspan(-50, 50, color="0.85", zorder=0)
-    top.set_ylabel("phase error (ps)")
-    bottom.plot(time, [float(row["vctrl_v"]) for row in rows], lw=1)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title("Closed loop at typical from a 200 ps step, transistors", fontsize=10)
+    found = [(corner, run / "loop" / corner) for corner in CORNERS if (run / "loop" / corner / "phase_error.csv").is_file()]
+    if not found:
+        raise SystemExit(f"no loop run under {run / 'loop'}; run the loop bench first")
+    figure, (error_axis, control_axis, step_axis) = plt.subplots(3, 1, figsize=(6, 6.5))
+    for corner, folder in found:
+        rows = read(folder / "phase_error.csv")
+        time = [float(row["reference_edge_ns"]) for row in rows]
+        error_axis.plot(time, [float(row["reference_less_feedback_ps"]) for row in rows], marker=".", ms=3, lw=1, label=corner)
+        control_axis.plot(time, [float(row["vctrl_v"]) for row in rows], lw=1, label=corner)
+    error_axis.axhspan(-50, 50, color="0.85", zorder=0)
+    error_axis.set_ylabel("ref less fb (ps)")
+    error_axis.legend(fontsize=7)
+    error_axis.set_title("Closed loop on transistors: lock from 200 ps, then a 200 ps step in lock", fontsize=9)
+    control_axis.set_ylabel("vctrl at ref edge (V)")
+    control_axis.set_xlabel("time (ns)")
+
+    # step response at typical against both models
+    path = run / "loop" / "typical" / "step.csv"
+    if path.is_file():
+        rows = read(path)
+        cycles = [int(row["cycle"]) for row in rows]
+        for column, label in (("transistor_ps", "transistors"), ("model_ps", "block models"), ("linear_ps", "linear model")):
+            step_axis.plot(cycles, [float(row[column]) for row in rows], marker=".", ms=3, lw=1, label=label)
+        step_axis.legend(fontsize=7)
+    else:
+        step_axis.set_title("typical: no step run")
+    step_axis.set_xlabel("reference cycles after the step")
+    step_axis.set_ylabel("ref less fb (ps)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")

@@ -1,0 +1,592 @@
+"""Model bench"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import divider, logic_sim, loop, loop_model, measure, oscillator, pump_measure, spicerun  # noqa: E402
+
+REFERENCE = 250e6
+RATIOS = (16, 17, 18, 19)
+CONTROL_LOW, CONTROL_HIGH = 0.15, 0.55
+SEARCH_CYCLES = 64
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
+LOCK_CYCLES = 20
+STEP_CYCLES = 30
+PHASE_STEP = loop.PHASE_STEP
+BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "vctrl", "dummy")
+
+
+def _static_codes(band, extra=()):
+    """Code nets tied through 10 ohm to kit inverter outputs."""
+    lines = ["* static codes from kit inverters",
+             "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
+             "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)} | dict(extra)
+    lines += [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
+    return lines
+
+
+def _wires(names):
+    return ["* wire loads between blocks"] + [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in names]
+
+
+def _pump_and_bias():
+    return ["* bias, pump and dummy buffer",
+            "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+            "Rivco vdd ivco_ref 2k",
+            "xpump up upb dn dnb icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
+            "xbuffer vctrl dummy vbn vdd 0 cp_buffer"]
+
+
+def _code_sources():
+    """Band bits from bench sources through kit inverters, so that a sweep can step the code."""
+    lines = ["* band bits through kit inverters, each from its complement"]
+    for bit in range(4):
+        lines += [f"vband{bit} band{bit}_in 0 0", f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R"]
+    return lines
+
+
+def pump_deck(corner, kit, bands, step=0.025):
+    """For each band, UP alone, DN alone and both off, swept from ground to the supply with vctrl held by the bench."""
+    vdd = corner.vdd
+    lines = [f"* pump current against vctrl, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             *_pump_and_bias(), "",
+             "* switch drivers, two kit inverters each",
+             "vup up_in 0 0", "xup_first 0 vddb up_in upb INVx2_ASAP7_75t_R", "xup_second 0 vddb upb up INVx2_ASAP7_75t_R",
+             "vdn dn_in 0 0", "xdn_first 0 vddb dn_in dnb INVx2_ASAP7_75t_R", "xdn_second 0 vddb dnb dn INVx2_ASAP7_75t_R", "",
+             *_code_sources(), "",
+             "* enable from a kit inverter",
+             "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R", "",
+             *_wires(BLOCK_WIRES), "",
+             "* vctrl held by the bench", f"vforce vctrl 0 {vdd / 2}", "",
+             ".options rshunt=1e10",
+             ".control"]
+    sweep = f"dc vforce 0 {vdd:.6g} {step}"
+    for band in bands:
+        lines += [f"alter vband{bit} dc={0 if (band >> bit) & 1 else vdd}" for bit in range(4)]
+        lines += [f"alter vup dc={vdd}", sweep, f"wrdata pump_up_{band}.txt i(vforce)", "alter vup dc=0",
+                  f"alter vdn dc={vdd}", sweep, f"wrdata pump_dn_{band}.txt i(vforce)", "alter vdn dc=0",
+                  sweep, f"wrdata pump_off_{band}.txt i(vforce) v(vmid)"]
+    lines += [f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_currents(corner, folder, kit, bands):
+    """vctrl grid, vmid and, for each band, the UP and DN output currents with the leakage removed."""
+    spicerun.run(pump_deck(corner, kit, bands), "pump", folder)
+    found, control, middle = {}, None, None
+    for band in bands:
+        tables = {name: measure.read_table(folder / f"pump_{name}_{band}.txt", ["current"] + (["vmid"] if name == "off" else []))
+                  for name in ("up", "dn", "off")}
+        control = tables["off"]["time"]
+        for name, table in tables.items():
+            if not np.allclose(table["time"], control):
+                raise measure.MeasureError(f"pump sweep {name} of band {band} does not share the vctrl grid")
+        middle = float(np.mean(tables["off"]["vmid"]))
+        leak = tables["off"]["current"]
+        # the bench's source takes the current that the pump pushes into vctrl
+        up = tables["up"]["current"] - leak
+        down = leak - tables["dn"]["current"]
+        inside = (control >= CONTROL_LOW - 1e-9) & (control <= CONTROL_HIGH + 1e-9)
+        if np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+            raise measure.MeasureError(f"band {band}: the pump gives no UP or DN current somewhere in the control range")
+        found[band] = (up, down)
+    return control, middle, found
+
+
+def headroom(control, current, rail, inside):
+    """Distance from a rail over which a straight fade to zero matches the source's fall to half."""
+    control = np.asarray(control, dtype=float)
+    current = np.asarray(current, dtype=float)
+    distance = np.abs(control - rail)
+    order = np.argsort(distance)
+    distance = distance[order]
+    share = current[order] / np.interp(inside, control, current)
+    reached = np.nonzero(share >= 0.5)[0]
+    if reached.size == 0 or reached[0] == 0:
+        raise measure.MeasureError("the sweep does not show the pump current falling to half toward the rail")
+    index = reached[0]
+    half = np.interp(0.5, share[index - 1:index + 1], distance[index - 1:index + 1])
+    return 2 * float(half)
+
+
+def pfd_deck(corner, kit, band, lead):
+    """Reference and feedback edges together, then the reference ahead by lead, then behind by lead."""
+    vdd = corner.vdd
+    edge = 20e-12
+    rises = [(2e-9, 2e-9), (6e-9, 6e-9 + lead), (10e-9 + lead, 10e-9)]
+
+    def source(times):
+        points = [(0.0, vdd)]
+        for time in times:
+            points += [(time - edge / 2, vdd), (time + edge / 2, 0.0), (time + 2e-9 - edge / 2, 0.0), (time + 2e-9 + edge / 2, vdd)]
+        return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+    lines = [f"* PFD delay and reset pulse, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *_pump_and_bias(),
+             f"vforce vctrl 0 {vdd / 2}", "",
+             "* reference and feedback through kit inverters, each from its complement",
+             f"vreference ref_source 0 {source([r for r, _ in rises])}",
+             "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
+             f"vfeedback fb_source 0 {source([f for _, f in rises])}",
+             "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
+             *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
+             ".options method=trap rshunt=1e10",
+             ".control",
+             "tran 2p 13.5n",
+             "wrdata pfd.txt v(ref_in) v(fb_clk) v(up) v(dn)",
+             f'echo "{spicerun.DONE}"',
+             ".endc", ".end", ""]
+    return "\n".join(lines), rises
+
+
+def pulses(time, value, level, starts, span=1.5e-9):
+    """Rise time and width of the one pulse that rises within span after each start."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    found = []
+    for start in starts:
+        rise = rises[(rises > start) & (rises < start + span)]
+        fall = falls[(falls > start) & (falls < start + span)]
+        if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+            raise measure.MeasureError(f"{rise.size} rises and {fall.size} falls within {span * 1e9:.1f} ns of {start * 1e9:.2f} ns")
+        found.append((float(rise[0]), float(fall[0] - rise[0])))
+    return found
+
+
+def pfd_figures(time, ref_in, up, dn, level, rises):
+    """PFD delay, reset pulse and the extra UP and DN widths from the three edge pairs of pfd_deck.
+
+    The first pair arrives together, the second with the reference ahead and
+    the third with the feedback ahead.
+    """
+    starts = [min(pair) - 0.2e-9 for pair in rises]
+    up_pulses = pulses(time, up, level, starts)
+    dn_pulses = pulses(time, dn, level, starts)
+    reference = measure.crossings(time, ref_in, level, "rise")
+    first = reference[(reference > starts[0]) & (reference < starts[0] + 1e-9)]
+    if first.size != 1:
+        raise measure.MeasureError("the reference gave no single rising edge at the first pair")
+    reset = (up_pulses[0][1] + dn_pulses[0][1]) / 2
+    delay = up_pulses[0][0] - first[0]
+    extra_up = up_pulses[1][1] - dn_pulses[1][1]
+    extra_dn = dn_pulses[2][1] - up_pulses[2][1]
+    return delay, reset, extra_up, extra_dn
+
+
+def pfd_timing(corner, folder, kit, band, lead=100e-12):
+    """PFD delay from ref_in to up and reset pulse, with a check that a lead turns into pulse width."""
+    deck, rises = pfd_deck(corner, kit, band, lead)
+    spicerun.run(deck, "pfd", folder)
+    table = measure.read_table(folder / "pfd.txt", ["ref_in", "fb_clk", "up", "dn"])
+    delay, reset, extra_up, extra_dn = pfd_figures(table["time"], table["ref_in"], table["up"], table["dn"], corner.vdd / 2, rises)
+    print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, "
+          f"{lead * 1e12:.0f} ps lead gives {extra_up * 1e12:.1f} ps more UP and {extra_dn * 1e12:.1f} ps more DN")
+    if not (0.5 * lead < extra_up < 1.5 * lead and 0.5 * lead < extra_dn < 1.5 * lead):
+        raise measure.MeasureError("the PFD does not turn a phase lead into the matching pulse width")
+    return delay, reset
+
+
+def impedance_deck(corner, kit, band, control):
+    """AC impedance at vctrl with the filter, the pump switched off, the buffer and the VCO's varactors."""
+    vdd = corner.vdd
+    lines = [f"* vctrl impedance, band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             "* blocks on vctrl",
+             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
+             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
+             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos",
+             "xpump low high low high icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
+             "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
+             "xfilter vctrl low vmid vdd 0 loop_filter", "",
+             *_static_codes(band), "",
+             *_wires(("icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "dummy", "outp", "outn", "clk_out", "clk_outb", "div_clk",
+                      "div_clkb")), "",
+             "* DC feed through a choke that is open over the sweep, and the AC probe current",
+             f"vhold hold 0 {control:.6g}", "Lfeed hold vctrl 1e6", "iprobe 0 vctrl dc 0 ac 1", "",
+             ".options rshunt=1e10",
+             ".control",
+             "ac dec 20 100k 2g",
+             "let resistance = real(v(vctrl))",
+             "let reactance = imag(v(vctrl))",
+             "wrdata impedance.txt resistance reactance",
+             f'echo "{spicerun.DONE}"',
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_delay(clock_rises, output_rises):
+    """Median time from each output edge back to the latest clock edge before it."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    output_rises = np.asarray(output_rises, dtype=float)
+    if clock_rises.size < 2 or output_rises.size < 1:
+        raise measure.MeasureError("an edge delay needs two clock edges and one output edge")
+    index = np.searchsorted(clock_rises, output_rises) - 1
+    if np.any(index < 0):
+        raise measure.MeasureError("an output edge comes before the first clock edge")
+    return float(np.median(output_rises - clock_rises[index]))
+
+
+def divider_figures(corner, folder):
+    """Ratio errors for S = 0 to 3 and the delay from the clock edge to fb_clk, at 4.75 GHz with S = 3."""
+    found = divider.check_ratios(corner, folder)
+    names = [f"{net}_{name}" for name, _, _ in divider.runs_for(corner) for net in ("clk", "fb_clk")]
+    names += [f"mc_{name}" for name, _, _ in divider.runs_for(corner)]
+    table = measure.read_table(Path(folder) / "divider" / "ratio.txt", names)
+    level = corner.vdd / 2
+    clock = measure.crossings(table["time"], table["clk_s3"], level, "rise")
+    feedback = measure.crossings(table["time"], table["fb_clk_s3"], level, "rise")
+    delay = edge_delay(clock, feedback[1:])
+    print(f"divider: {found.errors} ratio errors, {delay * 1e12:.1f} ps from the clock edge to fb_clk")
+    return found.errors, delay
+
+
+def admittance(parameters, omega):
+    resistance, c_zero, c_pole = parameters
+    return 1j * omega * c_pole + 1j * omega * c_zero / (1 + 1j * omega * resistance * c_zero)
+
+
+def fit_filter(frequency, impedance, start=(25e3, 2.74e-12, 0.098e-12)):
+    """R, C1 and C2 of the series R-C1 and shunt C2 whose admittance best matches the measured one."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 4:
+        raise measure.MeasureError("the impedance needs four frequencies at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))) or np.any(impedance == 0):
+        raise measure.MeasureError("the impedance holds a value that is not a finite, non-zero number")
+    omega = 2 * np.pi * frequency
+    measured = 1 / impedance
+
+    def residual(logs):
+        error = (admittance(np.exp(logs), omega) - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    found = optimize.least_squares(residual, np.log(start), x_scale=1.0)
+    worst = float(np.max(np.abs(residual(found.x))))
+    return tuple(float(value) for value in np.exp(found.x)), worst
+
+
+def vctrl_impedance(corner, folder, kit, band, control):
+    spicerun.run(impedance_deck(corner, kit, band, control), "impedance", folder)
+    table = measure.read_table(folder / "impedance.txt", ["resistance", "reactance"])
+    impedance = table["resistance"] + 1j * table["reactance"]
+    (resistance, c_zero, c_pole), worst = fit_filter(table["time"], impedance)
+    print(f"vctrl impedance fitted: R {resistance / 1e3:.2f} kOhm, C1 {c_zero * 1e12:.3f} pF, C2 {c_pole * 1e15:.1f} fF, "
+          f"largest admittance error {100 * worst:.1f} %")
+    return resistance, c_zero, c_pole
+
+
+def search_band(middle, ratio, reference=REFERENCE):
+    """Band that the logic's search picks from the frequency of each code at vmid.
+
+    The bits are set from the top and kept while the count is at most the
+    target. The search then takes the nearer of the last code kept and the
+    next one up; when every trial was rejected, code 0 is counted first.
+    Returns the band and the codes counted.
+    """
+    middle = [float(value) for value in middle]
+    if len(middle) != 16 or any(not math.isfinite(value) or value <= 0 for value in middle):
+        raise measure.MeasureError("the search needs a positive frequency for each of the 16 codes")
+    target = 16 * ratio
+    counted = []
+
+    def count(code):
+        counted.append(code)
+        return SEARCH_CYCLES * middle[code] / (4 * reference)
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) <= target:
+            band |= bit
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    band = min(candidates, key=lambda code: abs(count(code) - target))
+    return band, sorted(set(counted))
+
+
+class Curve:
+    """Tuning curve of one band, straight between its measured points, as the block models read it."""
+
+    def __init__(self, controls, frequencies):
+        self.controls = np.asarray(controls, dtype=float)
+        self.frequencies = np.asarray(frequencies, dtype=float)
+        if self.controls.ndim != 1 or self.controls.shape != self.frequencies.shape or self.controls.size < 2:
+            raise measure.MeasureError("a tuning curve needs two points at least, a frequency for each vctrl")
+        if not (np.all(np.isfinite(self.controls)) and np.all(np.isfinite(self.frequencies))):
+            raise measure.MeasureError("a tuning curve holds a value that is not a finite number")
+        if np.any(np.diff(self.controls) <= 0) or np.any(np.diff(self.frequencies) <= 0):
+            raise measure.MeasureError("the frequency must rise with vctrl over the scan")
+
+    def __call__(self, level):
+        return float(np.interp(level, self.controls, self.frequencies))
+
+    def slope(self, level):
+        """Gain in Hz/V of the segment that holds level; an end point takes its own end segment."""
+        if not self.controls[0] <= level <= self.controls[-1]:
+            raise measure.MeasureError(f"vctrl {level:.3f} V lies outside the scan")
+        index = min(max(int(np.searchsorted(self.controls, level, side="right")) - 1, 0), self.controls.size - 2)
+        return float((self.frequencies[index + 1] - self.frequencies[index]) / (self.controls[index + 1] - self.controls[index]))
+
+    def segment_slopes(self):
+        return np.diff(self.frequencies) / np.diff(self.controls)
+
+    def geometric_slope(self):
+        """Geometric mean of the segment slopes."""
+        return float(np.exp(np.mean(np.log(self.segment_slopes()))))
+
+    def slope_ratio(self):
+        slopes = self.segment_slopes()
+        return float(slopes.max() / slopes.min())
+
+    def lock(self, target):
+        """vctrl where the curve meets target."""
+        if not self.frequencies[0] <= target <= self.frequencies[-1]:
+            raise measure.MeasureError(f"the band spans {self.frequencies[0] / 1e9:.3f} to {self.frequencies[-1] / 1e9:.3f} GHz, "
+                                       f"not {target / 1e9:.3f} GHz")
+        return float(np.interp(target, self.frequencies, self.controls))
+
+
+def sweep_plan(controls):
+    """A settling step at the middle, then down the controls and back up, so a steady drift cancels in the mean."""
+    middle = controls[len(controls) // 2]
+    return [middle] + list(controls[::-1]) + list(controls[1:])
+
+
+def sweep_mean(controls, found):
+    """Mean of the down and up readings at each control of sweep_plan."""
+    count = len(controls)
+    found = np.asarray(found, dtype=float)
+    if found.size != 2 * count:
+        raise measure.MeasureError(f"a sweep of {count} controls gives {2 * count} readings, not {found.size}")
+    down = found[1:count + 1][::-1]
+    up = found[count:]
+    return (down + up) / 2, up - down
+
+
+def scan_curves(corner, folder, bands, controls):
+    """Tuning curve of each band from one oscillator run a band."""
+    plan = sweep_plan(controls)
+    found = oscillator.frequencies(corner, folder, [(band, control) for band in bands for control in plan], "curve")
+    curves = {}
+    for band, row in zip(bands, found.reshape(len(bands), len(plan))):
+        mean, drift = sweep_mean(controls, row)
+        curves[band] = Curve(controls, mean)
+        print(f"band {band} (GHz at {', '.join(f'{c:.4g}' for c in controls)} V): " + " ".join(f"{v / 1e9:.4f}" for v in mean)
+              + f", up less down sweep at most {np.max(np.abs(drift)) / 1e6:.1f} MHz")
+    return curves
+
+
+def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay, filter_network):
+    """Parameter file of the block models, from this run's measurements and the design targets for the rest.
+
+    Every table uses the scan's controls as its grid. A band whose curve was
+    not scanned takes the nearest scanned band's curve, scaled by its own
+    count at vmid against that band's.
+    """
+    from tb import typical_params
+
+    grid = next(iter(curves.values())).controls
+    measured = {"vdd": corner.vdd, "vmid": middle, "vctrl_points": grid.size}
+    measured |= {f"vctrl_{index}": float(level) for index, level in enumerate(grid)}
+    for band in range(16):
+        nearest = min(curves, key=lambda code: abs(code - band))
+        scale = middle_band[band] / middle_band[nearest]
+        up, down = pumps[band]
+        for index, level in enumerate(grid):
+            measured[f"vco_hz_{band}_{index}"] = scale * curves[nearest](level)
+            dn_amps = float(np.interp(level, control, down))
+            measured[f"pump_dn_amps_{band}_{index}"] = dn_amps
+            measured[f"pump_up_ratio_{band}_{index}"] = float(np.interp(level, control, up)) / dn_amps
+    delay, reset = pfd
+    resistance, c_zero, c_pole = filter_network
+    measured |= {"pump_headroom_v": pump_headroom, "pfd_delay_ps": delay * 1e12, "pfd_reset_ps": reset * 1e12,
+                 "divider_delay_ps": divider_delay * 1e12,
+                 "filter_r_ohm": resistance, "filter_c1_farad": c_zero, "filter_c2_farad": c_pole}
+
+    # take the targets' scalars and duty table, never their grid or band tables
+    tables = re.compile(r"^(vctrl_\d+|vco_hz_\d+_\d+|pump_dn_amps_\d+_\d+|pump_up_ratio_\d+_\d+)$")
+    targets = {name: value for name, value in typical_params.parameters().items() if not tables.match(name)}
+    unknown = {name for name in measured if not tables.match(name)} - set(targets)
+    if unknown:
+        raise measure.MeasureError(f"the block models take no {', '.join(sorted(unknown))}")
+    return targets | measured, sorted(set(targets) - set(measured))
+
+
+def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, curve):
+    """Whole transistor deck: lock from a 200 ps error, then a 200 ps reference step in lock, against the models."""
+    plan = loop.Plan()
+    log = spicerun.run(loop.deck(corner, kit, band, ratio, control, plan), "closed_loop", folder)
+    times = loop.read_times(log)
+    free = ratio / times["free_period"]
+    print(f"free run at vctrl {control:.4f} V: {free / 1e9:.4f} GHz, {100 * (free / (ratio * REFERENCE) - 1):+.3f} % from the target")
+    run = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply", "clk_out"])
+    level = corner.vdd / 2
+    reference = measure.crossings(run["time"], run["ref_in"], level, "rise")
+    feedback = measure.crossings(run["time"], run["fb_clk"], level, "rise")
+    reference = reference[(reference > times["release_time"] - 1e-9) & (reference < run["time"][-1] - 2e-9)]
+    errors = -measure.phase_errors(reference, feedback)
+    (folder / "phase_error.csv").write_text("reference_edge_ns,reference_less_feedback_ps,vctrl_v\n" + "".join(
+        f"{edge * 1e9:.4f},{error * 1e12:.3f},{np.interp(edge, run['time'], run['vctrl']):.5f}\n"
+        for edge, error in zip(reference, errors)))
+
+    # measure lock, power and spurs over the cycles before the step
+    before = reference[reference < times["step_time"]]
+    if before.size < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"only {before.size} reference edges between the release and the step")
+    start, stop = before[-LOCK_CYCLES - 1], before[-1]
+    settled = measure.lock_error(before, feedback, LOCK_CYCLES)
+    power = measure.average_power(run["time"], -run["supply"], corner.vdd, start, stop)
+    inside = (run["time"] >= start) & (run["time"] <= stop)
+    mean_control = float(np.trapezoid(run["vctrl"][inside], run["time"][inside]) / (stop - start))
+    gain = curve.slope(mean_control)
+    ripple_spur = pump_measure.reference_spur(run["time"], run["vctrl"], gain, REFERENCE, start, LOCK_CYCLES)
+    edges = measure.crossings(run["time"], run["clk_out"], level, "rise")
+    edge_spur = pump_measure.spur_from_edges(edges[(edges >= start) & (edges <= stop)], REFERENCE)
+    print(f"in lock before the step: largest error {settled * 1e12:.2f} ps, mean vctrl {mean_control:.4f} V "
+          f"(model lock point {control:.4f} V), spur {ripple_spur:.1f} dBc from the vctrl ripple, "
+          f"{edge_spur:.1f} dBc from the clk_out edges")
+
+    # compare the step response with the block models and the linear model
+    transistor = loop.step_errors(reference, feedback, times["step_time"], STEP_CYCLES)
+    stepped = logic_sim.phase_step(params, ratio - 16, folder / "logic")
+    if stepped["failures"]:
+        raise measure.MeasureError(f"the models' step run had {stepped['failures']} failures")
+    model = np.array(stepped["phase_error_ps"]) * 1e-12
+    linear_errors = loop_model.phase_step(linear, PHASE_STEP, STEP_CYCLES)
+    (folder / "step.csv").write_text("cycle,transistor_ps,model_ps,linear_ps\n" + "".join(
+        f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f},{c * 1e12:.3f}\n"
+        for cycle, (a, b, c) in enumerate(zip(transistor, model, linear_errors))))
+    print("step response, reference less feedback (ps), transistors / models / linear:")
+    for cycle in range(0, STEP_CYCLES, 3):
+        print(f"  cycle {cycle:2d}: {transistor[cycle] * 1e12:7.1f} {model[cycle] * 1e12:7.1f} {linear_errors[cycle] * 1e12:7.1f}")
+    print(f"wrote {folder / 'phase_error.csv'} and {folder / 'step.csv'}")
+    return {"lock_error_ps": measure.lock_error(reference, feedback, LOCK_CYCLES) * 1e12,
+            "power_mw": power * 1e3,
+            "step_agreement_pct": loop_model.step_agreement(transistor, model, PHASE_STEP, STEP_CYCLES),
+            "step_agreement_linear_pct": loop_model.step_agreement(transistor, linear_errors, PHASE_STEP, STEP_CYCLES),
+            "spur_ripple_dbc": ripple_spur, "spur_edges_dbc": edge_spur}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop")
+    parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
+    arguments = parser.parse_args()
+    corner = spicerun.corner_from_environment()
+    folder = corner.folder
+    kit = spicerun.kit_cells(KIT_CELLS, folder)
+    controls = (CONTROL_LOW, 0.25, corner.vdd / 2, 0.45, CONTROL_HIGH)
+    # the loop bench needs only the band of the highest ratio scanned
+    ratios = RATIOS[-1:] if arguments.loop else RATIOS
+
+    # count every band at vmid and pick the band of each ratio
+    middle_band = oscillator.frequencies(corner, folder, [(band, controls[2]) for band in range(16)], "vmid")
+    print("bands at vmid (GHz): " + " ".join(f"{band}:{value / 1e9:.3f}" for band, value in enumerate(middle_band)))
+    picked = {ratio: search_band(middle_band, ratio)[0] for ratio in ratios}
+
+    # scan the picked bands, and again if their later readings move a pick
+    curves = {}
+    while True:
+        curves |= scan_curves(corner, folder, sorted(set(picked.values()) - set(curves)), controls)
+        nearest = [min(curves, key=lambda code: abs(code - band)) for band in range(16)]
+        counted = [middle_band[band] / middle_band[near] * curves[near](controls[2]) for band, near in enumerate(nearest)]
+        repicked = {ratio: search_band(counted, ratio)[0] for ratio in ratios}
+        if repicked == picked:
+            break
+        print(f"picks moved from {picked} to {repicked} with the scanned readings")
+        picked = repicked
+    print("picked bands: " + ", ".join(f"N = {ratio}: {band}" for ratio, band in picked.items()))
+    bands = sorted(set(picked.values()))
+
+    # measure the pump currents of every band
+    control, middle, pumps = pump_currents(corner, folder, kit, range(16))
+    pump_headroom = max(max(headroom(control, pumps[band][1], 0.0, CONTROL_LOW),
+                            headroom(control, pumps[band][0], corner.vdd, CONTROL_HIGH)) for band in bands)
+    for band in bands:
+        up, down = pumps[band]
+        print(f"band {band} pump (uA at 0.15, vmid, 0.55 V): UP " + " ".join(
+            f"{np.interp(v, control, up) * 1e6:.2f}" for v in controls[::2]) + ", DN " + " ".join(
+            f"{np.interp(v, control, down) * 1e6:.2f}" for v in controls[::2]))
+    print(f"vmid {middle:.4f} V, pump headroom {pump_headroom:.3f} V")
+
+    # time the PFD, check the divider and fit the impedance at vctrl
+    top = picked[RATIOS[-1]]
+    pfd = pfd_timing(corner, folder, kit, top)
+    ratio_errors, divider_delay = divider_figures(corner, folder)
+    filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+
+    # work out the loop at each lock point and at the ends of the control range
+    def loop_at(band, ratio, level):
+        up, down = pumps[band]
+        # the weaker source stays on longer in lock, so its current sets the gain
+        icp = min(np.interp(level, control, up), np.interp(level, control, down))
+        return loop_model.Loop(float(icp), *filter_network, curves[band].slope(level), ratio, REFERENCE)
+
+    widths, margins, ends, locks = [], [], [], {}
+    for ratio in ratios:
+        band = picked[ratio]
+        locks[ratio] = curves[band].lock(ratio * REFERENCE)
+        for level in (locks[ratio], CONTROL_LOW, CONTROL_HIGH):
+            loop = loop_at(band, ratio, level)
+            width, margin = loop_model.bandwidth(loop) / 1e6, loop_model.phase_margin(loop)
+            print(f"N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == locks[ratio] else ''}: "
+                  f"Kvco {loop.kvco / 1e9:.3f} GHz/V, Icp {loop.icp * 1e6:.2f} uA, bandwidth {width:.2f} MHz, "
+                  f"phase margin {margin:.1f} deg")
+            if level == locks[ratio]:
+                widths.append(width)
+                margins.append(margin)
+            else:
+                ends.append((width, margin))
+        geometric = curves[band].geometric_slope()
+        needed = loop_model.pump_current_for(loop_model.Loop(1e-6, *filter_network, geometric, ratio, REFERENCE), 12.5e6)
+        print(f"N = {ratio}, band {band}: geometric-mean gain {geometric / 1e9:.3f} GHz/V wants Icp {needed * 1e6:.1f} uA "
+              f"for 12.5 MHz, largest over smallest slope {curves[band].slope_ratio():.2f}")
+
+    # write the block models' parameters
+    params, targets = sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay,
+                                    filter_network)
+    logic_sim.write_params(params, folder / "model.params")
+    print(f"wrote {folder / 'model.params'}; design targets, not measured here: {', '.join(targets)}")
+
+    if arguments.loop:
+        ratio = RATIOS[-1]
+        figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio],
+                                  loop_at(picked[ratio], ratio, locks[ratio]), curves[picked[ratio]])
+        print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+        return
+
+    # run the logic's start-up around the models, both end bands searched
+    startups = {}
+    for ratio in (RATIOS[0], RATIOS[-1]):
+        result = startups[ratio] = logic_sim.startup(params, ratio - 16, folder / "logic")
+        print(f"start-up N = {ratio}: band {result['band']}, vctrl at lock {result['vctrl_at_lock']:.4f} V, locked at "
+              f"{result['lock_time_us']:.3f} us, gate open at {result['gate_open_us']:.3f} us, "
+              f"{result['failures']} failures of {result['checks']} checks")
+        if result["band"] != picked[ratio]:
+            raise measure.MeasureError(f"the logic picked band {result['band']} for N = {ratio}, the bench's search {picked[ratio]}")
+
+    print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+    print(f"bandwidth_mhz = {loop_model.worst_of(widths, low=8, high=16):.3f}")
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"bandwidth_ends_low_mhz = {min(width for width, _ in ends):.3f}")
+    print(f"bandwidth_ends_high_mhz = {max(width for width, _ in ends):.3f}")
+    print(f"phase_margin_ends_deg = {min(margin for _, margin in ends):.2f}")
+    print(f"lock_time_us = {max(result['lock_time_us'] for result in startups.values()):.4f}")
+    print(f"gate_open_us = {max(result['gate_open_us'] for result in startups.values()):.4f}")
+    print(f"startup_failures = {sum(result['failures'] for result in startups.values())}")
+    print(f"ratio_errors = {ratio_errors}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+"""Transistor loop deck tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import loop  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+
+def test_step_errors_take_the_edges_after_the_step():
+    reference = np.arange(10) * 4e-9
+    feedback = reference - np.array([0, 0, 0, 0, 200, 150, 100, 50, 0, 0]) * 1e-12
+    errors = loop.step_errors(reference, feedback, 14e-9, 4)
+    print(np.round(errors * 1e12, 1))
+    assert errors == pytest.approx(np.array([200, 150, 100, 50]) * 1e-12, abs=1e-15)
+
+
+def test_step_errors_sign_follows_the_reference():
+    reference = np.arange(10) * 4e-9
+    feedback = reference + 80e-12
+    assert loop.step_errors(reference, feedback, 2e-9, 3) == pytest.approx(np.full(3, -80e-12), abs=1e-15)
+
+
+def test_step_errors_need_enough_edges():
+    reference = np.arange(10) * 4e-9
+    with pytest.raises(MeasureError, match="3 reference edges"):
+        loop.step_errors(reference, reference, 26e-9, 30)
+
+
+def test_read_times_from_the_log():
+    log = "x\nfree_period = 3.99995E-09\nrelease_time = 3.62351E-08\nstep_time = 1.87235E-07\nbench run complete\n"
+    assert loop.read_times(log) == {"free_period": 3.99995e-9, "release_time": 3.62351e-8, "step_time": 1.87235e-7}
+
+
+def test_read_times_fail_on_a_missing_line():
+    with pytest.raises(MeasureError, match="step_time"):
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\n")
+    with pytest.raises(MeasureError):
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = garbled\n")
+
+
+def test_codes_set_band_and_swallow_bits():
+    codes = loop.static_codes(13, 19)
+    assert [codes[f"band{bit}"] for bit in range(4)] == [1, 0, 1, 1]
+    assert (codes["swallow0"], codes["swallow1"]) == (1, 1)
+    assert loop.static_codes(2, 17)["swallow0"] == 1 and loop.static_codes(2, 17)["swallow1"] == 0
+    with pytest.raises(MeasureError):
+        loop.static_codes(16, 19)
+    with pytest.raises(MeasureError):
+        loop.static_codes(3, 20)
+
+
+def test_codes_cover_the_top_inputs():
+    driven = {"ref_in", "pfd_en", "clk_out", "pre_clk", "duty_hi", "vdd", "vss"}
+    assert set(loop.top_ports()) == set(loop.static_codes(0, 16)) | driven

@@ -1,0 +1,188 @@
+"""Model bench measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import model  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+# equal-ratio bands, 5 % apart, code 0 at 3.0 GHz
+BANDS = [3.0e9 * 1.05 ** code for code in range(16)]
+
+
+def test_filter_fit_recovers_the_network():
+    frequency = np.geomspace(1e5, 2e9, 200)
+    omega = 2 * np.pi * frequency
+    impedance = 1 / model.admittance((25e3, 2.74e-12, 0.098e-12), omega)
+    (resistance, c_zero, c_pole), worst = model.fit_filter(frequency, impedance, start=(10e3, 1e-12, 0.3e-12))
+    print(f"fitted {resistance:.1f} ohm, {c_zero * 1e12:.4f} pF, {c_pole * 1e15:.2f} fF")
+    assert resistance == pytest.approx(25e3, rel=1e-3)
+    assert c_zero == pytest.approx(2.74e-12, rel=1e-3)
+    assert c_pole == pytest.approx(0.098e-12, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_filter_fit_tells_the_capacitors_apart():
+    frequency = np.geomspace(1e5, 2e9, 200)
+    impedance = 1 / model.admittance((25e3, 0.098e-12, 2.74e-12), 2 * np.pi * frequency)
+    (_, c_zero, c_pole), _ = model.fit_filter(frequency, impedance)
+    assert c_zero == pytest.approx(0.098e-12, rel=1e-2)
+    assert c_pole == pytest.approx(2.74e-12, rel=1e-2)
+
+
+@pytest.mark.parametrize("impedance", [np.ones(3), np.array([1.0, np.nan, 1.0, 1.0])])
+def test_filter_fit_rejects_short_or_garbled_input(impedance):
+    with pytest.raises(MeasureError):
+        model.fit_filter(np.geomspace(1e5, 1e9, impedance.size), impedance)
+
+
+def test_search_picks_the_nearer_code():
+    # N = 16, 4.00 GHz lies between codes 6 (4.020) and 5 (3.829): code 6 is nearer
+    band, counted = model.search_band(BANDS, 16)
+    assert band == 6
+    assert counted == [4, 5, 6, 8]
+    # N = 17, 4.25 GHz: code 7 at 4.221 is the last kept, code 8 at 4.432 is farther
+    assert model.search_band(BANDS, 17)[0] == 7
+
+
+def test_search_counts_code_zero_when_every_trial_fails():
+    band, counted = model.search_band([4.1e9 * 1.05 ** code for code in range(16)], 16)
+    assert band == 0
+    assert 0 in counted
+
+
+def test_search_rejects_missing_bands():
+    with pytest.raises(MeasureError):
+        model.search_band(BANDS[:15], 16)
+    with pytest.raises(MeasureError):
+        model.search_band(BANDS[:15] + [float("nan")], 16)
+
+
+def test_curve_gain_and_lock_point():
+    curve = model.Curve([0.15, 0.25, 0.35, 0.45, 0.55], [4.0e9, 4.2e9, 4.3e9, 4.35e9, 4.5e9])
+    assert curve.slope(0.15) == pytest.approx(2.0e9)
+    assert curve.slope(0.30) == pytest.approx(1.0e9)
+    assert curve.slope(0.35) == pytest.approx(0.5e9)
+    assert curve.slope(0.55) == pytest.approx(1.5e9)
+    assert curve.lock(4.25e9) == pytest.approx(0.30)
+    assert curve(0.40) == pytest.approx(4.325e9)
+
+
+def test_curve_lock_outside_the_band_fails():
+    curve = model.Curve([0.15, 0.35, 0.55], [4.0e9, 4.2e9, 4.4e9])
+    with pytest.raises(MeasureError, match="not 4.750"):
+        curve.lock(4.75e9)
+    with pytest.raises(MeasureError):
+        curve.slope(0.6)
+
+
+def test_curve_rejects_a_falling_or_garbled_scan():
+    with pytest.raises(MeasureError):
+        model.Curve([0.15, 0.35, 0.55], [4.0e9, 3.9e9, 4.4e9])
+    with pytest.raises(MeasureError):
+        model.Curve([0.15, 0.35, 0.55], [4.0e9, float("nan"), 4.4e9])
+    with pytest.raises(MeasureError):
+        model.Curve([0.15, 0.35], [4.0e9, 4.1e9, 4.2e9])
+
+
+def test_sweep_cancels_a_steady_drift():
+    controls = (0.15, 0.25, 0.35, 0.45, 0.55)
+    plan = model.sweep_plan(controls)
+    assert plan == [0.35, 0.55, 0.45, 0.35, 0.25, 0.15, 0.25, 0.35, 0.45, 0.55]
+    # 1 GHz/V, drifting up by 2 MHz a step
+    found = [4.0e9 + 1e9 * (level - 0.35) + 2e6 * step for step, level in enumerate(plan)]
+    mean, difference = model.sweep_mean(controls, found)
+    assert mean == pytest.approx([4.0e9 + 1e9 * (level - 0.35) + 10e6 for level in controls], abs=1.0)
+    assert difference[0] == 0 and difference[-1] == pytest.approx(16e6)
+    with pytest.raises(MeasureError):
+        model.sweep_mean(controls, found[:-1])
+
+
+def square(time, edges, level=0.7):
+    value = np.zeros_like(time)
+    for rise, fall in edges:
+        value[(time >= rise) & (time < fall)] = level
+    return value
+
+
+def test_pfd_figures_from_known_pulses():
+    time = np.arange(0, 13e-9, 1e-12)
+    rises = [(2e-9, 2e-9), (6e-9, 6.1e-9), (10.1e-9, 10e-9)]
+    ref_in = square(time, [(2e-9, 4e-9), (6e-9, 8e-9), (10.1e-9, 12e-9)])
+    up = square(time, [(2.05e-9, 2.08e-9), (6.05e-9, 6.18e-9), (10.15e-9, 10.18e-9)])
+    dn = square(time, [(2.05e-9, 2.08e-9), (6.15e-9, 6.18e-9), (10.05e-9, 10.18e-9)])
+    delay, reset, extra_up, extra_dn = model.pfd_figures(time, ref_in, up, dn, 0.35, rises)
+    print(f"delay {delay * 1e12:.1f} ps, reset {reset * 1e12:.1f} ps, extra {extra_up * 1e12:.1f} / {extra_dn * 1e12:.1f} ps")
+    assert delay == pytest.approx(50e-12, abs=2e-12)
+    assert reset == pytest.approx(30e-12, abs=2e-12)
+    assert extra_up == pytest.approx(100e-12, abs=2e-12)
+    assert extra_dn == pytest.approx(100e-12, abs=2e-12)
+    # swapped outputs turn both extras negative
+    _, _, swapped_up, swapped_dn = model.pfd_figures(time, ref_in, dn, up, 0.35, rises)
+    assert swapped_up == pytest.approx(-100e-12, abs=2e-12)
+    assert swapped_dn == pytest.approx(-100e-12, abs=2e-12)
+
+
+def test_pfd_figures_fail_on_a_missing_pulse():
+    time = np.arange(0, 13e-9, 1e-12)
+    rises = [(2e-9, 2e-9), (6e-9, 6.1e-9), (10.1e-9, 10e-9)]
+    ref_in = square(time, [(2e-9, 4e-9), (6e-9, 8e-9), (10.1e-9, 12e-9)])
+    up = square(time, [(2.05e-9, 2.08e-9), (6.05e-9, 6.18e-9)])
+    with pytest.raises(MeasureError, match="0 rises"):
+        model.pfd_figures(time, ref_in, up, up, 0.35, rises)
+
+
+def test_headroom_of_a_straight_fade():
+    control = np.linspace(0, 0.7, 29)
+    # 60 uA, fading straight to zero over the last 0.1 V toward ground
+    current = 60e-6 * np.minimum(1.0, control / 0.1)
+    assert model.headroom(control, current, 0.0, 0.15) == pytest.approx(0.1, abs=1e-3)
+    # the same fade toward the supply
+    assert model.headroom(control, current[::-1], 0.7, 0.55) == pytest.approx(0.1, abs=1e-3)
+
+
+def test_headroom_fails_without_a_fall():
+    control = np.linspace(0, 0.7, 29)
+    with pytest.raises(MeasureError):
+        model.headroom(control, np.full(29, 60e-6), 0.0, 0.15)
+
+
+def test_edge_delay_takes_the_latest_clock_edge():
+    clock = np.arange(40) * 210e-12
+    output = clock[[4, 23, 38]] + 60e-12
+    assert model.edge_delay(clock, output) == pytest.approx(60e-12)
+    with pytest.raises(MeasureError):
+        model.edge_delay(clock[5:], output)
+
+
+def test_model_parameters_scale_unscanned_bands():
+    from benches.spicerun import Corner
+
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("f"))
+    controls = (0.15, 0.25, 0.35, 0.45, 0.55)
+    curves = {13: model.Curve(controls, [4.4e9, 4.6e9, 4.8e9, 4.9e9, 5.1e9])}
+    middle_band = [3.0e9 * 1.05 ** code for code in range(16)]
+    sweep = np.linspace(0, 0.7, 29)
+    pumps = {band: (np.full(29, 70e-6), np.full(29, 50e-6 + band * 1e-6)) for band in range(16)}
+    params, targets = model.sv_parameters(corner, 0.35, middle_band, curves, sweep, pumps, 0.1, (50e-12, 30e-12), 60e-12,
+                                          (25e3, 2.74e-12, 0.12e-12))
+    assert params["vctrl_points"] == 5 and params["vctrl_2"] == 0.35
+    assert params["vco_hz_13_2"] == pytest.approx(4.8e9)
+    # band 12 is 5 % below band 13 at vmid, so its whole curve sits 5 % lower
+    assert params["vco_hz_12_0"] == pytest.approx(4.4e9 / 1.05)
+    assert params["pump_dn_amps_3_4"] == pytest.approx(53e-6)
+    assert params["pump_up_ratio_3_4"] == pytest.approx(70 / 53)
+    assert params["pfd_reset_ps"] == pytest.approx(30.0) and params["divider_delay_ps"] == pytest.approx(60.0)
+    assert "duty_pct_8" in targets and "vco_start_ns" in targets
+    assert not any(name.startswith(("vco_hz", "pump_", "vctrl", "filter", "pfd")) for name in targets)
+
+
+def test_curve_geometric_slope_and_ratio():
+    curve = model.Curve([0.15, 0.25, 0.35], [4.0e9, 4.2e9, 4.25e9])
+    assert curve.geometric_slope() == pytest.approx(1.0e9)
+    assert curve.slope_ratio() == pytest.approx(4.0)
