@@ -1,9 +1,4 @@
-"""Frequency drift at a fixed band code over temperature and supply, against the band's margin.
-
-The margin is the control range left on the tighter side of the lock point, less half a band step
-and less the whole drift span, so that a band searched at one end of the temperature and supply
-ranges still holds lock at the other.
-"""
+"""Hold of the band set over temperature and supply."""
 
 import sys
 from pathlib import Path
@@ -14,50 +9,71 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, oscillator, spicerun  # noqa: E402
 
-TEMPERATURES = (-40.0, 125.0)
-SUPPLIES = (0.665, 0.735)
-TARGETS = (4.00e9, 4.75e9)
+EXTREMES = ((-40.0, 0.665), (-40.0, 0.735), (125.0, 0.665), (125.0, 0.735))
+TARGETS = (4.00e9, 4.25e9, 4.50e9, 4.75e9)
+BANDS = range(16)
+
+
+def label(extreme):
+    return f"{extreme[0]:g} C, {extreme[1]:g} V"
+
+
+def measured(corner, folder, steps, name, temp, vdd):
+    """Frequency of each step; a step without steady oscillation is run again alone before it counts as dead."""
+    readings = oscillator.run(corner, folder, steps, name, temp, vdd)
+    found = []
+    for index, (step, reading) in enumerate(zip(steps, readings)):
+        if not reading.alive:
+            print(f"note: band {step.band} at {step.control:.4g} V, {temp:g} C, {vdd:g} V lost its swing after a step; running it alone")
+            reading = oscillator.run(corner, folder, [step], f"{name}_alone{index}", temp, vdd)[0]
+        found.append(reading.frequency if reading.alive else np.nan)
+    return np.array(found)
 
 
 def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
-    controls = (0.15, corner.vdd / 2, 0.55)
 
-    # pick the band the search would take for each end of the output range at this corner
-    middle = corner.vdd / 2
-    scan = oscillator.frequencies(corner, folder, [(band, middle) for band in range(16)], "drift_band_scan")
-    worst = np.inf
-    for target in TARGETS:
-        band = int(np.argmin(np.abs(scan - target)))
-        found = oscillator.frequencies(corner, folder, [(band, control) for control in controls], f"drift_{band}_nominal")
-        low, centre, high = found
-        # the step to the neighbouring band, half of which the search can leave
-        neighbours = [scan[other] for other in (band - 1, band + 1) if 0 <= other < 16]
-        half_step = max(abs(np.log(other / scan[band])) for other in neighbours) / 2
-        drifts, stopped = [], []
-        for temp in TEMPERATURES:
-            for vdd in SUPPLIES:
-                moved = oscillator.frequencies(corner, folder, [(band, vdd / 2)], f"drift_{band}_{temp:g}C_{vdd:g}V", temp, vdd,
-                                               dead_ok=True)[0]
-                if np.isnan(moved):
-                    print(f"band {band} at {temp:g} C, {vdd:g} V: no oscillation")
-                    stopped.append((temp, vdd))
-                    continue
-                drifts.append(np.log(moved / centre))
-                print(f"band {band} at {temp:g} C, {vdd:g} V: {moved / 1e9:.4f} GHz ({100 * drifts[-1]:+.2f} %)")
-        if stopped:
-            # an oscillator that stops has no room left at all
-            print(f"band {band} stops at {stopped}, so its margin is counted as -100 %")
-            worst = min(worst, -1.0)
-            continue
-        margin = measure.drift_margin(low, centre, high, half_step, drifts)
-        print(f"band {band} for {target / 1e9:.2f} GHz: {low / 1e9:.4f} / {centre / 1e9:.4f} / {high / 1e9:.4f} GHz at "
-              f"vctrl 0.15 / vmid / 0.55 V, half step {100 * half_step:.2f} %, drift {100 * min(drifts):+.2f} to "
-              f"{100 * max(drifts):+.2f} %, margin {100 * margin:.2f} %")
-        worst = min(worst, margin)
+    # every band at vmid at each extreme, in one run with rising codes
+    middle = {}
+    for temp, vdd in EXTREMES:
+        steps = [oscillator.Step(band, vdd / 2) for band in BANDS]
+        middle[(temp, vdd)] = measured(corner, folder, steps, f"drift_middle_{temp:g}C_{vdd:g}V", temp, vdd)
+        print(f"vmid at {label((temp, vdd))} (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in middle[(temp, vdd)]))
+
+    dead = [(band, extreme) for extreme, row in middle.items() for band in BANDS if not np.isfinite(row[band])]
+    if dead:
+        print("bands without oscillation at vmid: " + ", ".join(f"{band} at {label(extreme)}" for band, extreme in dead))
+        print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+        # a band that stops has no room left at all
+        print("hold_margin_pct = -100")
+        return
+
+    # the ends of the control range for every band that a target picks anywhere
+    picked = sorted({measure.pick(row, target) for row in middle.values() for target in TARGETS})
+    print(f"bands picked by {', '.join(f'{target / 1e9:.2f}' for target in TARGETS)} GHz at the four extremes: {picked}")
+    low = {extreme: np.full(len(BANDS), np.nan) for extreme in EXTREMES}
+    high = {extreme: np.full(len(BANDS), np.nan) for extreme in EXTREMES}
+    for temp, vdd in EXTREMES:
+        steps = [oscillator.Step(band, control) for band in picked for control in (0.15, 0.55)]
+        found = measured(corner, folder, steps, f"drift_ends_{temp:g}C_{vdd:g}V", temp, vdd)
+        low[(temp, vdd)][picked] = found[0::2]
+        high[(temp, vdd)][picked] = found[1::2]
+    for band in picked:
+        print(f"band {band:2d} 0.15 V / vmid / 0.55 V (GHz): " + ";  ".join(
+            f"{low[extreme][band] / 1e9:.3f} {middle[extreme][band] / 1e9:.3f} {high[extreme][band] / 1e9:.3f}" for extreme in EXTREMES))
+        spread = np.log(max(middle[extreme][band] for extreme in EXTREMES) / min(middle[extreme][band] for extreme in EXTREMES))
+        print(f"band {band:2d}: vmid moves by {100 * spread:.2f} % over the extremes")
+
+    if any(not np.isfinite(side[extreme][band]) for side in (low, high) for extreme in EXTREMES for band in picked):
+        print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+        print("hold_margin_pct = -100")
+        return
+    margin, found = measure.hold_margin(middle, low, high, TARGETS)
+    band, chosen, running, worst = min(found, key=lambda item: item[3])
+    print(f"tightest: band {band} picked at {label(chosen)} and run at {label(running)}, {worst:.2f} %")
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
-    print(f"drift_margin_pct = {100 * worst:.3f}")
+    print(f"hold_margin_pct = {margin:.3f}")
 
 
 if __name__ == "__main__":

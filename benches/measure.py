@@ -166,26 +166,124 @@ def tank_from_susceptance(frequency, susceptance, resonance, spread=1.25):
     return float(capacitance), float(1 / inverse)
 
 
-def drift_margin(low, centre, high, half_step, drifts):
-    """Control range left after drift, as a fraction of frequency.
+def oscillating(frequency, first_swing, second_swing, minimum):
+    """True when a window holds a clean clock from a swing of at least minimum that is not decaying.
 
-    low, centre and high are the band's frequencies at the bottom, middle and
-    top of the control range; half_step is the largest offset of the lock point
-    from the middle, as a fraction; drifts are the fractional frequency moves
-    at a fixed code over temperature and supply. The search may run at one end
-    of those ranges and the die move to the other, so the whole spread of the
-    drifts counts against the tighter side.
+    first_swing and second_swing are the peak-to-peak swings over the two halves of the
+    window; a fall of more than 10% between them is taken as a dying oscillation.
     """
-    for value in (low, centre, high):
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"a band frequency is not a positive number: {value!r}")
-    if not low < centre < high:
-        raise MeasureError("the band's frequency must rise with vctrl")
-    drifts = [float(value) for value in drifts]
-    if not drifts or any(not math.isfinite(value) for value in drifts) or half_step < 0:
-        raise MeasureError("drifts and half step must be finite, with at least one drift")
-    room = min(math.log(centre / low), math.log(high / centre)) - half_step
-    return room - (max(drifts + [0.0]) - min(drifts + [0.0]))
+    values = (first_swing, second_swing, minimum)
+    if any(not math.isfinite(value) or value < 0 for value in values):
+        raise MeasureError(f"swings and minimum must be finite and not negative: {values!r}")
+    return bool(math.isfinite(frequency) and frequency > 0 and min(first_swing, second_swing) >= minimum
+                and second_swing >= 0.9 * first_swing)
+
+
+def slope_ratio(controls, frequencies):
+    """Largest over smallest slope of one band's tuning curve between successive control steps."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape or controls.size < 3:
+        raise MeasureError("a slope ratio needs three or more control steps with a frequency each")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("a control step has no finite frequency")
+    if np.any(np.diff(controls) <= 0):
+        raise MeasureError("control voltages must rise")
+    slopes = np.diff(frequencies) / np.diff(controls)
+    if np.any(slopes <= 0):
+        raise MeasureError("the frequency does not rise with the control voltage")
+    return float(slopes.max() / slopes.min())
+
+
+def gain_over_frequency(controls, frequencies, middle):
+    """Geometric mean of a band's slopes over its frequency at vmid, in 1/V.
+
+    middle is the control voltage of vmid, which must be one of the steps.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    slope_ratio(controls, frequencies)
+    index = np.nonzero(np.isclose(controls, middle, rtol=0, atol=1e-9))[0]
+    if index.size != 1:
+        raise MeasureError(f"vmid {middle} V is not one of the control steps")
+    slopes = np.diff(frequencies) / np.diff(controls)
+    return float(np.exp(np.mean(np.log(slopes))) / frequencies[index[0]])
+
+
+def order_errors(frequencies):
+    """Adjacent code pairs whose frequency does not rise with the code; a missing value spoils its pairs."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("the order needs two codes or more")
+    if np.any(np.isfinite(values) & (values <= 0)):
+        raise MeasureError("a frequency is not positive")
+    first, second = values[:-1], values[1:]
+    good = np.isfinite(first) & np.isfinite(second) & (second > first)
+    return int(np.count_nonzero(~good))
+
+
+def _band_set(middle):
+    middle = np.asarray(middle, dtype=float)
+    if middle.ndim != 1 or middle.size < 2 or not np.all(np.isfinite(middle)) or np.any(middle <= 0):
+        raise MeasureError("every band needs a positive vmid frequency")
+    return middle
+
+
+def pick(middle, target):
+    """Band code whose vmid frequency lies nearest the target, on a log scale."""
+    middle = _band_set(middle)
+    if not math.isfinite(target) or target <= 0:
+        raise MeasureError(f"the target must be a positive frequency, not {target!r}")
+    return int(np.argmin(np.abs(np.log(middle / target))))
+
+
+def pick_interval(middle, band, targets=()):
+    """Targets for which the search keeps band: half the local step either side of its vmid frequency.
+
+    At an end code the one neighbouring step serves both sides, and the interval grows to hold
+    any target in targets that picks the band from beyond the end of the set.
+    """
+    middle = _band_set(middle)
+    if not 0 <= band < middle.size:
+        raise MeasureError(f"band {band} is outside the set")
+    steps = np.diff(np.log(middle))
+    if np.any(steps <= 0):
+        raise MeasureError("vmid frequencies must rise with the code")
+    down = steps[band - 1] if band > 0 else steps[band]
+    up = steps[band] if band < middle.size - 1 else steps[band - 1]
+    low, high = middle[band] * math.exp(-down / 2), middle[band] * math.exp(up / 2)
+    for target in targets:
+        if pick(middle, target) == band:
+            low, high = min(low, target), max(high, target)
+    return low, high
+
+
+def hold_margin(middle, low, high, targets):
+    """Worst control range left when a band picked at one extreme runs at another, in percent.
+
+    middle, low and high map each extreme (any key) to the 16 frequencies of the band set at
+    vmid, at the bottom and at the top of the control range; low and high may hold nan for
+    bands that no target picks. Every band that a target picks at any extreme is held against
+    the target interval of pick_interval at each extreme where it is picked, at every extreme.
+    Returns the margin and the list of (band, picked at, runs at, margin) behind it.
+    """
+    extremes = list(middle)
+    if not extremes or set(extremes) != set(low) or set(extremes) != set(high):
+        raise MeasureError("middle, low and high must cover the same extremes")
+    if not targets:
+        raise MeasureError("hold margin needs at least one target")
+    picked = sorted({(pick(middle[extreme], target), extreme) for extreme in extremes for target in targets},
+                    key=lambda item: (item[0], extremes.index(item[1])))
+    found = []
+    for band, chosen in picked:
+        lowest, highest = pick_interval(middle[chosen], band, targets)
+        for running in extremes:
+            bottom, top = float(low[running][band]), float(high[running][band])
+            if not (math.isfinite(bottom) and math.isfinite(top) and 0 < bottom < top):
+                raise MeasureError(f"band {band} has no control range at extreme {running!r}")
+            margin = 100 * min(math.log(top / highest), math.log(lowest / bottom))
+            found.append((band, chosen, running, margin))
+    return min(item[3] for item in found), found
 
 
 def average_power(time, current, volts, start, stop):

@@ -1,49 +1,92 @@
-"""Oscillator runs: the VCO with both converters, one run a band, stepped through control voltages."""
+"""Oscillator runs with both converters and their next stages."""
 
+import dataclasses
 import itertools
 
 import numpy as np
 
 from benches import measure, spicerun
 
-START = 5.0e-9           # start-up, and the level shift into node2 settling (about 5 ns)
-SETTLE = 0.6e-9          # after a control step, before counting edges
-WINDOW = 1.5e-9          # edges counted in each step, three or more at 2 GHz
-EDGE = 20e-12            # control edges
+START = 1.5e-9           # start-up from the kick, before the first window
+SETTLE = 0.4e-9          # after a small control step
+BAND_SETTLE = 1.0e-9     # after a band step or a large control step, while the cell's bias follows
+BIG_STEP = 0.15          # control steps above this, in volts, count as large
+DAMP = 0.3e-9            # pair held still before a restart
+WINDOW = 1.0e-9          # edges counted in each step, two or more down to 2 GHz
+EDGE = 20e-12            # band and control edges
+STEP = "4p"              # about 50 steps a cycle at 5 GHz
+WEAK_FINS = 29           # beside the cells' 40 fins of reference diode, leaves the core 59% of its bias
+SWING_MIN = 0.02         # smallest differential swing, in volts, counted as oscillating
+
+
+@dataclasses.dataclass
+class Step:
+    band: int
+    control: float
+    restart: bool = False   # stop the pair and start it again from a kick, to see it start
+
+
+@dataclasses.dataclass
+class Reading:
+    frequency: float     # Hz, nan when the step has no clean clock
+    swing: float         # peak-to-peak of outp - outn over the first half of the window, volts
+    later: float         # the same over the second half
+
+    @property
+    def alive(self):
+        return measure.oscillating(self.frequency, self.swing, self.later, SWING_MIN)
 
 
 def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def schedule(count):
-    """Start and counting window of each control step of one run."""
-    starts = [START + index * (SETTLE + WINDOW) for index in range(count)]
-    windows = [(start + SETTLE, start + SETTLE + WINDOW) for start in starts]
-    return starts, windows, starts[-1] + SETTLE + WINDOW
+def lead(steps, index):
+    """Time from a step's start to its window."""
+    step = steps[index]
+    if index == 0:
+        return START
+    if step.restart:
+        return DAMP + START
+    before = steps[index - 1]
+    return BAND_SETTLE if step.band != before.band or abs(step.control - before.control) > BIG_STEP else SETTLE
 
 
-def deck(corner, kit, band, controls, temp=None, vdd=None):
-    """Deck that holds one band and each control voltage for one step, and records clk_out.
+def schedule(steps):
+    """Start and counting window of each step of one run."""
+    starts, windows, time = [], [], 0.0
+    for index in range(len(steps)):
+        starts.append(time)
+        begin = time + lead(steps, index)
+        windows.append((begin, begin + WINDOW))
+        time = begin + WINDOW
+    return starts, windows, time
 
-    temp and vdd move the run away from the corner's own temperature and supply. Each
-    run starts from its own operating point, because the cell's level shift into node2
-    settles with a time constant of about 10 ns after a band change.
+
+def _staircase(starts, values):
+    points = [(0.0, values[0])]
+    for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+        if after != before:
+            points += [(start - EDGE, before), (start, after)]
+    return points
+
+
+def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
+    """Deck that holds each step's band, control voltage and bias for one window and records the outputs.
+
+    Band bits come from kit inverters driven by staircase sources. A weak-bias run adds a PMOS
+    diode beside the gyrators' reference diodes, which takes part of ivco_ref away from the core.
     """
-    starts, _, stop = schedule(len(controls))
+    starts, _, stop = schedule(steps)
     vdd = corner.vdd if vdd is None else vdd
     override = [] if temp is None else [f".temp {temp}"]
-    bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
-    points = [(0.0, controls[0])]
-    for index in range(1, len(controls)):
-        points += [(starts[index] - EDGE, controls[index - 1]), (starts[index], controls[index])]
-    lines = [f"* oscillator at band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
+    lines = [f"* oscillator steps, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
              "* supplies, the block's own and the bench's",
              f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
              "* bias, oscillator and both converters at mid-trim",
              "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
              "Ricp vdd icp_ref 20k",
-             f"xvco outp outn vctrl {bits} ivco_ref high vdd 0 vco",
+             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
              "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
              "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos", "",
              "* next stages: the output buffer and the prescaler",
@@ -51,51 +94,119 @@ def deck(corner, kit, band, controls, temp=None, vdd=None):
              "Cload clk_out 0 1f",
              "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
              "* wire loads between blocks"]
-    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl"):
+    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl",
+                "band0", "band1", "band2", "band3"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
     lines += ["", "* codes from kit inverters",
               "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
-              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R", "",
-              "* control voltage",
-              f"vcontrol vctrl_source 0 {_pwl(points)}",
-              "Rcontrol vctrl_source vctrl 1k", "",
-              "* start the pair off balance, and the prescaler's dynamic state nodes low,",
-              "* without which the operating point does not converge",
-              ".ic v(xvco.xp.node1)=0.5 v(xvco.xn.node1)=0.4",
+              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    for bit in range(4):
+        levels = [0.0 if (step.band >> bit) & 1 else vdd for step in steps]
+        lines += [f"vband{bit} band{bit}_in 0 {_pwl(_staircase(starts, levels))}",
+                  f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R"]
+    lines += ["", "* control voltage",
+              f"vcontrol vctrl_source 0 {_pwl(_staircase(starts, [step.control for step in steps]))}",
+              "Rcontrol vctrl_source vctrl 1k"]
+    if weak:
+        # a diode of the reference diodes' kind beside them takes its share of ivco_ref from the core
+        lines += ["", "* bias cut",
+                  f"Nweak ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin={WEAK_FINS} asej={{junction_area({WEAK_FINS})}} "
+                  f"adej={{junction_area({WEAK_FINS})}} psej={{junction_perimeter({WEAK_FINS})}} pdej={{junction_perimeter({WEAK_FINS})}}"]
+    if any(step.restart for step in steps):
+        # a closed switch across the outputs stops the pair, so that it must start again from the kick
+        points = [(0.0, 0.0)]
+        for start, step in zip(starts, steps):
+            if step.restart and start > 0:
+                points += [(start, 0.0), (start + EDGE, vdd), (start + DAMP - EDGE, vdd), (start + DAMP, 0.0)]
+        lines += ["", "* pair stop for the restarts",
+                  f"vdamp damp_in 0 {_pwl(points)}",
+                  "xdamp_driver 0 vddb damp_in damp_b INVx2_ASAP7_75t_R",
+                  "xdamp_inverter 0 vddb damp_b damp INVx2_ASAP7_75t_R",
+                  "Ndamp_n outp damp outn 0 nmos_slvt l=20n nfin=40 asej={junction_area(40)} adej={junction_area(40)} "
+                  "psej={junction_perimeter(40)} pdej={junction_perimeter(40)}",
+                  "Ndamp_p outp damp_b outn vddb pmos_slvt l=20n nfin=40 asej={junction_area(40)} adej={junction_area(40)} "
+                  "psej={junction_perimeter(40)} pdej={junction_perimeter(40)}",
+                  "Cw_damp damp 0 {0.15f*wire_scale*cscale}", "Cw_damp_b damp_b 0 {0.15f*wire_scale*cscale}"]
+    # a differential kick at the start, at each band change and after each stop starts the pair without disturbing its bias
+    kicks = [0.0]
+    for start, before, after in zip(starts[1:], steps[:-1], steps[1:]):
+        if after.restart:
+            kicks.append(start + DAMP)
+        elif before.band != after.band:
+            kicks.append(start)
+    pulses = " ".join(f"{time + 20e-12:.6g} 0 {time + 30e-12:.6g} 200u {time + 60e-12:.6g} 200u {time + 70e-12:.6g} 0"
+                      for time in kicks)
+    lines += ["", "* start-up kick", f"ikick outn outp pwl(0 0 {pulses})", "",
+              "* start the prescaler's dynamic state nodes low, without which the operating point does not converge",
               ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0", "",
+              "* guide the operating point of the bias loops, which KLU otherwise loses in some runs",
+              ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
+              ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
               "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
               ".options method=trap klu rshunt=1e10",
               ".control",
-              "save clk_out",
-              f"tran 4p {stop:.6g}",
-              "wrdata scan.txt v(clk_out)",
+              "save clk_out outp outn",
+              f"tran {STEP} {stop:.6g}",
+              "wrdata scan.txt v(clk_out) v(outp) v(outn)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None, dead_ok=False):
-    """Frequency of clk_out at each (band, vctrl) of plan.
+def readings(path, steps, level):
+    """Frequency and swing of each step from a wrdata file of one run."""
+    table = measure.read_table(path, ["clk_out", "outp", "outn"])
+    time = table["time"]
+    difference = table["outp"] - table["outn"]
+    rises = measure.crossings(time, table["clk_out"], level, "rise")
+    _, windows, _ = schedule(steps)
+    found = []
+    for begin, end in windows:
+        edges = rises[(rises >= begin) & (rises <= end)]
+        middle = (begin + end) / 2
+        first = (time >= begin) & (time < middle)
+        second = (time >= middle) & (time <= end)
+        if first.sum() < 2 or second.sum() < 2:
+            raise measure.MeasureError(f"{path}: too few samples in the window at {begin * 1e9:.2f} ns")
+        frequency = measure.frequency(edges) if edges.size >= 2 else np.nan
+        found.append(Reading(frequency, float(np.ptp(difference[first])), float(np.ptp(difference[second]))))
+    return found
 
-    A step with no clean clock raises, or with dead_ok gives nan and a note.
-    """
+
+def run(corner, folder, steps, name, temp=None, vdd=None, weak=False):
+    """Simulate the steps in one run and return a Reading for each."""
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
+    text = deck(corner, kit, steps, temp, vdd, weak)
+    try:
+        spicerun.run(text, name, folder)
+    except spicerun.SimulationError:
+        # KLU loses the operating point in a few runs where the sparse solver finds it, so such a run goes once more without it
+        log = (folder / f"{name}.log").read_text()
+        if "operating point could not be simulated" not in log:
+            raise
+        print(f"note: {name}: no operating point with KLU, running it again with the sparse solver")
+        spicerun.run(text.replace("method=trap klu", "method=trap"), f"{name}_sparse", folder)
     level = (corner.vdd if vdd is None else vdd) / 2
+    return readings(folder / "scan.txt", steps, level)
+
+
+def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None, dead_ok=False):
+    """Frequency of clk_out at each (band, vctrl) of plan, one run a band.
+
+    A step with no steady oscillation raises, or with dead_ok gives nan and a note.
+    """
     found = []
     for band, steps in itertools.groupby(plan, key=lambda step: step[0]):
         controls = [control for _, control in steps]
-        spicerun.run(deck(corner, kit, band, controls, temp, vdd), f"{name}_band{band}", folder)
-        table = measure.read_table(folder / "scan.txt", ["clk_out"])
-        rises = measure.crossings(table["time"], table["clk_out"], level, "rise")
-        _, windows, _ = schedule(len(controls))
-        for control, (begin, end) in zip(controls, windows):
-            edges = rises[(rises >= begin) & (rises <= end)]
-            if edges.size < 3:
-                message = f"band {band} at {control:.3f} V: only {edges.size} clock edges in {WINDOW * 1e9:.1f} ns"
-                if not dead_ok:
-                    raise measure.MeasureError(message)
-                print(f"note: {message}, no oscillation counted")
-                found.append(np.nan)
+        results = run(corner, folder, [Step(band, control) for control in controls], f"{name}_band{band}", temp, vdd)
+        for control, reading in zip(controls, results):
+            if reading.alive:
+                found.append(reading.frequency)
                 continue
-            found.append(measure.frequency(edges))
+            message = (f"band {band} at {control:.3f} V: swing {reading.swing * 1e3:.1f} then {reading.later * 1e3:.1f} mV, "
+                       f"frequency {reading.frequency / 1e9:.3f} GHz")
+            if not dead_ok:
+                raise measure.MeasureError(message)
+            print(f"note: {message}, no oscillation counted")
+            found.append(np.nan)
     return np.array(found)

@@ -1,4 +1,4 @@
-"""Tuning curves: 16 bands at 5 control voltages, the VCO loaded by both converters."""
+"""Tuning curves and the weak-bias start."""
 
 import sys
 from pathlib import Path
@@ -14,37 +14,73 @@ BANDS = range(16)
 
 def main():
     corner = spicerun.corner_from_environment()
+    folder = corner.folder
+    middle = corner.vdd / 2
     # the middle step is vmid, half the supply, where the band search counts
-    controls = (0.15, 0.25, corner.vdd / 2, 0.45, 0.55)
-    plan = [(band, control) for band in BANDS for control in controls]
-    found = oscillator.frequencies(corner, corner.folder, plan, "tuning", dead_ok=True)
-    curves = found.reshape(len(BANDS), len(controls)) / 1e9
+    controls = (0.15, 0.25, middle, 0.45, 0.55)
 
+    # tuning curves, one run a band from its own operating point
+    # A run through all bands reads up to 1% off at the slow corner, because the cell's bias
+    # follows a band step or a control step in both directions with a lag of several nanoseconds.
+    curves = np.full((len(BANDS), len(controls)), np.nan)
+    for band in BANDS:
+        found = oscillator.run(corner, folder, [oscillator.Step(band, control) for control in controls], f"tuning_band{band}")
+        for index, reading in enumerate(found):
+            if reading.alive:
+                curves[band, index] = reading.frequency
+            else:
+                print(f"note: band {band} at {controls[index]:.4g} V has no steady oscillation "
+                      f"(swing {reading.swing * 1e3:.1f} then {reading.later * 1e3:.1f} mV)")
+
+    # table of the curves
+    ghz = curves / 1e9
     print(f"tuning curves at {corner.name} (GHz), rows are band codes, columns vctrl {', '.join(f'{control:.4g}' for control in controls)} V")
-    for band, row in zip(BANDS, curves):
+    for band, row in zip(BANDS, ghz):
         print(f"band {band:2d}: " + " ".join(f"{value:6.3f}" for value in row))
-    (corner.folder / "tuning.csv").write_text(
+    (folder / "tuning.csv").write_text(
         "band," + ",".join(f"f_{control:.4g}V_ghz" for control in controls) + "\n"
-        + "".join(f"{band}," + ",".join(f"{value:.5f}" for value in row) + "\n" for band, row in zip(BANDS, curves)))
+        + "".join(f"{band}," + ",".join(f"{value:.5f}" for value in row) + "\n" for band, row in zip(BANDS, ghz)))
 
+    # start with the core bias cut: each band from a stopped pair, in one run
+    steps = [oscillator.Step(band, middle, restart=True) for band in BANDS]
+    dead = []
+    for band, reading in zip(BANDS, oscillator.run(corner, folder, steps, "weak", weak=True)):
+        print(f"band {band:2d} with 60% bias: {reading.frequency / 1e9:.3f} GHz, swing {reading.swing * 1e3:.1f} "
+              f"then {reading.later * 1e3:.1f} mV")
+        if not reading.alive:
+            dead.append(band)
+
+    # gain of each band for the pump's current per code
+    ratios, gains = [], []
+    for band, row in zip(BANDS, curves):
+        try:
+            ratios.append(measure.slope_ratio(controls, row))
+            gains.append(measure.gain_over_frequency(controls, row, middle))
+        except measure.MeasureError as error:
+            print(f"note: band {band}: {error}")
+            ratios.append(np.nan)
+            gains.append(np.nan)
+    print("band, slope ratio, Kvco/f at vmid (1/V): " + "; ".join(
+        f"{band} {ratio:.3f} {gain:.4f}" for band, ratio, gain in zip(BANDS, ratios, gains)))
+
+    # figures
     live = [row[np.isfinite(row)] for row in curves]
     bands = [(float(row.min()), float(row.max())) if row.size >= 2 else None for row in live]
-    dead = [band for band, row in zip(BANDS, curves) if not np.isfinite(row).all()]
-    if dead:
-        print(f"note: band(s) {dead} did not oscillate at every control voltage")
-    falling = [band for band, row in zip(BANDS, live) if (row[1:] <= row[:-1]).any()]
-    if falling:
-        print(f"note: vctrl does not raise the frequency monotonically in band(s) {falling}")
-    # the search counts at vmid; the end bands must come within half a step of the range ends there
-    middle = curves[:, 2]
-    ends = middle[[0, 1, -2, -1]]
-    bottom, top = measure.search_reach(ends, 4.00, 4.75) if np.isfinite(ends).all() else (np.nan, np.nan)
+    ends = curves[[0, 1, -2, -1], 2]
+    bottom, top = measure.search_reach(ends, 4.00e9, 4.75e9) if np.isfinite(ends).all() else (np.nan, np.nan)
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
-    print(f"search_top_pct = {top:.3f}")
-    print(f"search_bottom_pct = {bottom:.3f}")
-    print(f"f_low_ghz = {bands[0][0] if bands[0] else np.nan:.4f}")
-    print(f"f_high_ghz = {bands[-1][1] if bands[-1] else np.nan:.4f}")
+    print(f"f_low_ghz = {ghz[0, 0]:.4f}")
+    print(f"f_high_ghz = {ghz[-1, -1]:.4f}")
     print(f"overlap_pct = {measure.band_overlap(bands):.2f}")
+    print(f"search_bottom_pct = {bottom:.3f}")
+    print(f"search_top_pct = {top:.3f}")
+    if np.isfinite(ratios).all():
+        worst = int(np.argmax(ratios))
+        print(f"worst slope ratio in band {worst}")
+        print(f"slope_ratio = {ratios[worst]:.3f}")
+    else:
+        print("note: slope_ratio is not printed, because a band has no complete rising curve")
+    print(f"weak_bias_dead_bands = {len(dead)}")
 
 
 if __name__ == "__main__":

@@ -192,33 +192,166 @@ def test_tank_refuses_a_capacitor_alone_and_a_short_sweep():
         measure.tank_from_susceptance(frequency[::-1], 2 * np.pi * frequency * 20e-15, 5e9)
 
 
-# drift margin
+# oscillation check
 
-def test_drift_margin_of_a_known_band():
-    # 10 % of room each side, 2 % half step, drift from -3 % to +4 %: 8 % - 7 % = 1 %
-    low, centre, high = 4.75 / math.exp(0.10), 4.75, 4.75 * math.exp(0.10)
-    margin = measure.drift_margin(low, centre, high, 0.02, [-0.03, 0.04, 0.01])
-    assert margin == pytest.approx(0.01)
+def test_a_steady_swing_with_a_clock_is_oscillating():
+    assert measure.oscillating(4.5e9, 0.100, 0.098, 0.02)
 
 
-def test_drift_margin_takes_the_tighter_side_in_either_order():
-    centre = 4.75
-    tight_low = measure.drift_margin(centre / math.exp(0.05), centre, centre * math.exp(0.12), 0.0, [0.01])
-    tight_high = measure.drift_margin(centre / math.exp(0.12), centre, centre * math.exp(0.05), 0.0, [0.01])
-    assert tight_low == pytest.approx(0.04) and tight_high == pytest.approx(0.04)
+@pytest.mark.parametrize("frequency, first, second", [
+    (4.5e9, 0.100, 0.080),    # decaying by 20% within the window
+    (4.5e9, 0.015, 0.015),    # steady but below the minimum
+    (math.nan, 0.100, 0.100), # no clean clock
+])
+def test_a_dying_small_or_clockless_window_is_not_oscillating(frequency, first, second):
+    assert not measure.oscillating(frequency, first, second, 0.02)
 
 
-def test_drift_margin_counts_the_spread_not_the_mean():
-    band = (4.75 / math.exp(0.1), 4.75, 4.75 * math.exp(0.1))
-    assert measure.drift_margin(*band, 0.0, [0.05, 0.06]) == pytest.approx(0.04)
-    assert measure.drift_margin(*band, 0.0, [-0.05, 0.05]) == pytest.approx(0.0)
+def test_a_growing_swing_is_oscillating_but_not_the_same_swing_falling():
+    assert measure.oscillating(4.5e9, 0.050, 0.080, 0.02)
+    assert not measure.oscillating(4.5e9, 0.080, 0.050, 0.02)
 
 
-@pytest.mark.parametrize("band, drifts", [((4.8, 4.7, 4.9), [0.0]), ((4.6, 4.7, 4.9), []), ((4.6, 4.7, 4.9), [math.nan]),
-                                          ((0.0, 4.7, 4.9), [0.0])])
-def test_drift_margin_refuses_garbled_input(band, drifts):
+@pytest.mark.parametrize("first, second, minimum", [(-0.1, 0.1, 0.02), (0.1, math.nan, 0.02), (0.1, 0.1, math.inf)])
+def test_oscillating_refuses_garbled_swings(first, second, minimum):
     with pytest.raises(MeasureError):
-        measure.drift_margin(*band, 0.01, drifts)
+        measure.oscillating(4.5e9, first, second, minimum)
+
+
+# slope ratio and gain
+
+CONTROLS = [0.15, 0.25, 0.35, 0.45, 0.55]
+
+
+def test_slope_ratio_of_a_known_curve():
+    # slopes 1.0, 2.0, 1.5 and 1.25 GHz/V
+    frequencies = np.cumsum([4.0, 0.10, 0.20, 0.15, 0.125]) * 1e9
+    assert measure.slope_ratio(CONTROLS, frequencies) == pytest.approx(2.0)
+
+
+def test_slope_ratio_does_not_depend_on_where_the_steep_part_lies():
+    rising = np.cumsum([4.0, 0.10, 0.12, 0.14, 0.16]) * 1e9
+    falling = np.cumsum([4.0, 0.16, 0.14, 0.12, 0.10]) * 1e9
+    assert measure.slope_ratio(CONTROLS, rising) == pytest.approx(1.6)
+    assert measure.slope_ratio(CONTROLS, falling) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    (CONTROLS, [4.0, 4.1, 4.05, 4.2, 4.3]),          # falls in one segment
+    (CONTROLS, [4.0, 4.1, math.nan, 4.2, 4.3]),      # a dead step
+    ([0.15, 0.35, 0.25, 0.45, 0.55], [4.0, 4.1, 4.2, 4.3, 4.4]),
+    (CONTROLS[:2], [4.0, 4.1]),
+    (CONTROLS, [4.0, 4.1, 4.2]),
+])
+def test_slope_ratio_refuses_a_garbled_curve(controls, frequencies):
+    with pytest.raises(MeasureError):
+        measure.slope_ratio(controls, np.asarray(frequencies) * 1e9)
+
+
+def test_gain_over_frequency_of_a_straight_curve():
+    # 2 GHz/V through 4 GHz at vmid gives 0.5 per volt
+    frequencies = [4.0e9 + 2.0e9 * (control - 0.35) for control in CONTROLS]
+    assert measure.gain_over_frequency(CONTROLS, frequencies, 0.35) == pytest.approx(0.5)
+
+
+def test_gain_over_frequency_takes_the_geometric_mean_of_the_slopes():
+    # slopes 1, 4, 1, 4 GHz/V have a geometric mean of 2 GHz/V; 5 GHz at vmid
+    frequencies = np.array([4.6, 4.7, 5.1, 5.2, 5.6]) * 1e9
+    assert measure.gain_over_frequency(CONTROLS, frequencies, 0.35) == pytest.approx(2.0e9 / 5.1e9)
+
+
+def test_gain_over_frequency_needs_vmid_among_the_steps():
+    with pytest.raises(MeasureError):
+        measure.gain_over_frequency(CONTROLS, [4.0e9, 4.1e9, 4.2e9, 4.3e9, 4.4e9], 0.3325)
+
+
+# band order
+
+def test_order_errors_of_a_rising_set_is_zero():
+    assert measure.order_errors(np.linspace(3.3e9, 5.8e9, 16)) == 0
+
+
+def test_order_errors_counts_every_falling_pair():
+    assert measure.order_errors(np.linspace(5.8e9, 3.3e9, 16)) == 15
+    assert measure.order_errors([3.0e9, 3.2e9, 3.1e9, 3.4e9]) == 1
+    assert measure.order_errors([3.0e9, 3.0e9, 3.1e9]) == 1
+
+
+def test_order_errors_counts_the_pairs_of_a_missing_resonance():
+    assert measure.order_errors([3.0e9, math.nan, 3.2e9, 3.3e9]) == 2
+
+
+@pytest.mark.parametrize("values", [[3.0e9], [], [3.0e9, -1.0, 3.2e9]])
+def test_order_errors_refuses_garbled_input(values):
+    with pytest.raises(MeasureError):
+        measure.order_errors(values)
+
+
+# band pick and hold margin
+
+def test_pick_is_nearest_on_a_log_scale():
+    # 3.9 GHz is nearer 3.0 GHz on a linear scale but nearer 5.0 GHz on a log scale
+    assert measure.pick([3.0e9, 5.0e9], 3.9e9) == 1
+    assert measure.pick([3.0e9, 5.0e9], 3.8e9) == 0
+
+
+def test_pick_interval_spans_half_of_each_neighbouring_step():
+    middle = [4.0e9, 4.0e9 * math.exp(0.04), 4.0e9 * math.exp(0.10)]
+    low, high = measure.pick_interval(middle, 1)
+    assert low == pytest.approx(middle[1] * math.exp(-0.02))
+    assert high == pytest.approx(middle[1] * math.exp(0.03))
+
+
+def test_pick_interval_of_an_end_band_holds_a_target_beyond_the_set():
+    middle = [4.0e9, 4.0e9 * math.exp(0.04)]
+    assert measure.pick_interval(middle, 0) == pytest.approx((4.0e9 * math.exp(-0.02), 4.0e9 * math.exp(0.02)))
+    low, _ = measure.pick_interval(middle, 0, [3.8e9])
+    assert low == pytest.approx(3.8e9)
+
+
+@pytest.mark.parametrize("middle", [[4.0e9], [4.0e9, math.nan], [4.1e9, 4.0e9], [0.0, 4.0e9]])
+def test_pick_refuses_a_garbled_band_set(middle):
+    with pytest.raises(MeasureError):
+        measure.pick_interval(middle, 0)
+
+
+def hold_case(shift):
+    """Two bands 4% apart and 20% wide, and a copy moved up by shift at the hot extreme."""
+    middle = np.array([4.0e9, 4.0e9 * math.exp(0.04)])
+    cold = {"middle": middle, "low": middle * math.exp(-0.10), "high": middle * math.exp(0.10)}
+    hot = {key: value * math.exp(shift) for key, value in cold.items()}
+    return cold, hot
+
+
+def test_hold_margin_of_a_known_drift():
+    # the band picked cold for 4.00 GHz may hold a target 2% below its vmid frequency; hot, its
+    # bottom moves from 10% to 4% below that frequency, which leaves 2%
+    cold, hot = hold_case(0.06)
+    middle = {"cold": cold["middle"], "hot": hot["middle"]}
+    low = {"cold": cold["low"], "hot": hot["low"]}
+    high = {"cold": cold["high"], "hot": hot["high"]}
+    margin, found = measure.hold_margin(middle, low, high, [4.0e9])
+    assert margin == pytest.approx(2.0)
+    assert {(band, chosen) for band, chosen, _, _ in found} == {(0, "cold"), (0, "hot")}
+
+
+def test_hold_margin_is_the_same_whichever_extreme_comes_first():
+    cold, hot = hold_case(0.09)
+    forward = measure.hold_margin({"cold": cold["middle"], "hot": hot["middle"]}, {"cold": cold["low"], "hot": hot["low"]},
+                                  {"cold": cold["high"], "hot": hot["high"]}, [4.0e9, 4.1e9])
+    backward = measure.hold_margin({"hot": hot["middle"], "cold": cold["middle"]}, {"hot": hot["low"], "cold": cold["low"]},
+                                   {"hot": hot["high"], "cold": cold["high"]}, [4.1e9, 4.0e9])
+    assert forward[0] == pytest.approx(backward[0])
+    assert forward[0] == pytest.approx(-1.0)
+
+
+def test_hold_margin_refuses_a_missing_range():
+    cold, hot = hold_case(0.0)
+    low = {"cold": cold["low"], "hot": np.array([math.nan, math.nan])}
+    with pytest.raises(MeasureError):
+        measure.hold_margin({"cold": cold["middle"], "hot": hot["middle"]}, low, {"cold": cold["high"], "hot": hot["high"]}, [4.0e9])
+    with pytest.raises(MeasureError):
+        measure.hold_margin({"cold": cold["middle"]}, {"cold": cold["low"]}, {"cold": cold["high"]}, [])
 
 
 # power

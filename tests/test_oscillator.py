@@ -1,0 +1,65 @@
+"""Readings of the oscillator runs from their recorded outputs."""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import oscillator
+from benches.measure import MeasureError
+
+STEPS = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15)]
+
+
+def write_run(path, steps, frequencies, swings, level=0.35):
+    """A recorded run whose clock and differential swing change at each step."""
+    starts, windows, stop = oscillator.schedule(steps)
+    time = np.arange(0.0, stop + 2e-12, 0.5e-12)
+    step = np.searchsorted(starts, time, side="right") - 1
+    phase = 2 * math.pi * np.cumsum(np.asarray(frequencies)[step]) * 0.5e-12
+    middles = np.array([(begin + end) / 2 for begin, end in windows])
+    swing = np.where(time < middles[step], np.array([first for first, _ in swings])[step],
+                     np.array([second for _, second in swings])[step])
+    clock = level + level * np.sign(np.sin(phase))
+    outp = 0.4 + swing / 4 * np.sin(phase)
+    outn = 0.4 - swing / 4 * np.sin(phase)
+    np.savetxt(path, np.column_stack([time, clock, time, outp, time, outn]))
+    return path
+
+
+def test_readings_give_each_window_its_frequency_and_swing(tmp_path):
+    frequencies = [3.0e9, 3.3e9, 4.1e9]
+    path = write_run(tmp_path / "scan.txt", STEPS, frequencies, [(0.1, 0.1)] * 3)
+    found = oscillator.readings(path, STEPS, 0.35)
+    assert [reading.frequency for reading in found] == pytest.approx(frequencies, rel=2e-3)
+    assert [reading.swing for reading in found] == pytest.approx([0.1] * 3, rel=0.02)
+    assert all(reading.alive for reading in found)
+
+
+def test_a_decaying_window_is_not_alive_in_either_position(tmp_path):
+    for dying in range(3):
+        swings = [(0.1, 0.1)] * 3
+        swings[dying] = (0.1, 0.06)
+        path = write_run(tmp_path / f"scan{dying}.txt", STEPS, [3.0e9, 3.3e9, 4.1e9], swings)
+        alive = [reading.alive for reading in oscillator.readings(path, STEPS, 0.35)]
+        assert alive == [index != dying for index in range(3)]
+
+
+def test_schedule_waits_longer_after_a_band_step_and_a_restart():
+    steps = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15), oscillator.Step(5, 0.35, restart=True)]
+    starts, windows, stop = oscillator.schedule(steps)
+    leads = [begin - start for start, (begin, _) in zip(starts, windows)]
+    assert leads == pytest.approx([oscillator.START, oscillator.SETTLE, oscillator.BAND_SETTLE, oscillator.DAMP + oscillator.START])
+    assert stop == pytest.approx(windows[-1][1])
+
+
+def test_readings_refuse_a_short_or_garbled_file(tmp_path):
+    path = write_run(tmp_path / "scan.txt", STEPS[:2], [3.0e9, 3.3e9], [(0.1, 0.1)] * 2)
+    with pytest.raises(MeasureError):
+        oscillator.readings(path, STEPS, 0.35)
+    broken = tmp_path / "broken.txt"
+    broken.write_text("0 0.1 0\n1e-12 0.2\n")
+    with pytest.raises(MeasureError):
+        oscillator.readings(broken, STEPS, 0.35)
+    with pytest.raises(MeasureError):
+        oscillator.readings(tmp_path / "absent.txt", STEPS, 0.35)
