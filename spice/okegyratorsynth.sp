@@ -1,15 +1,16 @@
 * okegyratorsynth analog top
 
 .subckt okegyratorsynth ref_in clk_out pre_clk duty_hi band0 band1 band2 band3 swallow0 swallow1
-+ trim0 trim1 trim2 trim3 enable preset pfd_en det_en det_swap vdd vss
++ trim0 trim1 trim2 trim3 enable preset pfd_en det_en det_zero clk_en vdd vss
 
 * bias and oscillator
 xbias enable icp_ref ivco_ref vbn vmid vdd vss bias
 xvco outp outn vctrl band0 band1 band2 band3 ivco_ref enable vdd vss vco
 
-* output path
-xout outp outn trim0 trim1 trim2 trim3 vbn clk_out clk_outb vdd vss cml_to_cmos
-xdetector clk_out clk_outb det_en det_swap vbn duty_hi vdd vss duty_detector
+* output path, the detector tapped ahead of the gate
+xout outp outn trim0 trim1 trim2 trim3 vbn converter_out converter_outb vdd vss cml_to_cmos
+xdetector converter_out converter_outb det_en det_zero vbn duty_hi vdd vss duty_detector
+xgate converter_out clk_en clk_out vdd vss clock_gate
 
 * feedback path, divider copy with its trim at mid-code
 xfeed outp outn vss vss vss vdd vbn div_clk div_clkb vdd vss cml_to_cmos
@@ -28,8 +29,9 @@ Cw_vbn vbn vss {1f*wire_scale*cscale}
 Cw_vmid vmid vss {1f*wire_scale*cscale}
 Cw_outp outp vss {1f*wire_scale*cscale}
 Cw_outn outn vss {1f*wire_scale*cscale}
+Cw_converter_out converter_out vss {1f*wire_scale*cscale}
+Cw_converter_outb converter_outb vss {1f*wire_scale*cscale}
 Cw_clk_out clk_out vss {1f*wire_scale*cscale}
-Cw_clk_outb clk_outb vss {1f*wire_scale*cscale}
 Cw_div_clk div_clk vss {1f*wire_scale*cscale}
 Cw_div_clkb div_clkb vss {1f*wire_scale*cscale}
 Cw_pre_clk pre_clk vss {1f*wire_scale*cscale}

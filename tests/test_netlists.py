@@ -7,7 +7,7 @@ import pytest
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 BLOCKS = sorted(path for path in SPICE.glob("*.sp"))
-LEAVES = ["bias", "gyrator", "pfd", "charge_pump", "cp_buffer", "loop_filter", "cml_to_cmos", "duty_detector",
+LEAVES = ["bias", "gyrator", "pfd", "charge_pump", "cp_buffer", "loop_filter", "cml_to_cmos", "duty_detector", "clock_gate",
           "prescaler", "program_counter", "swallow_counter"]
 COMPOSING = ["vco", "divider", "okegyratorsynth"]
 

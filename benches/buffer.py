@@ -1,0 +1,437 @@
+"""Output duty cycle before and after trim, over fixed mismatch seeds."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import clock_measure, measure, mismatch, oscillator, spicerun  # noqa: E402
+
+TARGET = 4.75e9
+NEUTRAL = 8
+CODES = range(16)
+START = 5e-9                    # oscillator start-up ahead of the first code
+CODE_TIME = 3e-9
+MEASURED = 9                    # whole periods read at the end of each code
+GALLOP = 2                      # codes a further run takes beyond those measured
+EDGE = 20e-12
+PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
+# A run whose time step collapses, at the operating point or at a comparator decision, converges with another
+# solver, a shorter largest step or 1 GOhm shunts to ground, which leak 0.7 nA at most from any node.
+SOLVER = ("klu ", "")
+SHUNT = ("rshunt=1e10", "rshunt=1e9")
+PATH_RETRIES = [("the sparse solver", (SOLVER,))]
+# The oscillator, the divider copy and the prescaler keep their nominal thresholds. The duty depends on them
+# only through the oscillator's swing, which the converter's AC-coupled pair takes differentially, and their
+# mismatch belongs to their own benches.
+INSTANCES = [("xbias", "bias"), ("xout", "cml_to_cmos"), ("xdetector", "duty_detector"), ("xgate", "clock_gate")]
+DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
+
+# detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
+ZERO_TIME = 64e-9
+RAMP_LOW, RAMP_HIGH = 0.49, 0.52
+RAMP_TIME = 60e-9
+EARLY = 70e-9
+LATE = 1000e-9
+OFF_TIME = 20e-9
+DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
+                    ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),
+                    ("1 GOhm shunts", (SHUNT,))]
+
+# confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
+CONFIRM_ZERO = 16e-9
+CONFIRM_FIRST = 24e-9
+CONFIRM_SECOND = 24e-9
+
+
+def operating_point(corner, folder):
+    """Band as the logic's search picks it at vmid, and vctrl for TARGET in that band.
+
+    The search sets the band bits from the top, keeps a bit while the frequency
+    is at or below the target, and then takes the nearer of the last code kept
+    and the next one.
+    """
+    middle = corner.vdd / 2
+    counted = {}
+
+    def count(band):
+        if band not in counted:
+            counted[band] = oscillator.frequencies(corner, folder, [(band, middle)], "band_search")[0]
+        return counted[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) <= TARGET:
+            band |= bit
+    band = min([band] + [band + 1] * (band < 15), key=lambda code: abs(count(code) - TARGET))
+    print("band search at vmid (GHz): " + " ".join(f"{code}:{value / 1e9:.3f}" for code, value in sorted(counted.items())))
+    controls = [0.15, 0.25, 0.45, 0.55]
+    curve = oscillator.frequencies(corner, folder, [(band, control) for control in controls], "control_scan")
+    controls, curve = np.array(controls + [middle]), np.append(curve, counted[band])
+    order = np.argsort(controls)
+    controls, curve = controls[order], curve[order]
+    print(f"band {band} at vctrl {' '.join(f'{value:.3f}' for value in controls)} V (GHz): "
+          + " ".join(f"{value / 1e9:.3f}" for value in curve))
+    if np.any(np.diff(curve) <= 0) or not curve[0] <= TARGET <= curve[-1]:
+        raise measure.MeasureError(f"band {band} does not tune monotonically across {TARGET / 1e9} GHz")
+    control = float(np.interp(TARGET, curve, controls))
+    print(f"oscillator preset: band {band}, vctrl {control:.4f} V")
+    return band, control
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def steps(levels, starts, edge=EDGE):
+    """Points of a waveform that holds each level from its start."""
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        points += [(start - edge, points[-1][1]), (start, level)]
+    return points
+
+
+def detector_ramp(hold):
+    """Duty fed to the detector over time, and the windows of each ramp up and down.
+
+    The first ramp follows the auto-zero phase; with hold, a second one comes at the end of the search.
+    """
+    points = [(0.0, 0.5)]
+    windows = []
+    for begin in (EARLY, LATE) if hold else (EARLY,):
+        points += [(begin, points[-1][1]), (begin + 10e-9, RAMP_LOW), (begin + 10e-9 + RAMP_TIME, RAMP_HIGH),
+                   (begin + 10e-9 + 2 * RAMP_TIME, RAMP_LOW)]
+        windows.append(((begin + 10e-9, begin + 10e-9 + RAMP_TIME), (begin + 10e-9 + RAMP_TIME, begin + 10e-9 + 2 * RAMP_TIME)))
+    return points, windows
+
+
+def alters_for(circuits, seed, instances=INSTANCES):
+    """delvtrand lines for one seed, drawn for each instance on its own.
+
+    Each instance's draw depends only on the seed and its own name, so that a change in one block
+    leaves the offsets of the others as they were.
+    """
+    if seed is None:
+        return []
+    lines = []
+    for instance, name in instances:
+        lines += mismatch.alter_lines(mismatch.transistors(circuits, [(instance, name)]), f"{seed}/{instance}")
+    return lines
+
+
+def bias_lines():
+    return ["* bias, its pump reference loaded",
+            "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+            "Ricp vdd icp_ref 20k"]
+
+
+def static_codes():
+    return ["* static levels from kit inverters",
+            "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
+            "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+
+
+def retry(deck, name, folder, alternatives):
+    """Run a deck; when its time step collapses, run it again with each alternative set of replacements in turn."""
+    for index, (_, replacements) in enumerate([("", ())] + alternatives):
+        text = deck
+        for old, new in replacements:
+            text = text.replace(old, new)
+        try:
+            return spicerun.run(text, name, folder)
+        except spicerun.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if index == len(alternatives) or not log.is_file() or "too small" not in log.read_text():
+                raise
+            print(f"{name}: the time step collapsed, run again with {alternatives[index][0]}")
+
+
+def detector_deck(corner, kit, alters, hold):
+    """The detector on steady clock averages, the duty ramped after the auto-zero phase.
+
+    With hold, det_en falls after the second ramp, so that the run also gives the supply current on and off.
+    """
+    vdd = corner.vdd
+    points, _ = detector_ramp(hold)
+    stop = points[-1][0] + (OFF_TIME if hold else 0.0)
+    enable = [(0, vdd), (points[-1][0], vdd), (points[-1][0] + EDGE, 0)] if hold else [(0, vdd)]
+    lines = [f"* duty detector threshold, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the blocks' own and the bench's",
+             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             *bias_lines(), "Rivco vdd ivco_ref 5k", "",
+             "* clock and complement averages of a rail to rail clock at the programmed duty",
+             f"vclock converter_out 0 {pwl([(time, duty * vdd) for time, duty in points])}",
+             f"vcomplement converter_outb 0 {pwl([(time, (1 - duty) * vdd) for time, duty in points])}", "",
+             "* detector on its own supply, and its load",
+             f"vdetector vdd_detector 0 {vdd}",
+             "xdetector converter_out converter_outb det_en det_zero vbn duty_hi vdd_detector 0 duty_detector",
+             "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
+             "* det_zero and det_en from the logic, each through two kit inverters",
+             f"vzero zero_source 0 {pwl([(0, vdd), (ZERO_TIME, vdd), (ZERO_TIME + EDGE, 0)])}",
+             "xzero_bar 0 vddb zero_source zero_bar INVx2_ASAP7_75t_R",
+             "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R",
+             f"venable enable_source 0 {pwl(enable)}",
+             "xenable_bar 0 vddb enable_source enable_bar INVx2_ASAP7_75t_R",
+             "xenable 0 vddb enable_bar det_en INVx2_ASAP7_75t_R", "",
+             "* wire loads between blocks"]
+    lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
+              for net in ("det_zero", "det_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
+    lines += ["", *static_codes(), "",
+              ".options method=trap klu rshunt=1e10",
+              ".control", *alters,
+              "save duty_hi i(vdetector) xdetector.clk_average xdetector.clkb_average",
+              f"tran 50p {stop:.6g}",
+              "wrdata detector.txt v(duty_hi) i(vdetector) v(xdetector.clk_average) v(xdetector.clkb_average)",
+              f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def detector_threshold(corner, folder, kit, alters, name, hold=False):
+    """Duty at which duty_hi rises after the auto-zero phase, and with hold also at the end of the search.
+
+    With hold, the detector's supply current with det_en high and low follows, in uA and nA, and then the
+    ratio of each settled average to the clock level that it averages.
+    """
+    retry(detector_deck(corner, kit, alters, hold), name, folder, DETECTOR_RETRIES)
+    table = measure.read_table(folder / "detector.txt", ["duty_hi", "current", "clk_average", "clkb_average"])
+    points, windows = detector_ramp(hold)
+    times = [time for time, _ in points]
+    duties = [100 * duty for _, duty in points]
+    found = [clock_measure.ramp_threshold(table["time"], table["duty_hi"], corner.vdd, times, duties, up, down)[0]
+             for up, down in windows]
+    if hold:
+        end = points[-1][0]
+        found.append(-1e6 * clock_measure.period_mean(table["time"], table["current"], end - RAMP_TIME, end))
+        found.append(-1e9 * clock_measure.period_mean(table["time"], table["current"], end + OFF_TIME / 2, end + OFF_TIME))
+        steady = float(np.interp(EARLY, table["time"], table["clk_average"])), float(np.interp(EARLY, table["time"], table["clkb_average"]))
+        found.append({"clk_average": steady[0] / (0.5 * corner.vdd), "clkb_average": steady[1] / (0.5 * corner.vdd)})
+    return found
+
+
+def full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=0.0, initial=None):
+    """Oscillator, both converters, detector and open gate, each code of the trim from its start.
+
+    zero is the end of the auto-zero phase (none when 0), and initial sets the detector's averages.
+    """
+    vdd = corner.vdd
+    bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
+    lines = [f"* output path at band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
+             "* supplies, the blocks' own and the bench's",
+             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             *bias_lines(), "",
+             "* oscillator, with its control voltage through 1 kOhm",
+             f"xvco outp outn vctrl {bits} ivco_ref high vdd 0 vco",
+             f"vcontrol vctrl_source 0 {control:.6g}", "Rcontrol vctrl_source vctrl 1k", "",
+             "* output converter, detector and open gate; the divider copy into its prescaler",
+             "* The two converters and the gate have their own supply, for their power.",
+             f"vpath vdd_path 0 {vdd}",
+             "xout outp outn trim0 trim1 trim2 trim3 vbn converter_out converter_outb vdd_path 0 cml_to_cmos",
+             "xdetector converter_out converter_outb high det_zero vbn duty_hi vdd 0 duty_detector",
+             "xgate converter_out high clk_out vdd_path 0 clock_gate",
+             "xfeed outp outn low low low high vbn div_clk div_clkb vdd_path 0 cml_to_cmos",
+             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
+             "* next stages: the kit's BUFx12f and 1 fF, and a logic input on duty_hi",
+             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
+             "Cload clk_out 0 1f",
+             "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
+             "* trim code and det_zero from the logic, each through two kit inverters"]
+    for bit in range(4):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        lines += [f"vtrim{bit} trim{bit}_source 0 {pwl(steps(levels, starts))}",
+                  f"xtrim{bit}_bar 0 vddb trim{bit}_source trim{bit}_bar INVx2_ASAP7_75t_R",
+                  f"xtrim{bit} 0 vddb trim{bit}_bar trim{bit} INVx2_ASAP7_75t_R"]
+    zero_points = [(0, vdd), (zero, vdd), (zero + EDGE, 0)] if zero else [(0, 0)]
+    lines += [f"vzero zero_source 0 {pwl(zero_points)}",
+              "xzero_bar 0 vddb zero_source zero_bar INVx2_ASAP7_75t_R",
+              "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
+              "* wire loads between blocks"]
+    nets = ("outp", "outn", "converter_out", "converter_outb", "clk_out", "div_clk", "div_clkb", "pre_clk", "duty_hi",
+            "det_zero", "trim0", "trim1", "trim2", "trim3", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl")
+    lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in nets]
+    lines += ["", *static_codes(), "",
+              "* start the pair off balance, and the prescaler's and the gate's dynamic state nodes low,",
+              "* without which the operating point does not converge",
+              ".ic v(xvco.xp.node1)=0.5 v(xvco.xn.node1)=0.4",
+              ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0",
+              ".ic v(xgate.second_q)=0 v(xgate.enable)=0 v(xgate.first_precharge)=0"]
+    initial = initial or {node: vdd / 2 for node in ("clk_average", "clkb_average")}
+    lines += ["* start the detector's averages near their final values, because the converter's outputs carry",
+              "* the averaging filters' current and settle only with them",
+              ".ic " + " ".join(f"v(xdetector.{node})={initial[side]:.5g}" for node, side in
+                                (("clk_filter", "clk_average"), ("clk_average", "clk_average"),
+                                 ("clkb_filter", "clkb_average"), ("clkb_average", "clkb_average")))]
+    lines += ["", "* rshunt gives every node a 1 Gohm path to ground, without which the operating point of the whole path",
+              "* fails for some seeds and codes",
+              ".options method=trap klu rshunt=1e9",
+              ".control", *alters,
+              "save converter_out converter_outb clk_out duty_hi i(vpath)",
+              f"tran 6p {stop:.6g}",
+              "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(duty_hi) i(vpath)",
+              f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep(corner, folder, kit, band, control, codes, alters, name):
+    """Duty at clk_out, duty that the detector sees and averages, for each code of one run."""
+    starts = [0.0] + [START + index * CODE_TIME for index in range(1, len(codes))]
+    stop = START + len(codes) * CODE_TIME
+    retry(full_deck(corner, kit, band, control, codes, starts, stop, alters), name, folder, PATH_RETRIES)
+    table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
+    time, vdd = table["time"], corner.vdd
+    converter_rises, converter_falls, _ = clock_measure.swings(time, table["converter_out"], vdd)
+    out_rises, out_falls, _ = clock_measure.swings(time, table["clk_out"], vdd)
+    period = float(np.median(np.diff(converter_rises[converter_rises > START])))
+    found = {}
+    for code, end in zip(codes, starts[1:] + [stop]):
+        window = (end - EDGE - (MEASURED + 0.5) * period, end - EDGE)
+        inside = converter_rises[(converter_rises >= window[0]) & (converter_rises <= window[1])]
+        if inside.size < MEASURED:
+            raise measure.MeasureError(f"{name}: {inside.size} clock periods at code {code}, not {MEASURED}")
+        averages = {node: clock_measure.period_mean(time, table[net], inside[0], inside[-1])
+                    for node, net in (("clk_average", "converter_out"), ("clkb_average", "converter_outb"))}
+        found[code] = {"out": clock_measure.window_duty(out_rises, out_falls, *window),
+                       "seen": clock_measure.seen_duty(time, table["converter_out"], table["converter_outb"], vdd,
+                                                       converter_rises, *window),
+                       "converter": clock_measure.window_duty(converter_rises, converter_falls, *window),
+                       "power": -vdd * clock_measure.period_mean(time, table["current"], inside[0], inside[-1]),
+                       "averages": averages}
+    return found, 1 / period
+
+
+def search(found, threshold):
+    """The logic's code for one seed, the codes it tried, and the codes still needed to settle it."""
+    return clock_measure.trim_code({code: values["seen"] for code, values in found.items()}, threshold)
+
+
+def next_codes(found, threshold, needed):
+    """Codes to run next for a seed: the next three beyond its measured codes on the side of its crossing."""
+    measured = sorted(found)
+    if found[measured[-1]]["seen"] <= threshold:
+        wanted = range(measured[-1] + 1, measured[-1] + 1 + GALLOP)
+    elif found[measured[0]]["seen"] > threshold:
+        wanted = range(measured[0] - GALLOP, measured[0])
+    else:
+        wanted = needed
+    return sorted({code for code in wanted if code in CODES} - set(found)) or sorted(needed)
+
+
+def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):
+    """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next."""
+    codes = [code] + ([code + 1] if code < 15 else [])
+    starts = [0.0, CONFIRM_FIRST][:len(codes)]
+    stop = starts[-1] + CONFIRM_SECOND if len(codes) > 1 else CONFIRM_FIRST
+    initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
+    retry(full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=CONFIRM_ZERO, initial=initial),
+          "confirm", folder, PATH_RETRIES)
+    table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
+    errors = 0
+    for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):
+        level = float(np.interp(end - EDGE, table["time"], table["duty_hi"]))
+        expected_high = index == 1
+        read_high = level > corner.vdd / 2
+        print(f"confirm: code {trial}, duty_hi {level:.3f} V, expected {'high' if expected_high else 'low'} "
+              f"from {found[trial]['seen']:.3f} % against {threshold:.3f} %")
+        errors += read_high != expected_high
+    return errors
+
+
+def main():
+    corner = spicerun.corner_from_environment()
+    folder = corner.folder
+    kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
+    band, control = operating_point(corner, folder)
+    print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+    circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
+    count = len(mismatch.transistors(circuits, INSTANCES))
+    print(f"{count} transistors get a threshold offset, sigma {1e3 * mismatch.SIGMA_ONE_FIN:.0f} mV/sqrt(nfin)")
+
+    # detector threshold without mismatch, after auto-zero and at the end of the search
+    nominal, held, current_on, current_off, ratios = detector_threshold(corner, folder, kit, [], "detector_nominal", hold=True)
+    drift = held - nominal
+    print(f"detector threshold without mismatch {nominal:.3f} % after auto-zero, {held:.3f} % at 1 us; "
+          f"supply current {current_on:.2f} uA on, {current_off:.1f} nA off")
+
+    # each seed's threshold after auto-zero, moved by the drift over the search
+    thresholds, residuals = {}, {}
+    for seed in mismatch.SEEDS:
+        early, = detector_threshold(corner, folder, kit, alters_for(circuits, seed, DETECTOR_INSTANCES), f"detector_seed{seed}")
+        thresholds[seed] = early + drift
+        residuals[seed] = early - nominal
+        print(f"seed {seed}: detector threshold {early:.3f} % after auto-zero, residual offset {residuals[seed]:+.3f} %")
+
+    print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+
+    # the first seed through every code, the others near the crossings found so far
+    results = {}
+    first = mismatch.SEEDS[0]
+    found, frequency = sweep(corner, folder, kit, band, control, list(CODES), alters_for(circuits, first), f"sweep_seed{first}")
+    print(f"oscillator at {frequency / 1e9:.4f} GHz")
+    for code in CODES:
+        print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
+              f"detector sees {found[code]['seen']:.3f} %")
+    results[first] = found
+    crossings = [search(found, thresholds[first])[0]]
+    print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+    for seed in mismatch.SEEDS[1:]:
+        middle = int(np.median(crossings))
+        codes = sorted({NEUTRAL} | {code for code in range(middle - 2, middle + 3) if code in CODES})
+        found = {}
+        for attempt in range(4):
+            more, _ = sweep(corner, folder, kit, band, control, codes, alters_for(circuits, seed), f"sweep_seed{seed}_{attempt}")
+            print(f"seed {seed}: detector sees " + ", ".join(f"{more[code]['seen']:.3f} % at {code}" for code in codes))
+            found |= more
+            _, _, needed = search(found, thresholds[seed])
+            if not needed:
+                break
+            codes = next_codes(found, thresholds[seed], needed)
+            print(f"seed {seed}: the search is still open, running codes {codes}")
+        else:
+            raise measure.MeasureError(f"seed {seed}: the search did not settle after four runs")
+        results[seed] = found
+        crossings.append(search(found, thresholds[seed])[0])
+    print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+
+    # the logic's code for each seed, the detector read after the hold
+    trimmed, untrimmed, differences = {}, {}, {}
+    for seed, found in results.items():
+        code, tried, needed = search(found, thresholds[seed])
+        if needed:
+            raise measure.MeasureError(f"seed {seed}: codes {needed} were not run")
+        trimmed[seed] = found[code]["out"]
+        untrimmed[seed] = found[NEUTRAL]["out"]
+        differences[seed] = found[code]["out"] - found[code]["seen"]
+        print(f"seed {seed}: tried {tried}, code {code}, clk_out {trimmed[seed]:.3f} % (code 8 {untrimmed[seed]:.3f} %), "
+              f"detector sees {found[code]['seen']:.3f} % against {thresholds[seed]:.3f} %")
+
+    # confirm with the detector in the loop, on the seed whose two readings lie farthest from its threshold
+    def margin(seed):
+        code = search(results[seed], thresholds[seed])[0]
+        return min(abs(results[seed][other]["seen"] - thresholds[seed]) for other in (code, code + 1) if other in results[seed])
+    chosen = max((seed for seed in results if search(results[seed], thresholds[seed])[0] + 1 in results[seed]), key=margin)
+    code, _, _ = search(results[chosen], thresholds[chosen])
+    print(f"confirming seed {chosen}, whose readings lie at least {margin(chosen):.3f} % from its threshold")
+    errors = confirm(corner, folder, kit, band, control, code, results[chosen], thresholds[chosen], ratios, alters_for(circuits, chosen))
+
+    steps_pct = np.diff([results[first][code]["out"] for code in CODES])
+    worst_trimmed = clock_measure.worst_duty(trimmed)
+    worst_untrimmed = clock_measure.worst_duty(untrimmed)
+    print(f"worst trimmed seed {worst_trimmed[0]}, worst untrimmed seed {worst_untrimmed[0]}")
+    print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+    print(f"duty_trimmed_pct = {worst_trimmed[1]:.4f}")
+    print(f"duty_untrimmed_pct = {worst_untrimmed[1]:.4f}")
+    print(f"detector_residual_pct = {max(residuals.values(), key=abs):.4f}")
+    print(f"detector_drift_pct = {drift:.4f}")
+    print(f"detector_current_ua = {current_on:.3f}")
+    print(f"detector_off_current_na = {current_off:.3f}")
+    print(f"path_difference_pct = {max(differences.values(), key=abs):.4f}")
+    print(f"trim_step_min_pct = {steps_pct.min():.4f}")
+    print(f"trim_step_max_pct = {steps_pct.max():.4f}")
+    print(f"confirm_errors = {errors}")
+    print(f"vco_frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"output_path_power_uw = {1e6 * results[first][NEUTRAL]['power']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,75 @@
+* Output clock gate
+
+.subckt clock_gate clk clk_en clk_out vdd vss
+
+* late clock for the synchroniser
+* The flip-flops and the latch run on clk delayed by two inverters. The latch then opens only after clk has
+* fallen at the AND, so a change of the enable never meets a falling clock edge there.
+Nlate_bar_n clk_bar clk vss vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; light load on clk
+Nlate_bar_p clk_bar clk vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; light load on clk
+Nlate_n clk_late clk_bar vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives ten clock gates
+Nlate_p clk_late clk_bar vdd vdd pmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; drives ten clock gates
+
+* first flip-flop, first_q = not clk_en
+* Both flip-flops are TSPC stages whose output takes the value of their first node at the rising edge.
+N1 first_pull clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N2 first_input clk_late first_pull vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N3 first_input clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N4 first_precharge clk_late vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N5 first_precharge first_input first_foot vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; slvt, evaluates before the output stage
+N6 first_foot clk_late vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; slvt, evaluates before the output stage
+N7 first_q first_precharge vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the second stage
+N8 first_q clk_late first_hold vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
+N9 first_hold first_precharge vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
+
+* second flip-flop, second_q = clk_en two cycles late
+N10 second_pull first_q vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N11 second_input clk_late second_pull vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N12 second_input first_q vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N13 second_precharge clk_late vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N14 second_precharge second_input second_foot vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; slvt, evaluates before the output stage
+N15 second_foot clk_late vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; slvt, evaluates before the output stage
+N16 second_q second_precharge vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the latch
+N17 second_q clk_late second_hold vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
+N18 second_hold second_precharge vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
+
+* latch, transparent while clk_late is low
+N19 latch_pull second_q vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N20 latch_input clk_late latch_pull vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N21 latch_input second_q vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+N22 enable_pull latch_input vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
+N23 enable clk_late enable_pull vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
+N24 enable latch_input vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
+
+* AND, clk_out = clk and enable
+* The clock input sits at the output side of the stack, so the inner node stays at ground while the gate is open.
+N25 gated clk gated_foot vss nmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; stack of two, sized as a 3-fin inverter
+N26 gated_foot enable vss vss nmos_slvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; stack of two, sized as a 3-fin inverter
+N27 gated clk vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; rise matched to the stack
+N28 gated enable vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds clk_out low while closed
+N29 clk_out gated vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; BUFx12f input and 1 fF, sized with N30 for equal rise and fall delays
+N30 clk_out gated vdd vdd pmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; BUFx12f input and 1 fF, sized with N29 for equal rise and fall delays
+
+* wire loads
+Cw_clk_bar clk_bar vss {0.15f*wire_scale*cscale}
+Cw_clk_late clk_late vss {0.15f*wire_scale*cscale}
+Cw_first_pull first_pull vss {0.15f*wire_scale*cscale}
+Cw_first_input first_input vss {0.15f*wire_scale*cscale}
+Cw_first_precharge first_precharge vss {0.15f*wire_scale*cscale}
+Cw_first_foot first_foot vss {0.15f*wire_scale*cscale}
+Cw_first_q first_q vss {0.15f*wire_scale*cscale}
+Cw_first_hold first_hold vss {0.15f*wire_scale*cscale}
+Cw_second_pull second_pull vss {0.15f*wire_scale*cscale}
+Cw_second_input second_input vss {0.15f*wire_scale*cscale}
+Cw_second_precharge second_precharge vss {0.15f*wire_scale*cscale}
+Cw_second_foot second_foot vss {0.15f*wire_scale*cscale}
+Cw_second_q second_q vss {0.15f*wire_scale*cscale}
+Cw_second_hold second_hold vss {0.15f*wire_scale*cscale}
+Cw_latch_pull latch_pull vss {0.15f*wire_scale*cscale}
+Cw_latch_input latch_input vss {0.15f*wire_scale*cscale}
+Cw_enable_pull enable_pull vss {0.15f*wire_scale*cscale}
+Cw_enable enable vss {0.15f*wire_scale*cscale}
+Cw_gated gated vss {0.15f*wire_scale*cscale}
+Cw_gated_foot gated_foot vss {0.15f*wire_scale*cscale}
+
+.ends clock_gate
