@@ -1,5 +1,7 @@
 """Output duty cycle before and after trim, over fixed mismatch seeds."""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,12 +14,14 @@ from benches import clock_measure, measure, mismatch, oscillator, spicerun  # no
 TARGET = 4.75e9
 NEUTRAL = 8
 CODES = range(16)
-START = 5e-9                    # oscillator start-up ahead of the first code
+START = 1e-9                    # oscillator start-up ahead of the first code
 CODE_TIME = 3e-9
 MEASURED = 9                    # whole periods read at the end of each code
-GALLOP = 2                      # codes a further run takes beyond those measured
 EDGE = 20e-12
 PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
+PATH_STEP = "6p"
+PATH_SAVE = "save converter_out converter_outb clk_out duty_hi i(vpath)"
+PATH_WRITE = "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(duty_hi) i(vpath)"
 # A run whose time step collapses, at the operating point or at a comparator decision, converges with another
 # solver, a shorter largest step or 1 GOhm shunts to ground, which leak 0.7 nA at most from any node.
 SOLVER = ("klu ", "")
@@ -30,20 +34,23 @@ INSTANCES = [("xbias", "bias"), ("xout", "cml_to_cmos"), ("xdetector", "duty_det
 DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
 
 # detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
-ZERO_TIME = 64e-9
-RAMP_LOW, RAMP_HIGH = 0.49, 0.52
-RAMP_TIME = 60e-9
-EARLY = 70e-9
-LATE = 1000e-9
+# The operating point is solved with det_zero high, so it is the settled end of the logic's 64 ns auto-zero
+# phase, and each run releases det_zero soon after it starts.
+ZERO_TIME = 2e-9
+RAMP_LOW, RAMP_HIGH = 0.492, 0.518
+RAMP_TIME = 45e-9
+EARLY = 6e-9
+LATE = 640e-9                   # the search's 5 decisions of 32 reference cycles
 OFF_TIME = 20e-9
 DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
                     ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),
                     ("1 GOhm shunts", (SHUNT,))]
 
 # confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
-CONFIRM_ZERO = 16e-9
-CONFIRM_FIRST = 24e-9
-CONFIRM_SECOND = 24e-9
+# The second phase scales with rscale and cscale, like the averages' time constants.
+CONFIRM_ZERO = 3e-9
+CONFIRM_FIRST = 8e-9
+CONFIRM_SECOND = 20e-9
 
 
 def operating_point(corner, folder):
@@ -67,7 +74,7 @@ def operating_point(corner, folder):
             band |= bit
     band = min([band] + [band + 1] * (band < 15), key=lambda code: abs(count(code) - TARGET))
     print("band search at vmid (GHz): " + " ".join(f"{code}:{value / 1e9:.3f}" for code, value in sorted(counted.items())))
-    controls = [0.15, 0.25, 0.45, 0.55]
+    controls = [0.25, 0.45]
     curve = oscillator.frequencies(corner, folder, [(band, control) for control in controls], "control_scan")
     controls, curve = np.array(controls + [middle]), np.append(curve, counted[band])
     order = np.argsort(controls)
@@ -139,9 +146,13 @@ def retry(deck, name, folder, alternatives):
         text = deck
         for old, new in replacements:
             text = text.replace(old, new)
+        begin = spicerun.cpu_seconds()
         try:
-            return spicerun.run(text, name, folder)
+            log = spicerun.run(text, name, folder)
+            print(f"{name}: {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
+            return log
         except spicerun.SimulationError:
+            print(f"{name}: failed after {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
             log = Path(folder) / f"{name}.log"
             if index == len(alternatives) or not log.is_file() or "too small" not in log.read_text():
                 raise
@@ -168,12 +179,10 @@ def detector_deck(corner, kit, alters, hold):
              f"vdetector vdd_detector 0 {vdd}",
              "xdetector converter_out converter_outb det_en det_zero vbn duty_hi vdd_detector 0 duty_detector",
              "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
-             "* det_zero and det_en from the logic, each through two kit inverters",
-             f"vzero zero_source 0 {pwl([(0, vdd), (ZERO_TIME, vdd), (ZERO_TIME + EDGE, 0)])}",
-             "xzero_bar 0 vddb zero_source zero_bar INVx2_ASAP7_75t_R",
+             "* det_zero and det_en from the logic, each through a kit inverter",
+             f"vzero zero_bar 0 {pwl([(0, 0), (ZERO_TIME, 0), (ZERO_TIME + EDGE, vdd)])}",
              "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R",
-             f"venable enable_source 0 {pwl(enable)}",
-             "xenable_bar 0 vddb enable_source enable_bar INVx2_ASAP7_75t_R",
+             f"venable enable_bar 0 {pwl([(time, vdd - level) for time, level in enable])}",
              "xenable 0 vddb enable_bar det_en INVx2_ASAP7_75t_R", "",
              "* wire loads between blocks"]
     lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
@@ -210,10 +219,11 @@ def detector_threshold(corner, folder, kit, alters, name, hold=False):
     return found
 
 
-def full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=0.0, initial=None):
+def full_deck(corner, kit, band, control, codes, starts, zero=0.0, initial=None):
     """Oscillator, both converters, detector and open gate, each code of the trim from its start.
 
-    zero is the end of the auto-zero phase (none when 0), and initial sets the detector's averages.
+    zero is the end of the auto-zero phase (none when 0), and initial sets the detector's averages. With one
+    code, the trim comes from steady sources that an adaptive run can alter.
     """
     vdd = corner.vdd
     bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
@@ -236,24 +246,26 @@ def full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=0.0,
              "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
              "Cload clk_out 0 1f",
              "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
-             "* trim code and det_zero from the logic, each through two kit inverters"]
+             "* trim code and det_zero from the logic, each through a kit inverter"]
     for bit in range(4):
-        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        lines += [f"vtrim{bit} trim{bit}_source 0 {pwl(steps(levels, starts))}",
-                  f"xtrim{bit}_bar 0 vddb trim{bit}_source trim{bit}_bar INVx2_ASAP7_75t_R",
+        levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]
+        source = f"dc {levels[0]:.6g}" if len(codes) == 1 else pwl(steps(levels, starts))
+        lines += [f"vtrim{bit} trim{bit}_bar 0 {source}",
                   f"xtrim{bit} 0 vddb trim{bit}_bar trim{bit} INVx2_ASAP7_75t_R"]
-    zero_points = [(0, vdd), (zero, vdd), (zero + EDGE, 0)] if zero else [(0, 0)]
-    lines += [f"vzero zero_source 0 {pwl(zero_points)}",
-              "xzero_bar 0 vddb zero_source zero_bar INVx2_ASAP7_75t_R",
+    zero_points = [(0, 0), (zero, 0), (zero + EDGE, vdd)] if zero else [(0, vdd)]
+    lines += [f"vzero zero_bar 0 {pwl(zero_points)}",
               "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
               "* wire loads between blocks"]
     nets = ("outp", "outn", "converter_out", "converter_outb", "clk_out", "div_clk", "div_clkb", "pre_clk", "duty_hi",
             "det_zero", "trim0", "trim1", "trim2", "trim3", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl")
     lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in nets]
     lines += ["", *static_codes(), "",
-              "* start the pair off balance, and the prescaler's and the gate's dynamic state nodes low,",
+              "* start-up kick",
+              "* A differential current pulse starts the pair from its true operating point. Forcing node1 with",
+              "* .ic instead leaves the cell's bias to settle over tens of ns, and the duty with it.",
+              "ikick outn outp pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)", "",
+              "* start the prescaler's and the gate's dynamic state nodes low,",
               "* without which the operating point does not converge",
-              ".ic v(xvco.xp.node1)=0.5 v(xvco.xn.node1)=0.4",
               ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0",
               ".ic v(xgate.second_q)=0 v(xgate.enable)=0 v(xgate.first_precharge)=0"]
     initial = initial or {node: vdd / 2 for node in ("clk_average", "clkb_average")}
@@ -264,27 +276,25 @@ def full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=0.0,
                                  ("clkb_filter", "clkb_average"), ("clkb_average", "clkb_average")))]
     lines += ["", "* rshunt gives every node a 1 Gohm path to ground, without which the operating point of the whole path",
               "* fails for some seeds and codes",
-              ".options method=trap klu rshunt=1e9",
-              ".control", *alters,
-              "save converter_out converter_outb clk_out duty_hi i(vpath)",
-              f"tran 6p {stop:.6g}",
-              "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(duty_hi) i(vpath)",
-              f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+              ".options method=trap klu rshunt=1e9", ""]
     return "\n".join(lines)
 
 
-def sweep(corner, folder, kit, band, control, codes, alters, name):
-    """Duty at clk_out, duty that the detector sees and averages, for each code of one run."""
-    starts = [0.0] + [START + index * CODE_TIME for index in range(1, len(codes))]
-    stop = START + len(codes) * CODE_TIME
-    retry(full_deck(corner, kit, band, control, codes, starts, stop, alters), name, folder, PATH_RETRIES)
+def path_control(alters, stop):
+    return [".control", *alters, PATH_SAVE, f"tran {PATH_STEP} {stop:.6g}", PATH_WRITE, f'echo "{spicerun.DONE}"', ".endc"]
+
+
+def read_codes(folder, vdd, codes, ends, name):
+    """Duty at clk_out, duty that the detector sees and averages, and power, for each code up to its end."""
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
-    time, vdd = table["time"], corner.vdd
+    time = table["time"]
     converter_rises, converter_falls, _ = clock_measure.swings(time, table["converter_out"], vdd)
     out_rises, out_falls, _ = clock_measure.swings(time, table["clk_out"], vdd)
+    if np.count_nonzero(converter_rises > START) < 2:
+        raise measure.MeasureError(f"{name}: the oscillator gives no clock after {START * 1e9:.0f} ns")
     period = float(np.median(np.diff(converter_rises[converter_rises > START])))
     found = {}
-    for code, end in zip(codes, starts[1:] + [stop]):
+    for code, end in zip(codes, ends):
         window = (end - EDGE - (MEASURED + 0.5) * period, end - EDGE)
         inside = converter_rises[(converter_rises >= window[0]) & (converter_rises <= window[1])]
         if inside.size < MEASURED:
@@ -300,31 +310,157 @@ def sweep(corner, folder, kit, band, control, codes, alters, name):
     return found, 1 / period
 
 
+def sweep(corner, folder, kit, band, control, codes, alters, name):
+    """Readings of each code of one run, in the order given, and the frequency."""
+    ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
+    deck = full_deck(corner, kit, band, control, codes, [0.0] + ends[:-1])
+    retry("\n".join([deck, *path_control(alters, ends[-1]), ".end", ""]), name, folder, PATH_RETRIES)
+    return read_codes(folder, corner.vdd, codes, ends, name)
+
+
 def search(found, threshold):
     """The logic's code for one seed, the codes it tried, and the codes still needed to settle it."""
     return clock_measure.trim_code({code: values["seen"] for code, values in found.items()}, threshold)
 
 
-def next_codes(found, threshold, needed):
-    """Codes to run next for a seed: the next three beyond its measured codes on the side of its crossing."""
-    measured = sorted(found)
-    if found[measured[-1]]["seen"] <= threshold:
-        wanted = range(measured[-1] + 1, measured[-1] + 1 + GALLOP)
-    elif found[measured[0]]["seen"] > threshold:
-        wanted = range(measured[0] - GALLOP, measured[0])
-    else:
-        wanted = needed
-    return sorted({code for code in wanted if code in CODES} - set(found)) or sorted(needed)
+def next_code(seen, threshold, reference):
+    """The next code to run for a seed, or None once the logic's search is settled.
+
+    seen maps the codes run so far to their seen duty, and reference holds the seen duty of every code of the
+    first seed. Each code is predicted from the reference, shifted to agree with the nearest code run, and
+    the two codes around the predicted crossing come first.
+    """
+    _, _, needed = clock_measure.trim_code(seen, threshold)
+    if not needed:
+        return None
+    measured = sorted(seen)
+
+    def predicted(code):
+        nearest = min(measured, key=lambda other: (abs(other - code), other))
+        return reference[code] + seen[nearest] - reference[nearest]
+
+    crossing = max([code for code in CODES if predicted(code) <= threshold], default=-1)
+    for code in (crossing, crossing + 1):
+        if code in CODES and code not in seen:
+            return code
+    return needed[0]
+
+
+class Session:
+    """ngspice in pipe mode on one deck, so that a run can pause, take new trim levels and go on."""
+
+    def __init__(self, deck, name, folder):
+        self.folder = Path(folder)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.commands = []
+        self.output = []
+        self.marks = 0
+        self.started = False
+        print(f"running {name}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, lines):
+        """Send commands and wait until ngspice has done them; any error raises."""
+        self.marks += 1
+        mark = f"{spicerun.DONE} {self.marks}"
+        lines = list(lines) + [f'echo "{mark}"']
+        self.commands += lines
+        self.process.stdin.write("\n".join(lines) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            text.append(line)
+        else:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: ngspice ended early; see {self.folder / self.name}.log")
+        text = "".join(text)
+        self.output.append(text)
+        found = spicerun.ERROR.search(text)
+        if found:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: ngspice failed ({found.group(0).strip()}); "
+                                           f"see {self.folder / self.name}.log")
+        return text
+
+    def run_to(self, stop):
+        """Go on to stop, from the start or from the last pause, and check that the run got there."""
+        run = "resume" if self.started else f"tran {PATH_STEP} {START + len(CODES) * CODE_TIME:.6g}"
+        self.started = True
+        self.send([f"stop when time = {stop:.6g}", run])
+        text = self.send(["print time[length(time)-1]"])
+        match = re.search(r"=\s*(\S+)", text)
+        reached = float(match.group(1)) if match else float("nan")
+        if not abs(reached - stop) < 1e-15:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: the run stopped at {reached:.4g} s, not at {stop:.4g} s; "
+                                           f"see {self.folder / self.name}.log")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.output.append(self.process.stdout.read())
+            self.process.wait()
+        (self.folder / f"{self.name}.commands").write_text("\n".join(self.commands) + "\nquit\n")
+        (self.folder / f"{self.name}.log").write_text("".join(self.output))
+
+
+def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference, replacements=()):
+    """One seed's run from the neutral code, each further code chosen by next_code from the readings so far."""
+    vdd = corner.vdd
+    deck = full_deck(corner, kit, band, control, [NEUTRAL], [0.0]) + ".end\n"
+    for old, new in replacements:
+        deck = deck.replace(old, new)
+    session = Session(deck, name, folder)
+    try:
+        session.send([*alters, PATH_SAVE])
+        codes, found = [NEUTRAL], {}
+        while True:
+            ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
+            session.run_to(ends[-1])
+            session.send([PATH_WRITE])
+            readings, _ = read_codes(folder, vdd, codes[-1:], ends[-1:], name)
+            found |= readings
+            code = next_code({trial: values["seen"] for trial, values in found.items()}, threshold, reference)
+            if code is None:
+                return found
+            if len(codes) == len(CODES):
+                raise measure.MeasureError(f"{name}: the search is still open after every code")
+            codes.append(code)
+            session.send([f"alter vtrim{bit} = {0.0 if (code >> bit) & 1 else vdd:.6g}" for bit in range(4)])
+    finally:
+        session.close()
+
+
+def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference):
+    """adaptive_sweep, run again with each of PATH_RETRIES when its time step collapses."""
+    for index, (_, replacements) in enumerate([("", ())] + PATH_RETRIES):
+        begin = spicerun.cpu_seconds()
+        try:
+            found = adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference,
+                                   replacements)
+            print(f"{name}: {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
+            return found
+        except spicerun.SimulationError:
+            print(f"{name}: failed after {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
+            log = Path(folder) / f"{name}.log"
+            if index == len(PATH_RETRIES) or not log.is_file() or "too small" not in log.read_text():
+                raise
+            print(f"{name}: the time step collapsed, run again with {PATH_RETRIES[index][0]}")
 
 
 def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):
     """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next."""
     codes = [code] + ([code + 1] if code < 15 else [])
     starts = [0.0, CONFIRM_FIRST][:len(codes)]
-    stop = starts[-1] + CONFIRM_SECOND if len(codes) > 1 else CONFIRM_FIRST
+    stop = starts[-1] + CONFIRM_SECOND * corner.rscale * corner.cscale if len(codes) > 1 else CONFIRM_FIRST
     initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
-    retry(full_deck(corner, kit, band, control, codes, starts, stop, alters, zero=CONFIRM_ZERO, initial=initial),
-          "confirm", folder, PATH_RETRIES)
+    deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial)
+    retry("\n".join([deck, *path_control(alters, stop), ".end", ""]), "confirm", folder, PATH_RETRIES)
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
     errors = 0
     for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):
@@ -350,7 +486,7 @@ def main():
     # detector threshold without mismatch, after auto-zero and at the end of the search
     nominal, held, current_on, current_off, ratios = detector_threshold(corner, folder, kit, [], "detector_nominal", hold=True)
     drift = held - nominal
-    print(f"detector threshold without mismatch {nominal:.3f} % after auto-zero, {held:.3f} % at 1 us; "
+    print(f"detector threshold without mismatch {nominal:.3f} % after auto-zero, {held:.3f} % at the end of the search; "
           f"supply current {current_on:.2f} uA on, {current_off:.1f} nA off")
 
     # each seed's threshold after auto-zero, moved by the drift over the search
@@ -363,7 +499,7 @@ def main():
 
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
-    # the first seed through every code, the others near the crossings found so far
+    # the first seed through every code, the others code by code towards their crossings
     results = {}
     first = mismatch.SEEDS[0]
     found, frequency = sweep(corner, folder, kit, band, control, list(CODES), alters_for(circuits, first), f"sweep_seed{first}")
@@ -372,25 +508,13 @@ def main():
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
               f"detector sees {found[code]['seen']:.3f} %")
     results[first] = found
-    crossings = [search(found, thresholds[first])[0]]
+    reference = {code: values["seen"] for code, values in found.items()}
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     for seed in mismatch.SEEDS[1:]:
-        middle = int(np.median(crossings))
-        codes = sorted({NEUTRAL} | {code for code in range(middle - 2, middle + 3) if code in CODES})
-        found = {}
-        for attempt in range(4):
-            more, _ = sweep(corner, folder, kit, band, control, codes, alters_for(circuits, seed), f"sweep_seed{seed}_{attempt}")
-            print(f"seed {seed}: detector sees " + ", ".join(f"{more[code]['seen']:.3f} % at {code}" for code in codes))
-            found |= more
-            _, _, needed = search(found, thresholds[seed])
-            if not needed:
-                break
-            codes = next_codes(found, thresholds[seed], needed)
-            print(f"seed {seed}: the search is still open, running codes {codes}")
-        else:
-            raise measure.MeasureError(f"seed {seed}: the search did not settle after four runs")
+        found = adaptive(corner, folder, kit, band, control, alters_for(circuits, seed), f"sweep_seed{seed}",
+                         thresholds[seed], reference)
+        print(f"seed {seed}: detector sees " + ", ".join(f"{values['seen']:.3f} % at {code}" for code, values in found.items()))
         results[seed] = found
-        crossings.append(search(found, thresholds[seed])[0])
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
     # the logic's code for each seed, the detector read after the hold
@@ -412,7 +536,8 @@ def main():
     chosen = max((seed for seed in results if search(results[seed], thresholds[seed])[0] + 1 in results[seed]), key=margin)
     code, _, _ = search(results[chosen], thresholds[chosen])
     print(f"confirming seed {chosen}, whose readings lie at least {margin(chosen):.3f} % from its threshold")
-    errors = confirm(corner, folder, kit, band, control, code, results[chosen], thresholds[chosen], ratios, alters_for(circuits, chosen))
+    errors = confirm(corner, folder, kit, band, control, code, results[chosen], thresholds[chosen], ratios,
+                     alters_for(circuits, chosen))
 
     steps_pct = np.diff([results[first][code]["out"] for code in CODES])
     worst_trimmed = clock_measure.worst_duty(trimmed)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -9,9 +10,13 @@ from benches import measure, spicerun
 
 REFERENCE = 250e6
 PHASE_STEP = 200e-12
-FREE_RUN = 24e-9          # oscillator start and divider edges before the loop closes
-SETTLE = 150e-9           # from the loop closing to the step in lock
-AFTER_STEP = 40           # reference cycles recorded after the step
+FREE_RUN = 16e-9          # oscillator start and divider edges before the loop closes
+FREE_WINDOW = 11e-9       # end of the free run over which the feedback period is taken
+SETTLE = 200e-9           # from the loop closing to the step in lock
+# The filter zero (R C1 = 68 ns) leaves a slow tail of the start-up error. 200 ns brings it to a few
+# picoseconds before the last 20 cycles ahead of the step, where lock is read.
+AFTER_STEP = 32           # reference cycles recorded after the step
+KICK = "pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)"
 LOCK_CYCLES = 20
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 RESULT_LINE = re.compile(r"^(release_time|step_time|free_period) = (\S+)\s*$", re.M)
@@ -89,9 +94,14 @@ def deck(corner, kit, band, ratio, control, plan=None):
              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
     lines += [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
-    lines += ["", "* start near lock: vctrl and the filter's zero node preset, the pair off balance",
-              f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}",
-              ".ic v(xtop.xvco.xp.node1)=0.5 v(xtop.xvco.xn.node1)=0.4",
+    lines += ["", "* start near lock: vctrl and the filter's zero node preset",
+              f".ic v(xtop.vctrl)={control:.6g} v(xtop.xfilter.zero)={control:.6g}", "",
+              "* A current kick across the oscillator's outputs starts the pair from its true operating point.",
+              "* An .ic on node1 would leave the cell's bias to settle for tens of nanoseconds.",
+              f"ikick xtop.outn xtop.outp {KICK}", "",
+              "* guide the operating point of the bias loops, which KLU otherwise loses in some runs",
+              ".nodeset v(xtop.xbias.unit)=0.21 v(xtop.xbias.wide)=0.21 v(xtop.xbias.pgate)=0.33 v(xtop.xbias.core_drive)=0.28",
+              ".nodeset v(xtop.xbias.tail)=0.47 v(xtop.xbias.drive)=0.3 v(xtop.ivco_ref)=0.38", "",
               "* the divider's state nodes low, without which the operating point does not converge",
               ".ic v(xtop.xdivider.xprescaler.q1_bar)=0 v(xtop.xdivider.xprescaler.q2)=0 v(xtop.xdivider.xprescaler.q3_bar)=0",
               ".ic v(xtop.xdivider.xprogram_counter.a)=0 v(xtop.xdivider.xprogram_counter.b_bar)=0",
@@ -106,7 +116,7 @@ def deck(corner, kit, band, ratio, control, plan=None):
               f"tran 4p {plan.stop:.6g}", "",
               "* feedback period and phase from the free run, and the inverter's delay on the reference",
               f"meas tran fb_last when v(xtop.fb_clk)={level} rise=last",
-              f"meas tran fb_first when v(xtop.fb_clk)={level} rise=1 td={plan.free_run - 14e-9:.6g}",
+              f"meas tran fb_first when v(xtop.fb_clk)={level} rise=1 td={plan.free_run - FREE_WINDOW:.6g}",
               f"meas tran ref_last when v(ref_in)={level} rise=last",
               f"let cycles = floor((fb_last - fb_first)/{period:.6g} + 0.5)",
               "let free_period = (fb_last - fb_first)/cycles",
@@ -135,6 +145,18 @@ def deck(corner, kit, band, ratio, control, plan=None):
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run(text, folder):
+    """Run the loop deck, and once more with the sparse solver where KLU loses the operating point."""
+    try:
+        return spicerun.run(text, "closed_loop", folder)
+    except spicerun.SimulationError:
+        log = (Path(folder) / "closed_loop.log").read_text()
+        if "operating point could not be simulated" not in log:
+            raise
+        print("note: closed_loop: no operating point with KLU, running it again with the sparse solver")
+        return spicerun.run(text.replace("method=trap klu", "method=trap"), "closed_loop_sparse", folder)
 
 
 def read_times(log):

@@ -179,6 +179,40 @@ def oscillating(frequency, first_swing, second_swing, minimum):
                 and second_swing >= 0.9 * first_swing)
 
 
+def resonance_conductance(frequency, impedance):
+    """Parallel resonance of a port and its conductance there, from the port's complex impedance.
+
+    The resonance is the first frequency where the susceptance rises through zero. Returns
+    (nan, nan) when the sweep holds none.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or impedance.shape != frequency.shape or frequency.size < 2:
+        raise MeasureError("frequency and impedance must be 1-D and of equal length, two points at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))) or np.any(impedance == 0):
+        raise MeasureError("every frequency and impedance must be finite and the impedance not zero")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    admittance = 1 / impedance
+    found = crossings(frequency, admittance.imag, 0.0, "rise")
+    if found.size == 0:
+        return math.nan, math.nan
+    return float(found[0]), float(np.interp(found[0], frequency, admittance.real))
+
+
+def dead_bands(conductances):
+    """Bands that lack a negative conductance at resonance with one seed or more.
+
+    conductances holds a row a band and a column a seed; nan, a band without resonance, counts as dead.
+    """
+    values = np.asarray(conductances, dtype=float)
+    if values.ndim != 2 or values.size == 0:
+        raise MeasureError(f"conductances must hold a row a band and a column a seed, got shape {values.shape}")
+    if np.any(np.isinf(values)):
+        raise MeasureError("a conductance is infinite")
+    return [int(band) for band in np.nonzero(~np.all(values < 0, axis=1))[0]]
+
+
 def slope_ratio(controls, frequencies):
     """Largest over smallest slope of one band's tuning curve between successive control steps."""
     controls = np.asarray(controls, dtype=float)

@@ -104,13 +104,20 @@ def pump_currents(corner, folder, kit, bands):
 
 
 def headroom(control, current, rail, inside):
-    """Distance from a rail over which a straight fade to zero matches the source's fall to half."""
+    """Distance from a rail over which a straight fade to zero matches the source's fall to half.
+
+    A sweep whose grid stops short of the rail gets the rail's own point, where
+    the source has no voltage left and gives no current.
+    """
     control = np.asarray(control, dtype=float)
     current = np.asarray(current, dtype=float)
     distance = np.abs(control - rail)
     order = np.argsort(distance)
     distance = distance[order]
     share = current[order] / np.interp(inside, control, current)
+    if distance[0] > 1e-9:
+        distance = np.concatenate([[0.0], distance])
+        share = np.concatenate([[0.0], share])
     reached = np.nonzero(share >= 0.5)[0]
     if reached.size == 0 or reached[0] == 0:
         raise measure.MeasureError("the sweep does not show the pump current falling to half toward the rail")
@@ -314,6 +321,22 @@ def search_band(middle, ratio, reference=REFERENCE):
     return band, sorted(set(counted))
 
 
+def search_choices(middle, ratio, reference=REFERENCE):
+    """Bands that the logic's search can end on, the nearer one first.
+
+    A count may come out one higher or lower with the phase of the window,
+    so when the two last candidates lie within one count of a tie, either
+    can be chosen and both are returned.
+    """
+    band, _ = search_band(middle, ratio, reference)
+    target = 16 * ratio
+    count = [SEARCH_CYCLES * float(value) / (4 * reference) for value in middle]
+    other = band + 1 if band == 0 or count[band] <= target else band - 1
+    if other <= 15 and abs(abs(count[other] - target) - abs(count[band] - target)) <= 1:
+        return [band, other]
+    return [band]
+
+
 class Curve:
     """Tuning curve of one band, straight between its measured points, as the block models read it."""
 
@@ -354,6 +377,25 @@ class Curve:
             raise measure.MeasureError(f"the band spans {self.frequencies[0] / 1e9:.3f} to {self.frequencies[-1] / 1e9:.3f} GHz, "
                                        f"not {target / 1e9:.3f} GHz")
         return float(np.interp(target, self.frequencies, self.controls))
+
+
+def middle_counts(corner, folder, middle):
+    """Frequency of every band at vmid from one run that steps the code upward.
+
+    Each band is read 1 ns after its step. Against a run of its own for each
+    band, the stepped run read within 0.06% at typical and fast and up to 0.5%
+    low at slow, where the cell's bias still creeps. That is a fifth of the
+    smallest band step, and the picks are checked again against each picked
+    band's own curve run.
+    """
+    steps = [oscillator.Step(band, middle) for band in range(16)]
+    found = []
+    for band, reading in enumerate(oscillator.run(corner, folder, steps, "vmid")):
+        if not reading.alive:
+            raise measure.MeasureError(f"band {band} at vmid: swing {reading.swing * 1e3:.1f} then {reading.later * 1e3:.1f} mV, "
+                                       f"no steady oscillation")
+        found.append(reading.frequency)
+    return np.array(found)
 
 
 def sweep_plan(controls):
@@ -425,7 +467,7 @@ def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_head
 def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, curve):
     """Whole transistor deck: lock from a 200 ps error, then a 200 ps reference step in lock, against the models."""
     plan = loop.Plan()
-    log = spicerun.run(loop.deck(corner, kit, band, ratio, control, plan), "closed_loop", folder)
+    log = loop.run(loop.deck(corner, kit, band, ratio, control, plan), folder)
     times = loop.read_times(log)
     free = ratio / times["free_period"]
     print(f"free run at vctrl {control:.4f} V: {free / 1e9:.4f} GHz, {100 * (free / (ratio * REFERENCE) - 1):+.3f} % from the target")
@@ -470,7 +512,7 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
     for cycle in range(0, STEP_CYCLES, 3):
         print(f"  cycle {cycle:2d}: {transistor[cycle] * 1e12:7.1f} {model[cycle] * 1e12:7.1f} {linear_errors[cycle] * 1e12:7.1f}")
     print(f"wrote {folder / 'phase_error.csv'} and {folder / 'step.csv'}")
-    return {"lock_error_ps": measure.lock_error(reference, feedback, LOCK_CYCLES) * 1e12,
+    return {"lock_error_ps": settled * 1e12,
             "power_mw": power * 1e3,
             "step_agreement_pct": loop_model.step_agreement(transistor, model, PHASE_STEP, STEP_CYCLES),
             "step_agreement_linear_pct": loop_model.step_agreement(transistor, linear_errors, PHASE_STEP, STEP_CYCLES),
@@ -489,23 +531,25 @@ def main():
     ratios = RATIOS[-1:] if arguments.loop else RATIOS
 
     # count every band at vmid and pick the band of each ratio
-    middle_band = oscillator.frequencies(corner, folder, [(band, controls[2]) for band in range(16)], "vmid")
+    middle_band = middle_counts(corner, folder, controls[2])
     print("bands at vmid (GHz): " + " ".join(f"{band}:{value / 1e9:.3f}" for band, value in enumerate(middle_band)))
-    picked = {ratio: search_band(middle_band, ratio)[0] for ratio in ratios}
+    choices = {ratio: search_choices(middle_band, ratio) for ratio in ratios}
 
     # scan the picked bands, and again if their later readings move a pick
     curves = {}
     while True:
-        curves |= scan_curves(corner, folder, sorted(set(picked.values()) - set(curves)), controls)
+        curves |= scan_curves(corner, folder, sorted({band for options in choices.values() for band in options} - set(curves)), controls)
         nearest = [min(curves, key=lambda code: abs(code - band)) for band in range(16)]
         counted = [middle_band[band] / middle_band[near] * curves[near](controls[2]) for band, near in enumerate(nearest)]
-        repicked = {ratio: search_band(counted, ratio)[0] for ratio in ratios}
-        if repicked == picked:
+        rechosen = {ratio: search_choices(counted, ratio) for ratio in ratios}
+        if rechosen == choices:
             break
-        print(f"picks moved from {picked} to {repicked} with the scanned readings")
-        picked = repicked
-    print("picked bands: " + ", ".join(f"N = {ratio}: {band}" for ratio, band in picked.items()))
-    bands = sorted(set(picked.values()))
+        print(f"picks moved from {choices} to {rechosen} with the scanned readings")
+        choices = rechosen
+    picked = {ratio: options[0] for ratio, options in choices.items()}
+    print("picked bands: " + ", ".join(f"N = {ratio}: {' or '.join(map(str, options))}" for ratio, options in choices.items())
+          + "; where two are given, their counts lie within one of a tie, and the figures cover both")
+    bands = sorted({band for options in choices.values() for band in options})
 
     # measure the pump currents of every band
     control, middle, pumps = pump_currents(corner, folder, kit, range(16))
@@ -532,16 +576,17 @@ def main():
         return loop_model.Loop(float(icp), *filter_network, curves[band].slope(level), ratio, REFERENCE)
 
     widths, margins, ends, locks = [], [], [], {}
-    for ratio in ratios:
-        band = picked[ratio]
-        locks[ratio] = curves[band].lock(ratio * REFERENCE)
-        for level in (locks[ratio], CONTROL_LOW, CONTROL_HIGH):
+    for ratio, band in ((ratio, band) for ratio in ratios for band in choices[ratio]):
+        lock = curves[band].lock(ratio * REFERENCE)
+        if band == picked[ratio]:
+            locks[ratio] = lock
+        for level in (lock, CONTROL_LOW, CONTROL_HIGH):
             loop = loop_at(band, ratio, level)
             width, margin = loop_model.bandwidth(loop) / 1e6, loop_model.phase_margin(loop)
-            print(f"N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == locks[ratio] else ''}: "
+            print(f"N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == lock else ''}: "
                   f"Kvco {loop.kvco / 1e9:.3f} GHz/V, Icp {loop.icp * 1e6:.2f} uA, bandwidth {width:.2f} MHz, "
                   f"phase margin {margin:.1f} deg")
-            if level == locks[ratio]:
+            if level == lock:
                 widths.append(width)
                 margins.append(margin)
             else:
@@ -555,7 +600,8 @@ def main():
     params, targets = sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay,
                                     filter_network)
     logic_sim.write_params(params, folder / "model.params")
-    print(f"wrote {folder / 'model.params'}; design targets, not measured here: {', '.join(targets)}")
+    print(f"wrote {folder / 'model.params'}; taken from the design targets in tb/typical_params.py, not measured at this corner: "
+          f"{', '.join(targets)}")
 
     if arguments.loop:
         ratio = RATIOS[-1]
@@ -573,8 +619,9 @@ def main():
         print(f"start-up N = {ratio}: band {result['band']}, vctrl at lock {result['vctrl_at_lock']:.4f} V, locked at "
               f"{result['lock_time_us']:.3f} us, gate open at {result['gate_open_us']:.3f} us, "
               f"{result['failures']} failures of {result['checks']} checks")
-        if result["band"] != picked[ratio]:
-            raise measure.MeasureError(f"the logic picked band {result['band']} for N = {ratio}, the bench's search {picked[ratio]}")
+        if result["band"] not in choices[ratio]:
+            raise measure.MeasureError(f"the logic picked band {result['band']} for N = {ratio}, the bench's search "
+                                       f"{' or '.join(map(str, choices[ratio]))}")
 
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
     print(f"bandwidth_mhz = {loop_model.worst_of(widths, low=8, high=16):.3f}")

@@ -5,7 +5,7 @@ import itertools
 
 import numpy as np
 
-from benches import measure, spicerun
+from benches import measure, mismatch, spicerun
 
 START = 1.5e-9           # start-up from the kick, before the first window
 SETTLE = 0.4e-9          # after a small control step
@@ -17,6 +17,8 @@ EDGE = 20e-12            # band and control edges
 STEP = "4p"              # about 50 steps a cycle at 5 GHz
 WEAK_FINS = 29           # beside the cells' 40 fins of reference diode, leaves the core 59% of its bias
 SWING_MIN = 0.02         # smallest differential swing, in volts, counted as oscillating
+INSTANCES = (("xbias", "bias"), ("xvco", "vco"))   # blocks that get threshold offsets in the start check
+SWEEP = (1.5e9, 12e9)    # start check, around every band's resonance at every corner
 
 
 @dataclasses.dataclass
@@ -35,6 +37,13 @@ class Reading:
     @property
     def alive(self):
         return measure.oscillating(self.frequency, self.swing, self.later, SWING_MIN)
+
+
+def _bias_cut():
+    # a diode of the reference diodes' kind beside them takes its share of ivco_ref from the core
+    return ["* bias cut",
+            f"Nweak ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin={WEAK_FINS} asej={{junction_area({WEAK_FINS})}} "
+            f"adej={{junction_area({WEAK_FINS})}} psej={{junction_perimeter({WEAK_FINS})}} pdej={{junction_perimeter({WEAK_FINS})}}"]
 
 
 def _pwl(points):
@@ -108,10 +117,7 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
               f"vcontrol vctrl_source 0 {_pwl(_staircase(starts, [step.control for step in steps]))}",
               "Rcontrol vctrl_source vctrl 1k"]
     if weak:
-        # a diode of the reference diodes' kind beside them takes its share of ivco_ref from the core
-        lines += ["", "* bias cut",
-                  f"Nweak ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin={WEAK_FINS} asej={{junction_area({WEAK_FINS})}} "
-                  f"adej={{junction_area({WEAK_FINS})}} psej={{junction_perimeter({WEAK_FINS})}} pdej={{junction_perimeter({WEAK_FINS})}}"]
+        lines += ["", *_bias_cut()]
     if any(step.restart for step in steps):
         # a closed switch across the outputs stops the pair, so that it must start again from the kick
         points = [(0.0, 0.0)]
@@ -210,3 +216,79 @@ def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None, dead_ok=
             print(f"note: {message}, no oscillation counted")
             found.append(np.nan)
     return np.array(found)
+
+
+def mismatch_alters(corner, seed):
+    """delvtrand lines for the bias and the pair, each instance drawn on its own from "SEED/INSTANCE"."""
+    circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
+    lines = []
+    for instance, name in INSTANCES:
+        lines += mismatch.alter_lines(mismatch.transistors(circuits, [(instance, name)]), f"{seed}/{instance}")
+    return lines
+
+
+def start_deck(corner, kit, bands, control, alters=(), weak=True):
+    """Deck that solves the pair's operating point at each band and writes its differential impedance.
+
+    The file impedance_bandN.txt holds the real and imaginary parts of v(outp) - v(outn) for a
+    differential test current of one ampere.
+    """
+    vdd = corner.vdd
+    lines = [f"* oscillator start at each band, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's",
+             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             "* bias, oscillator and both converters at mid-trim",
+             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+             "Ricp vdd icp_ref 20k",
+             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
+             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
+             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos",
+             "Cload_out clk_out 0 2f", "Cload_feed div_clk 0 2f", "",
+             "* wire loads between blocks"]
+    for net in ("outp", "outn", "clk_out", "div_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "band0", "band1", "band2", "band3"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
+    lines += ["", "* codes from kit inverters, set for each band below",
+              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
+              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    for bit in range(4):
+        lines += [f"vband{bit} band{bit}_in 0 {vdd}", f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R"]
+    lines += ["", "* control voltage", f"vcontrol vctrl_source 0 {control}", "Rcontrol vctrl_source vctrl 1k"]
+    if weak:
+        lines += ["", *_bias_cut()]
+    lines += ["", "* differential test current, half an ampere into each side",
+              "iinp 0 outp dc 0 ac 0.5", "iinn 0 outn dc 0 ac -0.5", "",
+              "* guide the operating point of the bias loops, which KLU otherwise loses in some runs",
+              ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
+              ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
+              ".options klu rshunt=1e10",
+              ".control", *alters]
+    for band in bands:
+        lines += [f"alter vband{bit} dc = {0.0 if (band >> bit) & 1 else vdd}" for bit in range(4)]
+        lines += [f"ac dec 40 {SWEEP[0]:g} {SWEEP[1]:g}",
+                  f"wrdata impedance_band{band}.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn))"]
+    lines += [f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def start_readings(folder, bands):
+    """Resonance and conductance at resonance of each band, from the files of start_deck."""
+    found = []
+    for band in bands:
+        table = measure.read_table(folder / f"impedance_band{band}.txt", ["real", "imag"])
+        found.append(measure.resonance_conductance(table["time"], table["real"] + 1j * table["imag"]))
+    return np.array(found).reshape(len(found), 2)
+
+
+def start_conductances(corner, folder, bands, control, alters, name, weak=True):
+    """Resonance and conductance at resonance of the pair at each band, in one run."""
+    kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R"], folder)
+    for band in bands:
+        (folder / f"impedance_band{band}.txt").unlink(missing_ok=True)
+    text = start_deck(corner, kit, bands, control, alters, weak)
+    try:
+        spicerun.run(text, name, folder)
+    except spicerun.SimulationError as error:
+        # KLU loses a few operating points that the sparse solver finds, as in the transient runs
+        print(f"note: {error}; running it again with the sparse solver")
+        spicerun.run(text.replace(".options klu rshunt", ".options rshunt"), f"{name}_sparse", folder)
+    return start_readings(folder, bands)

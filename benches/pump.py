@@ -96,22 +96,42 @@ def _codes(band, extra=()):
     return lines + [f"Rcode_{name} {'high' if value else 'low'} {name} 10" for name, value in codes.items()]
 
 
-def _blocks():
+def reference_load(text, cells=2):
+    """Lines that load ivco_ref as the oscillator's cells do, copied from the gyrator in the netlist.
+
+    Every transistor of the cell with a terminal on ivco_ref is repeated once
+    for each cell. Its other nets go to the supply, which leaves a mirror with
+    its gate load and no current, and holds the disable switch off.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(r"^\.subckt\s+gyrator\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not body:
+        raise measure.MeasureError("the netlist has no gyrator subcircuit")
+    lines = []
+    for line in body.group(2).splitlines():
+        words = line.split(";")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("n") or "ivco_ref" not in [word.lower() for word in words[1:5]]:
+            continue
+        nets = ["ivco_ref" if word.lower() == "ivco_ref" else "0" if word.lower() == "vss" else "vdd" for word in words[1:5]]
+        for cell in range(cells):
+            lines.append(" ".join([f"{words[0]}_cell{cell}", *nets, *words[5:]]))
+    if not any(line.split()[1] == line.split()[2] == "ivco_ref" for line in lines):
+        raise measure.MeasureError("the gyrator has no reference diode on ivco_ref")
+    return lines
+
+
+def _blocks(load):
     return ["* blocks under test, connected as in the top",
             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
             "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd",
             "xpump up upb dn dnb icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
             "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
             "xfilter vctrl preset vmid vdd 0 loop_filter", "",
-            "* the oscillator's reference input, both cells' diodes",
-            "Nvco_p ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} "
-            "psej={junction_perimeter(20)} pdej={junction_perimeter(20)}",
-            "Nvco_n ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} "
-            "psej={junction_perimeter(20)} pdej={junction_perimeter(20)}", "",
+            "* the oscillator's reference input, both cells", *load, "",
             "* wire loads between blocks"] + [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in WIRES]
 
 
-def lock_deck(corner, kit, band, level, seeds, devices):
+def lock_deck(corner, kit, band, level, seeds, devices, load):
     """PFD, pump, buffer and filter started at vctrl = level, one run a seed, each offset in turn."""
     vdd = corner.vdd
     reference, feedback, _ = schedule()
@@ -123,7 +143,7 @@ def lock_deck(corner, kit, band, level, seeds, devices):
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
              f"vfeedback fb_source 0 {clock_source(feedback, vdd, PERIOD)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
-             *_codes(band, {"pfd_en": 1, "preset": 0}), "", *_blocks(), "",
+             *_codes(band, {"pfd_en": 1, "preset": 0}), "", *_blocks(load), "",
              "* start in lock",
              f".ic v(vctrl)={level} v(xfilter.zero)={level}", "",
              "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner.",
@@ -142,7 +162,7 @@ def lock_deck(corner, kit, band, level, seeds, devices):
     return "\n".join(lines)
 
 
-def match_deck(corner, kit, band, seeds, devices):
+def match_deck(corner, kit, band, seeds, devices, load):
     """UP and DN held on with vctrl forced at each level, for the current ratio of each seed."""
     vdd = corner.vdd
     lines = [f"* pump UP and DN match, band {band}, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
@@ -152,11 +172,7 @@ def match_deck(corner, kit, band, seeds, devices):
              "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
              "xpump high low high low icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
              "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
-             "xfilter vctrl preset vmid vdd 0 loop_filter",
-             "Nvco_p ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} "
-             "psej={junction_perimeter(20)} pdej={junction_perimeter(20)}",
-             "Nvco_n ivco_ref ivco_ref vddb vddb pmos_lvt l=40n nfin=20 asej={junction_area(20)} adej={junction_area(20)} "
-             "psej={junction_perimeter(20)} pdej={junction_perimeter(20)}", "",
+             "xfilter vctrl preset vmid vdd 0 loop_filter", *load, "",
              "* vctrl held by the bench", f"vforce vctrl 0 {LEVELS[0]}", "",
              ".options rshunt=1e10",
              ".control"]
@@ -171,7 +187,7 @@ def match_deck(corner, kit, band, seeds, devices):
     return "\n".join(lines)
 
 
-def hold_deck(corner, kit, band):
+def hold_deck(corner, kit, band, load):
     """PFD held by pfd_en low while the feedback clock runs off frequency."""
     vdd = corner.vdd
     reference = FIRST_EDGE + PERIOD * np.arange(int(HOLD_TIME / PERIOD))
@@ -183,7 +199,7 @@ def hold_deck(corner, kit, band):
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
              f"vfeedback fb_source 0 {clock_source(feedback, vdd, 1 / HOLD_FEEDBACK)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
-             *_codes(band, {"pfd_en": 0, "preset": 0}), "", *_blocks(), "",
+             *_codes(band, {"pfd_en": 0, "preset": 0}), "", *_blocks(load), "",
              f".ic v(vctrl)={vdd / 2} v(xfilter.zero)={vdd / 2}", "",
              ".options method=trap rshunt=1e10 chgtol=1e-16",
              ".control",
@@ -251,6 +267,7 @@ def main():
     seeds = mismatch.SEEDS
     circuits = mismatch.subcircuits([corner.netlist])
     devices = mismatch.transistors(circuits, BLOCKS)
+    load = reference_load(corner.netlist.read_text())
     print(f"{len(devices)} transistors of {', '.join(name for _, name in BLOCKS)} get threshold offsets of "
           f"{mismatch.SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin) sigma, seeds {', '.join(map(str, seeds))}")
 
@@ -261,7 +278,7 @@ def main():
 
     # hold both switches on and compare UP with DN
     unclocked = [device for device in devices if not device[0].startswith("xpfd.")]
-    text = spicerun.run(match_deck(corner, kit, band, seeds, unclocked), "match", folder)
+    text = spicerun.run(match_deck(corner, kit, band, seeds, unclocked, load), "match", folder)
     currents = read_match(text, seeds)
     ratios = {key: up / down for key, (up, down) in currents.items()}
     strong_over_weak = max(max(ratio, 1 / ratio) for ratio in ratios.values())
@@ -273,7 +290,7 @@ def main():
     # run every seed at each lock point; the static phase is the offset where the net charge a cycle is zero
     results = []
     for level, gain in zip(LEVELS, gains):
-        spicerun.run(lock_deck(corner, kit, band, level, seeds, devices), f"lock_{int(round(level * 100)):02d}", folder)
+        spicerun.run(lock_deck(corner, kit, band, level, seeds, devices, load), f"lock_{int(round(level * 100)):02d}", folder)
         for seed in seeds:
             found = lock_figures(measure.read_table(folder / f"lock_{seed}.txt", COLUMNS), corner.vdd)
             found["spur"] = pump_measure.spur_dbc(found["ripple"], gain, REFERENCE)
@@ -285,7 +302,7 @@ def main():
                   f"switch swing {found['swing'] * 100:.0f} %", flush=True)
 
     # hold the PFD with pfd_en low
-    spicerun.run(hold_deck(corner, kit, band), "hold", folder)
+    spicerun.run(hold_deck(corner, kit, band, load), "hold", folder)
     hold = measure.read_table(folder / "hold.txt", ["up", "dn", "vctrl"])
     held = max(hold["up"].max(), hold["dn"].max())
     print(f"pfd_en low for {HOLD_TIME * 1e9:.0f} ns with the feedback at {HOLD_FEEDBACK / 1e6:.0f} MHz: "

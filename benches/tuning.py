@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, oscillator, spicerun  # noqa: E402
+from benches import measure, mismatch, oscillator, spicerun  # noqa: E402
 
 BANDS = range(16)
 
@@ -50,6 +50,21 @@ def main():
         if not reading.alive:
             dead.append(band)
 
+    # start with threshold mismatch, from the pair's conductance at resonance with the core bias cut
+    # A small-signal run a seed keeps this within a minute. Offsets between the cells split the
+    # node1s at the operating point, so a seed that stops the pair shows here as a positive conductance.
+    print(f"threshold mismatch {mismatch.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin) on the bias and the pair, seeds {list(mismatch.SEEDS)}")
+    conductances = np.full((len(BANDS), len(mismatch.SEEDS)), np.nan)
+    for column, seed in enumerate(mismatch.SEEDS):
+        found = oscillator.start_conductances(corner, folder, BANDS, middle, oscillator.mismatch_alters(corner, seed), f"start_seed{seed}")
+        conductances[:, column] = found[:, 1]
+        print(f"seed {seed}, 60% bias at vmid, conductance at resonance (mS): " + " ".join(f"{value * 1e3:+.2f}" for value in found[:, 1]))
+    mismatch_dead = measure.dead_bands(conductances)
+    worst = np.where(np.isnan(conductances), np.inf, conductances).max(axis=1)
+    weakest = int(np.argmax(worst))
+    print(f"bands that do not start with every seed: {mismatch_dead}; weakest band {weakest}, "
+          f"{worst[weakest] * 1e3:+.2f} mS at its worst seed")
+
     # gain of each band for the pump's current per code
     ratios, gains = [], []
     for band, row in zip(BANDS, curves):
@@ -81,6 +96,7 @@ def main():
     else:
         print("note: slope_ratio is not printed, because a band has no complete rising curve")
     print(f"weak_bias_dead_bands = {len(dead)}")
+    print(f"mismatch_dead_bands = {len(mismatch_dead)}")
 
 
 if __name__ == "__main__":

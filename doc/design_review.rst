@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. A second review of the plan added two cases (S1 and S2); both held when simulated.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show (R1 to R13). A second reading of the plan and the specification added cases S1 to S6, and one more reading of the changed plan added R14 to R19. "Held" means that the case applies to the plan as first written. S1 and S2 were shown on the first cut by the drift and tuning benches; S3 to S6 were worked through the plan without simulation, and each now has the bench case named beside it.
 
-"Not yet run" marks a covering test that belongs to a part not built yet; such parts stand in ``signoff/pending``.
+The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Items not met stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,74 +18,124 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
      - Typical, N = 18: the search drops code 8 (289 counts against 288) and keeps code 7, 3.1 % low, so the verify fails and the loop never closes.
      - Serious
      - The search keeps every trial count and picks the nearer of k and k+1; the verify tolerance is half the largest step plus two counts.
-     - Logic bench case with the target in a band gap, and the model's lock_time row: not yet run.
+     - Logic bench case band_gap (target two counts below the band above it); model bench row lock_time at the three corners.
    * - R2
      - The band set misses 4.00 or 4.75 GHz at the corners, since frequency follows the resistor spread as well as the transistors.
      - Serious
-     - The tuning bench ran at all three corners while the gyrator cell was sized. The tank capacitance is an inverted MOS capacitor, so it does not follow cscale, and the bands are wide (8 to 25 % of their centre). Typical and fast now cover 4.00 to 4.75 GHz with 51 and 62 % overlap; slow tops out at 4.62 GHz and loses band 7, so R2 is still open at slow (first attempt of three).
-     - Tuning bench rows range_low, range_high and band_overlap at typical, slow and fast; slow listed as unmet.
+     - Constant-gm cell bias and a band set with about 30 % bands. The tuning bench covers 4.00 to 4.75 GHz at every corner with over 85 % overlap, and at slow with resistors and capacitors 15 % low.
+     - Tuning bench rows range_low, range_high and band_overlap at typical, slow and fast.
    * - R3
      - Slow corner, vctrl = 0.55 V: UP at half of DN with a 52 ps reset pulse gives a 52 ps static phase error.
      - Serious
-     - Replica (dual-compensated) loop in the pump, mirrors sized for 3 % sigma, reset pulse under 50 ps at slow.
-     - Pump bench row static_phase_error: not yet run. The pump's DC deck and the PFD reset deck report the current ratio and the reset pulse.
+     - Replica (dual-compensated) loop in the pump, stacked mirrors, reset pulse under 50 ps at slow.
+     - Pump bench rows static_phase_error, pump_ratio and reset_pulse, 8 mismatch seeds. The mirrors' ratio sigma is above the 3 % budget (listed), while the row holds.
    * - R4
      - During band search the PFD and pump pull vctrl away from its preset, so every count is wrong.
      - Serious
      - pfd_en holds the PFD in reset with up and dn low; the logic releases it with preset on one reference edge.
-     - ``benches/pfd_enable.sp`` on transistors. Logic assertion and the model bench's vctrl check: not yet run.
+     - Pump bench row pfd_hold (vctrl moved by a held PFD over a search window); logic bench assertions on preset and pfd_en.
    * - R5
      - Icp scaled with Kvco per code makes the bandwidth fall as 1/N and move with the band set at the corners.
      - Serious
      - The pump current follows the band code as the inverse of Kvco/f of that code at typical; loop values recomputed.
-     - Model bench rows bandwidth and phase_margin: not yet run.
+     - Model bench rows bandwidth and phase_margin at the three corners.
    * - R6
      - A stopped reference leaves locked set and the error register clear while vctrl falls to ground.
      - Serious
-     - Heartbeat on ref_clk watched from pclk and pre_clk.
-     - Logic bench case: not yet run.
+     - Toggle handshake from pclk and from pre_clk into the reference domain.
+     - Logic bench cases stop_own_pclk and stop_with_pclk.
    * - R7
      - A successive approximation on a comparator truncates, leaving up to a whole trim step.
      - Serious
-     - Half-step offset built into the duty detector with ideal resistors; input swap removes the random offset.
-     - Buffer bench row duty_cycle: not yet run. ``benches/duty_detector.sp`` measures the built-in offset.
+     - Half-step threshold from the detector's averaging resistors; the random offset is stored in an auto-zero phase before one search (the input swap was dropped, see S5 and R14).
+     - Buffer bench row duty_cycle at the three corners, 8 seeds.
    * - R8
      - The buffer and pump benches as first planned needed over 100 CPU-minutes a corner.
      - Serious
-     - Buffer bench steps the trim in one run a seed, pump bench starts in lock, loop run timed with the two-run form as fallback.
+     - Buffer bench steps the trim in one run a seed, pump bench starts in lock.
      - CPU time of each bench and corner, printed in the CI log and kept in the datasheet's run table.
    * - R9
      - Lost lock then a relock timeout OR to a wrong error code.
      - Minor
      - One write-1-to-clear bit per error and a first-error code.
-     - Logic bench case: not yet run.
+     - Logic bench case two_errors.
    * - R10
      - An end trim code cannot tell a good end from a trim out of range.
      - Minor
      - One more decision at the final code.
-     - Logic bench case: not yet run.
+     - Logic bench cases duty_above_range and duty_below_range.
    * - R11
      - The starting loop values gave 12.1 MHz and 60.6 degrees.
      - Minor
-     - Values recomputed.
-     - Model bench: not yet run.
+     - Values recomputed with the oscillator's measured gain.
+     - Model bench rows bandwidth and phase_margin.
    * - R12
      - The VCO noise target was misstated.
      - Minor
      - Target -80 dBc/Hz at 1 MHz.
-     - Noise bench row jitter: not yet run.
+     - Noise bench row jitter: not built yet (listed).
    * - R13
      - The lock detector accepted 0.78 % error and a slipping loop.
      - Minor
      - Running sum of the count error, lost at 4.
-     - Logic bench case: not yet run.
+     - Logic bench cases frequency_error and lost_lock.
+   * - R14
+     - Slow, 1.3 % a trim step, no offset: averaging two truncating searches still ends a whole step low.
+     - Serious
+     - Auto-zero of the detector's offset, half-step threshold, one search.
+     - Buffer bench row duty_cycle at the three corners, 8 seeds.
+   * - R15
+     - An 18 % band gives Icp below 30 uA, and the floor rule as first written moved R and C the wrong way.
+     - Serious
+     - Where Icp falls below 30 uA, R halves and C1 and C2 double (12.5 kOhm, 5.48 pF, 0.196 pF); the filter's own C2 is reduced by the varactors' load on vctrl.
+     - Model bench rows bandwidth and phase_margin.
+   * - R16
+     - Hold lets the lock point drift to where Kvco leaves the gain window.
+     - Serious
+     - Icp from the band's geometric-mean slope, slope ratio at most 1.4, bandwidth and margin reported at 0.15 and 0.55 V for each picked band.
+     - Tuning bench row slope_ratio; model bench rows bandwidth_ends_low, bandwidth_ends_high and phase_margin_ends. The slope ratio exceeds 1.4 at the slow and cold crossing (listed as out of reach).
+   * - R17
+     - A drift bench on two bands and one diagonal cannot show Hold.
+     - Serious
+     - Every band that a target can pick, at all four temperature and supply extremes, with margins for a target anywhere within half a step.
+     - Drift bench row hold_margin at the three corners.
+   * - R18
+     - A pclk derived from the reference stops with it, so the pclk watch never times out.
+     - Serious
+     - The same handshake from the pre_clk domain, which closes the clock gate directly.
+     - Logic bench case stop_with_pclk.
+   * - R19
+     - The buffer bench did not fit its CPU budget.
+     - Minor
+     - All 16 codes for one seed, the codes near the crossing for the other seven.
+     - CPU time of the buffer bench in the CI log. The bench takes 210 to 264 CPU-seconds a corner.
    * - S1
      - The band is searched once at -40 C; the die then heats to 125 C and drifts by more than the band has left on one side, so vctrl leaves its range and the core loses its clock.
      - Serious
-     - Confirmed by the drift bench: at a fixed band the frequency moves by up to 17 %, and some bands stop at 125 C. No fix yet; the oscillator needs a bias that holds gm over temperature, and then bands wide enough for the drift.
-     - ``make drift`` (drift bench at each process corner over -40 to 125 C and 0.665 to 0.735 V); still open and listed.
+     - Held: the first cut drifted by up to 17 % at a fixed code. Constant-gm cell bias and bands that span a step plus twice the fixed-code drift.
+     - Drift bench row hold_margin at the three corners (over -40 to 125 C and 0.665 to 0.735 V).
    * - S2
      - Slow corner with N = 19 (or fast with N = 16): the end band reaches the target only at the end of its control range, so the search at vmid reports out of range though the range rows pass.
      - Serious
-     - Holds at slow: band 15 at vmid is 6.3 % below 4.75 GHz. Typical and fast reach both ends within half a step. The fix is the same bias change as R2 and S1.
-     - Tuning bench figures search_top_pct and search_bottom_pct at each corner; the model's search for N = 16 and 19 at each corner: not yet run.
+     - Held for the first cut at slow. The new band set places codes 0 and 15 at vmid beyond 4.00 and 4.75 GHz at every corner.
+     - Tuning bench rows search_bottom and search_top; the model bench's search for N = 16 and 19 at each corner.
+   * - S3
+     - Typical, a write of N = 19 restarts the search and trial code 12 runs at about 5.4 GHz for 68 reference cycles with clk_out following the VCO.
+     - Serious
+     - Held. A glitch-free clock gate after the detector tap, closed before a search and opened once the loop is locked and trimmed.
+     - Gate bench rows runt_pulses, gate_closed_pulses and gate_missing_pulses; logic bench assertion that clk_en is low while the band is searched.
+   * - S4
+     - pclk = 125 MHz from the same source samples the 125 MHz heartbeat at one phase, so a running reference reads as stopped.
+     - Serious
+     - Held. Toggle handshake from pclk into the reference domain and back, with a timeout of 16 pclk cycles.
+     - Logic bench case pclk_from_reference.
+   * - S5
+     - Slow, step 1.3 %, random offset 1 %: swapped and unswapped decisions disagree between 48.35 and 51.65 %, and the search can end at 47.05 or 52.15 %.
+     - Serious
+     - Held. Averaging two swapped searches still truncates (R14), so the swap was replaced by auto-zero with the half-step threshold kept.
+     - Buffer bench row duty_cycle, 8 seeds.
+   * - S6
+     - Fast, +25 % shift, N = 16: every trial is rejected and code 0 has no stored count, so code 1 (5 % high) fails the verify.
+     - Serious
+     - Held. Code 0 is counted when every trial is rejected.
+     - Logic bench case search_code_zero.

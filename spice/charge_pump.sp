@@ -3,33 +3,42 @@
 .subckt charge_pump up upb dn dnb icp_ref band0 band1 band2 band3 vctrl dummy vdd vss
 
 * reference diode
-* The 55 mV source resistors divide the mirror offset by about 2.5. A larger
+* The 49 mV source resistors divide the mirror offset by about 2.3. A larger
 * drop would starve the bias block's icp_ref sink at slow and cold.
-Rreference vdd reference_source {5.5k*rscale}
-Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; 0.83 uA a fin at 10 uA
+Rreference vdd reference_source {132k/27*rscale}
+Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=27 asej={junction_area(27)} adej={junction_area(27)} psej={junction_perimeter(27)} pdej={junction_perimeter(27)} ; 0.37 uA a fin at 10 uA, the density of every leg
 
 * band legs
-* Every fin of a leg adds 1.78 uA to Icp, so Icp = 1.78 uA*(29 + code) with
-* the present weights. To reweight a code, change a leg's fins and the divisor
-* of its resistor together, which keeps the leg at the reference density.
-Rbase vdd base_source {66k/29*rscale}
-Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=29 asej={junction_area(29)} adej={junction_area(29)} psej={junction_perimeter(29)} pdej={junction_perimeter(29)} ; sets Ibase, 51.6 uA
-Rleg0 vdd leg0_source {66k/1*rscale}
-Nleg0 leg0 icp_ref leg0_source vdd pmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band0, one step of 1.78 uA
-Rleg1 vdd leg1_source {66k/2*rscale}
-Nleg1 leg1 icp_ref leg1_source vdd pmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; band1, two steps
-Rleg2 vdd leg2_source {66k/4*rscale}
-Nleg2 leg2 icp_ref leg2_source vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band2, four steps
-Rleg3 vdd leg3_source {66k/8*rscale}
-Nleg3 leg3 icp_ref leg3_source vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; band3, eight steps
-Nswitch0 leg0 band0 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 0.83 uA
-Nswitch1 leg1 band1 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 1.7 uA
-Nswitch2 leg2 band2 nbias vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; carries 3.3 uA
-Nswitch3 leg3 band3 nbias vss nmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; carries 6.7 uA
+* Each leg fin gives 0.19 uA of Icp through the 2:1 sink mirror, 0.6% of it. The legs
+* fit Icp to 1/(Kvco/f) of each code at typical in units of one fin: 172 at code 0,
+* +3 for band0, +1 for band1, -1 for band2 and -4 for band3. Legs 2 and 3 run while
+* their bit is low. Each leg's resistor is 132k/nfin, which keeps it at the reference density.
+* Icp is 32 uA at code 0, 0.89 of the 12.5 MHz value, which centres the bandwidth
+* of every corner and both control-range ends in the 8 to 16 MHz window.
+Rbase vdd base_source {132k/167*rscale}
+Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=167 asej={junction_area(167)} adej={junction_area(167)} psej={junction_perimeter(167)} pdej={junction_perimeter(167)} ; 167 units, always on
+Rleg0 vdd leg0_source {132k/3*rscale}
+Nleg0 leg0 icp_ref leg0_source vdd pmos_slvt l=40n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; band0, +3 units
+Rleg1 vdd leg1_source {132k/1*rscale}
+Nleg1 leg1 icp_ref leg1_source vdd pmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band1, +1 unit
+Rleg2 vdd leg2_source {132k/1*rscale}
+Nleg2 leg2 icp_ref leg2_source vdd pmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; band2 low, -1 unit when set
+Rleg3 vdd leg3_source {132k/4*rscale}
+Nleg3 leg3 icp_ref leg3_source vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; band3 low, -4 units when set
+Nswitch0 leg0 band0 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 1.1 uA
+Nswitch1 leg1 band1 nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 0.37 uA
+Nswitch2 leg2 band2_b nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 0.37 uA
+Nswitch3 leg3 band3_b nbias vss nmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; carries 1.5 uA
+
+* band bit complements
+Nband2_p band2_b band2 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband2_n band2_b band2 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband3_p band3_b band3 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
+Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static
 
 * sink diode
-Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=15 asej={junction_area(15)} adej={junction_area(15)} psej={junction_perimeter(15)} pdej={junction_perimeter(15)} ; stack of the DN sink at 15/32
-Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=15 asej={junction_area(15)} adej={junction_area(15)} psej={junction_perimeter(15)} pdej={junction_perimeter(15)} ; stack of the DN sink at 15/32
+Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; twice the DN sink, so Icp is half the leg current
+Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; twice the DN sink, so Icp is half the leg current
 
 * DN sink
 Ndn_top dn_source nbias dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
@@ -42,8 +51,8 @@ Ndn_off_n dn_source dnb dummy vss nmos_slvt l=20n nfin=16 asej={junction_area(16
 Ndn_off_p dn_source dn dummy vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; copy of the vctrl branch
 
 * UP source
-Nup_top up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 78 uA with 115 mV at slow
-Nup_bottom up_source pgate up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 78 uA with 115 mV at slow
+Nup_top up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 42 uA at most, at fast
+Nup_bottom up_source pgate up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 42 uA at most, at fast
 
 * UP steering
 Nup_on_p up_source upb vctrl vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 25 mV drop at 0.55 V and slow
@@ -70,18 +79,18 @@ Rlag replica lag {3k*rscale}
 Clag lag vss {2p*cscale}
 
 * amplifier bias
-Nbias_sink amp_bias nbias vss vss nmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; about 5 uA
+Nbias_sink amp_bias nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 4 uA
 Nbias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; p tail reference
 
 * amplifier, n input pair
-Ntail_n ntail nbias vss vss nmos_slvt l=40n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; about 5 uA
+Ntail_n ntail nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 4 uA
 Ninput_n_replica first replica ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Ninput_n_vctrl nload vctrl ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Nload_diode nload nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
 Nload_mirror first nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
 
 * amplifier, p input pair folded into the n pair load
-Ntail_p ptail amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; about 5 uA
+Ntail_p ptail amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; about 4 uA
 Ninput_p_replica fold_replica replica ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
 Ninput_p_vctrl fold_vctrl vctrl ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
 Nfold_diode_replica fold_replica fold_replica vss vss nmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; fins for offset
@@ -91,7 +100,7 @@ Nfold_vctrl first fold_vctrl vss vss nmos_slvt l=40n nfin=16 asej={junction_area
 
 * amplifier, second stage
 Nsecond pgate first vdd vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; density of the load diode
-Nsecond_sink pgate nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 10 uA
+Nsecond_sink pgate nbias vss vss nmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; about 9 uA
 Ccomp pgate comp {600f*cscale}
 Rcomp comp first {4.5k*rscale}
 
@@ -106,6 +115,8 @@ Cw_leg0 leg0 vss {0.15f*wire_scale*cscale}
 Cw_leg1 leg1 vss {0.15f*wire_scale*cscale}
 Cw_leg2 leg2 vss {0.15f*wire_scale*cscale}
 Cw_leg3 leg3 vss {0.15f*wire_scale*cscale}
+Cw_band2_b band2_b vss {0.15f*wire_scale*cscale}
+Cw_band3_b band3_b vss {0.15f*wire_scale*cscale}
 Cw_nbias nbias vss {0.15f*wire_scale*cscale}
 Cw_diode_mid diode_mid vss {0.15f*wire_scale*cscale}
 Cw_dn_source dn_source vss {0.15f*wire_scale*cscale}

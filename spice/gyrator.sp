@@ -42,13 +42,20 @@ N2 vdd node2 x vss nmos_slvt l=20n nfin=41 asej={junction_area(41)} adej={juncti
 Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; 370 uA sets the swing at x
 Ncap vss x vss vss nmos_slvt l=100n nfin=200 asej={junction_area(200)} adej={junction_area(200)} psej={junction_perimeter(200)} pdej={junction_perimeter(200)} ; fixed part of the tank, inverted
 
-* node1 load and common-mode feedback
-* The load gate follows the mean of both node1s, so the loads pass the tail current at any corner.
-* For the differential mode load_bias is a virtual ground and the loads stay current sources.
-Nload node1 load_bias vdd vdd pmos_slvt l=160n nfin=260 asej={junction_area(260)} adej={junction_area(260)} psej={junction_perimeter(260)} pdej={junction_perimeter(260)} ; long, sets the tuning curve's temperature slope
+* node1 load and its bias
+* Each load gate follows its own node1 through Rcommon, so at DC the loads are diodes for the
+* differential mode too. A threshold offset between the cells then moves the node1s apart by tens
+* of millivolts. Loads that stay current sources at DC let the tail pair split them by 0.3 V at the
+* slow corner, which stopped the oscillation. Cjoin ties both gates to load_bias above about a
+* megahertz, so the loads are current sources at the oscillation frequency. It is large because the
+* loads' gate-drain capacitance drives the gates. With 500 fF band 15 lost a quarter of its swing
+* at 60% bias on fast transistors at 125 C and 0.665 V.
+Nload node1 load_gate vdd vdd pmos_slvt l=160n nfin=260 asej={junction_area(260)} adej={junction_area(260)} psej={junction_perimeter(260)} pdej={junction_perimeter(260)} ; long, sets the tuning curve's temperature slope
 * Rcommon is a compromise. Lower values let the loads follow a change of tail current sooner,
 * but they take negative resistance from the low bands at high vctrl when hot.
-Rcommon node1 load_bias {150k*rscale}
+Rcommon node1 load_gate {150k*rscale}
+Cjoin load_gate load_bias {2000f*cscale}
+Rjoin load_gate load_bias {2000k*rscale}
 
 * feedback resistor bank, a set band bit shorts its segment
 * The coupling capacitor comes first, so the bank sits at the supply with node2 and the
@@ -105,6 +112,7 @@ Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} ade
 Cw_node1 node1 vss {0.15f*wire_scale*cscale}
 Cw_node1_cascode node1_cascode vss {0.15f*wire_scale*cscale}
 Cw_cascode_gate cascode_gate vss {0.15f*wire_scale*cscale}
+Cw_load_gate load_gate vss {0.15f*wire_scale*cscale}
 Cw_node2 node2 vss {0.15f*wire_scale*cscale}
 Cw_bank bank vss {0.15f*wire_scale*cscale}
 Cw_rf1 rf1 vss {0.15f*wire_scale*cscale}

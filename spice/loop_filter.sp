@@ -3,9 +3,10 @@
 .subckt loop_filter vctrl preset vmid vdd vss
 
 * filter
-Rzero vctrl zero {25k*rscale}
-Czero zero vss {2.74p*cscale}
-Cpole vctrl vss {0.098p*cscale}
+* Cpole is the design's 196 fF less the 134 fF that the oscillator's varactors add at vctrl.
+Rzero vctrl zero {12.5k*rscale}
+Czero zero vss {5.48p*cscale}
+Cpole vctrl vss {62f*cscale}
 
 * preset switch
 Npreset_n vctrl preset vmid vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; lvt and long for 1 nA off at fast hot

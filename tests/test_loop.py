@@ -58,3 +58,13 @@ def test_codes_set_band_and_swallow_bits():
 def test_codes_cover_the_top_inputs():
     driven = {"ref_in", "pfd_en", "clk_out", "pre_clk", "duty_hi", "vdd", "vss"}
     assert set(loop.top_ports()) == set(loop.static_codes(0, 16)) | driven
+
+
+def test_plan_keeps_the_loop_closed_long_enough():
+    plan = loop.Plan()
+    # the release comes at most three feedback periods and the phase step after the free run
+    latest_release = plan.free_run + 3 / loop.REFERENCE + loop.PHASE_STEP
+    assert plan.stop - latest_release >= 250e-9
+    # the step falls 3 ns after a reference edge, and the last 2 ns hold no counted edge
+    latest_step = latest_release + plan.settle + 3e-9
+    assert int((plan.stop - 2e-9 - latest_step) * loop.REFERENCE) >= 30

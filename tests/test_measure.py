@@ -192,6 +192,58 @@ def test_tank_refuses_a_capacitor_alone_and_a_short_sweep():
         measure.tank_from_susceptance(frequency[::-1], 2 * np.pi * frequency * 20e-15, 5e9)
 
 
+# start from the conductance at resonance
+
+def tank_impedance(frequency, conductance, capacitance=20e-15, inductance=60e-9):
+    omega = 2 * np.pi * np.asarray(frequency)
+    return 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+
+def test_resonance_conductance_of_a_known_tank():
+    frequency = np.geomspace(1.5e9, 12e9, 200)
+    resonance, conductance = measure.resonance_conductance(frequency, tank_impedance(frequency, -0.4e-3))
+    assert resonance == pytest.approx(1 / (2 * np.pi * np.sqrt(60e-9 * 20e-15)), rel=1e-3)
+    assert conductance == pytest.approx(-0.4e-3, rel=1e-6)
+    assert measure.resonance_conductance(frequency, tank_impedance(frequency, 0.4e-3))[1] == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_resonance_conductance_is_nan_without_a_resonance():
+    frequency = np.geomspace(1.5e9, 12e9, 200)
+    resonance, conductance = measure.resonance_conductance(frequency, tank_impedance(frequency, -0.4e-3, inductance=1e-6))
+    assert math.isnan(resonance) and math.isnan(conductance)
+
+
+@pytest.mark.parametrize("frequency, impedance", [
+    ([1e9, 2e9, 3e9], [1 + 1j, 2 + 1j]),
+    ([1e9, 3e9, 2e9], [1 + 1j, 2 + 1j, 3 - 1j]),
+    ([1e9, 2e9, 3e9], [1 + 1j, complex(math.nan, 0), 3 - 1j]),
+    ([1e9, 2e9, 3e9], [1 + 1j, 0, 3 - 1j]),
+])
+def test_resonance_conductance_refuses_garbled_sweeps(frequency, impedance):
+    with pytest.raises(MeasureError):
+        measure.resonance_conductance(frequency, impedance)
+
+
+def test_dead_bands_counts_a_band_dead_with_any_seed():
+    conductances = [[-0.5e-3, -0.4e-3, -0.6e-3],
+                    [-0.5e-3, 0.1e-3, -0.6e-3],
+                    [-0.2e-3, -0.1e-3, -0.3e-3],
+                    [math.nan, -0.4e-3, -0.6e-3]]
+    assert measure.dead_bands(conductances) == [1, 3]
+    assert measure.dead_bands(np.asarray(conductances)[:, ::-1]) == [1, 3]
+    assert measure.dead_bands(np.asarray(conductances)[::-1]) == [0, 2]
+
+
+def test_dead_bands_takes_zero_as_dead():
+    assert measure.dead_bands([[-1e-3, 0.0], [-1e-3, -2e-3]]) == [0]
+
+
+@pytest.mark.parametrize("conductances", [[-1e-3, -2e-3], [[-1e-3, math.inf]], np.zeros((0, 8))])
+def test_dead_bands_refuses_garbled_tables(conductances):
+    with pytest.raises(MeasureError):
+        measure.dead_bands(conductances)
+
+
 # oscillation check
 
 def test_a_steady_swing_with_a_clock_is_oscillating():

@@ -146,6 +146,18 @@ def test_headroom_of_a_straight_fade():
     assert model.headroom(control, current[::-1], 0.7, 0.55) == pytest.approx(0.1, abs=1e-3)
 
 
+def test_headroom_of_a_sweep_short_of_the_rail():
+    # the slow corner's 0.665 V supply in 25 mV steps ends 15 mV short of the rail
+    control = np.arange(0, 0.665, 0.025)
+    current = 30e-6 * np.minimum(1.0, (0.665 - control) / 0.03)
+    assert control[-1] == pytest.approx(0.65)
+    assert model.headroom(control, current, 0.665, 0.55) == pytest.approx(0.03, abs=1e-3)
+    # and a grid that starts 20 mV above ground
+    control = np.arange(0.02, 0.665, 0.025)
+    current = 30e-6 * np.minimum(1.0, control / 0.03)
+    assert model.headroom(control, current, 0.0, 0.15) == pytest.approx(0.03, abs=1e-3)
+
+
 def test_headroom_fails_without_a_fall():
     control = np.linspace(0, 0.7, 29)
     with pytest.raises(MeasureError):
@@ -186,3 +198,41 @@ def test_curve_geometric_slope_and_ratio():
     curve = model.Curve([0.15, 0.25, 0.35], [4.0e9, 4.2e9, 4.25e9])
     assert curve.geometric_slope() == pytest.approx(1.0e9)
     assert curve.slope_ratio() == pytest.approx(4.0)
+
+
+def test_middle_counts_read_each_band_of_one_run(monkeypatch):
+    runs = []
+
+    def fake_run(corner, folder, steps, name):
+        runs.append((name, [(step.band, step.control) for step in steps]))
+        return [model.oscillator.Reading(BANDS[step.band], 0.3, 0.3) for step in steps]
+
+    monkeypatch.setattr(model.oscillator, "run", fake_run)
+    found = model.middle_counts(None, None, 0.35)
+    assert found == pytest.approx(BANDS)
+    assert runs == [("vmid", [(band, 0.35) for band in range(16)])]
+
+
+def test_middle_counts_fail_on_a_dead_band(monkeypatch):
+    def fake_run(corner, folder, steps, name):
+        return [model.oscillator.Reading(float("nan") if step.band == 5 else BANDS[step.band], 0.3, 0.3) for step in steps]
+
+    monkeypatch.setattr(model.oscillator, "run", fake_run)
+    with pytest.raises(MeasureError, match="band 5"):
+        model.middle_counts(None, None, 0.35)
+
+
+def test_search_choices_add_the_other_code_near_a_tie():
+    # N = 16 counts 256: code 3 counts 251.5 and code 4 counts 260.2, 4.5 and 4.2 away
+    middle = [3.9297e9 * (4.0656 / 3.9297) ** (code - 3) for code in range(16)]
+    assert model.search_choices(middle, 16) == [4, 3]
+    # 251.8 and 260.5 counts, 4.2 and 4.5 away: the nearer code stays first
+    middle = [3.9344e9 * (4.0703 / 3.9344) ** (code - 3) for code in range(16)]
+    assert model.search_choices(middle, 16) == [3, 4]
+
+
+def test_search_choices_keep_one_code_away_from_a_tie():
+    # N = 16, 4.00 GHz: code 6 at 4.020 counts 257.3, code 5 at 3.829 counts 245.0
+    assert model.search_choices(BANDS, 16) == [6]
+    with pytest.raises(MeasureError):
+        model.search_choices(BANDS[:15], 16)

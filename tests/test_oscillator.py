@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import oscillator
+from benches import oscillator, spicerun
 from benches.measure import MeasureError
 
 STEPS = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15)]
@@ -63,3 +63,34 @@ def test_readings_refuse_a_short_or_garbled_file(tmp_path):
         oscillator.readings(broken, STEPS, 0.35)
     with pytest.raises(MeasureError):
         oscillator.readings(tmp_path / "absent.txt", STEPS, 0.35)
+
+
+def tank_file(path, conductance, capacitance=20e-15, inductance=60e-9):
+    frequency = np.geomspace(1.5e9, 12e9, 80)
+    omega = 2 * math.pi * frequency
+    impedance = 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+    np.savetxt(path, np.column_stack([frequency, impedance.real, frequency, impedance.imag]))
+
+
+def test_start_deck_sets_each_band_code_before_its_sweep(tmp_path):
+    corner = spicerun.Corner("typical", "tt", 0.7, 25, 1, 1, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = oscillator.start_deck(corner, tmp_path / "kit.sp", [5, 10], 0.35, ["alter @n.xvco.xp.n1[delvtrand] = 0.001"])
+    control = text.split(".control")[1]
+    assert control.index("delvtrand") < control.index("alter vband0")
+    for band in (5, 10):
+        before = control.split(f"wrdata impedance_band{band}.txt")[0].rsplit("ac dec", 1)[0]
+        levels = [float(line.split("=")[1]) for line in before.splitlines() if line.startswith("alter vband")][-4:]
+        # the kit inverters turn a low source into a set bit
+        assert levels == [0.0 if (band >> bit) & 1 else 0.7 for bit in range(4)]
+    assert "Nweak" in text
+    assert "Nweak" not in oscillator.start_deck(corner, tmp_path / "kit.sp", [5], 0.35, weak=False)
+
+
+def test_start_readings_give_each_band_its_conductance(tmp_path):
+    tank_file(tmp_path / "impedance_band3.txt", -0.4e-3)
+    tank_file(tmp_path / "impedance_band4.txt", 0.2e-3, inductance=40e-9)
+    found = oscillator.start_readings(tmp_path, [3, 4])
+    assert found[:, 1] == pytest.approx([-0.4e-3, 0.2e-3], rel=1e-3)
+    assert found[0, 0] < found[1, 0]
+    with pytest.raises(MeasureError):
+        oscillator.start_readings(tmp_path, [3, 5])

@@ -59,3 +59,36 @@ def test_ripple_at_the_lock_point():
     # the staircase of each offset cancels at the lock point, leaving the 0.5 mV ripple
     found = pump.lock_figures(synthetic_run(0.1e-15, ripple=0.5e-3), VDD)
     assert abs(found["ripple"]) == pytest.approx(0.5e-3, rel=0.02)
+
+
+GYRATOR = """* cells
+.subckt gyrator x tail ivco_ref enable vdd vss
+Nreference ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=24 ; diode
+Noff ivco_ref enable vdd vdd pmos_lvt l=20n nfin=1
+Nfeed tail_mirror ivco_ref vdd vdd pmos_lvt l=40n
++ nfin=60
+Nother x tail vss vss nmos_lvt l=20n nfin=4
+.ends gyrator
+.subckt bias ivco_ref vdd
+Nsource ivco_ref vdd vdd vdd pmos_lvt l=40n nfin=8
+.ends bias
+"""
+
+
+def test_reference_load_copies_the_cells_devices():
+    lines = pump.reference_load(GYRATOR)
+    print("\n".join(lines))
+    assert len(lines) == 6
+    assert "Nreference_cell0 ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=24" in lines
+    assert "Nreference_cell1 ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=24" in lines
+    # the disable switch is held off and the mirror keeps only its gate on ivco_ref
+    assert "Noff_cell0 ivco_ref vdd vdd vdd pmos_lvt l=20n nfin=1" in lines
+    assert "Nfeed_cell1 vdd ivco_ref vdd vdd pmos_lvt l=40n nfin=60" in lines
+    assert not any(line.startswith(("Nother", "Nsource")) for line in lines)
+
+
+@pytest.mark.parametrize("text", ["", GYRATOR.replace("Nreference ivco_ref ivco_ref", "Nreference ivco_ref x"),
+                                  GYRATOR.replace(".subckt gyrator", ".subckt nothing")])
+def test_reference_load_fails_without_the_diode(text):
+    with pytest.raises(pump.measure.MeasureError):
+        pump.reference_load(text)

@@ -13,3 +13,5 @@ The replica loop forces the replica UP source to match the replica DN sink at th
 | switches, buffer, bias | under 0.1% | under 0.1% | under 0.1% |
 
 Each term would have to halve to meet 3%, which takes four times the fins in the sinks, the sources and the amplifier's input pairs. The mirrors were kept as they are. The static phase error is the product of the ratio error and the reset pulse, and the reset pulse is 39 ps at slow rather than the 50 ps of the budget. The pump bench gives a static phase error of at most 6.4 ps over the 8 seeds and three lock points at slow, against the specification's 20 ps. A ratio three sigma out (1.24 at slow) would give about 9 ps.
+
+The pump now runs at about half the current of those runs (32 uA at code 0 instead of 55 to 81 uA) with the same mirror devices, so each runs at a lower overdrive and its threshold offset weighs more. The pump bench of 2026-12-22 (schematic) gives a sigma of 9.0% at typical, 7.4% at slow and 10.5% at fast. The worst I_strong/I_weak is 1.19 at fast, and the static phase error is at most 9.0 ps (slow), both within their limits.
