@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. All runs named here are `signoff sim` runs of 2026-12-22 on the circuit of commit 84d3c92.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. All runs named here are `signoff sim` runs of 2026-12-22 on the working tree that became commit 84d3c92; the buffer and pump runs came before the last change of the gyrator cell (its tuning curves moved by under 0.5 %). The CI run replaces these figures in the README results table.
 
 ## Ports of the analog top
 
