@@ -140,23 +140,30 @@ def static_codes():
             "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
 
 
-def retry(deck, name, folder, alternatives):
-    """Run a deck; when its time step collapses, run it again with each alternative set of replacements in turn."""
+def with_retries(attempt, name, folder, alternatives):
+    """Call attempt(replacements); when the time step collapses, call it again with each alternative in turn."""
     for index, (_, replacements) in enumerate([("", ())] + alternatives):
-        text = deck
-        for old, new in replacements:
-            text = text.replace(old, new)
         begin = spicerun.cpu_seconds()
         try:
-            log = spicerun.run(text, name, folder)
+            result = attempt(replacements)
             print(f"{name}: {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
-            return log
+            return result
         except spicerun.SimulationError:
             print(f"{name}: failed after {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
             log = Path(folder) / f"{name}.log"
             if index == len(alternatives) or not log.is_file() or "too small" not in log.read_text():
                 raise
             print(f"{name}: the time step collapsed, run again with {alternatives[index][0]}")
+
+
+def retry(deck, name, folder, alternatives):
+    """Run a deck, again with each alternative set of replacements when its time step collapses."""
+    def attempt(replacements):
+        text = deck
+        for old, new in replacements:
+            text = text.replace(old, new)
+        return spicerun.run(text, name, folder)
+    return with_retries(attempt, name, folder, alternatives)
 
 
 def detector_deck(corner, kit, alters, hold):
@@ -438,19 +445,9 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, 
 
 def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference):
     """adaptive_sweep, run again with each of PATH_RETRIES when its time step collapses."""
-    for index, (_, replacements) in enumerate([("", ())] + PATH_RETRIES):
-        begin = spicerun.cpu_seconds()
-        try:
-            found = adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference,
-                                   replacements)
-            print(f"{name}: {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
-            return found
-        except spicerun.SimulationError:
-            print(f"{name}: failed after {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
-            log = Path(folder) / f"{name}.log"
-            if index == len(PATH_RETRIES) or not log.is_file() or "too small" not in log.read_text():
-                raise
-            print(f"{name}: the time step collapsed, run again with {PATH_RETRIES[index][0]}")
+    return with_retries(lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold,
+                                                            reference, replacements),
+                        name, folder, PATH_RETRIES)
 
 
 def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):

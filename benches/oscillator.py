@@ -80,6 +80,19 @@ def _staircase(starts, values):
     return points
 
 
+def _core(corner, kit, title, vdd, override=()):
+    """Title, supplies, bias, oscillator and both converters at mid-trim, shared by the oscillator decks."""
+    return [title, spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
+            "* supplies, the block's own and the bench's",
+            f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+            "* bias, oscillator and both converters at mid-trim",
+            "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+            "Ricp vdd icp_ref 20k",
+            "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
+            "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
+            "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos", ""]
+
+
 def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
     """Deck that holds each step's band, control voltage and bias for one window and records the outputs.
 
@@ -89,15 +102,7 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
     starts, _, stop = schedule(steps)
     vdd = corner.vdd if vdd is None else vdd
     override = [] if temp is None else [f".temp {temp}"]
-    lines = [f"* oscillator steps, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
-             "* supplies, the block's own and the bench's",
-             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             "* bias, oscillator and both converters at mid-trim",
-             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
-             "Ricp vdd icp_ref 20k",
-             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
-             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
-             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos", "",
+    lines = [*_core(corner, kit, f"* oscillator steps, {corner.name}", vdd, override),
              "* next stages: the output buffer and the prescaler",
              "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
              "Cload clk_out 0 1f",
@@ -234,15 +239,7 @@ def start_deck(corner, kit, bands, control, alters=(), weak=True):
     differential test current of one ampere.
     """
     vdd = corner.vdd
-    lines = [f"* oscillator start at each band, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
-             "* supplies, the block's own and the bench's",
-             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             "* bias, oscillator and both converters at mid-trim",
-             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
-             "Ricp vdd icp_ref 20k",
-             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
-             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
-             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos",
+    lines = [*_core(corner, kit, f"* oscillator start at each band, {corner.name}", vdd)[:-1],
              "Cload_out clk_out 0 2f", "Cload_feed div_clk 0 2f", "",
              "* wire loads between blocks"]
     for net in ("outp", "outn", "clk_out", "div_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "band0", "band1", "band2", "band3"):

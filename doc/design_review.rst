@@ -108,7 +108,7 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - The buffer bench did not fit its CPU budget.
      - Minor
      - All 16 codes for one seed, the codes near the crossing for the other seven.
-     - CPU time of the buffer bench in the CI log. The bench takes 210 to 264 CPU-seconds a corner.
+     - CPU time of the buffer bench in the CI log. The bench takes 210 to 264 CPU-seconds a corner (buffer bench runs of 2026-12-22, schematic).
    * - S1
      - The band is searched once at -40 C; the die then heats to 125 C and drifts by more than the band has left on one side, so vctrl leaves its range and the core loses its clock.
      - Serious

@@ -148,7 +148,7 @@ def reset_test(folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/work/logic/bench"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--case", action="append", help="run only these cases")
     options = parser.parse_args(arguments)
     folder = Path(options.folder).resolve()

@@ -54,3 +54,37 @@ def test_a_garbled_reading_fails(seen):
     print(f"garbled readings {seen}")
     with pytest.raises(MeasureError):
         buffer.next_code(seen, THRESHOLD, REFERENCE)
+
+
+def collapsing(tmp_path, failures, message):
+    """An attempt that fails failures times with message in its log, then returns its replacements."""
+    calls = []
+
+    def attempt(replacements):
+        calls.append(replacements)
+        if len(calls) <= failures:
+            (tmp_path / "run.log").write_text(message)
+            raise buffer.spicerun.SimulationError("run failed")
+        return replacements
+    return attempt, calls
+
+
+def test_retries_take_the_alternative_after_a_collapse(tmp_path):
+    attempt, calls = collapsing(tmp_path, 1, "Error: timestep too small")
+    result = buffer.with_retries(attempt, "run", tmp_path, [("sparse", (("klu", "sparse"),))])
+    assert result == (("klu", "sparse"),)
+    assert calls == [(), (("klu", "sparse"),)]
+
+
+def test_retries_raise_on_another_failure(tmp_path):
+    attempt, calls = collapsing(tmp_path, 1, "Error: singular matrix")
+    with pytest.raises(buffer.spicerun.SimulationError):
+        buffer.with_retries(attempt, "run", tmp_path, [("sparse", (("klu", "sparse"),))])
+    assert len(calls) == 1
+
+
+def test_retries_raise_when_every_alternative_collapses(tmp_path):
+    attempt, calls = collapsing(tmp_path, 2, "timestep too small")
+    with pytest.raises(buffer.spicerun.SimulationError):
+        buffer.with_retries(attempt, "run", tmp_path, [("sparse", (("klu", "sparse"),))])
+    assert len(calls) == 2
