@@ -73,6 +73,25 @@ def number(value):
     return f"{value:.4g}"
 
 
+def at_corner(values, name, corner):
+    """The row's values at a corner, with the crossing's settings when the row sets any (temp=-40)."""
+    for (row, where), texts in values.items():
+        words = where.split()
+        if row == name and words and words[0] == corner:
+            return " ".join(words[1:]), texts
+    return None
+
+
+def source(spec, bench):
+    """Schematic or model, from the row's own words where it gives them, else from its bench."""
+    about = spec.get("about", "")
+    if about.endswith("(transistors)"):
+        return "schematic"
+    if about.endswith("(model)"):
+        return "model"
+    return SOURCES.get(bench, bench)
+
+
 def table(limits, values, pending, run):
     lines = ["| Row | Limit | Typical | Slow | Fast | From | Run |", "|---|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -82,13 +101,14 @@ def table(limits, values, pending, run):
         for corner in CORNERS:
             if spec.get("corners") and corner not in spec["corners"]:
                 cells.append("—")
-            elif (name, corner) in values:
-                cells.append(number(worst(spec, values[(name, corner)])))
+            elif found := at_corner(values, name, corner):
+                where, texts = found
+                cells.append(number(worst(spec, texts)) + (f" ({where})" if where else ""))
             else:
                 cells.append("pending" if name in pending else "not run")
         label = f"{name}{' (stretch)' if spec.get('stretch') else ''}"
-        made = f"{run}, bench {bench}" if any((name, corner) in values for corner in CORNERS) else "not run yet"
-        lines.append(f"| {label} | {limit_text(spec)} | {' | '.join(cells)} | {SOURCES.get(bench, bench)} | {made} |")
+        made = f"{run}, bench {bench}" if any(at_corner(values, name, corner) for corner in CORNERS) else "not run yet"
+        lines.append(f"| {label} | {limit_text(spec)} | {' | '.join(cells)} | {source(spec, bench)} | {made} |")
     return "\n".join(lines)
 
 

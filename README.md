@@ -21,32 +21,51 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 <!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->
 | Row | Limit | Typical | Slow | Fast | From | Run |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 2.68 | 2.306 | 2.991 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
-| range_high | at least 4.75 GHz | 5.603 | 4.621 | 6.523 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
-| band_overlap | at least 30 % | 51.47 | -100 | 61.55 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench tuning |
+| range_low | at most 4.0 GHz | 3.034 | 2.782 | 3.175 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| range_high | at least 4.75 GHz | 6.625 | 5.594 | 7.211 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| band_overlap | at least 30 % | 87.84 | 86.03 | 89.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
 | jitter | at most 5.0 ps | pending | — | — | model estimate | not run yet |
 | jitter_stretch (stretch) | at most 3.5 ps | not run | — | — | model estimate | not run yet |
-| static_phase_error | at most 20 ps | pending | pending | pending | transistors | not run yet |
-| reference_spur | at most -32 dBc | — | pending | — | transistors | not run yet |
-| duty_cycle | 48 to 52 % | pending | pending | pending | transistors | not run yet |
-| duty_cycle_stretch (stretch) | 49 to 51 % | not run | not run | not run | transistors | not run yet |
-| duty_untrimmed (stretch) | reported | not run | not run | not run | transistors | not run yet |
-| bandwidth | 8 to 16 MHz | pending | pending | pending | model | not run yet |
-| phase_margin | at least 50 deg | pending | pending | pending | model | not run yet |
-| lock_time | at most 3.0 us | pending | pending | pending | model | not run yet |
-| lock_typical | at most 50 ps | 4.681 | — | — | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench loop |
-| lock_corners | at most 50 ps | pending | pending | pending | transistors | not run yet |
-| model_agreement | at most 20 % | pending | pending | pending | transistors | not run yet |
-| power | at most 13 mW | 1.574 | — | — | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench loop |
-| gyrator_inductance (stretch) | reported | 2.433 | 2.05 | 2.506 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench gyrator |
-| gyrator_negative_resistance (stretch) | reported | 0.1638 | 0.137 | 0.1832 | transistors | CI run (.ci/run on a clean clone) of 2026-12-21 at 6ebf868, bench gyrator |
-| logic_failures | at most 0 count | pending | — | — | logic | not run yet |
-| logic_cases | at least 6 count | pending | — | — | logic | not run yet |
-| logic_reset | at most 0 count | pending | — | — | logic | not run yet |
+| static_phase_error | at most 20 ps | 8.4 | 8.98 | 6.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
+| reference_spur | at most -32 dBc | — | -57.86 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
+| duty_cycle | 48 to 52 % | 49.53 | 49.52 | 49.54 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
+| duty_cycle_stretch (stretch) | 49 to 51 % | 49.53 | 49.52 | 49.54 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
+| duty_untrimmed (stretch) | reported | 47.13 | 45.35 | 52.15 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
+| bandwidth | 8 to 16 MHz | 12.44 | 10.61 | 14.63 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| phase_margin | at least 50 deg | 60.11 | 62.49 | 56.09 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| lock_time | at most 3.0 us | 1.926 | 1.926 | 1.926 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| lock_typical | at most 50 ps | 3.942 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
+| lock_corners | at most 50 ps | 3.942 | 2.526 | 1.462 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
+| model_agreement | at most 20 % | 3.383 | 3.987 | 4.618 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
+| power | at most 13 mW | 1.691 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
+| gyrator_inductance (stretch) | reported | 2.766 | 2.314 | 2.906 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
+| gyrator_negative_resistance (stretch) | reported | 0.1041 | 0.0905 | 0.1107 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
+| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
+| logic_cases | at least 6 count | 19 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
+| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
 | flow_route | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_antenna | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_setup | at least 0 ns | pending | — | — | layout flow | not run yet |
 | flow_hold | at least 0 ns | pending | — | — | layout flow | not run yet |
+| search_bottom | at least 0 % | 13.44 | 23.49 | 7.185 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| search_top | at least 0 % | 20.88 | 4.768 | 28.1 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| slope_ratio | at most 1.4 | 1.131 | 1.3 | 1.347 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| hold_margin | at least 0 % | 9.172 | 6.014 | 9.414 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench drift |
+| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
+| slope_ratio_slow_cold | at most 1.4 | — | 1.912 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.254 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
+| bandwidth_ends_low | at least 8 MHz | 11.09 | 8.599 | 12.45 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| bandwidth_ends_high | at most 16 MHz | 11.68 | 10.11 | 15.48 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| phase_margin_ends | at least 50 deg | 60.6 | 63.1 | 55.53 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
+| reset_pulse | at most 50 ps | — | 42.6 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
+| pump_ratio | at most 1.3 | 1.169 | 1.144 | 1.194 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
+| pfd_hold | at most 35 mV | 0.13 | 0.29 | 0.09 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
+| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
+| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
+| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
 <!-- end of results table -->
 
 ## Using the project
