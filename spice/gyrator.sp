@@ -10,18 +10,27 @@ Ntail_mirror tail_mirror tail_mirror vss vss nmos_slvt l=40n nfin=120 asej={junc
 Nfollow_feed follow_mirror ivco_ref vdd vdd pmos_lvt l=40n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} ; 14 uA into the follower reference
 Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 1.7 uA a fin for the follower sink
 
+* mirror gate filters
+* The follower sink multiplies its reference by 26 and the tail by 3, so without these the
+* reference's noise near the oscillation frequency reached x and set most of the phase noise.
+* The 20 ns time constant adds nothing to the start-up that the bias block does not already take.
+Rtail_filter tail_mirror tail_gate {10k*rscale}
+Ctail_filter tail_gate vss {2p*cscale}
+Rfollow_filter follow_mirror follow_gate {10k*rscale}
+Cfollow_filter follow_gate vss {2p*cscale}
+
 * tail current, base and band legs
 * Every leg runs at 0.7 uA a fin, so it stays in saturation down to about 0.1 V.
 * Each leg feeds its own shared tail and transconductor fingers, so a band bit adds fins
 * with its current and the transconductors keep the reference density at every band.
-Ntail tail tail_mirror vss vss nmos_slvt l=40n nfin=180 asej={junction_area(180)} adej={junction_area(180)} psej={junction_perimeter(180)} pdej={junction_perimeter(180)} ; 125 uA at band 0
-Nleg0 leg0 tail_mirror vss vss nmos_slvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; band bit 0, one unit
+Ntail tail tail_gate vss vss nmos_slvt l=40n nfin=180 asej={junction_area(180)} adej={junction_area(180)} psej={junction_perimeter(180)} pdej={junction_perimeter(180)} ; 125 uA at band 0
+Nleg0 leg0 tail_gate vss vss nmos_slvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; band bit 0, one unit
 Nleg0_switch tail0 band0 leg0 vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 10 mV drop
-Nleg1 leg1 tail_mirror vss vss nmos_slvt l=40n nfin=26 asej={junction_area(26)} adej={junction_area(26)} psej={junction_perimeter(26)} pdej={junction_perimeter(26)} ; band bit 1, two units
+Nleg1 leg1 tail_gate vss vss nmos_slvt l=40n nfin=26 asej={junction_area(26)} adej={junction_area(26)} psej={junction_perimeter(26)} pdej={junction_perimeter(26)} ; band bit 1, two units
 Nleg1_switch tail1 band1 leg1 vss nmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; 10 mV drop
-Nleg2 leg2 tail_mirror vss vss nmos_slvt l=40n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} ; band bit 2, four units
+Nleg2 leg2 tail_gate vss vss nmos_slvt l=40n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} ; band bit 2, four units
 Nleg2_switch tail2 band2 leg2 vss nmos_lvt l=20n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} ; 10 mV drop
-Nleg3 leg3 tail_mirror vss vss nmos_slvt l=40n nfin=104 asej={junction_area(104)} adej={junction_area(104)} psej={junction_perimeter(104)} pdej={junction_perimeter(104)} ; band bit 3, eight units
+Nleg3 leg3 tail_gate vss vss nmos_slvt l=40n nfin=104 asej={junction_area(104)} adej={junction_area(104)} psej={junction_perimeter(104)} pdej={junction_perimeter(104)} ; band bit 3, eight units
 Nleg3_switch tail3 band3 leg3 vss nmos_lvt l=20n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; 10 mV drop
 
 * transconductor fingers from x to node1, cascoded
@@ -39,8 +48,8 @@ Ccascode cascode_gate vss {100f*cscale}
 
 * follower from node2 back to x, and the tank
 N2 vdd node2 x vss nmos_slvt l=20n nfin=41 asej={junction_area(41)} adej={junction_area(41)} psej={junction_perimeter(41)} pdej={junction_perimeter(41)} ; small, so its gate-source capacitance does not bypass the feedback
-Nfollow x follow_mirror vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; 370 uA sets the swing at x
-Ncap vss x vss vss nmos_slvt l=100n nfin=200 asej={junction_area(200)} adej={junction_area(200)} psej={junction_perimeter(200)} pdej={junction_perimeter(200)} ; fixed part of the tank, inverted
+Nfollow x follow_gate vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; 370 uA sets the swing at x
+Ncap vss x vss vss nmos_slvt l=100n nfin=280 asej={junction_area(280)} adej={junction_area(280)} psej={junction_perimeter(280)} pdej={junction_perimeter(280)} ; fixed part of the tank, inverted, sized to centre the bands on the band search targets
 
 * node1 load and its bias
 * Each load gate follows its own node1 through Rcommon, so at DC the loads are diodes for the
@@ -124,6 +133,8 @@ Cw_x_top x_top vss {0.15f*wire_scale*cscale}
 Cw_x_tap x_tap vss {0.15f*wire_scale*cscale}
 Cw_tail_mirror tail_mirror vss {0.15f*wire_scale*cscale}
 Cw_follow_mirror follow_mirror vss {0.15f*wire_scale*cscale}
+Cw_tail_gate tail_gate vss {0.15f*wire_scale*cscale}
+Cw_follow_gate follow_gate vss {0.15f*wire_scale*cscale}
 Cw_leg0 leg0 vss {0.15f*wire_scale*cscale}
 Cw_leg1 leg1 vss {0.15f*wire_scale*cscale}
 Cw_leg2 leg2 vss {0.15f*wire_scale*cscale}

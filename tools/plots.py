@@ -72,6 +72,30 @@ def lock(run, output):
     print(f"wrote {output}")
 
 
+def phase_noise(run, output):
+    path = run / "noise" / "typical" / "phase_noise.csv"
+    if not path.is_file():
+        raise SystemExit(f"no noise run at {path}; run the noise bench first")
+    rows = read(path)
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name in rows[0]:
+        if name == "frequency_hz":
+            continue
+        style = {"total": dict(color="k", lw=2), "free_running": dict(color="0.5", ls="--", lw=1)}.get(name, dict(lw=1))
+        axis.semilogx(frequency, [float(row[name]) for row in rows], label=name.replace("_", " "), **style)
+    axis.plot([1e6], [-80], "kx", ms=8, label="budget, free-running at 1 MHz")
+    axis.set_xlabel("offset from 4.5 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylim(-170, -50)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Phase noise by source at clk_out, typical (estimate from sensitivities and device noise)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the spec folder of a sign-off run, such as build/signoff/okegyratorsynth/spec")
@@ -80,6 +104,7 @@ def main():
     run, folder = Path(arguments.run), Path(arguments.folder)
     tuning(run, folder / "tuning_curves.png")
     lock(run, folder / "lock_transient.png")
+    phase_noise(run, folder / "phase_noise.png")
 
 
 if __name__ == "__main__":
