@@ -19,12 +19,13 @@ def label(extreme):
 
 
 def measured(corner, folder, steps, name, temp, vdd):
-    """Frequency of each step; a step without steady oscillation is run again alone before it counts as dead."""
+    """Frequency of each step; a step without settled oscillation is run again alone before it counts, or counts as dead."""
     readings = oscillator.run(corner, folder, steps, name, temp, vdd)
     found = []
     for index, (step, reading) in enumerate(zip(steps, readings)):
-        if not reading.alive:
-            print(f"note: band {step.band} at {step.control:.4g} V, {temp:g} C, {vdd:g} V lost its swing after a step; running it alone")
+        if not reading.settled:
+            print(f"note: band {step.band} at {step.control:.4g} V, {temp:g} C, {vdd:g} V lost its swing or had not settled after a step; "
+                  "running it alone")
             reading = oscillator.run(corner, folder, [step], f"{name}_alone{index}", temp, vdd)[0]
         found.append(reading.frequency if reading.alive else np.nan)
     return np.array(found)

@@ -179,6 +179,14 @@ def oscillating(frequency, first_swing, second_swing, minimum):
                 and second_swing >= 0.9 * first_swing)
 
 
+def settled(first_swing, second_swing, tolerance=0.1):
+    """True when the swing of a window's second half lies within tolerance of its first half's, growing or falling."""
+    values = (first_swing, second_swing, tolerance)
+    if any(not math.isfinite(value) or value < 0 for value in values):
+        raise MeasureError(f"swings and tolerance must be finite and not negative: {values!r}")
+    return bool(first_swing > 0 and abs(second_swing - first_swing) <= tolerance * first_swing)
+
+
 def resonance_conductance(frequency, impedance):
     """Parallel resonance of a port and its conductance there, from the port's complex impedance.
 

@@ -38,6 +38,11 @@ class Reading:
     def alive(self):
         return measure.oscillating(self.frequency, self.swing, self.later, SWING_MIN)
 
+    @property
+    def settled(self):
+        # a kick at a band change can land against the running pair and leave its swing still growing
+        return self.alive and measure.settled(self.swing, self.later)
+
 
 def _bias_cut():
     # a diode of the reference diodes' kind beside them takes its share of ivco_ref from the core
@@ -210,7 +215,11 @@ def frequencies(corner, folder, plan, name="scan", temp=None, vdd=None, dead_ok=
     for band, steps in itertools.groupby(plan, key=lambda step: step[0]):
         controls = [control for _, control in steps]
         results = run(corner, folder, [Step(band, control) for control in controls], f"{name}_band{band}", temp, vdd)
-        for control, reading in zip(controls, results):
+        for index, (control, reading) in enumerate(zip(controls, results)):
+            if reading.alive and not reading.settled:
+                print(f"note: band {band} at {control:.3f} V: swing {reading.swing * 1e3:.1f} then {reading.later * 1e3:.1f} mV, "
+                      "not settled after the step; running it alone")
+                reading = run(corner, folder, [Step(band, control)], f"{name}_band{band}_alone{index}", temp, vdd)[0]
             if reading.alive:
                 found.append(reading.frequency)
                 continue

@@ -42,12 +42,12 @@ Rcp sense vss {23.25k*rscale}
 * Nunit and Nwide run at the density and flavour of the gyrator's transconductors, 1.1 uA a fin
 * at typical, so their gm, ln(4)/Rgm in weak inversion, is the gm of the cell. The core shares
 * no node with the pump reference above.
-Nunit unit unit vss vss nmos_slvt l=40n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} ; reference density of the gyrator cell
-Nwide wide unit wide_source vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; K = 4
-Rgm wide_source vss {3.74k*rscale}
-Nfeed_unit unit pgate vdd vdd pmos_lvt l=80n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 2x length for matching
-Nfeed_wide wide pgate vdd vdd pmos_lvt l=80n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; matches Nfeed_unit
-Nfeed_diode pgate pgate vdd vdd pmos_lvt l=80n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; sets pgate for both feeds
+Nunit unit unit vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; reference density of the gyrator cell
+Nwide wide unit wide_source vss nmos_slvt l=40n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} ; K = 4
+Rgm wide_source vss {0.935k*rscale}
+Nfeed_unit unit pgate vdd vdd pmos_lvt l=80n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 2x length for matching
+Nfeed_wide wide pgate vdd vdd pmos_lvt l=80n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; matches Nfeed_unit
+Nfeed_diode pgate pgate vdd vdd pmos_lvt l=80n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; sets pgate for both feeds
 
 * core amplifier
 * The amplifier holds wide at the voltage of unit, so both core devices see the same drain
@@ -62,8 +62,8 @@ Rcore_mirror core_mirror_source core_foot {50k*rscale}
 Rcore_drive core_drive_source core_foot {50k*rscale}
 Ncore_foot core_foot enable vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; enable switch
 Ccore_comp core_drive vss {200f*cscale}
-Ndrive pgate core_drive drive_enable vss nmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; low gate voltage at 14 uA
-Ndrive_enable drive_enable enable vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; enable switch
+Ndrive pgate core_drive drive_enable vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; low gate voltage at 53 uA
+Ndrive_enable drive_enable enable vss vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; enable switch
 Ncore_off pgate enable vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds the feeds off while disabled
 
 * start-up branch
@@ -72,7 +72,7 @@ Ncore_off pgate enable vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} ade
 Rstart enable unit {4000k*rscale}
 
 * oscillator reference sink
-Nivco ivco_ref unit vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; 4 units, 53 uA at typical
+Nivco ivco_ref unit vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; one unit, 53 uA at typical
 
 * wire loads
 Cw_vref vref vss {0.15f*wire_scale*cscale}

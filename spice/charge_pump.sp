@@ -3,18 +3,18 @@
 .subckt charge_pump up upb dn dnb icp_ref band0 band1 band2 band3 vctrl dummy vdd vss
 
 * reference diode
-* The 49 mV source resistors divide the mirror offset by about 2.3. A larger
+* The 55 mV source resistors divide the mirror offset by about 2.5. A larger
 * drop would starve the bias block's icp_ref sink at slow and cold.
-Rreference vdd reference_source {132k/27*rscale}
-Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=27 asej={junction_area(27)} adej={junction_area(27)} psej={junction_perimeter(27)} pdej={junction_perimeter(27)} ; 0.37 uA a fin at 10 uA, the density of every leg
+Rreference vdd reference_source {132k/24*rscale}
+Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=24 asej={junction_area(24)} adej={junction_area(24)} psej={junction_perimeter(24)} pdej={junction_perimeter(24)} ; 0.42 uA a fin at 10 uA, the density of every leg
 
 * band legs
-* Each leg fin gives 0.19 uA of Icp through the 2:1 sink mirror, 0.6% of it. The legs
+* Each leg fin gives 0.21 uA of Icp through the 2:1 sink mirror, 0.6% of it. The legs
 * fit Icp to 1/(Kvco/f) of each code at typical in units of one fin: 172 at code 0,
 * +3 for band0, +1 for band1, -1 for band2 and -4 for band3. Legs 2 and 3 run while
 * their bit is low. Each leg's resistor is 132k/nfin, which keeps it at the reference density.
-* Icp is 32 uA at code 0, 0.89 of the 12.5 MHz value, which centres the bandwidth
-* of every corner and both control-range ends in the 8 to 16 MHz window.
+* Icp is 36 uA at code 0, which centres the bandwidth of every corner and both
+* control-range ends in the 8 to 16 MHz window.
 Rbase vdd base_source {132k/167*rscale}
 Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=167 asej={junction_area(167)} adej={junction_area(167)} psej={junction_perimeter(167)} pdej={junction_perimeter(167)} ; 167 units, always on
 Rleg0 vdd leg0_source {132k/3*rscale}

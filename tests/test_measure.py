@@ -458,3 +458,16 @@ def test_read_table_refuses_a_garbled_file(tmp_path, text):
 def test_read_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "absent.txt", ["a"])
+
+
+def test_settled_swing_both_ways():
+    print("a swing still growing or falling by more than 10 % is not settled")
+    assert measure.settled(0.100, 0.105)
+    assert measure.settled(0.100, 0.095)
+    assert not measure.settled(0.058, 0.087)
+    assert not measure.settled(0.087, 0.058)
+    assert not measure.settled(0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(float("nan"), 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(0.1, -0.1)
