@@ -49,7 +49,7 @@ DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 5
 # confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
 # The second phase scales with rscale and cscale, like the averages' time constants.
 CONFIRM_ZERO = 3e-9
-CONFIRM_FIRST = 8e-9
+CONFIRM_FIRST = 12e-9
 CONFIRM_SECOND = 20e-9
 
 

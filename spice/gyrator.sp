@@ -49,7 +49,7 @@ Ccascode cascode_gate vss {100f*cscale}
 * follower from node2 back to x, and the tank
 N2 vdd node2 x vss nmos_slvt l=20n nfin=41 asej={junction_area(41)} adej={junction_area(41)} psej={junction_perimeter(41)} pdej={junction_perimeter(41)} ; small, so its gate-source capacitance does not bypass the feedback
 Nfollow x follow_gate vss vss nmos_lvt l=40n nfin=212 asej={junction_area(212)} adej={junction_area(212)} psej={junction_perimeter(212)} pdej={junction_perimeter(212)} ; 370 uA sets the swing at x
-Ncap vss x vss vss nmos_slvt l=100n nfin=280 asej={junction_area(280)} adej={junction_area(280)} psej={junction_perimeter(280)} pdej={junction_perimeter(280)} ; fixed part of the tank, inverted, sized to centre the bands on the band search targets
+Ncap vss x vss vss nmos_slvt l=100n nfin=340 asej={junction_area(340)} adej={junction_area(340)} psej={junction_perimeter(340)} pdej={junction_perimeter(340)} ; fixed part of the tank, inverted, sized to centre the bands on the band search targets
 
 * node1 load and its bias
 * Each load gate follows its own node1 through Rcommon, so at DC the loads are diodes for the
