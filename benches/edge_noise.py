@@ -105,13 +105,8 @@ def held_nodes(text, instances, top):
 
 def switch_loads(text, nets):
     """The pump's switch transistors on the PFD outputs, with drain and source on one held node."""
-    joined = re.sub(r"\n\+", " ", text)
-    body = re.search(r"^\.subckt\s+charge_pump\s+.*?$(.*?)^\.ends", joined, re.M | re.S | re.I)
-    if not body:
-        raise measure.MeasureError("the netlist has no charge_pump subcircuit")
     lines = []
-    for line in body.group(1).splitlines():
-        words = line.split(";")[0].split()
+    for words in measure.subckt_devices(text, "charge_pump"):
         if len(words) < 6 or not words[0].lower().startswith("n") or words[2].lower() not in nets:
             continue
         bulk = "vdd" if words[4].lower() == "vdd" else "0"

@@ -1,6 +1,7 @@
 """Measurements on simulated waveforms and tuning tables."""
 
 import math
+import re
 
 import numpy as np
 
@@ -361,3 +362,12 @@ def read_table(path, columns):
     for index, name in enumerate(columns):
         table[name] = rows[keep, 2 * index + 1]
     return table
+
+
+def subckt_devices(text, name):
+    """Device lines of a subcircuit, continuations joined and comments cut, each split into its words."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s+.*?$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError(f"the netlist has no {name} subcircuit")
+    return [line.split(";")[0].split() for line in body.group(1).splitlines() if line.split(";")[0].split()]

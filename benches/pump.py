@@ -103,13 +103,8 @@ def reference_load(text, cells=2):
     for each cell. Its other nets go to the supply, which leaves a mirror with
     its gate load and no current, and holds the disable switch off.
     """
-    joined = re.sub(r"\n\+", " ", text)
-    body = re.search(r"^\.subckt\s+gyrator\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
-    if not body:
-        raise measure.MeasureError("the netlist has no gyrator subcircuit")
     lines = []
-    for line in body.group(2).splitlines():
-        words = line.split(";")[0].split()
+    for words in measure.subckt_devices(text, "gyrator"):
         if len(words) < 6 or not words[0].lower().startswith("n") or "ivco_ref" not in [word.lower() for word in words[1:5]]:
             continue
         nets = ["ivco_ref" if word.lower() == "ivco_ref" else "0" if word.lower() == "vss" else "vdd" for word in words[1:5]]
