@@ -139,3 +139,38 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - Serious
      - Held. Code 0 is counted when every trial is rejected.
      - Logic bench case search_code_zero.
+
+Cases from the noise bench and the crossing runs
+------------------------------------------------
+
+These cases were found by the benches, not by a separate review, and each changed the design or a bench. No separate review of the changed design was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Typical, 4.5 GHz: the follower sink's 1:26 mirror carries the reference's and its own diode's noise near the carrier into x, and the oscillator alone gives 6.7 ps of jitter through the loop.
+     - Serious
+     - A 10 kOhm and 2 pF filter between each mirror diode of the cell and the gates it drives; the fixed tank capacitor grows from 200 to 340 fins to bring the bands back, and the pump reference from 27 to 24 fins to keep the bandwidth.
+     - Noise bench row jitter; tuning rows search_bottom and search_top; model rows bandwidth and bandwidth_ends_low and high.
+   * - N2
+     - Slow transistors, passives at 0.85, seed 79: the bias core pair's offset raises ivco_ref by 2.7 sigma, the tail legs leave saturation and the oscillator stops.
+     - Serious
+     - The constant-gm core pair and its feeds at four times their fins, which halves the core's offset.
+     - Row duty_cycle_slow_fast_passives.
+   * - N3
+     - Fast transistors at 125 C and 0.665 V: band 0 at vmid ran 0.5 % too fast for the band search's reach after the mirror filters.
+     - Moderate
+     - The fixed tank capacitor at 340 fins rather than 280.
+     - Row search_bottom_fast_hot_low_supply.
+   * - N4
+     - Fast transistors at 125 C and 0.665 V: the duty detector's averages settle 6.5 ns after auto-zero, and the bench's confirming run read them at 5 ns.
+     - Moderate (bench)
+     - The confirming run reads 9 ns after auto-zero.
+     - Row confirm_errors.

@@ -81,6 +81,7 @@ You need the tools of this machine's image on `PATH`: ngspice 45 with the BSIM-C
 | `make logic` | Runs the control logic's bench around the typical models, without the sign-off |
 | `make drift` | Runs the drift bench at the three corners |
 | `make plots` | Redraws the datasheet's plots from the last sign-off run |
+| `make wires` | Runs every bench with doubled wire loads, outside CI, and rewrites the datasheet's margin table from that run and the last sign-off run |
 
 On a fresh machine, `.ci/run` sets everything up; afterwards `make` and `make test` work in the environment it leaves in `build/venv` (`source build/venv/bin/activate`).
 
@@ -96,4 +97,4 @@ On a fresh machine, `.ci/run` sets everything up; afterwards `make` and `make te
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the project's own measurements and netlist rules, logic cases and planted faults |
 | `doc/` | Design review table, datasheet and notes on design failures |
-| `tools/` | The results-table and plot writers |
+| `tools/` | The results-table, margin-table and plot writers |
