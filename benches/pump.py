@@ -285,7 +285,14 @@ def main():
     # run every seed at each lock point; the static phase is the offset where the net charge a cycle is zero
     results = []
     for level, gain in zip(LEVELS, gains):
-        spicerun.run(lock_deck(corner, kit, band, level, seeds, devices, load), f"lock_{int(round(level * 100)):02d}", folder)
+        name = f"lock_{int(round(level * 100)):02d}"
+        try:
+            spicerun.run(lock_deck(corner, kit, band, level, seeds, devices, load), name, folder)
+        except spicerun.SimulationError as error:
+            # A seed's operating point can fail from the state that the seeds before it left, and pass in a run of its own
+            print(f"note: {error}; running each seed in a run of its own")
+            for seed in seeds:
+                spicerun.run(lock_deck(corner, kit, band, level, [seed], devices, load), f"{name}_seed{seed}", folder)
         for seed in seeds:
             found = lock_figures(measure.read_table(folder / f"lock_{seed}.txt", COLUMNS), corner.vdd)
             found["spur"] = pump_measure.spur_dbc(found["ripple"], gain, REFERENCE)
