@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. All runs named here are `signoff sim` runs of 2026-12-22 on the working tree that became commit 84d3c92; the buffer and pump runs came before the last change of the gyrator cell (its tuning curves moved by under 0.5 %). The CI run replaces these figures in the README results table.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-22 at commit 4370b41. In that run the pump bench stopped at the fast corner, which the next commit mends, so the README results table, written from the final CI run, is the reference for every row.
 
 ## Ports of the analog top
 
@@ -26,48 +26,48 @@ The control logic's ports and registers are given in `rtl/README.md`.
 
 ## Oscillator
 
-Each gyrator cell has a common-source transistor from its inductor node x to node1 and a source follower from node2 back to x. The feedback resistor bank runs from node1 to node2, and its delay turns the cell's input resistance negative near the tank's resonance, so the pair needs no cross-coupled transistors. The two cells share their tail, and a constant-gm reference biases them, which holds their gm over temperature and supply. Each load gate follows its own node1 at DC and is tied to the other cell's at the oscillation frequency, so threshold offsets between the cells cannot split the pair. Band bits short segments of the feedback resistor and add tail current. vctrl tunes through groups of varactors of four threshold flavours, which keep the slope even over 0.15 to 0.55 V.
+Each gyrator cell has a common-source transistor from its inductor node x to node1 and a source follower from node2 back to x. The feedback resistor bank runs from node1 to node2, and its delay turns the cell's input resistance negative near the tank's resonance, so the pair needs no cross-coupled transistors. The two cells share their tail, and a constant-gm reference biases them, which holds their gm over temperature and supply. Each load gate follows its own node1 at DC and is tied to the other cell's at the oscillation frequency, so threshold offsets between the cells cannot split the pair. Band bits short segments of the feedback resistor and add tail current. vctrl tunes through groups of varactors of four threshold flavours, which keep the slope even over 0.15 to 0.55 V. The tail and follower mirrors take their gate voltage through 10 kOhm and 2 pF filters, which keep the reference's noise away from x.
 
 | Corner | Lowest | Highest | Smallest overlap | Worst slope ratio | hold_margin |
 |---|---|---|---|---|---|
-| typical | 3.03 GHz | 6.62 GHz | 87.8 % | 1.13 | 9.2 % |
-| slow | 2.78 GHz | 5.59 GHz | 86.0 % | 1.30 | 6.0 % |
-| fast | 3.17 GHz | 7.21 GHz | 89.2 % | 1.35 | 9.4 % |
+| typical | 3.08 GHz | 6.26 GHz | 88.6 % | 1.12 | 4.9 % |
+| slow | 2.89 GHz | 5.51 GHz | 87.1 % | 1.34 | 4.6 % |
+| fast | 3.15 GHz | 6.61 GHz | 88.3 % | 1.24 | 4.5 % |
 
-Tuning and drift benches, schematic. Kvco/f lies between 0.72 and 0.76 per volt in every band at typical. With 8 mismatch seeds every band starts at vmid with the core bias cut to 60 % at the three corners (mismatch_dead_bands = 0). At slow and -40 C the slope ratio is 1.91, above the 1.4 of the plan; this is listed as out of reach.
+Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at vmid with the core bias cut to 60 % at the three corners (mismatch_dead_bands = 0). At slow and -40 C the slope ratio is 1.89, above the 1.4 of the plan; this is listed as out of reach.
 
-![Tuning curves](tuning_curves.png)
+![Tuning curves, drawn by tools/plots.py from the CI run](tuning_curves.png)
 
 ## Loop
 
-The pump current follows 1/(Kvco/f) of each band code, about 33 uA. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 193 fF.
+The pump current follows 1/(Kvco/f) of each band code, about 36 uA at code 0 at typical. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
-| Corner | Bandwidth (lock, ends) | Phase margin | Lock time | Lock error | Model agreement | Power |
+| Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Model agreement |
 |---|---|---|---|---|---|---|
-| typical | 11.2 to 12.2 MHz | 60.2 deg | 1.93 us | 1.5 ps | 3.4 % | 1.67 mW |
-| slow | 8.7 to 10.8 MHz | 62.3 deg | 1.93 us | 2.5 ps | 4.4 % | 1.67 mW |
-| fast | 12.5 to 15.5 MHz | 55.4 deg | 1.93 us | 3.9 ps | 4.6 % | 1.86 mW |
+| typical | 11.8 MHz | 11.1 to 12.2 MHz | 60.4 deg | 1.93 us | 3.8 ps | 3.0 % |
+| slow | 11.6 MHz | 8.7 to 10.8 MHz | 61.9 deg | 1.93 us | 2.5 ps | 3.8 % |
+| fast | 14.4 MHz | 13.0 to 14.7 MHz | 56.4 deg | 1.93 us | 1.2 ps | 2.7 % |
 
-Bandwidth, margin and lock time come from the model bench (model); lock error, agreement and power from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, 200 ns after the loop closes). The pump bench gives a static phase error of at most 8.4, 9.0 and 6.7 ps and a reference spur of -57.8 dBc at slow (schematic, 8 seeds).
+Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, 200 ns after the loop closes). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19.
 
-![Lock transient](lock_transient.png)
+![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.25 ps rms at typical, against 5 ps (noise bench, `signoff sim ... noise --corner typical` of 2026-12-22 at commit 642de7d, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.11 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-22 at commit 4370b41, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 3.12 | 2.1 |
-| Bias block, through the oscillator | 0.47 | with the pump |
-| Pump, its buffer amplifier and its bias | 0.33 | 1.0 with the filter resistor |
-| Filter resistor | 0.61 | |
-| Divider and PFD | 0.26 | 0.9 with the output path |
+| Oscillator devices | 2.96 | 2.1 |
+| Bias block, through the oscillator | 0.57 | with the pump |
+| Pump, its buffer amplifier and its bias | 0.32 | 1.0 with the filter resistor |
+| Filter resistor | 0.60 | |
+| Divider and PFD | 0.24 | 0.9 with the output path |
 | Output path | 0.17 | |
-| Reference, taken as -150 dBc/Hz | 0.16 | 0.2 |
-| Root sum of squares | 3.25 | 2.5 |
+| Reference, taken as -150 dBc/Hz | 0.15 | 0.2 |
+| Root sum of squares | 3.11 | 2.5 |
 
-The oscillator running free reaches -75.0 dBc/Hz at 1 MHz, 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
+The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339 V), 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
 
 ![Phase noise by source, drawn by tools/plots.py from the noise run above](phase_noise.png)
 
@@ -75,16 +75,16 @@ The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 16 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
 3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.76 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (13.1 MHz, 59.7 deg in that run).
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (11.8 MHz, 60.4 deg in that run). The bench took 782 CPU-seconds.
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
 - Slow changes of a varactor gate's bias move the frequency directly, as vctrl does. That path is not in the frozen analysis. A hand estimate for the largest group (x_top, fed through 40 kOhm) gives about -117 dBc/Hz at 10 MHz.
-- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 3.3 ps.
+- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 3.2 ps.
 
 ## Output path
 
-After trim the duty cycle at clk_out lies within 49.5 to 50.5 % at every corner with 8 mismatch seeds (buffer bench, schematic); untrimmed it lies between 45.3 % (slow) and 52.2 % (fast). The detector's offset left after auto-zero is at most 0.15 %. The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
+After trim the duty cycle at clk_out lies within 49.39 to 50.39 % at every corner with 8 mismatch seeds (buffer bench, schematic); untrimmed it lies between 45.7 % (slow) and 52.5 % (fast). The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
 
 ## Crossings
 
@@ -258,14 +258,16 @@ Each margin is in the unit of its limit and positive where the row is met, and t
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the runs above (one ngspice thread a run).
+CPU seconds of each bench at the locked corners as printed in the CI run at 4370b41 (one ngspice thread a run). The machine ran other simulations beside it, at a load of 10 to 17 on 8 cores, and the same benches printed 1.5 to 2 times less on a quiet machine the day before. The pump bench at fast stopped in that run.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| gyrator | 21 | 18 | 33 |
-| tuning | 299 | 235 | 325 |
-| drift | 333 | 354 | 243 |
-| buffer | 216 | 210 | 264 |
-| pump | 153 | 153 | 171 |
-| model | 272 | 227 | 314 |
-| loop | 1501 | 1253 | 1330 |
+| gyrator | 42 | 24 | 80 |
+| tuning | 639 | 526 | 717 |
+| drift | 647 | 603 | 610 |
+| gate | 27 | 26 | 49 |
+| buffer | 533 | 478 | 687 |
+| pump | 295 | 262 | stopped |
+| model | 408 | 417 | 558 |
+| loop | 1739 | 1657 | 1911 |
+| noise | 782 | not run | not run |
