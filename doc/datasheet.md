@@ -144,105 +144,110 @@ Each case that failed at a crossing on the way is now a row of the configuration
 ## Margins with doubled wire loads
 
 <!-- margin table: written by tools/margins.py from the runs named below; do not edit by hand -->
-The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME, figures as the README results table gives them) of 2026-12-22 at 051a306, and the wire_scale 2 columns from `make wires` of 2026-12-22 at 655f347, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
+The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 4370b41, and the wire_scale 2 columns from `make wires, stopped before the loop and noise benches` of 2026-12-22 at ca6caff, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
 
 | Row | Limit | Corner | wire_scale 1 | Margin | wire_scale 2 | Margin | Change | From |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | typical | 3.034 | 0.966 | 2.891 | 1.109 | +0.1428 | schematic |
-| range_low | at most 4.0 GHz | slow | 2.782 | 1.218 | 2.61 | 1.39 | +0.1719 | schematic |
-| range_low | at most 4.0 GHz | fast | 3.175 | 0.825 | 3.065 | 0.935 | +0.11 | schematic |
-| range_high | at least 4.75 GHz | typical | 6.625 | 1.875 | 6.247 | 1.497 | -0.3785 | schematic |
-| range_high | at least 4.75 GHz | slow | 5.594 | 0.844 | 5.184 | 0.4338 | -0.4102 | schematic |
-| range_high | at least 4.75 GHz | fast | 7.211 | 2.461 | 6.91 | 2.16 | -0.3011 | schematic |
-| band_overlap | at least 30 % | typical | 87.84 | 57.84 | 87.73 | 57.73 | -0.11 | schematic |
-| band_overlap | at least 30 % | slow | 86.03 | 56.03 | 85.41 | 55.41 | -0.62 | schematic |
-| band_overlap | at least 30 % | fast | 89.23 | 59.23 | 88.43 | 58.43 | -0.8 | schematic |
-| jitter | at most 5.0 ps | typical | not run | — | not run | — | — | model estimate |
-| jitter_stretch (stretch) | at most 3.5 ps | typical | not run | — | not run | — | — | model estimate |
-| static_phase_error | at most 20 ps | typical | 8.4 | 11.6 | 8.791 | 11.21 | -0.391 | schematic |
-| static_phase_error | at most 20 ps | slow | 8.98 | 11.02 | 8.841 | 11.16 | +0.139 | schematic |
-| static_phase_error | at most 20 ps | fast | 6.657 | 13.34 | 6.43 | 13.57 | +0.227 | schematic |
-| reference_spur | at most -32 dBc | slow | -57.86 | 25.86 | -58.54 | 26.54 | +0.68 | schematic |
-| duty_cycle | 48 to 52 % | typical | 49.53 | 1.53 | 49.03 | 1.035 | -0.495 | schematic |
-| duty_cycle | 48 to 52 % | slow | 49.52 | 1.52 | 48.87 | 0.873 | -0.647 | schematic |
-| duty_cycle | 48 to 52 % | fast | 49.54 | 1.54 | 50.38 | 1.625 | +0.085 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | typical | 49.53 | 0.53 | 49.03 | 0.035 | -0.495 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | slow | 49.52 | 0.52 | 48.87 | -0.127 **misses (stretch)** | -0.647 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | fast | 49.54 | 0.54 | 50.38 | 0.625 | +0.085 | schematic |
-| duty_untrimmed (stretch) | reported | typical | 47.13 | no limit | 47.05 | no limit | — | schematic |
-| duty_untrimmed (stretch) | reported | slow | 45.35 | no limit | 44.77 | no limit | — | schematic |
-| duty_untrimmed (stretch) | reported | fast | 52.15 | no limit | 52.38 | no limit | — | schematic |
-| bandwidth | 8 to 16 MHz | typical | 12.44 | 3.56 | 11.94 | 3.944 | +0.384 | model |
-| bandwidth | 8 to 16 MHz | slow | 10.61 | 2.61 | 10.39 | 2.393 | -0.217 | model |
-| bandwidth | 8 to 16 MHz | fast | 14.63 | 1.37 | 13.86 | 2.143 | +0.773 | model |
-| phase_margin | at least 50 deg | typical | 60.11 | 10.11 | 60.43 | 10.43 | +0.32 | model |
-| phase_margin | at least 50 deg | slow | 62.49 | 12.49 | 62.75 | 12.75 | +0.26 | model |
-| phase_margin | at least 50 deg | fast | 56.09 | 6.09 | 56.31 | 6.31 | +0.22 | model |
-| lock_time | at most 3.0 us | typical | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
+| range_low | at most 4.0 GHz | typical | 3.08 | 0.9203 | 2.941 | 1.059 | +0.1388 | schematic |
+| range_low | at most 4.0 GHz | slow | 2.887 | 1.113 | 2.712 | 1.288 | +0.1743 | schematic |
+| range_low | at most 4.0 GHz | fast | 3.146 | 0.8536 | 3.044 | 0.9561 | +0.1025 | schematic |
+| range_high | at least 4.75 GHz | typical | 6.264 | 1.514 | 5.954 | 1.204 | -0.3096 | schematic |
+| range_high | at least 4.75 GHz | slow | 5.511 | 0.7611 | 5.154 | 0.4044 | -0.3567 | schematic |
+| range_high | at least 4.75 GHz | fast | 6.609 | 1.859 | 6.373 | 1.623 | -0.2365 | schematic |
+| band_overlap | at least 30 % | typical | 88.55 | 58.55 | 87.55 | 57.55 | -1 | schematic |
+| band_overlap | at least 30 % | slow | 87.1 | 57.1 | 86.75 | 56.75 | -0.35 | schematic |
+| band_overlap | at least 30 % | fast | 88.34 | 58.34 | 87.42 | 57.42 | -0.92 | schematic |
+| jitter | at most 5.0 ps | typical | 3.107 | 1.893 | not run | — | — | model estimate |
+| jitter_stretch (stretch) | at most 3.5 ps | typical | 3.107 | 0.393 | not run | — | — | model estimate |
+| static_phase_error | at most 20 ps | typical | not run | — | 8.145 | 11.86 | — | schematic |
+| static_phase_error | at most 20 ps | slow | not run | — | 8.169 | 11.83 | — | schematic |
+| static_phase_error | at most 20 ps | fast | not run | — | 6.044 | 13.96 | — | schematic |
+| reference_spur | at most -32 dBc | slow | -58.17 | 26.17 | -59.36 | 27.36 | +1.19 | schematic |
+| duty_cycle | 48 to 52 % | typical | 49.55 | 1.549 | 49.15 | 1.145 | -0.4033 | schematic |
+| duty_cycle | 48 to 52 % | slow | 49.39 | 1.39 | 48.88 | 0.881 | -0.5086 | schematic |
+| duty_cycle | 48 to 52 % | fast | 50.39 | 1.608 | 50.46 | 1.54 | -0.0681 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | typical | 49.55 | 0.5486 | 49.15 | 0.1453 | -0.4033 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | slow | 49.39 | 0.3896 | 48.88 | -0.119 **misses (stretch)** | -0.5086 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | fast | 50.39 | 0.6083 | 50.46 | 0.5402 | -0.0681 | schematic |
+| duty_untrimmed (stretch) | reported | typical | 47.29 | no limit | 46.98 | no limit | — | schematic |
+| duty_untrimmed (stretch) | reported | slow | 45.68 | no limit | 44.78 | no limit | — | schematic |
+| duty_untrimmed (stretch) | reported | fast | 52.51 | no limit | 52.55 | no limit | — | schematic |
+| bandwidth | 8 to 16 MHz | typical | 11.84 | 3.835 | 11.67 | 3.674 | -0.161 | model |
+| bandwidth | 8 to 16 MHz | slow | 11.58 | 3.58 | 10.04 | 2.044 | -1.536 | model |
+| bandwidth | 8 to 16 MHz | fast | 14.43 | 1.57 | 11.79 | 3.789 | +2.219 | model |
+| phase_margin | at least 50 deg | typical | 60.38 | 10.38 | 60.86 | 10.86 | +0.48 | model |
+| phase_margin | at least 50 deg | slow | 61.89 | 11.89 | 63.14 | 13.14 | +1.25 | model |
+| phase_margin | at least 50 deg | fast | 56.43 | 6.43 | 57.05 | 7.05 | +0.62 | model |
+| lock_time | at most 3.0 us | typical | 1.926 | 1.074 | 1.798 | 1.202 | +0.128 | model |
 | lock_time | at most 3.0 us | slow | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
 | lock_time | at most 3.0 us | fast | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
-| lock_typical | at most 50 ps | typical | 3.942 | 46.06 | 3.411 | 46.59 | +0.5312 | schematic |
-| lock_corners | at most 50 ps | typical | 3.942 | 46.06 | 3.411 | 46.59 | +0.5312 | schematic |
-| lock_corners | at most 50 ps | slow | 2.526 | 47.47 | 3.077 | 46.92 | -0.5508 | schematic |
-| lock_corners | at most 50 ps | fast | 1.462 | 48.54 | 2.142 | 47.86 | -0.6803 | schematic |
-| model_agreement | at most 20 % | typical | 3.383 | 16.62 | 4.182 | 15.82 | -0.7993 | schematic |
-| model_agreement | at most 20 % | slow | 3.987 | 16.01 | 6.844 | 13.16 | -2.857 | schematic |
-| model_agreement | at most 20 % | fast | 4.618 | 15.38 | 3.397 | 16.6 | +1.221 | schematic |
-| power | at most 13 mW | typical | 1.691 | 11.31 | 1.721 | 11.28 | -0.0304 | schematic |
-| gyrator_inductance (stretch) | reported | typical | 2.766 | no limit | 2.899 | no limit | — | schematic |
-| gyrator_inductance (stretch) | reported | slow | 2.314 | no limit | 2.441 | no limit | — | schematic |
-| gyrator_inductance (stretch) | reported | fast | 2.906 | no limit | 3.021 | no limit | — | schematic |
-| gyrator_negative_resistance (stretch) | reported | typical | 0.1041 | no limit | 0.0977 | no limit | — | schematic |
-| gyrator_negative_resistance (stretch) | reported | slow | 0.0905 | no limit | 0.0842 | no limit | — | schematic |
-| gyrator_negative_resistance (stretch) | reported | fast | 0.1107 | no limit | 0.1051 | no limit | — | schematic |
+| lock_typical | at most 50 ps | typical | 3.834 | 46.17 | not run | — | — | schematic |
+| lock_corners | at most 50 ps | typical | 3.834 | 46.17 | not run | — | — | schematic |
+| lock_corners | at most 50 ps | slow | 2.509 | 47.49 | not run | — | — | schematic |
+| lock_corners | at most 50 ps | fast | 1.206 | 48.79 | not run | — | — | schematic |
+| model_agreement | at most 20 % | typical | 3.035 | 16.96 | not run | — | — | schematic |
+| model_agreement | at most 20 % | slow | 3.824 | 16.18 | not run | — | — | schematic |
+| model_agreement | at most 20 % | fast | 2.742 | 17.26 | not run | — | — | schematic |
+| power | at most 13 mW | typical | 1.777 | 11.22 | not run | — | — | schematic |
+| gyrator_inductance (stretch) | reported | typical | 2.694 | no limit | 2.844 | no limit | — | schematic |
+| gyrator_inductance (stretch) | reported | slow | 2.296 | no limit | 2.444 | no limit | — | schematic |
+| gyrator_inductance (stretch) | reported | fast | 2.766 | no limit | 2.891 | no limit | — | schematic |
+| gyrator_negative_resistance (stretch) | reported | typical | 0.1195 | no limit | 0.1108 | no limit | — | schematic |
+| gyrator_negative_resistance (stretch) | reported | slow | 0.1048 | no limit | 0.0961 | no limit | — | schematic |
+| gyrator_negative_resistance (stretch) | reported | fast | 0.126 | no limit | 0.1186 | no limit | — | schematic |
 | flow_route | at most 0 count | typical | not run | — | not run | — | — | layout flow |
 | flow_antenna | at most 0 count | typical | not run | — | not run | — | — | layout flow |
 | flow_setup | at least 0 ns | typical | not run | — | not run | — | — | layout flow |
 | flow_hold | at least 0 ns | typical | not run | — | not run | — | — | layout flow |
-| search_bottom | at least 0 % | typical | 13.44 | 13.44 | 19.45 | 19.45 | +6.01 | schematic |
-| search_bottom | at least 0 % | slow | 23.49 | 23.49 | 31.09 | 31.09 | +7.596 | schematic |
-| search_bottom | at least 0 % | fast | 7.185 | 7.185 | 11.6 | 11.6 | +4.415 | schematic |
-| search_top | at least 0 % | typical | 20.88 | 20.88 | 15.98 | 15.98 | -4.896 | schematic |
-| search_top | at least 0 % | slow | 4.768 | 4.768 | -1.635 | -1.635 **fails** | -6.403 | schematic |
-| search_top | at least 0 % | fast | 28.1 | 28.1 | 24.73 | 24.73 | -3.366 | schematic |
-| slope_ratio | at most 1.4 | typical | 1.131 | 0.269 | 1.126 | 0.274 | +0.005 | schematic |
-| slope_ratio | at most 1.4 | slow | 1.3 | 0.1 | 1.356 | 0.044 | -0.056 | schematic |
-| slope_ratio | at most 1.4 | fast | 1.347 | 0.053 | 1.324 | 0.076 | +0.023 | schematic |
+| search_bottom | at least 0 % | typical | 12.85 | 12.85 | 18.29 | 18.29 | +5.447 | schematic |
+| search_bottom | at least 0 % | slow | 19.94 | 19.94 | 27.13 | 27.13 | +7.191 | schematic |
+| search_bottom | at least 0 % | fast | 9.657 | 9.657 | 13.2 | 13.2 | +3.543 | schematic |
+| search_top | at least 0 % | typical | 17.02 | 17.02 | 12.55 | 12.55 | -4.474 | schematic |
+| search_top | at least 0 % | slow | 4.221 | 4.221 | -1.611 | -1.611 **fails** | -5.832 | schematic |
+| search_top | at least 0 % | fast | 21.75 | 21.75 | 18.68 | 18.68 | -3.064 | schematic |
+| slope_ratio | at most 1.4 | typical | 1.119 | 0.281 | 1.14 | 0.26 | -0.021 | schematic |
+| slope_ratio | at most 1.4 | slow | 1.342 | 0.058 | 1.405 | -0.005 **fails** | -0.063 | schematic |
+| slope_ratio | at most 1.4 | fast | 1.237 | 0.163 | 1.243 | 0.157 | -0.006 | schematic |
 | weak_bias_dead_bands | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | weak_bias_dead_bands | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | weak_bias_dead_bands | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 | mismatch_dead_bands | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | mismatch_dead_bands | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | mismatch_dead_bands | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| hold_margin | at least 0 % | typical | 9.172 | 9.172 | not run | — | — | schematic |
-| hold_margin | at least 0 % | slow | 6.014 | 6.014 | 3.054 | 3.054 | -2.96 | schematic |
-| hold_margin | at least 0 % | fast | 9.414 | 9.414 | 9.93 | 9.93 | +0.516 | schematic |
+| hold_margin | at least 0 % | typical | 4.861 | 4.861 | 5.579 | 5.579 | +0.718 | schematic |
+| hold_margin | at least 0 % | slow | 4.609 | 4.609 | 4.957 | 4.957 | +0.348 | schematic |
+| hold_margin | at least 0 % | fast | 4.514 | 4.514 | 6.051 | 6.051 | +1.537 | schematic |
 | order_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | order_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | order_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| slope_ratio_slow_cold | at most 1.4 | slow, temp=-40 | 1.912 | -0.512 **fails** | 2.064 | -0.664 **fails** | -0.152 | schematic |
-| slope_ratio_slow_fast_passives | at most 1.4 | slow, rscale=0.85, cscale=0.85 | 1.254 | 0.146 | 1.291 | 0.109 | -0.037 | schematic |
-| duty_cycle_slow_fast_passives | 48 to 52 % | slow, rscale=0.85, cscale=0.85 | not run | — | not run | — | — | schematic |
-| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | not run | — | not run | — | — | model |
-| bandwidth_ends_low | at least 8 MHz | typical | 11.09 | 3.09 | 10.76 | 2.764 | -0.326 | model |
-| bandwidth_ends_low | at least 8 MHz | slow | 8.599 | 0.599 | 8.152 | 0.152 | -0.447 | model |
-| bandwidth_ends_low | at least 8 MHz | fast | 12.45 | 4.45 | 12.38 | 4.38 | -0.07 | model |
-| bandwidth_ends_high | at most 16 MHz | typical | 11.68 | 4.32 | 11.36 | 4.636 | +0.316 | model |
-| bandwidth_ends_high | at most 16 MHz | slow | 10.11 | 5.89 | 9.9 | 6.1 | +0.21 | model |
-| bandwidth_ends_high | at most 16 MHz | fast | 15.48 | 0.52 | 14.59 | 1.407 | +0.887 | model |
-| phase_margin_ends | at least 50 deg | typical | 60.6 | 10.6 | 60.77 | 10.77 | +0.17 | model |
-| phase_margin_ends | at least 50 deg | slow | 63.1 | 13.1 | 63.26 | 13.26 | +0.16 | model |
-| phase_margin_ends | at least 50 deg | fast | 55.53 | 5.53 | 55.88 | 5.88 | +0.35 | model |
+| slope_ratio_slow_cold | at most 1.4 | slow, temp=-40 | 1.892 | -0.492 **fails** | 2.036 | -0.636 **fails** | -0.144 | schematic |
+| slope_ratio_slow_fast_passives | at most 1.4 | slow, rscale=0.85, cscale=0.85 | 1.291 | 0.109 | 1.306 | 0.094 | -0.015 | schematic |
+| search_bottom_fast_hot_low_supply | at least 0 % | fast, temp=125, vdd=0.665 | 2.34 | 2.34 | not run | — | — | schematic |
+| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | fast, temp=125, vdd=0.665 | 0 | 0 | not run | — | — | schematic |
+| confirm_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
+| confirm_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
+| confirm_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
+| duty_cycle_slow_fast_passives | 48 to 52 % | slow, rscale=0.85, cscale=0.85 | 49.46 | 1.456 | 49.37 | 1.37 | -0.0857 | schematic |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | 5.695 | -2.305 **fails** | 5.347 | -2.653 **fails** | -0.348 | model |
+| bandwidth_ends_low | at least 8 MHz | typical | 11.13 | 3.126 | 10.38 | 2.381 | -0.745 | model |
+| bandwidth_ends_low | at least 8 MHz | slow | 8.663 | 0.663 | 7.879 | -0.121 **fails** | -0.784 | model |
+| bandwidth_ends_low | at least 8 MHz | fast | 13.01 | 5.006 | 12.47 | 4.472 | -0.534 | model |
+| bandwidth_ends_high | at most 16 MHz | typical | 12.17 | 3.834 | 11.87 | 4.13 | +0.296 | model |
+| bandwidth_ends_high | at most 16 MHz | slow | 10.78 | 5.223 | 10.35 | 5.647 | +0.424 | model |
+| bandwidth_ends_high | at most 16 MHz | fast | 14.72 | 1.275 | 14.06 | 1.943 | +0.668 | model |
+| phase_margin_ends | at least 50 deg | typical | 60.17 | 10.17 | 60.74 | 10.74 | +0.57 | model |
+| phase_margin_ends | at least 50 deg | slow | 62.6 | 12.6 | 63.51 | 13.51 | +0.91 | model |
+| phase_margin_ends | at least 50 deg | fast | 56.26 | 6.26 | 56.12 | 6.12 | -0.14 | model |
 | ratio_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| reset_pulse | at most 50 ps | slow | 42.6 | 7.4 | 49.77 | 0.23 | -7.17 | schematic |
-| pump_ratio | at most 1.3 | typical | 1.169 | 0.131 | 1.169 | 0.1308 | -0.0002 | schematic |
-| pump_ratio | at most 1.3 | slow | 1.144 | 0.156 | 1.144 | 0.1564 | +0.0004 | schematic |
-| pump_ratio | at most 1.3 | fast | 1.194 | 0.106 | 1.194 | 0.1057 | -0.0003 | schematic |
-| pfd_hold | at most 35 mV | typical | 0.13 | 34.87 | 0.08 | 34.92 | +0.05 | schematic |
-| pfd_hold | at most 35 mV | slow | 0.29 | 34.71 | 0.26 | 34.74 | +0.03 | schematic |
-| pfd_hold | at most 35 mV | fast | 0.09 | 34.91 | 0.05 | 34.95 | +0.04 | schematic |
+| reset_pulse | at most 50 ps | slow | 42.64 | 7.36 | 49.79 | 0.21 | -7.15 | schematic |
+| pump_ratio | at most 1.3 | typical | not run | — | 1.165 | 0.1349 | — | schematic |
+| pump_ratio | at most 1.3 | slow | not run | — | 1.141 | 0.1588 | — | schematic |
+| pump_ratio | at most 1.3 | fast | not run | — | 1.189 | 0.1106 | — | schematic |
+| pfd_hold | at most 35 mV | typical | not run | — | 0.08 | 34.92 | — | schematic |
+| pfd_hold | at most 35 mV | slow | not run | — | 0.26 | 34.74 | — | schematic |
+| pfd_hold | at most 35 mV | fast | not run | — | 0.05 | 34.95 | — | schematic |
 | runt_pulses | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | runt_pulses | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | runt_pulses | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -253,8 +258,10 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | gate_missing_pulses | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_missing_pulses | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 
-Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.635 against at least 0 %); slope_ratio_slow_cold at slow (2.064 against at most 1.4). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.87 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold. These rows have no figure with wire_scale 2, because their bench failed or was not run: jitter, jitter_stretch, hold_margin at typical, duty_cycle_slow_fast_passives, bandwidth_ends_low_slow_cold.
+Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.347 against at least 8 MHz); bandwidth_ends_low at slow (7.879 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.88 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold. These rows have no figure with wire_scale 2, because their bench failed or was not run: jitter, jitter_stretch, lock_typical, lock_corners, model_agreement, power, search_bottom_fast_hot_low_supply, mismatch_dead_bands_fast_hot_low_supply.
 <!-- end of margin table -->
+
+The wires run above was stopped before its loop and noise benches finished, so lock error, model agreement, power and jitter have no figure with doubled wire loads yet. With doubled wires the slow corner's smallest bandwidth at the ends of the control range falls to 7.88 MHz, below 8 MHz, so the loop is not yet robust to its layout there. This stands as an open item. The pump bench at fast has no wire_scale 1 figure in the CI run named above.
 
 ## Bench run time
 
