@@ -21,51 +21,56 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 <!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->
 | Row | Limit | Typical | Slow | Fast | From | Run |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.034 | 2.782 | 3.175 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| range_high | at least 4.75 GHz | 6.625 | 5.594 | 7.211 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| band_overlap | at least 30 % | 87.84 | 86.03 | 89.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| jitter | at most 5.0 ps | pending | — | — | model estimate | not run yet |
-| jitter_stretch (stretch) | at most 3.5 ps | not run | — | — | model estimate | not run yet |
-| static_phase_error | at most 20 ps | 8.4 | 8.98 | 6.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
-| reference_spur | at most -32 dBc | — | -57.86 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
-| duty_cycle | 48 to 52 % | 49.53 | 49.52 | 49.54 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
-| duty_cycle_stretch (stretch) | 49 to 51 % | 49.53 | 49.52 | 49.54 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
-| duty_untrimmed (stretch) | reported | 47.13 | 45.35 | 52.15 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench buffer |
-| bandwidth | 8 to 16 MHz | 12.44 | 10.61 | 14.63 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| phase_margin | at least 50 deg | 60.11 | 62.49 | 56.09 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| lock_time | at most 3.0 us | 1.926 | 1.926 | 1.926 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| lock_typical | at most 50 ps | 3.942 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
-| lock_corners | at most 50 ps | 3.942 | 2.526 | 1.462 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
-| model_agreement | at most 20 % | 3.383 | 3.987 | 4.618 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
-| power | at most 13 mW | 1.691 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench loop |
-| gyrator_inductance (stretch) | reported | 2.766 | 2.314 | 2.906 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
-| gyrator_negative_resistance (stretch) | reported | 0.1041 | 0.0905 | 0.1107 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
-| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
-| logic_cases | at least 6 count | 19 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
-| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench logic |
+| range_low | at most 4.0 GHz | 3.08 | 2.887 | 3.146 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| range_high | at least 4.75 GHz | 6.264 | 5.511 | 6.609 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| band_overlap | at least 30 % | 88.55 | 87.1 | 88.34 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| jitter | at most 5.0 ps | 3.107 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench noise |
+| jitter_stretch (stretch) | at most 3.5 ps | 3.107 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench noise |
+| static_phase_error | at most 20 ps | not run | not run | not run | schematic | not run yet |
+| reference_spur | at most -32 dBc | — | -58.17 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench pump |
+| duty_cycle | 48 to 52 % | 49.55 | 49.39 | 50.39 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench buffer |
+| duty_cycle_stretch (stretch) | 49 to 51 % | 49.55 | 49.39 | 50.39 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench buffer |
+| duty_untrimmed (stretch) | reported | 47.29 | 45.68 | 52.51 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench buffer |
+| bandwidth | 8 to 16 MHz | 11.84 | 11.58 | 14.43 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| phase_margin | at least 50 deg | 60.38 | 61.89 | 56.43 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| lock_time | at most 3.0 us | 1.926 | 1.926 | 1.926 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| lock_typical | at most 50 ps | 3.834 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench loop |
+| lock_corners | at most 50 ps | 3.834 | 2.509 | 1.206 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench loop |
+| model_agreement | at most 20 % | 3.035 | 3.824 | 2.742 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench loop |
+| power | at most 13 mW | 1.777 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench loop |
+| gyrator_inductance (stretch) | reported | 2.694 | 2.296 | 2.766 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gyrator |
+| gyrator_negative_resistance (stretch) | reported | 0.1195 | 0.1048 | 0.126 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gyrator |
+| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench logic |
+| logic_cases | at least 6 count | 19 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench logic |
+| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench logic |
 | flow_route | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_antenna | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_setup | at least 0 ns | pending | — | — | layout flow | not run yet |
 | flow_hold | at least 0 ns | pending | — | — | layout flow | not run yet |
-| search_bottom | at least 0 % | 13.44 | 23.49 | 7.185 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| search_top | at least 0 % | 20.88 | 4.768 | 28.1 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| slope_ratio | at most 1.4 | 1.131 | 1.3 | 1.347 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| hold_margin | at least 0 % | 9.172 | 6.014 | 9.414 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench drift |
-| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gyrator |
-| slope_ratio_slow_cold | at most 1.4 | — | 1.912 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.254 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench tuning |
-| bandwidth_ends_low | at least 8 MHz | 11.09 | 8.599 | 12.45 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| bandwidth_ends_high | at most 16 MHz | 11.68 | 10.11 | 15.48 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| phase_margin_ends | at least 50 deg | 60.6 | 63.1 | 55.53 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench model |
-| reset_pulse | at most 50 ps | — | 42.6 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
-| pump_ratio | at most 1.3 | 1.169 | 1.144 | 1.194 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
-| pfd_hold | at most 35 mV | 0.13 | 0.29 | 0.09 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench pump |
-| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
-| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
-| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 051a306, bench gate |
+| search_bottom | at least 0 % | 12.85 | 19.94 | 9.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| search_top | at least 0 % | 17.02 | 4.221 | 21.75 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| slope_ratio | at most 1.4 | 1.119 | 1.342 | 1.237 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| hold_margin | at least 0 % | 4.861 | 4.609 | 4.514 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench drift |
+| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gyrator |
+| slope_ratio_slow_cold | at most 1.4 | — | 1.892 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.291 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| search_bottom_fast_hot_low_supply | at least 0 % | — | — | 2.34 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | — | — | 0 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench tuning |
+| confirm_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench buffer |
+| duty_cycle_slow_fast_passives | 48 to 52 % | — | 49.46 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench buffer |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | — | 5.695 (temp=-40) | — | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| bandwidth_ends_low | at least 8 MHz | 11.13 | 8.663 | 13.01 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| bandwidth_ends_high | at most 16 MHz | 12.17 | 10.78 | 14.72 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| phase_margin_ends | at least 50 deg | 60.17 | 62.6 | 56.26 | model | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench model |
+| reset_pulse | at most 50 ps | — | 42.64 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench pump |
+| pump_ratio | at most 1.3 | not run | not run | not run | schematic | not run yet |
+| pfd_hold | at most 35 mV | not run | not run | not run | schematic | not run yet |
+| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gate |
+| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gate |
+| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME, which ended SIGNOFF FAIL because the pump bench stopped at fast) of 2026-12-22 at 4370b41, bench gate |
 <!-- end of results table -->
 
 ## Using the project
