@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-22 at commit 4370b41. In that run the pump bench stopped at the fast corner, which the next commit mends, so the README results table, written from the final CI run, is the reference for every row.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-22 at commit 4370b41. In that run the pump bench stopped at the fast corner; the pump figures come from a later run of that bench, named where they are given.
 
 ## Ports of the analog top
 
@@ -48,7 +48,7 @@ The pump current follows 1/(Kvco/f) of each band code, about 36 uA at code 0 at 
 | slow | 11.6 MHz | 8.7 to 10.8 MHz | 61.9 deg | 1.93 us | 2.5 ps | 3.8 % |
 | fast | 14.4 MHz | 13.0 to 14.7 MHz | 56.4 deg | 1.93 us | 1.2 ps | 2.7 % |
 
-Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, 200 ns after the loop closes). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19.
+Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, 200 ns after the loop closes). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (signoff sim of 2026-12-22 at e041dc1, schematic, 8 seeds) gives a static phase error of at most 7.8, 8.5 and 6.3 ps at typical, slow and fast, and a reference spur of -58.2 dBc at slow.
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
