@@ -14,10 +14,10 @@ Nfollow_mirror follow_mirror follow_mirror vss vss nmos_lvt l=40n nfin=8 asej={j
 * The follower sink multiplies its reference by 26 and the tail by 3, so without these the
 * reference's noise near the oscillation frequency reached x and set most of the phase noise.
 * The 20 ns time constant adds nothing to the start-up that the bias block does not already take.
-Rtail_filter tail_mirror tail_gate {10k*rscale}
-Ctail_filter tail_gate vss {2p*cscale}
-Rfollow_filter follow_mirror follow_gate {10k*rscale}
-Cfollow_filter follow_gate vss {2p*cscale}
+Rtail_filter tail_mirror tail_gate {10k*rscale} ; with 2 pF, an 8 MHz corner; its own noise stays inside the loop bandwidth
+Ctail_filter tail_gate vss {2p*cscale} ; 18 Ohm at 4.5 GHz against the 10 kOhm, so noise there falls by about 560
+Rfollow_filter follow_mirror follow_gate {10k*rscale} ; with 2 pF, an 8 MHz corner; its own noise stays inside the loop bandwidth
+Cfollow_filter follow_gate vss {2p*cscale} ; holds the sink's gate still at the oscillation frequency
 
 * tail current, base and band legs
 * Every leg runs at 0.7 uA a fin, so it stays in saturation down to about 0.1 V.
