@@ -86,6 +86,8 @@ The estimate leaves out the following:
 
 After trim the duty cycle at clk_out lies within 49.39 to 50.39 % at every corner with 8 mismatch seeds (buffer bench, schematic); untrimmed it lies between 45.7 % (slow) and 52.5 % (fast). The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
 
+The trim search picked codes 6 to 13 in the CI run at 4370b41 (buffer bench, schematic, 8 seeds at each of the four runs of the bench), so codes 14 and 15 are left above the highest code picked and six codes below the lowest. Note that trim_range is raised whenever the search ends on code 15. The detector has only its threshold half a step above 50 %, so it cannot tell a code 15 that lies within half a step of 50 % from one that falls short. A trim_range error at code 15 therefore means that the duty may lie up to one step below 50 %, and the gate still opens.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below, on the design of commit ca6caff (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ... -j 3`, 2026-12-22). Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.

@@ -95,7 +95,7 @@ ERROR
 | 1 | above_range | The verify count exceeded the target by more than the tolerance |
 | 2 | lock_timeout | No lock within 16 windows of the preset release |
 | 3 | lost_lock | Lock was lost |
-| 4 | trim_range | The duty stayed on one side of the detector's threshold over the whole trim range |
+| 4 | trim_range | The trim ended on code 15 with duty_hi low at its check, or on code 0 with duty_hi high at its check |
 | 5 | no_oscillation | A search window counted no pre_clk edge |
 | 6 | reference_stopped | A watch found the reference stopped |
 | 10:8 | first_error | Read-only: bit number + 1 of the first error since the register was last all clear, 0 for none |
