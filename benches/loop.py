@@ -10,14 +10,17 @@ from benches import measure, spicerun
 
 REFERENCE = 250e6
 PHASE_STEP = 200e-12
+RELEASE_ERROR = 50e-12    # phase error at which the loop closes
 FREE_RUN = 16e-9          # oscillator start and divider edges before the loop closes
 FREE_WINDOW = 11e-9       # end of the free run over which the feedback period is taken
-SETTLE = 200e-9           # from the loop closing to the step in lock
-# The filter zero (R C1 = 68 ns) leaves a slow tail of the start-up error. 200 ns brings it to a few
-# picoseconds before the last 20 cycles ahead of the step, where lock is read.
+SETTLE = 152e-9           # from the loop closing to the step in lock
+# The filter zero (R C1 = 68 ns) leaves a slow tail of the start-up error, 8 % of it after 18 cycles.
+# From a 50 ps error, 38 cycles bring it to a few picoseconds before the last 20 cycles ahead of
+# the step, where lock is read.
 AFTER_STEP = 32           # reference cycles recorded after the step
 KICK = "pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)"
 LOCK_CYCLES = 20
+MAX_STEP = "6p"
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 RESULT_LINE = re.compile(r"^(release_time|step_time|free_period) = (\S+)\s*$", re.M)
 
@@ -61,7 +64,7 @@ class Plan:
 def deck(corner, kit, band, ratio, control, plan=None):
     """The analog top on transistors, with band, N and vctrl preset and the PFD held until the loop closes.
 
-    The run stops after the free run, places the reference edge PHASE_STEP
+    The run stops after the free run, places the reference edge RELEASE_ERROR
     behind a coming feedback edge, releases the PFD and runs on. It stops
     again in lock, delays the reference by PHASE_STEP and records the response.
     """
@@ -113,7 +116,9 @@ def deck(corner, kit, band, ratio, control, plan=None):
               ".control",
               "save ref_in xtop.fb_clk xtop.vctrl clk_out i(vsupply)",
               f"stop when time > {plan.free_run:.6g}",
-              f"tran 4p {plan.stop:.6g}", "",
+              "* A 6 ps largest step, 35 a cycle at 4.75 GHz, takes a quarter off the run. It lowers the",
+              "* oscillator by 0.15 % against the 4 ps of its own bench, which the loop takes up in vctrl (2 mV).",
+              f"tran 4p {plan.stop:.6g} 0 {MAX_STEP}", "",
               "* feedback period and phase from the free run, and the inverter's delay on the reference",
               f"meas tran fb_last when v(xtop.fb_clk)={level} rise=last",
               f"meas tran fb_first when v(xtop.fb_clk)={level} rise=1 td={plan.free_run - FREE_WINDOW:.6g}",
@@ -121,8 +126,8 @@ def deck(corner, kit, band, ratio, control, plan=None):
               f"let cycles = floor((fb_last - fb_first)/{period:.6g} + 0.5)",
               "let free_period = (fb_last - fb_first)/cycles",
               f"let lag = ref_last - 1n - {period:.6g}*floor((ref_last - 1n)/{period:.6g})", "",
-              "* close the loop with the reference PHASE_STEP behind the third feedback edge to come",
-              f"let release_time = fb_last + 3*free_period + {PHASE_STEP:.6g}",
+              "* close the loop with the reference RELEASE_ERROR behind the third feedback edge to come",
+              f"let release_time = fb_last + 3*free_period + {RELEASE_ERROR:.6g}",
               "let delay = release_time - lag",
               "let enable_time = release_time - 1n",
               "let enable_end = enable_time + 20p",

@@ -51,7 +51,7 @@ def lock(run, output):
     error_axis.axhspan(-50, 50, color="0.85", zorder=0)
     error_axis.set_ylabel("ref less fb (ps)")
     error_axis.legend(fontsize=7)
-    error_axis.set_title("Closed loop on transistors: lock from 200 ps, then a 200 ps step in lock", fontsize=9)
+    error_axis.set_title("Closed loop on transistors: lock from 50 ps, then a 200 ps step in lock", fontsize=9)
     control_axis.set_ylabel("vctrl at ref edge (V)")
     control_axis.set_xlabel("time (ns)")
 

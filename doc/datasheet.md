@@ -48,7 +48,7 @@ The pump current follows 1/(Kvco/f) of each band code, about 36 uA at code 0 at 
 | slow | 11.6 MHz | 8.7 to 10.8 MHz | 61.9 deg | 1.93 us | 2.5 ps | 3.8 % |
 | fast | 14.4 MHz | 13.0 to 14.7 MHz | 56.4 deg | 1.93 us | 1.2 ps | 2.7 % |
 
-Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, 200 ns after the loop closes). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (signoff sim of 2026-12-22 at e041dc1, schematic, 8 seeds) gives a static phase error of at most 7.8, 8.5 and 6.3 ps at typical, slow and fast, and a reference spur of -58.2 dBc at slow.
+Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (signoff sim of 2026-12-22 at e041dc1, schematic, 8 seeds) gives a static phase error of at most 7.8, 8.5 and 6.3 ps at typical, slow and fast, and a reference spur of -58.2 dBc at slow.
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
@@ -137,7 +137,7 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 | model | ratio_errors | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 
 Each case that failed at a crossing on the way is now a row of the configuration with its `at` and corner, or an open item:
-- At slow and cold the loop's bandwidth at vctrl = 0.55 V is 5.7 MHz, because the tuning curves flatten at the top there (row bandwidth_ends_low_slow_cold, open, with slope_ratio_slow_cold out of reach).
+- At slow and cold the loop's bandwidth at vctrl = 0.55 V is 5.7 MHz, because the tuning curves flatten at the top there (row bandwidth_ends_low_slow_cold, out of reach like slope_ratio_slow_cold). Three recorded attempts, a 41 % higher pump current, a pump leg that grows with vctrl and a varactor mix with a flatter top, each reached 7.85 to 7.87 MHz there and took the fast corner above 16 MHz (model bench, signoff sim of 2026-12-22, model fitted to the schematic).
 - At slow with the passives at 0.85 a bias core offset once stopped the oscillator. The core pair now has four times its fins (row duty_cycle_slow_fast_passives, met).
 - At fast, hot and low supply band 0 once ran too fast for the band search's reach, and band 15 once failed to start with two mismatch seeds. The larger tank capacitor and the bias core mend cleared both (rows search_bottom_fast_hot_low_supply and mismatch_dead_bands_fast_hot_low_supply).
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
