@@ -20,7 +20,6 @@ SETTLE = 152e-9           # from the loop closing to the step in lock
 AFTER_STEP = 32           # reference cycles recorded after the step
 KICK = "pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)"
 LOCK_CYCLES = 20
-MAX_STEP = "6p"
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 RESULT_LINE = re.compile(r"^(release_time|step_time|free_period) = (\S+)\s*$", re.M)
 
@@ -116,9 +115,7 @@ def deck(corner, kit, band, ratio, control, plan=None):
               ".control",
               "save ref_in xtop.fb_clk xtop.vctrl clk_out i(vsupply)",
               f"stop when time > {plan.free_run:.6g}",
-              "* A 6 ps largest step, 35 a cycle at 4.75 GHz, takes a quarter off the run. It lowers the",
-              "* oscillator by 0.15 % against the 4 ps of its own bench, which the loop takes up in vctrl (2 mV).",
-              f"tran 4p {plan.stop:.6g} 0 {MAX_STEP}", "",
+              f"tran 4p {plan.stop:.6g}", "",
               "* feedback period and phase from the free run, and the inverter's delay on the reference",
               f"meas tran fb_last when v(xtop.fb_clk)={level} rise=last",
               f"meas tran fb_first when v(xtop.fb_clk)={level} rise=1 td={plan.free_run - FREE_WINDOW:.6g}",

@@ -13,8 +13,7 @@ Nreference icp_ref icp_ref reference_source vdd pmos_slvt l=40n nfin=24 asej={ju
 * fit Icp to 1/(Kvco/f) of each code at typical in units of one fin: 172 at code 0,
 * +3 for band0, +1 for band1, -1 for band2 and -4 for band3. Legs 2 and 3 run while
 * their bit is low. Each leg's resistor is 132k/nfin, which keeps it at the reference density.
-* Icp is 36 uA at code 0, which centres the bandwidth of every corner and both
-* control-range ends in the 8 to 16 MHz window.
+* Icp is about 38 uA at code 0 and vmid at typical.
 Rbase vdd base_source {132k/167*rscale}
 Nbase nbias icp_ref base_source vdd pmos_slvt l=40n nfin=167 asej={junction_area(167)} adej={junction_area(167)} psej={junction_perimeter(167)} pdej={junction_perimeter(167)} ; 167 units, always on
 Rleg0 vdd leg0_source {132k/3*rscale}
@@ -37,8 +36,10 @@ Nband3_p band3_b band3 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} ade
 Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static inverter, minimum size
 
 * sink diode
-Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; twice the DN sink, so Icp is half the leg current
-Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; twice the DN sink, so Icp is half the leg current
+* Icp is 32/61 of the leg current, not half, which centres the bandwidth between slow with doubled
+* wire loads (lowest at the control range's top) and fast (highest).
+Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=61 asej={junction_area(61)} adej={junction_area(61)} psej={junction_perimeter(61)} pdej={junction_perimeter(61)} ; 32/61 of the leg current to the DN sink
+Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=61 asej={junction_area(61)} adej={junction_area(61)} psej={junction_perimeter(61)} pdej={junction_perimeter(61)} ; 32/61 of the leg current to the DN sink
 
 * DN sink
 Ndn_top dn_source nbias dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
