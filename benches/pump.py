@@ -115,6 +115,10 @@ def reference_load(text, cells=2):
     return lines
 
 
+BIAS_NODESET = [".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
+                ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38"]
+
+
 def _blocks(load):
     return ["* blocks under test, connected as in the top",
             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
@@ -142,8 +146,7 @@ def lock_deck(corner, kit, band, level, seeds, devices, load):
              "* start in lock",
              f".ic v(vctrl)={level} v(xfilter.zero)={level}", "",
              "* guide the operating point of the bias loops, which some mismatch seeds otherwise lose at fast",
-             ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
-             ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
+             *BIAS_NODESET, "",
              "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner.",
              "* chgtol is cut because the default lets the solver step over the 0.15 fF wire loads.",
              ".options method=trap rshunt=1e10 chgtol=1e-16",
@@ -172,6 +175,8 @@ def match_deck(corner, kit, band, seeds, devices, load):
              "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
              "xfilter vctrl preset vmid vdd 0 loop_filter", *load, "",
              "* vctrl held by the bench", f"vforce vctrl 0 {LEVELS[0]}", "",
+             "* guide the operating point of the bias loops, lost at fast with doubled wire loads without it",
+             *BIAS_NODESET, "",
              ".options rshunt=1e10",
              ".control"]
     for seed in seeds:
@@ -199,6 +204,8 @@ def hold_deck(corner, kit, band, load):
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
              *_codes(band, {"pfd_en": 0, "preset": 0}), "", *_blocks(load), "",
              f".ic v(vctrl)={vdd / 2} v(xfilter.zero)={vdd / 2}", "",
+             "* guide the operating point of the bias loops, as in the lock runs",
+             *BIAS_NODESET, "",
              ".options method=trap rshunt=1e10 chgtol=1e-16",
              ".control",
              f"tran 1p {HOLD_TIME:.6g} 0 20p",
