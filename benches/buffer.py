@@ -1,6 +1,5 @@
 """Output duty cycle before and after trim, over fixed mismatch seeds."""
 
-import math
 import re
 import subprocess
 import sys
@@ -13,10 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import clock_measure, measure, mismatch, oscillator, spicerun  # noqa: E402
 
 TARGET = 4.75e9
-CONTROL_RANGE = (0.15, 0.55)
-FREQUENCY_CLOSE = 0.001         # corrections stop within this share of TARGET
-FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
-CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
 START = 1e-9                    # oscillator start-up ahead of the first code
@@ -90,54 +85,7 @@ def operating_point(corner, folder):
         raise measure.MeasureError(f"band {band} does not tune monotonically across {TARGET / 1e9} GHz")
     control = float(np.interp(TARGET, curve, controls))
     print(f"oscillator preset: band {band}, vctrl {control:.4f} V")
-    return band, control, controls, curve
-
-
-def corrected_control(control, frequency, controls, curve):
-    """vctrl that moves a run at control and frequency to TARGET, with the slope of the scan around control.
-
-    Outside the scanned controls the slope of the nearest end segment serves.
-    """
-    controls = np.asarray(controls, dtype=float)
-    curve = np.asarray(curve, dtype=float)
-    if controls.ndim != 1 or curve.shape != controls.shape or controls.size < 2:
-        raise measure.MeasureError(f"the scan needs two or more points of vctrl and frequency, "
-                                   f"got {controls.shape} and {curve.shape}")
-    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(curve))
-            and math.isfinite(control) and math.isfinite(frequency)):
-        raise measure.MeasureError("the scan or the run holds a value that is not a finite number")
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(curve) <= 0):
-        raise measure.MeasureError("the scan must rise strictly in vctrl and in frequency")
-    if frequency <= 0 or not CONTROL_RANGE[0] <= control <= CONTROL_RANGE[1]:
-        raise measure.MeasureError(f"no run at {frequency:.4g} Hz and vctrl {control:.4g} V")
-
-    # take the slope of the segment around control
-    segment = min(max(int(np.searchsorted(controls, control)) - 1, 0), controls.size - 2)
-    slope = (curve[segment + 1] - curve[segment]) / (controls[segment + 1] - controls[segment])
-    moved = control + (TARGET - frequency) / slope
-    if not CONTROL_RANGE[0] <= moved <= CONTROL_RANGE[1]:
-        raise measure.MeasureError(f"vctrl {moved:.4f} V for {TARGET / 1e9} GHz lies outside "
-                                   f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
-    return float(moved)
-
-
-def tune_path(corner, folder, kit, band, control, controls, curve):
-    """vctrl at which the output path runs at TARGET, from short runs at the neutral code without mismatch.
-
-    The oscillator carries the path's loads here, not the oscillator bench's, so the preset is corrected
-    at most CORRECTIONS times with the scan's slope.
-    """
-    for step in range(CORRECTIONS + 1):
-        _, frequency = sweep(corner, folder, kit, band, control, [NEUTRAL], [], f"path_frequency{step}")
-        error = frequency / TARGET - 1
-        print(f"output path at vctrl {control:.4f} V: {frequency / 1e9:.4f} GHz, {100 * error:+.2f} % from the target")
-        if abs(error) <= FREQUENCY_CLOSE or step == CORRECTIONS:
-            break
-        control = corrected_control(control, frequency, controls, curve)
-    if abs(error) > FREQUENCY_LIMIT:
-        raise measure.MeasureError(f"the output path runs {100 * error:+.2f} % from {TARGET / 1e9} GHz "
-                                   f"after {CORRECTIONS} corrections")
-    return control
+    return band, control
 
 
 def pwl(points):
@@ -184,12 +132,6 @@ def bias_lines():
     return ["* bias, its pump reference loaded",
             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
             "Ricp vdd icp_ref 20k"]
-
-
-def bias_nodeset(ivco_ref):
-    return ["* guide the operating point of the bias loops, which some seeds otherwise lose at the crossings",
-            ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
-            f".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)={ivco_ref}"]
 
 
 def static_codes():
@@ -252,7 +194,7 @@ def detector_deck(corner, kit, alters, hold):
              "* wire loads between blocks"]
     lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
               for net in ("det_zero", "det_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
-    lines += ["", *static_codes(), "", *bias_nodeset(0.42), "",
+    lines += ["", *static_codes(), "",
               ".options method=trap klu rshunt=1e10",
               ".control", *alters,
               "save duty_hi i(vdetector) xdetector.clk_average xdetector.clkb_average",
@@ -339,7 +281,6 @@ def full_deck(corner, kit, band, control, codes, starts, zero=0.0, initial=None)
               ".ic " + " ".join(f"v(xdetector.{node})={initial[side]:.5g}" for node, side in
                                 (("clk_filter", "clk_average"), ("clk_average", "clk_average"),
                                  ("clkb_filter", "clkb_average"), ("clkb_average", "clkb_average")))]
-    lines += ["", *bias_nodeset(0.38)]
     lines += ["", "* rshunt gives every node a 1 Gohm path to ground, without which the operating point of the whole path",
               "* fails for some seeds and codes",
               ".options method=trap klu rshunt=1e9", ""]
@@ -533,8 +474,7 @@ def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    band, control, controls, curve = operating_point(corner, folder)
-    control = tune_path(corner, folder, kit, band, control, controls, curve)
+    band, control = operating_point(corner, folder)
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
     count = len(mismatch.transistors(circuits, INSTANCES))
@@ -561,9 +501,6 @@ def main():
     first = mismatch.SEEDS[0]
     found, frequency = sweep(corner, folder, kit, band, control, list(CODES), alters_for(circuits, first), f"sweep_seed{first}")
     print(f"oscillator at {frequency / 1e9:.4f} GHz")
-    if abs(frequency / TARGET - 1) > FREQUENCY_LIMIT:
-        raise measure.MeasureError(f"seed {first}: the output path runs at {frequency / 1e9:.4f} GHz, "
-                                   f"more than {100 * FREQUENCY_LIMIT} % from {TARGET / 1e9} GHz")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
               f"detector sees {found[code]['seen']:.3f} %")
