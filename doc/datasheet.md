@@ -40,32 +40,32 @@ Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at 
 
 ## Loop
 
-The pump current follows 1/(Kvco/f) of each band code, about 36 uA at code 0 at typical. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
+The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
 | Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Model agreement |
 |---|---|---|---|---|---|---|
-| typical | 11.8 MHz | 11.1 to 12.2 MHz | 60.4 deg | 1.93 us | 3.8 ps | 3.0 % |
-| slow | 11.6 MHz | 8.7 to 10.8 MHz | 61.9 deg | 1.93 us | 2.5 ps | 3.8 % |
-| fast | 14.4 MHz | 13.0 to 14.7 MHz | 56.4 deg | 1.93 us | 1.2 ps | 2.7 % |
+| typical | 12.4 MHz | 11.6 to 12.7 MHz | 60.0 deg | 1.93 us | 2.2 ps | 3.0 % |
+| slow | 12.1 MHz | 9.1 to 11.2 MHz | 61.4 deg | 1.93 us | 2.5 ps | 4.2 % |
+| fast | 15.1 MHz | 13.6 to 15.4 MHz | 56.0 deg | 1.93 us | 1.1 ps | 2.6 % |
 
-Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (signoff sim of 2026-12-22 at e041dc1, schematic, 8 seeds) gives a static phase error of at most 7.8, 8.5 and 6.3 ps at typical, slow and fast, and a reference spur of -58.2 dBc at slow.
+The table's figures come from the CI run of 2026-12-23 at eafeab0. Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (same CI run, schematic, 8 seeds) gives a static phase error of at most 7.5, 8.2 and 6.1 ps at typical, slow and fast, and a reference spur of -57.9 dBc at slow.
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.11 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-22 at commit 4370b41, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.05 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit eafeab0, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 2.96 | 2.1 |
-| Bias block, through the oscillator | 0.57 | with the pump |
+| Oscillator devices | 2.90 | 2.1 |
+| Bias block, through the oscillator | 0.55 | with the pump |
 | Pump, its buffer amplifier and its bias | 0.32 | 1.0 with the filter resistor |
-| Filter resistor | 0.60 | |
-| Divider and PFD | 0.24 | 0.9 with the output path |
+| Filter resistor | 0.59 | |
+| Divider and PFD | 0.25 | 0.9 with the output path |
 | Output path | 0.17 | |
 | Reference, taken as -150 dBc/Hz | 0.15 | 0.2 |
-| Root sum of squares | 3.11 | 2.5 |
+| Root sum of squares | 3.05 | 2.5 |
 
 The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339 V), 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
 
@@ -75,7 +75,7 @@ The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 16 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
 3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.76 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (11.8 MHz, 60.4 deg in that run). The bench took 782 CPU-seconds.
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (11.8 MHz, 60.4 deg in that run). The bench took 743 CPU-seconds.
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
@@ -146,7 +146,7 @@ Each case that failed at a crossing on the way is now a row of the configuration
 ## Margins with doubled wire loads
 
 <!-- margin table: written by tools/margins.py from the runs named below; do not edit by hand -->
-The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-22 at 4370b41, and the wire_scale 2 columns from `make wires, stopped before the loop and noise benches` of 2026-12-22 at ca6caff, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
+The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at eafeab0, and the wire_scale 2 columns from `make wires` of 2026-12-23 at ca6caff for the gyrator, tuning, drift, gate and buffer benches, b36e658 for the model, loop and noise benches and 871ca39 for the pump bench and the tuning bench's crossing at fast, 125 C and 0.665 V, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
 
 | Row | Limit | Corner | wire_scale 1 | Margin | wire_scale 2 | Margin | Change | From |
 |---|---|---|---|---|---|---|---|---|
@@ -159,12 +159,12 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | band_overlap | at least 30 % | typical | 88.55 | 58.55 | 87.55 | 57.55 | -1 | schematic |
 | band_overlap | at least 30 % | slow | 87.1 | 57.1 | 86.75 | 56.75 | -0.35 | schematic |
 | band_overlap | at least 30 % | fast | 88.34 | 58.34 | 87.42 | 57.42 | -0.92 | schematic |
-| jitter | at most 5.0 ps | typical | 3.107 | 1.893 | not run | — | — | model estimate |
-| jitter_stretch (stretch) | at most 3.5 ps | typical | 3.107 | 0.393 | not run | — | — | model estimate |
-| static_phase_error | at most 20 ps | typical | not run | — | 8.145 | 11.86 | — | schematic |
-| static_phase_error | at most 20 ps | slow | not run | — | 8.169 | 11.83 | — | schematic |
-| static_phase_error | at most 20 ps | fast | not run | — | 6.044 | 13.96 | — | schematic |
-| reference_spur | at most -32 dBc | slow | -58.17 | 26.17 | -59.36 | 27.36 | +1.19 | schematic |
+| jitter | at most 5.0 ps | typical | 3.052 | 1.948 | 2.968 | 2.032 | +0.0836 | model estimate |
+| jitter_stretch (stretch) | at most 3.5 ps | typical | 3.052 | 0.4484 | 2.968 | 0.532 | +0.0836 | model estimate |
+| static_phase_error | at most 20 ps | typical | 7.503 | 12.5 | 7.917 | 12.08 | -0.414 | schematic |
+| static_phase_error | at most 20 ps | slow | 8.245 | 11.76 | 7.94 | 12.06 | +0.305 | schematic |
+| static_phase_error | at most 20 ps | fast | 6.06 | 13.94 | 5.86 | 14.14 | +0.2 | schematic |
+| reference_spur | at most -32 dBc | slow | -57.87 | 25.87 | -59.05 | 27.05 | +1.18 | schematic |
 | duty_cycle | 48 to 52 % | typical | 49.55 | 1.549 | 49.15 | 1.145 | -0.4033 | schematic |
 | duty_cycle | 48 to 52 % | slow | 49.39 | 1.39 | 48.88 | 0.881 | -0.5086 | schematic |
 | duty_cycle | 48 to 52 % | fast | 50.39 | 1.608 | 50.46 | 1.54 | -0.0681 | schematic |
@@ -174,23 +174,23 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | duty_untrimmed (stretch) | reported | typical | 47.29 | no limit | 46.98 | no limit | — | schematic |
 | duty_untrimmed (stretch) | reported | slow | 45.68 | no limit | 44.78 | no limit | — | schematic |
 | duty_untrimmed (stretch) | reported | fast | 52.51 | no limit | 52.55 | no limit | — | schematic |
-| bandwidth | 8 to 16 MHz | typical | 11.84 | 3.835 | 11.67 | 3.674 | -0.161 | model |
-| bandwidth | 8 to 16 MHz | slow | 11.58 | 3.58 | 10.04 | 2.044 | -1.536 | model |
-| bandwidth | 8 to 16 MHz | fast | 14.43 | 1.57 | 11.79 | 3.789 | +2.219 | model |
-| phase_margin | at least 50 deg | typical | 60.38 | 10.38 | 60.86 | 10.86 | +0.48 | model |
-| phase_margin | at least 50 deg | slow | 61.89 | 11.89 | 63.14 | 13.14 | +1.25 | model |
-| phase_margin | at least 50 deg | fast | 56.43 | 6.43 | 57.05 | 7.05 | +0.62 | model |
+| bandwidth | 8 to 16 MHz | typical | 12.37 | 3.631 | 12.2 | 3.798 | +0.167 | model |
+| bandwidth | 8 to 16 MHz | slow | 12.1 | 3.901 | 10.5 | 2.498 | -1.403 | model |
+| bandwidth | 8 to 16 MHz | fast | 15.07 | 0.926 | 12.31 | 3.691 | +2.765 | model |
+| phase_margin | at least 50 deg | typical | 60.03 | 10.03 | 60.54 | 10.54 | +0.51 | model |
+| phase_margin | at least 50 deg | slow | 61.4 | 11.4 | 62.75 | 12.75 | +1.35 | model |
+| phase_margin | at least 50 deg | fast | 56.04 | 6.04 | 56.91 | 6.91 | +0.87 | model |
 | lock_time | at most 3.0 us | typical | 1.926 | 1.074 | 1.798 | 1.202 | +0.128 | model |
 | lock_time | at most 3.0 us | slow | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
 | lock_time | at most 3.0 us | fast | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
-| lock_typical | at most 50 ps | typical | 3.834 | 46.17 | not run | — | — | schematic |
-| lock_corners | at most 50 ps | typical | 3.834 | 46.17 | not run | — | — | schematic |
-| lock_corners | at most 50 ps | slow | 2.509 | 47.49 | not run | — | — | schematic |
-| lock_corners | at most 50 ps | fast | 1.206 | 48.79 | not run | — | — | schematic |
-| model_agreement | at most 20 % | typical | 3.035 | 16.96 | not run | — | — | schematic |
-| model_agreement | at most 20 % | slow | 3.824 | 16.18 | not run | — | — | schematic |
-| model_agreement | at most 20 % | fast | 2.742 | 17.26 | not run | — | — | schematic |
-| power | at most 13 mW | typical | 1.777 | 11.22 | not run | — | — | schematic |
+| lock_typical | at most 50 ps | typical | 2.167 | 47.83 | 1.62 | 48.38 | +0.5474 | schematic |
+| lock_corners | at most 50 ps | typical | 2.167 | 47.83 | 1.62 | 48.38 | +0.5474 | schematic |
+| lock_corners | at most 50 ps | slow | 2.517 | 47.48 | 4.485 | 45.52 | -1.968 | schematic |
+| lock_corners | at most 50 ps | fast | 1.101 | 48.9 | 1.514 | 48.49 | -0.4134 | schematic |
+| model_agreement | at most 20 % | typical | 3.004 | 17 | 3.966 | 16.03 | -0.9623 | schematic |
+| model_agreement | at most 20 % | slow | 4.18 | 15.82 | 7.226 | 12.77 | -3.046 | schematic |
+| model_agreement | at most 20 % | fast | 2.587 | 17.41 | 3.991 | 16.01 | -1.404 | schematic |
+| power | at most 13 mW | typical | 1.78 | 11.22 | 1.822 | 11.18 | -0.0419 | schematic |
 | gyrator_inductance (stretch) | reported | typical | 2.694 | no limit | 2.844 | no limit | — | schematic |
 | gyrator_inductance (stretch) | reported | slow | 2.296 | no limit | 2.444 | no limit | — | schematic |
 | gyrator_inductance (stretch) | reported | fast | 2.766 | no limit | 2.891 | no limit | — | schematic |
@@ -224,32 +224,32 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | order_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 | slope_ratio_slow_cold | at most 1.4 | slow, temp=-40 | 1.892 | -0.492 **fails** | 2.036 | -0.636 **fails** | -0.144 | schematic |
 | slope_ratio_slow_fast_passives | at most 1.4 | slow, rscale=0.85, cscale=0.85 | 1.291 | 0.109 | 1.306 | 0.094 | -0.015 | schematic |
-| search_bottom_fast_hot_low_supply | at least 0 % | fast, temp=125, vdd=0.665 | 2.34 | 2.34 | not run | — | — | schematic |
-| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | fast, temp=125, vdd=0.665 | 0 | 0 | not run | — | — | schematic |
+| search_bottom_fast_hot_low_supply | at least 0 % | fast, temp=125, vdd=0.665 | 2.34 | 2.34 | 6.527 | 6.527 | +4.187 | schematic |
+| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | fast, temp=125, vdd=0.665 | 0 | 0 | 0 | 0 | 0 | schematic |
 | confirm_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | confirm_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | confirm_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 | duty_cycle_slow_fast_passives | 48 to 52 % | slow, rscale=0.85, cscale=0.85 | 49.46 | 1.456 | 49.37 | 1.37 | -0.0857 | schematic |
-| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | 5.695 | -2.305 **fails** | 5.347 | -2.653 **fails** | -0.348 | model |
-| bandwidth_ends_low | at least 8 MHz | typical | 11.13 | 3.126 | 10.38 | 2.381 | -0.745 | model |
-| bandwidth_ends_low | at least 8 MHz | slow | 8.663 | 0.663 | 7.879 | -0.121 **fails** | -0.784 | model |
-| bandwidth_ends_low | at least 8 MHz | fast | 13.01 | 5.006 | 12.47 | 4.472 | -0.534 | model |
-| bandwidth_ends_high | at most 16 MHz | typical | 12.17 | 3.834 | 11.87 | 4.13 | +0.296 | model |
-| bandwidth_ends_high | at most 16 MHz | slow | 10.78 | 5.223 | 10.35 | 5.647 | +0.424 | model |
-| bandwidth_ends_high | at most 16 MHz | fast | 14.72 | 1.275 | 14.06 | 1.943 | +0.668 | model |
-| phase_margin_ends | at least 50 deg | typical | 60.17 | 10.17 | 60.74 | 10.74 | +0.57 | model |
-| phase_margin_ends | at least 50 deg | slow | 62.6 | 12.6 | 63.51 | 13.51 | +0.91 | model |
-| phase_margin_ends | at least 50 deg | fast | 56.26 | 6.26 | 56.12 | 6.12 | -0.14 | model |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | 5.946 | -2.054 **fails** | 5.58 | -2.42 **fails** | -0.366 | model |
+| bandwidth_ends_low | at least 8 MHz | typical | 11.63 | 3.627 | 10.85 | 2.849 | -0.778 | model |
+| bandwidth_ends_low | at least 8 MHz | slow | 9.053 | 1.053 | 8.233 | 0.233 | -0.82 | model |
+| bandwidth_ends_low | at least 8 MHz | fast | 13.57 | 5.573 | 13.01 | 5.013 | -0.56 | model |
+| bandwidth_ends_high | at most 16 MHz | typical | 12.7 | 3.303 | 12.39 | 3.611 | +0.308 | model |
+| bandwidth_ends_high | at most 16 MHz | slow | 11.23 | 4.769 | 10.79 | 5.209 | +0.44 | model |
+| bandwidth_ends_high | at most 16 MHz | fast | 15.38 | 0.618 | 14.68 | 1.318 | +0.7 | model |
+| phase_margin_ends | at least 50 deg | typical | 59.79 | 9.79 | 60.41 | 10.41 | +0.62 | model |
+| phase_margin_ends | at least 50 deg | slow | 62.21 | 12.21 | 63.18 | 13.18 | +0.97 | model |
+| phase_margin_ends | at least 50 deg | fast | 55.84 | 5.84 | 55.74 | 5.74 | -0.1 | model |
 | ratio_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| reset_pulse | at most 50 ps | slow | 42.64 | 7.36 | 49.79 | 0.21 | -7.15 | schematic |
-| pump_ratio | at most 1.3 | typical | not run | — | 1.165 | 0.1349 | — | schematic |
-| pump_ratio | at most 1.3 | slow | not run | — | 1.141 | 0.1588 | — | schematic |
-| pump_ratio | at most 1.3 | fast | not run | — | 1.189 | 0.1106 | — | schematic |
-| pfd_hold | at most 35 mV | typical | not run | — | 0.08 | 34.92 | — | schematic |
-| pfd_hold | at most 35 mV | slow | not run | — | 0.26 | 34.74 | — | schematic |
-| pfd_hold | at most 35 mV | fast | not run | — | 0.05 | 34.95 | — | schematic |
+| reset_pulse | at most 50 ps | slow | 42.65 | 7.35 | 49.8 | 0.2 | -7.15 | schematic |
+| pump_ratio | at most 1.3 | typical | 1.164 | 0.136 | 1.163 | 0.1365 | +0.0005 | schematic |
+| pump_ratio | at most 1.3 | slow | 1.141 | 0.1593 | 1.14 | 0.1596 | +0.0003 | schematic |
+| pump_ratio | at most 1.3 | fast | 1.188 | 0.1123 | 1.187 | 0.1131 | +0.0008 | schematic |
+| pfd_hold | at most 35 mV | typical | 0.13 | 34.87 | 0.09 | 34.91 | +0.04 | schematic |
+| pfd_hold | at most 35 mV | slow | 0.29 | 34.71 | 0.26 | 34.74 | +0.03 | schematic |
+| pfd_hold | at most 35 mV | fast | 0.09 | 34.91 | 0.05 | 34.95 | +0.04 | schematic |
 | runt_pulses | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | runt_pulses | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | runt_pulses | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -260,7 +260,7 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | gate_missing_pulses | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_missing_pulses | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 
-Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.347 against at least 8 MHz); bandwidth_ends_low at slow (7.879 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.88 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold. These rows have no figure with wire_scale 2, because their bench failed or was not run: jitter, jitter_stretch, lock_typical, lock_corners, model_agreement, power, search_bottom_fast_hot_low_supply, mismatch_dead_bands_fast_hot_low_supply.
+Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.58 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.88 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
 <!-- end of margin table -->
 
 The pump, model, loop and noise benches were run again with doubled wire loads after the pump current was raised by 5 % (`signoff sim signoff/okegyratorsynth.toml BENCH --at wire_scale=2 -j 3`, 2026-12-22 at b36e658, the pump bench at 871ca39), and the tuning bench at fast, 125 C and 0.665 V for its two crossing rows. The other benches' circuits are those of ca6caff. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.23 MHz (slow, top of the range) to 14.68 MHz (fast), and the transistor loop locks at the three corners with at most 4.5 ps of error. Jitter at typical is 2.97 ps (noise bench, model estimate).
@@ -269,16 +269,16 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 ## Bench run time
 
-CPU seconds of each bench at the locked corners as printed in the CI run at 4370b41 (one ngspice thread a run). The machine ran other simulations beside it, at a load of 10 to 17 on 8 cores, and the same benches printed 1.5 to 2 times less on a quiet machine the day before. The pump bench at fast stopped in that run.
+CPU seconds of each bench at the locked corners as printed in the CI run of 2026-12-23 at eafeab0 (one ngspice thread a run). The bench runs of that CI run printed 260 CPU-minutes in all, of which 40 at the crossing rows' settings, and the fault runs 18 more, 277 CPU-minutes against the 180 that CI may take. The machine ran other simulations beside it.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| gyrator | 42 | 24 | 80 |
-| tuning | 639 | 526 | 717 |
-| drift | 647 | 603 | 610 |
-| gate | 27 | 26 | 49 |
-| buffer | 533 | 478 | 687 |
-| pump | 295 | 262 | stopped |
-| model | 408 | 417 | 558 |
-| loop | 1739 | 1657 | 1911 |
-| noise | 782 | not run | not run |
+| gyrator | 33 | 23 | 64 |
+| tuning | 637 | 497 | 700 |
+| drift | 630 | 597 | 601 |
+| gate | 29 | 29 | 56 |
+| buffer | 517 | 461 | 622 |
+| pump | 290 | 271 | 317 |
+| model | 370 | 406 | 511 |
+| loop | 1572 | 1494 | 1687 |
+| noise | 743 | not run | not run |
