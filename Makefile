@@ -10,7 +10,7 @@ WIRES_BASE ?= build/signoff/okegyratorsynth/spec/values.csv
 WIRES_BASE_RUN ?= sign-off run
 WIRES_BASE_COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all signoff results plots drift wires test logic sim-% clean
+.PHONY: all signoff results plots drift wires wires-clear wires-table test logic sim-% clean
 
 all: signoff results
 
@@ -31,17 +31,23 @@ drift:
 
 # every bench at its rows' corners with doubled wire loads, then the margin table of the datasheet; not in CI
 # The loop bench prints none of the model rows, so the model bench runs on its own as well. Each bench's exit status
-# goes to status.txt and the others still run. signoff sim also exits 1 on a missed row, so the target fails only
-# where the table generator finds a row without its figure.
-wires:
+# goes to status.txt and the others still run (make -j 3 wires runs three benches at a time). signoff sim also exits
+# 1 on a missed row, so the target fails only where the table generator finds a row without its figure.
+wires: $(addprefix wires-,$(WIRES_BENCHES))
+	cat build/wires/status.txt
+	$(MAKE) wires-table
+
+wires-clear:
 	mkdir -p build/wires
 	rm -f build/wires/status.txt
-	for bench in $(WIRES_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --at wire_scale=2 -j $(WIRES_CORES) --out build/wires/$$bench 2>&1 \
-			| tee build/wires/$$bench.log; \
-		echo "$$bench $$?" >> build/wires/status.txt; \
-	done
-	cat build/wires/status.txt
+
+wires-%: wires-clear
+	signoff sim $(CONFIG) $* --at wire_scale=2 -j $(WIRES_CORES) --out build/wires/$* > build/wires/$*.log 2>&1; \
+		echo "$* $$?" >> build/wires/status.txt
+	tail -n 3 build/wires/$*.log
+
+# the margin table alone, from the wires runs above and the sign-off run named by WIRES_BASE
+wires-table:
 	$(PYTHON) tools/margins.py $(WIRES_BASE) $(foreach bench,$(WIRES_BENCHES),build/wires/$(bench)/spec/values.csv) \
 		--base-run "$(WIRES_BASE_RUN)" --base-commit $(WIRES_BASE_COMMIT) --wires-run "make wires" \
 		--wires-commit $$(git rev-parse --short HEAD) --datasheet doc/datasheet.md

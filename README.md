@@ -86,7 +86,7 @@ You need the tools of this machine's image on `PATH`: ngspice 45 with the BSIM-C
 | `make logic` | Runs the control logic's bench around the typical models, without the sign-off |
 | `make drift` | Runs the drift bench at the three corners |
 | `make plots` | Redraws the datasheet's plots from the last sign-off run |
-| `make wires` | Runs every bench with doubled wire loads, outside CI, and rewrites the datasheet's margin table from that run and the last sign-off run |
+| `make -j 3 wires` | Runs every bench with doubled wire loads, three benches at a time and outside CI, and rewrites the datasheet's margin table from that run and the last sign-off run (`make wires-table` rewrites the table alone; WIRES_BASE names the sign-off values) |
 
 On a fresh machine, `.ci/run` sets everything up; afterwards `make` and `make test` work in the environment it leaves in `build/venv` (`source build/venv/bin/activate`).
 
