@@ -36,14 +36,16 @@ Nband3_p band3_b band3 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} ade
 Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static inverter, minimum size
 
 * sink diode
-* Icp is 32/61 of the leg current, not half, which centres the bandwidth between slow with doubled
+* Icp is 128/240 of the leg current, not half, which centres the bandwidth between slow with doubled
 * wire loads (lowest at the control range's top) and fast (highest).
-Ndiode_top nbias nbias diode_mid vss nmos_slvt l=40n nfin=61 asej={junction_area(61)} adej={junction_area(61)} psej={junction_perimeter(61)} pdej={junction_perimeter(61)} ; 32/61 of the leg current to the DN sink
-Ndiode_bottom diode_mid nbias vss vss nmos_slvt l=40n nfin=61 asej={junction_area(61)} adej={junction_area(61)} psej={junction_perimeter(61)} pdej={junction_perimeter(61)} ; 32/61 of the leg current to the DN sink
+Ndiode_top nbias nbias diode_mid vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink
+Ndiode_bottom diode_mid nbias diode_foot vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink
+Rdiode diode_foot vss {132k/240*rscale}
 
 * DN sink
-Ndn_top dn_source nbias dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
-Ndn_bottom dn_mid nbias vss vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; stacked for 2.7% mismatch
+Ndn_top dn_source nbias dn_mid vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; 1.8% ratio sigma with its replica
+Ndn_bottom dn_mid nbias dn_foot vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; 1.8% ratio sigma with its replica
+Rdn dn_foot vss {132k/128*rscale}
 
 * DN steering
 Ndn_on_n dn_source dn vctrl vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; carries DN at low vctrl
@@ -52,8 +54,9 @@ Ndn_off_n dn_source dnb dummy vss nmos_slvt l=20n nfin=16 asej={junction_area(16
 Ndn_off_p dn_source dn dummy vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; copy of the vctrl branch
 
 * UP source
-Nup_top up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 42 uA at most, at fast
-Nup_bottom up_source pgate up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 42 uA at most, at fast
+Rup vdd up_head {132k/256*rscale}
+Nup_top up_mid pgate up_head vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 1.8% ratio sigma with its replica
+Nup_bottom up_source pgate up_mid vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 1.8% ratio sigma with its replica
 
 * UP steering
 Nup_on_p up_source upb vctrl vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 25 mV drop at 0.55 V and slow
@@ -64,14 +67,16 @@ Nup_off_n up_source upb dummy vss nmos_slvt l=20n nfin=8 asej={junction_area(8)}
 * replica branch
 * Full-size copies of the sources and of the on switches, so the replica node
 * sees exactly the drops of the pump output.
-Nreplica_up_top replica_up_mid pgate vdd vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the UP source
-Nreplica_up_bottom replica_up pgate replica_up_mid vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the UP source
+Rreplica_up vdd replica_up_head {132k/256*rscale}
+Nreplica_up_top replica_up_mid pgate replica_up_head vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; copy of the UP source
+Nreplica_up_bottom replica_up pgate replica_up_mid vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; copy of the UP source
 Nreplica_up_p replica_up vss replica vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; on copy of the UP switch
 Nreplica_up_n replica_up vdd replica vss nmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on copy of the UP switch
 Nreplica_dn_n replica_dn vdd replica vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; on copy of the DN switch
 Nreplica_dn_p replica_dn vss replica vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on copy of the DN switch
-Nreplica_dn_top replica_dn nbias replica_dn_mid vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the DN sink
-Nreplica_dn_bottom replica_dn_mid nbias vss vss nmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; copy of the DN sink
+Nreplica_dn_top replica_dn nbias replica_dn_mid vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; copy of the DN sink
+Nreplica_dn_bottom replica_dn_mid nbias replica_dn_foot vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; copy of the DN sink
+Rreplica_dn replica_dn_foot vss {132k/128*rscale}
 
 * replica lag network
 * The replica node has a gain near 30 from pgate. Rlag and Clag cut it to
@@ -80,11 +85,18 @@ Rlag replica lag {3k*rscale}
 Clag lag vss {2p*cscale}
 
 * amplifier bias
-Nbias_sink amp_bias nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 4 uA
+* The amplifier's sinks copy the diode stack at its density, so they follow Icp over the corners.
+* A plain device on nbias takes the diode's 40 mV source drop as extra drive, which spreads its
+* current by a factor of 2.1 from slow to fast.
+Nbias_sink_top amp_bias nbias bias_sink_mid vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
+Nbias_sink_bottom bias_sink_mid nbias bias_sink_foot vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
+Rbias_sink bias_sink_foot vss {132k/13*rscale}
 Nbias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; p tail reference
 
 * amplifier, n input pair
-Ntail_n ntail nbias vss vss nmos_slvt l=40n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; about 4 uA
+Ntail_n_top ntail nbias tail_n_mid vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
+Ntail_n_bottom tail_n_mid nbias tail_n_foot vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
+Rtail_n tail_n_foot vss {132k/13*rscale}
 Ninput_n_replica first replica ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Ninput_n_vctrl nload vctrl ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Nload_diode nload nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
@@ -101,7 +113,9 @@ Nfold_vctrl first fold_vctrl vss vss nmos_slvt l=40n nfin=16 asej={junction_area
 
 * amplifier, second stage
 Nsecond pgate first vdd vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; density of the load diode
-Nsecond_sink pgate nbias vss vss nmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; about 9 uA
+Nsecond_sink_top pgate nbias second_sink_mid vss nmos_lvt l=40n nfin=30 asej={junction_area(30)} adej={junction_area(30)} psej={junction_perimeter(30)} pdej={junction_perimeter(30)} ; about 9 uA
+Nsecond_sink_bottom second_sink_mid nbias second_sink_foot vss nmos_lvt l=40n nfin=30 asej={junction_area(30)} adej={junction_area(30)} psej={junction_perimeter(30)} pdej={junction_perimeter(30)} ; about 9 uA
+Rsecond_sink second_sink_foot vss {132k/30*rscale}
 Ccomp pgate comp {600f*cscale}
 Rcomp comp first {4.5k*rscale}
 
@@ -139,5 +153,16 @@ Cw_ptail ptail vss {0.15f*wire_scale*cscale}
 Cw_fold_replica fold_replica vss {0.15f*wire_scale*cscale}
 Cw_fold_vctrl fold_vctrl vss {0.15f*wire_scale*cscale}
 Cw_comp comp vss {0.15f*wire_scale*cscale}
+Cw_diode_foot diode_foot vss {0.15f*wire_scale*cscale}
+Cw_dn_foot dn_foot vss {0.15f*wire_scale*cscale}
+Cw_up_head up_head vss {0.15f*wire_scale*cscale}
+Cw_replica_up_head replica_up_head vss {0.15f*wire_scale*cscale}
+Cw_replica_dn_foot replica_dn_foot vss {0.15f*wire_scale*cscale}
+Cw_bias_sink_mid bias_sink_mid vss {0.15f*wire_scale*cscale}
+Cw_bias_sink_foot bias_sink_foot vss {0.15f*wire_scale*cscale}
+Cw_tail_n_mid tail_n_mid vss {0.15f*wire_scale*cscale}
+Cw_tail_n_foot tail_n_foot vss {0.15f*wire_scale*cscale}
+Cw_second_sink_mid second_sink_mid vss {0.15f*wire_scale*cscale}
+Cw_second_sink_foot second_sink_foot vss {0.15f*wire_scale*cscale}
 
 .ends charge_pump
