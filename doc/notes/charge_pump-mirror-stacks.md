@@ -43,14 +43,18 @@ Every figure below is from signoff sim at commit 003d88f, schematic, unless it s
 | pump, slow | stopped: the lock deck at vctrl = 0.55 V finds no operating point for seed 67 (see below); its match runs gave a sigma of 2.57, 2.67 and 2.90 % | not printed |
 | model, typical | bandwidth 12.40 MHz, ends 11.53 to 13.03 MHz, phase margin 60.0 deg, at the ends 59.5 deg, lock time 1.93 us | 256.5 |
 | model, fast | bandwidth 15.05 MHz, ends 13.91 to 15.22 MHz, phase margin 56.1 deg, at the ends 55.9 deg | 360.9 |
+| model, slow | bandwidth 12.10 MHz, ends 8.97 to 11.51 MHz, phase margin 61.4 deg, at the ends 62.0 deg | 273.6 |
+| model, slow at -40 C | ends 5.90 to 11.21 MHz (bandwidth_ends_low_slow_cold, out of reach, was 5.70) | 308.7 |
+| model, slow, wire_scale=2 | bandwidth 10.46 MHz, ends 8.16 to 11.06 MHz, phase margin 62.8 deg, at the ends 63.0 deg | 234.1 |
+| model, fast, wire_scale=2 | bandwidth 12.31 MHz, ends 13.33 to 14.52 MHz, phase margin 56.9 deg, at the ends 55.8 deg | 443.7 |
 | loop, typical | lock error 3.06 ps, model agreement 3.25 %, power 1.78 mW | 1111.2 |
 | noise, typical | jitter 3.05 ps rms, of which the pump 0.34 ps | 548.1 |
 
-Every locked row that these runs measured is met. The former set gave 12.37 MHz, 11.6 to 12.7 MHz and 60.0 deg at typical and 15.07 MHz, 13.6 to 15.4 MHz and 56.0 deg at fast (CI run at eafeab0, model).
+Every row that these runs measured is met, apart from the slow and cold one that is already out of reach. The former set gave 12.37 MHz, 11.6 to 12.7 MHz and 60.0 deg at typical and 15.07 MHz, 13.6 to 15.4 MHz and 56.0 deg at fast (CI run at eafeab0, model). Because Icp now falls by about 1 % at vctrl = 0.55 V, the smallest bandwidth at slow with doubled wire loads is 8.16 MHz, where the CI run at eafeab0 gave 8.23 MHz.
 
 ## Mirror sigma on 8 seeds
 
-The pump bench's mirror_sigma_pct stays above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample: the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel: with only the eight mirror devices offset they give 2.98 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
+The pump bench's mirror_sigma_pct stays above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample: the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel: with only the eight mirror devices offset they give 2.97 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
 
 A UP source resistor of 1.2 kOhm in place of 132k/256 (about 45 mV at slow) gives 2.43 to 2.67 % at typical and 2.47 to 2.81 % at fast on the bench's 8 seeds and 2.0 % at typical on 64 seeds, with pgate still at 0.45 V at slow and vctrl = 0.55 V (scratch operating points, schematic, not run through the benches). It breaks the 132k/nfin rule and has not been adopted.
 
