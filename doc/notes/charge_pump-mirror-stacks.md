@@ -18,7 +18,7 @@ The diode sets Icp. At 2 x 240 fins the DN current at vctrl = 0.35 V is within 0
 | slow | 32.59 uA | 32.79 uA | 32.65 uA | 32.52 uA |
 | fast | 47.26 uA | 47.47 uA | 47.27 uA | 47.08 uA |
 
-The new set has a higher output resistance, so Icp moves less with vctrl: at typical it is 37.0 uA at 0.15 V and 38.9 uA at 0.55 V, against 36.0 and 39.3 uA before.
+The new set has a higher output resistance, so Icp moves less with vctrl. At typical it is 37.0 uA at 0.15 V and 38.9 uA at 0.55 V, against 36.0 and 39.3 uA before.
 
 ## Amplifier sinks
 
@@ -40,7 +40,7 @@ Every figure below is from signoff sim at commit 003d88f, schematic, unless it s
 |---|---|---|
 | pump, typical | static phase 7.05 ps, spur -64.7 dBc, reset pulse 31.2 ps, pump_ratio 1.045, pfd hold 0.13 mV, mirror_sigma_pct 3.17 | 151.5 |
 | pump, fast | static phase 7.20 ps, spur -63.1 dBc, reset pulse 24.5 ps, pump_ratio 1.046, pfd hold 0.09 mV, mirror_sigma_pct 3.43 | 156.7 |
-| pump, slow | stopped: the lock deck at vctrl = 0.55 V finds no operating point for seed 67 (see below); its match runs gave a sigma of 2.57, 2.67 and 2.90 % | not printed |
+| pump, slow | stopped, because the lock deck at vctrl = 0.55 V finds no operating point for seed 67 (see below). Its match runs gave a sigma of 2.57, 2.67 and 2.90 % | not printed |
 | model, typical | bandwidth 12.40 MHz, ends 11.53 to 13.03 MHz, phase margin 60.0 deg, at the ends 59.5 deg, lock time 1.93 us | 256.5 |
 | model, fast | bandwidth 15.05 MHz, ends 13.91 to 15.22 MHz, phase margin 56.1 deg, at the ends 55.9 deg | 360.9 |
 | model, slow | bandwidth 12.10 MHz, ends 8.97 to 11.51 MHz, phase margin 61.4 deg, at the ends 62.0 deg | 273.6 |
@@ -54,10 +54,10 @@ Every row that these runs measured is met, apart from the slow and cold one that
 
 ## Mirror sigma on 8 seeds
 
-The pump bench's mirror_sigma_pct stays above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample: the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel: with only the eight mirror devices offset they give 2.97 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
+The pump bench's mirror_sigma_pct stays above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample, and the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel. With only the eight mirror devices offset they give 2.97 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
 
-A UP source resistor of 1.2 kOhm in place of 132k/256 (about 45 mV at slow) gives 2.43 to 2.67 % at typical and 2.47 to 2.81 % at fast on the bench's 8 seeds and 2.0 % at typical on 64 seeds, with pgate still at 0.45 V at slow and vctrl = 0.55 V (scratch operating points, schematic, not run through the benches). It breaks the 132k/nfin rule and has not been adopted.
+A UP source resistor of 1.2 kOhm in place of 132k/256 (about 45 mV at slow) gives 2.43 to 2.67 % at typical and 2.47 to 2.81 % at fast on the bench's 8 seeds and 2.0 % at typical on 64 seeds at 0.35 and 0.55 V (at 0.15 V one seed lost its operating point in that scratch deck), with pgate still at 0.45 V at slow and vctrl = 0.55 V (scratch operating points, schematic, not run through the benches). It breaks the 132k/nfin rule and has not been adopted.
 
 ## Slow lock deck operating point
 
-At slow the lock deck at vctrl = 0.55 V stops for seed 67, in the combined run and in the run of its own: ngspice reports "trouble with node xbias.core_drive" after gmin and source stepping fail. The deck without mismatch converges, and so does seed 67 once a nodeset of 0.48 V on pgate and 0.54 V on the amplifier's first stage is added. The operating point it then finds is an ordinary one (pgate 0.48 V, replica 5 mV below vctrl). With that nodeset in every deck, the pump bench run outside signoff at slow (scratch copy of the bench, schematic) gives a static phase of 8.82 ps, a spur of -57.0 dBc, a reset pulse of 42.5 ps, a pump_ratio of 1.065, a pfd hold of 0.29 mV and a mirror sigma of 2.89 %, in 199.1 CPU-seconds. The nodeset belongs in the bench, beside the bias nodeset it already carries.
+At slow the lock deck at vctrl = 0.55 V stops for seed 67, in the combined run and in the run of its own: ngspice reports "trouble with node xbias.core_drive" after gmin and source stepping fail. The deck without mismatch converges, and so does seed 67 once a nodeset of 0.48 V on pgate and 0.54 V on the amplifier's first stage is added. The operating point it then finds is an ordinary one (pgate 0.48 V, replica 5 mV below vctrl). With that nodeset in every deck, the pump bench with that one line added, run outside signoff at slow (schematic), gives a static phase of 8.82 ps, a spur of -57.0 dBc, a reset pulse of 42.5 ps, a pump_ratio of 1.065, a pfd hold of 0.29 mV and a mirror sigma of 2.89 %, in 199.1 CPU-seconds. The nodeset belongs in the bench, beside the bias nodeset it already carries.
