@@ -60,4 +60,4 @@ A UP source resistor of 1.2 kOhm in place of 132k/256 (about 45 mV at slow) give
 
 ## Slow lock deck operating point
 
-At slow the lock deck at vctrl = 0.55 V stops for seed 67, in the combined run and in the run of its own: ngspice reports "trouble with node xbias.core_drive" after gmin and source stepping fail. The deck without mismatch converges, and so does seed 67 once a nodeset of 0.48 V on pgate and 0.54 V on the amplifier's first stage is added. The operating point it then finds is an ordinary one (pgate 0.48 V, replica 5 mV below vctrl). With that nodeset in every deck, the pump bench with that one line added, run outside signoff at slow (schematic), gives a static phase of 8.82 ps, a spur of -57.0 dBc, a reset pulse of 42.5 ps, a pump_ratio of 1.065, a pfd hold of 0.29 mV and a mirror sigma of 2.89 %, in 199.1 CPU-seconds. The nodeset belongs in the bench, beside the bias nodeset it already carries.
+At slow the lock deck at vctrl = 0.55 V stops for seed 67, in the combined run and in the run of its own: ngspice reports "trouble with node xbias.core_drive" after gmin and source stepping fail. The deck without mismatch converges, and so does seed 67 once a nodeset of 0.48 V on pgate and 0.54 V on the amplifier's first stage is added. The operating point it then finds is an ordinary one (pgate 0.48 V, replica 5 mV below vctrl). With that nodeset added to every deck, the pump bench run outside signoff at slow (schematic) gives a static phase of 8.82 ps, a spur of -57.0 dBc, a reset pulse of 42.5 ps, a pump_ratio of 1.065, a pfd hold of 0.29 mV and a mirror sigma of 2.89 %, in 199.1 CPU-seconds. The nodeset belongs in the bench, beside the bias nodeset it already carries.
