@@ -48,6 +48,8 @@ Every figure below is from signoff sim at commit 003d88f, schematic, unless it s
 | model, slow, wire_scale=2 | bandwidth 10.46 MHz, ends 8.16 to 11.06 MHz, phase margin 62.8 deg, at the ends 63.0 deg | 234.1 |
 | model, fast, wire_scale=2 | bandwidth 12.31 MHz, ends 13.33 to 14.52 MHz, phase margin 56.9 deg, at the ends 55.8 deg | 443.7 |
 | loop, typical | lock error 3.06 ps, model agreement 3.25 %, power 1.78 mW | 1111.2 |
+| loop, slow | lock error 1.35 ps, model agreement 4.38 %, power 1.75 mW | 984.5 |
+| loop, fast | lock error 1.25 ps, model agreement 3.86 %, power 1.93 mW | 1139.2 |
 | noise, typical | jitter 3.05 ps rms, of which the pump 0.34 ps | 548.1 |
 
 Every row that these runs measured is met, apart from the slow and cold one that is already out of reach. The former set gave 12.37 MHz, 11.6 to 12.7 MHz and 60.0 deg at typical and 15.07 MHz, 13.6 to 15.4 MHz and 56.0 deg at fast (CI run at eafeab0, model). Because Icp now falls by about 1 % at vctrl = 0.55 V, the smallest bandwidth at slow with doubled wire loads is 8.16 MHz, where the CI run at eafeab0 gave 8.23 MHz.
