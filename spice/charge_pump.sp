@@ -54,9 +54,11 @@ Ndn_off_n dn_source dnb dummy vss nmos_slvt l=20n nfin=16 asej={junction_area(16
 Ndn_off_p dn_source dn dummy vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; copy of the vctrl branch
 
 * UP source
-Rup vdd up_head {132k/256*rscale}
-Nup_top up_mid pgate up_head vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 1.8% ratio sigma with its replica
-Nup_bottom up_source pgate up_mid vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 1.8% ratio sigma with its replica
+* The UP source runs at a third of the reference density, so its resistors are set for a
+* 45 mV drop rather than by 132k/nfin, which would leave it 20 mV of degeneration.
+Rup vdd up_head {1.2k*rscale} ; 45 mV at 38 uA
+Nup_top up_mid pgate up_head vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 256 fins over Rup for the mirror's 3 % share
+Nup_bottom up_source pgate up_mid vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; 256 fins over Rup for the mirror's 3 % share
 
 * UP steering
 Nup_on_p up_source upb vctrl vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 25 mV drop at 0.55 V and slow
@@ -67,7 +69,7 @@ Nup_off_n up_source upb dummy vss nmos_slvt l=20n nfin=8 asej={junction_area(8)}
 * replica branch
 * Full-size copies of the sources and of the on switches, so the replica node
 * sees exactly the drops of the pump output.
-Rreplica_up vdd replica_up_head {132k/256*rscale}
+Rreplica_up vdd replica_up_head {1.2k*rscale} ; copy of Rup
 Nreplica_up_top replica_up_mid pgate replica_up_head vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; copy of the UP source
 Nreplica_up_bottom replica_up pgate replica_up_mid vdd pmos_lvt l=20n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} ; copy of the UP source
 Nreplica_up_p replica_up vss replica vdd pmos_slvt l=20n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; on copy of the UP switch
