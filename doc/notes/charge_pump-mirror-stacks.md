@@ -56,7 +56,7 @@ Every row that these runs measured is met, apart from the slow and cold one that
 
 ## Mirror sigma on 8 seeds
 
-The pump bench's mirror_sigma_pct stays above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample, and the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel. With only the eight mirror devices offset they give 2.97 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
+With 132k/256 on the UP source the pump bench's mirror_sigma_pct stayed above 3 % at typical (3.17) and fast (3.43). The 8 seeds are a small sample, and the standard deviation of a sigma estimated from 8 draws is about 27 % of the sigma. The same match deck with 64 seeds (seeds 1 to 64, scratch operating points, schematic) gives 2.36 to 2.50 % at typical, 2.08 to 2.50 % at slow and 2.56 to 2.62 % at fast, with a worst I_strong/I_weak of 1.09. The former set gives 6.7 to 6.9 % at typical on the same 64 seeds. On the bench's 8 seeds the DN and UP errors add rather than partly cancel. With only the eight mirror devices offset they give 2.97 % at typical, where the two groups' 1.8 % taken as independent would give 2.5 %.
 
 The UP source runs at 0.15 uA a fin, so 132k/256 drops only 20 mV across it. Its resistor and the replica's are therefore 1.2 kOhm, about 45 mV at 38 uA. With them the pump bench meets every row with mirror_sigma_pct under 3 % at the three corners (signoff sim at 003d88f with the 1.2 kOhm resistors, schematic):
 
