@@ -36,9 +36,10 @@ def main():
     folder = corner.folder
 
     # every band at vmid at each extreme, in one run with rising codes
+    # The pair runs on through each band change. A kick there can quench it and costs a longer wait.
     middle = {}
     for temp, vdd in EXTREMES:
-        steps = [oscillator.Step(band, vdd / 2) for band in BANDS]
+        steps = [oscillator.Step(band, vdd / 2, kick=False) for band in BANDS]
         middle[(temp, vdd)] = measured(corner, folder, steps, f"drift_middle_{temp:g}C_{vdd:g}V", temp, vdd)
         print(f"vmid at {label((temp, vdd))} (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in middle[(temp, vdd)]))
 

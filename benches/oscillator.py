@@ -10,6 +10,7 @@ from benches import measure, mismatch, spicerun
 START = 1.5e-9           # start-up from the kick, before the first window
 SETTLE = 0.4e-9          # after a small control step
 BAND_SETTLE = 1.0e-9     # after a band step or a large control step, while the cell's bias follows
+RUNNING_SETTLE = 0.8e-9  # after a band step that leaves the pair running, without a kick
 BIG_STEP = 0.15          # control steps above this, in volts, count as large
 DAMP = 0.3e-9            # pair held still before a restart
 WINDOW = 1.0e-9          # edges counted in each step, two or more down to 2 GHz
@@ -19,6 +20,8 @@ WEAK_FINS = 29           # beside the cells' 40 fins of reference diode, leaves 
 SWING_MIN = 0.02         # smallest differential swing, in volts, counted as oscillating
 INSTANCES = (("xbias", "bias"), ("xvco", "vco"))   # blocks that get threshold offsets in the start check
 SWEEP = (1.5e9, 12e9)    # start check, around every band's resonance at every corner
+SOURCE_STEPPING = " gminsteps=0 srcsteps=1"
+TOLERANCES = " reltol=3e-3 vntol=1e-5 abstol=1e-10"
 
 
 @dataclasses.dataclass
@@ -26,6 +29,7 @@ class Step:
     band: int
     control: float
     restart: bool = False   # stop the pair and start it again from a kick, to see it start
+    kick: bool = True       # kick the pair at a band change into this step
 
 
 @dataclasses.dataclass
@@ -63,7 +67,10 @@ def lead(steps, index):
     if step.restart:
         return DAMP + START
     before = steps[index - 1]
-    return BAND_SETTLE if step.band != before.band or abs(step.control - before.control) > BIG_STEP else SETTLE
+    large = abs(step.control - before.control) > BIG_STEP
+    if step.band != before.band and not step.kick and not large:
+        return RUNNING_SETTLE
+    return BAND_SETTLE if step.band != before.band or large else SETTLE
 
 
 def schedule(steps):
@@ -143,12 +150,13 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
                   "Ndamp_p outp damp_b outn vddb pmos_slvt l=20n nfin=40 asej={junction_area(40)} adej={junction_area(40)} "
                   "psej={junction_perimeter(40)} pdej={junction_perimeter(40)}",
                   "Cw_damp damp 0 {0.15f*wire_scale*cscale}", "Cw_damp_b damp_b 0 {0.15f*wire_scale*cscale}"]
-    # a differential kick at the start, at each band change and after each stop starts the pair without disturbing its bias
+    # a differential kick at the start, at each band change that asks for one and after each stop starts the pair without
+    # disturbing its bias
     kicks = [0.0]
     for start, before, after in zip(starts[1:], steps[:-1], steps[1:]):
         if after.restart:
             kicks.append(start + DAMP)
-        elif before.band != after.band:
+        elif before.band != after.band and after.kick:
             kicks.append(start)
     pulses = " ".join(f"{time + 20e-12:.6g} 0 {time + 30e-12:.6g} 200u {time + 60e-12:.6g} 200u {time + 70e-12:.6g} 0"
                       for time in kicks)
@@ -159,7 +167,7 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
               ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
               ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
               "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
-              ".options method=trap klu rshunt=1e10",
+              f".options method=trap klu rshunt=1e10{TOLERANCES}{SOURCE_STEPPING}",
               ".control",
               "save clk_out outp outn",
               f"tran {STEP} {stop:.6g}",
@@ -189,19 +197,33 @@ def readings(path, steps, level):
     return found
 
 
+def _transient(text, name, folder):
+    """Run an oscillator deck, trying the slower operating-point routes when one fails."""
+    # source stepping lands on the operating point that gmin stepping finds, in about a fifth of the time
+    # a failed source stepping falls through to a short transient, whose end is not trusted as the operating point
+    try:
+        if "source stepping failed" not in spicerun.run(text, name, folder).lower():
+            return
+        print(f"note: {name}: source stepping missed the operating point; running it again with gmin stepping")
+    except spicerun.SimulationError as error:
+        print(f"note: {error}; running it again with gmin stepping")
+    text = text.replace(SOURCE_STEPPING, "")
+    try:
+        spicerun.run(text, f"{name}_gmin", folder)
+        return
+    except spicerun.SimulationError:
+        if "operating point could not be simulated" not in (folder / f"{name}_gmin.log").read_text():
+            raise
+
+    # KLU loses the operating point in a few runs where the sparse solver finds it, so such a run goes once more without it
+    print(f"note: {name}: no operating point with KLU, running it again with the sparse solver")
+    spicerun.run(text.replace("method=trap klu", "method=trap"), f"{name}_sparse", folder)
+
+
 def run(corner, folder, steps, name, temp=None, vdd=None, weak=False):
     """Simulate the steps in one run and return a Reading for each."""
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    text = deck(corner, kit, steps, temp, vdd, weak)
-    try:
-        spicerun.run(text, name, folder)
-    except spicerun.SimulationError:
-        # KLU loses the operating point in a few runs where the sparse solver finds it, so such a run goes once more without it
-        log = (folder / f"{name}.log").read_text()
-        if "operating point could not be simulated" not in log:
-            raise
-        print(f"note: {name}: no operating point with KLU, running it again with the sparse solver")
-        spicerun.run(text.replace("method=trap klu", "method=trap"), f"{name}_sparse", folder)
+    _transient(deck(corner, kit, steps, temp, vdd, weak), name, folder)
     level = (corner.vdd if vdd is None else vdd) / 2
     return readings(folder / "scan.txt", steps, level)
 

@@ -1,6 +1,7 @@
 """Readings of the oscillator runs from their recorded outputs."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,10 @@ from benches import oscillator, spicerun
 from benches.measure import MeasureError
 
 STEPS = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15)]
+
+
+def corner(folder):
+    return spicerun.Corner("typical", "tt", 0.7, 25, 1, 1, 1, folder / "header.spice", folder / "cells.spice", folder)
 
 
 def write_run(path, steps, frequencies, swings, level=0.35):
@@ -46,11 +51,44 @@ def test_a_decaying_window_is_not_alive_in_either_position(tmp_path):
 
 
 def test_schedule_waits_longer_after_a_band_step_and_a_restart():
-    steps = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15), oscillator.Step(5, 0.35, restart=True)]
+    steps = [oscillator.Step(3, 0.15), oscillator.Step(3, 0.25), oscillator.Step(4, 0.15), oscillator.Step(5, 0.35, restart=True),
+             oscillator.Step(6, 0.35, kick=False), oscillator.Step(7, 0.55, kick=False)]
     starts, windows, stop = oscillator.schedule(steps)
     leads = [begin - start for start, (begin, _) in zip(starts, windows)]
-    assert leads == pytest.approx([oscillator.START, oscillator.SETTLE, oscillator.BAND_SETTLE, oscillator.DAMP + oscillator.START])
+    assert leads == pytest.approx([oscillator.START, oscillator.SETTLE, oscillator.BAND_SETTLE, oscillator.DAMP + oscillator.START,
+                                   oscillator.RUNNING_SETTLE, oscillator.BAND_SETTLE])
     assert stop == pytest.approx(windows[-1][1])
+
+
+def test_a_failed_operating_point_goes_again_with_gmin_stepping(tmp_path, monkeypatch):
+    deck = oscillator.deck(corner(tmp_path), tmp_path / "kit.sp", STEPS)
+    assert oscillator.SOURCE_STEPPING in deck
+    for failure in ("raise", "Warning: source stepping failed"):
+        texts = []
+
+        def simulate(text, name, folder):
+            texts.append((name, text))
+            if len(texts) == 1 and failure == "raise":
+                raise oscillator.spicerun.SimulationError(f"{name}: ngspice failed")
+            return failure if len(texts) == 1 else "Note: Dynamic gmin stepping completed"
+
+        monkeypatch.setattr(oscillator.spicerun, "run", simulate)
+        oscillator._transient(deck, "scan", tmp_path)
+        assert [name for name, _ in texts] == ["scan", "scan_gmin"]
+        assert oscillator.SOURCE_STEPPING not in texts[1][1] and "klu" in texts[1][1]
+
+
+def test_a_clean_operating_point_runs_once(tmp_path, monkeypatch):
+    names = []
+    monkeypatch.setattr(oscillator.spicerun, "run", lambda text, name, folder: names.append(name) or "Note: Source stepping completed")
+    oscillator._transient(oscillator.deck(corner(tmp_path), tmp_path / "kit.sp", STEPS), "scan", tmp_path)
+    assert names == ["scan"]
+
+
+def test_a_band_change_kicks_the_pair_only_when_asked():
+    steps = [oscillator.Step(3, 0.35), oscillator.Step(4, 0.35), oscillator.Step(5, 0.35, kick=False)]
+    kicks = [line for line in oscillator.deck(corner(Path("/tmp")), Path("kit.sp"), steps).splitlines() if line.startswith("ikick")]
+    assert kicks[0].count("200u") == 2 * 2
 
 
 def test_readings_refuse_a_short_or_garbled_file(tmp_path):
@@ -73,8 +111,7 @@ def tank_file(path, conductance, capacitance=20e-15, inductance=60e-9):
 
 
 def test_start_deck_sets_each_band_code_before_its_sweep(tmp_path):
-    corner = spicerun.Corner("typical", "tt", 0.7, 25, 1, 1, 1, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = oscillator.start_deck(corner, tmp_path / "kit.sp", [5, 10], 0.35, ["alter @n.xvco.xp.n1[delvtrand] = 0.001"])
+    text = oscillator.start_deck(corner(tmp_path), tmp_path / "kit.sp", [5, 10], 0.35, ["alter @n.xvco.xp.n1[delvtrand] = 0.001"])
     control = text.split(".control")[1]
     assert control.index("delvtrand") < control.index("alter vband0")
     for band in (5, 10):
@@ -83,7 +120,7 @@ def test_start_deck_sets_each_band_code_before_its_sweep(tmp_path):
         # the kit inverters turn a low source into a set bit
         assert levels == [0.0 if (band >> bit) & 1 else 0.7 for bit in range(4)]
     assert "Nweak" in text
-    assert "Nweak" not in oscillator.start_deck(corner, tmp_path / "kit.sp", [5], 0.35, weak=False)
+    assert "Nweak" not in oscillator.start_deck(corner(tmp_path), tmp_path / "kit.sp", [5], 0.35, weak=False)
 
 
 def test_start_readings_give_each_band_its_conductance(tmp_path):
