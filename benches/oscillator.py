@@ -288,8 +288,7 @@ def start_deck(corner, kit, bands, control, alters=(), weak=True):
               "* guide the operating point of the bias loops, which KLU otherwise loses in some runs",
               ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
               ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
-              # gmin falls a thousandfold a step on the way to the operating point, which saves a sixth of the iterations
-              ".options klu rshunt=1e10 gminfactor=1000",
+              ".options klu rshunt=1e10",
               ".control", *alters]
     for band in bands:
         lines += [f"alter vband{bit} dc = {0.0 if (band >> bit) & 1 else vdd}" for bit in range(4)]
