@@ -21,7 +21,6 @@ SWING_MIN = 0.02         # smallest differential swing, in volts, counted as osc
 INSTANCES = (("xbias", "bias"), ("xvco", "vco"))   # blocks that get threshold offsets in the start check
 SWEEP = (1.5e9, 12e9)    # start check, around every band's resonance at every corner
 SOURCE_STEPPING = " gminsteps=0 srcsteps=1"                # operating point, with gmin stepping behind it
-TOLERANCES = " reltol=3e-3 vntol=1e-5 abstol=1e-10"        # move the readings by under 0.02 %, 6 % fewer iterations
 
 
 @dataclasses.dataclass
@@ -167,7 +166,7 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
               ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
               ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
               "* rshunt gives every node a 10 Gohm path to ground, so the operating point converges at every corner",
-              f".options method=trap klu rshunt=1e10{TOLERANCES}{SOURCE_STEPPING}",
+              f".options method=trap klu rshunt=1e10{SOURCE_STEPPING}",
               ".control",
               "save clk_out outp outn",
               f"tran {STEP} {stop:.6g}",
