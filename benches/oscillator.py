@@ -198,7 +198,7 @@ def readings(path, steps, level):
 
 def _transient(text, name, folder):
     """Run an oscillator deck, trying the slower operating-point routes when one fails."""
-    # source stepping lands on the operating point that gmin stepping finds, in about a fifth of the time
+    # source stepping lands on the operating point that gmin stepping finds, in about a third of the iterations
     # a failed source stepping falls through to a short transient, whose end is not trusted as the operating point
     try:
         if "source stepping failed" not in spicerun.run(text, name, folder).lower():
