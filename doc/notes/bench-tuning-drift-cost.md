@@ -19,9 +19,11 @@ The changes below were dropped because they moved a printed frequency by more th
 | Start-up after a restart 0.8 ns instead of 1.5 ns, with the same windows | +0.19 % | weak-bias run, band 12 |
 | Running band step read after 0.6 ns | +0.19 % | drift vmid, band 9 at 125 C and 0.735 V |
 
+The table's figures come from `signoff sim` runs of the two benches at typical with these changes uncommitted on 6e5317f, set against the run at 6e5317f (transistor-level schematic).
+
 The stop before a restart disturbs the bias, and the frequency then falls by about 0.2 % over the next nanosecond. At 125 C and 0.735 V a running band step first overshoots and then falls by 0.1 to 0.2 % over 1.5 ns while the swing relaxes. A longer time step is ruled out by the trapezoidal rule, which lowers the frequency by (2 pi f h)^2 / 12, 0.13 % at 5 GHz with 4 ps, so a 5 ps step adds 0.08 %.
 
-Newton tolerances of reltol 3e-3, vntol 10 uV and abstol 100 pA saved 6 % of the transient iterations and moved band 8 at typical by 0.015 % at most, but moved band 0 at slow and -40 C by +0.12 % at 0.25 V. Source stepping alone left that band's readings unchanged to the last digit.
+Newton tolerances of reltol 3e-3, vntol 10 uV and abstol 100 pA saved 6 % of the transient iterations and moved band 8 at typical by 0.015 % at most, but moved band 0 at slow and -40 C by +0.12 % at 0.25 V (its deck from the tuning bench at 0b8e26a rerun by hand each way). Source stepping alone left that band's readings unchanged to the last digit.
 
 In the start check, source stepping missed 5 of 128 operating points under mismatch, and each miss cost ngspice 25 to 90 s in its own fallbacks. A gminfactor of 1000 took more iterations than the default in 7 of the 8 seeds. Full .nodeset lines from a solved operating point made one seed's deck take 17.5 s instead of 10 s.
 
