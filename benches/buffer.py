@@ -1,5 +1,6 @@
 """Output duty cycle before and after trim, over fixed mismatch seeds."""
 
+import math
 import re
 import subprocess
 import sys
@@ -12,9 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import clock_measure, measure, mismatch, oscillator, spicerun  # noqa: E402
 
 TARGET = 4.75e9
+CONTROL_RANGE = (0.15, 0.55)
+FREQUENCY_CLOSE = 0.002         # corrections stop within this share of TARGET
+FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
+CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
-START = 1e-9                    # oscillator start-up ahead of the first code
+START = 7e-9                    # oscillator start-up ahead of the first code, until its frequency settles
 CODE_TIME = 3e-9
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
@@ -27,6 +32,11 @@ PATH_WRITE = "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(du
 SOLVER = ("klu ", "")
 SHUNT = ("rshunt=1e10", "rshunt=1e9")
 PATH_RETRIES = [("the sparse solver", (SOLVER,))]
+# With det_zero high, or with equal averages, the comparator's inputs are equal and its stages sit at their trip
+# points, where some seeds lose the operating point to NaN (ngspice then names xbias.vref, the first node). A run
+# whose operating point fails goes again with the second stage held high, as when the detector is off, while the
+# operating point is solved. No reading depends on the comparator's state at the start.
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 # The oscillator, the divider copy and the prescaler keep their nominal thresholds. The duty depends on them
 # only through the oscillator's swing, which the converter's AC-coupled pair takes differentially, and their
 # mismatch belongs to their own benches.
@@ -85,7 +95,77 @@ def operating_point(corner, folder):
         raise measure.MeasureError(f"band {band} does not tune monotonically across {TARGET / 1e9} GHz")
     control = float(np.interp(TARGET, curve, controls))
     print(f"oscillator preset: band {band}, vctrl {control:.4f} V")
-    return band, control
+    return band, control, controls, curve
+
+
+def corrected_control(control, frequency, controls, curve, previous=None):
+    """vctrl that moves a run at control and frequency to TARGET, with the slope of the scan around control.
+
+    Outside the scanned controls the slope of the nearest end segment serves. previous, the (vctrl,
+    frequency) of the same seed's run before, gives the slope between the two runs instead.
+    """
+    controls = np.asarray(controls, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if controls.ndim != 1 or curve.shape != controls.shape or controls.size < 2:
+        raise measure.MeasureError(f"the scan needs two or more points of vctrl and frequency, "
+                                   f"got {controls.shape} and {curve.shape}")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(curve))
+            and math.isfinite(control) and math.isfinite(frequency)):
+        raise measure.MeasureError("the scan or the run holds a value that is not a finite number")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(curve) <= 0):
+        raise measure.MeasureError("the scan must rise strictly in vctrl and in frequency")
+    if frequency <= 0 or not CONTROL_RANGE[0] <= control <= CONTROL_RANGE[1]:
+        raise measure.MeasureError(f"no run at {frequency:.4g} Hz and vctrl {control:.4g} V")
+
+    # take the slope between the seed's runs, or else of the segment around control
+    if previous is not None:
+        if not (len(previous) == 2 and all(math.isfinite(value) for value in previous) and previous[0] != control):
+            raise measure.MeasureError(f"no slope from the run before at {previous!r}")
+        slope = (frequency - previous[1]) / (control - previous[0])
+        if not slope > 0:
+            raise measure.MeasureError(f"the frequency does not rise with vctrl between {previous[0]:.4f} "
+                                       f"and {control:.4f} V")
+    else:
+        segment = min(max(int(np.searchsorted(controls, control)) - 1, 0), controls.size - 2)
+        slope = (curve[segment + 1] - curve[segment]) / (controls[segment + 1] - controls[segment])
+    moved = control + (TARGET - frequency) / slope
+    if not CONTROL_RANGE[0] <= moved <= CONTROL_RANGE[1]:
+        raise measure.MeasureError(f"vctrl {moved:.4f} V for {TARGET / 1e9} GHz lies outside "
+                                   f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
+    return float(moved)
+
+
+def next_control(control, frequency, controls, curve, step, previous=None):
+    """vctrl for the next run after a run at control and frequency, or None once the run is close to TARGET.
+
+    step counts the corrections made so far, and previous is the (vctrl, frequency) of the run before, if
+    any. After the last correction a run outside FREQUENCY_LIMIT raises.
+    """
+    error = frequency / TARGET - 1
+    if abs(error) <= FREQUENCY_CLOSE:
+        return None
+    if step < CORRECTIONS:
+        return corrected_control(control, frequency, controls, curve, previous)
+    if not abs(error) <= FREQUENCY_LIMIT:
+        raise measure.MeasureError(f"the output path runs {100 * error:+.2f} % from {TARGET / 1e9} GHz "
+                                   f"after {CORRECTIONS} corrections")
+    return None
+
+
+def tune_path(corner, folder, kit, band, control, controls, curve, alters, name):
+    """vctrl at which one seed's output path runs at TARGET, from short runs at the neutral code.
+
+    The bias block's offsets move the oscillator's current, and the path loads the oscillator otherwise
+    than the oscillator bench does, so each seed's preset is corrected as the loop would.
+    """
+    previous = None
+    for step in range(CORRECTIONS + 1):
+        _, frequency = sweep(corner, folder, kit, band, control, [NEUTRAL], alters, f"{name}_{step}")
+        print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, {100 * (frequency / TARGET - 1):+.2f} %")
+        moved = next_control(control, frequency, controls, curve, step, previous)
+        if moved is None:
+            return control
+        previous, control = (control, frequency), moved
 
 
 def pwl(points):
@@ -140,9 +220,22 @@ def static_codes():
             "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
 
 
-def with_retries(attempt, name, folder, alternatives):
-    """Call attempt(replacements); when the time step collapses, call it again with each alternative in turn."""
-    for index, (_, replacements) in enumerate([("", ())] + alternatives):
+def comparator_hold(vdd):
+    """Replacements that hold the detector's second stage high while the operating point is solved."""
+    return ((".options method=trap", f"* second stage held high for the operating point\n"
+                                     f".ic v(xdetector.second_stage)={vdd:.6g}\n.options method=trap"),)
+
+
+def with_retries(attempt, name, folder, alternatives, rescue=()):
+    """Call attempt(replacements); when the time step collapses, call it again with each alternative in turn.
+
+    When the operating point fails, the same alternative runs once more with rescue added, and rescue stays
+    in every later attempt.
+    """
+    steps = [("", ())] + alternatives
+    index, rescued = 0, False
+    while True:
+        replacements = tuple(steps[index][1]) + (tuple(rescue) if rescued else ())
         begin = spicerun.cpu_seconds()
         try:
             result = attempt(replacements)
@@ -151,19 +244,30 @@ def with_retries(attempt, name, folder, alternatives):
         except spicerun.SimulationError:
             print(f"{name}: failed after {spicerun.cpu_seconds() - begin:.1f} cpu seconds")
             log = Path(folder) / f"{name}.log"
-            if index == len(alternatives) or not log.is_file() or "too small" not in log.read_text():
+            text = log.read_text() if log.is_file() else ""
+            if rescue and not rescued and OPERATING_POINT_FAILED in text:
+                rescued = True
+                print(f"{name}: no operating point, run again with the comparator held for it")
+                continue
+            if index == len(alternatives) or "too small" not in text:
                 raise
-            print(f"{name}: the time step collapsed, run again with {alternatives[index][0]}")
+            index += 1
+            print(f"{name}: the time step collapsed, run again with {steps[index][0]}")
 
 
-def retry(deck, name, folder, alternatives):
+def replaced(deck, replacements, name):
+    """The deck with each (old, new) pair of replacements made; each old text must occur exactly once."""
+    for old, new in replacements:
+        if deck.count(old) != 1:
+            raise measure.MeasureError(f"{name}: the deck holds {old!r} {deck.count(old)} times, not once")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def retry(deck, name, folder, alternatives, rescue=()):
     """Run a deck, again with each alternative set of replacements when its time step collapses."""
-    def attempt(replacements):
-        text = deck
-        for old, new in replacements:
-            text = text.replace(old, new)
-        return spicerun.run(text, name, folder)
-    return with_retries(attempt, name, folder, alternatives)
+    return with_retries(lambda replacements: spicerun.run(replaced(deck, replacements, name), name, folder),
+                        name, folder, alternatives, rescue)
 
 
 def detector_deck(corner, kit, alters, hold):
@@ -210,7 +314,7 @@ def detector_threshold(corner, folder, kit, alters, name, hold=False):
     With hold, the detector's supply current with det_en high and low follows, in uA and nA, and then the
     ratio of each settled average to the clock level that it averages.
     """
-    retry(detector_deck(corner, kit, alters, hold), name, folder, DETECTOR_RETRIES)
+    retry(detector_deck(corner, kit, alters, hold), name, folder, DETECTOR_RETRIES, comparator_hold(corner.vdd))
     table = measure.read_table(folder / "detector.txt", ["duty_hi", "current", "clk_average", "clkb_average"])
     points, windows = detector_ramp(hold)
     times = [time for time, _ in points]
@@ -302,13 +406,19 @@ def read_codes(folder, vdd, codes, ends, name):
     period = float(np.median(np.diff(converter_rises[converter_rises > START])))
     found = {}
     for code, end in zip(codes, ends):
-        window = (end - EDGE - (MEASURED + 0.5) * period, end - EDGE)
+        # take each code's own period, since vctrl may have moved since the run began
+        recent = converter_rises[(converter_rises > end - CODE_TIME) & (converter_rises <= end)]
+        if recent.size < 2:
+            raise measure.MeasureError(f"{name}: no clock in the last {CODE_TIME * 1e9:.0f} ns before code {code} ends")
+        own = float(np.median(np.diff(recent)))
+        window = (end - EDGE - (MEASURED + 0.5) * own, end - EDGE)
         inside = converter_rises[(converter_rises >= window[0]) & (converter_rises <= window[1])]
         if inside.size < MEASURED:
             raise measure.MeasureError(f"{name}: {inside.size} clock periods at code {code}, not {MEASURED}")
         averages = {node: clock_measure.period_mean(time, table[net], inside[0], inside[-1])
                     for node, net in (("clk_average", "converter_out"), ("clkb_average", "converter_outb"))}
-        found[code] = {"out": clock_measure.window_duty(out_rises, out_falls, *window),
+        found[code] = {"frequency": (inside.size - 1) / (inside[-1] - inside[0]),
+                       "out": clock_measure.window_duty(out_rises, out_falls, *window),
                        "seen": clock_measure.seen_duty(time, table["converter_out"], table["converter_outb"], vdd,
                                                        converter_rises, *window),
                        "converter": clock_measure.window_duty(converter_rises, converter_falls, *window),
@@ -321,7 +431,8 @@ def sweep(corner, folder, kit, band, control, codes, alters, name):
     """Readings of each code of one run, in the order given, and the frequency."""
     ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
     deck = full_deck(corner, kit, band, control, codes, [0.0] + ends[:-1])
-    retry("\n".join([deck, *path_control(alters, ends[-1]), ".end", ""]), name, folder, PATH_RETRIES)
+    retry("\n".join([deck, *path_control(alters, ends[-1]), ".end", ""]), name, folder, PATH_RETRIES,
+          comparator_hold(corner.vdd))
     return read_codes(folder, corner.vdd, codes, ends, name)
 
 
@@ -416,12 +527,16 @@ class Session:
         (self.folder / f"{self.name}.log").write_text("".join(self.output))
 
 
-def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference, replacements=()):
-    """One seed's run from the neutral code, each further code chosen by next_code from the readings so far."""
+def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
+                   replacements=()):
+    """One seed's run from the neutral code, each further code chosen by next_code from the readings so far.
+
+    Returns the readings, vctrl, and the vctrl and frequency of the neutral code. When the neutral code runs
+    off TARGET, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
+    A step of vctrl within the run would move the duty for tens of ns while the varactor gates settle.
+    """
     vdd = corner.vdd
-    deck = full_deck(corner, kit, band, control, [NEUTRAL], [0.0]) + ".end\n"
-    for old, new in replacements:
-        deck = deck.replace(old, new)
+    deck = replaced(full_deck(corner, kit, band, control, [NEUTRAL], [0.0]) + ".end\n", replacements, name)
     session = Session(deck, name, folder)
     try:
         session.send([*alters, PATH_SAVE])
@@ -431,10 +546,21 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, 
             session.run_to(ends[-1])
             session.send([PATH_WRITE])
             readings, _ = read_codes(folder, vdd, codes[-1:], ends[-1:], name)
+
+            # check the frequency on the neutral code
+            if not found:
+                frequency = readings[NEUTRAL]["frequency"]
+                measured = (control, frequency)
+                moved = next_control(control, frequency, *scan, step, previous)
+                print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, "
+                      f"{100 * (frequency / TARGET - 1):+.2f} %" + ("" if moved is None else f", run again at {moved:.4f} V"))
+                if moved is not None:
+                    return None, moved, measured
             found |= readings
+
             code = next_code({trial: values["seen"] for trial, values in found.items()}, threshold, reference)
             if code is None:
-                return found
+                return found, control, measured
             if len(codes) == len(CODES):
                 raise measure.MeasureError(f"{name}: the search is still open after every code")
             codes.append(code)
@@ -443,11 +569,20 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, 
         session.close()
 
 
-def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference):
-    """adaptive_sweep, run again with each of PATH_RETRIES when its time step collapses."""
-    return with_retries(lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold,
-                                                            reference, replacements),
-                        name, folder, PATH_RETRIES)
+def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference, scan):
+    """adaptive_sweep from control, again from each corrected vctrl; each run goes again with each of
+    PATH_RETRIES when its time step collapses."""
+    previous = None
+    for step in range(CORRECTIONS + 1):
+        run = name if step == 0 else f"{name}_retuned{step}"
+        found, moved, measured = with_retries(
+            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, threshold, reference,
+                                                scan, step, previous, replacements),
+            run, folder, PATH_RETRIES, comparator_hold(corner.vdd))
+        if found is not None:
+            return found, moved
+        previous, control = measured, moved
+    raise measure.MeasureError(f"{name}: no readings after {CORRECTIONS} corrections of vctrl")
 
 
 def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):
@@ -457,7 +592,8 @@ def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, 
     stop = starts[-1] + CONFIRM_SECOND * corner.rscale * corner.cscale if len(codes) > 1 else CONFIRM_FIRST
     initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
     deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial)
-    retry("\n".join([deck, *path_control(alters, stop), ".end", ""]), "confirm", folder, PATH_RETRIES)
+    retry("\n".join([deck, *path_control(alters, stop), ".end", ""]), "confirm", folder, PATH_RETRIES,
+          comparator_hold(corner.vdd))
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
     errors = 0
     for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):
@@ -474,7 +610,7 @@ def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    band, control = operating_point(corner, folder)
+    band, preset, *scan = operating_point(corner, folder)
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
     count = len(mismatch.transistors(circuits, INSTANCES))
@@ -497,9 +633,11 @@ def main():
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
     # the first seed through every code, the others code by code towards their crossings
-    results = {}
+    results, controls = {}, {}
     first = mismatch.SEEDS[0]
-    found, frequency = sweep(corner, folder, kit, band, control, list(CODES), alters_for(circuits, first), f"sweep_seed{first}")
+    controls[first] = tune_path(corner, folder, kit, band, preset, *scan, alters_for(circuits, first), f"tune_seed{first}")
+    found, frequency = sweep(corner, folder, kit, band, controls[first], list(CODES), alters_for(circuits, first),
+                             f"sweep_seed{first}")
     print(f"oscillator at {frequency / 1e9:.4f} GHz")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
@@ -508,11 +646,21 @@ def main():
     reference = {code: values["seen"] for code, values in found.items()}
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     for seed in mismatch.SEEDS[1:]:
-        found = adaptive(corner, folder, kit, band, control, alters_for(circuits, seed), f"sweep_seed{seed}",
-                         thresholds[seed], reference)
+        found, controls[seed] = adaptive(corner, folder, kit, band, preset, alters_for(circuits, seed), f"sweep_seed{seed}",
+                                         thresholds[seed], reference, scan)
         print(f"seed {seed}: detector sees " + ", ".join(f"{values['seen']:.3f} % at {code}" for code, values in found.items()))
         results[seed] = found
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+
+    # check that every reading ran at the target frequency
+    deviations = {(seed, code): 100 * (values["frequency"] / TARGET - 1)
+                  for seed, found in results.items() for code, values in found.items()}
+    worst = max(deviations, key=lambda key: abs(deviations[key]))
+    print(f"output path frequency from {min(deviations.values()):+.3f} to {max(deviations.values()):+.3f} % of the target, "
+          f"vctrl from {min(controls.values()):.4f} to {max(controls.values()):.4f} V")
+    if abs(deviations[worst]) > 100 * FREQUENCY_LIMIT:
+        raise measure.MeasureError(f"seed {worst[0]} code {worst[1]}: the output path runs "
+                                   f"{deviations[worst]:+.2f} % from {TARGET / 1e9} GHz")
 
     # the logic's code for each seed, the detector read after the hold
     trimmed, untrimmed, differences = {}, {}, {}
@@ -533,7 +681,7 @@ def main():
     chosen = max((seed for seed in results if search(results[seed], thresholds[seed])[0] + 1 in results[seed]), key=margin)
     code, _, _ = search(results[chosen], thresholds[chosen])
     print(f"confirming seed {chosen}, whose readings lie at least {margin(chosen):.3f} % from its threshold")
-    errors = confirm(corner, folder, kit, band, control, code, results[chosen], thresholds[chosen], ratios,
+    errors = confirm(corner, folder, kit, band, controls[chosen], code, results[chosen], thresholds[chosen], ratios,
                      alters_for(circuits, chosen))
 
     steps_pct = np.diff([results[first][code]["out"] for code in CODES])
@@ -552,6 +700,7 @@ def main():
     print(f"trim_step_max_pct = {steps_pct.max():.4f}")
     print(f"confirm_errors = {errors}")
     print(f"vco_frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"path_frequency_error_pct = {deviations[worst]:.4f}")
     print(f"output_path_power_uw = {1e6 * results[first][NEUTRAL]['power']:.1f}")
 
 

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from benches import buffer, clock_measure
@@ -88,3 +89,196 @@ def test_retries_raise_when_every_alternative_collapses(tmp_path):
     with pytest.raises(buffer.spicerun.SimulationError):
         buffer.with_retries(attempt, "run", tmp_path, [("sparse", (("klu", "sparse"),))])
     assert len(calls) == 2
+
+
+NO_OPERATING_POINT = ("Error: Transient op failed, timestep too small\n"
+                      "Error: The operating point could not be simulated successfully.")
+SPARSE = (("klu", "sparse"),)
+RESCUE = (("free", "held"),)
+
+
+def test_an_operating_point_failure_runs_the_same_step_with_the_rescue(tmp_path):
+    print("no operating point on the first try")
+    attempt, calls = collapsing(tmp_path, 1, NO_OPERATING_POINT)
+    buffer.with_retries(attempt, "run", tmp_path, [("sparse", SPARSE)], RESCUE)
+    assert calls == [(), RESCUE]
+
+
+def test_the_rescue_stays_in_the_later_steps(tmp_path):
+    print("no operating point twice, then a run")
+    attempt, calls = collapsing(tmp_path, 2, NO_OPERATING_POINT)
+    buffer.with_retries(attempt, "run", tmp_path, [("sparse", SPARSE)], RESCUE)
+    assert calls == [(), RESCUE, SPARSE + RESCUE]
+
+
+def test_without_a_rescue_an_operating_point_failure_takes_the_next_step(tmp_path):
+    attempt, calls = collapsing(tmp_path, 1, NO_OPERATING_POINT)
+    buffer.with_retries(attempt, "run", tmp_path, [("sparse", SPARSE)])
+    assert calls == [(), SPARSE]
+
+
+def test_a_collapse_does_not_bring_in_the_rescue(tmp_path):
+    attempt, calls = collapsing(tmp_path, 1, "timestep too small")
+    buffer.with_retries(attempt, "run", tmp_path, [("sparse", SPARSE)], RESCUE)
+    assert calls == [(), SPARSE]
+
+
+def test_every_failure_with_the_rescue_still_raises(tmp_path):
+    attempt, calls = collapsing(tmp_path, 9, NO_OPERATING_POINT)
+    with pytest.raises(buffer.spicerun.SimulationError):
+        buffer.with_retries(attempt, "run", tmp_path, [("sparse", SPARSE)], RESCUE)
+    assert calls == [(), RESCUE, SPARSE + RESCUE]
+
+
+def bench_corner(tmp_path):
+    return buffer.spicerun.Corner("slow", "ss", 0.665, -40, 1.15, 1.15, 1.0, tmp_path / "header.spice",
+                                  tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["detector", "path"])
+def test_the_rescue_and_the_solver_find_their_place_in_each_deck(tmp_path, kind):
+    corner = bench_corner(tmp_path)
+    if kind == "detector":
+        deck = buffer.detector_deck(corner, tmp_path / "kit.sp", [], False)
+    else:
+        deck = buffer.full_deck(corner, tmp_path / "kit.sp", 7, 0.33, [8], [0.0])
+    text = buffer.replaced(deck, (buffer.SOLVER,) + buffer.comparator_hold(corner.vdd), kind)
+    print(f"{kind} deck ends: {text.splitlines()[-4:]}")
+    assert text.count(".ic v(xdetector.second_stage)=0.665\n.options method=trap rshunt=") == 1
+    assert "klu" not in text
+
+
+def test_a_replacement_that_finds_nothing_fails():
+    with pytest.raises(MeasureError):
+        buffer.replaced(".options method=trap klu\n", (("gear", "trap"),), "deck")
+
+
+def test_each_code_is_read_at_its_own_frequency(tmp_path):
+    print("clock at 6 GHz to 7 ns, then 4.75 GHz after a vctrl step")
+    time = np.arange(0, 10e-9, 1e-12)
+    phase = np.cumsum(np.where(time < 7e-9, 6e9, 4.75e9)) * 1e-12
+    clock = 0.7 * (0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase)))
+    columns = [clock, 0.7 - clock, clock, np.zeros_like(time), np.full_like(time, -1e-4)]
+    np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
+    found, _ = buffer.read_codes(tmp_path, 0.7, [8, 9], [7e-9, 10e-9], "path")
+    assert found[8]["frequency"] == pytest.approx(6e9, rel=1e-3)
+    assert found[9]["frequency"] == pytest.approx(4.75e9, rel=1e-3)
+    assert found[9]["out"] == pytest.approx(50, abs=0.1)
+
+
+CONTROLS = [0.25, 0.35, 0.45]
+SCAN = [4.5e9, 4.75e9, 5.0e9]       # 2.5 GHz/V, TARGET at 0.35 V
+
+
+def test_the_correction_takes_the_scan_slope():
+    print("path 70 MHz fast at 0.35 V on a 2.5 GHz/V scan")
+    assert buffer.corrected_control(0.35, 4.82e9, CONTROLS, SCAN) == pytest.approx(0.322, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, lower", [(4.82e9, True), (4.70e9, False)])
+def test_the_correction_moves_vctrl_against_the_error(frequency, lower):
+    print(f"path at {frequency / 1e9} GHz")
+    moved = buffer.corrected_control(0.35, frequency, CONTROLS, SCAN)
+    assert (moved < 0.35) == lower and moved != 0.35
+
+
+def test_a_second_correction_takes_the_slope_between_the_runs():
+    print("runs at 0.30 V, 4.60 GHz and 0.35 V, 4.70 GHz")
+    assert buffer.corrected_control(0.35, 4.70e9, CONTROLS, SCAN, (0.30, 4.60e9)) == pytest.approx(0.375, abs=1e-9)
+    assert buffer.corrected_control(0.30, 4.60e9, CONTROLS, SCAN, (0.35, 4.70e9)) == pytest.approx(0.375, abs=1e-9)
+
+
+@pytest.mark.parametrize("previous", [(0.30, 4.80e9), (0.35, 4.60e9), (math.nan, 4.6e9), (0.30,)])
+def test_a_run_before_that_gives_no_rising_slope_fails(previous):
+    print(f"run before at {previous}")
+    with pytest.raises(MeasureError):
+        buffer.corrected_control(0.35, 4.70e9, CONTROLS, SCAN, previous)
+
+
+def test_the_correction_takes_the_segment_around_vctrl():
+    print("scan with 2 and 3 GHz/V segments, run at 0.40 V")
+    moved = buffer.corrected_control(0.40, 4.90e9, CONTROLS, [4.55e9, 4.75e9, 5.05e9])
+    assert moved == pytest.approx(0.40 - 0.15e9 / 3e9, abs=1e-9)
+
+
+def runs_of(path, monkeypatch):
+    """tune_path on a path whose frequency is path(vctrl), and the controls that it ran."""
+    ran = []
+
+    def sweep(corner, folder, kit, band, control, codes, alters, name):
+        assert codes == [buffer.NEUTRAL] and alters == ["seed lines"]
+        ran.append(control)
+        return {}, path(control)
+    monkeypatch.setattr(buffer, "sweep", sweep)
+    return buffer.tune_path(None, None, None, 15, 0.35, CONTROLS, SCAN, ["seed lines"], "tune"), ran
+
+
+def test_a_path_with_a_flatter_slope_reaches_the_target(monkeypatch):
+    print("path 70 MHz fast with 0.7 times the scan's slope")
+    def path(control):
+        return 4.82e9 + 0.7 * 2.5e9 * (control - 0.35)
+    control, ran = runs_of(path, monkeypatch)
+    errors = [abs(path(value) / buffer.TARGET - 1) for value in ran]
+    assert len(ran) == 3 and control == ran[-1]
+    assert errors[0] > errors[1] > buffer.FREQUENCY_CLOSE and errors[2] < 1e-9
+
+
+def test_a_path_on_target_runs_once(monkeypatch):
+    control, ran = runs_of(lambda control: 4.752e9, monkeypatch)
+    assert ran == [0.35] and control == 0.35
+
+
+def test_a_path_that_hardly_tunes_fails(monkeypatch):
+    print("path 70 MHz fast with a tenth of the scan's slope")
+    with pytest.raises(MeasureError):
+        runs_of(lambda control: 4.82e9 + 0.25e9 * (control - 0.35), monkeypatch)
+
+
+def test_a_seed_off_the_target_starts_again_at_the_corrected_vctrl(monkeypatch):
+    print("seed 3 % slow at the preset, with 0.8 times the scan's slope")
+    started = []
+
+    def sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
+              replacements):
+        started.append((name, control, previous))
+        frequency = 4.6075e9 + 0.8 * 2.5e9 * (control - 0.35)
+        moved = buffer.next_control(control, frequency, *scan, step, previous)
+        return (None if moved is not None else {8: "readings"}), moved or control, (control, frequency)
+    monkeypatch.setattr(buffer, "adaptive_sweep", sweep)
+    corner = buffer.spicerun.Corner("fast", "ff", 0.735, -40, 0.85, 0.85, 1.0, None, None, None)
+    found, control = buffer.adaptive(corner, None, None, 15, 0.35, [], "seed", 50.5, {}, (CONTROLS, SCAN))
+    names = [name for name, _, _ in started]
+    assert found == {8: "readings"} and names == ["seed", "seed_retuned1", "seed_retuned2"]
+    assert started[1][1] > 0.35 and control == started[-1][1]
+    first_correction = (started[1][1], pytest.approx(4.6075e9 + 0.8 * 2.5e9 * (started[1][1] - 0.35)))
+    assert started[0][2] is None and started[2][2] == first_correction
+    assert abs(4.6075e9 + 0.8 * 2.5e9 * (control - 0.35) - buffer.TARGET) < buffer.FREQUENCY_CLOSE * buffer.TARGET
+
+
+@pytest.mark.parametrize("frequency", [4.753e9, 4.747e9])
+def test_a_run_close_to_the_target_keeps_its_vctrl(frequency):
+    assert buffer.next_control(0.35, frequency, CONTROLS, SCAN, 0) is None
+
+
+def test_a_run_off_the_target_after_the_last_correction_fails():
+    print("path still 0.8 % fast after the last correction")
+    with pytest.raises(MeasureError):
+        buffer.next_control(0.35, 4.788e9, CONTROLS, SCAN, buffer.CORRECTIONS)
+    assert buffer.next_control(0.35, 4.768e9, CONTROLS, SCAN, buffer.CORRECTIONS) is None
+    assert buffer.next_control(0.35, 4.788e9, CONTROLS, SCAN, 0) == pytest.approx(0.35 - 0.038e9 / 2.5e9)
+
+
+def test_a_garbled_frequency_is_never_taken_as_close():
+    with pytest.raises(MeasureError):
+        buffer.next_control(0.35, math.nan, CONTROLS, SCAN, buffer.CORRECTIONS)
+
+
+@pytest.mark.parametrize("control, frequency, controls, curve", [
+    (0.35, math.nan, CONTROLS, SCAN), (0.35, 0.0, CONTROLS, SCAN), (math.nan, 4.8e9, CONTROLS, SCAN),
+    (0.35, 4.8e9, [], []), (0.35, 4.8e9, CONTROLS, SCAN[:2]), (0.35, 4.8e9, CONTROLS, [4.5e9, 4.5e9, 5.0e9]),
+    (0.35, 4.8e9, [0.45, 0.35, 0.25], SCAN), (0.35, 4.8e9, CONTROLS, [4.5e9, math.nan, 5.0e9]),
+    (0.35, 6.0e9, CONTROLS, SCAN), (0.6, 4.8e9, CONTROLS, SCAN)])
+def test_a_garbled_correction_input_fails(control, frequency, controls, curve):
+    print(f"vctrl {control}, {frequency} Hz, scan {controls} {curve}")
+    with pytest.raises(MeasureError):
+        buffer.corrected_control(control, frequency, controls, curve)
