@@ -32,10 +32,9 @@ PATH_WRITE = "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(du
 SOLVER = ("klu ", "")
 SHUNT = ("rshunt=1e10", "rshunt=1e9")
 PATH_RETRIES = [("the sparse solver", (SOLVER,))]
-# With det_zero high, or with equal averages, the comparator's inputs are equal and its stages sit at their trip
-# points, where some seeds lose the operating point to NaN (ngspice then names xbias.vref, the first node). A run
-# whose operating point fails goes again with the second stage held high, as when the detector is off, while the
-# operating point is solved. No reading depends on the comparator's state at the start.
+# The detector holds its comparator's second stage high while det_zero is high, and every run starts in that
+# phase. A run whose operating point still fails goes again with an .ic at that level, which gives ngspice the
+# state that the circuit holds. No reading depends on the comparator's state at the start.
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 # The oscillator, the divider copy and the prescaler keep their nominal thresholds. The duty depends on them
 # only through the oscillator's swing, which the converter's AC-coupled pair takes differentially, and their
@@ -52,6 +51,10 @@ RAMP_TIME = 45e-9
 EARLY = 6e-9
 LATE = 640e-9                   # the search's 5 decisions of 32 reference cycles
 OFF_TIME = 20e-9
+# A 50 ps step can swallow a whole edge of the comparator's output stages, whose nodes hold too little charge for
+# the truncation check to cut the step, and ngspice then finds no next point even at 1e-22 s. The largest step
+# is 10 ps, shorter than those edges, so the retries below stay a fallback.
+DETECTOR_LARGEST_STEP = 10e-12
 DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
                     ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),
                     ("1 GOhm shunts", (SHUNT,))]
@@ -59,6 +62,9 @@ DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 5
 # confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
 # The second phase scales with rscale and cscale, like the averages' time constants.
 CONFIRM_ZERO = 3e-9
+# Every path run starts in the auto-zero phase, as the logic does, so that the operating point is solved with the
+# comparator's second stage held, and releases det_zero at once.
+PATH_ZERO = 0.5e-9
 CONFIRM_FIRST = 12e-9
 CONFIRM_SECOND = 20e-9
 
@@ -221,8 +227,8 @@ def static_codes():
 
 
 def comparator_hold(vdd):
-    """Replacements that hold the detector's second stage high while the operating point is solved."""
-    return ((".options method=trap", f"* second stage held high for the operating point\n"
+    """Replacements that start the detector's second stage at the supply, the level it holds during auto-zero."""
+    return ((".options method=trap", f"* second stage at its auto-zero level for the operating point\n"
                                      f".ic v(xdetector.second_stage)={vdd:.6g}\n.options method=trap"),)
 
 
@@ -302,7 +308,7 @@ def detector_deck(corner, kit, alters, hold):
               ".options method=trap klu rshunt=1e10",
               ".control", *alters,
               "save duty_hi i(vdetector) xdetector.clk_average xdetector.clkb_average",
-              f"tran 50p {stop:.6g}",
+              f"tran 50p {stop:.6g} 0 {DETECTOR_LARGEST_STEP:.6g}",
               "wrdata detector.txt v(duty_hi) i(vdetector) v(xdetector.clk_average) v(xdetector.clkb_average)",
               f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -330,10 +336,10 @@ def detector_threshold(corner, folder, kit, alters, name, hold=False):
     return found
 
 
-def full_deck(corner, kit, band, control, codes, starts, zero=0.0, initial=None):
+def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial=None):
     """Oscillator, both converters, detector and open gate, each code of the trim from its start.
 
-    zero is the end of the auto-zero phase (none when 0), and initial sets the detector's averages. With one
+    zero is the end of the auto-zero phase, and initial sets the detector's averages. With one
     code, the trim comes from steady sources that an adaptive run can alter.
     """
     vdd = corner.vdd
@@ -363,7 +369,7 @@ def full_deck(corner, kit, band, control, codes, starts, zero=0.0, initial=None)
         source = f"dc {levels[0]:.6g}" if len(codes) == 1 else pwl(steps(levels, starts))
         lines += [f"vtrim{bit} trim{bit}_bar 0 {source}",
                   f"xtrim{bit} 0 vddb trim{bit}_bar trim{bit} INVx2_ASAP7_75t_R"]
-    zero_points = [(0, 0), (zero, 0), (zero + EDGE, vdd)] if zero else [(0, vdd)]
+    zero_points = [(0, 0), (zero, 0), (zero + EDGE, vdd)]
     lines += [f"vzero zero_bar 0 {pwl(zero_points)}",
               "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
               "* wire loads between blocks"]

@@ -68,6 +68,10 @@ Rsecond_source vdd second_source {20k*rscale} ; same drop as the mirror, so the 
 N21 second_stage load_bias load_enable vss nmos_slvt l=80n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; 5 uA load, two fins for matching
 N22 load_enable det_en vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; enable switch, rvt for low leakage
 N23 second_stage det_en vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds the stage high while off
+* With det_zero high the comparator's inputs are shorted and both stages would sit at their trip points,
+* where a millivolt of offset decides the level and the operating point can be lost. The stage is held
+* high through the zero phase instead, as while the detector is off, and the decision follows its release.
+N30 second_stage zero_b vdd vdd pmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds the stage high during auto-zero, several times the load's 5 uA
 
 * output levels
 N24 decision second_stage vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; gain stage

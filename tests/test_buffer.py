@@ -282,3 +282,21 @@ def test_a_garbled_correction_input_fails(control, frequency, controls, curve):
     print(f"vctrl {control}, {frequency} Hz, scan {controls} {curve}")
     with pytest.raises(MeasureError):
         buffer.corrected_control(control, frequency, controls, curve)
+
+
+def test_the_detector_deck_keeps_its_largest_step_and_every_fallback(tmp_path):
+    corner = bench_corner(tmp_path)
+    deck = buffer.detector_deck(corner, tmp_path / "kit.sp", [], True)
+    line, = [text for text in deck.splitlines() if text.startswith("tran ")]
+    print(f"detector run: {line}")
+    assert line.split()[3:] == ["0", "1e-11"]
+    for name, replacements in buffer.DETECTOR_RETRIES:
+        assert buffer.replaced(deck, replacements, name) != deck
+
+
+def test_every_path_run_starts_in_the_zero_phase(tmp_path):
+    corner = bench_corner(tmp_path)
+    deck = buffer.full_deck(corner, tmp_path / "kit.sp", 7, 0.33, [8], [0.0])
+    line, = [text for text in deck.splitlines() if text.startswith("vzero ")]
+    print(f"det_zero source: {line}")
+    assert line == f"vzero zero_bar 0 pwl(0 0 5e-10 0 5.2e-10 {corner.vdd:.6g})"
