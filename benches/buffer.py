@@ -41,6 +41,11 @@ OPERATING_POINT_FAILED = "operating point could not be simulated"
 # mismatch belongs to their own benches.
 INSTANCES = [("xbias", "bias"), ("xout", "cml_to_cmos"), ("xdetector", "duty_detector"), ("xgate", "clock_gate")]
 DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
+# The bias block's offsets move the oscillator by up to 8 %, so each seed's vctrl is predicted from two readings of
+# the oscillator bench's deck with the seed's bias and converter offsets, PROBE_STEP apart. That deck is a third of
+# the cost of a path run, and a path run off TARGET must be thrown away.
+OSCILLATOR_INSTANCES = INSTANCES[:2]
+PROBE_STEP = 0.05
 
 # detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
 # The operating point is solved with det_zero high, so it is the settled end of the logic's 64 ns auto-zero
@@ -172,6 +177,38 @@ def tune_path(corner, folder, kit, band, control, controls, curve, alters, name)
         if moved is None:
             return control
         previous, control = (control, frequency), moved
+
+
+def seed_oscillator(corner, folder, kit, band, control, alters, name):
+    """vctrl and frequency of the oscillator bench's deck with one seed's offsets, at control and PROBE_STEP away."""
+    other = control + PROBE_STEP if control + PROBE_STEP <= CONTROL_RANGE[1] else control - PROBE_STEP
+    controls = sorted([control, other])
+    steps = [oscillator.Step(band, value) for value in controls]
+    deck = replaced(oscillator.deck(corner, kit, steps), ((".control\n", "\n".join([".control", *alters, ""])),), name)
+    retry(deck, name, folder, PATH_RETRIES)
+    readings = oscillator.readings(Path(folder) / "scan.txt", steps, corner.vdd / 2)
+    if not all(reading.alive for reading in readings):
+        raise measure.MeasureError(f"{name}: the oscillator does not run at vctrl {controls}")
+    return controls, [reading.frequency for reading in readings]
+
+
+def predicted_control(probe, loading, controls, curve):
+    """vctrl at which a seed's path runs at TARGET, from its oscillator probe and the path's loading.
+
+    probe holds the seed's two vctrl and oscillator frequencies, and loading is the path's frequency over the
+    oscillator deck's, less one. controls and curve are the scan that corrected_control checks.
+    """
+    (low, high), frequencies = probe
+    if not math.isfinite(loading) or abs(loading) > 0.05:
+        raise measure.MeasureError(f"the path's loading of {loading!r} is no share of a few percent")
+    moved = [frequency * (1 + loading) for frequency in frequencies]
+    return corrected_control(low, moved[0], controls, curve, (high, moved[1]))
+
+
+def probe_frequency(probe, control):
+    """The oscillator frequency of a probe at control, on the line through its two readings."""
+    (low, high), (f_low, f_high) = probe
+    return f_low + (f_high - f_low) * (control - low) / (high - low)
 
 
 def pwl(points):
@@ -638,13 +675,24 @@ def main():
 
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
-    # the first seed through every code, the others code by code towards their crossings
+    # each seed's oscillator with its offsets, around the preset
+    probes = {}
+    for seed in mismatch.SEEDS:
+        probes[seed] = seed_oscillator(corner, folder, kit, band, preset, alters_for(circuits, seed, OSCILLATOR_INSTANCES),
+                                       f"oscillator_seed{seed}")
+        print(f"seed {seed}: oscillator " + ", ".join(f"{value / 1e9:.4f} GHz at {control:.4f} V"
+                                                      for control, value in zip(*probes[seed])))
+    print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
+
+    # the first seed through every code, tuned from its probe, which then gives the path's loading
     results, controls = {}, {}
     first = mismatch.SEEDS[0]
-    controls[first] = tune_path(corner, folder, kit, band, preset, *scan, alters_for(circuits, first), f"tune_seed{first}")
+    start = predicted_control(probes[first], 0.0, *scan)
+    controls[first] = tune_path(corner, folder, kit, band, start, *scan, alters_for(circuits, first), f"tune_seed{first}")
     found, frequency = sweep(corner, folder, kit, band, controls[first], list(CODES), alters_for(circuits, first),
                              f"sweep_seed{first}")
-    print(f"oscillator at {frequency / 1e9:.4f} GHz")
+    loading = found[NEUTRAL]["frequency"] / probe_frequency(probes[first], controls[first]) - 1
+    print(f"oscillator at {frequency / 1e9:.4f} GHz, the path's loading {100 * loading:+.2f} % on the oscillator deck")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
               f"detector sees {found[code]['seen']:.3f} %")
@@ -652,7 +700,8 @@ def main():
     reference = {code: values["seen"] for code, values in found.items()}
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     for seed in mismatch.SEEDS[1:]:
-        found, controls[seed] = adaptive(corner, folder, kit, band, preset, alters_for(circuits, seed), f"sweep_seed{seed}",
+        start = predicted_control(probes[seed], loading, *scan)
+        found, controls[seed] = adaptive(corner, folder, kit, band, start, alters_for(circuits, seed), f"sweep_seed{seed}",
                                          thresholds[seed], reference, scan)
         print(f"seed {seed}: detector sees " + ", ".join(f"{values['seen']:.3f} % at {code}" for code, values in found.items()))
         results[seed] = found

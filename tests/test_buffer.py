@@ -300,3 +300,57 @@ def test_every_path_run_starts_in_the_zero_phase(tmp_path):
     line, = [text for text in deck.splitlines() if text.startswith("vzero ")]
     print(f"det_zero source: {line}")
     assert line == f"vzero zero_bar 0 pwl(0 0 5e-10 0 5.2e-10 {corner.vdd:.6g})"
+
+
+def test_a_probe_predicts_vctrl_with_the_loading():
+    print("seed oscillator 4.60 and 4.70 GHz at 0.35 and 0.40 V, path 1 % faster than the deck")
+    probe = ([0.35, 0.40], [4.60e9, 4.70e9])
+    moved = buffer.predicted_control(probe, 0.01, CONTROLS, SCAN)
+    assert 4.60e9 * 1.01 + 2e9 * 1.01 * (moved - 0.35) == pytest.approx(buffer.TARGET, rel=1e-12)
+    assert buffer.predicted_control(probe, 0.0, CONTROLS, SCAN) == pytest.approx(0.425, abs=1e-9)
+    assert buffer.predicted_control(probe, 0.01, CONTROLS, SCAN) < 0.425
+
+
+def test_a_probe_above_and_below_the_target_moves_vctrl_each_way():
+    slow = buffer.predicted_control(([0.35, 0.40], [4.60e9, 4.70e9]), 0.0, CONTROLS, SCAN)
+    fast = buffer.predicted_control(([0.30, 0.35], [4.85e9, 4.95e9]), 0.0, CONTROLS, SCAN)
+    print(f"slow seed to {slow:.4f} V, fast seed to {fast:.4f} V")
+    assert slow > 0.40 and fast < 0.30
+
+
+@pytest.mark.parametrize("probe, loading", [
+    (([0.35, 0.40], [4.70e9, 4.60e9]), 0.0), (([0.35, 0.40], [4.60e9, math.nan]), 0.0),
+    (([0.35, 0.35], [4.60e9, 4.70e9]), 0.0), (([0.35, 0.40], [4.60e9, 4.70e9]), math.nan),
+    (([0.35, 0.40], [4.60e9, 4.70e9]), 0.5), (([0.35, 0.40], [3.0e9, 3.1e9]), 0.0)])
+def test_a_garbled_probe_fails(probe, loading):
+    print(f"probe {probe}, loading {loading}")
+    with pytest.raises(MeasureError):
+        buffer.predicted_control(probe, loading, CONTROLS, SCAN)
+
+
+def test_the_probe_line_gives_the_frequency_between_and_beyond_its_readings():
+    probe = ([0.35, 0.40], [4.60e9, 4.70e9])
+    assert buffer.probe_frequency(probe, 0.375) == pytest.approx(4.65e9)
+    assert buffer.probe_frequency(probe, 0.45) == pytest.approx(4.80e9)
+
+
+@pytest.mark.parametrize("control, expected", [(0.33, [0.33, 0.38]), (0.53, [0.48, 0.53])])
+def test_a_seed_probe_runs_the_oscillator_deck_with_its_offsets(tmp_path, monkeypatch, control, expected):
+    decks = []
+    monkeypatch.setattr(buffer, "retry", lambda deck, name, folder, alternatives: decks.append(deck))
+    monkeypatch.setattr(buffer.oscillator, "readings", lambda path, steps, level: [
+        buffer.oscillator.Reading(4.7e9 + step.control * 1e9, 0.3, 0.3) for step in steps])
+    corner = bench_corner(tmp_path)
+    controls, frequencies = buffer.seed_oscillator(corner, tmp_path, tmp_path / "kit.sp", 10, control,
+                                                   ["alter @n.xbias.n1[delvtrand] = 0.001"], "probe")
+    print(f"probe at {controls} V: {frequencies}")
+    assert controls == pytest.approx(expected) and frequencies[1] > frequencies[0]
+    assert ".control\nalter @n.xbias.n1[delvtrand] = 0.001\nsave clk_out" in decks[0]
+
+
+def test_a_seed_probe_without_oscillation_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(buffer, "retry", lambda deck, name, folder, alternatives: None)
+    monkeypatch.setattr(buffer.oscillator, "readings", lambda path, steps, level: [
+        buffer.oscillator.Reading(math.nan, 0.001, 0.001) for _ in steps])
+    with pytest.raises(MeasureError):
+        buffer.seed_oscillator(bench_corner(tmp_path), tmp_path, tmp_path / "kit.sp", 10, 0.33, [], "probe")
