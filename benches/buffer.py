@@ -56,9 +56,9 @@ RAMP_TIME = 45e-9
 EARLY = 6e-9
 LATE = 640e-9                   # the search's 5 decisions of 32 reference cycles
 OFF_TIME = 20e-9
-# A 50 ps step can swallow a whole edge of the comparator's output stages, whose nodes hold too little charge for
-# the truncation check to cut the step, and ngspice then finds no next point even at 1e-22 s. The largest step
-# is 10 ps, shorter than those edges, so the retries below stay a fallback.
+# The truncation check, with chgtol at its default of 1e-14 C, does not see the femtofarad nodes of the comparator's
+# output stages. ngspice then takes a whole 20 ps edge in one step of up to 50 ps and finds no next point even at
+# 1e-22 s. The largest step is 10 ps, shorter than those edges, so the retries below stay a fallback.
 DETECTOR_LARGEST_STEP = 10e-12
 DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
                     ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),

@@ -1,19 +1,28 @@
-# Buffer bench: operating point lost with the comparator at its trip point
+# Duty detector: operating point lost with the comparator at its trip point
 
-At slow and -40 C (seed 11) and at fast with the passives at 1.15 (seed 97), two crossings of the specification's ranges, the buffer bench stopped because ngspice found no operating point after every solver that the bench retries. ngspice named the bias block's node xbias.vref. Later runs showed the same failure for seed 23 at slow, -40 C with the passives at 0.85.
+At slow and -40 C (seed 11) and at fast with the passives at 1.15 (seed 97), two crossings of the specification's ranges, the buffer bench stopped because ngspice found no operating point. ngspice named the bias block's node xbias.vref, but that is only the first node of the deck. Every node voltage was NaN when those runs stopped.
 
-The named node is only the first node of the deck. Every node voltage was NaN when those runs stopped. The fault is in the duty detector. With det_zero high the comparator's two inputs are shorted together, and in the output path runs the .ic sets both averages to the same level. The comparator's stages then sit close to their trip points, where the gain of the chain is very high. A scratch sweep of the threshold offset of N16 alone, in the detector deck at slow and -40 C (operating point only, 2026-12-22, schematic), found the operating point at -2, -1, -0.5, 0, 2, 4 and 8 mV. It failed at 0.5, 1, 1.28 and 1.5 mV, where the second stage lay between its two levels, and also at -4 mV. Seed 11 gives N16 an offset of 1.28 mV, and that offset alone was enough to lose the operating point.
+## Cause
 
-The .nodeset on the bias loops, which mended the pump bench, does not help here. In scratch runs of the detector deck (first attempt only, 9 runs each at typical, at slow and -40 C, at fast with the passives at 1.15 and at fast), the operating point failed in 2 of the 36 runs without the nodeset and in 4 of the 36 with it, at other seeds. The output path deck of seed 23 at slow, -40 C with the passives at 0.85 failed with and without it.
+The fault is in the duty detector. While det_zero is high, both comparator inputs are reset to the clkb average, so the comparator's first and second stages sit at their trip points, where the gain of the chain is very high. A threshold offset of a millivolt on one input device then decides where the second stage settles, and some seeds leave it between its two levels. Newton's iteration loses the operating point there. The .nodeset on the bias loops, which mended the pump bench, does not reach this node.
 
-A run whose operating point fails now goes again, at the same solver step, with .ic holding the comparator's second stage at the supply while the operating point is solved. This is the state that the stage takes while the detector is off. No figure depends on the comparator's state at the start, because the sweeps read the converter's waveforms and the detector runs read duty_hi only after the auto-zero phase. Every later retry of that run keeps the hold. The hold is not used from the start, because in the detector deck it added time step collapses within the first 0.3 ns of the run, in 5 of the 36 scratch runs. With the hold, all nine seeds of the output path deck at slow, -40 C with the passives at 0.85 ran through 7 ns.
+## Fix
 
-With the hold, the buffer bench ran through at both crossings and at slow, -40 C with the passives at 0.85. The runs were `signoff sim signoff/okegyratorsynth.toml buffer --corner slow --at temp=-40 -j 1` and `signoff sim signoff/okegyratorsynth.toml buffer --corner fast --at cscale=1.15 --at rscale=1.15 -j 1` of 2026-12-22, on the schematic, with the oscillator's frequency corrected for each seed as described in the note on the output path's frequency. The hold came in for one detector run at slow and -40 C, for one detector run and one output path run at slow, -40 C with the passives at 0.85, and for one detector run and two output path runs at fast with the passives at 1.15.
+A pull-up (N30, one rvt fin, gate on zero_b) now holds the second stage at the supply while det_zero is high, as N23 does while the detector is off. The comparator then has one defined state through the auto-zero phase, and the decision follows the release of det_zero. The buffer bench starts every output path run in the auto-zero phase and releases det_zero at 0.5 ns, as the logic starts its trim with auto-zero. Before this, the path runs held det_zero low from the start, and the comparator's inputs floated on their storage capacitors.
 
-| Run | duty_cycle | duty_untrimmed | confirm_errors |
+A run whose operating point still fails goes again with .ic holding the second stage at the supply. This is now the state that the circuit itself holds at that time, so the .ic only guides ngspice to it.
+
+## Evidence
+
+The runs below were made from the buffer bench's own decks with ngspice, on the schematic, outside signoff.
+
+| Deck | Corner | Operating point found, before | After |
 |---|---|---|---|
-| slow, -40 C | 49.25 % | 47.42 % | 0 |
-| fast, passives 1.15 | 49.46 % | 53.07 % | 0 |
-| slow, -40 C, passives 0.85 | 49.40 % | 47.66 % | 0 |
+| detector, 9 runs | slow, -40 C | 8 of 9 (seed 11 lost) | 9 of 9 |
+| output path, first 3 ps | slow, -40 C, passives 0.85 | 9 of 9 | 7 of 9, 9 of 9 with the .ic |
+| output path, first 3 ps | slow, -40 C | not run | 9 of 9 |
+| output path, first 3 ps | fast, passives 1.15 | not run | 9 of 9 |
 
-The hold does not touch the time step collapses of the detector runs, which the bench retries with other solvers. In the same runs 4, 5 and 6 of the 9 detector runs needed such a retry. At fast with the passives at 1.15 and at slow, -40 C with the passives at 0.85, the runs before the change needed one in 5 and 6 of the 9.
+The path deck of the whole output path (oscillator, two converters, prescaler, detector and gate) reports singular matrices at several blocks when its operating point fails (varactors, the converter's gate_n, the detector's second stage), so a single added device can move it from one seed to another. The .ic fallback is kept for that reason.
+
+The detector's figures did not move with the pull-up. At typical the threshold without mismatch was 50.502 % after auto-zero and 50.513 % at the end of the search, against 50.503 % and 50.514 % before, and the supply current stayed at 14.95 µA on and 16 nA off (buffer bench, typical, schematic, before at 758f4cd and after at d8c66d8). The buffer bench's results at every corner and crossing are in the sign-off runs listed with the results table.
