@@ -1,16 +1,30 @@
 # Buffer bench: output path read away from 4.75 GHz
 
-The buffer bench presets the oscillator with the band and vctrl at which the oscillator bench, without mismatch, reads 4.75 GHz. In the CI run of 2026-12-22 at 4370b41 the first seed's run through every code read 4.82 GHz at fast, so the duty of the row was read 1.4 % above its frequency.
+The buffer bench presets the oscillator with the band and vctrl at which the oscillator bench, without mismatch, reads 4.75 GHz. In the CI run at 4370b41 the first seed's run through every code read 4.82 GHz at fast, so the duty of the row was read 1.4 % above its frequency.
 
-The main cause is mismatch. The path deck gives the bias block its threshold offsets, and they move the oscillator's current. At the preset vctrl the eight seeds ran between -7.5 and +7.5 % of 4.75 GHz at fast and between -9.2 and +9.6 % at fast with the passives at 1.15, but only between -0.9 and +0.2 % at slow (buffer bench, signoff sim of 2026-12-22, schematic). Without mismatch the path ran 0.3 to 0.8 % away from the preset at the crossings, because it loads the oscillator otherwise than the oscillator bench does. The frequency also settles after the start-up kick, most slowly at slow with the passives at 0.85, where it rose from -0.9 % at 1 ns to +0.4 % at 8 ns and then held. Each seed was therefore read at its own frequency, and the first codes of a run while the oscillator was still settling.
+## Cause
 
-Each seed's vctrl is now corrected as the loop would correct it:
-- The first seed is corrected by short runs at the neutral code, before its run through every code.
-- Every other seed's run stops after its neutral code when that code runs more than 0.2 % away from 4.75 GHz, and starts again at the corrected vctrl.
-- The first correction takes the slope of the oscillator bench's scan in the picked band, and a second one takes the slope between the seed's two runs.
-- At most two corrections are made. The bench stops when a reading of any seed lies more than 0.5 % away from 4.75 GHz, and path_frequency_error_pct gives the worst reading.
-- The first code is read 7 ns after the kick instead of 1 ns.
+The main cause is mismatch. The path deck gives the bias block its threshold offsets, and they move the oscillator's current. At the preset vctrl the eight seeds' output paths ran between -4.6 % and +4.3 % of 4.75 GHz at typical (buffer bench at 758f4cd, schematic), and their oscillators between -6.8 % and +8.4 % at fast (the oscillator deck with each seed's bias and converter offsets, buffer bench at 43221fe, schematic). The path also loads the oscillator otherwise than the oscillator bench does, which moved the frequency by a further -0.5 to -0.9 %.
 
-A step of vctrl inside a run does not serve, because the varactor gates take tens of ns to follow it. A first version did so. At fast, seed 97 then read 50.15 % and 50.98 % at codes 7 and 8 after the step, and 50.61 % and 51.32 % in the confirming run started at the same vctrl, so the confirming run counted one error. With a run of its own at the corrected vctrl the seed reads 50.68 % and 51.32 %.
+## Fix
 
-The band stays the one that the search picks for the oscillator without mismatch, so a seed's vctrl ends anywhere between 0.21 and 0.52 V at the crossings. For a seed that runs 7 % slow or fast, the logic's search would pick a neighbouring band instead, and the duty at that band was not run.
+Each seed's vctrl is now set as the loop would set it:
+- Each seed's oscillator is first run in the oscillator bench's deck with the seed's bias and converter offsets, at the preset vctrl and 50 mV away. That deck costs about 8 CPU-seconds, half of a path run.
+- The first seed's path is tuned by short runs at the neutral code from the vctrl that this probe gives, and its run through every code then gives the path's loading on the oscillator deck.
+- Every other seed starts at the vctrl given by its probe and that loading. Its run stops after the neutral code when that code lies more than 0.2 % from 4.75 GHz, and starts again at a corrected vctrl.
+- At most two corrections are made. The bench stops when any reading lies more than 0.5 % from 4.75 GHz, and path_frequency_error_pct gives the worst reading.
+- The first code is read 7 ns after the start-up kick instead of 1 ns, because the frequency settles over the first few ns.
+
+A step of vctrl inside a run does not serve, because the varactor gates take tens of ns to follow it, and the duty moves with them.
+
+## Result
+
+| Run | First runs within 0.2 % | Readings from 4.75 GHz |
+|---|---|---|
+| typical | 5 of 7 | -0.05 to +0.15 % |
+| typical, passives 0.85 | 5 of 7 | -0.06 to +0.14 % |
+| fast | 4 of 7 | -0.07 to +0.20 % |
+
+The runs were `signoff sim signoff/okegyratorsynth.toml buffer --corner typical` and `--corner fast`, at 43221fe, on the schematic. Before the probes, every seed but one at typical needed a second run and one needed a third (buffer bench at 758f4cd). The probe extrapolates linearly, so a seed far off, such as seed 41 at fast at +1.24 % on its first run, still needs one correction.
+
+The band stays the one that the search picks for the oscillator without mismatch, so a seed's vctrl ends anywhere between 0.27 and 0.47 V. For a seed whose oscillator runs 7 % slow or fast, the logic's search would pick a neighbouring band instead, and the duty at that band was not run.

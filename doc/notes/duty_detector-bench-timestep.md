@@ -6,7 +6,7 @@ The buffer bench's runs of the detector alone, on steady averages with a largest
 
 Every stop came at a comparator decision or just after the release of det_zero, when the output stages switch. The second stage moves slowly, but the three inverters behind it switch in about 20 ps. ngspice took such an edge in a single step of 25 to 50 ps, and the next point then failed to converge down to a step of 1e-22 s. In seed 41 at typical, for example, decision_b fell from 0.60 V to 0.05 V within one accepted 25 ps step, and the run stopped on the following point. In the step before such an edge, the output nodes had risen a few millivolts above the supply through the next stage's gate-drain capacitance.
 
-ngspice's truncation check did not cut the step at the edge, because its charge tolerance (chgtol, 1e-14 C by default) is a hundred times the charge on these nodes, which carry a few femtofarads. With chgtol at 1e-19 C the truncation check cut the steps to about 10 ps and no run stopped, and the path runs, with a largest step of 6 ps, never stopped this way.
+ngspice's truncation check did not cut the step at the edge, because its charge tolerance (chgtol, 1e-14 C by default) is several times the whole charge on these nodes, which carry a few femtofarads. With chgtol at 1e-19 C the truncation check cut the steps to about 10 ps and no run stopped, and the path runs, with a largest step of 6 ps, never stopped this way.
 
 ## Fix
 
