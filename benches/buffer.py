@@ -24,7 +24,8 @@ CODE_TIME = 3e-9
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
 PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
-PATH_STEP = "6p"
+# 50 steps a cycle at 4.75 GHz; at 6 ps the duty seen over 9 periods wandered by 1 % from window to window
+PATH_STEP = "4p"
 PATH_SAVE = "save converter_out converter_outb clk_out duty_hi i(vpath)"
 PATH_WRITE = "wrdata path.txt v(converter_out) v(converter_outb) v(clk_out) v(duty_hi) i(vpath)"
 # A run whose time step collapses, at the operating point or at a comparator decision, converges with another

@@ -354,3 +354,10 @@ def test_a_seed_probe_without_oscillation_fails(tmp_path, monkeypatch):
         buffer.oscillator.Reading(math.nan, 0.001, 0.001) for _ in steps])
     with pytest.raises(MeasureError):
         buffer.seed_oscillator(bench_corner(tmp_path), tmp_path, tmp_path / "kit.sp", 10, 0.33, [], "probe")
+
+
+def test_the_path_takes_50_steps_a_cycle():
+    line, = [text for text in buffer.path_control([], 10e-9) if text.startswith("tran ")]
+    step = float(line.split()[1].replace("p", "e-12"))
+    print(f"path run: {line}, {1 / buffer.TARGET / step:.1f} steps a cycle")
+    assert 1 / buffer.TARGET / step >= 50
