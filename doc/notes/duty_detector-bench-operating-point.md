@@ -25,4 +25,6 @@ The runs below were made from the buffer bench's own decks with ngspice, on the 
 
 The path deck of the whole output path (oscillator, two converters, prescaler, detector and gate) reports singular matrices at several blocks when its operating point fails (varactors, the converter's gate_n, the detector's second stage), so a single added device can move it from one seed to another. The .ic fallback is kept for that reason.
 
+In the buffer bench at 43221fe (signoff sim, schematic), slow at -40 C and fast with the passives at 1.15 ran through with no lost operating point, and every detector run found its operating point at the first attempt at every corner and crossing that was run. At slow and -40 C with the passives at 0.85, the path runs of seed 23 lost the operating point, found it with the .ic, and then lost the time step at its start with KLU, so they ran with the sparse solver.
+
 The detector's figures did not move with the pull-up. At typical the threshold without mismatch was 50.502 % after auto-zero and 50.513 % at the end of the search, against 50.503 % and 50.514 % before, and the supply current stayed at 14.95 µA on and 16 nA off (buffer bench, typical, schematic, before at 758f4cd and after at d8c66d8). The buffer bench's results at every corner and crossing are in the sign-off runs listed with the results table.
