@@ -16,11 +16,12 @@ These come from the bench's own path deck for seed 53 at code 7, vctrl 0.3895 V,
 
 ## Fix
 
-The path runs now take a largest step of 4 ps, which gives the 50 steps a cycle that the oscillator bench also uses. The two runs that had counted a confirm error then counted none (buffer bench at 7feb416, schematic).
+The path runs now take a largest step of 4 ps, which gives the 50 steps a cycle that the oscillator bench also uses. The two runs that had counted a confirm error then counted none (buffer bench at 7feb416 and, for typical, 89170c1, which runs the same bench, schematic).
 
 | Run | confirm_errors at 6 ps | at 4 ps | duty_trimmed_pct at 6 ps | at 4 ps | CPU-seconds at 6 ps | at 4 ps |
 |---|---|---|---|---|---|---|
 | fast | 1 | 0 | 49.57 | 49.55 | 616 | 659 |
 | fast, 125 C, 0.665 V | 1 | 0 | 50.29 | 50.36 | 589 | 523 |
+| typical | 0 | 0 | 50.36 | 50.51 | 679 | 564 |
 
-The other corners and crossings were run at 6 ps only (43221fe), so their readings carry the wander above.
+The printed CPU time moves with the number of seeds that need a second run, which is why the 4 ps runs did not all cost more. The other corners and crossings were run at 6 ps only (43221fe), so their readings carry the wander above.
