@@ -24,4 +24,4 @@ The path runs now take a largest step of 4 ps, which gives the 50 steps a cycle 
 | fast, 125 C, 0.665 V | 1 | 0 | 50.29 | 50.36 | 589 | 523 |
 | typical | 0 | 0 | 50.36 | 50.51 | 679 | 564 |
 
-The printed CPU time moves with the number of seeds that need a second run, which is why the 4 ps runs did not all cost more. The other corners and crossings were run at 6 ps only (43221fe), so their readings carry the wander above.
+The printed CPU time also moves with the load on the machine. The same nominal detector deck took 67.8 CPU-seconds in the typical run at 6 ps and 50.2 in the run at 4 ps, so the 4 ps runs did not all print more. The other corners and crossings were run at 6 ps only (43221fe), so their readings carry the wander above.
