@@ -11,7 +11,7 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import divider, logic_sim, loop, loop_model, measure, oscillator, pump_measure, spicerun  # noqa: E402
+from benches import divider, logic_sim, loop, loop_model, measure, model_blocks, oscillator, pump_measure, spicerun  # noqa: E402
 
 REFERENCE = 250e6
 RATIOS = (16, 17, 18, 19)
@@ -21,6 +21,7 @@ KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 PHASE_STEP = loop.PHASE_STEP
+DELAY_CYCLES = 2.6
 BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "vctrl", "dummy")
 
 
@@ -259,6 +260,28 @@ def divider_figures(corner, folder):
     return found.errors, delay
 
 
+def divider_delay_only(corner, folder):
+    """Delay from the clock edge to fb_clk of the divider at 4.75 GHz with S = 3, from a copy of its own.
+
+    The run ends after DELAY_CYCLES division cycles, the first of which starts from the power-up state.
+    """
+    folder = Path(folder) / "divider"
+    folder.mkdir(exist_ok=True)
+    kit = spicerun.kit_cells(divider.KIT_CELLS, folder)
+    deck = divider.ratio_deck(corner, kit, [("s3", divider.CLOCK, 3)])
+    old = f"tran 1p {divider.RUN_TIME:.6g} 0 4p"
+    if deck.count(old) != 1:
+        raise measure.MeasureError("the divider bench's ratio deck no longer holds its tran line")
+    spicerun.run(deck.replace(old, f"tran 1p {DELAY_CYCLES * 19 / divider.CLOCK:.6g} 0 4p"), "divider_delay", folder)
+    table = measure.read_table(folder / "ratio.txt", ["clk_s3", "fb_clk_s3", "mc_s3"])
+    level = corner.vdd / 2
+    clock = measure.crossings(table["time"], table["clk_s3"], level, "rise")
+    feedback = measure.crossings(table["time"], table["fb_clk_s3"], level, "rise")
+    delay = edge_delay(clock, feedback[1:])
+    print(f"divider: {delay * 1e12:.1f} ps from the clock edge to fb_clk, ratios not checked in the loop bench")
+    return delay
+
+
 def admittance(parameters, omega):
     resistance, c_zero, c_pole = parameters
     return 1j * omega * c_pole + 1j * omega * c_zero / (1 + 1j * omega * resistance * c_zero)
@@ -428,12 +451,15 @@ def scan_curves(corner, folder, bands, controls):
     return curves
 
 
-def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay, filter_network):
+def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay, filter_network,
+                  blocks=None):
     """Parameter file of the block models, from this run's measurements and the design targets for the rest.
 
     Every table uses the scan's controls as its grid. A band whose curve was
     not scanned takes the nearest scanned band's curve, scaled by its own
-    count at vmid against that band's.
+    count at vmid against that band's, and a band whose pump was not swept
+    takes the nearest swept band's currents. blocks holds the other measured
+    keys of the parameter file.
     """
     from tb import typical_params
 
@@ -443,7 +469,7 @@ def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_head
     for band in range(16):
         nearest = min(curves, key=lambda code: abs(code - band))
         scale = middle_band[band] / middle_band[nearest]
-        up, down = pumps[band]
+        up, down = pumps[min(pumps, key=lambda code: abs(code - band))]
         for index, level in enumerate(grid):
             measured[f"vco_hz_{band}_{index}"] = scale * curves[nearest](level)
             dn_amps = float(np.interp(level, control, down))
@@ -454,6 +480,7 @@ def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_head
     measured |= {"pump_headroom_v": pump_headroom, "pfd_delay_ps": delay * 1e12, "pfd_reset_ps": reset * 1e12,
                  "divider_delay_ps": divider_delay * 1e12,
                  "filter_r_ohm": resistance, "filter_c1_farad": c_zero, "filter_c2_farad": c_pole}
+    measured |= blocks or {}
 
     # take the targets' scalars and duty table, never their grid or band tables
     tables = re.compile(r"^(vctrl_\d+|vco_hz_\d+_\d+|pump_dn_amps_\d+_\d+|pump_up_ratio_\d+_\d+)$")
@@ -519,6 +546,13 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
             "spur_ripple_dbc": ripple_spur, "spur_edges_dbc": edge_spur}
 
 
+def cpu_since(label, begin):
+    """Print the CPU seconds of the ngspice runs since begin, and return the present count."""
+    now = spicerun.cpu_seconds()
+    print(f"{label}: {now - begin:.1f} cpu seconds")
+    return now
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop")
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
@@ -529,6 +563,7 @@ def main():
     controls = (CONTROL_LOW, 0.25, corner.vdd / 2, 0.45, CONTROL_HIGH)
     # the loop bench needs only the band of the highest ratio scanned
     ratios = RATIOS[-1:] if arguments.loop else RATIOS
+    clock = spicerun.cpu_seconds()
 
     # count every band at vmid and pick the band of each ratio
     middle_band = middle_counts(corner, folder, controls[2])
@@ -550,9 +585,10 @@ def main():
     print("picked bands: " + ", ".join(f"N = {ratio}: {' or '.join(map(str, options))}" for ratio, options in choices.items())
           + "; where two are given, their counts lie within one of a tie, and the figures cover both")
     bands = sorted({band for options in choices.values() for band in options})
+    clock = cpu_since("band counts and curves", clock)
 
-    # measure the pump currents of every band
-    control, middle, pumps = pump_currents(corner, folder, kit, range(16))
+    # measure the pump currents of every band, or of the picked bands only in the loop bench
+    control, middle, pumps = pump_currents(corner, folder, kit, bands if arguments.loop else range(16))
     pump_headroom = max(max(headroom(control, pumps[band][1], 0.0, CONTROL_LOW),
                             headroom(control, pumps[band][0], corner.vdd, CONTROL_HIGH)) for band in bands)
     for band in bands:
@@ -561,12 +597,17 @@ def main():
             f"{np.interp(v, control, up) * 1e6:.2f}" for v in controls[::2]) + ", DN " + " ".join(
             f"{np.interp(v, control, down) * 1e6:.2f}" for v in controls[::2]))
     print(f"vmid {middle:.4f} V, pump headroom {pump_headroom:.3f} V")
+    clock = cpu_since("pump currents", clock)
 
-    # time the PFD, check the divider and fit the impedance at vctrl
+    # time the PFD, check the divider (only its delay in the loop bench) and fit the impedance at vctrl
     top = picked[RATIOS[-1]]
     pfd = pfd_timing(corner, folder, kit, top)
-    ratio_errors, divider_delay = divider_figures(corner, folder)
+    if arguments.loop:
+        ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
+    else:
+        ratio_errors, divider_delay = divider_figures(corner, folder)
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+    clock = cpu_since("PFD, divider and vctrl impedance", clock)
 
     # work out the loop at each lock point and at the ends of the control range
     def loop_at(band, ratio, level):
@@ -596,17 +637,27 @@ def main():
         print(f"N = {ratio}, band {band}: geometric-mean gain {geometric / 1e9:.3f} GHz/V wants Icp {needed * 1e6:.1f} uA "
               f"for 12.5 MHz, largest over smallest slope {curves[band].slope_ratio():.2f}")
 
+    # measure the output path, the detector, the oscillator's start and the prescaler, except in the loop bench
+    blocks = {}
+    if not arguments.loop:
+        blocks = model_blocks.block_parameters(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+
     # write the block models' parameters
     params, targets = sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay,
-                                    filter_network)
+                                    filter_network, blocks)
     logic_sim.write_params(params, folder / "model.params")
-    print(f"wrote {folder / 'model.params'}; taken from the design targets in tb/typical_params.py, not measured at this corner: "
-          f"{', '.join(targets)}")
+    if arguments.loop:
+        print(f"wrote {folder / 'model.params'}; the loop bench measures only what the step comparison uses, and takes "
+              f"from the design targets in tb/typical_params.py: {', '.join(targets)}")
+    else:
+        print(f"wrote {folder / 'model.params'}; taken from the design targets in tb/typical_params.py, not measured at "
+              f"this corner: {', '.join(targets) or 'none'}")
 
     if arguments.loop:
         ratio = RATIOS[-1]
         figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio],
                                   loop_at(picked[ratio], ratio, locks[ratio]), curves[picked[ratio]])
+        cpu_since("transistor loop", clock)
         print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")

@@ -194,6 +194,44 @@ def test_model_parameters_scale_unscanned_bands():
     assert not any(name.startswith(("vco_hz", "pump_", "vctrl", "filter", "pfd")) for name in targets)
 
 
+def block_figures():
+    figures = {f"duty_pct_{code}": 43.0 + 0.9 * code for code in range(16)}
+    return figures | {"detector_threshold_pct": 50.5, "detector_offset_pct": -1.2, "detector_residual_pct": 0.09,
+                      "detector_zero_ns": 140.0, "detector_settle_ns": 13.0, "gate_delay_ps": 14.0, "vco_start_ns": 63.0,
+                      "prescaler_max_hz": 16e9}
+
+
+def test_model_parameters_take_the_measured_blocks_and_the_nearest_pump():
+    from benches.spicerun import Corner
+
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("f"))
+    controls = (0.15, 0.25, 0.35, 0.45, 0.55)
+    curves = {10: model.Curve(controls, [4.4e9, 4.6e9, 4.8e9, 4.9e9, 5.1e9])}
+    middle_band = [3.0e9 * 1.05 ** code for code in range(16)]
+    sweep = np.linspace(0, 0.7, 29)
+    # the loop bench sweeps the pump of the picked bands only
+    pumps = {band: (np.full(29, 70e-6), np.full(29, 50e-6 + band * 1e-6)) for band in (10, 11)}
+    params, targets = model.sv_parameters(corner, 0.35, middle_band, curves, sweep, pumps, 0.1, (50e-12, 30e-12), 60e-12,
+                                          (25e3, 2.74e-12, 0.12e-12), block_figures())
+    assert targets == []
+    assert params["duty_pct_15"] == pytest.approx(56.5) and params["detector_offset_pct"] == -1.2
+    assert params["pump_dn_amps_3_0"] == pytest.approx(60e-6) and params["pump_dn_amps_15_0"] == pytest.approx(61e-6)
+    assert params["pump_dn_amps_11_0"] == pytest.approx(61e-6)
+
+
+def test_model_parameters_refuse_a_key_the_models_do_not_take():
+    from benches.spicerun import Corner
+
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("f"))
+    controls = (0.15, 0.25, 0.35, 0.45, 0.55)
+    curves = {10: model.Curve(controls, [4.4e9, 4.6e9, 4.8e9, 4.9e9, 5.1e9])}
+    pumps = {10: (np.full(29, 70e-6), np.full(29, 50e-6))}
+    with pytest.raises(MeasureError):
+        model.sv_parameters(corner, 0.35, [3.0e9 * 1.05 ** code for code in range(16)], curves, np.linspace(0, 0.7, 29),
+                            pumps, 0.1, (50e-12, 30e-12), 60e-12, (25e3, 2.74e-12, 0.12e-12),
+                            block_figures() | {"detector_swap_pct": 0.1})
+
+
 def test_curve_geometric_slope_and_ratio():
     curve = model.Curve([0.15, 0.25, 0.35], [4.0e9, 4.2e9, 4.25e9])
     assert curve.geometric_slope() == pytest.approx(1.0e9)
