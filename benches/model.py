@@ -493,7 +493,8 @@ def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_head
 
 def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, curve):
     """Whole transistor deck: lock from a 50 ps error, then a 200 ps reference step in lock, against the models."""
-    plan = loop.Plan()
+    # record only the reference cycles that the step comparison reads
+    plan = loop.Plan(after_step=STEP_CYCLES)
     log = loop.run(loop.deck(corner, kit, band, ratio, control, plan), folder)
     times = loop.read_times(log)
     free = ratio / times["free_period"]
