@@ -26,15 +26,15 @@ DETECTOR_RETRIES = buffer.DETECTOR_RETRIES[1:2] + buffer.DETECTOR_RETRIES[:1] + 
 # preamplifier's own offset stays a small part of the residual that the auto-zero leaves.
 ZERO_SHARE = 0.01
 
-# oscillator start-up from enable, with the bias starting from off as well
+# output path run: enable rises, the oscillator starts from noise-sized kicks, then the trim steps through
+# every code once the oscillator has settled
+# The start shares the output path's run and its 6 ps step, which lowers the frequency by about 0.2 %, a tenth
+# of the tolerance. The settled period is read over the trim steps, which leave the frequency as it is.
 # Kicks of 8 aC, about the thermal charge sqrt(kTC) of the outputs, stand in for the noise that starts a real
 # oscillator. A run without them never starts, because the pair is exactly symmetric.
 SEED_CHARGE_AMPS = 200e-9
 SEED_SPACING = 1e-9
-START_STOP = 80e-9
-# The start run takes the output path's 6 ps step instead of the oscillator benches' 4 ps. That lowers the
-# frequency by about 0.2 %, a tenth of the tolerance, and saves a third of the run.
-START_STEP = "6p"
+CODES_START = 64e-9
 START_TOLERANCE = 0.02          # share of the settled period within which every later period must lie
 STEADY_PERIODS = 8
 
@@ -71,6 +71,13 @@ def edge_delays(time, clock, out, vdd, start):
     return found[0], found[1]
 
 
+def replace_once(text, old, new):
+    """text with old replaced by new, where old must occur exactly once."""
+    if text.count(old) != 1:
+        raise measure.MeasureError(f"the buffer bench's output path deck holds {text.count(old)} copies of {old!r}, not one")
+    return text.replace(old, new)
+
+
 def seed_kicks(start, stop):
     """Current pulses across the outputs, alternating in sign, one every SEED_SPACING."""
     points, sign, time = [(0.0, 0.0)], 1, start
@@ -81,78 +88,45 @@ def seed_kicks(start, stop):
     return points
 
 
-def duty_table(corner, folder, kit, band, control):
-    """Seen and output duty of every trim code from one run of the output path, and the gate's delay."""
-    found, frequency = buffer.sweep(corner, folder, kit, band, control, list(buffer.CODES), [], "duty_sweep")
+def path_start_deck(corner, kit, band, control, codes, ends):
+    """The buffer bench's output path with bias and oscillator enabled at ENABLE_TIME, started by seed kicks."""
+    vdd = corner.vdd
+    deck = buffer.full_deck(corner, kit, band, control, codes, [0.0] + ends[:-1])
+    deck = replace_once(deck, "xbias high icp_ref", "xbias enable icp_ref")
+    deck = replace_once(deck, "ivco_ref high vdd 0 vco", "ivco_ref enable vdd 0 vco")
+    deck = replace_once(deck, "ikick outn outp pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)",
+                        f"ikick outn outp {buffer.pwl(seed_kicks(ENABLE_TIME, CODES_START))}")
+    deck = replace_once(deck, "* start-up kick\n", "* noise-sized seed kicks\n")
+    deck = replace_once(deck, "* A differential current pulse starts the pair from its true operating point. Forcing node1 with\n"
+                              "* .ic instead leaves the cell's bias to settle over tens of ns, and the duty with it.\n", "")
+    enable = ["* enable from the logic, through a kit inverter",
+              f"venable enable_bar 0 {buffer.pwl([(0.0, vdd), (ENABLE_TIME, vdd), (ENABLE_TIME + EDGE, 0.0)])}",
+              "xenable 0 vddb enable_bar enable INVx2_ASAP7_75t_R", "Cw_enable enable 0 {1f*wire_scale*cscale}", ""]
+    deck = replace_once(deck, "* oscillator, with its control voltage", "\n".join(enable) + "\n* oscillator, with its control voltage")
+    return "\n".join([deck, *buffer.path_control([], ends[-1]), ".end", ""])
+
+
+def start_and_duty(corner, folder, kit, band, control):
+    """Oscillator start from enable, then the seen and output duty of every trim code and the gate's delay, in one run.
+
+    The start time runs from enable to the first converter_out edge after which every period lies within
+    START_TOLERANCE of the settled one, read over the trim steps.
+    """
+    codes = list(buffer.CODES)
+    ends = [CODES_START + (index + 1) * buffer.CODE_TIME for index in range(len(codes))]
+    buffer.retry(path_start_deck(corner, kit, band, control, codes, ends), "path_start", folder, buffer.PATH_RETRIES)
+    found, frequency = buffer.read_codes(Path(folder), corner.vdd, codes, ends, "path_start")
     table = measure.read_table(Path(folder) / "path.txt", buffer.PATH_COLUMNS)
-    rise, fall = edge_delays(table["time"], table["converter_out"], table["clk_out"], corner.vdd, buffer.START)
-    seen = [found[code]["seen"] for code in buffer.CODES]
-    out = [found[code]["out"] for code in buffer.CODES]
+    start = start_time(table["time"], table["converter_out"], corner.vdd, ENABLE_TIME)
+    rise, fall = edge_delays(table["time"], table["converter_out"], table["clk_out"], corner.vdd, CODES_START)
+    seen = [found[code]["seen"] for code in codes]
+    out = [found[code]["out"] for code in codes]
+    print(f"oscillator: steady {start * 1e9:.2f} ns after enable, with the bias starting from off")
     print(f"output path at {frequency / 1e9:.4f} GHz, duty the detector sees by code (%): "
           + " ".join(f"{value:.2f}" for value in seen))
     print("duty at clk_out by code (%): " + " ".join(f"{value:.2f}" for value in out))
     print(f"clock gate: clk_out {rise * 1e12:.1f} ps behind converter_out on rising edges, {fall * 1e12:.1f} ps on falling")
-    return seen, out, (rise + fall) / 2
-
-
-def start_deck(corner, kit, band, control):
-    """Bias, oscillator and both converters with their next stages, enable raised once the operating point is solved."""
-    vdd = corner.vdd
-    bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
-    lines = [f"* oscillator start-up from enable, band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"),
-             f'.include "{kit}"', "",
-             "* supplies, the blocks' own and the bench's",
-             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             "* enable from the logic, through a kit inverter",
-             f"venable enable_bar 0 {buffer.pwl([(0.0, vdd), (ENABLE_TIME, vdd), (ENABLE_TIME + EDGE, 0.0)])}",
-             "xenable 0 vddb enable_bar enable INVx2_ASAP7_75t_R", "",
-             "* bias, oscillator and both converters at mid-trim",
-             "xbias enable icp_ref ivco_ref vbn vmid vdd 0 bias",
-             "Ricp vdd icp_ref 20k",
-             f"xvco outp outn vctrl {bits} ivco_ref enable vdd 0 vco",
-             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
-             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos", "",
-             "* next stages: the output buffer and the prescaler",
-             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
-             "Cload clk_out 0 1f",
-             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
-             "* control voltage", f"vcontrol vctrl_source 0 {control:.6g}", "Rcontrol vctrl_source vctrl 1k", "",
-             "* wire loads between blocks"]
-    lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
-              for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn",
-                          "vmid", "vctrl", "enable")]
-    lines += ["", "* codes from kit inverters",
-              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
-              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R", "",
-              "* noise-sized seed kicks across the outputs",
-              f"ikick outn outp {buffer.pwl(seed_kicks(ENABLE_TIME, START_STOP))}", "",
-              "* start the prescaler's dynamic state nodes low, without which the operating point does not converge",
-              ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0", "",
-              ".options method=trap klu rshunt=1e10",
-              ".control",
-              "save clk_out",
-              f"tran {START_STEP} {START_STOP:.6g}",
-              "wrdata start.txt v(clk_out)",
-              f'echo "{spicerun.DONE}"',
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def vco_start(corner, folder, kit, band, control):
-    """Time from enable to a steady clk_out, with the bias starting from off as well."""
-    text = start_deck(corner, kit, band, control)
-    try:
-        spicerun.run(text, "vco_start", folder)
-    except spicerun.SimulationError:
-        log = (Path(folder) / "vco_start.log").read_text()
-        if "operating point could not be simulated" not in log:
-            raise
-        print("note: vco_start: no operating point with KLU, running it again with the sparse solver")
-        spicerun.run(text.replace("method=trap klu", "method=trap"), "vco_start_sparse", folder)
-    table = measure.read_table(Path(folder) / "start.txt", ["clk_out"])
-    found = start_time(table["time"], table["clk_out"], corner.vdd, ENABLE_TIME)
-    print(f"oscillator: steady clk_out {found * 1e9:.2f} ns after enable, with the bias starting from off")
-    return found
+    return start, seen, out, (rise + fall) / 2
 
 
 def stored_difference(table, at):
@@ -420,8 +394,7 @@ def block_parameters(corner, folder, kit, band, control):
     """
     folder = Path(folder)
     begin = spicerun.cpu_seconds()
-    start = vco_start(corner, folder, kit, band, control)
-    seen, out, gate_delay = duty_table(corner, folder, kit, band, control)
+    start, seen, out, gate_delay = start_and_duty(corner, folder, kit, band, control)
     threshold, residual, offset, seed, seed_residual = detector_offsets(corner, folder, kit)
     low, high = crossing_pair(seen, threshold + seed_residual)
     circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
