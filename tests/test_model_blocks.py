@@ -199,3 +199,20 @@ def test_counts_right_fails_on_a_miscount_or_too_few_periods():
     assert model_blocks.counts_right(clock, clock[[5, 24, 43, 61]], 19) == (False, [19, 18])
     assert model_blocks.counts_right(clock, clock[[5, 24, 43]], 19) == (False, [])
     assert model_blocks.counts_right(clock, [], 19) == (False, [])
+
+
+def test_replace_once_needs_exactly_one_copy():
+    assert model_blocks.replace_once("xbias high icp_ref", "high", "enable") == "xbias enable icp_ref"
+    with pytest.raises(MeasureError):
+        model_blocks.replace_once("xbias low icp_ref", "high", "enable")
+    with pytest.raises(MeasureError):
+        model_blocks.replace_once("high high", "high", "enable")
+
+
+def test_seed_kicks_alternate_once_a_spacing():
+    points = model_blocks.seed_kicks(1e-9, 3.5e-9)
+    amps = [value for _, value in points if value != 0]
+    starts = [time for time, value in points[1:] if value == 0][::2]
+    print(f"{len(starts)} kicks")
+    assert starts == pytest.approx([1e-9, 2e-9, 3e-9])
+    assert amps == pytest.approx([200e-9, 200e-9, -200e-9, -200e-9, 200e-9, 200e-9])
