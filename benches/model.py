@@ -272,7 +272,7 @@ def divider_delay_only(corner, folder):
     old = f"tran 1p {divider.RUN_TIME:.6g} 0 4p"
     if deck.count(old) != 1:
         raise measure.MeasureError("the divider bench's ratio deck no longer holds its tran line")
-    spicerun.run(deck.replace(old, f"tran 1p {DELAY_CYCLES * 19 / divider.CLOCK:.6g} 0 4p"), "divider_delay", folder)
+    spicerun.run(deck.replace(old, f"tran 1p {DELAY_CYCLES * RATIOS[-1] / divider.CLOCK:.6g} 0 4p"), "divider_delay", folder)
     table = measure.read_table(folder / "ratio.txt", ["clk_s3", "fb_clk_s3", "mc_s3"])
     level = corner.vdd / 2
     clock = measure.crossings(table["time"], table["clk_s3"], level, "rise")
