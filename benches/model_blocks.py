@@ -138,18 +138,23 @@ def stored_difference(table, at):
 def preamp_slope(time, difference, ramp_times, ramp_values, up, down, share=0.25):
     """Slope of the preamplifier's output difference against the duty, in volts a percent.
 
-    The difference is read where it crosses two levels, a share of its swing on either side of the middle,
-    once on the ramp up and once on the ramp down. The mean of the two duties at each level removes the
-    averaging filters' lag, as the threshold reading does.
+    The difference is read where it crosses two levels, a share of the range that both ramps cover in from
+    either end, once on the ramp up and once on the ramp down. The mean of the two duties at each level
+    removes the averaging filters' lag, as the threshold reading does.
     """
     time, difference = measure._series(time, difference)
-    inside = (time >= up[0]) & (time <= down[1])
-    if np.count_nonzero(inside) < 4:
-        raise measure.MeasureError("the ramp windows hold fewer than four samples")
-    low, high = float(np.min(difference[inside])), float(np.max(difference[inside]))
-    middle, half = (low + high) / 2, share * (high - low)
+    ranges = []
+    for begin, end in (up, down):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError("a ramp window holds fewer than two samples")
+        ranges.append((float(np.min(difference[inside])), float(np.max(difference[inside]))))
+    low, high = max(lowest for lowest, _ in ranges), min(highest for _, highest in ranges)
+    if not high > low:
+        raise measure.MeasureError("the ramps up and down cover no common range of the preamplifier difference")
+    levels = (low + share * (high - low), high - share * (high - low))
     duties = []
-    for level in (middle - half, middle + half):
+    for level in levels:
         found = []
         for edge, (begin, end) in (("rise", up), ("fall", down)):
             times = measure.crossings(time, difference, level, edge)
@@ -161,7 +166,7 @@ def preamp_slope(time, difference, ramp_times, ramp_values, up, down, share=0.25
         duties.append(sum(found) / 2)
     if not duties[1] > duties[0]:
         raise measure.MeasureError("the preamplifier difference does not rise with the duty")
-    return 2 * half / (duties[1] - duties[0])
+    return (levels[1] - levels[0]) / (duties[1] - duties[0])
 
 
 def raw_offsets(residuals, stored, nominal_stored, slope):
@@ -234,16 +239,24 @@ def detector_offsets(corner, folder, kit):
     return nominal, residual, offset, moved, residuals[moved]
 
 
-def crossing_pair(seen, threshold):
-    """Seen duties of the highest code at or below the threshold and of the lowest code above it."""
+def decision_levels(seen, threshold, share=0.25):
+    """Duties a share of the smallest trim step below and above the threshold, for timing the decision.
+
+    A code that lies closer to the threshold than that takes a decision which the detector's own drift can
+    turn, so the timing run steps by this overdrive instead, the smallest that a code well clear of the
+    threshold gives.
+    """
     seen = np.asarray(seen, dtype=float)
     if seen.ndim != 1 or seen.size < 2 or not np.all(np.isfinite(seen)):
         raise measure.MeasureError("the duty table needs two finite duties at least")
-    below, above = seen[seen <= threshold], seen[seen > threshold]
-    if below.size == 0 or above.size == 0:
-        raise measure.MeasureError(f"the trim's duties {seen.min():.2f} to {seen.max():.2f} % do not cross the "
+    steps = np.diff(seen)
+    if np.any(steps <= 0):
+        raise measure.MeasureError("the duty must rise with the trim code")
+    if not seen[0] < threshold < seen[-1]:
+        raise measure.MeasureError(f"the trim's duties {seen[0]:.2f} to {seen[-1]:.2f} % do not cross the "
                                    f"detector's threshold of {threshold:.2f} %")
-    return float(below.max()), float(above.min())
+    overdrive = share * float(steps.min())
+    return threshold - overdrive, threshold + overdrive
 
 
 def detector_timing_deck(corner, kit, alters, low, high):
@@ -314,8 +327,7 @@ def decision_delays(time, decision, vdd, rise_at, fall_at, span):
 def detector_timing(corner, folder, kit, alters, low, high):
     """Time to store the offset from det_en and det_zero rising together, and the delay of duty_hi after a step.
 
-    The duty steps between low and high, the seen duties of the two codes around the threshold, so the
-    decision has the smallest step that must still turn it.
+    The duty steps between low and high, on either side of the threshold.
     """
     buffer.retry(detector_timing_deck(corner, kit, alters, low / 100, high / 100), "detector_timing", folder,
                  DETECTOR_RETRIES)
@@ -390,13 +402,13 @@ def block_parameters(corner, folder, kit, band, control):
     """The output path's, detector's, oscillator's and prescaler's parameters of the models, by file key.
 
     The output path runs at band and control. The detector's timing is read on the seed whose storage
-    moves most, between the seen duties of the two codes around that seed's threshold.
+    moves most, with the duty stepped across that seed's threshold.
     """
     folder = Path(folder)
     begin = spicerun.cpu_seconds()
     start, seen, out, gate_delay = start_and_duty(corner, folder, kit, band, control)
     threshold, residual, offset, seed, seed_residual = detector_offsets(corner, folder, kit)
-    low, high = crossing_pair(seen, threshold + seed_residual)
+    low, high = decision_levels(seen, threshold + seed_residual)
     circuits = mismatch.subcircuits([corner.netlist, spicerun.ROOT / "spice" / "vco.sp"])
     alters = buffer.alters_for(circuits, seed, buffer.DETECTOR_INSTANCES)
     print(f"detector timing on seed {seed}, stepping between {low:.3f} and {high:.3f} %")

@@ -57,6 +57,13 @@ def test_preamp_slope_removes_the_filter_lag():
     assert model_blocks.preamp_slope(*ramp_trace(0.196, 3e-9)) == pytest.approx(0.196, rel=0.02)
 
 
+def test_preamp_slope_reads_within_the_range_both_ramps_cover():
+    print("20 ns late, so the ramp down ends before the difference comes back to its start")
+    time, difference, ramp_times, ramp_values, up, down = ramp_trace(0.098, 20e-9, clip=1.0)
+    assert difference[-1] > difference[np.searchsorted(time, up[0])]
+    assert model_blocks.preamp_slope(time, difference, ramp_times, ramp_values, up, down) == pytest.approx(0.098, rel=0.03)
+
+
 def test_preamp_slope_fails_on_a_falling_or_flat_difference():
     time, difference, *rest = ramp_trace(0.098, 8e-9)
     with pytest.raises(MeasureError):
@@ -99,16 +106,19 @@ def test_signed_worst_fails_on_an_empty_or_garbled_set(values):
         model_blocks.signed_worst(values)
 
 
-def test_crossing_pair_takes_the_codes_around_the_threshold():
+def test_decision_levels_take_a_quarter_of_the_smallest_step():
     seen = [47.0 + 0.8 * code for code in range(16)]
-    assert model_blocks.crossing_pair(seen, 50.5) == (pytest.approx(50.2), pytest.approx(51.0))
-    assert model_blocks.crossing_pair(seen[::-1], 50.5) == (pytest.approx(50.2), pytest.approx(51.0))
+    seen[9] += 0.2
+    # steps of 0.8 % except 1.0 and 0.6 % around code 9
+    assert model_blocks.decision_levels(seen, 50.5) == (pytest.approx(50.35), pytest.approx(50.65))
+    assert model_blocks.decision_levels(seen, 49.0) == (pytest.approx(48.85), pytest.approx(49.15))
 
 
-@pytest.mark.parametrize("seen", [[47.0, 48.0, 49.0], [51.0, 52.0], [50.0], [49.0, float("nan"), 51.0]])
-def test_crossing_pair_fails_when_the_trim_misses_the_threshold(seen):
+@pytest.mark.parametrize("seen", [[47.0, 48.0, 49.0], [51.0, 52.0], [50.0], [49.0, float("nan"), 51.0],
+                                  [49.0, 48.5, 51.0]])
+def test_decision_levels_fail_when_the_trim_misses_the_threshold_or_is_garbled(seen):
     with pytest.raises(MeasureError):
-        model_blocks.crossing_pair(seen, 50.5)
+        model_blocks.decision_levels(seen, 50.5)
 
 
 def test_settle_time_of_an_exponential():
