@@ -15,8 +15,10 @@ LOGIC_ZERO = 64e-9              # the logic's auto-zero phase of 16 reference cy
 # The run holds det_zero high for longer than the logic does, so that the storage settles within the run
 # and the time it takes can be read even where it exceeds the logic's phase.
 ZERO_PHASE = 240e-9
+# After the zero phase the duty stays low for a decision span, because the comparator comes out of the zero
+# phase in either state and a small overdrive takes it tens of ns to leave a kick of the release.
 DECISION_SPAN = 60e-9
-DUTY_UP = ENABLE_TIME + ZERO_PHASE + 10e-9
+DUTY_UP = ENABLE_TIME + ZERO_PHASE + DECISION_SPAN
 DUTY_DOWN = DUTY_UP + DECISION_SPAN
 DETECTOR_STOP = DUTY_DOWN + DECISION_SPAN
 # The detector runs try the shorter step ahead of the sparse solver, because at -40 C the time step collapses in
@@ -311,23 +313,25 @@ def settle_time(time, stored, start, end, share=ZERO_SHARE):
     return float(time[inside][away[-1] + 1] - start)
 
 
-def decision_delays(time, decision, vdd, rise_at, fall_at, span):
-    """Delay of the decision's rise behind rise_at and of its fall behind fall_at, each the only crossing within span."""
+def decision_delays(time, decision, vdd, events, span):
+    """Delay of each (edge, time) event's crossing of the decision behind its time, the only one of its kind within span."""
     found = []
-    for edge, at in (("rise", rise_at), ("fall", fall_at)):
+    for edge, at in events:
         edges = measure.crossings(time, decision, vdd / 2, edge)
         edges = edges[(edges > at) & (edges < at + span)]
         if edges.size != 1:
             raise measure.MeasureError(f"the decision gives {edges.size} {edge}s within {span * 1e9:.0f} ns of "
                                        f"{at * 1e9:.1f} ns, not one")
         found.append(float(edges[0] - at))
-    return found[0], found[1]
+    return found
 
 
 def detector_timing(corner, folder, kit, alters, low, high):
-    """Time to store the offset from det_en and det_zero rising together, and the delay of duty_hi after a step.
+    """Time to store the offset from det_en and det_zero rising together, and the longest delay of duty_hi.
 
-    The duty steps between low and high, on either side of the threshold.
+    The duty holds low through the zero phase and a decision span, then steps to high and back, on either
+    side of the threshold. A duty_hi that is high when det_zero falls times its fall as well, because the
+    end of the zero phase changes the offset.
     """
     buffer.retry(detector_timing_deck(corner, kit, alters, low / 100, high / 100), "detector_timing", folder,
                  DETECTOR_RETRIES)
@@ -344,11 +348,14 @@ def detector_timing(corner, folder, kit, alters, low, high):
         reading = float(np.interp(at, time, table["duty_hi"]))
         if (reading > corner.vdd / 2) != (name == "high"):
             raise measure.MeasureError(f"duty_hi reads {reading:.3f} V at {level:.3f} % duty, not {name}")
-    rise, fall = decision_delays(time, table["duty_hi"], corner.vdd, DUTY_UP, DUTY_DOWN, DECISION_SPAN)
+    released = float(np.interp(zero_end, time, table["duty_hi"])) > corner.vdd / 2
+    events = [("rise", DUTY_UP), ("fall", DUTY_DOWN)] + ([("fall", zero_end)] if released else [])
+    delays = decision_delays(time, table["duty_hi"], corner.vdd, events, DECISION_SPAN)
     print(f"detector from off: offset stored {zero * 1e9:.1f} ns after det_en and det_zero rise, the stored difference "
           f"{(logic - final) * 1e3:+.2f} mV from its settled value at the end of the logic's {LOGIC_ZERO * 1e9:.0f} ns phase; "
-          f"duty_hi follows a step from {low:.3f} to {high:.3f} % in {rise * 1e9:.1f} ns, and back in {fall * 1e9:.1f} ns")
-    return zero, max(rise, fall), logic - final
+          f"duty_hi follows a step from {low:.3f} to {high:.3f} % in {delays[0] * 1e9:.1f} ns, and back in "
+          f"{delays[1] * 1e9:.1f} ns" + (f", and falls {delays[2] * 1e9:.1f} ns after the zero phase" if released else ""))
+    return zero, max(delays), logic - final
 
 
 def start_time(time, clock, vdd, enable_time):

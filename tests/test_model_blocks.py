@@ -145,20 +145,33 @@ def decision_trace(rise_delay, fall_delay):
     return time, decision
 
 
+EVENTS = [("rise", 75e-9), ("fall", 135e-9)]
+
+
 def test_decision_delays_keep_rise_and_fall_apart():
-    rise, fall = model_blocks.decision_delays(*decision_trace(12e-9, 31e-9), VDD, 75e-9, 135e-9, 60e-9)
+    rise, fall = model_blocks.decision_delays(*decision_trace(12e-9, 31e-9), VDD, EVENTS, 60e-9)
     assert rise == pytest.approx(12e-9, abs=0.1e-9)
     assert fall == pytest.approx(31e-9, abs=0.1e-9)
+    rise, fall = model_blocks.decision_delays(*decision_trace(31e-9, 12e-9), VDD, EVENTS, 60e-9)
+    assert rise == pytest.approx(31e-9, abs=0.1e-9)
+    assert fall == pytest.approx(12e-9, abs=0.1e-9)
+
+
+def test_decision_delays_time_a_fall_out_of_the_zero_phase():
+    time, decision = decision_trace(12e-9, 31e-9)
+    decision[time < 20e-9] = VDD
+    delays = model_blocks.decision_delays(time, decision, VDD, EVENTS + [("fall", 5e-9)], 60e-9)
+    assert delays == pytest.approx([12e-9, 31e-9, 15e-9], abs=0.1e-9)
 
 
 def test_decision_delays_fail_without_one_edge_in_each_span():
     time, decision = decision_trace(12e-9, 31e-9)
     with pytest.raises(MeasureError):
-        model_blocks.decision_delays(time, np.zeros_like(time), VDD, 75e-9, 135e-9, 60e-9)
+        model_blocks.decision_delays(time, np.zeros_like(time), VDD, EVENTS, 60e-9)
     chatter = decision.copy()
     chatter[(time > 95e-9) & (time < 96e-9)] = 0.0
     with pytest.raises(MeasureError):
-        model_blocks.decision_delays(time, chatter, VDD, 75e-9, 135e-9, 60e-9)
+        model_blocks.decision_delays(time, chatter, VDD, EVENTS, 60e-9)
 
 
 def start_trace(start, stop=30e-9, settled=210e-12):
