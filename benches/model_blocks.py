@@ -117,9 +117,12 @@ def start_and_duty(corner, folder, kit, band, control):
     codes = list(buffer.CODES)
     ends = [CODES_START + (index + 1) * buffer.CODE_TIME for index in range(len(codes))]
     buffer.retry(path_start_deck(corner, kit, band, control, codes, ends), "path_start", folder, buffer.PATH_RETRIES)
-    found, frequency = buffer.read_codes(Path(folder), corner.vdd, codes, ends, "path_start")
+    found, _ = buffer.read_codes(Path(folder), corner.vdd, codes, ends, "path_start")
     table = measure.read_table(Path(folder) / "path.txt", buffer.PATH_COLUMNS)
     start = start_time(table["time"], table["converter_out"], corner.vdd, ENABLE_TIME)
+    # take the frequency over the trim steps only, without the start
+    rises, _, _ = clock_measure.swings(table["time"], table["converter_out"], corner.vdd)
+    frequency = measure.frequency(rises[rises > CODES_START])
     rise, fall = edge_delays(table["time"], table["converter_out"], table["clk_out"], corner.vdd, CODES_START)
     seen = [found[code]["seen"] for code in codes]
     out = [found[code]["out"] for code in codes]
