@@ -239,3 +239,14 @@ def test_seed_kicks_alternate_once_a_spacing():
     print(f"{len(starts)} kicks")
     assert starts == pytest.approx([1e-9, 2e-9, 3e-9])
     assert amps == pytest.approx([200e-9, 200e-9, -200e-9, -200e-9, 200e-9, 200e-9])
+
+
+def test_detector_retries_hold_the_second_stage_at_the_corner_supply():
+    from benches.spicerun import Corner
+
+    corner = Corner("slow", "ss", 0.665, 125, 1.15, 1.15, 1, Path("h"), Path("n"), Path("f"))
+    retries = model_blocks.detector_retries(corner)
+    (old, new), = retries[1][1]
+    assert "tran 20p" in retries[0][1][0][1]
+    assert new == ".ic v(xdetector.second_stage)=0.665\n.control\n" and old == ".control\n"
+    assert len(retries) == len(model_blocks.DETECTOR_RETRIES) + 1
