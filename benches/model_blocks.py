@@ -14,7 +14,7 @@ ENABLE_TIME = 1e-9
 LOGIC_ZERO = 64e-9              # the logic's auto-zero phase of 16 reference cycles
 # The run holds det_zero high for longer than the logic does, so that the storage settles within the run
 # and the time it takes can be read even where it exceeds the logic's phase.
-ZERO_PHASE = 240e-9
+ZERO_PHASE = 480e-9
 # After the zero phase the duty stays low for a decision span, because the comparator comes out of the zero
 # phase in either state and a small overdrive takes it tens of ns to leave a kick of the release.
 DECISION_SPAN = 60e-9
