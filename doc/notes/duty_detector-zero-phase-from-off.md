@@ -1,6 +1,6 @@
 # Detector: the logic's zero phase is too short from off
 
-The model bench times the detector's auto-zero the way the logic drives it: det_en and det_zero rise together with the detector off before. The stored difference of seed 67, the seed whose storage moves most, comes within 1 % of its change 149 ns after det_en rises at typical, 142 ns at slow and 175 ns at typical with -40 C. At the end of the logic's 64 ns phase it is 15.4 mV short of its settled value at typical, 7.5 mV at slow and 34.6 mV at typical with -40 C (model bench, `signoff sim signoff/okegyratorsynth.toml model --corner typical` and `--corner slow`, 2026-12-23 at da6b9df, schematic; the typical command also runs the slow and cold row's setting at typical).
+The model bench times the detector's auto-zero the way the logic drives it: det_en and det_zero rise together with the detector off before. The stored difference of seed 67, the seed whose storage moves most, comes within 1 % of its change 149 ns after det_en rises at typical, 141 ns at slow, 175 ns at typical with -40 C and 286 ns at slow with -40 C. At the end of the logic's 64 ns phase it is 15.4 mV short of its settled value at typical, 7.5 mV at slow, 34.6 mV at typical with -40 C and 57.7 mV at slow with -40 C (model bench, `signoff sim signoff/okegyratorsynth.toml model --corner typical` at da6b9df and `--corner slow` at 99ffb6c, 2026-12-23, schematic; each command also runs the slow and cold row's setting at its corner).
 
 Scratch runs of the same deck at typical, with the duty ramped slowly after the zero phase, read the threshold directly. After 64 ns from off, seed 67 switched at 50.224 % against 50.477 % after 240 ns, and the detector without mismatch at 50.448 % against 50.501 %. So after the logic's phase the worst seed sits 0.28 % below the settled nominal threshold, while the architecture allows 0.2 % for the offset left after auto-zero.
 
@@ -8,4 +8,4 @@ The reset switches take the storage capacitors' inner plates to clkb_average, wh
 
 Because the measured zero time is longer than the logic's phase, the models take the offset before auto-zero (-1.15 % at typical, -1.35 % at slow). The model bench's start-ups then end one code low, outside the trim window (trim 7 at 49.03 % at typical, trim 8 at 48.70 % at slow), and it prints startup_failures = 2 at both corners.
 
-The fix belongs to the logic and the detector and is not made here. A zero phase of 48 reference cycles (192 ns) covers 175 ns at -40 C, and it lengthens the trim by 128 ns. It needs a wider timer in the duty trim, whose 5-bit count stops at 31. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase.
+The fix belongs to the logic and the detector and is not made here. A zero phase of 80 reference cycles (320 ns) covers 286 ns at slow with -40 C, and it lengthens the trim by 256 ns. It needs a wider timer in the duty trim, whose 5-bit count stops at 31. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase.
