@@ -15,14 +15,16 @@ module duty_trim (
   output logic       out_of_range
 );
 
-  localparam logic [4:0] ZERO_CYCLES   = 5'd15;
-  localparam logic [4:0] DECIDE_CYCLES = 5'd31;
+  // The detector's stored offset takes up to 290 ns to settle from off (slow, -40 C), so the
+  // auto-zero phase is 80 reference cycles.
+  localparam logic [6:0] ZERO_CYCLES   = 7'd79;
+  localparam logic [6:0] DECIDE_CYCLES = 7'd31;
   localparam logic [3:0] NEUTRAL       = 4'd8;
 
   typedef enum logic [2:0] {IDLE, ZERO, DECIDE, CHECK, FINISHED} step_t;
 
   step_t      step;
-  logic [4:0] timer;
+  logic [6:0] timer;
   logic [1:0] bit_index;
   logic [3:0] kept_code;
   logic [3:0] code_after;
@@ -72,7 +74,7 @@ module duty_trim (
               kept_code <= '0;
               trim      <= NEUTRAL;
             end else begin
-              timer <= timer + 5'd1;
+              timer <= timer + 7'd1;
             end
 
           DECIDE:
@@ -91,7 +93,7 @@ module duty_trim (
                   step <= FINISHED;
               end
             end else begin
-              timer <= timer + 5'd1;
+              timer <= timer + 7'd1;
             end
 
           CHECK:
@@ -99,7 +101,7 @@ module duty_trim (
               step         <= FINISHED;
               out_of_range <= (trim == 4'd0) ? duty_hi : !duty_hi;
             end else begin
-              timer <= timer + 5'd1;
+              timer <= timer + 7'd1;
             end
 
           FINISHED: begin

@@ -39,7 +39,7 @@ SCALARS = {
     "detector_threshold_pct": 50.0 + DUTY_STEP / 2,
     "detector_offset_pct": 0.8,
     "detector_residual_pct": 0.1,
-    "detector_zero_ns": 40.0,
+    "detector_zero_ns": 150.0,
     "detector_settle_ns": 30.0,
     "gate_delay_ps": 15.0,
 }

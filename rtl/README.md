@@ -34,7 +34,7 @@ You start the synthesizer by writing CTRL with enable set and the divide ratio i
 5. Otherwise preset falls, pfd_en rises and S is set on the same reference edge, and the loop acquires.
 6. Lock is declared after two windows of 32 reference cycles whose count is 128 ± 1.
 
-The duty trim starts when the band is verified and runs while the loop acquires. The detector is auto-zeroed first (det_en high, det_zero high for 16 reference cycles). Then one successive-approximation search sets the trim from the top bit, with a decision every 32 reference cycles, and keeps a trial bit while duty_hi is low. The detector's threshold sits half a trim step above 50 %, so the search ends on the code nearest 50 %. The clock gate opens once lock is declared and the trim is done.
+The duty trim starts when the band is verified and runs while the loop acquires. The detector is auto-zeroed first (det_en high, det_zero high for 80 reference cycles). Then one successive-approximation search sets the trim from the top bit, with a decision every 32 reference cycles, and keeps a trial bit while duty_hi is low. The detector's threshold sits half a trim step above 50 %, so the search ends on the code nearest 50 %. The clock gate opens once lock is declared and the trim is done.
 
 With the typical models, lock is declared 1.80 µs after the reset release at every N and the gate opens at 2.12 µs (logic bench, typical typed-in parameters, run of 2026-12-22, model).
 
