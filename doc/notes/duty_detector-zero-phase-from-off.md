@@ -8,4 +8,6 @@ The reset switches take the storage capacitors' inner plates to clkb_average, wh
 
 Because the measured zero time is longer than the logic's phase, the models take the offset before auto-zero (-1.15 % at typical, -1.35 % at slow). The model bench's start-ups then end one code low, outside the trim window (trim 7 at 49.03 % at typical, trim 8 at 48.70 % at slow), and it prints startup_failures = 2 at both corners.
 
-The fix belongs to the logic and the detector and is not made here. A zero phase of 80 reference cycles (320 ns) covers 286 ns at slow with -40 C, and it lengthens the trim by 256 ns. It needs a wider timer in the duty trim, whose 5-bit count stops at 31. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase.
+## Fix
+
+The duty trim's auto-zero phase is now 80 reference cycles (320 ns), which covers 286 ns at slow with -40 C, and its timer is 7 bits wide. The trim takes 256 ns longer, which the loop's acquisition still hides, because the gate opens only once lock is declared. The logic bench's typical models take a zero time of 150 ns, near the typical reading, so that its cases run with a stored offset that settles well inside the phase. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase, and is left as it is.
