@@ -10,4 +10,4 @@ Because the measured zero time is longer than the logic's phase, the models take
 
 ## Fix
 
-The duty trim's auto-zero phase is now 80 reference cycles (320 ns), which covers 286 ns at slow with -40 C, and its timer is 7 bits wide. The trim takes 256 ns longer, which the loop's acquisition still hides, because the gate opens only once lock is declared. The logic bench's typical models take a zero time of 150 ns, near the typical reading, so that its cases run with a stored offset that settles well inside the phase. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase, and is left as it is.
+The duty trim's auto-zero phase is now 80 reference cycles (320 ns), which covers 286 ns at slow with -40 C, and its timer is 7 bits wide. The trim takes 256 ns longer, and because the trim, not the lock, is the last step before the gate opens, the gate opens 256 ns later: at 2.378 us instead of 2.122 us at typical and slow, with lock still declared at 1.926 us (model bench start-ups, `signoff sim signoff/okegyratorsynth.toml model --corner typical` and `--corner slow` at d802f6c, schematic and model). Both start-ups at each corner then pass, with startup_failures = 0. The logic bench's typical models take a zero time of 150 ns, near the typical reading, so that its cases run with a stored offset that settles well inside the phase. Resetting the plates from a low-impedance copy of the common level instead of clkb_average would also shorten the phase, and is left as it is.
