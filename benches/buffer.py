@@ -186,7 +186,8 @@ def seed_oscillator(corner, folder, kit, band, control, alters, name):
     controls = sorted([control, other])
     steps = [oscillator.Step(band, value) for value in controls]
     deck = replaced(oscillator.deck(corner, kit, steps), ((".control\n", "\n".join([".control", *alters, ""])),), name)
-    retry(deck, name, folder, PATH_RETRIES)
+    # take the oscillator bench's own routes to an operating point, gmin stepping behind source stepping
+    oscillator.transient(deck, name, Path(folder))
     readings = oscillator.readings(Path(folder) / "scan.txt", steps, corner.vdd / 2)
     if not all(reading.alive for reading in readings):
         raise measure.MeasureError(f"{name}: the oscillator does not run at vctrl {controls}")

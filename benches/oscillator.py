@@ -196,7 +196,7 @@ def readings(path, steps, level):
     return found
 
 
-def _transient(text, name, folder):
+def transient(text, name, folder):
     """Run an oscillator deck, trying the slower operating-point routes when one fails."""
     # source stepping lands on the operating point that gmin stepping finds, in about a third of the iterations
     # a failed source stepping falls through to a short transient, whose end is not trusted as the operating point
@@ -222,7 +222,7 @@ def _transient(text, name, folder):
 def run(corner, folder, steps, name, temp=None, vdd=None, weak=False):
     """Simulate the steps in one run and return a Reading for each."""
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    _transient(deck(corner, kit, steps, temp, vdd, weak), name, folder)
+    transient(deck(corner, kit, steps, temp, vdd, weak), name, folder)
     level = (corner.vdd if vdd is None else vdd) / 2
     return readings(folder / "scan.txt", steps, level)
 

@@ -337,7 +337,7 @@ def test_the_probe_line_gives_the_frequency_between_and_beyond_its_readings():
 @pytest.mark.parametrize("control, expected", [(0.33, [0.33, 0.38]), (0.53, [0.48, 0.53])])
 def test_a_seed_probe_runs_the_oscillator_deck_with_its_offsets(tmp_path, monkeypatch, control, expected):
     decks = []
-    monkeypatch.setattr(buffer, "retry", lambda deck, name, folder, alternatives: decks.append(deck))
+    monkeypatch.setattr(buffer.oscillator, "transient", lambda deck, name, folder: decks.append(deck))
     monkeypatch.setattr(buffer.oscillator, "readings", lambda path, steps, level: [
         buffer.oscillator.Reading(4.7e9 + step.control * 1e9, 0.3, 0.3) for step in steps])
     corner = bench_corner(tmp_path)
@@ -349,7 +349,7 @@ def test_a_seed_probe_runs_the_oscillator_deck_with_its_offsets(tmp_path, monkey
 
 
 def test_a_seed_probe_without_oscillation_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(buffer, "retry", lambda deck, name, folder, alternatives: None)
+    monkeypatch.setattr(buffer.oscillator, "transient", lambda deck, name, folder: None)
     monkeypatch.setattr(buffer.oscillator, "readings", lambda path, steps, level: [
         buffer.oscillator.Reading(math.nan, 0.001, 0.001) for _ in steps])
     with pytest.raises(MeasureError):

@@ -73,7 +73,7 @@ def test_a_failed_operating_point_goes_again_with_gmin_stepping(tmp_path, monkey
             return failure if len(texts) == 1 else "Note: Dynamic gmin stepping completed"
 
         monkeypatch.setattr(oscillator.spicerun, "run", simulate)
-        oscillator._transient(deck, "scan", tmp_path)
+        oscillator.transient(deck, "scan", tmp_path)
         assert [name for name, _ in texts] == ["scan", "scan_gmin"]
         assert oscillator.SOURCE_STEPPING not in texts[1][1] and "klu" in texts[1][1]
 
@@ -81,7 +81,7 @@ def test_a_failed_operating_point_goes_again_with_gmin_stepping(tmp_path, monkey
 def test_a_clean_operating_point_runs_once(tmp_path, monkeypatch):
     names = []
     monkeypatch.setattr(oscillator.spicerun, "run", lambda text, name, folder: names.append(name) or "Note: Source stepping completed")
-    oscillator._transient(oscillator.deck(corner(tmp_path), tmp_path / "kit.sp", STEPS), "scan", tmp_path)
+    oscillator.transient(oscillator.deck(corner(tmp_path), tmp_path / "kit.sp", STEPS), "scan", tmp_path)
     assert names == ["scan"]
 
 
