@@ -117,15 +117,15 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 | gate | runt_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 | gate | gate_closed_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 | gate | gate_missing_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
-| buffer | duty_cycle | at least 48, at most 52 % | no value | 50.3522 met | 49.4555 met | no value |
-| buffer | duty_cycle_stretch | at least 49, at most 51 % | no value | 50.3522 met | 49.4555 met | no value |
-| buffer | duty_untrimmed | reported | no value | 46.4546 reported | 45.887 reported | no value |
-| buffer | confirm_errors | at most 0 count | no value | 0 met | 0 met | no value |
-| buffer | duty_cycle_slow_fast_passives | at least 48, at most 52 % | no value | — | 49.4555 met | no value |
-| pump | static_phase_error | at most 20 ps | 7.34 met | 7.804 met | 6.66 met | 8.267 met |
-| pump | reference_spur | at most -32 dBc | -69.05 met | -52.2 met | -55.02 met | -64.37 met |
-| pump | reset_pulse | at most 50 ps | 37.1 met | 29.83 met | 41.19 met | 25.42 met |
-| pump | pump_ratio | at most 1.3 | 1.1898 met | 1.1428 met | 1.138 met | 1.2057 met |
+| buffer | duty_cycle | at least 48, at most 52 % | 49.2896 met | 50.3586 met | 49.5239 met | 49.4475 met |
+| buffer | duty_cycle_stretch | at least 49, at most 51 % | 49.2896 met | 50.3586 met | 49.5239 met | 49.4475 met |
+| buffer | duty_untrimmed | reported | 47.4112 reported | 46.6731 reported | 46.0653 reported | 53.0297 reported |
+| buffer | confirm_errors | at most 0 count | 0 met | 0 met | 0 met | 0 met |
+| buffer | duty_cycle_slow_fast_passives | at least 48, at most 52 % | — | — | 49.5239 met | — |
+| pump | static_phase_error | at most 20 ps | 7.789 met | 9.343 met | 6.691 met | 8.401 met |
+| pump | reference_spur | at most -32 dBc | -69.11 met | -51.32 met | -53.88 met | -64.86 met |
+| pump | reset_pulse | at most 50 ps | 37.05 met | 29.83 met | 40.83 met | 25.4 met |
+| pump | pump_ratio | at most 1.3 | 1.0493 met | 1.0731 met | 1.0804 met | 1.0372 met |
 | pump | pfd_hold | at most 35 mV | 0.03 met | 0.42 met | 0.3 met | 0.08 met |
 | model | bandwidth | at least 8, at most 16 MHz | 9.379 met | 14.931 met | 12.735 met | 13.912 met |
 | model | phase_margin | at least 50 deg | 63.26 met | 56.34 met | 58.65 met | 57.79 met |
@@ -141,7 +141,9 @@ Each case that failed at a crossing on the way is now a row of the configuration
 - At slow with the passives at 0.85 a bias core offset once stopped the oscillator. The core pair now has four times its fins (row duty_cycle_slow_fast_passives, met).
 - At fast, hot and low supply band 0 once ran too fast for the band search's reach, and band 15 once failed to start with two mismatch seeds. The larger tank capacitor and the bias core mend cleared both (rows search_bottom_fast_hot_low_supply and mismatch_dead_bands_fast_hot_low_supply).
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
-- At slow and cold, and at fast with the passives at 1.15, the buffer bench stopped because ngspice found no operating point for the bias block with one mismatch seed (xbias.vref), after every solver the bench retries. This is open.
+- At slow and cold, and at fast with the passives at 1.15, the buffer bench once stopped because ngspice found no operating point with one mismatch seed. The duty detector's comparator inputs are shorted while det_zero is high, and its second stage then sat at its trip point. The detector now holds that stage high during auto-zero and every path run starts in that phase, so both crossings run through (buffer rows above).
+- At slow, -40 C and passives 0.85, a run that `signoff sim` adds for the row duty_cycle_slow_fast_passives, the buffer bench's oscillator probe for seed 67 found no operating point by source stepping. The probe now takes the oscillator bench's own fallback to gmin stepping, and the run meets every buffer row (duty 50.57 % trimmed, 47.57 % untrimmed, confirm_errors 0; `signoff sim signoff/okegyratorsynth.toml buffer --corner slow --at temp=-40 --at rscale=0.85 --at cscale=0.85 -j 1` at e662f51, schematic).
+- The pump's mirror sigma, which the plan budgets at 3 % and no row judges, is 3.15 % at slow and cold and 2.81 to 2.96 % at the other three crossings (pump bench, 8 seeds).
 
 ## Margins with doubled wire loads
 
