@@ -11,7 +11,7 @@ STORAGE = ("preamp_plus", "plus", "preamp_minus", "minus")
 
 # detector timing run: det_en and det_zero rise together as the logic raises them, then the duty steps
 ENABLE_TIME = 1e-9
-LOGIC_ZERO = 64e-9              # the logic's auto-zero phase of 16 reference cycles
+LOGIC_ZERO = 320e-9             # the logic's auto-zero phase of 80 reference cycles
 # The run holds det_zero high for longer than the logic does, so that the storage settles within the run
 # and the time it takes can be read even where it exceeds the logic's phase.
 ZERO_PHASE = 480e-9
