@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-22 at commit 4370b41. In that run the pump bench stopped at the fast corner; the pump figures come from a later run of that bench, named where they are given.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-23 at commit e662f51.
 
 ## Ports of the analog top
 
@@ -40,32 +40,32 @@ Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at 
 
 ## Loop
 
-The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
+The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds, within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
 | Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Model agreement |
 |---|---|---|---|---|---|---|
-| typical | 12.4 MHz | 11.6 to 12.7 MHz | 60.0 deg | 1.93 us | 2.2 ps | 3.0 % |
-| slow | 12.1 MHz | 9.1 to 11.2 MHz | 61.4 deg | 1.93 us | 2.5 ps | 4.2 % |
-| fast | 15.1 MHz | 13.6 to 15.4 MHz | 56.0 deg | 1.93 us | 1.1 ps | 2.6 % |
+| typical | 12.4 MHz | 11.5 to 13.0 MHz | 60.0 deg | 1.93 us | 3.0 ps | 3.3 % |
+| slow | 12.1 MHz | 9.0 to 11.5 MHz | 61.4 deg | 1.93 us | 1.4 ps | 4.3 % |
+| fast | 15.0 MHz | 13.9 to 15.2 MHz | 56.0 deg | 1.80 us | 1.2 ps | 3.9 % |
 
-The table's figures come from the CI run of 2026-12-23 at eafeab0. Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. The pump bench (same CI run, schematic, 8 seeds) gives a static phase error of at most 7.5, 8.2 and 6.1 ps at typical, slow and fast, and a reference spur of -57.9 dBc at slow.
+The table's figures come from the CI run of 2026-12-23 at e662f51. Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.38 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last. The pump bench (same CI run, schematic, 8 seeds) gives a static phase error of at most 7.1, 8.6 and 7.2 ps at typical, slow and fast, and a reference spur of -57.2 dBc at slow.
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.05 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit eafeab0, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.07 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit e662f51, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 2.90 | 2.1 |
+| Oscillator devices | 2.93 | 2.1 |
 | Bias block, through the oscillator | 0.55 | with the pump |
-| Pump, its buffer amplifier and its bias | 0.32 | 1.0 with the filter resistor |
+| Pump, its buffer amplifier and its bias | 0.34 | 1.0 with the filter resistor |
 | Filter resistor | 0.59 | |
 | Divider and PFD | 0.25 | 0.9 with the output path |
 | Output path | 0.17 | |
 | Reference, taken as -150 dBc/Hz | 0.15 | 0.2 |
-| Root sum of squares | 3.05 | 2.5 |
+| Root sum of squares | 3.07 | 2.5 |
 
 The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339 V), 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
 
@@ -74,19 +74,35 @@ The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339
 The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 16 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
-3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.76 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (12.4 MHz, 60.0 deg in that run). The bench took 743 CPU-seconds.
+3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.75 %).
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (12.4 MHz, 60.0 deg in that run). The bench took 326 CPU-seconds.
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
 - Slow changes of a varactor gate's bias move the frequency directly, as vctrl does. That path is not in the frozen analysis. A hand estimate for the largest group (x_top, fed through 40 kOhm) gives about -117 dBc/Hz at 10 MHz.
-- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 3.2 ps.
+- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 3.1 ps.
 
 ## Output path
 
-After trim the duty cycle at clk_out lies within 49.39 to 50.39 % at every corner with 8 mismatch seeds (buffer bench, schematic); untrimmed it lies between 45.7 % (slow) and 52.5 % (fast). The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
+After trim the duty cycle at clk_out lies within 49.52 to 50.51 % at every corner with 8 mismatch seeds, and at slow with the passives at 0.85 (buffer bench, schematic); untrimmed it lies between 45.8 % (slow) and 52.4 % (fast). The output path runs within 0.5 % of 4.75 GHz for every seed, because each seed's vctrl is set from a short run of the oscillator with that seed's offsets. The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
 
-The trim search picked codes 6 to 13 in the CI run at 4370b41 (buffer bench, schematic, 8 seeds at each of the four runs of the bench), so codes 14 and 15 are left above the highest code picked and six codes below the lowest. Note that trim_range is raised whenever the search ends on code 15. The detector has only its threshold half a step above 50 %, so it cannot tell a code 15 that lies within half a step of 50 % from one that falls short. A trim_range error at code 15 therefore means that the duty may lie up to one step below 50 %, and the gate still opens.
+The trim search picked codes 6 to 13 in that run (buffer bench, 8 seeds at each of its four runs), so codes 14 and 15 are left above the highest code picked and six codes below the lowest. Note that trim_range is raised whenever the search ends on code 15. The detector has only its threshold half a step above 50 %, so it cannot tell a code 15 that lies within half a step of 50 % from one that falls short. A trim_range error at code 15 therefore means that the duty may lie up to one step below 50 %, and the gate still opens.
+
+While det_zero is high the detector holds its comparator's second stage high, so the comparator has a defined state when its inputs are shorted. The auto-zero phase of the logic is 80 reference cycles (320 ns), because from off the stored offset takes 153, 141 and 115 ns to settle within 1 % at typical, slow and fast, and 286 ns at slow and -40 C.
+
+The block models of the logic bench take these figures from the model bench at each corner, with nothing left to the design targets (CI run at e662f51, schematic; the seen duty is the average that the detector compares):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Duty the detector sees, code 0 to 15 | 43.4 to 56.7 % | 39.8 to 57.3 % | 45.4 to 56.6 % |
+| Detector threshold after auto-zero | 50.50 % | 50.51 % | 50.50 % |
+| Offset stored within 1 %, from off | 153 ns | 141 ns | 115 ns |
+| duty_hi after a step of a quarter trim step | 13.3 ns | 16.9 ns | 10.0 ns |
+| clk_out behind converter_out | 13.6 ps | 18.6 ps | 10.5 ps |
+| Oscillator steady after enable, bias from off | 63.4 ns | 68.9 ns | 35.9 ns |
+| Worst offset of 8 seeds before auto-zero | -1.15 % | -1.35 % | -1.03 % |
+| Worst offset of 8 seeds left after auto-zero | 0.094 % | 0.149 % | 0.071 % |
+| Highest prescaler input tried that counts 19 at S = 3 | 16 GHz | 9.5 GHz | 19 GHz, the highest tried |
 
 ## Crossings
 
