@@ -287,16 +287,17 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 ## Bench run time
 
-CPU seconds of each bench at the locked corners as printed in the CI run of 2026-12-23 at eafeab0 (one ngspice thread a run). The bench runs of that CI run printed 260 CPU-minutes in all, of which 40 at the crossing rows' settings, and the fault runs 18 more, 277 CPU-minutes against the 180 that CI may take. The machine ran other simulations beside it.
+CPU seconds of each bench as printed in the CI run of 2026-12-23 at e662f51 (one ngspice thread a run, 8 cores, 32 minutes of wall time). The bench runs printed 157 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 8 more, 166 CPU-minutes against the 180 that CI may take. For the first 20 minutes of it one more buffer bench run, outside CI, shared the machine.
 
-| Bench | Typical | Slow | Fast |
-|---|---|---|---|
-| gyrator | 33 | 23 | 64 |
-| tuning | 637 | 497 | 700 |
-| drift | 630 | 597 | 601 |
-| gate | 29 | 29 | 56 |
-| buffer | 517 | 461 | 622 |
-| pump | 290 | 271 | 317 |
-| model | 370 | 406 | 511 |
-| loop | 1572 | 1494 | 1687 |
-| noise | 743 | not run | not run |
+| Bench | Typical | Slow | Fast | At the crossing rows' settings |
+|---|---|---|---|---|
+| gyrator | 18 | 12 | 37 |  |
+| tuning | 264 | 216 | 300 | fast temp 125 vdd 0.665: 235; slow cscale 0.85 rscale 0.85: 223; slow temp -40: 307 |
+| drift | 295 | 269 | 280 |  |
+| gate | 17 | 15 | 29 |  |
+| buffer | 539 | 480 | 525 | slow cscale 0.85 rscale 0.85: 484 |
+| pump | 134 | 125 | 140 |  |
+| model | 429 | 441 | 525 | slow temp -40: 455 |
+| loop | 766 | 732 | 805 |  |
+| noise | 326 | not run | not run |  |
+| logic | 19 | not run | not run |  |
