@@ -174,3 +174,18 @@ These cases were found by the benches, not by a separate review, and each change
      - Moderate (bench)
      - The confirming run reads 9 ns after auto-zero.
      - Row confirm_errors.
+   * - N5
+     - Every corner: the pump's UP/DN ratio has a mismatch sigma of 7.2 to 10.2 % over 8 seeds with slvt mirror stacks of 2 x 32 fins and no source resistors, against the 3 % that the pump budget gives the mirrors.
+     - Moderate
+     - lvt stacks over source resistors, DN sink 2 x 128 and UP source 2 x 256 fins with matching replicas, the diode at 2 x 240 fins for the same pump current, and 45 mV across the UP resistors. The sigma is 2.67 to 2.86 % at the three corners.
+     - Pump bench (mirror_sigma_pct, printed) and rows pump_ratio and static_phase_error.
+   * - N6
+     - Every corner, from off: with det_en and det_zero raised together, the duty detector's stored offset takes 115 to 153 ns to settle (286 ns at slow and -40 C) against the logic's 64 ns auto-zero phase, and the model bench's start-ups, with that offset, end one trim code low.
+     - Serious
+     - An auto-zero phase of 80 reference cycles (320 ns) in the duty trim; the gate opens 256 ns later, at 2.38 us.
+     - Model bench start-ups with the detector's zero time measured at the corner (both start-ups pass at every corner).
+   * - N7
+     - Slow at -40 C, and fast with the passives at 1.15: the buffer bench loses its operating point with one seed, because with det_zero high the comparator's inputs are shorted and its second stage sits at its trip point.
+     - Moderate
+     - The detector holds its comparator's second stage high while det_zero is high, and every path run starts in that phase.
+     - Buffer bench at both crossings (datasheet, Crossings).
