@@ -181,7 +181,7 @@ These cases were found by the benches, not by a separate review, and each change
      - Pump bench (mirror_sigma_pct, printed) and rows pump_ratio and static_phase_error.
    * - N6
      - Every corner, from off: with det_en and det_zero raised together, the duty detector's stored offset takes 115 to 153 ns to settle (286 ns at slow and -40 C) against the logic's 64 ns auto-zero phase, and the model bench's start-ups, with that offset, end one trim code low.
-     - Serious
+     - Moderate
      - An auto-zero phase of 80 reference cycles (320 ns) in the duty trim; the gate opens 256 ns later, at 2.38 us.
      - Model bench start-ups with the detector's zero time measured at the corner (both start-ups pass at every corner).
    * - N7
