@@ -164,7 +164,7 @@ Each case that failed at a crossing on the way is now a row of the configuration
 ## Margins with doubled wire loads
 
 <!-- margin table: written by tools/margins.py from the runs named below; do not edit by hand -->
-The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at eafeab0, and the wire_scale 2 columns from `make wires` of 2026-12-23 at ca6caff for the gyrator, tuning, drift, gate and buffer benches, b36e658 for the model, loop and noise benches and 871ca39 for the pump bench and the tuning bench's crossing at fast, 125 C and 0.665 V, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
+The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at e662f51, and the wire_scale 2 columns from `make wires` of 2026-12-23 at 8238437, which reran every bench at the three corners with every estimated wire load multiplied by 2 (`--at wire_scale=2`) to stand in for layout.
 
 | Row | Limit | Corner | wire_scale 1 | Margin | wire_scale 2 | Margin | Change | From |
 |---|---|---|---|---|---|---|---|---|
@@ -177,38 +177,38 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | band_overlap | at least 30 % | typical | 88.55 | 58.55 | 87.55 | 57.55 | -1 | schematic |
 | band_overlap | at least 30 % | slow | 87.1 | 57.1 | 86.75 | 56.75 | -0.35 | schematic |
 | band_overlap | at least 30 % | fast | 88.34 | 58.34 | 87.42 | 57.42 | -0.92 | schematic |
-| jitter | at most 5.0 ps | typical | 3.052 | 1.948 | 2.968 | 2.032 | +0.0836 | model estimate |
-| jitter_stretch (stretch) | at most 3.5 ps | typical | 3.052 | 0.4484 | 2.968 | 0.532 | +0.0836 | model estimate |
-| static_phase_error | at most 20 ps | typical | 7.503 | 12.5 | 7.917 | 12.08 | -0.414 | schematic |
-| static_phase_error | at most 20 ps | slow | 8.245 | 11.76 | 7.94 | 12.06 | +0.305 | schematic |
-| static_phase_error | at most 20 ps | fast | 6.06 | 13.94 | 5.86 | 14.14 | +0.2 | schematic |
-| reference_spur | at most -32 dBc | slow | -57.87 | 25.87 | -59.05 | 27.05 | +1.18 | schematic |
-| duty_cycle | 48 to 52 % | typical | 49.55 | 1.549 | 49.15 | 1.145 | -0.4033 | schematic |
-| duty_cycle | 48 to 52 % | slow | 49.39 | 1.39 | 48.88 | 0.881 | -0.5086 | schematic |
-| duty_cycle | 48 to 52 % | fast | 50.39 | 1.608 | 50.46 | 1.54 | -0.0681 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | typical | 49.55 | 0.5486 | 49.15 | 0.1453 | -0.4033 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | slow | 49.39 | 0.3896 | 48.88 | -0.119 **misses (stretch)** | -0.5086 | schematic |
-| duty_cycle_stretch (stretch) | 49 to 51 % | fast | 50.39 | 0.6083 | 50.46 | 0.5402 | -0.0681 | schematic |
-| duty_untrimmed (stretch) | reported | typical | 47.29 | no limit | 46.98 | no limit | — | schematic |
-| duty_untrimmed (stretch) | reported | slow | 45.68 | no limit | 44.78 | no limit | — | schematic |
-| duty_untrimmed (stretch) | reported | fast | 52.51 | no limit | 52.55 | no limit | — | schematic |
-| bandwidth | 8 to 16 MHz | typical | 12.37 | 3.631 | 12.2 | 3.798 | +0.167 | model |
-| bandwidth | 8 to 16 MHz | slow | 12.1 | 3.901 | 10.5 | 2.498 | -1.403 | model |
-| bandwidth | 8 to 16 MHz | fast | 15.07 | 0.926 | 12.31 | 3.691 | +2.765 | model |
-| phase_margin | at least 50 deg | typical | 60.03 | 10.03 | 60.54 | 10.54 | +0.51 | model |
-| phase_margin | at least 50 deg | slow | 61.4 | 11.4 | 62.75 | 12.75 | +1.35 | model |
-| phase_margin | at least 50 deg | fast | 56.04 | 6.04 | 56.91 | 6.91 | +0.87 | model |
-| lock_time | at most 3.0 us | typical | 1.926 | 1.074 | 1.798 | 1.202 | +0.128 | model |
+| jitter | at most 5.0 ps | typical | 3.073 | 1.927 | 2.967 | 2.033 | +0.1061 | model estimate |
+| jitter_stretch (stretch) | at most 3.5 ps | typical | 3.073 | 0.4267 | 2.967 | 0.5328 | +0.1061 | model estimate |
+| static_phase_error | at most 20 ps | typical | 7.067 | 12.93 | 7.24 | 12.76 | -0.173 | schematic |
+| static_phase_error | at most 20 ps | slow | 8.592 | 11.41 | 6.867 | 13.13 | +1.725 | schematic |
+| static_phase_error | at most 20 ps | fast | 7.23 | 12.77 | 5.794 | 14.21 | +1.436 | schematic |
+| reference_spur | at most -32 dBc | slow | -57.19 | 25.19 | -58.39 | 26.39 | +1.2 | schematic |
+| duty_cycle | 48 to 52 % | typical | 50.51 | 1.489 | 50.62 | 1.38 | -0.1084 | schematic |
+| duty_cycle | 48 to 52 % | slow | 50.47 | 1.534 | 48.9 | 0.8968 | -0.6369 | schematic |
+| duty_cycle | 48 to 52 % | fast | 49.54 | 1.539 | 49.47 | 1.472 | -0.0666 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | typical | 50.51 | 0.4885 | 50.62 | 0.3801 | -0.1084 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | slow | 50.47 | 0.5337 | 48.9 | -0.1032 **misses (stretch)** | -0.6369 | schematic |
+| duty_cycle_stretch (stretch) | 49 to 51 % | fast | 49.54 | 0.5388 | 49.47 | 0.4722 | -0.0666 | schematic |
+| duty_untrimmed (stretch) | reported | typical | 47.62 | no limit | 47.34 | no limit | — | schematic |
+| duty_untrimmed (stretch) | reported | slow | 45.82 | no limit | 44.91 | no limit | — | schematic |
+| duty_untrimmed (stretch) | reported | fast | 52.42 | no limit | 52.54 | no limit | — | schematic |
+| bandwidth | 8 to 16 MHz | typical | 12.4 | 3.601 | 12.21 | 3.795 | +0.194 | model |
+| bandwidth | 8 to 16 MHz | slow | 12.12 | 3.88 | 10.48 | 2.478 | -1.402 | model |
+| bandwidth | 8 to 16 MHz | fast | 15.05 | 0.951 | 12.31 | 3.686 | +2.735 | model |
+| phase_margin | at least 50 deg | typical | 60 | 10 | 60.53 | 10.53 | +0.53 | model |
+| phase_margin | at least 50 deg | slow | 61.38 | 11.38 | 62.74 | 12.74 | +1.36 | model |
+| phase_margin | at least 50 deg | fast | 56.04 | 6.04 | 56.89 | 6.89 | +0.85 | model |
+| lock_time | at most 3.0 us | typical | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
 | lock_time | at most 3.0 us | slow | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
-| lock_time | at most 3.0 us | fast | 1.926 | 1.074 | 1.926 | 1.074 | 0 | model |
-| lock_typical | at most 50 ps | typical | 2.167 | 47.83 | 1.62 | 48.38 | +0.5474 | schematic |
-| lock_corners | at most 50 ps | typical | 2.167 | 47.83 | 1.62 | 48.38 | +0.5474 | schematic |
-| lock_corners | at most 50 ps | slow | 2.517 | 47.48 | 4.485 | 45.52 | -1.968 | schematic |
-| lock_corners | at most 50 ps | fast | 1.101 | 48.9 | 1.514 | 48.49 | -0.4134 | schematic |
-| model_agreement | at most 20 % | typical | 3.004 | 17 | 3.966 | 16.03 | -0.9623 | schematic |
-| model_agreement | at most 20 % | slow | 4.18 | 15.82 | 7.226 | 12.77 | -3.046 | schematic |
-| model_agreement | at most 20 % | fast | 2.587 | 17.41 | 3.991 | 16.01 | -1.404 | schematic |
-| power | at most 13 mW | typical | 1.78 | 11.22 | 1.822 | 11.18 | -0.0419 | schematic |
+| lock_time | at most 3.0 us | fast | 1.798 | 1.202 | 1.926 | 1.074 | -0.128 | model |
+| lock_typical | at most 50 ps | typical | 2.998 | 47 | 2.164 | 47.84 | +0.8344 | schematic |
+| lock_corners | at most 50 ps | typical | 2.998 | 47 | 2.164 | 47.84 | +0.8344 | schematic |
+| lock_corners | at most 50 ps | slow | 1.378 | 48.62 | 3.64 | 46.36 | -2.263 | schematic |
+| lock_corners | at most 50 ps | fast | 1.169 | 48.83 | 1.9 | 48.1 | -0.7306 | schematic |
+| model_agreement | at most 20 % | typical | 3.283 | 16.72 | 3.764 | 16.24 | -0.4815 | schematic |
+| model_agreement | at most 20 % | slow | 4.332 | 15.67 | 9.727 | 10.27 | -5.395 | schematic |
+| model_agreement | at most 20 % | fast | 3.941 | 16.06 | 3.531 | 16.47 | +0.41 | schematic |
+| power | at most 13 mW | typical | 1.776 | 11.22 | 1.817 | 11.18 | -0.0416 | schematic |
 | gyrator_inductance (stretch) | reported | typical | 2.694 | no limit | 2.844 | no limit | — | schematic |
 | gyrator_inductance (stretch) | reported | slow | 2.296 | no limit | 2.444 | no limit | — | schematic |
 | gyrator_inductance (stretch) | reported | fast | 2.766 | no limit | 2.891 | no limit | — | schematic |
@@ -222,7 +222,7 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | search_bottom | at least 0 % | typical | 12.85 | 12.85 | 18.29 | 18.29 | +5.447 | schematic |
 | search_bottom | at least 0 % | slow | 19.94 | 19.94 | 27.13 | 27.13 | +7.191 | schematic |
 | search_bottom | at least 0 % | fast | 9.657 | 9.657 | 13.2 | 13.2 | +3.543 | schematic |
-| search_top | at least 0 % | typical | 17.02 | 17.02 | 12.55 | 12.55 | -4.474 | schematic |
+| search_top | at least 0 % | typical | 17.02 | 17.02 | 12.55 | 12.55 | -4.473 | schematic |
 | search_top | at least 0 % | slow | 4.221 | 4.221 | -1.611 | -1.611 **fails** | -5.832 | schematic |
 | search_top | at least 0 % | fast | 21.75 | 21.75 | 18.68 | 18.68 | -3.064 | schematic |
 | slope_ratio | at most 1.4 | typical | 1.119 | 0.281 | 1.14 | 0.26 | -0.021 | schematic |
@@ -234,9 +234,9 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | mismatch_dead_bands | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | mismatch_dead_bands | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | mismatch_dead_bands | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| hold_margin | at least 0 % | typical | 4.861 | 4.861 | 5.579 | 5.579 | +0.718 | schematic |
-| hold_margin | at least 0 % | slow | 4.609 | 4.609 | 4.957 | 4.957 | +0.348 | schematic |
-| hold_margin | at least 0 % | fast | 4.514 | 4.514 | 6.051 | 6.051 | +1.537 | schematic |
+| hold_margin | at least 0 % | typical | 4.861 | 4.861 | 5.57 | 5.57 | +0.709 | schematic |
+| hold_margin | at least 0 % | slow | 4.619 | 4.619 | 4.998 | 4.998 | +0.379 | schematic |
+| hold_margin | at least 0 % | fast | 4.511 | 4.511 | 6.058 | 6.058 | +1.547 | schematic |
 | order_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | order_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | order_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -247,25 +247,26 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | confirm_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | confirm_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | confirm_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| duty_cycle_slow_fast_passives | 48 to 52 % | slow, rscale=0.85, cscale=0.85 | 49.46 | 1.456 | 49.37 | 1.37 | -0.0857 | schematic |
-| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | 5.946 | -2.054 **fails** | 5.58 | -2.42 **fails** | -0.366 | model |
-| bandwidth_ends_low | at least 8 MHz | typical | 11.63 | 3.627 | 10.85 | 2.849 | -0.778 | model |
-| bandwidth_ends_low | at least 8 MHz | slow | 9.053 | 1.053 | 8.233 | 0.233 | -0.82 | model |
-| bandwidth_ends_low | at least 8 MHz | fast | 13.57 | 5.573 | 13.01 | 5.013 | -0.56 | model |
-| bandwidth_ends_high | at most 16 MHz | typical | 12.7 | 3.303 | 12.39 | 3.611 | +0.308 | model |
-| bandwidth_ends_high | at most 16 MHz | slow | 11.23 | 4.769 | 10.79 | 5.209 | +0.44 | model |
-| bandwidth_ends_high | at most 16 MHz | fast | 15.38 | 0.618 | 14.68 | 1.318 | +0.7 | model |
-| phase_margin_ends | at least 50 deg | typical | 59.79 | 9.79 | 60.41 | 10.41 | +0.62 | model |
-| phase_margin_ends | at least 50 deg | slow | 62.21 | 12.21 | 63.18 | 13.18 | +0.97 | model |
-| phase_margin_ends | at least 50 deg | fast | 55.84 | 5.84 | 55.74 | 5.74 | -0.1 | model |
+| duty_cycle_slow_fast_passives | 48 to 52 % | slow, rscale=0.85, cscale=0.85 | 49.52 | 1.524 | 50.58 | 1.415 | -0.1085 | schematic |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | slow, temp=-40 | 5.904 | -2.096 **fails** | 5.541 | -2.459 **fails** | -0.363 | model |
+| bandwidth_typical | 8 to 16 MHz | typical | 12.4 | 3.601 | 12.21 | 3.795 | +0.194 | model |
+| bandwidth_ends_low | at least 8 MHz | typical | 11.53 | 3.534 | 10.76 | 2.762 | -0.772 | model |
+| bandwidth_ends_low | at least 8 MHz | slow | 8.987 | 0.987 | 8.173 | 0.173 | -0.814 | model |
+| bandwidth_ends_low | at least 8 MHz | fast | 13.91 | 5.907 | 13.33 | 5.33 | -0.577 | model |
+| bandwidth_ends_high | at most 16 MHz | typical | 13.03 | 2.966 | 12.72 | 3.281 | +0.315 | model |
+| bandwidth_ends_high | at most 16 MHz | slow | 11.53 | 4.468 | 11.08 | 4.919 | +0.451 | model |
+| bandwidth_ends_high | at most 16 MHz | fast | 15.22 | 0.783 | 14.53 | 1.475 | +0.692 | model |
+| phase_margin_ends | at least 50 deg | typical | 59.53 | 9.53 | 60.18 | 10.18 | +0.65 | model |
+| phase_margin_ends | at least 50 deg | slow | 61.94 | 11.94 | 62.95 | 12.95 | +1.01 | model |
+| phase_margin_ends | at least 50 deg | fast | 55.93 | 5.93 | 55.83 | 5.83 | -0.1 | model |
 | ratio_errors | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | ratio_errors | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
-| reset_pulse | at most 50 ps | slow | 42.65 | 7.35 | 49.8 | 0.2 | -7.15 | schematic |
-| pump_ratio | at most 1.3 | typical | 1.164 | 0.136 | 1.163 | 0.1365 | +0.0005 | schematic |
-| pump_ratio | at most 1.3 | slow | 1.141 | 0.1593 | 1.14 | 0.1596 | +0.0003 | schematic |
-| pump_ratio | at most 1.3 | fast | 1.188 | 0.1123 | 1.187 | 0.1131 | +0.0008 | schematic |
-| pfd_hold | at most 35 mV | typical | 0.13 | 34.87 | 0.09 | 34.91 | +0.04 | schematic |
+| reset_pulse | at most 50 ps | slow | 42.47 | 7.53 | 49.71 | 0.29 | -7.24 | schematic |
+| pump_ratio | at most 1.3 | typical | 1.04 | 0.26 | 1.04 | 0.2602 | +0.0002 | schematic |
+| pump_ratio | at most 1.3 | slow | 1.074 | 0.2257 | 1.075 | 0.225 | -0.0007 | schematic |
+| pump_ratio | at most 1.3 | fast | 1.038 | 0.2624 | 1.037 | 0.2628 | +0.0004 | schematic |
+| pfd_hold | at most 35 mV | typical | 0.13 | 34.87 | 0.08 | 34.92 | +0.05 | schematic |
 | pfd_hold | at most 35 mV | slow | 0.29 | 34.71 | 0.26 | 34.74 | +0.03 | schematic |
 | pfd_hold | at most 35 mV | fast | 0.09 | 34.91 | 0.05 | 34.95 | +0.04 | schematic |
 | runt_pulses | at most 0 count | typical | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -278,10 +279,10 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 | gate_missing_pulses | at most 0 count | slow | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_missing_pulses | at most 0 count | fast | 0 | 0 | 0 | 0 | 0 | schematic |
 
-Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.58 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.88 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
+Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.541 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.9 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
 <!-- end of margin table -->
 
-The pump, model, loop and noise benches were run again with doubled wire loads after the pump current was raised by 5 % (`signoff sim signoff/okegyratorsynth.toml BENCH --at wire_scale=2 -j 3`, 2026-12-22 at b36e658, the pump bench at 871ca39), and the tuning bench at fast, 125 C and 0.665 V for its two crossing rows. The other benches' circuits are those of ca6caff. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.23 MHz (slow, top of the range) to 14.68 MHz (fast), and the transistor loop locks at the three corners with at most 4.5 ps of error. Jitter at typical is 2.97 ps (noise bench, model estimate).
+`make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
 
 Two tuning rows fail at slow with doubled wires, as listed above. The top band's reach over 4.75 GHz falls by 5.8 points to -1.6 %, so the band search would have no band above the target at slow if the extracted loads were twice the estimate, and the worst slope ratio rises from 1.34 to 1.41. The oscillator's layout must therefore keep its wire loads well under twice the estimate.
 
