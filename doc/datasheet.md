@@ -106,7 +106,7 @@ The block models of the logic bench take these figures from the model bench at e
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below, on the design of commit ca6caff (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ... -j 3`, 2026-12-22). Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator, tuning and gate rows come from the design of commit ca6caff (2026-12-22), whose oscillator, converter and gate are those of today's design. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.
 
 | Crossing | Settings |
 |---|---|
@@ -143,17 +143,17 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 | pump | reset_pulse | at most 50 ps | 37.05 met | 29.83 met | 40.83 met | 25.4 met |
 | pump | pump_ratio | at most 1.3 | 1.0493 met | 1.0731 met | 1.0804 met | 1.0372 met |
 | pump | pfd_hold | at most 35 mV | 0.03 met | 0.42 met | 0.3 met | 0.08 met |
-| model | bandwidth | at least 8, at most 16 MHz | 9.379 met | 14.931 met | 12.735 met | 13.912 met |
-| model | phase_margin | at least 50 deg | 63.26 met | 56.34 met | 58.65 met | 57.79 met |
+| model | bandwidth | at least 8, at most 16 MHz | 9.855 met | 15.555 met | 13.361 met | 14.464 met |
+| model | phase_margin | at least 50 deg | 62.91 met | 55.93 met | 58.45 met | 57.08 met |
 | model | lock_time | at most 3 us | 1.926 met | 2.202 met | 1.926 met | 1.926 met |
-| model | bandwidth_ends_low_slow_cold | at least 8 MHz | 5.695 **missed** | — | — | — |
-| model | bandwidth_ends_low | at least 8 MHz | 5.695 **missed** | 12.145 met | 9.788 met | 12.121 met |
-| model | bandwidth_ends_high | at most 16 MHz | 10.45 met | 13.062 met | 10.664 met | 13.695 met |
-| model | phase_margin_ends | at least 50 deg | 62.95 met | 57.31 met | 58.6 met | 58.05 met |
+| model | bandwidth_ends_low_slow_cold | at least 8 MHz | 5.904 **missed** | — | — | — |
+| model | bandwidth_ends_low | at least 8 MHz | 5.904 **missed** | 12.541 met | 10.176 met | 12.92 met |
+| model | bandwidth_ends_high | at most 16 MHz | 11.215 met | 13.884 met | 11.524 met | 14.105 met |
+| model | phase_margin_ends | at least 50 deg | 62.32 met | 56.93 met | 58.73 met | 57.53 met |
 | model | ratio_errors | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 
 Each case that failed at a crossing on the way is now a row of the configuration with its `at` and corner, or an open item:
-- At slow and cold the loop's bandwidth at vctrl = 0.55 V is 5.7 MHz, because the tuning curves flatten at the top there (row bandwidth_ends_low_slow_cold, out of reach like slope_ratio_slow_cold). Three recorded attempts, a 41 % higher pump current, a pump leg that grows with vctrl and a varactor mix with a flatter top, each reached 7.85 to 7.87 MHz there and took the fast corner above 16 MHz (model bench, signoff sim of 2026-12-22, model fitted to the schematic).
+- At slow and cold the loop's bandwidth at vctrl = 0.55 V is 5.9 MHz, because the tuning curves flatten at the top there (row bandwidth_ends_low_slow_cold, out of reach like slope_ratio_slow_cold). Three recorded attempts, a 41 % higher pump current, a pump leg that grows with vctrl and a varactor mix with a flatter top, each reached 7.85 to 7.87 MHz there and took the fast corner above 16 MHz (model bench, signoff sim of 2026-12-22, model fitted to the schematic).
 - At slow with the passives at 0.85 a bias core offset once stopped the oscillator. The core pair now has four times its fins (row duty_cycle_slow_fast_passives, met).
 - At fast, hot and low supply band 0 once ran too fast for the band search's reach, and band 15 once failed to start with two mismatch seeds. The larger tank capacitor and the bias core mend cleared both (rows search_bottom_fast_hot_low_supply and mismatch_dead_bands_fast_hot_low_supply).
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
