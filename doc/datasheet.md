@@ -154,6 +154,7 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 
 Each case that failed at a crossing on the way is now a row of the configuration with its `at` and corner, or an open item:
 - At slow and cold the loop's bandwidth at vctrl = 0.55 V is 5.9 MHz, because the tuning curves flatten at the top there (row bandwidth_ends_low_slow_cold, out of reach like slope_ratio_slow_cold). Three recorded attempts, a 41 % higher pump current, a pump leg that grows with vctrl and a varactor mix with a flatter top, each reached 7.85 to 7.87 MHz there and took the fast corner above 16 MHz (model bench, signoff sim of 2026-12-22, model fitted to the schematic).
+- At fast, hot and low supply the bandwidth at lock is 15.6 MHz, 0.4 MHz under its 16 MHz limit, the smallest margin of a bandwidth row at the crossings.
 - At slow with the passives at 0.85 a bias core offset once stopped the oscillator. The core pair now has four times its fins (row duty_cycle_slow_fast_passives, met).
 - At fast, hot and low supply band 0 once ran too fast for the band search's reach, and band 15 once failed to start with two mismatch seeds. The larger tank capacitor and the bias core mend cleared both (rows search_bottom_fast_hot_low_supply and mismatch_dead_bands_fast_hot_low_supply).
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
