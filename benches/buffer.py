@@ -49,7 +49,7 @@ OSCILLATOR_INSTANCES = INSTANCES[:2]
 PROBE_STEP = 0.05
 
 # detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
-# The operating point is solved with det_zero high, so it is the settled end of the logic's 64 ns auto-zero
+# The operating point is solved with det_zero high, so it is the settled end of the logic's 320 ns auto-zero
 # phase, and each run releases det_zero soon after it starts.
 ZERO_TIME = 2e-9
 RAMP_LOW, RAMP_HIGH = 0.492, 0.518
