@@ -315,6 +315,33 @@ def retry(deck, name, folder, alternatives, rescue=()):
                         name, folder, alternatives, rescue)
 
 
+def detector_lines(corner, kit, title, duty, enable_bar, zero_bar, own_supply=False):
+    """Deck lines up to its codes: the detector on the clock averages of the duty points, and its logic drives."""
+    vdd = corner.vdd
+    supply = "vdd_detector" if own_supply else "vdd"
+    lines = [f"* {title}, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the blocks' own and the bench's",
+             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             *bias_lines(), "Rivco vdd ivco_ref 5k", "",
+             "* clock and complement averages of a rail to rail clock at the programmed duty",
+             f"vclock converter_out 0 {pwl([(time, value * vdd) for time, value in duty])}",
+             f"vcomplement converter_outb 0 {pwl([(time, (1 - value) * vdd) for time, value in duty])}", ""]
+    if own_supply:
+        lines += ["* detector on its own supply, and its load", f"vdetector vdd_detector 0 {vdd}"]
+    else:
+        lines += ["* detector and its load"]
+    lines += [f"xdetector converter_out converter_outb det_en det_zero vbn duty_hi {supply} 0 duty_detector",
+              "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
+              "* det_zero and det_en from the logic, each through a kit inverter",
+              f"vzero zero_bar 0 {pwl(zero_bar)}",
+              "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R",
+              f"venable enable_bar 0 {pwl(enable_bar)}",
+              "xenable 0 vddb enable_bar det_en INVx2_ASAP7_75t_R", "",
+              "* wire loads between blocks"]
+    return lines + [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
+                    for net in ("det_zero", "det_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
+
+
 def detector_deck(corner, kit, alters, hold):
     """The detector on steady clock averages, the duty ramped after the auto-zero phase.
 
@@ -324,25 +351,9 @@ def detector_deck(corner, kit, alters, hold):
     points, _ = detector_ramp(hold)
     stop = points[-1][0] + (OFF_TIME if hold else 0.0)
     enable = [(0, vdd), (points[-1][0], vdd), (points[-1][0] + EDGE, 0)] if hold else [(0, vdd)]
-    lines = [f"* duty detector threshold, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
-             "* supplies, the blocks' own and the bench's",
-             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             *bias_lines(), "Rivco vdd ivco_ref 5k", "",
-             "* clock and complement averages of a rail to rail clock at the programmed duty",
-             f"vclock converter_out 0 {pwl([(time, duty * vdd) for time, duty in points])}",
-             f"vcomplement converter_outb 0 {pwl([(time, (1 - duty) * vdd) for time, duty in points])}", "",
-             "* detector on its own supply, and its load",
-             f"vdetector vdd_detector 0 {vdd}",
-             "xdetector converter_out converter_outb det_en det_zero vbn duty_hi vdd_detector 0 duty_detector",
-             "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
-             "* det_zero and det_en from the logic, each through a kit inverter",
-             f"vzero zero_bar 0 {pwl([(0, 0), (ZERO_TIME, 0), (ZERO_TIME + EDGE, vdd)])}",
-             "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R",
-             f"venable enable_bar 0 {pwl([(time, vdd - level) for time, level in enable])}",
-             "xenable 0 vddb enable_bar det_en INVx2_ASAP7_75t_R", "",
-             "* wire loads between blocks"]
-    lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
-              for net in ("det_zero", "det_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
+    lines = detector_lines(corner, kit, "duty detector threshold", points,
+                           [(time, vdd - level) for time, level in enable],
+                           [(0, 0), (ZERO_TIME, 0), (ZERO_TIME + EDGE, vdd)], own_supply=True)
     lines += ["", *static_codes(), "",
               ".options method=trap klu rshunt=1e10",
               ".control", *alters,

@@ -283,24 +283,7 @@ def detector_timing_deck(corner, kit, alters, low, high):
     enable = [(0.0, vdd), (ENABLE_TIME, vdd), (ENABLE_TIME + EDGE, 0.0)]
     zero = enable + [(ENABLE_TIME + ZERO_PHASE, 0.0), (ENABLE_TIME + ZERO_PHASE + EDGE, vdd)]
     stored = [f"xdetector.{node}" for node in STORAGE]
-    lines = [f"* duty detector timing, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
-             "* supplies, the blocks' own and the bench's",
-             f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             *buffer.bias_lines(), "Rivco vdd ivco_ref 5k", "",
-             "* clock and complement averages of a rail to rail clock at the programmed duty",
-             f"vclock converter_out 0 {buffer.pwl([(time, value * vdd) for time, value in duty])}",
-             f"vcomplement converter_outb 0 {buffer.pwl([(time, (1 - value) * vdd) for time, value in duty])}", "",
-             "* detector and its load",
-             "xdetector converter_out converter_outb det_en det_zero vbn duty_hi vdd 0 duty_detector",
-             "xlogic 0 vddb duty_hi logic_in INVx2_ASAP7_75t_R", "",
-             "* det_en and det_zero from the logic, each through a kit inverter",
-             f"venable enable_bar 0 {buffer.pwl(enable)}",
-             "xenable 0 vddb enable_bar det_en INVx2_ASAP7_75t_R",
-             f"vzero zero_bar 0 {buffer.pwl(zero)}",
-             "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
-             "* wire loads between blocks"]
-    lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}"
-              for net in ("det_zero", "det_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
+    lines = buffer.detector_lines(corner, kit, "duty detector timing", duty, enable, zero)
     lines += ["", *buffer.static_codes(), "",
               ".options method=trap klu rshunt=1e10",
               ".control", *alters,
