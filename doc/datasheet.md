@@ -289,7 +289,7 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the CI run of 2026-12-23 at e662f51 (one ngspice thread a run, 8 cores, 32 minutes of wall time). The bench runs printed 157 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 8 more, 166 CPU-minutes against the 180 that CI may take. For the first 20 minutes of it one more buffer bench run, outside CI, shared the machine.
+CPU seconds of each bench as printed in the CI run of 2026-12-23 at e662f51 (one ngspice thread a run, 8 cores, 32 minutes of wall time). The bench runs printed 157 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 8 more, 166 CPU-minutes against the 180 that CI may take. For the first 20 minutes of it one more buffer bench run, outside CI, shared the machine. A second CI run at d554f28, whose circuits are those of e662f51, had the machine to itself and printed 168 CPU-minutes of bench time and 9 in the fault runs, 177 in all, so the total lies within the 180 minutes by a few minutes only and moves by about 7 % from run to run.
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
