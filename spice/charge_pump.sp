@@ -40,12 +40,12 @@ Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} ade
 * wire loads (lowest at the control range's top) and fast (highest).
 Ndiode_top nbias nbias diode_mid vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink
 Ndiode_bottom diode_mid nbias diode_foot vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink
-Rdiode diode_foot vss {132k/240*rscale}
+Rdiode diode_foot vss {132k/240*rscale} ; 132k/nfin, about 40 mV, the drop that the DN sink copies
 
 * DN sink
 Ndn_top dn_source nbias dn_mid vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; 1.8% ratio sigma with its replica
 Ndn_bottom dn_mid nbias dn_foot vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; 1.8% ratio sigma with its replica
-Rdn dn_foot vss {132k/128*rscale}
+Rdn dn_foot vss {132k/128*rscale} ; 132k/nfin, the diode's drop, divides the stack's offset by 1 + gm R
 
 * DN steering
 Ndn_on_n dn_source dn vctrl vss nmos_slvt l=20n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; carries DN at low vctrl
@@ -78,7 +78,7 @@ Nreplica_dn_n replica_dn vdd replica vss nmos_slvt l=20n nfin=16 asej={junction_
 Nreplica_dn_p replica_dn vss replica vdd pmos_slvt l=20n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; on copy of the DN switch
 Nreplica_dn_top replica_dn nbias replica_dn_mid vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; copy of the DN sink
 Nreplica_dn_bottom replica_dn_mid nbias replica_dn_foot vss nmos_lvt l=40n nfin=128 asej={junction_area(128)} adej={junction_area(128)} psej={junction_perimeter(128)} pdej={junction_perimeter(128)} ; copy of the DN sink
-Rreplica_dn replica_dn_foot vss {132k/128*rscale}
+Rreplica_dn replica_dn_foot vss {132k/128*rscale} ; copy of Rdn
 
 * replica lag network
 * The replica node has a gain near 30 from pgate. Rlag and Clag cut it to
@@ -92,13 +92,13 @@ Clag lag vss {2p*cscale}
 * current by a factor of 2.1 from slow to fast.
 Nbias_sink_top amp_bias nbias bias_sink_mid vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
 Nbias_sink_bottom bias_sink_mid nbias bias_sink_foot vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
-Rbias_sink bias_sink_foot vss {132k/13*rscale}
+Rbias_sink bias_sink_foot vss {132k/13*rscale} ; 132k/nfin, so the sink copies the diode's density
 Nbias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} ; p tail reference
 
 * amplifier, n input pair
 Ntail_n_top ntail nbias tail_n_mid vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
 Ntail_n_bottom tail_n_mid nbias tail_n_foot vss nmos_lvt l=40n nfin=13 asej={junction_area(13)} adej={junction_area(13)} psej={junction_perimeter(13)} pdej={junction_perimeter(13)} ; about 4 uA
-Rtail_n tail_n_foot vss {132k/13*rscale}
+Rtail_n tail_n_foot vss {132k/13*rscale} ; 132k/nfin, so the tail copies the diode's density
 Ninput_n_replica first replica ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Ninput_n_vctrl nload vctrl ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
 Nload_diode nload nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
@@ -117,7 +117,7 @@ Nfold_vctrl first fold_vctrl vss vss nmos_slvt l=40n nfin=16 asej={junction_area
 Nsecond pgate first vdd vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; density of the load diode
 Nsecond_sink_top pgate nbias second_sink_mid vss nmos_lvt l=40n nfin=30 asej={junction_area(30)} adej={junction_area(30)} psej={junction_perimeter(30)} pdej={junction_perimeter(30)} ; about 9 uA
 Nsecond_sink_bottom second_sink_mid nbias second_sink_foot vss nmos_lvt l=40n nfin=30 asej={junction_area(30)} adej={junction_area(30)} psej={junction_perimeter(30)} pdej={junction_perimeter(30)} ; about 9 uA
-Rsecond_sink second_sink_foot vss {132k/30*rscale}
+Rsecond_sink second_sink_foot vss {132k/30*rscale} ; 132k/nfin, so the sink copies the diode's density
 Ccomp pgate comp {600f*cscale}
 Rcomp comp first {4.5k*rscale}
 

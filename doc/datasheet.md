@@ -40,7 +40,7 @@ Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at 
 
 ## Loop
 
-The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds, within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
+The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds (pump bench, schematic), within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
 | Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Model agreement |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ After trim the duty cycle at clk_out lies within 49.52 to 50.51 % at every corne
 
 The trim search picked codes 6 to 13 in that run (buffer bench, 8 seeds at each of its four runs), so codes 14 and 15 are left above the highest code picked and six codes below the lowest. Note that trim_range is raised whenever the search ends on code 15. The detector has only its threshold half a step above 50 %, so it cannot tell a code 15 that lies within half a step of 50 % from one that falls short. A trim_range error at code 15 therefore means that the duty may lie up to one step below 50 %, and the gate still opens.
 
-While det_zero is high the detector holds its comparator's second stage high, so the comparator has a defined state when its inputs are shorted. The auto-zero phase of the logic is 80 reference cycles (320 ns), because from off the stored offset takes 153, 141 and 115 ns to settle within 1 % at typical, slow and fast, and 286 ns at slow and -40 C.
+While det_zero is high the detector holds its comparator's second stage high, so the comparator has a defined state when its inputs are shorted. The auto-zero phase of the logic is 80 reference cycles (320 ns), because from off the stored offset takes 153, 141 and 115 ns to settle within 1 % at typical, slow and fast, and 286 ns at slow and -40 C (model bench, schematic).
 
 The block models of the logic bench take these figures from the model bench at each corner, with nothing left to the design targets (CI run at e662f51, schematic; the seen duty is the average that the detector compares):
 
@@ -160,7 +160,7 @@ Each case that failed at a crossing on the way is now a row of the configuration
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
 - At slow and cold, and at fast with the passives at 1.15, the buffer bench once stopped because ngspice found no operating point with one mismatch seed. The duty detector's comparator inputs are shorted while det_zero is high, and its second stage then sat at its trip point. The detector now holds that stage high during auto-zero and every path run starts in that phase, so both crossings run through (buffer rows above).
 - At slow, -40 C and passives 0.85, a run that `signoff sim` adds for the row duty_cycle_slow_fast_passives, the buffer bench's oscillator probe for seed 67 found no operating point by source stepping. The probe now takes the oscillator bench's own fallback to gmin stepping, and the run meets every buffer row (duty 50.57 % trimmed, 47.57 % untrimmed, confirm_errors 0; `signoff sim signoff/okegyratorsynth.toml buffer --corner slow --at temp=-40 --at rscale=0.85 --at cscale=0.85 -j 1` at e662f51, schematic).
-- The pump's mirror sigma, which the plan budgets at 3 % and no row judges, is 3.15 % at slow and cold and 2.81 to 2.96 % at the other three crossings (pump bench, 8 seeds).
+- The pump's mirror sigma, which the plan budgets at 3 % and no row judges, is 3.15 % at slow and cold and 2.81 to 2.96 % at the other three crossings (pump bench at 2ce6e60, 8 seeds, schematic).
 
 ## Margins with doubled wire loads
 
