@@ -18,8 +18,9 @@ module apb_regs (
   output logic [15:0] control,
   output logic [15:0] search,
 
-  // Status from the reference domain, already synchronised
-  input  logic [26:0] status,
+  // Status from the reference domain and the gate enable at the pin, already synchronised
+  input  logic [25:0] status,
+  input  logic        gate_open,
   input  logic [6:0]  error_toggle,
   input  logic        reference_stopped
 );
@@ -44,7 +45,6 @@ module apb_regs (
   logic [2:0]  first_error;
   logic [2:0]  first_event;
   logic        locked;
-  logic        gate_open;
   logic [31:0] status_word;
   logic [31:0] error_word;
   logic [31:0] count_word;
@@ -92,13 +92,12 @@ module apb_regs (
         first_error <= first_event;
     end
 
-  // A stopped reference clears locked and the gate in the status at once
-  assign locked    = status[0] && !reference_stopped;
-  assign gate_open = status[3] && !reference_stopped;
+  // A stopped reference clears locked in the status at once
+  assign locked = status[0] && !reference_stopped;
 
-  assign status_word = {16'b0, status[14:11], status[10:7], 1'b0, status[6:4], gate_open, status[2:1], locked};
+  assign status_word = {16'b0, status[13:10], status[9:6], 1'b0, status[5:3], gate_open, status[2:1], locked};
   assign error_word  = {21'b0, first_error, 1'b0, errors};
-  assign count_word  = {20'b0, status[26:15]};
+  assign count_word  = {20'b0, status[25:14]};
 
   // Read data
   always_comb

@@ -36,8 +36,8 @@ module okegyratorsynth_ctrl (
   logic [15:0] control_pclk;
   logic [15:0] search_pclk;
   logic [31:0] settings;
-  logic [26:0] status_ref;
-  logic [26:0] status_pclk;
+  logic [25:0] status_ref;
+  logic [25:0] status_pclk;
 
   logic [11:0] gray_pre;
   logic [11:0] gray_ref;
@@ -48,11 +48,10 @@ module okegyratorsynth_ctrl (
   logic        pre_reply;
   logic        pre_stopped;
   logic        pre_stopped_ref;
-  logic        pre_closing;
   logic        pclk_request;
   logic        pclk_reply;
   logic        pclk_stopped;
-  logic        pclk_closing;
+  logic        clk_en_pclk;
 
   logic [6:0]  error_toggle_ref;
   logic [6:0]  error_toggle_pclk;
@@ -80,10 +79,8 @@ module okegyratorsynth_ctrl (
     .clk     (pre_clk),
     .rst_n   (pre_rst_n),
     .reply   (pre_reply),
-    .gate    (ref_clk_en),
     .request (pre_request),
-    .stopped (pre_stopped),
-    .closing (pre_closing)
+    .stopped (pre_stopped)
   );
 
   // Edge count into the reference domain: Gray code through two flops, so that a sample
@@ -120,10 +117,8 @@ module okegyratorsynth_ctrl (
     .clk     (pclk),
     .rst_n   (pclk_rst_n),
     .reply   (pclk_reply),
-    .gate    (ref_clk_en),
     .request (pclk_request),
-    .stopped (pclk_stopped),
-    .closing (pclk_closing)
+    .stopped (pclk_stopped)
   );
 
   // Stopped flag of the prescaler-domain watch: a level, two flops
@@ -187,9 +182,9 @@ module okegyratorsynth_ctrl (
   );
 
   // Status back to pclk: the same handshake
-  assign status_ref = {count, trim, band, state_code, ref_clk_en, trim_done, search_done, locked};
+  assign status_ref = {count, trim, band, state_code, trim_done, search_done, locked};
 
-  bundle_sync #(.WIDTH(27)) status_to_pclk (
+  bundle_sync #(.WIDTH(26)) status_to_pclk (
     .src_clk   (ref_clk),
     .src_rst_n (ref_rst_n),
     .src_data  (status_ref),
@@ -220,12 +215,21 @@ module okegyratorsynth_ctrl (
     .control           (control_pclk),
     .search            (search_pclk),
     .status            (status_pclk),
+    .gate_open         (clk_en_pclk),
     .error_toggle      (error_toggle_pclk),
     .reference_stopped (pclk_stopped)
   );
 
   // Either watch closes the gate without waiting for the reference domain, which may have stopped.
   // clk_en is asynchronous at the gate, which synchronises it to the oscillator.
-  assign clk_en = ref_clk_en && !pre_closing && !pclk_closing;
+  assign clk_en = ref_clk_en && !pre_stopped && !pclk_stopped;
+
+  // Gate enable at the pin for STATUS: a level, two flops
+  bit_sync clk_en_to_pclk (
+    .clk   (pclk),
+    .rst_n (pclk_rst_n),
+    .d     (clk_en),
+    .q     (clk_en_pclk)
+  );
 
 endmodule

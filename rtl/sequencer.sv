@@ -47,8 +47,6 @@ module sequencer (
 
   state_t      state;
   logic [4:0]  timer;
-  logic [6:0]  applied;
-  logic [6:0]  requested;
   logic        loop_closed;
   logic [1:0]  nsel_applied;
   logic [4:0]  n;
@@ -59,6 +57,10 @@ module sequencer (
   logic        search_start;
   logic        trim_start;
   logic        restart;
+  logic        band_override_used;
+  logic [3:0]  band_value_used;
+  logic        trim_override_used;
+  logic [3:0]  trim_value_used;
 
   logic [3:0]  search_band;
   logic        verified;
@@ -84,9 +86,8 @@ module sequencer (
   assign target            = {1'b0, product[12:2]};
   assign tolerance_product = target * tolerance;
 
-  // Search again when the divide ratio or the band override changes
-  assign requested = {nsel, band_override, band_value};
-  assign restart   = requested != applied;
+  // Only a new divide ratio restarts a search; the other settings are read when a search starts
+  assign restart = nsel != nsel_applied;
 
   assign search_start = state == SEARCH && timer == 5'd0 && !band_override;
 
@@ -102,6 +103,7 @@ module sequencer (
     .tolerance      (12'(tolerance_product >> 10)),
     .window         (window_cycles),
     .total          (total),
+    .stopped        (reference_stopped),
     .band           (search_band),
     .verified       (verified),
     .below_range    (below_range),
@@ -128,8 +130,8 @@ module sequencer (
     .rst_n        (rst_n),
     .start        (trim_start),
     .abort        (state == OFF || state == START || search_start),
-    .override     (trim_override),
-    .value        (trim_value),
+    .override     (trim_override_used),
+    .value        (trim_value_used),
     .duty_hi      (duty_hi),
     .trim         (trim),
     .det_en       (det_en),
@@ -141,10 +143,13 @@ module sequencer (
   // Sequence
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= OFF;
-      timer        <= '0;
-      applied      <= '0;
-      nsel_applied <= '0;
+      state              <= OFF;
+      timer              <= '0;
+      nsel_applied       <= '0;
+      band_override_used <= 1'b0;
+      band_value_used    <= '0;
+      trim_override_used <= 1'b0;
+      trim_value_used    <= '0;
       enable       <= 1'b0;
       loop_closed  <= 1'b0;
       swallow      <= '0;
@@ -180,7 +185,6 @@ module sequencer (
             if (timer == START_CYCLES) begin
               state        <= SEARCH;
               timer        <= '0;
-              applied      <= requested;
               nsel_applied <= nsel;
             end else begin
               timer <= timer + 5'd1;
@@ -189,18 +193,21 @@ module sequencer (
           SEARCH:
             if (restart || stop_event) begin
               timer        <= '0;
-              applied      <= requested;
               nsel_applied <= nsel;
             end else if (timer == 5'd0) begin
-              timer <= 5'd1;
-              if (band_override) begin
-                band        <= band_value;
-                search_done <= 1'b1;
-                loop_closed <= 1'b1;
-                swallow     <= nsel_applied;
-                trim_start  <= 1'b1;
-                state       <= ACQUIRE;
-              end
+              // Read the overrides once a search
+              timer              <= 5'd1;
+              band_override_used <= band_override;
+              band_value_used    <= band_value;
+              trim_override_used <= trim_override;
+              trim_value_used    <= trim_value;
+            end else if (band_override_used) begin
+              band        <= band_value_used;
+              search_done <= 1'b1;
+              loop_closed <= 1'b1;
+              swallow     <= nsel_applied;
+              trim_start  <= 1'b1;
+              state       <= ACQUIRE;
             end else begin
               band <= search_band;
               if (verified) begin
@@ -222,7 +229,6 @@ module sequencer (
               loop_closed  <= 1'b0;
               swallow      <= '0;
               search_done  <= 1'b0;
-              applied      <= requested;
               nsel_applied <= nsel;
             end else if (lost || stop_event || timed_out && state == ACQUIRE) begin
               state <= HOLD;
@@ -237,7 +243,6 @@ module sequencer (
               loop_closed  <= 1'b0;
               swallow      <= '0;
               search_done  <= 1'b0;
-              applied      <= requested;
               nsel_applied <= nsel;
             end
 

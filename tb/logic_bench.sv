@@ -22,14 +22,24 @@ module logic_bench;
   localparam int LOCKED_STATE = 4;
   localparam int FAIL_STATE   = 6;
 
+  // Relock limit where no limit of the specification applies: the longest search at the RTL's settling wait,
+  // six windows of 64 cycles, and 2 us for the start, acquisition and lock detection
+  real relock_ns;
+
   // Case settings from plusargs
   string case_name;
   int    nsel;
   int    pclk_divide;
   int    expect_error;
   int    expect_trim;
+  int    expect_band;
+  real   expect_duty;
   real   ref_ns;
   real   limit_us;
+  string write_what;
+  string write_during;
+  int    stop_before;
+  real   stop_ns;
 
   // Clocks and reset
   logic rst_n   = 1'b1;
@@ -198,11 +208,17 @@ module logic_bench;
     end
   endtask
 
-  // PFD held while preset is high, and clock gate closed while the band is searched
+  // PFD held while preset is high, and clock gate closed while the band is searched unless the override opens it
+  bit override_late = 0;
+
+  always @(posedge ref_clk)
+    override_late <= dut.sequencing.gate_override;
+
   always @(negedge ref_clk) begin
     if (preset === 1'b1 && pfd_en !== 1'b0)
       check("pfd_en_low_in_preset", 0, $sformatf("at %0.1f ns", $realtime));
-    if (clk_en !== 1'b0 && (dut.sequencing.state_code == START_STATE || dut.sequencing.state_code == SEARCH_STATE))
+    if (clk_en !== 1'b0 && !dut.sequencing.gate_override && !override_late
+        && (dut.sequencing.state_code == START_STATE || dut.sequencing.state_code == SEARCH_STATE))
       check("clk_en_low_in_search", 0, $sformatf("at %0.1f ns", $realtime));
     if (pfd_en === 1'b1)
       pfd_ever = 1;
@@ -225,6 +241,86 @@ module logic_bench;
 
   always @(dut.sequencing.count)
     $display("trace %0.3f count %0d", $realtime, dut.sequencing.count);
+
+
+  // Search windows: from the band change at the oscillator to the first prescaler edge that a window counts
+  localparam int SEARCH_MEASURE = 2;
+
+  realtime band_changed_at = 0;
+  realtime gray_edge_at[4096];
+  realtime window_opened_at = 0;
+  realtime window_opened_before = 0;
+  int      windows_opened = 0;
+  real     window_open_min_ns = 1e9;
+  int      search_starts = 0;
+  int      window_shortest = 0;
+  int      window_longest = 0;
+
+  initial
+    foreach (gray_edge_at[i])
+      gray_edge_at[i] = -1.0;
+
+  always @(band)
+    band_changed_at = $realtime;
+
+  // Record the edge that moves the counter's Gray copy to each value: the Gray copy lags the binary count by one edge
+  always @(posedge pre_clk)
+    gray_edge_at[dut.counter.binary] = $realtime;
+
+  always @(dut.sequencing.search.base) begin : window_open
+    int      base;
+    int      first;
+    realtime changed;
+    real     open_ns;
+    #0.01;
+    if (dut.sequencing.search.step == SEARCH_MEASURE && rst_n === 1'b1) begin
+      base             = dut.sequencing.search.base;
+      first            = (base + 1) % 4096;
+      changed          = band_changed_at;
+      window_opened_before = window_opened_at;
+      window_opened_at     = $realtime - 0.01;
+      while (gray_edge_at[first] <= gray_edge_at[base])
+        @(posedge pre_clk) #0.001;
+      open_ns = gray_edge_at[first] - changed;
+      windows_opened++;
+      if (open_ns < window_open_min_ns)
+        window_open_min_ns = open_ns;
+      $display("trace %0.3f window_open %0.3f", $realtime, open_ns);
+    end
+  end
+
+  // Length of each counted window, shortest and longest of the present search
+  always @(posedge ref_clk) begin
+    if (dut.sequencing.search_start) begin
+      search_starts++;
+      window_shortest = 1 << 30;
+      window_longest  = 0;
+    end
+    if (dut.sequencing.search.count_valid) begin
+      int      cycles;
+      realtime ended;
+      realtime opened;
+      // count_valid rose one cycle after the window's last edge, where the next window may have opened
+      ended  = $realtime - ref_ns;
+      opened = window_opened_at > ended - 0.5 ? window_opened_before : window_opened_at;
+      cycles = int'((ended - opened) / ref_ns);
+      window_shortest = cycles < window_shortest ? cycles : window_shortest;
+      window_longest  = cycles > window_longest ? cycles : window_longest;
+    end
+  end
+
+  task automatic check_windows();
+    int limit_cycles;
+    int expected;
+    limit_cycles = dut.sequencing.search.WINDOW_OPEN_CYCLES;
+    if ($value$plusargs("window_open_cycles=%d", expected))
+      check("window_open_parameter", expected == limit_cycles,
+            $sformatf("WINDOW_OPEN_CYCLES %0d in the RTL, %0d read from its source", limit_cycles, expected));
+    if (windows_opened > 0)
+      check("window_open", window_open_min_ns >= limit_cycles * ref_ns - 1e-6,
+            $sformatf("%0d windows, the earliest opened %0.3f ns after its band change, limit %0d cycles (%0.3f ns)",
+                      windows_opened, window_open_min_ns, limit_cycles, limit_cycles * ref_ns));
+  endtask
 
   // APB transfers
   task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
@@ -378,6 +474,9 @@ module logic_bench;
   task automatic case_lock();
     start(nsel);
     check_running("lock", nsel, 3000 - (lock_time - reset_time), 1);
+    if (expect_band >= 0)
+      check("lock_band_exact", band == expect_band, $sformatf("band %0d, expected %0d", band, expect_band));
+    check("lock_windows", windows_opened >= 5, $sformatf("%0d search windows", windows_opened));
   endtask
 
   task automatic case_out_of_range();
@@ -404,6 +503,8 @@ module logic_bench;
     wait_gate(1'b1, 2000, seen);
     check("duty_range_gate_open", seen, "the gate opens with the trim at its end");
     check("duty_range_code", trim == expect_trim, $sformatf("trim %0d, expected %0d", trim, expect_trim));
+    if (expect_duty > 0)
+      check("duty_range_duty", $abs(duty - expect_duty) <= 0.05, $sformatf("duty %0.2f %%, expected %0.2f %%", duty, expect_duty));
     #100;
     check_errors("duty_range", 7'(1 << TRIM_RANGE), TRIM_RANGE + 1);
   endtask
@@ -434,7 +535,7 @@ module logic_bench;
     // Start it again: the loop searches again and locks
     ref_running = 1;
     lock_time   = $realtime;
-    wait_gate(1'b1, 5000, seen);
+    wait_gate(1'b1, relock_ns + 1500, seen);
     check("restart_gate_open", seen, $sformatf("clk_en high %0.3f us after the restart", ($realtime - lock_time) * 1e-3));
     apb_read(ERROR, word, error);
     check("restart_error", word[REF_STOPPED] && word[10:8] == REF_STOPPED + 1, $sformatf("ERROR %08h", word));
@@ -453,7 +554,7 @@ module logic_bench;
     check("loss_gate_closed", seen, $sformatf("clk_en low %0.1f ns after the shift", $realtime - moved_at));
     #300;
     lock_time = $realtime;
-    check_running("relock", nsel, 4000, 0);
+    check_running("relock", nsel, relock_ns, 0);
     check_errors("relock", 7'(1 << LOST_LOCK), LOST_LOCK + 1);
   endtask
 
@@ -469,7 +570,7 @@ module logic_bench;
     apb_write(CTRL, control_word(3, 1));
     wait_gate(1'b0, 100, seen);
     check("new_n_gate_closed", seen, $sformatf("clk_en low %0.1f ns after the write", $realtime - written_at));
-    check_running("second", 3, 3000, 1);
+    check_running("second", 3, relock_ns, 1);
   endtask
 
   task automatic case_two_errors();
@@ -566,6 +667,177 @@ module logic_bench;
     join
   endtask
 
+
+  task automatic case_override_stop();
+    logic [31:0] word;
+    logic        error;
+    bit          seen;
+    realtime     restarted_at;
+    start(nsel);
+    check_running("before_override", nsel, 3000 - (lock_time - reset_time), 1);
+
+    // Force the gate open, then stop the reference for 1 us
+    apb_write(CTRL, control_word(nsel, 1) | 32'h40);
+    #200;
+    ref_running = 0;
+    wait_gate(1'b0, 100, seen);
+    check("override_stop_gate_closed", seen, $sformatf("clk_en %0d 100 ns after the stop", clk_en));
+    #1000;
+    ref_running  = 1;
+    restarted_at = $realtime;
+    lock_time    = $realtime;
+
+    // The loop searches again and locks, and the gate opens again
+    wait (dut.sequencing.locked !== 1'b1 || $realtime > restarted_at + 200);
+    check("override_search_again", dut.sequencing.locked !== 1'b1, "lock cleared after the restart");
+    wait_locked(relock_ns, seen);
+    check("override_relock", seen, $sformatf("locked %0.3f us after the restart", ($realtime - restarted_at) * 1e-3));
+    wait_gate(1'b1, 1000, seen);
+    check("override_gate_reopened", seen, $sformatf("clk_en high %0.3f us after the restart", ($realtime - restarted_at) * 1e-3));
+    #(restarted_at + 5000 - $realtime);
+    check("override_gate_open_5us", clk_en === 1'b1, $sformatf("clk_en %0d 5 us after the restart", clk_en));
+    apb_read(STATUS, word, error);
+    check("override_status_clk_en", word[3] === clk_en, $sformatf("STATUS %08h, clk_en %0d at the pin", word, clk_en));
+
+    // Clear the override: the gate stays as the sequencer wants it, open in lock
+    apb_write(CTRL, control_word(nsel, 1));
+    #200;
+    check("override_cleared_gate", clk_en === 1'b1 && dut.sequencing.clk_en === 1'b1,
+          $sformatf("clk_en %0d at the pin, %0d from the sequencer, state %0d", clk_en, dut.sequencing.clk_en, dut.sequencing.state_code));
+    apb_read(STATUS, word, error);
+    check("override_cleared_status", word[3:0] == 4'b1111, $sformatf("STATUS %08h", word));
+    check_errors("override_stop", 7'(1 << REF_STOPPED), REF_STOPPED + 1);
+  endtask
+
+  // Wait until the search counts the given trial band, or the verify count is a quarter done
+  task automatic wait_search_count(input string during);
+    forever begin
+      @(posedge ref_clk);
+      #0.1;
+      if (dut.sequencing.search.step == SEARCH_MEASURE && dut.sequencing.search.timer >= 16
+          && (during == "trial" ? dut.sequencing.search.phase == 0 && dut.sequencing.search.band == 6
+                                : dut.sequencing.search.phase == 2))
+        break;
+    end
+  endtask
+
+  task automatic case_write_in_search();
+    logic [31:0] control;
+    logic [31:0] word;
+    logic        error;
+    logic [31:0] arrived;
+    int          phase_written;
+    bit          seen;
+    string       label;
+    label   = {"write_", write_what, "_", write_during};
+    control = control_word(0, 1);
+    start(0);
+
+    // Write during a trial count (band 6) or the verify count
+    wait_search_count(write_during);
+    phase_written = dut.sequencing.search.phase;
+    arrived       = dut.settings;
+    if (write_what == "search")
+      apb_write(SEARCH, 32'h1F20);
+    else if (write_what == "band")
+      control = control | 32'h10 | (32'd10 << 8);
+    else
+      control = (control & ~32'hF000) | 32'h20 | (32'd3 << 12);
+    if (write_what != "search")
+      apb_write(CTRL, control);
+    wait (dut.settings != arrived);
+    check({label, "_landed"}, dut.sequencing.search.step == SEARCH_MEASURE && dut.sequencing.search.phase == phase_written,
+          $sformatf("settings arrived in step %0d phase %0d", dut.sequencing.search.step, dut.sequencing.search.phase));
+
+    // The search goes on with what it read at its start
+    check_running(label, 0, 3000 - (lock_time - reset_time), 1);
+    check({label, "_nearest"}, band == nearest_band(16e9 / ref_ns), $sformatf("band %0d, nearest %0d", band, nearest_band(16e9 / ref_ns)));
+    check({label, "_one_search"}, search_starts == 1, $sformatf("%0d searches", search_starts));
+    check({label, "_windows"}, window_shortest == 64 && window_longest == 64,
+          $sformatf("windows of %0d to %0d cycles", window_shortest, window_longest));
+
+    // The next search, for N = 17, takes the new setting
+    lock_time = $realtime;
+    apb_write(CTRL, (control & ~32'hC) | 32'h4);
+    wait (dut.sequencing.search_done !== 1'b1 || $realtime > lock_time + 200);
+    check({label, "_next_search"}, dut.sequencing.search_done !== 1'b1, "a new search after the write of N");
+    if (write_what == "search") begin
+      check_running({label, "_next"}, 1, relock_ns, 1);
+      check({label, "_next_windows"}, window_shortest == 32 && window_longest == 32,
+            $sformatf("windows of %0d to %0d cycles", window_shortest, window_longest));
+    end else begin
+      wait_locked(relock_ns, seen);
+      check({label, "_next_lock"}, seen, $sformatf("locked %0.3f us after the write", ($realtime - lock_time) * 1e-3));
+      wait_gate(1'b1, 1500, seen);
+      check({label, "_next_gate_open"}, seen, $sformatf("clk_en %0d", clk_en));
+      if (write_what == "band")
+        check({label, "_next_band"}, band == 10, $sformatf("band %0d, override 10", band));
+      else
+        check({label, "_next_trim"}, trim == 3, $sformatf("trim %0d, override 3", trim));
+      apb_read(ERROR, word, error);
+      check({label, "_next_no_error"}, word == 0, $sformatf("ERROR %08h", word));
+    end
+  endtask
+
+  task automatic case_stop_in_verify();
+    logic [31:0] word;
+    logic        error;
+    realtime     restarted_at;
+    start(nsel);
+
+    // Stop the reference with a few edges of the verify count left
+    forever begin
+      @(posedge ref_clk);
+      #0.1;
+      if (dut.sequencing.search.phase == 2 && dut.sequencing.search.step == SEARCH_MEASURE
+          && dut.sequencing.search.timer == dut.sequencing.window_cycles - stop_before)
+        break;
+    end
+    ref_running = 0;
+    $display("trace %0.3f stop %0d", $realtime, band);
+    #(stop_ns);
+    ref_running  = 1;
+    restarted_at = $realtime;
+    lock_time    = $realtime;
+
+    // The count is thrown away: lock on the nearest band, with no range error
+    check_running("after_stop", nsel, relock_ns, 0);
+    check("after_stop_nearest", band == nearest_band((16 + nsel) * 1e9 / ref_ns),
+          $sformatf("band %0d, nearest %0d", band, nearest_band((16 + nsel) * 1e9 / ref_ns)));
+    if (stop_ns > 200)
+      check_errors("after_stop", 7'(1 << REF_STOPPED), REF_STOPPED + 1);
+    else
+      check_errors("after_stop", 7'b0, 0);
+  endtask
+
+  task automatic case_reset_in_lock();
+    logic [31:0] word;
+    logic        error;
+    bit          seen;
+    start(nsel);
+    check_running("before_reset", nsel, 3000 - (lock_time - reset_time), 1);
+
+    // Pull rst_n low between reference edges: the gate closes at once and every register returns to reset
+    #1.7;
+    rst_n = 1'b0;
+    #1;
+    check("reset_gate_closed", clk_en === 1'b0 && enable === 1'b0 && preset === 1'b1,
+          $sformatf("clk_en %0d, enable %0d, preset %0d in reset", clk_en, enable, preset));
+    #20;
+    rst_n      = 1'b1;
+    reset_time = $realtime;
+    #200;
+    apb_read(CTRL, word, error);
+    check("reset_ctrl_again", word == 32'h8002, $sformatf("CTRL %08h", word));
+    apb_read(STATUS, word, error);
+    check("reset_status_again", word[6:0] == 0, $sformatf("STATUS %08h", word));
+    apb_read(ERROR, word, error);
+    check("reset_error_again", word == 0, $sformatf("ERROR %08h", word));
+    check("reset_stays_off", enable === 1'b0 && clk_en === 1'b0, $sformatf("enable %0d, clk_en %0d", enable, clk_en));
+    start(nsel);
+    check_running("after_reset", nsel, 3000, 1);
+  endtask
+
   // Samples of the loop, every 32 reference cycles
   initial
     forever begin
@@ -586,7 +858,20 @@ module logic_bench;
       expect_trim = -1;
     if (!$value$plusargs("limit_us=%f", limit_us))
       limit_us = 20.0;
+    if (!$value$plusargs("expect_band=%d", expect_band))
+      expect_band = -1;
+    if (!$value$plusargs("expect_duty=%f", expect_duty))
+      expect_duty = -1.0;
+    if (!$value$plusargs("write=%s", write_what))
+      write_what = "search";
+    if (!$value$plusargs("during=%s", write_during))
+      write_during = "trial";
+    if (!$value$plusargs("stop_before=%d", stop_before))
+      stop_before = 3;
+    if (!$value$plusargs("stop_ns=%f", stop_ns))
+      stop_ns = 1000.0;
     load();
+    relock_ns = 6.0 * (dut.sequencing.search.WINDOW_OPEN_CYCLES + 3 + 64) * ref_ns + 2000.0;
     $display("case %s nsel %0d reference %0.3f ns pclk divide %0d", case_name, nsel, ref_ns, pclk_divide);
 
     // Reset: a falling edge, so that domains without a running clock reset too
@@ -619,9 +904,18 @@ module logic_bench;
       case_registers();
     else if (case_name == "step")
       case_step();
+    else if (case_name == "override_stop")
+      case_override_stop();
+    else if (case_name == "write_in_search")
+      case_write_in_search();
+    else if (case_name == "stop_in_verify")
+      case_stop_in_verify();
+    else if (case_name == "reset_in_lock")
+      case_reset_in_lock();
     else
       $fatal(1, "logic_bench: no case %s", case_name);
 
+    check_windows();
     $display("runner checks %0d failures %0d gate_runts %0d", checks, failures, gate.runts);
     $display("bench done");
     $finish;

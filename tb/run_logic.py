@@ -18,6 +18,8 @@ ROOT = logic_sim.ROOT
 TYPICAL = ROOT / "tests" / "cases" / "model_typical.txt"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 UNKNOWN_LINE = re.compile(r"^unknown_outputs (\d+)$", re.M)
+BAND_SEARCH = ROOT / "rtl" / "band_search.sv"
+WINDOW_OPEN = re.compile(r"localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)")
 
 
 @dataclasses.dataclass
@@ -69,9 +71,29 @@ def band_gap(params):
     return scale_bands(narrow, (288 + 2) / 64e-9 / band_at_vmid(narrow, above))
 
 
+def settle_tie(params):
+    """Bands 10 and 11 at exactly 280 and 295 counts of the N = 18 target's 288, so that 11 is nearer by one count.
+
+    Whole counts make a settled window's count independent of its phase. A window opened 8 ns after a band
+    change counts about 0.1 edge more, which adds one edge only when an edge lies near the window's end;
+    an oscillator start of 20.3 ns puts one there for band 11.
+    """
+    varied = dict(params, vco_start_ns=20.3)
+    for band, count in ((10, 280), (11, 295)):
+        factor = count / 64e-9 / band_at_vmid(params, band)
+        for index in range(int(params["vctrl_points"])):
+            varied[f"vco_hz_{band}_{index}"] = factor * params[f"vco_hz_{band}_{index}"]
+    return varied
+
+
 def dead_oscillator(params):
     """No band oscillates anywhere."""
     return {name: 0.0 if name.startswith("vco_hz_") else value for name, value in params.items()}
+
+
+def duty_code15_at_50(params):
+    """Converter duty moved so that code 15 gives exactly 50.0 %."""
+    return shift_duty(50.0 - params["duty_pct_15"])(params)
 
 
 def shift_duty(offset):
@@ -93,6 +115,7 @@ CASES = [
     Case("no_oscillation", "out_of_range", 0, vary=dead_oscillator, plusargs={"expect_error": 5}),
     Case("search_code_zero", "lock", 0, vary=code_zero),
     Case("band_gap", "lock", 2, vary=band_gap),
+    Case("settle_tie", "lock", 2, vary=settle_tie, plusargs={"expect_band": 11}),
     Case("pclk_from_reference", "lock", 1, plusargs={"pclk_divide": 2}),
     Case("stop_with_pclk", "ref_stop", 1, plusargs={"pclk_divide": 4}),
     Case("stop_own_pclk", "ref_stop", 1),
@@ -101,16 +124,40 @@ CASES = [
     Case("two_errors", "two_errors", 2),
     Case("duty_above_range", "duty_range", 0, vary=shift_duty(12.0), plusargs={"expect_trim": 0}),
     Case("duty_below_range", "duty_range", 0, vary=shift_duty(-10.0), plusargs={"expect_trim": 15}),
+    Case("duty_code15_at_50", "duty_range", 0, vary=duty_code15_at_50, plusargs={"expect_trim": 15, "expect_duty": 50.0}),
     Case("frequency_error", "slow_drift", 0),
     Case("registers", "registers", 1),
+    Case("override_stop", "override_stop", 1),
+    Case("write_search_trial", "write_in_search", 0, plusargs={"write": "search", "during": "trial"}),
+    Case("write_search_verify", "write_in_search", 0, plusargs={"write": "search", "during": "verify"}),
+    Case("write_band_trial", "write_in_search", 0, plusargs={"write": "band", "during": "trial"}),
+    Case("write_band_verify", "write_in_search", 0, plusargs={"write": "band", "during": "verify"}),
+    Case("write_trim_trial", "write_in_search", 0, plusargs={"write": "trim", "during": "trial"}),
+    Case("write_trim_verify", "write_in_search", 0, plusargs={"write": "trim", "during": "verify"}),
+    Case("stop_in_verify", "stop_in_verify", 2, plusargs={"stop_before": 3}),
+    Case("stop_verify_end", "stop_in_verify", 2, plusargs={"stop_before": 1}),
+    Case("glitch_in_verify", "stop_in_verify", 2, plusargs={"stop_before": 3, "stop_ns": 20}),
+    Case("reset_in_lock", "reset_in_lock", 2),
 ]
+
+
+def window_open_cycles(path=BAND_SEARCH):
+    """WINDOW_OPEN_CYCLES as the band search's source gives it; a source without exactly one raises."""
+    found = WINDOW_OPEN.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise logic_sim.LogicSimError(f"{path} gives WINDOW_OPEN_CYCLES {len(found)} times, not once")
+    return int(found[0])
 
 
 def run_case(case, params, folder):
     """Failed checks of one case; a case that cannot run counts as one failure."""
     try:
         varied = case.vary(params) if case.vary else params
-        run = logic_sim.simulate(folder, case.name, varied, case.scenario, nsel=case.nsel, **case.plusargs)
+        run = logic_sim.simulate(folder, case.name, varied, case.scenario, nsel=case.nsel,
+                                 window_open_cycles=window_open_cycles(), **case.plusargs)
+        if case.scenario == "lock" and not run.failed:
+            print(f"  locked at {logic_sim.lock_time_us(run.traces):.3f} us, gate open at "
+                  f"{logic_sim.gate_open_us(run.traces):.3f} us from the reset release")
     except logic_sim.LogicSimError as error:
         print(f"case {case.name}: could not run: {error}", flush=True)
         return 1

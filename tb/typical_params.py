@@ -23,11 +23,17 @@ UP_RATIO_PER_V = -0.25
 DUTY_CODE8 = 48.7
 DUTY_STEP = 1.0
 
+# oscillator settling after a band change, time constant and starting error, until the band step bench measures them
+SETTLE_NS = 25.0
+SETTLE_PCT = 0.5
+
 SCALARS = {
     "vdd": 0.70,
     "vmid": VMID,
     "vctrl_points": len(GRID),
     "vco_start_ns": 20.0,
+    "vco_settle_ns": SETTLE_NS,
+    "vco_settle_pct": SETTLE_PCT,
     "prescaler_max_hz": 7.5e9,
     "divider_delay_ps": 60.0,
     "pfd_delay_ps": 25.0,

@@ -213,7 +213,9 @@ def test_model_parameters_take_the_measured_blocks_and_the_nearest_pump():
     pumps = {band: (np.full(29, 70e-6), np.full(29, 50e-6 + band * 1e-6)) for band in (10, 11)}
     params, targets = model.sv_parameters(corner, 0.35, middle_band, curves, sweep, pumps, 0.1, (50e-12, 30e-12), 60e-12,
                                           (25e3, 2.74e-12, 0.12e-12), block_figures())
-    assert targets == []
+    # the oscillator's settling after a band change comes from the band step bench, not from this one
+    assert targets == ["vco_settle_ns", "vco_settle_pct"]
+    assert params["vco_settle_ns"] == pytest.approx(25.0) and params["vco_settle_pct"] == pytest.approx(0.5)
     assert params["duty_pct_15"] == pytest.approx(56.5) and params["detector_offset_pct"] == -1.2
     assert params["pump_dn_amps_3_0"] == pytest.approx(60e-6) and params["pump_dn_amps_15_0"] == pytest.approx(61e-6)
     assert params["pump_dn_amps_11_0"] == pytest.approx(61e-6)
