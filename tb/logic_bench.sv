@@ -220,6 +220,9 @@ module logic_bench;
     if (clk_en !== 1'b0 && !dut.sequencing.gate_override && !override_late
         && (dut.sequencing.state_code == START_STATE || dut.sequencing.state_code == SEARCH_STATE))
       check("clk_en_low_in_search", 0, $sformatf("at %0.1f ns", $realtime));
+    if (clk_en === 1'b1 && !dut.sequencing.gate_override && !override_late
+        && !(dut.sequencing.state_code == LOCKED_STATE && dut.sequencing.trim_done === 1'b1))
+      check("clk_en_only_locked_and_trimmed", 0, $sformatf("at %0.1f ns, state %0d", $realtime, dut.sequencing.state_code));
     if (pfd_en === 1'b1)
       pfd_ever = 1;
   end
@@ -810,6 +813,74 @@ module logic_bench;
       check_errors("after_stop", 7'b0, 0);
   endtask
 
+  task automatic case_stop_anywhere();
+    logic [31:0] word;
+    logic        error;
+    real         stop_at;
+    int          stop_state;
+    if (!$value$plusargs("stop_at=%f", stop_at))
+      stop_at = 1000.0;
+    if (!$value$plusargs("stop_state=%d", stop_state))
+      stop_state = -1;
+    start(nsel);
+
+    // Stop the reference at any moment of the start-up or in lock, counted from the start or from entering a state
+    if (stop_state >= 0)
+      wait (dut.sequencing.state_code == stop_state);
+    #(stop_at);
+    ref_running = 0;
+    $display("trace %0.3f stop %0d", $realtime, dut.sequencing.state_code);
+    #(stop_ns);
+    ref_running = 1;
+    lock_time   = $realtime;
+    #200;
+
+    // The start-up runs to lock and an open gate, with no error but the stop and the loss of lock it may cause
+    check_running("after_stop", nsel, relock_ns, 0);
+    apb_read(ERROR, word, error);
+    check("after_stop_errors", (word[6:0] & ~7'b1001000) == 0, $sformatf("ERROR %08h", word));
+  endtask
+
+  task automatic case_write_anywhere();
+    logic [31:0] word;
+    logic        error;
+    real         write_at;
+    real         restore_after;
+    int          address;
+    int          data;
+    int          divide;
+    int          write_state;
+    if (!$value$plusargs("write_at=%f", write_at))
+      write_at = 1000.0;
+    if (!$value$plusargs("write_state=%d", write_state))
+      write_state = -1;
+    if (!$value$plusargs("restore_after=%f", restore_after))
+      restore_after = -1.0;
+    if (!$value$plusargs("address=%d", address))
+      address = CTRL;
+    if (!$value$plusargs("data=%h", data))
+      data = control_word(nsel, 1);
+    start(nsel);
+
+    // Write at any moment, counted from the start or from entering a state, and put CTRL back after a while if asked
+    if (write_state >= 0)
+      wait (dut.sequencing.state_code == write_state);
+    #(write_at);
+    apb_write(8'(address), 32'(data));
+    $display("trace %0.3f written %0d", $realtime, dut.sequencing.state_code);
+    if (restore_after >= 0) begin
+      #(restore_after);
+      apb_write(CTRL, control_word(nsel, 1));
+    end
+    lock_time = $realtime;
+    #300;
+
+    // Lock at the divide ratio in CTRL, with an empty ERROR register
+    apb_read(CTRL, word, error);
+    divide = word[3:2];
+    check_running("after_write", divide, relock_ns, 1);
+  endtask
+
   task automatic case_reset_in_lock();
     logic [31:0] word;
     logic        error;
@@ -910,6 +981,10 @@ module logic_bench;
       case_write_in_search();
     else if (case_name == "stop_in_verify")
       case_stop_in_verify();
+    else if (case_name == "stop_anywhere")
+      case_stop_anywhere();
+    else if (case_name == "write_anywhere")
+      case_write_anywhere();
     else if (case_name == "reset_in_lock")
       case_reset_in_lock();
     else

@@ -1,6 +1,7 @@
 """Known-answer tests of the logic bench's measurements and parameter files."""
 
 import math
+import re
 import shutil
 import subprocess
 
@@ -205,3 +206,116 @@ def test_loader_stops_on_a_bad_file(loader, tmp_path, change):
     done = load(loader, lines, tmp_path)
     assert done.returncode != 0
     assert "model parameters" in done.stdout
+
+
+def test_settle_tie_puts_bands_10_and_11_at_whole_counts():
+    varied = run_logic.settle_tie(logic_sim.read_params(run_logic.TYPICAL))
+    counts = [run_logic.band_at_vmid(varied, band) * 64e-9 for band in range(16)]
+    assert counts[10] == pytest.approx(280.0, abs=1e-6) and counts[11] == pytest.approx(295.0, abs=1e-6)
+    # 11 is nearer to 288 by one count, and no other band lies as near
+    assert abs(counts[11] - 288) < abs(counts[10] - 288) < min(abs(count - 288) for count in counts[:10] + counts[12:])
+
+
+def test_duty_code15_at_50_moves_only_the_offset():
+    typical = logic_sim.read_params(run_logic.TYPICAL)
+    varied = run_logic.duty_code15_at_50(typical)
+    assert varied["duty_pct_15"] == pytest.approx(50.0)
+    assert varied["duty_pct_14"] - varied["duty_pct_15"] == pytest.approx(typical["duty_pct_14"] - typical["duty_pct_15"])
+
+
+# the settling wait's parameter, as another bench reads it
+
+BRIEF_PATTERN = r"localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)"
+
+
+def test_window_open_cycles_reads_the_band_search():
+    import re
+    source = run_logic.BAND_SEARCH.read_text()
+    found = re.findall(BRIEF_PATTERN, source)
+    assert len(found) == 1 and int(found[0]) == run_logic.window_open_cycles() > 0
+
+
+@pytest.mark.parametrize("text, value", [
+    ("  localparam int WINDOW_OPEN_CYCLES = 24;\n", 24),
+    ("  localparam logic [7:0] WINDOW_OPEN_CYCLES = 8'd31;\n", 31),
+])
+def test_window_open_cycles_known_forms(tmp_path, text, value):
+    path = tmp_path / "band_search.sv"
+    path.write_text("module band_search;\n" + text + "endmodule\n")
+    assert run_logic.window_open_cycles(path) == value
+
+
+@pytest.mark.parametrize("text", ["  localparam int SETTLE_CYCLES = 24;\n",
+                                  "  localparam int WINDOW_OPEN_CYCLES = 24;\n  localparam int WINDOW_OPEN_CYCLES = 25;\n"])
+def test_window_open_cycles_missing_or_repeated_fails(tmp_path, text):
+    path = tmp_path / "band_search.sv"
+    path.write_text("module band_search;\n" + text + "endmodule\n")
+    with pytest.raises(LogicSimError):
+        run_logic.window_open_cycles(path)
+
+
+@needs_icarus
+def test_window_opens_the_settling_wait_after_a_band_change(tmp_path):
+    # each window after a band change opens within one prescaler period after the wait; one on the same band much later
+    run = logic_sim.simulate(tmp_path, "lock_n16", logic_sim.read_params(run_logic.TYPICAL), "lock", nsel=0,
+                             window_open_cycles=run_logic.window_open_cycles())
+    opened = [float(value) for _, name, value in run.traces if name == "window_open"]
+    wait_ns = 4.0 * run_logic.window_open_cycles()
+    assert len(opened) >= 5 and not run.failed
+    assert wait_ns <= min(opened) < wait_ns + 1.0
+
+
+# the oscillator model's settling after a band change
+
+VCO_TOP = """`timescale 1ns / 1fs
+module vco_top;
+  import model_params::*;
+  logic       enable = 1'b0;
+  logic [3:0] band = 4'd3;
+  real        vctrl = 0.35;
+  logic       out;
+  real        frequency;
+  vco_model vco (.enable(enable), .band(band), .vctrl(vctrl), .out(out), .frequency(frequency));
+  initial begin
+    #1 enable = 1'b1;
+    #500 band = 4'd5;
+    #25;
+    @(posedge out);
+    $display("excess %0.6f after %0.4f ns", frequency / lookup(VCO, 5, 0.35) - 1.0, $realtime - 501.0);
+    #500;
+    @(posedge out);
+    $display("settled %0.6f", frequency / lookup(VCO, 5, 0.35) - 1.0);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def vco_program(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vco")
+    (folder / "top.sv").write_text(VCO_TOP)
+    program = folder / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic_sim.ROOT / "model" / "model_params.sv"),
+                    str(logic_sim.ROOT / "model" / "vco_model.sv"), str(folder / "top.sv")], check=True)
+    return program
+
+
+@needs_icarus
+def test_vco_model_starts_high_and_settles_with_its_time_constant(vco_program, tmp_path):
+    typical = logic_sim.read_params(run_logic.TYPICAL)
+    lines = [f"{name} {value!r}" for name, value in typical.items()]
+    done = load(vco_program, lines, tmp_path)
+    assert done.returncode == 0, done.stdout
+    excess, after = map(float, re.search(r"excess (\S+) after (\S+) ns", done.stdout).groups())
+    expected = typical["vco_settle_pct"] * 1e-2 * math.exp(-after / typical["vco_settle_ns"])
+    assert excess == pytest.approx(expected, rel=0.01) and excess > 0
+    assert abs(float(re.search(r"settled (\S+)", done.stdout).group(1))) < 1e-9
+
+
+@needs_icarus
+def test_vco_model_refuses_a_zero_settling_time(vco_program, tmp_path):
+    lines = [f"{name} {value!r}" for name, value in logic_sim.read_params(run_logic.TYPICAL).items()]
+    lines = [line if not line.startswith("vco_settle_ns ") else "vco_settle_ns 0" for line in lines]
+    done = load(vco_program, lines, tmp_path)
+    assert done.returncode != 0 and "vco_settle_ns" in done.stdout
