@@ -63,6 +63,11 @@ def code_zero(params):
     return scale_bands(params, 4.0e9 * 1.004 / band_at_vmid(params, 0))
 
 
+def code_one(params):
+    """Bands moved up so that N = 16 ends on code 1, 1.5 % above the target, with code 0 below it."""
+    return scale_bands(params, 4.0e9 * 1.015 / band_at_vmid(params, 1))
+
+
 def band_gap(params):
     """Narrow bands, with the N = 18 target two counts below the band above it."""
     narrow = scale_bands(params, 1.0, gain=0.5)
@@ -114,6 +119,7 @@ CASES = [
     Case("reference_low", "out_of_range", 0, plusargs={"ref_ns": 6.25, "expect_error": 1}),
     Case("no_oscillation", "out_of_range", 0, vary=dead_oscillator, plusargs={"expect_error": 5}),
     Case("search_code_zero", "lock", 0, vary=code_zero),
+    Case("search_code_one", "lock", 0, vary=code_one, plusargs={"expect_band": 1}),
     Case("band_gap", "lock", 2, vary=band_gap),
     Case("settle_tie", "lock", 2, vary=settle_tie, plusargs={"expect_band": 11}),
     Case("pclk_from_reference", "lock", 1, plusargs={"pclk_divide": 2}),

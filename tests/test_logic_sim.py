@@ -319,3 +319,9 @@ def test_vco_model_refuses_a_zero_settling_time(vco_program, tmp_path):
     lines = [line if not line.startswith("vco_settle_ns ") else "vco_settle_ns 0" for line in lines]
     done = load(vco_program, lines, tmp_path)
     assert done.returncode != 0 and "vco_settle_ns" in done.stdout
+
+
+def test_code_one_puts_band_one_1p5_percent_above_and_band_zero_below_16_n():
+    varied = run_logic.code_one(logic_sim.read_params(run_logic.TYPICAL))
+    assert run_logic.band_at_vmid(varied, 1) * 64e-9 == pytest.approx(256 * 1.015, abs=1e-6)
+    assert run_logic.band_at_vmid(varied, 0) * 64e-9 < 256 < run_logic.band_at_vmid(varied, 1) * 64e-9
