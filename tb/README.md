@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF), and scales it where a case needs other blocks. Nothing in it is measured, so the bench runs once and not at each corner. The model bench runs the same start-up with parameters fitted at its corner.
+The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF, and an oscillator that settles from 0.5 % high with a 25 ns time constant after a band change), and scales it where a case needs other blocks. Nothing in it is measured, so the bench runs once and not at each corner. The model bench runs the same start-up with parameters fitted at its corner.
 
 You run it through the sign-off with `make sim-logic`, or on its own with `make logic`. `tb/run_logic.py --case NAME` runs single cases. The bench prints `cases`, `failures` and `unknown_outputs`, and each failed check by name. A case that cannot run, a model assertion and a run that stops before its end each count as a failure.
 
@@ -13,7 +13,9 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | reference_low | 160 MHz reference at N = 16 | above_range, as above |
 | no_oscillation | No band oscillates | no_oscillation from the first search count, as above |
 | search_code_zero | Bands moved up so that code 0 lies 0.4 % above 16N | Every trial rejected, code 0 counted and chosen, and the lock checks |
+| search_code_one | Bands moved up so that code 1 lies 1.5 % above 16N and code 0 below it | Code 0 counted, code 1 chosen and verified, and the lock checks; the longest search |
 | band_gap | Narrow bands, the band above the N = 18 target counting 2 over it and the one below 3.2 % under | The band above is chosen, and vctrl at lock lies within 0.21 to 0.49 V |
+| settle_tie | Bands 10 and 11 at exactly 280 and 295 counts of the N = 18 target's 288, the oscillator started at 20.3 ns | Band 11, the nearer by one count, is chosen, and the lock checks |
 | pclk_from_reference | pclk at 125 MHz divided from the reference | No false stopped reference, and the lock checks |
 | stop_with_pclk | Reference and a 62.5 MHz pclk divided from it stop for 1 µs in lock | Gate closed within 100 ns and through the stop, the search and lock again after the restart, reference_stopped as the first error |
 | stop_own_pclk | Reference stops, pclk runs on | As above, and STATUS and ERROR read during the stop |
@@ -21,25 +23,41 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | new_divide | N = 19 written while locked at N = 16 | Gate closed within 100 ns of the write, lock at N = 19 |
 | two_errors | Pump current cut and the oscillator moved up 1 % in lock | lost_lock, then lock_timeout on the relock; lost_lock stays first; clearing one bit keeps the code, clearing both empties ERROR |
 | duty_above_range, duty_below_range | Converter duty moved up 12 % or down 10 % | Trim at code 0 or 15, trim_range, the gate still open |
+| duty_code15_at_50 | Converter duty moved so that code 15 gives 50.0 % | Trim at code 15 with the duty at 50.0 %, trim_range raised (the duty may lie up to a step below 50 %), the gate still open |
 | frequency_error | Pump current cut and the oscillator 0.2 % fast in lock | Lock lost by the running sum, the gate closed, lost_lock |
 | registers | APB accesses with enable low, then a 32-cycle search window | Reset values, read-back, pslverr on an address that is not mapped, lock with the short window |
+| override_stop | Gate override written in lock at N = 17, the reference stopped for 1 µs and started again, then the override cleared | Gate closed within 100 ns, a new search and lock, the gate open again and still open 5 µs after the restart, STATUS.clk_en equal to the pin, the gate still open after the override is cleared, reference_stopped first |
+| write_search_trial, write_search_verify | SEARCH written from a 64 to a 32-cycle window during trial band 6 or during the verify count at N = 16, then N = 17 written | The write lands in that count; one search of 64-cycle windows, band 8, the lock checks and an empty ERROR; the search for N = 17 counts 32-cycle windows and locks |
+| write_band_trial, write_band_verify | Band override to band 10 written at the same moments, then N = 17 | No new search, band 8 and the lock checks; the search for N = 17 takes band 10 and locks |
+| write_trim_trial, write_trim_verify | Trim override to code 3 written at the same moments, then N = 17 | The trim is searched and the lock checks pass; after N = 17 the trim is 3 |
+| stop_in_verify | Reference stopped for 1 µs with three reference edges of the verify count left, N = 18 | A new search, lock on the nearest band (11), reference_stopped alone in ERROR |
+| stop_verify_end | The same with one edge left | As above |
+| glitch_in_verify | A 20 ns stop with three edges left, shorter than the watches' timeouts | The count is taken again, lock on band 11 and an empty ERROR |
+| reset_in_lock | rst_n pulled low for 21 ns between reference edges in lock at N = 18 | clk_en and enable low and preset high within 1 ns, reset values in CTRL, STATUS and ERROR, no start until CTRL is written, then the lock checks |
+| stop_in_acquire | Reference stopped for 500 ns 100 ns into the acquisition, N = 17 | The lock checks after the restart, and no error but reference_stopped or lost_lock |
+| glitch_in_lock | A 20 ns stop 300 ns after lock | As above |
+| enable_toggle | Enable cleared 700 ns into the search and set again 200 ns later | The lock checks and an empty ERROR |
 
-Two checks run at every falling edge of the reference in every case: pfd_en is low whenever preset is high, and clk_en is low while the sequencer starts or searches. The models report a vctrl outside 0 to vdd, a frequency above the prescaler's rating, unknown codes and runt pulses at clk_out.
+Three checks run at every falling edge of the reference in every case: pfd_en is low whenever preset is high, clk_en is low while the sequencer starts or searches, and clk_en is high only in lock with the trim done. The last two do not apply while the gate override is set. The models report a vctrl outside 0 to vdd, a frequency above the prescaler's rating, unknown codes and runt pulses at clk_out.
+
+Every case also times each search window from the band change at the VCO model to the first pre_clk edge that the window counts, found from the prescaler counter's value at the window's start. The check window_open fails when any window opens sooner than `WINDOW_OPEN_CYCLES` reference periods after its band change. `run_logic.py` reads that number from `rtl/band_search.sv` with the pattern `localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)`, which the band step bench uses too, and the check window_open_parameter compares it with the value in the simulation. Limits on a relock, where the specification sets none, are the longest search at that number (six windows of 64 cycles, each after its wait) and 2 µs, so a new value needs no other change.
 
 The reset test (`reset_test.sv`) holds rst_n low with ref_clk and pclk running and pre_clk stopped, then releases it, and counts every output bit that is X or Z at each of the five register addresses. `synth_check.sh` lints rtl/ with Verilator and synthesises it with Yosys (read_slang), and fails on any error or latch. `make test` runs it.
 
 ## Results
 
-From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` of 2026-12-22 (model, typical typed-in parameters):
+From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at de4bdda (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 24):
 
-| Case | Lock from reset | Gate open from reset | Band | vctrl at lock |
-|---|---|---|---|---|
-| lock_n16 | 1.80 µs | 2.12 µs | 8 | 0.336 V |
-| lock_n17 | 1.80 µs | 2.12 µs | 9 | 0.391 V |
-| lock_n18 | 1.80 µs | 2.12 µs | 11 | 0.337 V |
-| lock_n19 | 1.80 µs | 2.12 µs | 12 | 0.374 V |
-| no_oscillation | No band oscillates | no_oscillation from the first search count, as above |
-| search_code_zero | 2.20 µs | 2.40 µs | 0 | 0.341 V |
-| band_gap | 1.93 µs | 2.12 µs | 11 | 0.318 V |
+| Case | Lock from reset | Gate open from reset | Band | vctrl at lock | Earliest window opening |
+|---|---|---|---|---|---|
+| lock_n16 | 2.37 µs | 2.82 µs | 8 | 0.336 V | 96.3 ns |
+| lock_n17 | 2.13 µs | 2.71 µs | 9 | 0.391 V | 96.6 ns |
+| lock_n18 | 2.13 µs | 2.71 µs | 11 | 0.336 V | 96.5 ns |
+| lock_n19 | 2.24 µs | 2.82 µs | 12 | 0.374 V | 96.2 ns |
+| search_code_zero | 2.62 µs | 3.07 µs | 0 | 0.341 V | 96.2 ns |
+| search_code_one | 2.73 µs | 3.18 µs | 1 | 0.315 V | 96.1 ns |
+| band_gap | 2.26 µs | 2.71 µs | 11 | 0.318 V | 96.0 ns |
+| settle_tie | 2.13 µs | 2.71 µs | 11 | 0.294 V | 96.1 ns |
+| pclk_from_reference | 2.13 µs | 2.71 µs | 9 | 0.391 V | 96.6 ns |
 
-All 19 cases passed with no failure, and the reset test found no unknown output. The bench took 24 CPU-seconds. With the band search's comparison reversed (`tests/faults/band_search_keeps_high.patch`) the same bench counts 38 failures.
+All 36 cases passed with no failure, and the reset test found no unknown output. The bench took 40.6 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time. With the band search's comparison reversed (`tests/faults/band_search_keeps_high.patch`) the same bench counts 81 failures (`python3 tb/run_logic.py` at 755eb98, 32 cases then).
