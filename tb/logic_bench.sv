@@ -710,6 +710,20 @@ module logic_bench;
     apb_read(STATUS, word, error);
     check("override_cleared_status", word[3:0] == 4'b1111, $sformatf("STATUS %08h", word));
     check_errors("override_stop", 7'(1 << REF_STOPPED), REF_STOPPED + 1);
+
+    // Set it again with N = 19, and clear it during the search: the gate closes until lock
+    apb_write(CTRL, control_word(3, 1) | 32'h40);
+    wait (dut.sequencing.state_code == SEARCH_STATE);
+    #200;
+    check("override_open_in_search", clk_en === 1'b1, $sformatf("clk_en %0d in the search with the override", clk_en));
+    apb_write(CTRL, control_word(3, 1));
+    wait_gate(1'b0, 100, seen);
+    check("override_cleared_in_search", seen && dut.sequencing.state_code == SEARCH_STATE,
+          $sformatf("clk_en %0d, state %0d", clk_en, dut.sequencing.state_code));
+    apb_read(STATUS, word, error);
+    check("override_cleared_search_status", word[3] === 1'b0, $sformatf("STATUS %08h", word));
+    lock_time = $realtime;
+    check_running("override_cleared_relock", 3, relock_ns, 0);
   endtask
 
   // Wait until the search counts the given trial band, or the verify count is a quarter done

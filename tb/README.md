@@ -26,7 +26,7 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | duty_code15_at_50 | Converter duty moved so that code 15 gives 50.0 % | Trim at code 15 with the duty at 50.0 %, trim_range raised (the duty may lie up to a step below 50 %), the gate still open |
 | frequency_error | Pump current cut and the oscillator 0.2 % fast in lock | Lock lost by the running sum, the gate closed, lost_lock |
 | registers | APB accesses with enable low, then a 32-cycle search window | Reset values, read-back, pslverr on an address that is not mapped, lock with the short window |
-| override_stop | Gate override written in lock at N = 17, the reference stopped for 1 µs and started again, then the override cleared | Gate closed within 100 ns, a new search and lock, the gate open again and still open 5 µs after the restart, STATUS.clk_en equal to the pin, the gate still open after the override is cleared, reference_stopped first |
+| override_stop | Gate override written in lock at N = 17, the reference stopped for 1 µs and started again, then the override cleared | Gate closed within 100 ns, a new search and lock, the gate open again and still open 5 µs after the restart, STATUS.clk_en equal to the pin, the gate still open after the override is cleared, reference_stopped first; then the override set with N = 19 and cleared during the search, the gate open until then, closed within 100 ns of the write, and the lock checks at N = 19 |
 | write_search_trial, write_search_verify | SEARCH written from a 64 to a 32-cycle window during trial band 6 or during the verify count at N = 16, then N = 17 written | The write lands in that count; one search of 64-cycle windows, band 8, the lock checks and an empty ERROR; the search for N = 17 counts 32-cycle windows and locks |
 | write_band_trial, write_band_verify | Band override to band 10 written at the same moments, then N = 17 | No new search, band 8 and the lock checks; the search for N = 17 takes band 10 and locks |
 | write_trim_trial, write_trim_verify | Trim override to code 3 written at the same moments, then N = 17 | The trim is searched and the lock checks pass; after N = 17 the trim is 3 |
