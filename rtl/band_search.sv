@@ -28,8 +28,9 @@ module band_search (
   localparam int SETTLE_CYCLES = WINDOW_OPEN_CYCLES + 3;
   localparam int TIMER_BITS    = SETTLE_CYCLES > 256 ? $clog2(SETTLE_CYCLES) : 8;
 
-  // More prescaler edges in one reference cycle than the fastest oscillator gives: the reference stopped
-  localparam logic [11:0] STRETCH_EDGES = 12'd16;
+  // A reference cycle's edge count moves by at most 3 from one cycle to the next at a steady frequency:
+  // the true count takes two neighbouring values, and the Gray sample at each end is off by one at most
+  localparam logic [11:0] STEP_SPREAD = 12'd3;
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} step_t;
   typedef enum logic [1:0] {TRIAL, ZERO, VERIFY} phase_t;
@@ -44,6 +45,8 @@ module band_search (
   logic [11:0]           rejected_count;
   logic [11:0]           base;
   logic [11:0]           previous;
+  logic [11:0]           cycle_edges;
+  logic [11:0]           cycle_edges_before;
   logic [11:0]           measured;
   logic [11:0]           search_target;
   logic [11:0]           search_tolerance;
@@ -61,7 +64,8 @@ module band_search (
   assign window_end = step == MEASURE && timer == TIMER_BITS'(search_window - 8'd1);
 
   // Mark a window that a reference stop reached, by a stretched reference cycle or the watch's flag
-  assign disturbed = total - previous > STRETCH_EDGES || stopped;
+  assign cycle_edges = total - previous;
+  assign disturbed   = {1'b0, cycle_edges} > {1'b0, cycle_edges_before} + {1'b0, STEP_SPREAD} || stopped;
 
   // Keep the trial bit when the oscillator runs at or below the target
   assign keep       = measured <= search_target;
@@ -119,33 +123,35 @@ module band_search (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step             <= IDLE;
-      phase            <= TRIAL;
-      timer            <= '0;
-      bit_index        <= '0;
-      band             <= '0;
-      kept_code        <= '0;
-      kept_count       <= '0;
-      rejected_count   <= '0;
-      base             <= '0;
-      previous         <= '0;
-      touched          <= 1'b0;
-      search_target    <= '0;
-      search_tolerance <= '0;
-      search_window    <= 8'd64;
-      verified         <= 1'b0;
-      below_range      <= 1'b0;
-      above_range      <= 1'b0;
-      no_oscillation   <= 1'b0;
-      count            <= '0;
-      count_valid      <= 1'b0;
+      step               <= IDLE;
+      phase              <= TRIAL;
+      timer              <= '0;
+      bit_index          <= '0;
+      band               <= '0;
+      kept_code          <= '0;
+      kept_count         <= '0;
+      rejected_count     <= '0;
+      base               <= '0;
+      previous           <= '0;
+      cycle_edges_before <= '0;
+      touched            <= 1'b0;
+      search_target      <= '0;
+      search_tolerance   <= '0;
+      search_window      <= 8'd64;
+      verified           <= 1'b0;
+      below_range        <= 1'b0;
+      above_range        <= 1'b0;
+      no_oscillation     <= 1'b0;
+      count              <= '0;
+      count_valid        <= 1'b0;
     end else begin
-      verified       <= 1'b0;
-      below_range    <= 1'b0;
-      above_range    <= 1'b0;
-      no_oscillation <= 1'b0;
-      count_valid    <= 1'b0;
-      previous       <= total;
+      verified           <= 1'b0;
+      below_range        <= 1'b0;
+      above_range        <= 1'b0;
+      no_oscillation     <= 1'b0;
+      count_valid        <= 1'b0;
+      previous           <= total;
+      cycle_edges_before <= cycle_edges;
 
       if (abort) begin
         step <= IDLE;

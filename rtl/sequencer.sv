@@ -150,14 +150,14 @@ module sequencer (
       band_value_used    <= '0;
       trim_override_used <= 1'b0;
       trim_value_used    <= '0;
-      enable       <= 1'b0;
-      loop_closed  <= 1'b0;
-      swallow      <= '0;
-      band         <= '0;
-      search_done  <= 1'b0;
-      trim_start   <= 1'b0;
-      error_toggle <= '0;
-      stopped_seen <= 1'b0;
+      enable             <= 1'b0;
+      loop_closed        <= 1'b0;
+      swallow            <= '0;
+      band               <= '0;
+      search_done        <= 1'b0;
+      trim_start         <= 1'b0;
+      error_toggle       <= '0;
+      stopped_seen       <= 1'b0;
     end else begin
       trim_start   <= 1'b0;
       stopped_seen <= reference_stopped;

@@ -143,6 +143,7 @@ CASES = [
     Case("stop_in_verify", "stop_in_verify", 2, plusargs={"stop_before": 3}),
     Case("stop_verify_end", "stop_in_verify", 2, plusargs={"stop_before": 1}),
     Case("glitch_in_verify", "stop_in_verify", 2, plusargs={"stop_before": 3, "stop_ns": 20}),
+    Case("short_stop_in_verify", "stop_in_verify", 0, plusargs={"stop_before": 10, "stop_ns": 12}),
     Case("reset_in_lock", "reset_in_lock", 2),
     Case("stop_in_acquire", "stop_anywhere", 1, plusargs={"stop_state": 3, "stop_at": 100, "stop_ns": 500}),
     Case("glitch_in_lock", "stop_anywhere", 1, plusargs={"stop_state": 4, "stop_at": 300, "stop_ns": 20}),

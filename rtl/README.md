@@ -52,7 +52,7 @@ The APB domain and the prescaler domain each watch the reference by a toggle han
 
 Either watch closes the clock gate at once and keeps it closed until its handshake is answered again. The first reply after a restart answers a toggle sent before the stop, so the watch waits for the reply to its next toggle. By then the reference domain has seen the stop and closed its own gate enable, unless the gate override holds it open, so the gate never opens for a moment on a clock that has not been searched again. With the override set, the gate opens again as soon as both watches have their reply. The APB watch also clears STATUS.locked and sets the error bit while the reference is stopped. When the reference runs again, the reference domain sees the prescaler watch's flag, raises the same error and treats the stop as a loss of lock.
 
-A search count whose window a stop reached is thrown away, and the same band is counted again. A window is marked when the prescaler watch's flag is set during it, or when one reference cycle brings more than 16 new pre_clk edges, more than the fastest oscillator gives. The second rule also catches a stop shorter than the watch's timeout, which would otherwise add up to 32 edges to a count.
+A search count whose window a stop reached is thrown away, and the same band is counted again. A window is marked when the prescaler watch's flag is set during it, or when one reference cycle brings more than 3 pre_clk edges beyond the cycle before it. At a steady frequency two cycles differ by 3 edges at most, because the true count takes two neighbouring values and each Gray sample is off by one at most. The second rule catches a stop shorter than the watch's timeout, which would otherwise add up to 32 edges to a count, once it adds 4 to 7 edges. A stop that adds fewer can still move a count by that much.
 
 ## Registers
 

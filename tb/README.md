@@ -33,6 +33,7 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | stop_in_verify | Reference stopped for 1 µs with three reference edges of the verify count left, N = 18 | A new search, lock on the nearest band (11), reference_stopped alone in ERROR |
 | stop_verify_end | The same with one edge left | As above |
 | glitch_in_verify | A 20 ns stop with three edges left, shorter than the watches' timeouts | The count is taken again, lock on band 11 and an empty ERROR |
+| short_stop_in_verify | The reference held 12 ns with ten edges of the verify count left at N = 16, one period of 12.1 ns | The count is taken again, lock on band 8 and an empty ERROR |
 | reset_in_lock | rst_n pulled low for 21 ns between reference edges in lock at N = 18 | clk_en and enable low and preset high within 1 ns, reset values in CTRL, STATUS and ERROR, no start until CTRL is written, then the lock checks |
 | stop_in_acquire | Reference stopped for 500 ns 100 ns into the acquisition, N = 17 | The lock checks after the restart, and no error but reference_stopped or lost_lock |
 | glitch_in_lock | A 20 ns stop 300 ns after lock | As above |
