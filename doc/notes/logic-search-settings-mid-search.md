@@ -6,4 +6,4 @@ The band search and the sequencer read the window, the tolerance and the overrid
 
 The band search now takes the target, tolerance and window when it starts, and the sequencer takes the band and trim overrides in the first cycle of a search. A write takes effect at the next search. Only a new N or enable starts a search, so a new band override waits for a relock, a new N or enable.
 
-The six write_* cases of the logic bench (SEARCH, the band override and the trim override, each written during trial band 6 and during the verify count) failed 3 to 8 checks each on the RTL of 52c1daf and pass at de4bdda (`python3 tb/run_logic.py`, model, typical typed-in parameters).
+The six write_* cases of the logic bench (SEARCH, the band override and the trim override, each written during trial band 6 and during the verify count) failed 2 to 7 of their own checks each on the RTL of 52c1daf and pass at de4bdda (`python3 tb/run_logic.py`, model, typical typed-in parameters).
