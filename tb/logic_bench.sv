@@ -923,6 +923,35 @@ module logic_bench;
     check_running("after_reset", nsel, 3000, 1);
   endtask
 
+  task automatic case_reset_while_stopped();
+    logic [31:0] word;
+    logic        error;
+    start(nsel);
+    check_running("before_stop", nsel, 3000 - (lock_time - reset_time), 1);
+
+    // Stop the reference, reset everything during the stop, and start the reference again
+    ref_running = 0;
+    #300;
+    rst_n = 1'b0;
+    #1;
+    check("stopped_reset_gate_closed", clk_en === 1'b0 && enable === 1'b0, $sformatf("clk_en %0d, enable %0d", clk_en, enable));
+    #20;
+    rst_n = 1'b1;
+    #700;
+    ref_running = 1;
+    reset_time  = $realtime;
+    #200;
+    apb_read(CTRL, word, error);
+    check("stopped_reset_ctrl", word == 32'h8002, $sformatf("CTRL %08h", word));
+    apb_read(STATUS, word, error);
+    check("stopped_reset_status", word[6:0] == 0 && !$isunknown(word), $sformatf("STATUS %08h", word));
+    check("stopped_reset_outputs", !$isunknown(band) && !$isunknown(trim) && !$isunknown(swallow) && clk_en === 1'b0 && enable === 1'b0,
+          $sformatf("band %0h, trim %0h, swallow %0h, clk_en %0d, enable %0d", band, trim, swallow, clk_en, enable));
+    apb_write(ERROR, 32'h7F);
+    start(nsel);
+    check_running("after_stopped_reset", nsel, 3000, 1);
+  endtask
+
   // Samples of the loop, every 32 reference cycles
   initial
     forever begin
@@ -999,6 +1028,8 @@ module logic_bench;
       case_stop_anywhere();
     else if (case_name == "write_anywhere")
       case_write_anywhere();
+    else if (case_name == "reset_while_stopped")
+      case_reset_while_stopped();
     else if (case_name == "reset_in_lock")
       case_reset_in_lock();
     else

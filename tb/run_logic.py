@@ -145,6 +145,7 @@ CASES = [
     Case("glitch_in_verify", "stop_in_verify", 2, plusargs={"stop_before": 3, "stop_ns": 20}),
     Case("short_stop_in_verify", "stop_in_verify", 0, plusargs={"stop_before": 10, "stop_ns": 12}),
     Case("reset_in_lock", "reset_in_lock", 2),
+    Case("reset_while_stopped", "reset_while_stopped", 3),
     Case("stop_in_acquire", "stop_anywhere", 1, plusargs={"stop_state": 3, "stop_at": 100, "stop_ns": 500}),
     Case("glitch_in_lock", "stop_anywhere", 1, plusargs={"stop_state": 4, "stop_at": 300, "stop_ns": 20}),
     Case("enable_toggle", "write_anywhere", 1, plusargs={"write_state": 2, "write_at": 700, "data": "8006",

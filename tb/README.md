@@ -35,6 +35,7 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | glitch_in_verify | A 20 ns stop with three edges left, shorter than the watches' timeouts | The count is taken again, lock on band 11 and an empty ERROR |
 | short_stop_in_verify | The reference held 12 ns with ten edges of the verify count left at N = 16, one period of 12.1 ns | The count is taken again, lock on band 8 and an empty ERROR |
 | reset_in_lock | rst_n pulled low for 21 ns between reference edges in lock at N = 18 | clk_en and enable low and preset high within 1 ns, reset values in CTRL, STATUS and ERROR, no start until CTRL is written, then the lock checks |
+| reset_while_stopped | Reference stopped in lock at N = 19, rst_n pulled low 300 ns into the stop, the reference started 700 ns after the release | clk_en and enable low at once, reset values and no unknown bit in CTRL, STATUS and the analog controls, then the lock checks after a new start |
 | stop_in_acquire | Reference stopped for 500 ns 100 ns into the acquisition, N = 17 | The lock checks after the restart, and no error but reference_stopped or lost_lock |
 | glitch_in_lock | A 20 ns stop 300 ns after lock | As above |
 | enable_toggle | Enable cleared 700 ns into the search and set again 200 ns later | The lock checks and an empty ERROR |
