@@ -40,7 +40,7 @@ The window, the tolerance and the band and trim overrides are read when a search
 
 The duty trim starts when the band is verified and runs while the loop acquires. The detector is auto-zeroed first (det_en high, det_zero high for 80 reference cycles). Then one successive-approximation search sets the trim from the top bit, with a decision every 32 reference cycles, and keeps a trial bit while duty_hi is low. The detector's threshold sits half a trim step above 50 %, so the search ends on the code nearest 50 %. The clock gate opens once lock is declared and the trim is done.
 
-With the typical models, lock is declared 2.13 to 2.37 µs after the reset release at N = 16 to 19, and the gate opens at 2.71 to 2.82 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.73 µs and opens the gate at 3.18 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 37 on. These figures come from `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at de1074c (model, typical typed-in parameters). The model bench's start-ups lock at 2.37 µs at typical (`signoff sim signoff/okegyratorsynth.toml model --corner typical` at 0b2aeae, model fitted to the schematic).
+With the typical models, lock is declared 2.13 to 2.37 µs after the reset release at N = 16 to 19, and the gate opens at 2.71 to 2.82 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.73 µs and opens the gate at 3.18 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 37 on. These figures come from `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at 39d4479 (model, typical typed-in parameters). The model bench's start-ups lock at 2.37 µs at typical (`signoff sim signoff/okegyratorsynth.toml model --corner typical` at 0b2aeae, model fitted to the schematic).
 
 ## Lock detection
 

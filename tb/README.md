@@ -48,7 +48,7 @@ The reset test (`reset_test.sv`) holds rst_n low with ref_clk and pclk running a
 
 ## Results
 
-From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at de1074c (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 24):
+From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at 39d4479 (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 24):
 
 | Case | Lock from reset | Gate open from reset | Band | vctrl at lock | Earliest window opening |
 |---|---|---|---|---|---|
@@ -62,4 +62,4 @@ From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at de1074
 | settle_tie | 2.13 µs | 2.71 µs | 11 | 0.294 V | 96.1 ns |
 | pclk_from_reference | 2.13 µs | 2.71 µs | 9 | 0.391 V | 96.6 ns |
 
-All 37 cases passed with no failure, and the reset test found no unknown output. The bench took 45.2 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time. With the band search's comparison reversed (`tests/faults/band_search_keeps_high.patch`) the same bench counts 93 failures (`python3 tb/run_logic.py` at de1074c).
+All 38 cases passed with no failure, and the reset test found no unknown output. The bench took 43.8 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time. With the band search's comparison reversed (`tests/faults/band_search_keeps_high.patch`) the same bench counts 95 failures (`python3 tb/run_logic.py` at 39d4479).
