@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import interpolate, optimize, signal
+from scipy import optimize, signal
 
 
 class ModelError(ValueError):
@@ -30,9 +30,8 @@ class Loop:
                 raise ModelError(f"{field.name} must be a positive number, not {value!r}")
 
     @property
-    def delay(self):
-        # the pump acts on the sampled phase, taken as half a reference period late
-        return 0.5 / self.reference
+    def period(self):
+        return 1.0 / self.reference
 
 
 def filter_impedance(loop):
@@ -42,7 +41,7 @@ def filter_impedance(loop):
 
 
 def open_loop(loop):
-    """Icp/(2 pi) * Z(s) * 2 pi Kvco/(s N), without the sampling delay."""
+    """Icp/(2 pi) * Z(s) * 2 pi Kvco/(s N): the loop with the pump's charge spread evenly over each period."""
     impedance = filter_impedance(loop)
     pfd_pump = loop.icp / (2 * math.pi)
     vco_divider = 2 * math.pi * loop.kvco / loop.ratio
@@ -51,27 +50,60 @@ def open_loop(loop):
     return signal.lti(numerator, denominator)
 
 
+def sampled_open_loop(loop):
+    """L(z), the feedback edges' shift per second of phase error at one reference edge, as poles and zeros.
+
+    The error e at an edge puts the charge Icp e into the filter in a pulse far
+    shorter than the period. C2 takes it at once and shares it with C1 through
+    R, so vctrl starts at Icp e/C2 and falls to Icp e/(C1 + C2) with the time
+    constant R C1 C2/(C1 + C2). The feedback edge m periods later has moved by
+    Kvco/(N fref) times the integral of vctrl up to it. Summed over m >= 1:
+
+        L(z) = Icp Kvco/(N fref) [T/(C1 + C2) z/(z - 1)^2 + R (C1/(C1 + C2))^2 (1 - a) z/((z - 1)(z - a))]
+
+    with a = exp(-T (C1 + C2)/(R C1 C2)).
+    """
+    r, c1, c2 = loop.resistance, loop.c_zero, loop.c_pole
+    total = c1 + c2
+    period = loop.period
+    time_constant = r * c1 * c2 / total
+    decay = math.exp(-period / time_constant)
+    gain = loop.icp * loop.kvco / (loop.ratio * loop.reference)
+    integral = period / total
+    proportional = r * (c1 / total) ** 2 * -math.expm1(-period / time_constant)
+
+    # numerator (integral + proportional) z^2 - (a integral + proportional) z
+    zero = (decay * integral + proportional) / (integral + proportional)
+    return signal.ZerosPolesGain([0.0, zero], [1.0, 1.0, decay], gain * (integral + proportional), dt=period)
+
+
 def open_loop_response(loop, frequency):
-    """Complex open-loop gain at each frequency in Hz, sampling delay included."""
+    """Complex sampled loop gain L(exp(j 2 pi f T)) at each frequency in Hz."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    omega = 2 * math.pi * frequency
-    _, response = signal.freqresp(open_loop(loop), omega)
-    return response * np.exp(-1j * omega * loop.delay)
+    _, response = signal.dfreqresp(sampled_open_loop(loop), 2 * math.pi * frequency * loop.period)
+    return response
+
+
+def continuous_response(loop, frequency):
+    """Complex gain of open_loop at each frequency in Hz."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    _, response = signal.freqresp(open_loop(loop), 2 * math.pi * frequency)
+    return response
 
 
 def bandwidth(loop):
-    """Open-loop unity-gain frequency in Hz."""
+    """Unity-gain frequency of the sampled loop gain in Hz, below half the reference frequency."""
     def excess(log_frequency):
         return math.log(abs(open_loop_response(loop, math.exp(log_frequency))[0]))
 
-    low, high = math.log(1e3), math.log(loop.reference)
+    low, high = math.log(1e3), math.log(0.5 * loop.reference)
     if excess(low) < 0 or excess(high) > 0:
-        raise ModelError("the open-loop gain does not cross unity between 1 kHz and the reference frequency")
+        raise ModelError("the sampled loop gain does not cross unity between 1 kHz and half the reference frequency")
     return math.exp(optimize.brentq(excess, low, high, xtol=1e-9))
 
 
 def phase_margin(loop):
-    """180 degrees plus the open-loop phase at the unity-gain frequency."""
+    """180 degrees plus the sampled loop's phase at the unity-gain frequency."""
     crossing = bandwidth(loop)
     grid = np.geomspace(crossing / 1e3, crossing, 2001)
     phase = np.unwrap(np.angle(open_loop_response(loop, grid)))
@@ -94,37 +126,20 @@ def pump_current_for(loop, target):
                                     xtol=1e-12))
 
 
-def delay_pade(delay, order=4):
-    """Numerator and denominator of a Pade approximant of exp(-s delay)."""
-    taylor = [(-delay) ** power / math.factorial(power) for power in range(2 * order + 1)]
-    numerator, denominator = interpolate.pade(taylor, order)
-    return numerator.coeffs, denominator.coeffs
-
-
-def _in_periods(polynomial, reference):
-    # rescale s to the reference frequency, so the coefficients stay near unity
-    polynomial = np.asarray(polynomial, dtype=float)
-    powers = np.arange(polynomial.size - 1, -1, -1)
-    return polynomial * float(reference) ** powers
-
-
 def phase_step(loop, step, cycles):
-    """Phase error (feedback less reference, in seconds) at each reference edge after a reference phase step.
+    """Phase error (reference less feedback, in seconds) at each reference edge after a reference phase step.
 
-    The reference leads by step at the first edge; the error decays as the
-    step response of 1/(1 + G(s)) with the delay as a Pade approximant.
+    The reference moves by step just before edge 0, so edge 0 sees the whole
+    step, and each later edge sees what 1/(1 + L(z)) leaves of it.
     """
     if not (math.isfinite(step) and step != 0) or cycles < 2:
         raise ModelError("the step must be a non-zero time and cycles at least 2")
-    gain = open_loop(loop)
-    delay_num, delay_den = delay_pade(loop.delay * loop.reference)
-    loop_num = np.polymul(_in_periods(gain.num, loop.reference), delay_num)
-    loop_den = np.polymul(_in_periods(gain.den, loop.reference), delay_den)
-    error = signal.lti(loop_den, np.polyadd(loop_den, loop_num))
-    edges = np.arange(cycles, dtype=float)
-    fine = np.linspace(0, edges[-1], 20 * (cycles - 1) + 1)
-    _, response = signal.step(error, T=fine)
-    return step * np.interp(edges, fine, response)
+    gain = sampled_open_loop(loop)
+    numerator = np.real(gain.gain * np.poly(gain.zeros))
+    denominator = np.real(np.poly(gain.poles))
+    error = signal.dlti(denominator, np.polyadd(denominator, numerator), dt=loop.period)
+    _, response = signal.dlsim(error, np.full(cycles, step))
+    return np.asarray(response, dtype=float).ravel()
 
 
 def worst_of(values, low=None, high=None):

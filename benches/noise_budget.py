@@ -151,10 +151,15 @@ def integrated_jitter(frequency, timing_psd, low, high):
 def loop_transfers(loop, frequency):
     """Closed-loop transfer from a reference time error to the output, and from the VCO's own time error.
 
-    Returns (G/(1+G), 1/(1+G)) at each frequency, with the loop's sampling delay.
+    Returns (G/(1+L), 1 - G/(1+L)) at each frequency. The pump acts on the
+    error's samples, so the sampled gain L(z) closes the loop, while the
+    correction reaches the output through the continuous G(s). Noise that
+    aliases from around the reference's harmonics is left out.
     """
-    gain = loop_model.open_loop_response(loop, frequency)
-    return gain / (1 + gain), 1 / (1 + gain)
+    gain = loop_model.continuous_response(loop, frequency)
+    sampled = loop_model.open_loop_response(loop, frequency)
+    reference = gain / (1 + sampled)
+    return reference, 1 - reference
 
 
 def pump_timing_transfer(loop, frequency, carrier):

@@ -38,34 +38,64 @@ def test_bandwidth_follows_pump_current():
     assert loop_model.bandwidth(double) > 1.9 * loop_model.bandwidth(single)
 
 
-# the pole and the half-period delay both take phase
-def test_margin_with_pole_and_delay():
+# sampled R-C1 loop with C1 out of the way: each edge keeps 1 - rho of the error
+def test_first_order_sampled_loop():
+    icp, resistance, kvco, ratio = 10e-6, 10e3, 4.75e9, 19
+    rho = icp * kvco * resistance / (ratio * 250e6)
+    loop = Loop(icp, resistance, 1e-3, 1e-20, kvco, ratio)
+    errors = loop_model.phase_step(loop, 200e-12, 40)
+    expected = 200e-12 * (1 - rho) ** np.arange(40)
+    print(f"rho {rho:.3f}, largest difference {np.max(np.abs(errors - expected)) * 1e15:.4f} fs")
+    assert rho == pytest.approx(0.1)
+    assert np.max(np.abs(errors - expected)) < 1e-15
+    # |rho/(exp(j theta) - 1)| = 1 at theta = 2 asin(rho/2), with the phase -90 deg - theta/2
+    theta = 2 * math.asin(rho / 2)
+    assert loop_model.bandwidth(loop) == pytest.approx(theta * 250e6 / (2 * math.pi), rel=1e-6)
+    assert loop_model.phase_margin(loop) == pytest.approx(90 - math.degrees(theta) / 2, abs=0.01)
+
+
+# the closed form against the filter's own charge response, edge by edge
+def test_phase_step_against_charge_response():
+    icp, resistance, c_zero, c_pole, kvco, ratio = 38.43e-6, 12.43e3, 5.484e-12, 0.1965e-12, 3.149e9, 19
+    loop = Loop(icp, resistance, c_zero, c_pole, kvco, ratio)
+    period = 4e-9
+    total = c_zero + c_pole
+    relax = resistance * c_zero * c_pole / total
+
+    def integral(time):
+        return time / total + resistance * (c_zero / total) ** 2 * (1 - math.exp(-time / relax))
+
+    expected = [200e-12]
+    for edge in range(1, 30):
+        moved = sum(error * integral((edge - earlier) * period) for earlier, error in enumerate(expected))
+        expected.append(200e-12 - icp * kvco / (ratio * 250e6) * moved)
+    errors = loop_model.phase_step(loop, 200e-12, 30)
+    print("edges 0 to 5 (ps): " + " ".join(f"{error * 1e12:.2f}" for error in errors[:6]))
+    assert np.max(np.abs(errors - np.array(expected))) < 1e-15
+    assert errors[1] == pytest.approx(148.2e-12, abs=0.1e-12)
+
+
+# the sampled gain is the continuous one summed over the reference's images
+def test_sampled_gain_against_images():
     loop = Loop(icp=65e-6, resistance=25e3, c_zero=2.74e-12, c_pole=0.098e-12, kvco=875e6, ratio=17.5)
-    crossing = loop_model.bandwidth(loop)
-    omega = 2 * math.pi * crossing
-    series = 2.74e-12 * 0.098e-12 / (2.74e-12 + 0.098e-12)
-    margin = math.degrees(math.atan(omega * 25e3 * 2.74e-12) - math.atan(omega * 25e3 * series) - omega * 2e-9)
-    print(f"plan loop {crossing / 1e6:.2f} MHz, {loop_model.phase_margin(loop):.2f} deg")
-    assert crossing == pytest.approx(12.5e6, rel=0.01)
-    assert loop_model.phase_margin(loop) == pytest.approx(margin, abs=0.01)
-    assert loop_model.phase_margin(loop) == pytest.approx(60.0, abs=0.2)
+    frequency = np.array([1e6, 12.5e6, 60e6])
+    images = sum(loop_model.continuous_response(loop, frequency + index * 250e6) for index in range(-4000, 4001))
+    sampled = loop_model.open_loop_response(loop, frequency)
+    print(f"plan loop {loop_model.bandwidth(loop) / 1e6:.2f} MHz, {loop_model.phase_margin(loop):.2f} deg")
+    assert np.max(np.abs(sampled / images - 1)) < 1e-4
+    assert loop_model.bandwidth(loop) == pytest.approx(12.67e6, rel=0.002)
+    assert loop_model.phase_margin(loop) == pytest.approx(66.65, abs=0.02)
 
 
-# type-2 loop, slow enough that the delay does not count
-def test_phase_step_against_second_order_answer():
-    icp, resistance, c_zero, kvco, ratio = 10e-6, 10e3, 100e-12, 100e6, 20
-    loop = Loop(icp, resistance, c_zero, 1e-20, kvco, ratio)
-    natural = math.sqrt(icp * kvco / (ratio * c_zero))
-    damping = icp * kvco * resistance / ratio / (2 * natural)
-    assert damping < 1
-    errors = loop_model.phase_step(loop, 200e-12, 2000)
-    time = np.arange(2000) / 250e6
-    damped = natural * math.sqrt(1 - damping ** 2)
-    expected = 200e-12 * np.exp(-damping * natural * time) * (
-        np.cos(damped * time) - damping / math.sqrt(1 - damping ** 2) * np.sin(damped * time))
-    print(f"largest difference {np.max(np.abs(errors - expected)) * 1e12:.3f} ps")
-    assert errors[0] == pytest.approx(200e-12)
-    assert np.max(np.abs(errors - expected)) < 2e-12
+def test_sampled_loop_refuses_what_it_cannot_give():
+    loop = Loop(icp=65e-6, resistance=25e3, c_zero=2.74e-12, c_pole=0.098e-12, kvco=875e6, ratio=17.5)
+    with pytest.raises(ModelError):
+        loop_model.phase_step(loop, float("nan"), 30)
+    with pytest.raises(ModelError):
+        loop_model.phase_step(loop, 200e-12, 1)
+    # so much gain that the loop still exceeds unity at half the reference frequency
+    with pytest.raises(ModelError):
+        loop_model.bandwidth(Loop(10e-3, 25e3, 2.74e-12, 0.098e-12, 875e6, 17.5))
 
 
 def test_step_agreement_in_both_orders():

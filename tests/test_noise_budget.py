@@ -125,11 +125,18 @@ def test_phase_noise_of_a_timing_spectrum():
 
 
 def test_pump_transfer_inside_the_loop():
-    print("well inside the loop, pump noise current gives N/(Icp f0) seconds per ampere")
+    print("well inside the loop, pump noise current gives N/(Icp f0) seconds per ampere, less the ripple's mean")
+    # with C2 negligible the pump's kicks leave a sawtooth of rho e whose mean is rho e/2 short of the
+    # sampled error, and the integral path adds Icp Kvco T^2/(12 N C1)
+    plain = loop_model.Loop(20e-6, 10e3, 20e-12, 1e-20, 2.5e9, 20)
+    rho = 20e-6 * 2.5e9 * 10e3 / (20 * 250e6)
+    ramp = 20e-6 * 2.5e9 * 4e-9 ** 2 / (12 * 20 * 20e-12)
+    transfer = noise_budget.pump_timing_transfer(plain, [1e3], 5e9)[0]
+    assert abs(transfer) == pytest.approx(20 / (20e-6 * 5e9) * (1 - rho / 2 - ramp), rel=1e-4)
     loop = loop_model.Loop(33e-6, 12.5e3, 5.48e-12, 0.193e-12, 3.3e9, 18)
     low = loop_model.bandwidth(loop) / 1000
     transfer = noise_budget.pump_timing_transfer(loop, [low], 4.5e9)[0]
-    assert abs(transfer) == pytest.approx(18 / (33e-6 * 4.5e9), rel=0.01)
+    assert abs(transfer) == pytest.approx(18 / (33e-6 * 4.5e9), rel=0.06)
     # far outside the loop, the VCO's own noise passes and the reference's is cut
     reference, own = noise_budget.loop_transfers(loop, [1e9])
     assert abs(own[0]) == pytest.approx(1.0, abs=0.01)
