@@ -265,6 +265,22 @@ def read_match(text, seeds):
     return found
 
 
+def phase_statistics(phases, seeds):
+    """Spread over the seeds at each level, and the lowest mean - 3 sigma and highest mean + 3 sigma of all levels.
+
+    phases maps each level to {seed: static phase}. Returns rows of (level,
+    mean, sigma, low, high, worst seed, its phase) and the two extremes.
+    """
+    if not phases:
+        raise measure.MeasureError("no level has static phases")
+    rows = []
+    for level, values in phases.items():
+        mean, sigma, low, high = pump_measure.seed_spread(values, seeds)
+        worst = max(seeds, key=lambda seed: abs(values[seed]))
+        rows.append((level, mean, sigma, low, high, worst, float(values[worst])))
+    return rows, min(row[3] for row in rows), max(row[4] for row in rows)
+
+
 def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
@@ -294,6 +310,7 @@ def main():
 
     # run every seed at each lock point; the static phase is the offset where the net charge a cycle is zero
     results = []
+    phases = {level: {} for level in LEVELS}
     for level, gain in zip(LEVELS, gains):
         name = f"lock_{int(round(level * 100)):02d}"
         try:
@@ -307,6 +324,7 @@ def main():
             found = lock_figures(measure.read_table(folder / f"lock_{seed}.txt", COLUMNS), corner.vdd)
             found["spur"] = pump_measure.spur_dbc(found["ripple"], gain, REFERENCE)
             results.append(found)
+            phases[level][seed] = found["phase"]
             print(f"vctrl {level} V seed {seed}: static phase {found['phase'] * 1e12:+.2f} ps, "
                   f"net charge {found['charges'][0] * 1e15:+.3f} and {found['charges'][1] * 1e15:+.3f} fC a cycle at "
                   f"{found['offsets'][0] * 1e12:+.1f} and {found['offsets'][1] * 1e12:+.1f} ps, "
@@ -323,10 +341,19 @@ def main():
     def worst(key):
         return abs(pump_measure.largest_magnitude([found[key] for found in results]))
 
+    # spread of the static phase over the seeds at each lock point
+    rows, low, high = phase_statistics(phases, seeds)
+    for level, mean, sigma, level_low, level_high, seed, phase in rows:
+        print(f"vctrl {level} V, {len(seeds)} seeds: static phase mean {mean * 1e12:+.2f} ps, sigma {sigma * 1e12:.2f} ps, "
+              f"mean - 3 sigma {level_low * 1e12:+.2f} ps, mean + 3 sigma {level_high * 1e12:+.2f} ps, "
+              f"worst seed {seed} at {phase * 1e12:+.2f} ps")
+
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
     print("figures from transistors: PFD, pump, buffer, filter and bias with mismatch; the VCO gain from the transistor "
           f"oscillator at this corner, band {band}")
     print(f"static_phase_ps = {worst('phase') * 1e12:.3f}")
+    print(f"static_phase_low3_ps = {low * 1e12:.3f}")
+    print(f"static_phase_high3_ps = {high * 1e12:.3f}")
     print(f"spur_dbc = {max(found['spur'] for found in results):.2f}")
     print(f"reset_pulse_ps = {max(found['reset'] for found in results) * 1e12:.2f}")
     print(f"updn_ratio = {strong_over_weak:.4f}")

@@ -46,6 +46,31 @@ def farthest_from(values, target):
     return float(values[np.argmax(np.abs(values - target))])
 
 
+def seed_spread(values, seeds):
+    """Mean, standard deviation (n - 1), mean - 3 sigma and mean + 3 sigma of one value a seed.
+
+    values maps each seed to its value. A seed missing from it, a value that
+    is not a finite number, a seed that was not asked for or fewer than two
+    seeds raise.
+    """
+    seeds = list(seeds)
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise MeasureError(f"a spread needs two different seeds at least, got {seeds}")
+    missing = [seed for seed in seeds if seed not in values]
+    strays = [seed for seed in values if seed not in seeds]
+    if missing or strays:
+        raise MeasureError(f"seeds without a result: {missing}; results of no listed seed: {strays}")
+    try:
+        numbers = np.array([float(values[seed]) for seed in seeds])
+    except (TypeError, ValueError):
+        raise MeasureError("a seed's result is not a number") from None
+    if not np.all(np.isfinite(numbers)):
+        raise MeasureError("a seed's result is not a finite number")
+    mean = float(numbers.mean())
+    sigma = float(numbers.std(ddof=1))
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
 def cycle_charges(time, charge, samples):
     """Charge gained between successive sample times, from the filter's total charge."""
     time, charge = _waveform(time, charge)

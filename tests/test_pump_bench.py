@@ -92,3 +92,28 @@ def test_reference_load_copies_the_cells_devices():
 def test_reference_load_fails_without_the_diode(text):
     with pytest.raises(pump.measure.MeasureError):
         pump.reference_load(text)
+
+
+def test_phase_statistics_over_levels_and_seeds():
+    seeds = (11, 23, 37)
+    # level 0.15: mean -2, sigma 1; level 0.55: mean +4, sigma 2
+    phases = {0.15: {11: -3e-12, 23: -2e-12, 37: -1e-12}, 0.35: {11: 0.0, 23: 1e-12, 37: 2e-12},
+              0.55: {11: 6e-12, 23: 4e-12, 37: 2e-12}}
+    for order in (phases, dict(reversed(list(phases.items())))):
+        rows, low, high = pump.phase_statistics(order, seeds)
+        assert low == pytest.approx(-5e-12, rel=1e-9)
+        assert high == pytest.approx(10e-12, rel=1e-9)
+        spread = {row[0]: row[1:3] for row in rows}
+        assert spread[0.15] == pytest.approx((-2e-12, 1e-12), rel=1e-9)
+        assert spread[0.55] == pytest.approx((4e-12, 2e-12), rel=1e-9)
+        worst = {row[0]: row[5:] for row in rows}
+        assert worst[0.15] == (11, pytest.approx(-3e-12))
+        assert worst[0.55] == (11, pytest.approx(6e-12))
+
+
+def test_phase_statistics_refuses_a_missing_seed():
+    seeds = (11, 23, 37)
+    with pytest.raises(pump.measure.MeasureError):
+        pump.phase_statistics({0.15: {11: -3e-12, 23: -2e-12}, 0.55: {11: 6e-12, 23: 4e-12, 37: 2e-12}}, seeds)
+    with pytest.raises(pump.measure.MeasureError):
+        pump.phase_statistics({}, seeds)

@@ -35,6 +35,45 @@ def test_largest_magnitude_refuses_empty_or_garbled_input(values):
         pump_measure.largest_magnitude(values)
 
 
+# spread over the seeds
+
+SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
+
+
+def test_seed_spread_of_known_values_in_both_orders():
+    # 1 to 8 ps: mean 4.5, sample variance 42/7 = 6; the population's would be 5.25
+    values = dict(zip(SEEDS, [1e-12 * value for value in range(1, 9)]))
+    for seeds in (SEEDS, SEEDS[::-1]):
+        mean, sigma, low, high = pump_measure.seed_spread(values, seeds)
+        assert mean == pytest.approx(4.5e-12, rel=1e-12)
+        assert sigma == pytest.approx(math.sqrt(6) * 1e-12, rel=1e-12)
+        assert low == pytest.approx((4.5 - 3 * math.sqrt(6)) * 1e-12, rel=1e-12)
+        assert high == pytest.approx((4.5 + 3 * math.sqrt(6)) * 1e-12, rel=1e-12)
+
+
+def test_seed_spread_keeps_the_sign():
+    values = dict(zip(SEEDS, [-9e-12, -7e-12, -8e-12, -6e-12, -9e-12, -7e-12, -8e-12, -10e-12]))
+    mean, sigma, low, high = pump_measure.seed_spread(values, SEEDS)
+    print(f"mean {mean * 1e12:.3f} ps, sigma {sigma * 1e12:.3f} ps")
+    assert mean == pytest.approx(-8e-12, rel=1e-12)
+    assert sigma == pytest.approx(math.sqrt(12 / 7) * 1e-12, rel=1e-12)
+    assert low < mean < high < 0
+
+
+@pytest.mark.parametrize("values", [dict(zip(SEEDS[:-1], [1e-12] * 7)),
+                                    dict(zip(SEEDS, [1e-12] * 7 + [math.nan])),
+                                    dict(zip(SEEDS, [1e-12] * 7 + ["garbled"])),
+                                    dict(zip(SEEDS + (5,), [1e-12] * 9))])
+def test_seed_spread_refuses_a_missing_or_garbled_seed(values):
+    with pytest.raises(MeasureError):
+        pump_measure.seed_spread(values, SEEDS)
+
+
+def test_seed_spread_needs_two_seeds():
+    with pytest.raises(MeasureError):
+        pump_measure.seed_spread({11: 1e-12}, [11])
+
+
 # charge per cycle and static phase
 
 def test_cycle_charges_of_a_staircase():
