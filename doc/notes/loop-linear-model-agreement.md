@@ -43,4 +43,15 @@ Every row stays within its limits, except bandwidth_ends_low at slow and -40 C, 
 
 The noise bench takes its loop transfers from the same model. The pump acts on samples of the error, so L(z) closes the loop, while the correction reaches the output through the continuous loop gain G(s). A reference time error reaches the output as G/(1 + L), and the oscillator's own as 1 - G/(1 + L). Well inside the loop the pump's noise current is then 1 - Icp Kvco R/(2 N fref) of N/(Icp f0) for a filter without C2, because each pump kick leaves a sawtooth of the output phase whose mean lies below the sampled error.
 
-The CI noise run (typical, 52c1daf) gave jitter_ps = 3.0733. Its phase_noise.csv, with the old transfers divided out and the new ones applied, gives 2.73 ps.
+The jitter falls by a tenth, mostly in the oscillator's share near the loop's bandwidth, where the old model's half-period delay raised the peaking. The figures come from the noise bench at typical (transistor sensitivity and device noise, loop transfers from the model):
+
+| Source | CI run at 52c1daf (ps rms) | signoff sim ... noise --corner typical at aa61683 (ps rms) |
+|---|---|---|
+| oscillator | 2.926 | 2.598 |
+| bias | 0.546 | 0.497 |
+| pump | 0.339 | 0.299 |
+| filter resistor | 0.587 | 0.520 |
+| divider and PFD | 0.250 | 0.233 |
+| output path | 0.169 | 0.169 |
+| reference | 0.150 | 0.140 |
+| jitter_ps | 3.0733 | 2.7321 |
