@@ -6,7 +6,7 @@ The linear loop model gives the bandwidth and phase margin rows, and the loop be
 
 The model spread the pump's charge evenly over the reference period, as a current Icp e/T, and delayed it by half a period for the sampling. The pump does not work that way. It delivers the whole charge Icp e in one pulse at the reference edge, and the pulse (the error plus the 30 ps reset pulse) is short against the 4 ns period. C2 takes the charge at once, so vctrl jumps by Icp e/C2 (39 mV for 200 ps at typical) and falls back into C1 through R with R C1 C2/(C1 + C2), which is 2.36 ns at typical. The oscillator therefore gets 82 % of the proportional correction before the next feedback edge, in the cycle of the error. The half-period delay held that correction back, so the model's first edges trailed and its margin was low by about 6.5 deg.
 
-The other candidates were checked against the CI traces. The step convention matches (all three columns read 200 ps at cycle 0). Moving the charge later by the PFD delay and half the pulse width changed the agreement by at most 0.3 %.
+The other candidates were checked against the CI traces. The step convention matches, because all three columns read 200 ps at cycle 0. Moving the charge later by the PFD delay and half the pulse width changed the agreement by at most 0.3 %. The reset pulse turns both sources on together and adds no charge beyond their mismatch, which the pump bench's static phase covers.
 
 ## Fix
 
@@ -24,18 +24,22 @@ The bandwidth is the unity-gain frequency of L(exp(j 2 pi f T)) below fref/2, an
 
 These figures come from the transistor traces of the CI run at 52c1daf, with the model rebuilt from that run's parameters by tools/loop_refit.py. The loop bench rerun at typical (signoff sim signoff/okegyratorsynth.toml loop --corner typical, commit 85787c6, transistors against the model) printed 2.6831 % and the same transistor trace.
 
-What remains at fast is the gain. The lock point lies at 0.3755 V, 8 mV above the scan point at vmid, where the five-point tuning curve changes slope from 3.74 to 3.08 GHz/V. The model takes 3.74 GHz/V, and the transistors follow a lower gain for the negative swing of the step. With 10 % less gain the fast figure would be 3.0 %.
+What remains at fast is the gain. The lock point lies at 0.3755 V, 8 mV above the scan point at vmid, where the five-point tuning curve changes slope from 3.74 to 3.08 GHz/V. The linear model takes 3.74 GHz/V. The block models read the curve segment by segment, so they follow the lower slope while the step pulls vctrl down, and they lie closer to the transistors there (3.9 %). With 10 % less gain the linear model's fast figure would be 3.0 %.
 
 ## Loop figures
 
-The model bench's figures, rebuilt from the CI run's parameters and pump sweeps with the sampled model:
+The half-period delay rows are the model bench's figures in the CI run at 52c1daf. The sampled rows are rebuilt from that run's parameters and pump sweeps (python3 tools/loop_refit.py on the run's model folders), so they come from the model fitted to the transistor benches of that run:
 
-| Corner | bandwidth_mhz | phase_margin_deg | bandwidth_ends_low_mhz | bandwidth_ends_high_mhz | phase_margin_ends_deg |
-|---|---|---|---|---|---|
-| typical | 12.399 to 12.576 | 60.00 to 66.65 | 11.534 to 11.687 | 13.034 to 13.231 | 59.53 to 66.49 |
-| slow | 12.120 to 12.263 | 61.38 to 68.07 | 8.987 to 9.064 | 11.532 to 11.661 | 61.94 to 68.32 |
-| fast | 15.049 to 15.371 | 56.04 to 63.77 | 13.907 to 14.180 | 15.217 to 15.546 | 55.93 to 63.74 |
-| slow, -40 C | 9.855 to 9.948 | 62.91 to 68.73 | 5.904 to 5.939 | 11.215 to 11.337 | 62.32 to 66.87 |
+| Corner | Model | bandwidth_mhz | phase_margin_deg | bandwidth_ends_low_mhz | bandwidth_ends_high_mhz | phase_margin_ends_deg |
+|---|---|---|---|---|---|---|
+| typical | half-period delay | 12.399 | 60.00 | 11.534 | 13.034 | 59.53 |
+| typical | sampled | 12.576 | 66.65 | 11.687 | 13.231 | 66.49 |
+| slow | half-period delay | 12.120 | 61.38 | 8.987 | 11.532 | 61.94 |
+| slow | sampled | 12.263 | 68.07 | 9.064 | 11.661 | 68.32 |
+| fast | half-period delay | 15.049 | 56.04 | 13.907 | 15.217 | 55.93 |
+| fast | sampled | 15.371 | 63.77 | 14.180 | 15.546 | 63.74 |
+| slow, -40 C | half-period delay | 9.855 | 62.91 | 5.904 | 11.215 | 62.32 |
+| slow, -40 C | sampled | 9.948 | 68.73 | 5.939 | 11.337 | 66.87 |
 
 Every row stays within its limits, except bandwidth_ends_low at slow and -40 C, which was already out of reach (see "Loop: bandwidth at the top of the control range below 8 MHz when slow and cold"). The highest bandwidth, 15.55 MHz at fast with band 5 at 0.55 V, is 0.45 MHz from the 16 MHz limit.
 
