@@ -41,6 +41,8 @@ The half-period delay rows are the model bench's figures in the CI run at 52c1da
 | slow, -40 C | half-period delay | 9.855 | 62.91 | 5.904 | 11.215 | 62.32 |
 | slow, -40 C | sampled | 9.948 | 68.73 | 5.939 | 11.337 | 66.87 |
 
+The model bench rerun at typical and fast with the sampled model (signoff sim signoff/okegyratorsynth.toml model --corner typical, and --corner fast, commit 1aa4e06) printed the same figures as the sampled rows.
+
 Every row stays within its limits, except bandwidth_ends_low at slow and -40 C, which was already out of reach (see "Loop: bandwidth at the top of the control range below 8 MHz when slow and cold"). The highest bandwidth, 15.55 MHz at fast with band 5 at 0.55 V, is 0.45 MHz from the 16 MHz limit.
 
 ## Noise budget
