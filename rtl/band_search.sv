@@ -20,6 +20,7 @@ module band_search (
 
   // Four cycles of settling after the band output, which the sequencer registers once more
   localparam logic [7:0] SETTLE_CYCLES = 8'd5;
+  localparam int WINDOW_OPEN_CYCLES = 24;
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} step_t;
   typedef enum logic [1:0] {TRIAL, ZERO, VERIFY} phase_t;
