@@ -1,0 +1,242 @@
+"""Band step settling."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure, oscillator, spicerun  # noqa: E402
+
+CODES = (8, 4, 6, 7, 8, 0)   # a search's first trials, then back to 8 for the largest step
+FIRST_DWELL = 150e-9         # start at the first code, before the first step
+DWELL = 150e-9               # each later code
+FINAL = 30e-9                # last part of each dwell, whose mean is the final frequency
+TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
+DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
+REFERENCE_PERIOD = 4e-9
+EDGE = 20e-12                # band bit edges, as from the logic's flip-flops
+STEP = "4p"
+WINDOW_OPEN = re.compile(r"localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)")
+
+
+def window_open_cycles(text):
+    """Reference cycles from the band change to the opening of the count window, from the band search's RTL."""
+    # drop comments first, so that a commented-out line is not taken for the parameter
+    code = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    found = WINDOW_OPEN.findall(code)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the band search must hold exactly one WINDOW_OPEN_CYCLES localparam, found {len(found)}")
+    cycles = int(found[0])
+    if cycles <= 0:
+        raise measure.MeasureError(f"WINDOW_OPEN_CYCLES must be positive, not {cycles}")
+    return cycles
+
+
+def schedule(codes=CODES, first=FIRST_DWELL, dwell=DWELL):
+    """Change times of each later code and the end of the run."""
+    changes = [first + index * dwell for index in range(len(codes) - 1)]
+    return np.array(changes), first + (len(codes) - 1) * dwell
+
+
+def _edges(rises):
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise measure.MeasureError("edge times must be a 1-D array of finite numbers")
+    if np.any(np.diff(rises) <= 0):
+        raise measure.MeasureError("edge times must rise strictly")
+    return rises
+
+
+def periods(rises, divide=DIVIDE):
+    """Start, end and oscillator frequency of each pre_clk period between successive rising edges."""
+    rises = _edges(rises)
+    if rises.size < 2:
+        raise measure.MeasureError("periods need two rising edges at least")
+    return rises[:-1], rises[1:], divide / np.diff(rises)
+
+
+def final_frequency(rises, begin, end, divide=DIVIDE):
+    """Mean oscillator frequency over the whole pre_clk periods from begin to end."""
+    rises = _edges(rises)
+    inside = rises[(rises >= begin) & (rises <= end)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"fewer than three pre_clk edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return divide * (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settle_time(rises, change, end, final, tolerance=TOLERANCE, divide=DIVIDE):
+    """Time from change until every later pre_clk period up to end lies within tolerance of final.
+
+    Each period is judged on its own. The time is the end of the last period outside the band,
+    or the end of the first period after the change when none is. A period that still lies
+    outside in the last third of the span raises, because the span then cannot show that the
+    frequency stays inside.
+    """
+    if not (math.isfinite(final) and final > 0 and tolerance > 0 and change < end):
+        raise measure.MeasureError("settling needs a positive final frequency and tolerance and a span after the change")
+    starts, ends, frequencies = periods(rises, divide)
+    after = (ends > change) & (ends <= end)
+    if np.count_nonzero(after) < 3:
+        raise measure.MeasureError(f"fewer than three pre_clk periods after the change at {change * 1e9:.2f} ns")
+    ends, frequencies = ends[after], frequencies[after]
+    outside = np.nonzero(np.abs(frequencies / final - 1) > tolerance)[0]
+    last = ends[outside[-1]] if outside.size else ends[0]
+    if last > end - (end - change) / 3:
+        raise measure.MeasureError(f"the frequency still leaves the band at {last * 1e9:.2f} ns, too near the end of the "
+                                   f"span at {end * 1e9:.2f} ns")
+    return last - change
+
+
+def overshoot(rises, change, end, before, final, tolerance=TOLERANCE, divide=DIVIDE):
+    """Largest excursion past final away from the frequency before the change, as a share of final; 0 when none."""
+    _, ends, frequencies = periods(rises, divide)
+    after = (ends > change) & (ends <= end)
+    direction = math.copysign(1.0, final - before)
+    beyond = direction * (frequencies[after] / final - 1)
+    return float(max(0.0, beyond.max()))
+
+
+def _exponential(elapsed, deviation, tau):
+    return deviation * np.exp(-elapsed / tau)
+
+
+def fit_settling(rises, change, end, final, divide=DIVIDE):
+    """Time constant and initial deviation of an exponential fitted to the frequency after a change.
+
+    Each period's frequency is placed at its middle. Returns (tau, deviation), the deviation
+    as a share of final, negative when the frequency starts below it, and the rms residual.
+    """
+    starts, ends, frequencies = periods(rises, divide)
+    after = (starts >= change) & (ends <= end)
+    if np.count_nonzero(after) < 5:
+        raise measure.MeasureError("a settling fit needs five whole periods after the change")
+    elapsed = (starts[after] + ends[after]) / 2 - change
+    relative = frequencies[after] / final - 1
+    # start from the first period's deviation and the time at which it has fallen to a third
+    first = relative[0]
+    third = np.nonzero(np.abs(relative) < abs(first) / 3)[0]
+    guess = elapsed[third[0]] if third.size else (end - change) / 3
+    try:
+        (deviation, tau), _ = curve_fit(_exponential, elapsed, relative, p0=(first, max(guess, 1e-10)), maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise measure.MeasureError(f"the settling fit failed: {error}") from None
+    if not (math.isfinite(tau) and tau > 0 and math.isfinite(deviation)):
+        raise measure.MeasureError(f"the settling fit gave tau {tau!r} and deviation {deviation!r}")
+    residual = float(np.sqrt(np.mean((relative - _exponential(elapsed, deviation, tau)) ** 2)))
+    return float(tau), float(deviation), residual
+
+
+def worst(settles):
+    """Index and value of the longest settling time."""
+    values = np.asarray(settles, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise measure.MeasureError("settling times must be finite and not negative")
+    index = int(np.argmax(values))
+    return index, float(values[index])
+
+
+def settle_margin(cycles, settle, reference_period=REFERENCE_PERIOD):
+    """The logic's wait over the settling time, less one, in percent."""
+    if not (cycles > 0 and settle > 0 and math.isfinite(settle)):
+        raise measure.MeasureError(f"the margin needs a positive wait and settling time, not {cycles!r} and {settle!r}")
+    return 100 * (cycles * reference_period / settle - 1)
+
+
+def deck(corner, kit, codes=CODES, first=FIRST_DWELL, dwell=DWELL, step=STEP):
+    """Oscillator, both converters, the output buffer and the prescaler, with the band code stepped at vmid."""
+    changes, stop = schedule(codes, first, dwell)
+    vdd = corner.vdd
+    lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd),
+             "* next stages: the output buffer and the prescaler at divide by 4",
+             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
+             "Cload clk_out 0 1f",
+             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
+             "* wire loads between blocks"]
+    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl",
+                "band0", "band1", "band2", "band3"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
+    lines += ["", "* codes from kit inverters",
+              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
+              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    starts = [0.0, *changes]
+    for bit in range(4):
+        levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]
+        points = [(0.0, levels[0])]
+        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
+            if after != before:
+                points += [(start, before), (start + EDGE, after)]
+        lines += [f"vband{bit} band{bit}_in 0 {oscillator._pwl(points)}",
+                  f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R"]
+    lines += ["", "* control voltage at vmid",
+              f"vcontrol vctrl_source 0 {vdd / 2:.6g}",
+              "Rcontrol vctrl_source vctrl 1k", "",
+              "* one start-up kick, and none at the band changes, as in the circuit",
+              "ikick outn outp pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)", "",
+              "* start the prescaler's dynamic state nodes low, without which the operating point does not converge",
+              ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0", "",
+              "* guide the operating point of the bias loops, which KLU otherwise loses in some runs",
+              ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
+              ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
+              f".options method=trap klu rshunt=1e10{oscillator.SOURCE_STEPPING}",
+              ".control",
+              "save pre_clk outp outn",
+              f"tran {step} {stop:.6g}",
+              "wrdata steps.txt v(pre_clk) v(outp)-v(outn)",
+              f'echo "{spicerun.DONE}"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    corner = spicerun.corner_from_environment()
+    folder = corner.folder
+    cycles = window_open_cycles((spicerun.ROOT / "rtl" / "band_search.sv").read_text())
+    print(f"band search opens its count window {cycles} reference cycles after a band change")
+
+    # one transient through every code
+    kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
+    oscillator.transient(deck(corner, kit), "band_step", folder)
+    table = measure.read_table(folder / "steps.txt", ["pre_clk", "difference"])
+    rises = measure.crossings(table["time"], table["pre_clk"], corner.vdd / 2, "rise")
+    changes, stop = schedule()
+    ends = [*changes, stop]
+
+    # final frequency of each code, from the end of its dwell
+    finals = [final_frequency(rises, end - FINAL, end) for end in ends]
+    start_drift = final_frequency(rises, changes[0] - 2 * FINAL, changes[0] - FINAL) / finals[0] - 1
+    print(f"code {CODES[0]} before the first step: {finals[0] / 1e9:.5f} GHz, {100 * start_drift:+.4f} % in the {FINAL * 1e9:.0f} ns before")
+
+    # settling of each step
+    settles = []
+    for index, change in enumerate(changes):
+        before, final, end = finals[index], finals[index + 1], ends[index + 1]
+        settle = settle_time(rises, change, end, final)
+        tau, deviation, residual = fit_settling(rises, change, end, final)
+        beyond = overshoot(rises, change, end, before, final)
+        settles.append(settle)
+        print(f"step {CODES[index]} to {CODES[index + 1]}: {before / 1e9:.5f} to {final / 1e9:.5f} GHz, settle {settle * 1e9:.2f} ns, "
+              f"fit tau {tau * 1e9:.2f} ns from {100 * deviation:+.3f} % (rms residual {100 * residual:.4f} %), "
+              f"overshoot {100 * beyond:.4f} %")
+
+    largest = len(changes) - 1
+    tau, deviation, _ = fit_settling(rises, changes[largest], stop, finals[-1])
+    index, longest = worst(settles)
+    print(f"longest settling after the step {CODES[index]} to {CODES[index + 1]}")
+    print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+    for code, final in zip(CODES, finals):
+        pass
+    for index, settle in enumerate(settles):
+        print(f"settle_{CODES[index]}_to_{CODES[index + 1]}_ns = {settle * 1e9:.3f}")
+    print(f"settle_ns = {longest * 1e9:.3f}")
+    print(f"vco_settle_ns = {tau * 1e9:.3f}")
+    print(f"vco_settle_pct = {100 * deviation:.4f}")
+    print(f"settle_margin_pct = {settle_margin(cycles, longest):.2f}")
+
+
+if __name__ == "__main__":
+    main()

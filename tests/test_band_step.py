@@ -1,0 +1,180 @@
+"""Known-answer tests of the band step bench's measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import band_step
+from benches.measure import MeasureError
+
+CHANGE = 100e-9
+END = 300e-9
+GRID = 1e-12
+
+
+def edge_train(frequency, stop=END, divide=4):
+    """Rising pre_clk edges of an oscillator whose frequency follows frequency(time), divided by divide."""
+    time = np.arange(0.0, stop, GRID)
+    cycles = np.concatenate(([0.0], np.cumsum(frequency(time[:-1]) * GRID))) / divide
+    return np.interp(np.arange(1, math.floor(cycles[-1]) + 1), cycles, time)
+
+
+def settling(before, final, deviation, tau, ring=0.0):
+    """Frequency at before up to CHANGE, then final times (1 + deviation e^(-t/tau) cos(2 pi ring t))."""
+    def frequency(time):
+        elapsed = np.clip(time - CHANGE, 0.0, None)
+        after = final * (1 + deviation * np.exp(-elapsed / tau) * np.cos(2 * np.pi * ring * elapsed))
+        return np.where(time < CHANGE, before, after)
+    return frequency
+
+
+def expected_settle(deviation, tau):
+    return tau * math.log(abs(deviation) * 1024)
+
+
+# final frequency and periods
+
+def test_final_frequency_of_a_steady_train():
+    rises = edge_train(lambda time: np.full_like(time, 4.4e9))
+    assert band_step.final_frequency(rises, 200e-9, 300e-9) == pytest.approx(4.4e9, rel=1e-6)
+    _, _, frequencies = band_step.periods(rises)
+    assert frequencies == pytest.approx(np.full(frequencies.size, 4.4e9), rel=1e-5)
+
+
+def test_final_frequency_is_the_oscillator_not_pre_clk():
+    rises = edge_train(lambda time: np.full_like(time, 4.0e9), divide=4)
+    assert band_step.final_frequency(rises, 0, 100e-9, divide=4) == pytest.approx(4.0e9, rel=1e-6)
+    assert band_step.final_frequency(rises, 0, 100e-9, divide=1) == pytest.approx(1.0e9, rel=1e-6)
+
+
+# settling after a step
+
+@pytest.mark.parametrize("before, final, deviation", [(4.40e9, 4.00e9, -0.005), (4.00e9, 4.40e9, 0.006),
+                                                       (4.22e9, 4.30e9, -0.003), (4.30e9, 4.22e9, 0.004)])
+def test_settle_time_and_fit_of_a_known_exponential(before, final, deviation):
+    tau = 25e-9
+    rises = edge_train(settling(before, final, deviation, tau))
+    settle = band_step.settle_time(rises, CHANGE, END, final)
+    assert settle == pytest.approx(expected_settle(deviation, tau), abs=1.2e-9)
+    fitted_tau, fitted_deviation, residual = band_step.fit_settling(rises, CHANGE, END, final)
+    assert fitted_tau == pytest.approx(tau, rel=0.03)
+    assert fitted_deviation == pytest.approx(deviation, rel=0.03)
+    assert residual < 1e-4
+
+
+def test_a_doubled_time_constant_doubles_the_readings():
+    short = edge_train(settling(4.4e9, 4.0e9, -0.005, 20e-9))
+    long = edge_train(settling(4.4e9, 4.0e9, -0.005, 40e-9))
+    assert band_step.settle_time(long, CHANGE, END, 4.0e9) / band_step.settle_time(short, CHANGE, END, 4.0e9) == pytest.approx(2, rel=0.05)
+    assert band_step.fit_settling(long, CHANGE, END, 4.0e9)[0] / band_step.fit_settling(short, CHANGE, END, 4.0e9)[0] == \
+        pytest.approx(2, rel=0.03)
+
+
+def test_the_sign_of_the_deviation_follows_the_waveform():
+    low = band_step.fit_settling(edge_train(settling(4.4e9, 4.0e9, -0.005, 25e-9)), CHANGE, END, 4.0e9)[1]
+    high = band_step.fit_settling(edge_train(settling(4.4e9, 4.0e9, 0.005, 25e-9)), CHANGE, END, 4.0e9)[1]
+    assert low < 0 < high
+
+
+def test_a_step_inside_the_band_settles_within_a_period():
+    rises = edge_train(settling(4.0e9, 4.002e9, -0.0002, 25e-9))
+    assert 0 < band_step.settle_time(rises, CHANGE, END, 4.002e9) < 1.1e-9
+
+
+def test_ringing_is_judged_on_its_last_entry():
+    # a ring at 40 MHz leaves the band again after its first entry
+    final, deviation, tau = 4.0e9, -0.01, 25e-9
+    rises = edge_train(settling(4.4e9, final, deviation, tau, ring=40e6))
+    settle = band_step.settle_time(rises, CHANGE, END, final)
+    elapsed = np.arange(0, 200e-9, 0.1e-9)
+    envelope = np.abs(deviation * np.exp(-elapsed / tau) * np.cos(2 * np.pi * 40e6 * elapsed))
+    last_exit = elapsed[np.nonzero(envelope > 1 / 1024)[0][-1]]
+    first_entry = elapsed[np.nonzero(envelope <= 1 / 1024)[0][0]]
+    assert first_entry < last_exit - 10e-9
+    assert settle == pytest.approx(last_exit, abs=1.5e-9)
+    assert band_step.overshoot(rises, CHANGE, END, 4.4e9, final) > 1 / 1024
+
+
+def test_an_exponential_approach_has_no_overshoot():
+    rises = edge_train(settling(4.4e9, 4.0e9, 0.005, 25e-9))
+    assert band_step.overshoot(rises, CHANGE, END, 4.4e9, 4.0e9) == 0
+    rises = edge_train(settling(4.0e9, 4.4e9, -0.005, 25e-9))
+    assert band_step.overshoot(rises, CHANGE, END, 4.0e9, 4.4e9) == 0
+
+
+def test_a_step_still_moving_at_the_end_fails():
+    rises = edge_train(settling(4.4e9, 4.0e9, -0.005, 100e-9))
+    with pytest.raises(MeasureError):
+        band_step.settle_time(rises, CHANGE, END, 4.0e9)
+
+
+def test_a_stopped_oscillator_counts_as_unsettled():
+    # no edges for 20 ns after the change, then the final frequency at once
+    rises = edge_train(lambda time: np.full_like(time, 4.0e9))
+    rises = rises[(rises < CHANGE) | (rises > CHANGE + 20e-9)]
+    assert band_step.settle_time(rises, CHANGE, END, 4.0e9) > 20e-9
+
+
+# worst of several steps
+
+@pytest.mark.parametrize("settles, index", [([12e-9, 31e-9, 7e-9], 1), ([31e-9, 12e-9, 7e-9], 0), ([7e-9, 12e-9, 31e-9], 2)])
+def test_worst_picks_the_longest_in_any_order(settles, index):
+    assert band_step.worst(settles) == (index, pytest.approx(31e-9))
+
+
+def test_worst_of_measured_up_and_down_steps():
+    up = edge_train(settling(4.0e9, 4.4e9, -0.004, 15e-9))
+    down = edge_train(settling(4.4e9, 4.0e9, 0.006, 30e-9))
+    found = [band_step.settle_time(rises, CHANGE, END, final) for rises, final in ((up, 4.4e9), (down, 4.0e9))]
+    assert band_step.worst(found)[0] == 1
+    assert band_step.worst(found[::-1])[0] == 0
+
+
+@pytest.mark.parametrize("settles", [[], [1e-9, math.nan], [1e-9, -2e-9]])
+def test_worst_refuses_bad_times(settles):
+    with pytest.raises(MeasureError):
+        band_step.worst(settles)
+
+
+# margin and the logic's wait
+
+def test_settle_margin():
+    assert band_step.settle_margin(24, 48e-9) == pytest.approx(100.0)
+    assert band_step.settle_margin(6, 48e-9) == pytest.approx(-50.0)
+    with pytest.raises(MeasureError):
+        band_step.settle_margin(24, 0.0)
+
+
+@pytest.mark.parametrize("text, cycles", [("  localparam int WINDOW_OPEN_CYCLES = 24;", 24),
+                                          ("localparam logic [7:0] WINDOW_OPEN_CYCLES = 8'd30;", 30),
+                                          ("localparam int unsigned\n    WINDOW_OPEN_CYCLES = 17 ;", 17)])
+def test_window_open_cycles_reads_the_localparam(text, cycles):
+    assert band_step.window_open_cycles(f"module band_search;\n{text}\nendmodule\n") == cycles
+
+
+@pytest.mark.parametrize("text", ["localparam logic [7:0] SETTLE_CYCLES = 8'd5;", "localparam int WINDOW_OPEN_CYCLES = ;",
+                                  "// localparam int WINDOW_OPEN_CYCLES = 24\nparameter int WINDOW_OPEN_CYCLES = 24;",
+                                  "localparam int WINDOW_OPEN_CYCLES = 0;",
+                                  "localparam int WINDOW_OPEN_CYCLES = 24;\nlocalparam int WINDOW_OPEN_CYCLES = 30;"])
+def test_a_missing_or_garbled_wait_fails(text):
+    with pytest.raises(MeasureError):
+        band_step.window_open_cycles(text)
+
+
+# garbled edge trains
+
+@pytest.mark.parametrize("rises", [[1e-9, 2e-9, 2e-9, 3e-9], [1e-9, math.nan, 3e-9], [[1e-9, 2e-9]], [1e-9]])
+def test_garbled_edges_fail(rises):
+    with pytest.raises(MeasureError):
+        band_step.settle_time(rises, 0.5e-9, 10e-9, 4e9)
+
+
+def test_too_few_edges_after_the_change_fail():
+    rises = edge_train(lambda time: np.full_like(time, 4.0e9), stop=CHANGE + 1e-9)
+    with pytest.raises(MeasureError):
+        band_step.settle_time(rises, CHANGE, END, 4.0e9)
+    with pytest.raises(MeasureError):
+        band_step.final_frequency(rises, CHANGE + 2e-9, END)
+    with pytest.raises(MeasureError):
+        band_step.fit_settling(rises, CHANGE, END, 4.0e9)
