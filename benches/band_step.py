@@ -12,10 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, oscillator, spicerun  # noqa: E402
 
-CODES = (8, 4, 6, 7, 8, 0)   # a search's first trials, then back to 8 for the largest step
-FIRST_DWELL = 150e-9         # start at the first code, before the first step
-DWELL = 150e-9               # each later code
-FINAL = 30e-9                # last part of each dwell, whose mean is the final frequency
+CODES = (8, 4, 6, 7, 8, 0)               # a search's first trials, then back to 8 for the largest step
+DWELLS = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)   # time at each code, the first one including the start
+FINAL = 10e-9                            # last part of each dwell, whose mean is the final frequency
+DRIFT = 1 / 8192                         # largest move of the final frequency from the part before it
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
 REFERENCE_PERIOD = 4e-9
@@ -37,10 +37,10 @@ def window_open_cycles(text):
     return cycles
 
 
-def schedule(codes=CODES, first=FIRST_DWELL, dwell=DWELL):
+def schedule(dwells=DWELLS):
     """Change times of each later code and the end of the run."""
-    changes = [first + index * dwell for index in range(len(codes) - 1)]
-    return np.array(changes), first + (len(codes) - 1) * dwell
+    ends = np.cumsum(dwells)
+    return ends[:-1], float(ends[-1])
 
 
 def _edges(rises):
@@ -67,6 +67,12 @@ def final_frequency(rises, begin, end, divide=DIVIDE):
     if inside.size < 3:
         raise measure.MeasureError(f"fewer than three pre_clk edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
     return divide * (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def final_and_drift(rises, end, part=FINAL, divide=DIVIDE):
+    """Mean frequency over the last part before end, and its move from the part before that, as a share."""
+    final = final_frequency(rises, end - part, end, divide)
+    return final, final / final_frequency(rises, end - 2 * part, end - part, divide) - 1
 
 
 def settle_time(rises, change, end, final, tolerance=TOLERANCE, divide=DIVIDE):
@@ -115,19 +121,22 @@ def fit_settling(rises, change, end, final, divide=DIVIDE):
     after = (starts >= change) & (ends <= end)
     if np.count_nonzero(after) < 5:
         raise measure.MeasureError("a settling fit needs five whole periods after the change")
-    elapsed = (starts[after] + ends[after]) / 2 - change
+    # fit in nanoseconds, which keeps both parameters near one
+    elapsed = ((starts[after] + ends[after]) / 2 - change) * 1e9
     relative = frequencies[after] / final - 1
-    # start from the first period's deviation and the time at which it has fallen to a third
     first = relative[0]
     third = np.nonzero(np.abs(relative) < abs(first) / 3)[0]
-    guess = elapsed[third[0]] if third.size else (end - change) / 3
+    guess = min(max(elapsed[third[0]] if third.size else (end - change) * 1e9 / 3, 0.01), 100.0)
     try:
-        (deviation, tau), _ = curve_fit(_exponential, elapsed, relative, p0=(first, max(guess, 1e-10)), maxfev=5000)
+        with np.errstate(over="ignore", invalid="ignore"):
+            (deviation, tau), _ = curve_fit(_exponential, elapsed, relative, p0=(first, guess),
+                                            bounds=([-1.0, 1e-3], [1.0, 1e3]), max_nfev=5000)
     except (RuntimeError, ValueError) as error:
         raise measure.MeasureError(f"the settling fit failed: {error}") from None
+    residual = float(np.sqrt(np.mean((relative - _exponential(elapsed, deviation, tau)) ** 2)))
+    tau *= 1e-9
     if not (math.isfinite(tau) and tau > 0 and math.isfinite(deviation)):
         raise measure.MeasureError(f"the settling fit gave tau {tau!r} and deviation {deviation!r}")
-    residual = float(np.sqrt(np.mean((relative - _exponential(elapsed, deviation, tau)) ** 2)))
     return float(tau), float(deviation), residual
 
 
@@ -147,9 +156,11 @@ def settle_margin(cycles, settle, reference_period=REFERENCE_PERIOD):
     return 100 * (cycles * reference_period / settle - 1)
 
 
-def deck(corner, kit, codes=CODES, first=FIRST_DWELL, dwell=DWELL, step=STEP):
+def deck(corner, kit, codes=CODES, dwells=DWELLS, step=STEP):
     """Oscillator, both converters, the output buffer and the prescaler, with the band code stepped at vmid."""
-    changes, stop = schedule(codes, first, dwell)
+    if len(dwells) != len(codes):
+        raise measure.MeasureError("every code needs its dwell")
+    changes, stop = schedule(dwells)
     vdd = corner.vdd
     lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd),
              "* next stages: the output buffer and the prescaler at divide by 4",
@@ -207,11 +218,18 @@ def main():
     ends = [*changes, stop]
 
     # final frequency of each code, from the end of its dwell
-    finals = [final_frequency(rises, end - FINAL, end) for end in ends]
-    start_drift = final_frequency(rises, changes[0] - 2 * FINAL, changes[0] - FINAL) / finals[0] - 1
-    print(f"code {CODES[0]} before the first step: {finals[0] / 1e9:.5f} GHz, {100 * start_drift:+.4f} % in the {FINAL * 1e9:.0f} ns before")
+    finals = []
+    for code, end in zip(CODES, ends):
+        final, drift = final_and_drift(rises, end)
+        print(f"code {code}: {final / 1e9:.5f} GHz over the last {FINAL * 1e9:.0f} ns of its dwell, {100 * drift:+.4f} % from "
+              f"the {FINAL * 1e9:.0f} ns before")
+        if abs(drift) > DRIFT:
+            raise measure.MeasureError(f"code {code} still drifts at the end of its dwell, by more than {100 * DRIFT:.4f} %")
+        finals.append(final)
+    repeat = CODES.index(CODES[0], 1)
+    print(f"code {CODES[0]} after the start and after the step back to it differ by {100 * (finals[0] / finals[repeat] - 1):+.4f} %")
 
-    # settling of each step
+    # settling of each step, each period judged on its own
     settles = []
     for index, change in enumerate(changes):
         before, final, end = finals[index], finals[index + 1], ends[index + 1]
@@ -219,19 +237,24 @@ def main():
         tau, deviation, residual = fit_settling(rises, change, end, final)
         beyond = overshoot(rises, change, end, before, final)
         settles.append(settle)
-        print(f"step {CODES[index]} to {CODES[index + 1]}: {before / 1e9:.5f} to {final / 1e9:.5f} GHz, settle {settle * 1e9:.2f} ns, "
-              f"fit tau {tau * 1e9:.2f} ns from {100 * deviation:+.3f} % (rms residual {100 * residual:.4f} %), "
-              f"overshoot {100 * beyond:.4f} %")
+        print(f"step {CODES[index]} to {CODES[index + 1]}: {before / 1e9:.5f} to {final / 1e9:.5f} GHz, settles in {settle * 1e9:.2f} ns; "
+              f"fitted {tau * 1e9:.2f} ns from {100 * deviation:+.3f} % (rms residual {100 * residual:.4f} %); "
+              f"largest excursion past the final frequency {100 * beyond:.3f} %")
 
-    largest = len(changes) - 1
-    tau, deviation, _ = fit_settling(rises, changes[largest], stop, finals[-1])
+    # fitted settling of the largest step for the model
+    tau, deviation, _ = fit_settling(rises, changes[-1], stop, finals[-1])
+    print(f"the fitted exponential of step {CODES[-2]} to {CODES[-1]} comes within {100 * TOLERANCE:.4f} % after "
+          f"{tau * math.log(abs(deviation) / TOLERANCE) * 1e9:.2f} ns")
     index, longest = worst(settles)
     print(f"longest settling after the step {CODES[index]} to {CODES[index + 1]}")
+
+    # figures
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
-    for code, final in zip(CODES, finals):
-        pass
+    print(f"final_start_ghz = {finals[0] / 1e9:.5f}")
     for index, settle in enumerate(settles):
-        print(f"settle_{CODES[index]}_to_{CODES[index + 1]}_ns = {settle * 1e9:.3f}")
+        step = f"{CODES[index]}_to_{CODES[index + 1]}"
+        print(f"final_{step}_ghz = {finals[index + 1] / 1e9:.5f}")
+        print(f"settle_{step}_ns = {settle * 1e9:.3f}")
     print(f"settle_ns = {longest * 1e9:.3f}")
     print(f"vco_settle_ns = {tau * 1e9:.3f}")
     print(f"vco_settle_pct = {100 * deviation:.4f}")

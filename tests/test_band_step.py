@@ -48,6 +48,16 @@ def test_final_frequency_is_the_oscillator_not_pre_clk():
     assert band_step.final_frequency(rises, 0, 100e-9, divide=1) == pytest.approx(1.0e9, rel=1e-6)
 
 
+def test_drift_of_the_final_frequency():
+    # 0.01 % a 10 ns, so the last 10 ns lie 0.01 % above the 10 ns before
+    rises = edge_train(lambda time: 4.0e9 * (1 + 1e-5 * time / 1e-9))
+    final, drift = band_step.final_and_drift(rises, 300e-9, 10e-9)
+    assert final == pytest.approx(4.0e9 * (1 + 1e-5 * 295), rel=1e-6)
+    assert drift == pytest.approx(1e-4, rel=0.05)
+    falling = edge_train(lambda time: 4.0e9 * (1 - 1e-5 * time / 1e-9))
+    assert band_step.final_and_drift(falling, 300e-9, 10e-9)[1] == pytest.approx(-1e-4 / (1 - 3e-3), rel=0.05)
+
+
 # settling after a step
 
 @pytest.mark.parametrize("before, final, deviation", [(4.40e9, 4.00e9, -0.005), (4.00e9, 4.40e9, 0.006),
