@@ -12,15 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, oscillator, spicerun  # noqa: E402
 
-CODES = (8, 4, 6, 7, 8, 0)               # a search's first trials, then back to 8 for the largest step
-DWELLS = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)   # time at each code, the first one including the start
-FINAL = 10e-9                            # last part of each dwell, whose mean is the final frequency
-DRIFT = 1 / 8192                         # largest move of the final frequency from the part before it
+CODES = (8, 4, 6, 7, 8, 0)   # a search's first trials, then back to 8 for the largest step
+# The largest step leaves a tail near 0.1 % that fades over tens of nanoseconds, so its final
+# frequency is read after a longer dwell than the others.
+DWELLS = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)
+FINAL = 10e-9                # last part of each dwell, whose mean is the final frequency
+DRIFT = 1 / 8192             # largest move of the final frequency from the part before it
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
 REFERENCE_PERIOD = 4e-9
 EDGE = 20e-12                # band bit edges, as from the logic's flip-flops
-STEP = "4p"
+STEP = "4p"                  # about 50 steps a cycle at 5 GHz
 WINDOW_OPEN = re.compile(r"localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)")
 
 
@@ -209,7 +211,7 @@ def main():
     cycles = window_open_cycles((spicerun.ROOT / "rtl" / "band_search.sv").read_text())
     print(f"band search opens its count window {cycles} reference cycles after a band change")
 
-    # one transient through every code
+    # run one transient through every code
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
     oscillator.transient(deck(corner, kit), "band_step", folder)
     table = measure.read_table(folder / "steps.txt", ["pre_clk", "difference"])
@@ -217,7 +219,7 @@ def main():
     changes, stop = schedule()
     ends = [*changes, stop]
 
-    # final frequency of each code, from the end of its dwell
+    # read each code's final frequency at the end of its dwell
     finals = []
     for code, end in zip(CODES, ends):
         final, drift = final_and_drift(rises, end)
@@ -229,7 +231,7 @@ def main():
     repeat = CODES.index(CODES[0], 1)
     print(f"code {CODES[0]} after the start and after the step back to it differ by {100 * (finals[0] / finals[repeat] - 1):+.4f} %")
 
-    # settling of each step, each period judged on its own
+    # judge each step's settling period by period
     settles = []
     for index, change in enumerate(changes):
         before, final, end = finals[index], finals[index + 1], ends[index + 1]
@@ -241,14 +243,14 @@ def main():
               f"fitted {tau * 1e9:.2f} ns from {100 * deviation:+.3f} % (rms residual {100 * residual:.4f} %); "
               f"largest excursion past the final frequency {100 * beyond:.3f} %")
 
-    # fitted settling of the largest step for the model
+    # fit the largest step for the model
     tau, deviation, _ = fit_settling(rises, changes[-1], stop, finals[-1])
     print(f"the fitted exponential of step {CODES[-2]} to {CODES[-1]} comes within {100 * TOLERANCE:.4f} % after "
           f"{tau * math.log(abs(deviation) / TOLERANCE) * 1e9:.2f} ns")
     index, longest = worst(settles)
     print(f"longest settling after the step {CODES[index]} to {CODES[index + 1]}")
 
-    # figures
+    # print the figures
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
     print(f"final_start_ghz = {finals[0] / 1e9:.5f}")
     for index, settle in enumerate(settles):
