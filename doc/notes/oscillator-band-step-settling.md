@@ -58,6 +58,6 @@ The start does not disturb the first step. Code 8 reads the same frequency after
 
 A run with every dwell at 150 ns (bench at 3f8a6e9, same command, typical and slow) gave final frequencies within 0.013 % at typical and 0.020 % at slow of the runs above, and settle_ns of 5.97 ns at typical and 6.23 ns at slow. The per-step times moved by up to 0.5 ns, half a pre_clk period. Those runs took 981 and 900 CPU seconds.
 
-A run with the time step halved to 2 ps (bench at bd65638 with STEP changed to 2p and not committed, `signoff sim build/bandstep.toml band_step --corner fast`, schematic) gave a settle_ns of 11.604 ns against 11.887 ns, 2.4 % less, and per-step times within 0.7 ns. Its final frequencies lie 0.07 to 0.09 % higher, which is the trapezoidal rule's known error at 4 ps and cancels in the relative readings. The fit of the largest step moved more, to 1.118 ns from -7.50 % (1.342 ns from -5.37 % at 4 ps), because it leans on the first periods after the change. That run took 532 CPU seconds.
+A run with the time step halved to 2 ps (bench at bd65638 with STEP changed to 2p and not committed, `signoff sim build/bandstep.toml band_step --corner fast`, schematic) gave a settle_ns of 11.604 ns against 11.887 ns, 2.4 % less, and per-step times within 0.7 ns. Its final frequencies lie 0.07 to 0.13 % higher, which is the trapezoidal rule's known error at 4 ps and cancels in the relative readings. The fit of the largest step moved more, to 1.118 ns from -7.50 % (1.342 ns from -5.37 % at 4 ps), because it leans on the first periods after the change. That run printed 530.5 bench CPU seconds.
 
 The bench costs about 5 CPU minutes a corner against the 1 minute planned. Nearly all of it goes into the 280 ns of transient at a 4 ps step. The times themselves lie within 12 ns of each change, but each final frequency must be read after its tail, and the tail of the largest step still lies 0.02 % from its final value 40 ns after the change at typical.
