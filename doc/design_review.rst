@@ -109,6 +109,26 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - Minor
      - All 16 codes for one seed, the codes near the crossing for the other seven.
      - CPU time of the buffer bench in the CI log. The bench takes 210 to 264 CPU-seconds a corner (buffer bench runs of 2026-12-22, schematic).
+   * - R20
+     - Typical, N = 17 locked, clock gate override written, reference stopped for 1 us and restarted: the loop searches again and locks, yet 5 us later clk_en is still 0 and STATUS.clk_en reads 1. Clearing the override does not help.
+     - Serious
+     - Each watcher holds the gate until it is answered by a toggle sent after the stop, and STATUS.clk_en reads the enable at the gate's pin through two pclk flip-flops.
+     - Logic bench case override_stop (it also clears the override in lock and during a search).
+   * - R21
+     - N = 16, SEARCH written from a 64- to a 32-cycle window while trial band 6 counts: the search compares a 64-cycle count with a 32-cycle target, ends on band 7 with below_range and stays in FAIL with auto_relock set.
+     - Serious
+     - Window, tolerance and both overrides are taken when a search starts, and a write takes effect at the next search. Only a new N or enable restarts a search.
+     - Logic bench cases write_search_trial, write_search_verify, write_band_trial, write_band_verify, write_trim_trial and write_trim_verify.
+   * - R22
+     - N = 18, the reference stops three cycles before the verify count of band 11 ends: ERROR holds above_range beside reference_stopped.
+     - Moderate
+     - A window that a stop touched is thrown away and the band counted again, as is a window in which one reference cycle brings more than 3 pre_clk edges over the cycle before (a stop too short for the watch).
+     - Logic bench cases stop_in_verify, stop_verify_end, glitch_in_verify and short_stop_in_verify.
+   * - R23
+     - The converter's duty at code 15 is 50.0 %: the search ends on 15 with duty_hi low, and the extra decision cannot tell 50.0 % from 48 %, so trim_range is raised.
+     - Minor
+     - No logic change. The register map and the datasheet say that trim_range at code 15 means that the duty may lie up to one trim step below 50 %, and the gate still opens.
+     - Logic bench case duty_code15_at_50.
    * - S1
      - The band is searched once at -40 C; the die then heats to 125 C and drifts by more than the band has left on one side, so vctrl leaves its range and the core loses its clock.
      - Serious

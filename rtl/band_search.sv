@@ -21,7 +21,7 @@ module band_search (
 
   // Reference cycles from a band change at the oscillator to the first prescaler edge that the next count
   // window counts, the count's synchroniser included; the band step bench's settling time and half of it again
-  localparam int WINDOW_OPEN_CYCLES = 24;
+  localparam int WINDOW_OPEN_CYCLES = 5;
 
   // The band reaches the oscillator one cycle after it is set here, and the base read at the window's start
   // holds the prescaler edges up to two cycles earlier, through the synchroniser

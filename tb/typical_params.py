@@ -23,9 +23,9 @@ UP_RATIO_PER_V = -0.25
 DUTY_CODE8 = 48.7
 DUTY_STEP = 1.0
 
-# oscillator settling after a band change, time constant and starting error, until the band step bench measures them
-SETTLE_NS = 25.0
-SETTLE_PCT = 0.5
+# oscillator settling after a band change, fitted to the band step bench's step from code 8 to 0 at typical
+SETTLE_NS = 1.15
+SETTLE_PCT = -5.02
 
 SCALARS = {
     "vdd": 0.70,

@@ -301,15 +301,17 @@ def vco_program(tmp_path_factory):
     return program
 
 
+@pytest.mark.parametrize("settle_ns, settle_pct", [(25.0, 0.5), (12.0, -5.0)])
 @needs_icarus
-def test_vco_model_starts_high_and_settles_with_its_time_constant(vco_program, tmp_path):
+def test_vco_model_settles_from_its_starting_error_with_its_time_constant(vco_program, tmp_path, settle_ns, settle_pct):
     typical = logic_sim.read_params(run_logic.TYPICAL)
+    typical.update(vco_settle_ns=settle_ns, vco_settle_pct=settle_pct)
     lines = [f"{name} {value!r}" for name, value in typical.items()]
     done = load(vco_program, lines, tmp_path)
     assert done.returncode == 0, done.stdout
     excess, after = map(float, re.search(r"excess (\S+) after (\S+) ns", done.stdout).groups())
-    expected = typical["vco_settle_pct"] * 1e-2 * math.exp(-after / typical["vco_settle_ns"])
-    assert excess == pytest.approx(expected, rel=0.01) and excess > 0
+    expected = settle_pct * 1e-2 * math.exp(-after / settle_ns)
+    assert excess == pytest.approx(expected, rel=0.01) and excess * settle_pct > 0
     assert abs(float(re.search(r"settled (\S+)", done.stdout).group(1))) < 1e-9
 
 
