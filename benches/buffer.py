@@ -431,10 +431,9 @@ def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial
               "* A differential current pulse starts the pair from its true operating point. Forcing node1 with",
               "* .ic instead leaves the cell's bias to settle over tens of ns, and the duty with it.",
               "ikick outn outp pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)", "",
-              "* start the prescaler's and the gate's dynamic state nodes low,",
+              "* start the prescaler's dynamic state nodes low,",
               "* without which the operating point does not converge",
-              ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0",
-              ".ic v(xgate.second_q)=0 v(xgate.enable)=0 v(xgate.first_precharge)=0"]
+              ".ic v(xprescaler.q1_bar)=0 v(xprescaler.q2)=0 v(xprescaler.q3_bar)=0"]
     initial = initial or {node: vdd / 2 for node in ("clk_average", "clkb_average")}
     lines += ["* start the detector's averages near their final values, because the converter's outputs carry",
               "* the averaging filters' current and settle only with them",

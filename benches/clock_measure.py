@@ -98,6 +98,44 @@ def runt_pulses(time, value, vdd, half_period, start, stop):
     return count
 
 
+def closed_swings(time, value, vdd, since, running):
+    """Swings of a gated clock above LOW*vdd from since on, while its gate should be closed.
+
+    Each rise through LOW*vdd after since counts once. A level that is above LOW*vdd from since until
+    running, the time the clock starts to run again, counts once more: it is a pulse held while the clock
+    stands. A level above LOW*vdd at since that falls before running is not counted, because it is the
+    end of a pulse already there when the gate was told to close, or of a state set up at time zero.
+    """
+    time, value = _series(time, value)
+    if not vdd > 0:
+        raise MeasureError(f"the supply must be positive, not {vdd!r}")
+    if not time[0] <= since < running <= time[-1]:
+        raise MeasureError(f"the span {since:.4g} to {running:.4g} s lies outside the waveform or is empty")
+    level = LOW * vdd
+    after = time >= since
+    count = crossings(time[after], value[after], level, "rise").size
+    standing = (time >= since) & (time <= running)
+    if np.all(value[standing] > level) and np.interp(since, time, value) > level:
+        count += 1
+    return int(count)
+
+
+def early_pulses(clock_rises, out_rises, held_edges=2):
+    """Output pulses that start before the clock's rising edge after the first held_edges of them.
+
+    An opening gate must let held_edges rising edges go by, one for each synchroniser stage, so an output
+    rise nearer to one of those edges than to the next is early.
+    """
+    clock_rises = np.sort(np.asarray(clock_rises, dtype=float))
+    out_rises = np.asarray(out_rises, dtype=float)
+    if held_edges < 1 or clock_rises.size <= held_edges:
+        raise MeasureError(f"the clock has {clock_rises.size} rising edges, not more than {held_edges}")
+    if not (np.all(np.isfinite(clock_rises)) and np.all(np.isfinite(out_rises))):
+        raise MeasureError("an edge time is not a finite number")
+    limit = (clock_rises[held_edges - 1] + clock_rises[held_edges]) / 2
+    return int(np.count_nonzero(out_rises < limit))
+
+
 def window_duty(rises, falls, start, stop):
     """Duty cycle in percent over the whole periods that start and end within the window."""
     rises = np.asarray(rises, dtype=float)

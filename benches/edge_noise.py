@@ -647,7 +647,6 @@ def noise_from_kicks(corner, folder, block, circuit, nominal, nodes, paths, kick
 OUTPUT_INSTANCES = (("xout", "cml_to_cmos"), ("xgate", "clock_gate"), ("xdetector", "duty_detector"), ("xbias", "bias"))
 OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid",
               "high", "low"]
-OUTPUT_STATES = ["xgate.second_q", "xgate.enable", "xgate.first_precharge"]
 
 
 def output_paths():
@@ -702,7 +701,7 @@ def output_noise(corner, folder, kit, text):
     circuit = shared + block
 
     # run past the converter's bias settling for the transitions and the bias points
-    nominal = run_edge(corner, folder, "output_nominal", circuit, OUTPUT_STATES, nodes, SETTLE + 2 * period, "2p")
+    nominal = run_edge(corner, folder, "output_nominal", circuit, [], nodes, SETTLE + 2 * period, "2p")
     rises = measure.crossings(nominal["time"], nominal["clk_out"], vdd / 2, "rise")
     rises = rises[rises > SETTLE]
     if rises.size < 1:
@@ -714,8 +713,7 @@ def output_noise(corner, folder, kit, text):
     plan = schedule(paths)
     cycles = range(1, len(plan) + 1)
     sources = kick_sources(plan, kicks, period, cycles, OUTPUT_KICK, every_cycle=False)
-    states = OUTPUT_STATES + [twin_name(node) for node in OUTPUT_STATES]
-    table = run_edge(corner, folder, "output_kicks", shared + block + twin(block, OUTPUT_SHARED) + sources, states,
+    table = run_edge(corner, folder, "output_kicks", shared + block + twin(block, OUTPUT_SHARED) + sources, [],
                      kicked + ["clk_out", twin_name("clk_out")], marks["clk_out"][1] + (len(plan) + 0.5) * period, "2p")
     differences = twin_differences(table, vdd, {"clk_out": ("clk_out", "rise")}, marks, paths, range(len(plan) + 1), period)["output"]
     print(f"output: the copies' clk_out edges differ by {1e15 * differences[0]:+.2f} fs before the kicks")

@@ -185,3 +185,62 @@ def test_garbled_inputs_fail():
         clock_measure.ramp_threshold(time, np.zeros_like(time), VDD, [0, 1e-9], [49, 52], (0, 1e-9), (1e-9, 2e-9))
     with pytest.raises(MeasureError):
         clock_measure.period_mean(time, value, 0, 1)
+
+
+def test_closed_swings_count_each_pulse_once():
+    print("three pulses after a closed start")
+    time, value = trapezoid(clock(0.5, cycles=3, start=500e-12), 1.2e-9)
+    assert clock_measure.closed_swings(time, value, VDD, 0.0, 400e-12) == 3
+    assert clock_measure.closed_swings(time, value, VDD, 0.0, 600e-12) == 3
+    assert clock_measure.closed_swings(time, value, VDD, 650e-12, 700e-12) == 2
+
+
+def test_closed_swings_count_a_held_level_once():
+    print("clk_out held high while the clock stands, then two more pulses")
+    time, value = trapezoid([(-100e-12, 600e-12), (700e-12, 100e-12), (900e-12, 100e-12)], 1.2e-9)
+    assert clock_measure.closed_swings(time, value, VDD, 0.0, 400e-12) == 3
+    print("the same level released before the clock runs is not counted")
+    assert clock_measure.closed_swings(time, value, VDD, 0.0, 650e-12) == 2
+
+
+def test_closed_swings_follow_the_low_level():
+    print("a swing to 25% of the supply counts, one to 15% does not")
+    high, low = trapezoid([(300e-12, 100e-12)], 600e-12, high=0.25 * VDD), trapezoid([(300e-12, 100e-12)], 600e-12, high=0.15 * VDD)
+    assert clock_measure.closed_swings(*high, VDD, 0.0, 100e-12) == 1
+    assert clock_measure.closed_swings(*low, VDD, 0.0, 100e-12) == 0
+
+
+def test_closed_swings_reject_bad_spans_and_data():
+    time, value = trapezoid([(300e-12, 100e-12)], 600e-12)
+    for since, running in ((200e-12, 100e-12), (0.0, 700e-12), (-1e-12, 100e-12)):
+        with pytest.raises(MeasureError):
+            clock_measure.closed_swings(time, value, VDD, since, running)
+    with pytest.raises(MeasureError):
+        clock_measure.closed_swings(time, value[:-1], VDD, 0.0, 100e-12)
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        clock_measure.closed_swings(time, garbled, VDD, 0.0, 100e-12)
+    with pytest.raises(MeasureError):
+        clock_measure.closed_swings(time, value, 0.0, 0.0, 100e-12)
+
+
+def test_early_pulses_before_the_third_clock_edge():
+    print("clock edges every 200 ps; the gate passes from the third edge, the second or the first")
+    clock_rises = np.arange(5) * PERIOD + 50e-12
+    delay = 15e-12
+    assert clock_measure.early_pulses(clock_rises, clock_rises[2:] + delay) == 0
+    assert clock_measure.early_pulses(clock_rises, clock_rises[1:] + delay) == 1
+    assert clock_measure.early_pulses(clock_rises, clock_rises + delay) == 2
+    assert clock_measure.early_pulses(clock_rises, clock_rises + delay, held_edges=1) == 1
+    print("a rise while the clock still stands is early")
+    assert clock_measure.early_pulses(clock_rises, [0.0]) == 1
+
+
+def test_early_pulses_reject_short_or_garbled_clocks():
+    with pytest.raises(MeasureError):
+        clock_measure.early_pulses([50e-12, 250e-12], [])
+    with pytest.raises(MeasureError):
+        clock_measure.early_pulses([50e-12, np.nan, 450e-12], [])
+    with pytest.raises(MeasureError):
+        clock_measure.early_pulses([50e-12, 250e-12, 450e-12], [np.inf])
