@@ -10,25 +10,6 @@ Nlate_bar_p clk_bar clk vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} a
 Nlate_n clk_late clk_bar vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives ten clock gates
 Nlate_p clk_late clk_bar vdd vdd pmos_lvt l=20n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} ; drives ten clock gates
 
-* clear once clk_en has stayed low
-* The clear comes about 3.5 ns after clk_en falls, later than the synchroniser closes the gate at the lowest band
-* (three periods, 1.2 ns), because a clear that reached the latch at once would cut a clock pulse short. It only
-* matters while the clock stands still and at power-up, where the timer follows the supply. clk_en rising ends it
-* through the NOR within two gate delays, ahead of the synchroniser's first edge.
-Nidle_bar_n clk_en_bar clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor only
-Nidle_bar_p clk_en_bar clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor only
-Ridle clk_en_bar idle {500k*rscale}
-Cidle idle vss {10f*cscale}
-Nidle_reset idle clk_en vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; empties Cidle in about 0.1 ns, so every opening restarts the full delay
-Nidle_sense_n idle_bar idle vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
-Nidle_sense_p idle_bar idle vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
-Nclear_first clear_pull clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; NOR series pair, minimum, its rise is not timed
-Nclear_second clear idle_bar clear_pull vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; NOR series pair, minimum, its rise is not timed
-Nclear_release clear clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; the fast release on clk_en rising
-Nclear_idle clear idle_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nclear_bar_n clear_bar clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; four single-fin gates
-Nclear_bar_p clear_bar clear vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; four single-fin gates
-
 * first flip-flop, first_q = not clk_en
 * Both flip-flops are TSPC stages whose output takes the value of their first node at the rising edge.
 N1 first_pull clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
@@ -40,8 +21,6 @@ N6 first_foot clk_late vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} ad
 N7 first_q first_precharge vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the second stage
 N8 first_q clk_late first_hold vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
 N9 first_hold first_precharge vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
-Nclear_first_input first_input clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N3 is off while clear
-Nclear_first_q first_q clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N8 and N9 give way once first_precharge falls
 
 * second flip-flop, second_q = clk_en two cycles late
 N10 second_pull first_q vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
@@ -53,8 +32,6 @@ N15 second_foot clk_late vss vss nmos_slvt l=20n nfin=2 asej={junction_area(2)} 
 N16 second_q second_precharge vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the latch
 N17 second_q clk_late second_hold vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
 N18 second_hold second_precharge vss vss nmos_rvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; rvt single fin, turns on late
-Nclear_second_precharge second_precharge clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N14 is off once first_q is high
-Nclear_second_q second_q clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N16 is off once second_precharge is high
 
 * latch, transparent while clk_late is low
 N19 latch_pull second_q vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
@@ -63,7 +40,6 @@ N21 latch_input second_q vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} a
 N22 enable_pull latch_input vdd vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
 N23 enable clk_late enable_pull vdd pmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
 N24 enable latch_input vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; drives the AND
-Nclear_latch latch_input clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N21 is off once second_q is low
 
 * AND, clk_out = clk and enable
 * The clock input sits at the output side of the stack, so the inner node stays at ground while the gate is open.
@@ -73,6 +49,42 @@ N27 gated clk vdd vdd pmos_slvt l=20n nfin=4 asej={junction_area(4)} adej={junct
 N28 gated enable vdd vdd pmos_slvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds clk_out low while closed
 N29 clk_out gated vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; BUFx12f input and 1 fF, sized with N30 for equal rise and fall delays
 N30 clk_out gated vdd vdd pmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; BUFx12f input and 1 fF, sized with N29 for equal rise and fall delays
+
+* clear while the clock or clk_en stands still
+* Two timers close the gate with a static path on every node it stores on. One acts once clk_en has stayed
+* low for about 3.5 ns and clears the whole synchroniser and the latch. The other acts once the clock has
+* stood high for about 1 ns, whatever clk_en, and clears the second flip-flop and the latch. Both delays
+* outlast the longest clock half-period (0.2 ns at the lowest band) and the synchroniser's closing (three
+* periods, 1.2 ns), so neither acts on a running clock or cuts a pulse. A clock standing high would otherwise
+* hold clk_out high, and leave the latch with no DC state. The clock timer leaves the first flip-flop alone,
+* because it would fight clk_en there, and it lets go on the first falling edge, a whole low phase before the
+* second flip-flop samples again.
+Nidle_bar_n clk_en_bar clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
+Nidle_bar_p clk_en_bar clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
+Ridle clk_en_bar idle {500k*rscale}
+Cidle idle vss {10f*cscale}
+Nidle_reset idle clk_en vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; empties Cidle in about 0.1 ns, so every opening restarts the delay
+Nidle_clear_enable_p idle_clear_bar clk_en_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; ends the clear two gate delays after clk_en rises
+Nidle_clear_timer_p idle_clear_bar idle vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nidle_clear_enable_n idle_clear_bar clk_en_bar idle_clear_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
+Nidle_clear_timer_n idle_clear_foot idle vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
+Rstood clk_late stood {750k*rscale}
+Cstood stood vss {2f*cscale}
+Nstood_reset stood clk_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; empties Cstood within 20 ps of a falling edge
+Nstood_sense_n stood_bar stood vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
+Nstood_sense_p stood_bar stood vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
+Nclear_idle_p clear idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nclear_stood_p clear stood_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nclear_idle_n clear idle_clear_bar clear_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nclear_stood_n clear_foot stood_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nclear_bar_n clear_bar clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; two single-fin gates
+Nclear_bar_p clear_bar clear vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; two single-fin gates
+Nclear_first_input first_input idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N3 is off
+Nclear_first_q first_q idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N8 and N9 give way once first_precharge falls
+Nclear_second_input second_input clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N10 or N11 is off while it acts
+Nclear_second_precharge second_precharge clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N14 is off once second_input is low
+Nclear_second_q second_q clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N16 is off once second_precharge is high
+Nclear_latch latch_input clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N21 is off once second_q is low
 
 * wire loads
 Cw_clk_bar clk_bar vss {0.15f*wire_scale*cscale}
@@ -97,9 +109,12 @@ Cw_gated gated vss {0.15f*wire_scale*cscale}
 Cw_gated_foot gated_foot vss {0.15f*wire_scale*cscale}
 Cw_clk_en_bar clk_en_bar vss {0.15f*wire_scale*cscale}
 Cw_idle idle vss {0.15f*wire_scale*cscale}
-Cw_idle_bar idle_bar vss {0.15f*wire_scale*cscale}
-Cw_clear_pull clear_pull vss {0.15f*wire_scale*cscale}
+Cw_idle_clear_bar idle_clear_bar vss {0.15f*wire_scale*cscale}
+Cw_idle_clear_foot idle_clear_foot vss {0.15f*wire_scale*cscale}
+Cw_stood stood vss {0.15f*wire_scale*cscale}
+Cw_stood_bar stood_bar vss {0.15f*wire_scale*cscale}
 Cw_clear clear vss {0.15f*wire_scale*cscale}
+Cw_clear_foot clear_foot vss {0.15f*wire_scale*cscale}
 Cw_clear_bar clear_bar vss {0.15f*wire_scale*cscale}
 
 .ends clock_gate
