@@ -645,8 +645,8 @@ def noise_from_kicks(corner, folder, block, circuit, nominal, nodes, paths, kick
 # output path
 
 OUTPUT_INSTANCES = (("xout", "cml_to_cmos"), ("xgate", "clock_gate"), ("xdetector", "duty_detector"), ("xbias", "bias"))
-OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid",
-              "high", "low"]
+OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "clk_en_source", "duty_hi", "vbn", "icp_ref",
+              "ivco_ref", "vmid", "high", "low"]
 
 
 def output_paths():
@@ -661,7 +661,7 @@ def output_paths():
 
 
 def output_circuit(corner, kit):
-    """Converter at mid-trim and the open clock gate on a 4.5 GHz oscillator swing, loaded as in the gate bench.
+    """Converter at mid-trim and the clock gate, opened at once, on a 4.5 GHz oscillator swing, loaded as in the gate bench.
 
     Returns the lines shared with an unkicked copy and the lines of the block itself.
     """
@@ -681,7 +681,10 @@ def output_circuit(corner, kit):
              "xgate converter_out clk_en clk_out vdd 0 clock_gate", "",
              "* output load: the kit's BUFx12f and 1 fF",
              "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R", "Cload clk_out 0 1f", "",
-             "* clk_en high from the logic, through a kit inverter", "xenable 0 vddb low clk_en INVx2_ASAP7_75t_R", "",
+             "* clk_en from the logic through a kit inverter, low at the operating point and high from 0.1 ns",
+             "* The gate holds its nodes statically only while clk_en is low or the clock stands high, and the",
+             "* converter's output can rest between the rails at the operating point.",
+             f"venable clk_en_source 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)", "xenable 0 vddb clk_en_source clk_en INVx2_ASAP7_75t_R", "",
              "* wire loads between blocks"]
     block += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in ("outp", "outn", "converter_out", "converter_outb", "clk_out",
                                                                      "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]

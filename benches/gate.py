@@ -22,6 +22,7 @@ REST = 0.5e-9             # clock standing still in the stored-state runs before
 RUN_CYCLES = 6            # clock periods after it starts
 OPEN_CYCLES = 8           # clock periods with clk_en high before the clock stops in the standing runs
 STAND = 8e-9              # clock standing with clk_en low, longer than the clear's delay at slow
+STALL = 3e-9              # clock standing with clk_en high, longer than the clock timer's delay at slow
 STATE_NODES = ["first_input", "first_precharge", "first_q", "second_input", "second_precharge", "second_q",
                "latch_input", "enable"]
 
@@ -295,6 +296,35 @@ def opening_runs(corner, kit):
     return early, missing
 
 
+def stall_runs(corner, kit):
+    """The gate open, the clock stalled high and low with clk_en high: runts, and pulses missing once it runs again."""
+    vdd = corner.vdd
+    period = 1 / FREQUENCY
+    enable_rise = 0.2e-9
+    halt = enable_rise + OPEN_CYCLES * period
+    resume = halt + STALL
+    stop = resume + (RUN_CYCLES + 0.5) * period
+    enable = [(0.0, 0.0), (enable_rise, 0.0), (enable_rise + EDGE, vdd)]
+    runts = missing = 0
+    for rest in ("high", "low"):
+        name = f"stall_{rest}"
+        clock = clock_points(vdd, rest, [(0.0, halt), (resume, resume + RUN_CYCLES * period)], FREQUENCY)
+        table = run_driven(corner, kit, name, clock, enable, stop)
+        time, out = table["time"], table["clk_out"]
+        clock_rises, _, _ = clock_measure.swings(time, table["clk"], vdd)
+        half = 0.5 * period
+        run_runts = clock_measure.runt_pulses(time, out, vdd, half, enable_rise, time[-1])
+        out_rises = measure.crossings(time, out, clock_measure.LOW * vdd, "rise")
+        expected = clock_rises[clock_rises > resume][LATENCY - 1:]
+        passed = out_rises[out_rises > expected[0] - period / 2]
+        run_missing = max(0, expected.size - passed.size)
+        print(f"clock stalled {rest} with the gate open: {run_runts} runts, {run_missing} pulses missing from the fourth "
+              f"edge after it runs again", flush=True)
+        runts += run_runts
+        missing += run_missing
+    return runts, missing
+
+
 def main():
     corner = spicerun.corner_from_environment()
     folder = corner.folder
@@ -319,6 +349,9 @@ def main():
     # stored states, the clock standing still, and openings from a standing clock
     totals[1] += state_runs(corner, kit) + standing_runs(corner, kit)
     early, missing = opening_runs(corner, kit)
+    totals[2] += missing
+    runts, missing = stall_runs(corner, kit)
+    totals[0] += runts
     totals[2] += missing
 
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")

@@ -51,40 +51,49 @@ N29 clk_out gated vss vss nmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={j
 N30 clk_out gated vdd vdd pmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={junction_area(9)} psej={junction_perimeter(9)} pdej={junction_perimeter(9)} ; BUFx12f input and 1 fF, sized with N29 for equal rise and fall delays
 
 * clear while the clock or clk_en stands still
-* Two timers close the gate with a static path on every node it stores on. One acts once clk_en has stayed
-* low for about 3.5 ns and clears the whole synchroniser and the latch. The other acts once the clock has
-* stood high for about 1 ns, whatever clk_en, and clears the second flip-flop and the latch. Both delays
-* outlast the longest clock half-period (0.2 ns at the lowest band) and the synchroniser's closing (three
-* periods, 1.2 ns), so neither acts on a running clock or cuts a pulse. A clock standing high would otherwise
-* hold clk_out high, and leave the latch with no DC state. The clock timer leaves the first flip-flop alone,
-* because it would fight clk_en there, and it lets go on the first falling edge, a whole low phase before the
-* second flip-flop samples again.
+* Three timers close the gate with a static path on every node it stores on. One acts once clk_en has stayed
+* low for about 3.5 ns and clears both flip-flops and the latch. The others act once the clock has stood high or
+* low for about 1.2 ns, whatever clk_en, and clear the second flip-flop and the latch. Every delay outlasts the
+* longest clock half-period (0.2 ns at the lowest band) and the synchroniser's closing (three periods, 1.2 ns),
+* so no timer acts on a running clock or cuts a pulse. The clock timers leave the first flip-flop alone, because
+* they would fight clk_en there. The high timer lets go on the first falling edge, a whole low phase before the
+* second flip-flop samples. The low timer only holds second_q, which the latch does not pass until the next
+* low phase.
 Nidle_bar_n clk_en_bar clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
 Nidle_bar_p clk_en_bar clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
 Ridle clk_en_bar idle {500k*rscale}
 Cidle idle vss {10f*cscale}
 Nidle_reset idle clk_en vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; empties Cidle in about 0.1 ns, so every opening restarts the delay
-Nidle_clear_enable_p idle_clear_bar clk_en_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; ends the clear two gate delays after clk_en rises
-Nidle_clear_timer_p idle_clear_bar idle vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nidle_clear_enable_n idle_clear_bar clk_en_bar idle_clear_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
-Nidle_clear_timer_n idle_clear_foot idle vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
-Rstood clk_late stood {750k*rscale}
-Cstood stood vss {2f*cscale}
-Nstood_reset stood clk_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; empties Cstood within 20 ps of a falling edge
-Nstood_sense_n stood_bar stood vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
-Nstood_sense_p stood_bar stood vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, slow input
-Nclear_idle_p clear idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nclear_stood_p clear stood_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nclear_idle_n clear idle_clear_bar clear_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nclear_stood_n clear_foot stood_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
-Nclear_bar_n clear_bar clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; two single-fin gates
-Nclear_bar_p clear_bar clear vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; two single-fin gates
+Nidle_enable_p idle_clear_bar clk_en_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; ends the clear two gate delays after clk_en rises
+Nidle_timer_p idle_clear_bar idle vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nidle_enable_n idle_clear_bar clk_en_bar idle_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
+Nidle_timer_n idle_foot idle vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
+Rhigh clk_bar high_bar {750k*rscale}
+Chigh high_bar vss {2f*cscale}
+Nhigh_reset high_bar clk_late vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; fills Chigh within 20 ps of a falling edge
+Rlow clk_late low_bar {750k*rscale}
+Clow low_bar vss {2f*cscale}
+Nlow_reset low_bar clk_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; fills Clow within 20 ps of a rising edge
+Nstage_idle_p stage_clear idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nstage_high_p stage_clear high_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nstage_idle_n stage_clear idle_clear_bar stage_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nstage_high_n stage_foot high_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nstage_bar_n stage_clear_bar stage_clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; one single-fin gate
+Nstage_bar_p stage_clear_bar stage_clear vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; one single-fin gate
+Nlatch_idle_p latch_clear idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_high_p latch_clear high_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_low_p latch_clear low_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_idle_n latch_clear idle_clear_bar latch_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_high_n latch_foot high_bar latch_middle vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_low_n latch_middle low_bar vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
+Nlatch_bar_n latch_clear_bar latch_clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; one single-fin gate
+Nlatch_bar_p latch_clear_bar latch_clear vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; one single-fin gate
 Nclear_first_input first_input idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N3 is off
 Nclear_first_q first_q idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N8 and N9 give way once first_precharge falls
-Nclear_second_input second_input clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N10 or N11 is off while it acts
-Nclear_second_precharge second_precharge clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N14 is off once second_input is low
-Nclear_second_q second_q clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N16 is off once second_precharge is high
-Nclear_latch latch_input clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N21 is off once second_q is low
+Nclear_second_input second_input stage_clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N10 or N11 is off while it acts
+Nclear_second_precharge second_precharge stage_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N14 is off once second_input is low
+Nclear_second_q second_q latch_clear vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N16 is off once second_precharge is high
+Nclear_latch latch_input latch_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; holds only, N21 is off once second_q is low
 
 * wire loads
 Cw_clk_bar clk_bar vss {0.15f*wire_scale*cscale}
@@ -110,11 +119,15 @@ Cw_gated_foot gated_foot vss {0.15f*wire_scale*cscale}
 Cw_clk_en_bar clk_en_bar vss {0.15f*wire_scale*cscale}
 Cw_idle idle vss {0.15f*wire_scale*cscale}
 Cw_idle_clear_bar idle_clear_bar vss {0.15f*wire_scale*cscale}
-Cw_idle_clear_foot idle_clear_foot vss {0.15f*wire_scale*cscale}
-Cw_stood stood vss {0.15f*wire_scale*cscale}
-Cw_stood_bar stood_bar vss {0.15f*wire_scale*cscale}
-Cw_clear clear vss {0.15f*wire_scale*cscale}
-Cw_clear_foot clear_foot vss {0.15f*wire_scale*cscale}
-Cw_clear_bar clear_bar vss {0.15f*wire_scale*cscale}
+Cw_idle_foot idle_foot vss {0.15f*wire_scale*cscale}
+Cw_high_bar high_bar vss {0.15f*wire_scale*cscale}
+Cw_low_bar low_bar vss {0.15f*wire_scale*cscale}
+Cw_stage_clear stage_clear vss {0.15f*wire_scale*cscale}
+Cw_stage_foot stage_foot vss {0.15f*wire_scale*cscale}
+Cw_stage_clear_bar stage_clear_bar vss {0.15f*wire_scale*cscale}
+Cw_latch_clear latch_clear vss {0.15f*wire_scale*cscale}
+Cw_latch_foot latch_foot vss {0.15f*wire_scale*cscale}
+Cw_latch_middle latch_middle vss {0.15f*wire_scale*cscale}
+Cw_latch_clear_bar latch_clear_bar vss {0.15f*wire_scale*cscale}
 
 .ends clock_gate

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import buffer, gate, loop, spicerun
+from benches import buffer, edge_noise, gate, loop, spicerun
 
 VDD = 0.7
 FREQUENCY = 5e9
@@ -63,8 +63,8 @@ def test_no_deck_sets_initial_conditions_on_the_gate(tmp_path):
     forced = gate.driven_deck(corner(), tmp_path / "kit.sp", "state", [(0.0, VDD)], [(0.0, 0.0)], 1e-9, state)
     lines = [line for line in forced.splitlines() if line.lower().startswith(".ic")]
     assert len(lines) == 1 and lines[0].count("v(xgate.") == len(gate.STATE_NODES)
-    print("the buffer and loop benches' sources")
-    for module in (buffer, loop):
+    print("the buffer, loop and edge noise benches' sources")
+    for module in (buffer, loop, edge_noise):
         source = Path(module.__file__).read_text()
         assert not [line for line in source.splitlines() if ".ic" in line and "xgate" in line], module.__name__
 
