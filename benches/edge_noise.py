@@ -645,8 +645,8 @@ def noise_from_kicks(corner, folder, block, circuit, nominal, nodes, paths, kick
 # output path
 
 OUTPUT_INSTANCES = (("xout", "cml_to_cmos"), ("xgate", "clock_gate"), ("xdetector", "duty_detector"), ("xbias", "bias"))
-OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "clk_en_source", "duty_hi", "vbn", "icp_ref",
-              "ivco_ref", "vmid", "high", "low"]
+OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid",
+              "high", "low"]
 
 
 def output_paths():
