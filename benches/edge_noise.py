@@ -647,7 +647,6 @@ def noise_from_kicks(corner, folder, block, circuit, nominal, nodes, paths, kick
 OUTPUT_INSTANCES = (("xout", "cml_to_cmos"), ("xgate", "clock_gate"), ("xdetector", "duty_detector"), ("xbias", "bias"))
 OUTPUT_TOP = ["outp", "outn", "converter_out", "converter_outb", "clk_out", "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid",
               "high", "low"]
-OUTPUT_STATES = ["xgate.second_q", "xgate.enable", "xgate.first_precharge"]
 
 
 def output_paths():
@@ -662,7 +661,7 @@ def output_paths():
 
 
 def output_circuit(corner, kit):
-    """Converter at mid-trim and the open clock gate on a 4.5 GHz oscillator swing, loaded as in the gate bench.
+    """Converter at mid-trim and the clock gate, opened at once, on a 4.5 GHz oscillator swing, loaded as in the gate bench.
 
     Returns the lines shared with an unkicked copy and the lines of the block itself.
     """
@@ -682,7 +681,10 @@ def output_circuit(corner, kit):
              "xgate converter_out clk_en clk_out vdd 0 clock_gate", "",
              "* output load: the kit's BUFx12f and 1 fF",
              "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R", "Cload clk_out 0 1f", "",
-             "* clk_en high from the logic, through a kit inverter", "xenable 0 vddb low clk_en INVx2_ASAP7_75t_R", "",
+             "* clk_en from the logic through a kit inverter, low at the operating point and high from 0.1 ns",
+             "* The gate holds its nodes statically only while clk_en is low or the clock stands high, and the",
+             "* converter's output can rest between the rails at the operating point.",
+             f"venable clk_en_source 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)", "xenable 0 vddb clk_en_source clk_en INVx2_ASAP7_75t_R", "",
              "* wire loads between blocks"]
     block += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in ("outp", "outn", "converter_out", "converter_outb", "clk_out",
                                                                      "clk_en", "duty_hi", "vbn", "icp_ref", "ivco_ref", "vmid")]
@@ -702,7 +704,7 @@ def output_noise(corner, folder, kit, text):
     circuit = shared + block
 
     # run past the converter's bias settling for the transitions and the bias points
-    nominal = run_edge(corner, folder, "output_nominal", circuit, OUTPUT_STATES, nodes, SETTLE + 2 * period, "2p")
+    nominal = run_edge(corner, folder, "output_nominal", circuit, [], nodes, SETTLE + 2 * period, "2p")
     rises = measure.crossings(nominal["time"], nominal["clk_out"], vdd / 2, "rise")
     rises = rises[rises > SETTLE]
     if rises.size < 1:
@@ -714,8 +716,7 @@ def output_noise(corner, folder, kit, text):
     plan = schedule(paths)
     cycles = range(1, len(plan) + 1)
     sources = kick_sources(plan, kicks, period, cycles, OUTPUT_KICK, every_cycle=False)
-    states = OUTPUT_STATES + [twin_name(node) for node in OUTPUT_STATES]
-    table = run_edge(corner, folder, "output_kicks", shared + block + twin(block, OUTPUT_SHARED) + sources, states,
+    table = run_edge(corner, folder, "output_kicks", shared + block + twin(block, OUTPUT_SHARED) + sources, [],
                      kicked + ["clk_out", twin_name("clk_out")], marks["clk_out"][1] + (len(plan) + 0.5) * period, "2p")
     differences = twin_differences(table, vdd, {"clk_out": ("clk_out", "rise")}, marks, paths, range(len(plan) + 1), period)["output"]
     print(f"output: the copies' clk_out edges differ by {1e15 * differences[0]:+.2f} fs before the kicks")
