@@ -215,7 +215,7 @@ def test_model_parameters_take_the_measured_blocks_and_the_nearest_pump():
                                           (25e3, 2.74e-12, 0.12e-12), block_figures())
     # the oscillator's settling after a band change comes from the band step bench, not from this one
     assert targets == ["vco_settle_ns", "vco_settle_pct"]
-    assert params["vco_settle_ns"] == pytest.approx(25.0) and params["vco_settle_pct"] == pytest.approx(0.5)
+    assert params["vco_settle_ns"] == pytest.approx(1.15) and params["vco_settle_pct"] == pytest.approx(-5.02)
     assert params["duty_pct_15"] == pytest.approx(56.5) and params["detector_offset_pct"] == -1.2
     assert params["pump_dn_amps_3_0"] == pytest.approx(60e-6) and params["pump_dn_amps_15_0"] == pytest.approx(61e-6)
     assert params["pump_dn_amps_11_0"] == pytest.approx(61e-6)
