@@ -10,18 +10,21 @@ from benches import measure, spicerun
 
 REFERENCE = 250e6
 PHASE_STEP = 200e-12
-RELEASE_ERROR = 50e-12    # phase error at which the loop closes
-FREE_RUN = 16e-9          # oscillator start and divider edges before the loop closes
-FREE_WINDOW = 11e-9       # end of the free run over which the feedback period is taken
-SETTLE = 152e-9           # from the loop closing to the step in lock
-# The filter zero (R C1 = 68 ns) leaves a slow tail of the start-up error, 8 % of it after 18 cycles.
-# From a 50 ps error, 38 cycles bring it to a few picoseconds before the last 20 cycles ahead of
-# the step, where lock is read.
+RELEASE_ERROR = 20e-12    # phase error at which the loop closes
+FREE_RUN = 13e-9          # oscillator start and divider edges before the loop closes
+# The feedback period is read from 5 ns on, once the oscillator is within 0.05 % of its later period.
+# A window of two periods holds one whole period at any phase of the divider.
+FREE_WINDOW = 8e-9
+SETTLE_CYCLES = 30        # reference cycles from the loop closing to the step in lock
+# The filter zero (R C1 = 68 ns) leaves a slow tail of the closing error, at most an eighth of it from the
+# 8th cycle on. From 20 ps, 10 cycles bring it to about 2 ps before the 20 cycles ahead of the step, where
+# lock and the spurs are read. Both readings fall as the tail decays.
 AFTER_STEP = 32           # reference cycles recorded after the step
+CLOSED_LEAST = 250e-9     # the loop stays closed at least this long
 KICK = "pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)"
 LOCK_CYCLES = 20
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
-RESULT_LINE = re.compile(r"^(release_time|step_time|free_period) = (\S+)\s*$", re.M)
+RESULT_LINE = re.compile(r"^(release_time|step_time|end_time|free_period) = (\S+)\s*$", re.M)
 
 
 def top_ports():
@@ -48,16 +51,25 @@ def static_codes(band, ratio):
 
 @dataclasses.dataclass
 class Plan:
-    """Times of the run; the loop closes and the step falls on reference edges found while it runs."""
+    """Times of the run; the loop closes, the step falls and the run ends on reference edges found while it runs."""
 
     free_run: float = FREE_RUN
-    settle: float = SETTLE
+    settle_cycles: int = SETTLE_CYCLES
     after_step: int = AFTER_STEP
 
     @property
+    def settle(self):
+        return self.settle_cycles / REFERENCE
+
+    def end(self, step_time, release_time):
+        """End of the run: the recorded cycles after the step, and never less than CLOSED_LEAST closed."""
+        return max(step_time + self.after_step / REFERENCE + 2e-9, release_time + CLOSED_LEAST + 1e-9)
+
+    @property
     def stop(self):
-        # the release waits up to three feedback periods past the free run
-        return self.free_run + 3 / REFERENCE + self.settle + (self.after_step + 1) / REFERENCE
+        # the release waits up to two feedback periods past the free run
+        latest_release = self.free_run + 2 / REFERENCE + RELEASE_ERROR
+        return self.end(latest_release + self.settle + 3e-9, latest_release) + 1e-9
 
 
 def deck(corner, kit, band, ratio, control, plan=None):
@@ -65,7 +77,8 @@ def deck(corner, kit, band, ratio, control, plan=None):
 
     The run stops after the free run, places the reference edge RELEASE_ERROR
     behind a coming feedback edge, releases the PFD and runs on. It stops
-    again in lock, delays the reference by PHASE_STEP and records the response.
+    again in lock, delays the reference by PHASE_STEP, and ends once the
+    response is recorded and the loop has been closed for CLOSED_LEAST.
     """
     plan = plan or Plan()
     vdd = corner.vdd
@@ -123,26 +136,34 @@ def deck(corner, kit, band, ratio, control, plan=None):
               f"let cycles = floor((fb_last - fb_first)/{period:.6g} + 0.5)",
               "let free_period = (fb_last - fb_first)/cycles",
               f"let lag = ref_last - 1n - {period:.6g}*floor((ref_last - 1n)/{period:.6g})", "",
-              "* close the loop with the reference RELEASE_ERROR behind the third feedback edge to come",
-              f"let release_time = fb_last + 3*free_period + {RELEASE_ERROR:.6g}",
+              "* close the loop with the reference RELEASE_ERROR behind the second feedback edge to come",
+              f"let release_time = fb_last + 2*free_period + {RELEASE_ERROR:.6g}",
               "let delay = release_time - lag",
               "let enable_time = release_time - 1n",
               "let enable_end = enable_time + 20p",
               f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]",
               f"alter @venable_pfd[pwl] = [ 0 {vdd} $&enable_time {vdd} $&enable_end 0 1 0 ]", "",
               "* stop again in lock, in the reference's low phase",
-              f"let step_time = release_time + {period:.6g}*floor({plan.settle:.6g}/{period:.6g}) + 3n",
+              f"let step_time = release_time + {plan.settle_cycles * period:.6g} + 3n",
               "delete all",
               "stop when time > $&step_time",
               "resume", "",
               "* delay the reference by PHASE_STEP",
               f"let delay = delay + {PHASE_STEP:.6g}",
-              f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]",
+              f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]", "",
+              "* end once the response is recorded and the loop has been closed long enough",
+              f"let end_time = step_time + {plan.after_step * period + 2e-9:.6g}",
+              f"let least_end = release_time + {CLOSED_LEAST + 1e-9:.6g}",
+              "if end_time < least_end",
+              "let end_time = least_end",
+              "end",
               "delete all",
+              "stop when time > $&end_time",
               "resume", "",
               "echo \"free_period = $&free_period\"",
               "echo \"release_time = $&release_time\"",
               "echo \"step_time = $&step_time\"",
+              "echo \"end_time = $&end_time\"",
               "wrdata loop.txt v(ref_in) v(xtop.fb_clk) v(xtop.vctrl) i(vsupply) v(clk_out)",
               f'echo "{spicerun.DONE}"',
               ".endc", ".end", ""]
@@ -162,15 +183,25 @@ def run(text, folder):
 
 
 def read_times(log):
-    """Free-running feedback period, loop release and step times that the run printed."""
+    """Free-running feedback period, loop release, step and end times that the run printed."""
     found = dict(RESULT_LINE.findall(log))
-    missing = {"free_period", "release_time", "step_time"} - set(found)
+    missing = {"free_period", "release_time", "step_time", "end_time"} - set(found)
     if missing:
         raise measure.MeasureError(f"the loop run did not print {', '.join(sorted(missing))}")
     try:
         return {name: float(value) for name, value in found.items()}
     except ValueError as error:
         raise measure.MeasureError(f"the loop run printed a time that is not a number: {error}") from None
+
+
+def check_length(times, last):
+    """Fail a run whose record ends before its end time or with the loop closed less than CLOSED_LEAST."""
+    if last < times["end_time"] - 1e-12:
+        raise measure.MeasureError(f"the loop run's record ends at {last * 1e9:.2f} ns, before its end at "
+                                   f"{times['end_time'] * 1e9:.2f} ns")
+    if last - times["release_time"] < CLOSED_LEAST:
+        raise measure.MeasureError(f"the loop was closed for {(last - times['release_time']) * 1e9:.1f} ns, "
+                                   f"less than {CLOSED_LEAST * 1e9:.0f} ns")
 
 
 def step_errors(reference, feedback, step_time, cycles):

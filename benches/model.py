@@ -55,7 +55,7 @@ def _code_sources():
     return lines
 
 
-def pump_deck(corner, kit, bands, step=0.025):
+def pump_deck(corner, kit, bands, step=0.01):
     """For each band, UP alone, DN alone and both off, swept from ground to the supply with vctrl held by the bench."""
     vdd = corner.vdd
     lines = [f"* pump current against vctrl, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
@@ -69,7 +69,9 @@ def pump_deck(corner, kit, bands, step=0.025):
              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R", "",
              *_wires(BLOCK_WIRES), "",
              "* vctrl held by the bench", f"vforce vctrl 0 {vdd / 2}", "",
-             ".options rshunt=1e10",
+             "* On a 10 mV grid each point converges from the one before, where a 25 mV grid sent many into gmin",
+             "* stepping, and source stepping solves each sweep's first point in fewer iterations.",
+             f".options rshunt=1e10{oscillator.SOURCE_STEPPING}",
              ".control"]
     sweep = f"dc vforce 0 {vdd:.6g} {step}"
     for band in bands:
@@ -83,7 +85,15 @@ def pump_deck(corner, kit, bands, step=0.025):
 
 def pump_currents(corner, folder, kit, bands):
     """vctrl grid, vmid and, for each band, the UP and DN output currents with the leakage removed."""
-    spicerun.run(pump_deck(corner, kit, bands), "pump", folder)
+    deck = pump_deck(corner, kit, bands)
+    try:
+        missed = "source stepping failed" in spicerun.run(deck, "pump", folder).lower()
+    except spicerun.SimulationError as error:
+        print(f"note: {error}")
+        missed = True
+    if missed:
+        print("note: pump: source stepping missed an operating point; running it again with gmin stepping")
+        spicerun.run(deck.replace(oscillator.SOURCE_STEPPING, ""), "pump_gmin", folder)
     found, control, middle = {}, None, None
     for band in bands:
         tables = {name: measure.read_table(folder / f"pump_{name}_{band}.txt", ["current"] + (["vmid"] if name == "off" else []))
@@ -151,7 +161,7 @@ def pfd_deck(corner, kit, band, lead):
              *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
              ".options method=trap rshunt=1e10",
              ".control",
-             "tran 2p 13.5n",
+             "tran 2p 13.5n 0 4p",
              "wrdata pfd.txt v(ref_in) v(fb_clk) v(up) v(dn)",
              f'echo "{spicerun.DONE}"',
              ".endc", ".end", ""]
@@ -500,6 +510,7 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
     free = ratio / times["free_period"]
     print(f"free run at vctrl {control:.4f} V: {free / 1e9:.4f} GHz, {100 * (free / (ratio * REFERENCE) - 1):+.3f} % from the target")
     run = measure.read_table(folder / "loop.txt", ["ref_in", "fb_clk", "vctrl", "supply", "clk_out"])
+    loop.check_length(times, run["time"][-1])
     level = corner.vdd / 2
     reference = measure.crossings(run["time"], run["ref_in"], level, "rise")
     feedback = measure.crossings(run["time"], run["fb_clk"], level, "rise")

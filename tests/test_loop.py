@@ -33,15 +33,34 @@ def test_step_errors_need_enough_edges():
 
 
 def test_read_times_from_the_log():
-    log = "x\nfree_period = 3.99995E-09\nrelease_time = 3.62351E-08\nstep_time = 1.87235E-07\nbench run complete\n"
-    assert loop.read_times(log) == {"free_period": 3.99995e-9, "release_time": 3.62351e-8, "step_time": 1.87235e-7}
+    log = ("x\nfree_period = 3.99995E-09\nrelease_time = 3.62351E-08\nstep_time = 1.87235E-07\n"
+           "end_time = 3.09235E-07\nbench run complete\n")
+    assert loop.read_times(log) == {"free_period": 3.99995e-9, "release_time": 3.62351e-8, "step_time": 1.87235e-7,
+                                    "end_time": 3.09235e-7}
 
 
 def test_read_times_fail_on_a_missing_line():
     with pytest.raises(MeasureError, match="step_time"):
-        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\n")
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nend_time = 3e-7\n")
+    with pytest.raises(MeasureError, match="end_time"):
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = 1.5e-7\n")
     with pytest.raises(MeasureError):
-        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = garbled\n")
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = garbled\nend_time = 3e-7\n")
+
+
+def test_length_check_passes_a_whole_run():
+    times = {"release_time": 20e-9, "end_time": 273e-9}
+    loop.check_length(times, 273.004e-9)
+
+
+def test_length_check_fails_a_short_record():
+    with pytest.raises(MeasureError, match="ends at 200.00 ns"):
+        loop.check_length({"release_time": 20e-9, "end_time": 273e-9}, 200e-9)
+
+
+def test_length_check_fails_a_loop_closed_too_briefly():
+    with pytest.raises(MeasureError, match="closed for 240.0 ns"):
+        loop.check_length({"release_time": 20e-9, "end_time": 255e-9}, 260e-9)
 
 
 def test_codes_set_band_and_swallow_bits():
@@ -61,10 +80,21 @@ def test_codes_cover_the_top_inputs():
 
 
 def test_plan_keeps_the_loop_closed_long_enough():
-    plan = loop.Plan()
-    # the release comes at most three feedback periods and the phase step after the free run
-    latest_release = plan.free_run + 3 / loop.REFERENCE + loop.PHASE_STEP
+    plan = loop.Plan(after_step=30)
+    # the release comes at most two feedback periods and the release error after the free run
+    latest_release = plan.free_run + 2 / loop.REFERENCE + loop.RELEASE_ERROR
     assert plan.stop - latest_release >= 250e-9
     # the step falls 3 ns after a reference edge, and the last 2 ns hold no counted edge
     latest_step = latest_release + plan.settle + 3e-9
     assert int((plan.stop - 2e-9 - latest_step) * loop.REFERENCE) >= 30
+
+
+def test_plan_ends_after_the_recorded_cycles_or_the_closed_time():
+    plan = loop.Plan(after_step=30)
+    # the 30th reference edge after the step comes 1.2 ns plus 29 periods after it
+    step = 150e-9
+    assert plan.end(step, 20e-9) - 2e-9 > step + 1.2e-9 + 29 / loop.REFERENCE
+    assert plan.end(step, 20e-9) == pytest.approx(step + 122e-9)
+    # a run whose step came early still keeps the loop closed for 250 ns
+    assert plan.end(100e-9, 20e-9) == pytest.approx(271e-9)
+    assert plan.settle == pytest.approx(loop.SETTLE_CYCLES * 4e-9)
