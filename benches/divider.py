@@ -39,8 +39,8 @@ def runs_for(corner):
     return runs
 
 
-def ratio_deck(corner, kit, runs):
-    """One divider a run, each with its own clock driver, S code and loads."""
+def ratio_deck(corner, kit, runs, table="ratio.txt"):
+    """One divider a run, each with its own clock driver, S code and loads, written to table."""
     vdd = corner.vdd
     lines = [f"* divider ratio, {corner.name}", spicerun.includes(corner, "divider.sp"), f'.include "{kit}"', "",
              "* supplies, the divider's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
@@ -74,7 +74,7 @@ def ratio_deck(corner, kit, runs):
               ".control",
               "save " + " ".join(saved),
               f"tran 1p {RUN_TIME:.6g} 0 4p",
-              "wrdata ratio.txt " + " ".join(f"v({net})" for net in saved),
+              f"wrdata {table} " + " ".join(f"v({net})" for net in saved),
               f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -107,6 +107,16 @@ def input_threshold(corner, folder):
     return float(found[0])
 
 
+def deck_groups(runs):
+    """(deck name, table name, runs) of each deck: the copies at CLOCK together, any other clock in a deck of its own.
+
+    A copy at another clock would add its edges to the time steps of every copy in its deck.
+    """
+    groups = [("divider", "ratio.txt", [run for run in runs if run[1] == CLOCK])]
+    groups += [(f"divider_{run[0]}", f"ratio_{run[0]}.txt", [run]) for run in runs if run[1] != CLOCK]
+    return [group for group in groups if group[2]]
+
+
 def check_ratios(corner, folder):
     """Division ratio for S = 0 to 3 on transistors, with the modulus control judged at its receiving gate.
 
@@ -119,36 +129,36 @@ def check_ratios(corner, folder):
     kit = spicerun.kit_cells(KIT_CELLS, folder)
     threshold = input_threshold(corner, folder)
     print(f"divider: the modulus stage switches at mc = {threshold:.3f} V")
-    runs = runs_for(corner)
-    spicerun.run(ratio_deck(corner, kit, runs), "divider", folder)
-    names = [f"{net}_{name}" for name, _, _ in runs for net in ("clk", "fb_clk")] + [f"mc_{name}" for name, _, _ in runs]
-    table = measure.read_table(folder / "ratio.txt", names)
-    time = table["time"]
     half = corner.vdd / 2
     ratios, glitches, wrong = {}, {}, []
     lowest = corner.vdd
-    for name, frequency, swallow in runs:
-        target = 16 + swallow
-        clock = measure.crossings(time, table[f"clk_{name}"], half, "rise")
-        feedback = measure.crossings(time, table[f"fb_clk_{name}"], half, "rise")
-        # leave out the first division cycle, which starts from the power-up state
-        feedback = feedback[1:]
-        if feedback.size < 3:
-            raise measure.MeasureError(f"{name}: {feedback.size + 1} feedback edges in {RUN_TIME * 1e9:.1f} ns, four needed")
-        counts = pump_measure.division_ratios(clock, feedback)
-        worst = int(pump_measure.farthest_from(counts, target))
-        mc = table[f"mc_{name}"]
-        extra = pump_measure.extra_crossings(time, mc, threshold, feedback, 2 if swallow else 0)
-        if swallow:
-            late = time >= feedback[0]
-            dip = pump_measure.lowest_while_high(time[late], mc[late], threshold, 0.9 * corner.vdd)
-            if math.isnan(dip):
-                raise measure.MeasureError(f"{name}: mc never settles high")
-            lowest = min(lowest, dip)
-        ratios[name], glitches[name] = worst, extra
-        if worst != target or extra:
-            wrong.append(name)
-        print(f"divider {name}: {frequency / 1e9:g} GHz, S = {swallow}, ratios {' '.join(map(str, counts))}, "
-              f"mc crossings beyond the expected {extra}")
+    for deck, table_name, runs in deck_groups(runs_for(corner)):
+        spicerun.run(ratio_deck(corner, kit, runs, table_name), deck, folder)
+        names = [f"{net}_{name}" for name, _, _ in runs for net in ("clk", "fb_clk")] + [f"mc_{name}" for name, _, _ in runs]
+        table = measure.read_table(folder / table_name, names)
+        time = table["time"]
+        for name, frequency, swallow in runs:
+            target = 16 + swallow
+            clock = measure.crossings(time, table[f"clk_{name}"], half, "rise")
+            feedback = measure.crossings(time, table[f"fb_clk_{name}"], half, "rise")
+            # leave out the first division cycle, which starts from the power-up state
+            feedback = feedback[1:]
+            if feedback.size < 3:
+                raise measure.MeasureError(f"{name}: {feedback.size + 1} feedback edges in {RUN_TIME * 1e9:.1f} ns, four needed")
+            counts = pump_measure.division_ratios(clock, feedback)
+            worst = int(pump_measure.farthest_from(counts, target))
+            mc = table[f"mc_{name}"]
+            extra = pump_measure.extra_crossings(time, mc, threshold, feedback, 2 if swallow else 0)
+            if swallow:
+                late = time >= feedback[0]
+                dip = pump_measure.lowest_while_high(time[late], mc[late], threshold, 0.9 * corner.vdd)
+                if math.isnan(dip):
+                    raise measure.MeasureError(f"{name}: mc never settles high")
+                lowest = min(lowest, dip)
+            ratios[name], glitches[name] = worst, extra
+            if worst != target or extra:
+                wrong.append(name)
+            print(f"divider {name}: {frequency / 1e9:g} GHz, S = {swallow}, ratios {' '.join(map(str, counts))}, "
+                  f"mc crossings beyond the expected {extra}")
     print(f"divider: mc stays above {lowest:.3f} V while high, against the threshold of {threshold:.3f} V")
     return Ratios(ratios, wrong, glitches, threshold, lowest, len(wrong))

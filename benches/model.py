@@ -259,9 +259,9 @@ def edge_delay(clock_rises, output_rises):
 def divider_figures(corner, folder):
     """Ratio errors for S = 0 to 3 and the delay from the clock edge to fb_clk, at 4.75 GHz with S = 3."""
     found = divider.check_ratios(corner, folder)
-    names = [f"{net}_{name}" for name, _, _ in divider.runs_for(corner) for net in ("clk", "fb_clk")]
-    names += [f"mc_{name}" for name, _, _ in divider.runs_for(corner)]
-    table = measure.read_table(Path(folder) / "divider" / "ratio.txt", names)
+    deck, table_name, runs = divider.deck_groups(divider.runs_for(corner))[0]
+    names = [f"{net}_{name}" for name, _, _ in runs for net in ("clk", "fb_clk")] + [f"mc_{name}" for name, _, _ in runs]
+    table = measure.read_table(Path(folder) / "divider" / table_name, names)
     level = corner.vdd / 2
     clock = measure.crossings(table["time"], table["clk_s3"], level, "rise")
     feedback = measure.crossings(table["time"], table["fb_clk_s3"], level, "rise")

@@ -24,3 +24,15 @@ def test_each_divider_gets_its_own_code_and_driver():
     assert "Rswallow0_s1 high swallow0_s1 10" in deck and "Rswallow1_s1 low swallow1_s1 10" in deck
     assert "Rswallow0_s2 low swallow0_s2 10" in deck and "Rswallow1_s2 high swallow1_s2 10" in deck
     assert deck.count("INVx2_ASAP7_75t_R") == 2 + 4
+
+
+def test_the_top_clock_gets_a_deck_of_its_own():
+    groups = divider.deck_groups(divider.runs_for(corner("ff")))
+    assert [(deck, table, [name for name, _, _ in runs]) for deck, table, runs in groups] == [
+        ("divider", "ratio.txt", ["s0", "s1", "s2", "s3"]), ("divider_top", "ratio_top.txt", ["top"])]
+    assert len(divider.deck_groups(divider.runs_for(corner("tt")))) == 1
+
+
+def test_each_deck_writes_its_own_table():
+    deck = divider.ratio_deck(corner("ff"), Path("kit.sp"), [("top", 7.5e9, 3)], "ratio_top.txt")
+    assert "wrdata ratio_top.txt v(clk_top)" in deck and "ratio.txt" not in deck.replace("ratio_top.txt", "")
