@@ -24,6 +24,10 @@ DETECTOR_STOP = DUTY_DOWN + DECISION_SPAN
 # The detector runs try the shorter step ahead of the sparse solver, because at -40 C the time step collapses in
 # most of them and only the shorter step cures it.
 DETECTOR_RETRIES = buffer.DETECTOR_RETRIES[1:2] + buffer.DETECTOR_RETRIES[:1] + buffer.DETECTOR_RETRIES[2:]
+# The ramps take a largest step of 15 ps instead of the buffer bench's 10 ps, still shorter than the comparator's
+# 20 ps edges. At fast and at slow and -40 C every ramp then runs without a collapse of the time step, which a
+# 20 ps step gave in one of the nine ramps at fast.
+RAMP_LARGEST_STEP = 15e-12
 # The stored difference counts as settled within 1 % of its change, so that the unsettled share of the
 # preamplifier's own offset stays a small part of the residual that the auto-zero leaves.
 ZERO_SHARE = 0.01
@@ -208,18 +212,25 @@ def detector_retries(corner):
     return DETECTOR_RETRIES[:1] + [held] + DETECTOR_RETRIES[1:]
 
 
-def detector_run(corner, folder, kit, alters, name):
-    """One ramp of the buffer bench's detector deck, with the storage nodes written as well."""
-    deck = buffer.detector_deck(corner, kit, alters, False)
-    lines = deck.splitlines()
+def ramp_deck(corner, kit, alters):
+    """The buffer bench's detector deck for one ramp, with the storage nodes written and RAMP_LARGEST_STEP."""
+    lines = buffer.detector_deck(corner, kit, alters, False).splitlines()
     saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
     writes = [index for index, line in enumerate(lines) if line.startswith("wrdata detector.txt ")]
-    if len(saves) != 1 or len(writes) != 1:
-        raise measure.MeasureError("the buffer bench's detector deck no longer has one save and one wrdata line")
+    largest = f" 0 {buffer.DETECTOR_LARGEST_STEP:.6g}"
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran 50p ") and line.endswith(largest)]
+    if len(saves) != 1 or len(writes) != 1 or len(trans) != 1:
+        raise measure.MeasureError("the buffer bench's detector deck no longer has one save, one wrdata and one tran line")
+    lines[trans[0]] = lines[trans[0]][:-len(largest)] + f" 0 {RAMP_LARGEST_STEP:.6g}"
     lines[saves[0]] += " " + " ".join(f"xdetector.{node}" for node in STORAGE)
     lines[writes[0]] = ("wrdata detector_storage.txt v(duty_hi) "
                         + " ".join(f"v(xdetector.{node})" for node in STORAGE))
-    buffer.retry("\n".join(lines) + "\n", name, folder, detector_retries(corner))
+    return "\n".join(lines) + "\n"
+
+
+def detector_run(corner, folder, kit, alters, name):
+    """One ramp of the detector deck, and its threshold."""
+    buffer.retry(ramp_deck(corner, kit, alters), name, folder, detector_retries(corner))
     table = measure.read_table(Path(folder) / "detector_storage.txt", ["duty_hi", *STORAGE])
     points, windows = buffer.detector_ramp(False)
     times = [time for time, _ in points]

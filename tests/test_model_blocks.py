@@ -250,3 +250,27 @@ def test_detector_retries_hold_the_second_stage_at_the_corner_supply():
     assert "tran 20p" in retries[0][1][0][1]
     assert new == ".ic v(xdetector.second_stage)=0.665\n.control\n" and old == ".control\n"
     assert len(retries) == len(model_blocks.DETECTOR_RETRIES) + 1
+
+
+def ramp_corner():
+    from benches import spicerun
+    return spicerun.Corner("test", "tt", VDD, 25, 1.0, 1.0, 1.0, Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def test_ramp_deck_takes_its_own_largest_step_and_writes_the_storage():
+    deck = model_blocks.ramp_deck(ramp_corner(), Path("kit.sp"), [])
+    trans = [line for line in deck.splitlines() if line.startswith("tran ")]
+    print(trans)
+    assert trans == ["tran 50p 1.06e-07 0 1.5e-11"]
+    # the retries still find the step they replace
+    assert deck.count("tran 50p ") == 1
+    assert "wrdata detector_storage.txt v(duty_hi) v(xdetector.preamp_plus)" in deck
+    assert "wrdata detector.txt" not in deck
+
+
+def test_ramp_deck_fails_on_a_deck_without_its_tran_line(monkeypatch):
+    from benches import buffer
+    original = buffer.detector_deck
+    monkeypatch.setattr(buffer, "detector_deck", lambda *arguments: original(*arguments).replace(" 0 1e-11", ""))
+    with pytest.raises(MeasureError, match="one tran line"):
+        model_blocks.ramp_deck(ramp_corner(), Path("kit.sp"), [])
