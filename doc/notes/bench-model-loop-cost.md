@@ -1,0 +1,70 @@
+# Benches: the model and loop benches cut by about a tenth
+
+Almost all of the loop bench's time goes into the transistor run of the whole top. Its cost follows the simulated time, about 2.3 CPU-seconds a nanosecond at typical. ngspice takes nearly every step at the 4 ps cap (11 121 time points in the first 44 ns) with 3.8 Newton iterations a point, and each iteration evaluates all 489 BSIM-CMG devices of the top. The run must keep the loop closed for at least 250 ns, which alone costs about 570 CPU-seconds. The loop bench can therefore not reach 9 CPU-minutes at typical on this machine without a longer time step, which is ruled out below.
+
+The model bench spends most of its time in the output path's start run (147 CPU-seconds), the oscillator runs of the band counts and tuning curves (108), and the nine detector ramps (66). Each of these already simulates no more than its readings need.
+
+## What changed
+
+| Change | Bench | CPU-seconds at typical, before and after |
+|---|---|---|
+| The loop closes from a 20 ps error instead of 50 ps, after a free run of 13 ns instead of 16 ns, on the second feedback edge to come instead of the third. Lock and the spurs are read over the 20 cycles up to the 30th after the release instead of the 37th, and the run ends once the step's 30 cycles are recorded and the loop has been closed for 250 ns. The run lasts about 270 ns instead of 304 ns. | loop | transistor run 704 to 621 |
+| The pump sweeps take a 10 mV grid instead of 25 mV, with source stepping for each sweep's first point. On the coarse grid most points needed tens of Newton iterations and many went into gmin stepping. | model, loop | 44.7 to 21.3, and 2.7 to 1.9 |
+| The PFD deck takes a largest step of 4 ps instead of 2 ps. | model, loop | 11.8 to 6.1 (the deck by hand) |
+| The model bench's nine detector ramps take a largest step of 15 ps instead of 10 ps. | model | 65.8 to 42.8 |
+| The divider check runs the copy at the top clock of the fast corner in a deck of its own, because its edges set the time steps of the four copies at 4.75 GHz too. | model at fast | 55.8 to 38.3 (the two decks by hand) |
+
+## Checks
+
+Each check compares the figures with the run before the change. The largest move allowed is a tenth of the margin to the limit.
+
+The lock and spur readings depend on how much of the closing error's tail is left in the 20 cycles where they are read. Both fall steadily as that window moves later, in the old run as in the new, as the table shows. They were read on the typical runs' own records for a window of 20 cycles that starts the given number of reference cycles after the release.
+
+| Run | Window start | Lock error | Spur, vctrl ripple | Spur, clk_out edges |
+|---|---|---|---|---|
+| before, from 50 ps | 8 | 5.83 ps | -52.8 dBc | -52.9 dBc |
+| before, from 50 ps | 12 | 4.24 ps | -55.1 dBc | -55.5 dBc |
+| before, from 50 ps | 17 (the bench's window) | 3.00 ps | -58.1 dBc | -59.0 dBc |
+| after, from 20 ps | 5 | 3.09 ps | -57.0 dBc | -57.8 dBc |
+| after, from 20 ps | 10 (the bench's window) | 2.34 ps | -59.7 dBc | -61.2 dBc |
+| after, from 20 ps | 12 | 1.90 ps | -60.9 dBc | -62.9 dBc |
+
+The window starts 10 cycles after the release, because with 12 cycles the spur readings fell by 2.8 and 3.9 dB, more than a tenth of their 26 dB margin. Halving the 10 cycles moves the spurs by 2.7 and 3.4 dB and the lock error by 0.75 ps, so the spur readings have not converged in the settling time. They had not before either, where halving the 17 cycles moved them by 5 and 6 dB.
+
+The pump currents at the lock points and the control range's ends agree within 1 nA on the 25, 10 and 5 mV grids (typical, the four picked bands). The pump headroom reads 80.1, 78.5 and 78.4 mV. Source stepping and gmin stepping give currents within 20 pA on the same grid.
+
+With the PFD deck's largest step at 4 ps, the delay reads 50.4 ps instead of 49.6 ps and the reset pulse 30.5 ps instead of 30.2 ps. A 5 ps step gives 50.8 and 30.6 ps.
+
+The split divider decks count the same ratios with no extra mc crossings, and every feedback edge lies within 0.5 ps of the single deck's (fast, the CI run's deck rerun by hand).
+
+## What was tried and dropped
+
+| Change | Result |
+|---|---|
+| Loop deck with a 5 ps largest step | 16 % less CPU in the transistor run, but the oscillator runs 0.07 % slow against the curve that presets vctrl. Lock error 6.72 ps and spurs -52.6 and -53.5 dBc, against 2.34 ps, -59.7 and -61.2 dBc with 4 ps. |
+| Loop deck with reltol 2e-3 | 2.4 % fewer iterations |
+| Detector ramps with a largest step of 20 to 50 ps instead of 10 ps, with and without chgtol 1e-16 | 25 ps took 3 instead of 7 CPU-seconds a run and moved no threshold by more than 0.001 %, but the time step collapsed in one or two of the nine ramps at fast. At 15 ps the nine ramps ran at fast and at slow and -40 C without a collapse, and every offset read as in the CI run to the printed digit. |
+| Pump sweeps on a 50 mV grid | more iterations than on 25 mV |
+
+## Runs
+
+All runs are `signoff sim signoff/okegyratorsynth.toml BENCH --corner CORNER`, schematic, with the model fitted to the schematic benches. The figures before the change at typical come from a run at 52c1daf on this machine, and at slow and fast from the CI run at e662f51, whose typical figures are the same to the last digit. The figures after come from runs at 6bae8ee, except the loop at typical, which ran at 0b51c0c (the later commit changes only the model bench's detector ramps). Printed CPU time moves by about 5 % with the load of the machine.
+
+| Bench and corner | CPU-seconds before | after | Figures before | Figures after |
+|---|---|---|---|---|
+| loop, typical | 778.8 | 688.1 | lock 3.00 ps, agreement 3.28 %, power 1.7759 mW, spurs -58.1 and -59.0 dBc | lock 2.34 ps, agreement 3.37 %, power 1.7758 mW, spurs -59.7 and -61.2 dBc |
+| loop, slow | 707.2 | 628.3 | lock 1.38 ps, agreement 4.33 %, power 1.7543 mW, spurs -64.3 and -61.9 dBc | lock 1.74 ps, agreement 4.21 %, power 1.7542 mW, spurs -74.7 and -69.5 dBc |
+| loop, fast | 797.6 | 774.4 | lock 1.17 ps, agreement 3.94 %, power 1.9295 mW, spurs -62.2 and -63.7 dBc | lock 1.07 ps, agreement 4.14 %, power 1.9295 mW, spurs -66.2 and -68.4 dBc |
+| model, typical | 436.0 | 394.7 | bandwidth 12.399 MHz, margin 60.00 deg, ends 11.534 to 13.034 MHz and 59.53 deg, lock time 1.926 us | the same |
+| model, slow | 440.3 | 420.3 | 12.120 MHz, 61.38 deg, ends 8.987 to 11.532 MHz and 61.94 deg, 1.926 us | the same |
+| model, fast | 517.0 | 554.3 | 15.049 MHz, 56.04 deg, ends 13.907 to 15.217 MHz and 55.93 deg, 1.798 us | the same |
+
+Every model figure and the ratio errors stayed as they were. In the loop bench the lock error, agreement and power moved by far less than a tenth of their margins at every corner. The spur readings fell at every corner, by 1.6 and 2.2 dB at typical, but by 10.4 and 7.6 dB at slow and 4.0 and 4.7 dB at fast, more than a tenth of their margin to -32 dBc. At slow the old run's readings lay between -58.7 and -64.3 dBc for every window from 5 to 17 cycles after the release, and the new run's between -72.5 and -74.7 dBc, so the fall comes from the smaller closing error and not from the window's place. The spur readings in lock are set by what is left of the closing error, not by the pump's own ripple alone.
+
+## Open
+
+At fast the loop bench saved only 23 CPU-seconds in its transistor run, against 83 at typical and 81 at slow, with two benches running on the machine at the time. It was not rerun alone.
+
+At fast one point of the pump sweeps (vctrl 0.68 V) failed under source stepping, and the whole pump deck ran again with gmin stepping. The pump took 114 CPU-seconds instead of 76, and the model bench printed 554 instead of 517. The fix left for a later change is a fallback that reruns only the sweep that failed, or the 10 mV grid with gmin stepping alone, which took 3.6 instead of 5.4 CPU-seconds for six sweeps at typical.
+
+In the model bench run at typical with the 15 ps ramps, the detector's timing run, which these changes do not touch, lost its time step once and ran again with a 20 ps step, for 12.6 more CPU-seconds.
