@@ -11,7 +11,7 @@ The model bench spends most of its time in the output path's start run (147 CPU-
 | The loop closes from a 20 ps error instead of 50 ps, after a free run of 13 ns instead of 16 ns, on the second feedback edge to come instead of the third. Lock and the spurs are read over the 20 cycles up to the 30th after the release instead of the 37th, and the run ends once the step's 30 cycles are recorded and the loop has been closed for 250 ns. The run lasts about 270 ns instead of 304 ns. | loop | transistor run 704 to 621 |
 | The pump sweeps take a 10 mV grid instead of 25 mV, with source stepping for each sweep's first point. On the coarse grid most points needed tens of Newton iterations and many went into gmin stepping. | model, loop | 44.7 to 21.3, and 2.7 to 1.9 |
 | The PFD deck takes a largest step of 4 ps instead of 2 ps. | model, loop | 11.8 to 6.1 (the deck by hand) |
-| The model bench's nine detector ramps take a largest step of 15 ps instead of 10 ps. | model | 65.8 to 42.8 |
+| The model bench's nine detector ramps take a largest step of 15 ps instead of 10 ps. | model | 65.6 to 42.8 |
 | The divider check runs the copy at the top clock of the fast corner in a deck of its own, because its edges set the time steps of the four copies at 4.75 GHz too. | model at fast | 55.8 to 38.3 (the two decks by hand) |
 
 ## Checks
