@@ -70,8 +70,8 @@ def pump_deck(corner, kit, bands, step=0.01):
              *_wires(BLOCK_WIRES), "",
              "* vctrl held by the bench", f"vforce vctrl 0 {vdd / 2}", "",
              "* On a 10 mV grid each point converges from the one before, where a 25 mV grid sent many into gmin",
-             "* stepping, and source stepping solves each sweep's first point in fewer iterations.",
-             f".options rshunt=1e10{oscillator.SOURCE_STEPPING}",
+             "* stepping. Source stepping missed a point at fast, and gmin stepping alone is quicker on this grid.",
+             ".options rshunt=1e10",
              ".control"]
     sweep = f"dc vforce 0 {vdd:.6g} {step}"
     for band in bands:
@@ -85,15 +85,7 @@ def pump_deck(corner, kit, bands, step=0.01):
 
 def pump_currents(corner, folder, kit, bands):
     """vctrl grid, vmid and, for each band, the UP and DN output currents with the leakage removed."""
-    deck = pump_deck(corner, kit, bands)
-    try:
-        missed = "source stepping failed" in spicerun.run(deck, "pump", folder).lower()
-    except spicerun.SimulationError as error:
-        print(f"note: {error}")
-        missed = True
-    if missed:
-        print("note: pump: source stepping missed an operating point; running it again with gmin stepping")
-        spicerun.run(deck.replace(oscillator.SOURCE_STEPPING, ""), "pump_gmin", folder)
+    spicerun.run(pump_deck(corner, kit, bands), "pump", folder)
     found, control, middle = {}, None, None
     for band in bands:
         tables = {name: measure.read_table(folder / f"pump_{name}_{band}.txt", ["current"] + (["vmid"] if name == "off" else []))
