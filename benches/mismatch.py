@@ -72,3 +72,27 @@ def offsets(devices, seed):
 def alter_lines(devices, seed):
     """ngspice control lines that set delvtrand; repeat them after every reset."""
     return [f"alter @n.{path}[delvtrand] = {offset:.6f}" for path, offset in offsets(devices, seed)]
+
+
+def seed_spread(values, seeds):
+    """Mean, sample standard deviation (n - 1), and the mean less and plus three of them, over every seed.
+
+    values maps each seed to its figure. A seed without a figure, a figure of an unknown seed, or one
+    that is not a finite number fails.
+    """
+    seeds = list(seeds)
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise MeasureError(f"a spread needs two or more distinct seeds, not {seeds!r}")
+    if set(values) != set(seeds):
+        missing = sorted(set(seeds) - set(values))
+        unknown = sorted(set(values) - set(seeds), key=str)
+        raise MeasureError(f"figures missing for seeds {missing} or given for unknown seeds {unknown}")
+    figures = []
+    for seed in seeds:
+        value = values[seed]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"seed {seed}: {value!r} is not a finite number")
+        figures.append(float(value))
+    mean = math.fsum(figures) / len(figures)
+    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in figures) / (len(figures) - 1))
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma

@@ -60,3 +60,34 @@ def test_an_unknown_subcircuit_or_a_missing_nfin_fails(tmp_path, netlist):
         mismatch.subcircuits([broken])
     with pytest.raises(MeasureError):
         mismatch.offsets([], 11)
+
+
+def test_the_spread_of_known_figures():
+    print("seeds at 49.0, 51.0 and 50.5 %")
+    mean, sigma, low, high = mismatch.seed_spread({11: 49.0, 23: 51.0, 37: 50.5}, (11, 23, 37))
+    assert mean == pytest.approx(50.5 - 1 / 3, abs=1e-12)
+    assert sigma == pytest.approx(math.sqrt(6.5 / 6), abs=1e-12)
+    assert (low, high) == pytest.approx((mean - 3 * sigma, mean + 3 * sigma), abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [(11, 23), (23, 11)])
+def test_the_spread_takes_the_sample_deviation_in_either_order(order):
+    figures = {11: 48.2, 23: 51.4}
+    mean, sigma, low, high = mismatch.seed_spread({seed: figures[seed] for seed in order}, order)
+    print(f"seeds in the order {order}: mean {mean:.3f}, sigma {sigma:.4f}")
+    assert mean == pytest.approx(49.8, abs=1e-12)
+    assert sigma == pytest.approx(1.6 * math.sqrt(2), abs=1e-12)
+    assert low == pytest.approx(49.8 - 4.8 * math.sqrt(2), abs=1e-12) and low < 48.2 < 51.4 < high
+
+
+@pytest.mark.parametrize("values", [{11: 50.0}, {11: 50.0, 23: 50.2, 41: 49.9}, {11: 50.0, 23: math.nan},
+                                    {11: 50.0, 23: math.inf}, {11: 50.0, 23: "50.1"}, {11: 50.0, 23: None}])
+def test_a_missing_or_garbled_seed_figure_fails(values):
+    print(f"figures {values} for seeds 11 and 23")
+    with pytest.raises(MeasureError):
+        mismatch.seed_spread(values, (11, 23))
+
+
+def test_one_seed_gives_no_spread():
+    with pytest.raises(MeasureError):
+        mismatch.seed_spread({11: 50.0}, (11,))
