@@ -19,7 +19,11 @@ FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
 CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
-START = 7e-9                    # oscillator start-up ahead of the first code, until its frequency settles
+# The duty settles from the operating point with a time constant of about 5 ns once the oscillator runs, by up
+# to 0.8 % (seed 137 at typical), while the frequency settles within 8 ns. The first code ends 20 ns after the
+# start, within 0.06 % of its settled duty.
+START = 17e-9
+FREQUENCY_CHECK = 8e-9          # the frequency is read here, so that a run off TARGET stops early
 CODE_TIME = 3e-9
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
@@ -59,19 +63,24 @@ LATE = 640e-9                   # the search's 5 decisions of 32 reference cycle
 OFF_TIME = 20e-9
 # The truncation check, with chgtol at its default of 1e-14 C, does not see the femtofarad nodes of the comparator's
 # output stages. ngspice then takes a whole 20 ps edge in one step of up to 50 ps and finds no next point even at
-# 1e-22 s. The largest step is 10 ps, shorter than those edges, so the retries below stay a fallback.
-DETECTOR_LARGEST_STEP = 10e-12
-DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
+# 1e-22 s. A charge tolerance of 1e-19 C cuts the steps to about 10 ps at those edges only, so the long steady
+# spans keep steps of 50 ps and the retries below stay a fallback.
+DETECTOR_CHARGE_TOLERANCE = 1e-19
+# The model bench runs its detector decks through the same list. Its timing run has no charge tolerance, and at
+# -40 C only the shorter step cures its collapses, so that step comes first.
+DETECTOR_RETRIES = [("a 20 ps step", (("tran 50p ", "tran 20p "),)), ("the sparse solver", (SOLVER,)),
                     ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),
                     ("1 GOhm shunts", (SHUNT,))]
 
 # confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
-# The second phase scales with rscale and cscale, like the averages' time constants.
-CONFIRM_ZERO = 3e-9
+# The second phase scales with rscale and cscale, like the averages' time constants. The zero phase lasts until
+# the path has settled from its operating point, as the sweeps' readings do, because a decision taken earlier
+# follows the settling duty and not the code's own.
+CONFIRM_ZERO = START
 # Every path run starts in the auto-zero phase, as the logic does, so that the operating point is solved with the
 # comparator's second stage held, and releases det_zero at once.
 PATH_ZERO = 0.5e-9
-CONFIRM_FIRST = 12e-9
+CONFIRM_FIRST = CONFIRM_ZERO + 9e-9
 CONFIRM_SECOND = 20e-9
 
 
@@ -162,22 +171,6 @@ def next_control(control, frequency, controls, curve, step, previous=None):
         raise measure.MeasureError(f"the output path runs {100 * error:+.2f} % from {TARGET / 1e9} GHz "
                                    f"after {CORRECTIONS} corrections")
     return None
-
-
-def tune_path(corner, folder, kit, band, control, controls, curve, alters, name):
-    """vctrl at which one seed's output path runs at TARGET, from short runs at the neutral code.
-
-    The bias block's offsets move the oscillator's current, and the path loads the oscillator otherwise
-    than the oscillator bench does, so each seed's preset is corrected as the loop would.
-    """
-    previous = None
-    for step in range(CORRECTIONS + 1):
-        _, frequency = sweep(corner, folder, kit, band, control, [NEUTRAL], alters, f"{name}_{step}")
-        print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, {100 * (frequency / TARGET - 1):+.2f} %")
-        moved = next_control(control, frequency, controls, curve, step, previous)
-        if moved is None:
-            return control
-        previous, control = (control, frequency), moved
 
 
 def seed_oscillator(corner, folder, kit, band, control, alters, name):
@@ -355,10 +348,10 @@ def detector_deck(corner, kit, alters, hold):
                            [(time, vdd - level) for time, level in enable],
                            [(0, 0), (ZERO_TIME, 0), (ZERO_TIME + EDGE, vdd)], own_supply=True)
     lines += ["", *static_codes(), "",
-              ".options method=trap klu rshunt=1e10",
+              f".options method=trap klu rshunt=1e10 chgtol={DETECTOR_CHARGE_TOLERANCE:.6g}",
               ".control", *alters,
               "save duty_hi i(vdetector) xdetector.clk_average xdetector.clkb_average",
-              f"tran 50p {stop:.6g} 0 {DETECTOR_LARGEST_STEP:.6g}",
+              f"tran 50p {stop:.6g}",
               "wrdata detector.txt v(duty_hi) i(vdetector) v(xdetector.clk_average) v(xdetector.clkb_average)",
               f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -483,15 +476,6 @@ def read_codes(folder, vdd, codes, ends, name):
     return found, 1 / period
 
 
-def sweep(corner, folder, kit, band, control, codes, alters, name):
-    """Readings of each code of one run, in the order given, and the frequency."""
-    ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
-    deck = full_deck(corner, kit, band, control, codes, [0.0] + ends[:-1])
-    retry("\n".join([deck, *path_control(alters, ends[-1]), ".end", ""]), name, folder, PATH_RETRIES,
-          comparator_hold(corner.vdd))
-    return read_codes(folder, corner.vdd, codes, ends, name)
-
-
 def search(found, threshold):
     """The logic's code for one seed, the codes it tried, and the codes still needed to settle it."""
     return clock_measure.trim_code({code: values["seen"] for code, values in found.items()}, threshold)
@@ -583,60 +567,84 @@ class Session:
         (self.folder / f"{self.name}.log").write_text("".join(self.output))
 
 
-def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
-                   replacements=()):
-    """One seed's run from the neutral code, each further code chosen by next_code from the readings so far.
+def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan, step, previous, replacements=()):
+    """One seed's run, each code chosen by plan from the duty seen at the codes run so far.
 
-    Returns the readings, vctrl, and the vctrl and frequency of the neutral code. When the neutral code runs
-    off TARGET, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
+    Returns the readings, vctrl, and the vctrl and frequency at FREQUENCY_CHECK. When the path runs off
+    TARGET there, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
     A step of vctrl within the run would move the duty for tens of ns while the varactor gates settle.
     """
     vdd = corner.vdd
-    deck = replaced(full_deck(corner, kit, band, control, [NEUTRAL], [0.0]) + ".end\n", replacements, name)
+    code = plan({})
+    deck = replaced(full_deck(corner, kit, band, control, [code], [0.0]) + ".end\n", replacements, name)
     session = Session(deck, name, folder)
     try:
         session.send([*alters, PATH_SAVE])
-        codes, found = [NEUTRAL], {}
+
+        # check the frequency once it has settled
+        session.run_to(FREQUENCY_CHECK)
+        session.send([PATH_WRITE])
+        frequency = frequency_before(folder, vdd, FREQUENCY_CHECK, name)
+        measured = (control, frequency)
+        moved = next_control(control, frequency, *scan, step, previous)
+        print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, {100 * (frequency / TARGET - 1):+.2f} %"
+              + ("" if moved is None else f", run again at {moved:.4f} V"))
+        if moved is not None:
+            return None, moved, measured
+
+        # read each code, then ask for the next
+        codes, found = [code], {}
         while True:
-            ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
-            session.run_to(ends[-1])
+            end = START + len(codes) * CODE_TIME
+            session.run_to(end)
             session.send([PATH_WRITE])
-            readings, _ = read_codes(folder, vdd, codes[-1:], ends[-1:], name)
-
-            # check the frequency on the neutral code
-            if not found:
-                frequency = readings[NEUTRAL]["frequency"]
-                measured = (control, frequency)
-                moved = next_control(control, frequency, *scan, step, previous)
-                print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, "
-                      f"{100 * (frequency / TARGET - 1):+.2f} %" + ("" if moved is None else f", run again at {moved:.4f} V"))
-                if moved is not None:
-                    return None, moved, measured
+            readings, _ = read_codes(folder, vdd, codes[-1:], [end], name)
             found |= readings
-
-            code = next_code({trial: values["seen"] for trial, values in found.items()}, threshold, reference)
+            code = plan({trial: values["seen"] for trial, values in found.items()})
             if code is None:
                 return found, control, measured
-            if len(codes) == len(CODES):
-                raise measure.MeasureError(f"{name}: the search is still open after every code")
+            if code in found or len(codes) == len(CODES):
+                raise measure.MeasureError(f"{name}: the search asks for code {code} after codes {codes}")
             codes.append(code)
             session.send([f"alter vtrim{bit} = {0.0 if (code >> bit) & 1 else vdd:.6g}" for bit in range(4)])
     finally:
         session.close()
 
 
-def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference, scan):
+def frequency_before(folder, vdd, end, name):
+    """Frequency of converter_out over the MEASURED whole periods that end before end."""
+    table = measure.read_table(Path(folder) / "path.txt", PATH_COLUMNS)
+    rises, _, _ = clock_measure.swings(table["time"], table["converter_out"], vdd)
+    rises = rises[rises <= end - EDGE]
+    if rises.size < MEASURED + 1:
+        raise measure.MeasureError(f"{name}: {rises.size} clock edges by {end * 1e9:.1f} ns, not {MEASURED + 1}")
+    return MEASURED / float(rises[-1] - rises[-1 - MEASURED])
+
+
+def every_code(seen):
+    """The first seed's plan: every code, upwards from code 0."""
+    return next((code for code in CODES if code not in seen), None)
+
+
+def search_plan(threshold, reference):
+    """A seed's plan: the neutral code first, then each code that next_code asks for."""
+    def plan(seen):
+        return NEUTRAL if not seen else next_code(seen, threshold, reference)
+    return plan
+
+
+def adaptive(corner, folder, kit, band, control, alters, name, plan, scan):
     """adaptive_sweep from control, again from each corrected vctrl; each run goes again with each of
-    PATH_RETRIES when its time step collapses."""
+    PATH_RETRIES when its time step collapses. Returns the readings, vctrl and the frequency at FREQUENCY_CHECK."""
     previous = None
     for step in range(CORRECTIONS + 1):
         run = name if step == 0 else f"{name}_retuned{step}"
         found, moved, measured = with_retries(
-            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, threshold, reference,
-                                                scan, step, previous, replacements),
+            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, plan, scan, step,
+                                                previous, replacements),
             run, folder, PATH_RETRIES, comparator_hold(corner.vdd))
         if found is not None:
-            return found, moved
+            return found, moved, measured[1]
         previous, control = measured, moved
     raise measure.MeasureError(f"{name}: no readings after {CORRECTIONS} corrections of vctrl")
 
@@ -697,14 +705,14 @@ def main():
                                                       for control, value in zip(*probes[seed])))
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
-    # the first seed through every code, tuned from its probe, which then gives the path's loading
+    # the first seed through every code, from its probe, which then gives the path's loading
     results, controls = {}, {}
     first = mismatch.SEEDS[0]
     start = predicted_control(probes[first], 0.0, *scan)
-    controls[first] = tune_path(corner, folder, kit, band, start, *scan, alters_for(circuits, first), f"tune_seed{first}")
-    found, frequency = sweep(corner, folder, kit, band, controls[first], list(CODES), alters_for(circuits, first),
-                             f"sweep_seed{first}")
-    loading = found[NEUTRAL]["frequency"] / probe_frequency(probes[first], controls[first]) - 1
+    found, controls[first], checked = adaptive(corner, folder, kit, band, start, alters_for(circuits, first),
+                                               f"sweep_seed{first}", every_code, scan)
+    frequency = found[NEUTRAL]["frequency"]
+    loading = checked / probe_frequency(probes[first], controls[first]) - 1
     print(f"oscillator at {frequency / 1e9:.4f} GHz, the path's loading {100 * loading:+.2f} % on the oscillator deck")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
@@ -714,8 +722,8 @@ def main():
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     for seed in mismatch.SEEDS[1:]:
         start = predicted_control(probes[seed], loading, *scan)
-        found, controls[seed] = adaptive(corner, folder, kit, band, start, alters_for(circuits, seed), f"sweep_seed{seed}",
-                                         thresholds[seed], reference, scan)
+        found, controls[seed], _ = adaptive(corner, folder, kit, band, start, alters_for(circuits, seed),
+                                            f"sweep_seed{seed}", search_plan(thresholds[seed], reference), scan)
         print(f"seed {seed}: detector sees " + ", ".join(f"{values['seen']:.3f} % at {code}" for code, values in found.items()))
         results[seed] = found
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")

@@ -21,9 +21,6 @@ DECISION_SPAN = 60e-9
 DUTY_UP = ENABLE_TIME + ZERO_PHASE + DECISION_SPAN
 DUTY_DOWN = DUTY_UP + DECISION_SPAN
 DETECTOR_STOP = DUTY_DOWN + DECISION_SPAN
-# The detector runs try the shorter step ahead of the sparse solver, because at -40 C the time step collapses in
-# most of them and only the shorter step cures it.
-DETECTOR_RETRIES = buffer.DETECTOR_RETRIES[1:2] + buffer.DETECTOR_RETRIES[:1] + buffer.DETECTOR_RETRIES[2:]
 # The stored difference counts as settled within 1 % of its change, so that the unsettled share of the
 # preamplifier's own offset stays a small part of the residual that the auto-zero leaves.
 ZERO_SHARE = 0.01
@@ -196,18 +193,6 @@ def signed_worst(values):
     return values[key], key
 
 
-def detector_retries(corner):
-    """DETECTOR_RETRIES with the comparator's second stage held at the supply for the operating point, second.
-
-    With det_zero high the comparator's inputs are shorted and its second stage sits near its trip point,
-    where ngspice can lose the whole operating point (seed 11 at slow and -40 C). Holding that node only
-    while the operating point is solved picks one of its states and leaves the transient as it is.
-    """
-    held = ("the second stage held for the operating point",
-            ((".control\n", f".ic v(xdetector.second_stage)={corner.vdd:.6g}\n.control\n"),))
-    return DETECTOR_RETRIES[:1] + [held] + DETECTOR_RETRIES[1:]
-
-
 def detector_run(corner, folder, kit, alters, name):
     """One ramp of the buffer bench's detector deck, with the storage nodes written as well."""
     deck = buffer.detector_deck(corner, kit, alters, False)
@@ -219,7 +204,7 @@ def detector_run(corner, folder, kit, alters, name):
     lines[saves[0]] += " " + " ".join(f"xdetector.{node}" for node in STORAGE)
     lines[writes[0]] = ("wrdata detector_storage.txt v(duty_hi) "
                         + " ".join(f"v(xdetector.{node})" for node in STORAGE))
-    buffer.retry("\n".join(lines) + "\n", name, folder, detector_retries(corner))
+    buffer.retry("\n".join(lines) + "\n", name, folder, buffer.DETECTOR_RETRIES, buffer.comparator_hold(corner.vdd))
     table = measure.read_table(Path(folder) / "detector_storage.txt", ["duty_hi", *STORAGE])
     points, windows = buffer.detector_ramp(False)
     times = [time for time, _ in points]
@@ -332,7 +317,7 @@ def detector_timing(corner, folder, kit, alters, low, high):
     end of the zero phase changes the offset.
     """
     buffer.retry(detector_timing_deck(corner, kit, alters, low / 100, high / 100), "detector_timing", folder,
-                 detector_retries(corner))
+                 buffer.DETECTOR_RETRIES, buffer.comparator_hold(corner.vdd))
     table = measure.read_table(Path(folder) / "detector_timing.txt", ["duty_hi", "det_en", *STORAGE])
     time = table["time"]
     zero_end = ENABLE_TIME + ZERO_PHASE

@@ -154,13 +154,14 @@ def test_a_replacement_that_finds_nothing_fails():
 
 
 def test_each_code_is_read_at_its_own_frequency(tmp_path):
-    print("clock at 6 GHz to 7 ns, then 4.75 GHz after a vctrl step")
-    time = np.arange(0, 10e-9, 1e-12)
-    phase = np.cumsum(np.where(time < 7e-9, 6e9, 4.75e9)) * 1e-12
+    step = buffer.START + buffer.CODE_TIME
+    print(f"clock at 6 GHz to {step * 1e9:.0f} ns, then 4.75 GHz after a vctrl step")
+    time = np.arange(0, step + buffer.CODE_TIME, 1e-12)
+    phase = np.cumsum(np.where(time < step, 6e9, 4.75e9)) * 1e-12
     clock = 0.7 * (0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase)))
     columns = [clock, 0.7 - clock, clock, np.zeros_like(time), np.full_like(time, -1e-4)]
     np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
-    found, _ = buffer.read_codes(tmp_path, 0.7, [8, 9], [7e-9, 10e-9], "path")
+    found, _ = buffer.read_codes(tmp_path, 0.7, [8, 9], [step, step + buffer.CODE_TIME], "path")
     assert found[8]["frequency"] == pytest.approx(6e9, rel=1e-3)
     assert found[9]["frequency"] == pytest.approx(4.75e9, rel=1e-3)
     assert found[9]["out"] == pytest.approx(50, abs=0.1)
@@ -201,54 +202,22 @@ def test_the_correction_takes_the_segment_around_vctrl():
     assert moved == pytest.approx(0.40 - 0.15e9 / 3e9, abs=1e-9)
 
 
-def runs_of(path, monkeypatch):
-    """tune_path on a path whose frequency is path(vctrl), and the controls that it ran."""
-    ran = []
-
-    def sweep(corner, folder, kit, band, control, codes, alters, name):
-        assert codes == [buffer.NEUTRAL] and alters == ["seed lines"]
-        ran.append(control)
-        return {}, path(control)
-    monkeypatch.setattr(buffer, "sweep", sweep)
-    return buffer.tune_path(None, None, None, 15, 0.35, CONTROLS, SCAN, ["seed lines"], "tune"), ran
-
-
-def test_a_path_with_a_flatter_slope_reaches_the_target(monkeypatch):
-    print("path 70 MHz fast with 0.7 times the scan's slope")
-    def path(control):
-        return 4.82e9 + 0.7 * 2.5e9 * (control - 0.35)
-    control, ran = runs_of(path, monkeypatch)
-    errors = [abs(path(value) / buffer.TARGET - 1) for value in ran]
-    assert len(ran) == 3 and control == ran[-1]
-    assert errors[0] > errors[1] > buffer.FREQUENCY_CLOSE and errors[2] < 1e-9
-
-
-def test_a_path_on_target_runs_once(monkeypatch):
-    control, ran = runs_of(lambda control: 4.752e9, monkeypatch)
-    assert ran == [0.35] and control == 0.35
-
-
-def test_a_path_that_hardly_tunes_fails(monkeypatch):
-    print("path 70 MHz fast with a tenth of the scan's slope")
-    with pytest.raises(MeasureError):
-        runs_of(lambda control: 4.82e9 + 0.25e9 * (control - 0.35), monkeypatch)
-
-
 def test_a_seed_off_the_target_starts_again_at_the_corrected_vctrl(monkeypatch):
     print("seed 3 % slow at the preset, with 0.8 times the scan's slope")
     started = []
 
-    def sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
-              replacements):
+    def sweep(corner, folder, kit, band, control, alters, name, plan, scan, step, previous, replacements):
         started.append((name, control, previous))
         frequency = 4.6075e9 + 0.8 * 2.5e9 * (control - 0.35)
         moved = buffer.next_control(control, frequency, *scan, step, previous)
         return (None if moved is not None else {8: "readings"}), moved or control, (control, frequency)
     monkeypatch.setattr(buffer, "adaptive_sweep", sweep)
     corner = buffer.spicerun.Corner("fast", "ff", 0.735, -40, 0.85, 0.85, 1.0, None, None, None)
-    found, control = buffer.adaptive(corner, None, None, 15, 0.35, [], "seed", 50.5, {}, (CONTROLS, SCAN))
+    found, control, checked = buffer.adaptive(corner, None, None, 15, 0.35, [], "seed", buffer.every_code,
+                                              (CONTROLS, SCAN))
     names = [name for name, _, _ in started]
     assert found == {8: "readings"} and names == ["seed", "seed_retuned1", "seed_retuned2"]
+    assert checked == pytest.approx(4.6075e9 + 0.8 * 2.5e9 * (control - 0.35))
     assert started[1][1] > 0.35 and control == started[-1][1]
     first_correction = (started[1][1], pytest.approx(4.6075e9 + 0.8 * 2.5e9 * (started[1][1] - 0.35)))
     assert started[0][2] is None and started[2][2] == first_correction
@@ -284,12 +253,13 @@ def test_a_garbled_correction_input_fails(control, frequency, controls, curve):
         buffer.corrected_control(control, frequency, controls, curve)
 
 
-def test_the_detector_deck_keeps_its_largest_step_and_every_fallback(tmp_path):
+def test_the_detector_deck_keeps_its_charge_tolerance_and_every_fallback(tmp_path):
     corner = bench_corner(tmp_path)
     deck = buffer.detector_deck(corner, tmp_path / "kit.sp", [], True)
     line, = [text for text in deck.splitlines() if text.startswith("tran ")]
-    print(f"detector run: {line}")
-    assert line.split()[3:] == ["0", "1e-11"]
+    options, = [text for text in deck.splitlines() if text.startswith(".options ")]
+    print(f"detector run: {line}, {options}")
+    assert line.split()[1] == "50p" and len(line.split()) == 3 and options.endswith(" chgtol=1e-19")
     for name, replacements in buffer.DETECTOR_RETRIES:
         assert buffer.replaced(deck, replacements, name) != deck
 
@@ -361,3 +331,47 @@ def test_the_path_takes_50_steps_a_cycle():
     step = float(line.split()[1].replace("p", "e-12"))
     print(f"path run: {line}, {1 / buffer.TARGET / step:.1f} steps a cycle")
     assert 1 / buffer.TARGET / step >= 50
+
+
+def test_the_first_seed_runs_every_code_upwards():
+    seen, asked = {}, []
+    while (code := buffer.every_code(seen)) is not None:
+        asked.append(code)
+        seen[code] = 42.0 + code
+    print(f"codes asked: {asked}")
+    assert asked == list(range(16))
+
+
+def test_a_search_plan_starts_at_the_neutral_code_and_then_follows_next_code():
+    plan = buffer.search_plan(THRESHOLD, REFERENCE)
+    seen = {8: REFERENCE[8] - 2.0}
+    assert plan({}) == buffer.NEUTRAL
+    assert plan(seen) == buffer.next_code(seen, THRESHOLD, REFERENCE) == 9
+
+
+def write_clock(folder, frequency, stop=10e-9):
+    time = np.arange(0, stop, 1e-12)
+    clock = 0.7 * (0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * frequency * time)))
+    columns = [clock, 0.7 - clock, clock, np.zeros_like(time), np.full_like(time, -1e-4)]
+    np.savetxt(folder / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
+
+
+@pytest.mark.parametrize("frequency", [4.70e9, 4.80e9])
+def test_the_early_frequency_is_read_over_whole_periods(tmp_path, frequency):
+    write_clock(tmp_path, frequency)
+    found = buffer.frequency_before(tmp_path, 0.7, buffer.FREQUENCY_CHECK, "path")
+    print(f"clock at {frequency / 1e9} GHz read as {found / 1e9:.4f} GHz")
+    assert found == pytest.approx(frequency, rel=1e-3)
+
+
+def test_too_few_edges_for_the_early_frequency_fail(tmp_path):
+    write_clock(tmp_path, 4.75e9, stop=1.5e-9)
+    with pytest.raises(MeasureError):
+        buffer.frequency_before(tmp_path, 0.7, 1.5e-9, "path")
+
+
+def test_the_frequency_check_and_the_first_code_wait_for_the_path_to_settle():
+    print(f"frequency read at {buffer.FREQUENCY_CHECK * 1e9} ns, first code ends at "
+          f"{(buffer.START + buffer.CODE_TIME) * 1e9} ns, confirm zero phase ends at {buffer.CONFIRM_ZERO * 1e9} ns")
+    assert buffer.FREQUENCY_CHECK < buffer.START and buffer.START + buffer.CODE_TIME >= 20e-9
+    assert buffer.CONFIRM_ZERO >= buffer.START and buffer.CONFIRM_FIRST - buffer.CONFIRM_ZERO >= 9e-9

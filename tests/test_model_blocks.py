@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import model_blocks  # noqa: E402
+from benches import buffer, model_blocks  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -241,12 +241,16 @@ def test_seed_kicks_alternate_once_a_spacing():
     assert amps == pytest.approx([200e-9, 200e-9, -200e-9, -200e-9, 200e-9, 200e-9])
 
 
-def test_detector_retries_hold_the_second_stage_at_the_corner_supply():
+def test_the_detector_decks_take_the_buffer_benchs_retries_and_rescue(tmp_path):
     from benches.spicerun import Corner
 
-    corner = Corner("slow", "ss", 0.665, 125, 1.15, 1.15, 1, Path("h"), Path("n"), Path("f"))
-    retries = model_blocks.detector_retries(corner)
-    (old, new), = retries[1][1]
-    assert "tran 20p" in retries[0][1][0][1]
-    assert new == ".ic v(xdetector.second_stage)=0.665\n.control\n" and old == ".control\n"
-    assert len(retries) == len(model_blocks.DETECTOR_RETRIES) + 1
+    corner = Corner("slow", "ss", 0.665, -40, 1.15, 1.15, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    deck = model_blocks.detector_timing_deck(corner, tmp_path / "kit.sp", [], 50.2 / 100, 50.8 / 100)
+    print(f"first fallback: {buffer.DETECTOR_RETRIES[0][0]}")
+    assert buffer.DETECTOR_RETRIES[0][0] == "a 20 ps step"
+    for name, replacements in buffer.DETECTOR_RETRIES:
+        assert buffer.replaced(deck, replacements + buffer.comparator_hold(corner.vdd), name) != deck
+    held = buffer.replaced(deck, buffer.comparator_hold(corner.vdd), "held")
+    assert held.count(".ic v(xdetector.second_stage)=0.665\n.options method=trap") == 1
+    assert not hasattr(model_blocks, "detector_retries") and not hasattr(model_blocks, "DETECTOR_RETRIES")
+
