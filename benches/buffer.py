@@ -19,11 +19,15 @@ FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
 CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
-# The duty settles from the operating point with a time constant of about 5 ns once the oscillator runs, by up
-# to 0.8 % (seed 137 at typical), while the frequency settles within 8 ns. The first code ends 20 ns after the
-# start, within 0.06 % of its settled duty.
-START = 17e-9
-FREQUENCY_CHECK = 8e-9          # the frequency is read here, so that a run off TARGET stops early
+START = 7e-9                    # oscillator start-up ahead of the first code, until its frequency settles
+FREQUENCY_CHECK = 6e-9          # the frequency is read here, so that a run off TARGET stops early
+# Once the ramp switches, its gate-drain charge moves the converter's ramp bias, which settles through its
+# 100 kOhm and 50 fF low-pass with a time constant of 5 ns and moves the duty by up to 0.8 % from the operating
+# point. Every path run holds that resistor at a tenth of its value until FAST_START and then restores it, so
+# that the first code is read within 0.05 % of its settled duty.
+RAMP_BIAS = "@r.xout.rramp_bias[resistance]"
+FAST_START = 3e-9
+FAST_SHARE = 0.1
 CODE_TIME = 3e-9
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
@@ -507,9 +511,10 @@ def next_code(seen, threshold, reference):
 class Session:
     """ngspice in pipe mode on one deck, so that a run can pause, take new trim levels and go on."""
 
-    def __init__(self, deck, name, folder):
+    def __init__(self, deck, name, folder, stop=START + len(CODES) * CODE_TIME):
         self.folder = Path(folder)
         self.name = name
+        self.stop = stop
         (self.folder / f"{name}.sp").write_text(deck)
         self.commands = []
         self.output = []
@@ -546,7 +551,10 @@ class Session:
 
     def run_to(self, stop):
         """Go on to stop, from the start or from the last pause, and check that the run got there."""
-        run = "resume" if self.started else f"tran {PATH_STEP} {START + len(CODES) * CODE_TIME:.6g}"
+        if stop > self.stop:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: a run to {stop:.4g} s goes past the end of its analysis")
+        run = "resume" if self.started else f"tran {PATH_STEP} {self.stop:.6g}"
         self.started = True
         self.send([f"stop when time = {stop:.6g}", run])
         text = self.send(["print time[length(time)-1]"])
@@ -556,6 +564,18 @@ class Session:
             self.close()
             raise spicerun.SimulationError(f"{self.name}: the run stopped at {reached:.4g} s, not at {stop:.4g} s; "
                                            f"see {self.folder / self.name}.log")
+
+    def fast_start(self):
+        """Run to FAST_START with the converter's ramp bias resistor at FAST_SHARE of its value, then restore it."""
+        text = self.send([f"print {RAMP_BIAS}"])
+        match = re.search(r"=\s*(\S+)", text)
+        resistance = float(match.group(1)) if match else float("nan")
+        if not resistance > 0:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: no value read for {RAMP_BIAS}")
+        self.send([f"alter {RAMP_BIAS} = {FAST_SHARE * resistance:.6g}"])
+        self.run_to(FAST_START)
+        self.send([f"alter {RAMP_BIAS} = {resistance:.6g}"])
 
     def close(self):
         if self.process.poll() is None:
@@ -580,6 +600,7 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan,
     session = Session(deck, name, folder)
     try:
         session.send([*alters, PATH_SAVE])
+        session.fast_start()
 
         # check the frequency once it has settled
         session.run_to(FREQUENCY_CHECK)
@@ -655,9 +676,18 @@ def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, 
     starts = [0.0, CONFIRM_FIRST][:len(codes)]
     stop = starts[-1] + CONFIRM_SECOND * corner.rscale * corner.cscale if len(codes) > 1 else CONFIRM_FIRST
     initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
-    deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial)
-    retry("\n".join([deck, *path_control(alters, stop), ".end", ""]), "confirm", folder, PATH_RETRIES,
-          comparator_hold(corner.vdd))
+    deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial) + ".end\n"
+
+    def attempt(replacements):
+        session = Session(replaced(deck, replacements, "confirm"), "confirm", folder, stop)
+        try:
+            session.send([*alters, PATH_SAVE])
+            session.fast_start()
+            session.run_to(stop)
+            session.send([PATH_WRITE])
+        finally:
+            session.close()
+    with_retries(attempt, "confirm", folder, PATH_RETRIES, comparator_hold(corner.vdd))
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
     errors = 0
     for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):

@@ -370,8 +370,41 @@ def test_too_few_edges_for_the_early_frequency_fail(tmp_path):
         buffer.frequency_before(tmp_path, 0.7, 1.5e-9, "path")
 
 
-def test_the_frequency_check_and_the_first_code_wait_for_the_path_to_settle():
-    print(f"frequency read at {buffer.FREQUENCY_CHECK * 1e9} ns, first code ends at "
-          f"{(buffer.START + buffer.CODE_TIME) * 1e9} ns, confirm zero phase ends at {buffer.CONFIRM_ZERO * 1e9} ns")
-    assert buffer.FREQUENCY_CHECK < buffer.START and buffer.START + buffer.CODE_TIME >= 20e-9
-    assert buffer.CONFIRM_ZERO >= buffer.START and buffer.CONFIRM_FIRST - buffer.CONFIRM_ZERO >= 9e-9
+def test_the_path_settles_before_the_frequency_check_and_the_confirming_decision():
+    print(f"ramp bias restored at {buffer.FAST_START * 1e9} ns, frequency read at {buffer.FREQUENCY_CHECK * 1e9} ns, "
+          f"first code from {buffer.START * 1e9} ns, confirm zero phase to {buffer.CONFIRM_ZERO * 1e9} ns")
+    assert buffer.FAST_START < buffer.FREQUENCY_CHECK <= buffer.START and 0 < buffer.FAST_SHARE < 1
+    assert buffer.CONFIRM_ZERO >= buffer.START and buffer.CONFIRM_FIRST - buffer.CONFIRM_ZERO == pytest.approx(9e-9)
+
+
+class Recorder(buffer.Session):
+    """A session that records its commands and answers a print with reply."""
+
+    def __init__(self, reply):
+        self.name, self.sent, self.reply, self.closed = "path", [], reply, False
+
+    def send(self, lines):
+        self.sent += list(lines)
+        return self.reply if lines[0].startswith("print ") else ""
+
+    def run_to(self, stop):
+        self.sent.append(f"run to {stop:.3g}")
+
+    def close(self):
+        self.closed = True
+
+
+def test_the_fast_start_restores_the_resistor_that_it_read():
+    session = Recorder("@r.xout.rramp_bias[resistance] = 1.150000e+05\n")
+    session.fast_start()
+    print(f"commands: {session.sent}")
+    assert session.sent == [f"print {buffer.RAMP_BIAS}", f"alter {buffer.RAMP_BIAS} = 11500",
+                            f"run to {buffer.FAST_START:.3g}", f"alter {buffer.RAMP_BIAS} = 115000"]
+
+
+@pytest.mark.parametrize("reply", ["", "@r.xout.rramp_bias[resistance] = nan\n", "no such vector\n"])
+def test_a_fast_start_without_the_resistor_fails(reply):
+    session = Recorder(reply)
+    with pytest.raises(buffer.spicerun.SimulationError):
+        session.fast_start()
+    assert session.closed and not any(line.startswith("alter") for line in session.sent)
