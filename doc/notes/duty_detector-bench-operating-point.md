@@ -28,3 +28,21 @@ The path deck of the whole output path (oscillator, two converters, prescaler, d
 In the buffer bench at 43221fe (signoff sim, schematic), slow at -40 C and fast with the passives at 1.15 ran through with no lost operating point, and every detector run found its operating point at the first attempt at every corner and crossing that was run. At slow and -40 C with the passives at 0.85, the path runs of seed 23 lost the operating point, found it with the .ic, and then lost the time step at its start with KLU, so they ran with the sparse solver.
 
 The detector's figures did not move with the pull-up. At typical the threshold without mismatch was 50.502 % after auto-zero and 50.513 % at the end of the search, against 50.503 % and 50.514 % before, and the supply current stayed at 14.95 µA on and 16 nA off (buffer bench, typical, schematic, before at 758f4cd and after at d8c66d8). The buffer bench's results at every corner and crossing are in the sign-off runs listed with the results table.
+
+## Rescue still needed at slow, -40 C and passives 0.85
+
+With the pull-up in place, seed 23's path run at slow, -40 C and passives 0.85 still found no operating point, and found it with the .ic on the second stage (`signoff sim` of the buffer bench at 93f7d32 with `--at temp=-40 --at rscale=0.85 --at cscale=0.85`, schematic). The same deck was then solved for its operating point alone, by ngspice outside signoff:
+
+| Change to seed 23's path deck | Operating point |
+|---|---|
+| none | lost |
+| .ic on the detector's second stage | found, second stage 0.665 V, first stage 0.392 V |
+| .ic on the detector's first stage | found |
+| detector removed | found |
+| rshunt of 10 GOhm instead of 1 GOhm | found, second stage 0.635 V, first stage 0.392 V |
+| .nodeset on det_zero and zero_b | lost |
+| .ic on vmid or on the bias block's vref | lost |
+| .ic on both comparator inputs | lost |
+| a 1-fin switch from the first stage to the mirror during auto-zero | lost |
+
+The pull-up does what it should. In every solution found, the second stage sits high and the first stage at its balance point, the state that the circuit holds during auto-zero. What fails is Newton's search on the whole deck. It depends on where a node is pinned and on the shunt resistance, and holding the first stage as well does not cure it, so the detector's circuit is not changed for it. The .ic rescue stays in the single retry path that the buffer and model benches share, and it runs only when an operating point is lost.

@@ -6,21 +6,23 @@ With a second set of mismatch seeds (101, 103, 107, 109, 113, 127, 131 and 137) 
 
 The detector's reading was right. A rerun of the confirming deck with the detector's nodes saved shows the comparator rising at a seen duty of 50.64 % and falling at 50.52 %, read from its averages, while the detector run of seed 137 alone rose at 50.69 % and fell at 50.43 % on its ramp. Both centre on the seed's threshold of 50.56 to 50.58 %. The preamplifier's stored difference was -35.31 mV in the loop and -35.34 mV in the detector run.
 
-The duty was wrong. Once the oscillator starts from its operating point, the duty of the whole output path settles with a time constant of about 5 ns, by up to 0.8 %, while the frequency is within 0.03 % of its final value after 8 ns. Seed 137 held at code 3 from its operating point reads as follows (scratch run of the bench's own path deck, typical, schematic):
+The duty was wrong. Once the oscillator starts from its operating point, the duty of the whole output path settles with a time constant of about 5 ns, by up to 0.8 %, while the frequency is within 0.03 % of its final value after 8 ns. Seed 137 held at code 3 from its operating point reads as follows (scratch runs of the bench's own path deck, typical, schematic):
 
-| Time after start | Seen duty | clk_out duty |
-|---|---|---|
-| 4 ns | 50.64 % | 50.41 % |
-| 10 ns | 50.19 % | 49.95 % |
-| 20 ns | 49.95 % | 49.69 % |
-| 30 ns | 49.90 % | 49.65 % |
-| 50 ns | 49.89 % | 49.64 % |
+| Time after start | Seen duty | clk_out duty | Seen duty, ramp bias at 10 kOhm for 3 ns |
+|---|---|---|---|
+| 4 ns | 50.64 % | 50.41 % | 49.94 % |
+| 10 ns | 50.19 % | 49.95 % | 49.92 % |
+| 20 ns | 49.95 % | 49.69 % | 49.90 % |
+| 30 ns | 49.90 % | 49.65 % | not run |
+| 50 ns | 49.89 % | 49.64 % | not run |
+
+The settling comes from the converter's ramp bias. The finger gates take their bias through 100 kOhm and 50 fF, and once the ramp switches, its gate-drain charge moves that node, which then settles with the low-pass's 5 ns. With that resistor at 10 kOhm throughout, the same run settled to 49.87 % within 6 ns. The same node keeps a memory of the codes before, which is why codes reached from above read high (see "Trim readings that depend on the codes before").
 
 The confirming run released det_zero at 3 ns and read duty_hi at 12 ns, so its averages followed the settling duty above the threshold. The sweeps read their first code 10 ns after the start, 0.2 to 0.3 % above its settled duty (seed 137's code 8 at 55.03 % against 54.79 % after 29 ns), and each later code of the same run carries what is left of that settling. Seed 137's code 3 was read at 50.058 % after codes 8, 4 and 2, against 49.89 % settled. A reading that high ends the search one code low for a seed whose settled duty lies a few tenths of a percent below its threshold, so the trim itself could end one code off.
 
 ## Fix
 
-Every path run now reads its frequency at 8 ns and its first code from 17 to 20 ns, within 0.06 % of the settled duty for seed 137. The confirming run keeps det_zero high for the same 17 ns and decides 9 ns after its release, so it checks the detector on the duty that the readings describe. The logic itself holds each code for 32 reference cycles, long after this settling.
+Every path run, the confirming run included, now holds the ramp bias resistor of the output converter at a tenth of its value for the first 3 ns and then restores the value that it read from the netlist, before any reading. The first code is then read within 0.05 % of its settled duty 10 ns after the start, as before. The bench reads each run's frequency at 6 ns, so that a run off 4.75 GHz stops early. The confirming run keeps det_zero high until 7 ns and decides 9 ns after its release. The logic itself holds each code for 32 reference cycles, long after this settling, so the change belongs to the bench only.
 
 ## Result
 
