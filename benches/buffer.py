@@ -386,8 +386,9 @@ def detector_threshold(corner, folder, kit, alters, name, hold=False):
 def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial=None):
     """Oscillator, both converters, detector and open gate, each code of the trim from its start.
 
-    zero is the end of the auto-zero phase, and initial sets the detector's averages. With one
-    code, the trim comes from steady sources that an adaptive run can alter.
+    zero is the end of the auto-zero phase, or None for a steady phase that a run can end by alter, and
+    initial sets the detector's averages. With one code, the trim comes from steady sources that an
+    adaptive run can alter.
     """
     vdd = corner.vdd
     bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
@@ -416,8 +417,8 @@ def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial
         source = f"dc {levels[0]:.6g}" if len(codes) == 1 else pwl(steps(levels, starts))
         lines += [f"vtrim{bit} trim{bit}_bar 0 {source}",
                   f"xtrim{bit} 0 vddb trim{bit}_bar trim{bit} INVx2_ASAP7_75t_R"]
-    zero_points = [(0, 0), (zero, 0), (zero + EDGE, vdd)]
-    lines += [f"vzero zero_bar 0 {pwl(zero_points)}",
+    zero_source = "dc 0" if zero is None else pwl([(0, 0), (zero, 0), (zero + EDGE, vdd)])
+    lines += [f"vzero zero_bar 0 {zero_source}",
               "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
               "* wire loads between blocks"]
     nets = ("outp", "outn", "converter_out", "converter_outb", "clk_out", "div_clk", "div_clkb", "pre_clk", "duty_hi",
@@ -671,18 +672,28 @@ def adaptive(corner, folder, kit, band, control, alters, name, plan, scan):
 
 
 def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):
-    """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next."""
+    """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next.
+
+    det_zero and the code step come by alter, because a later corner of a pwl source keeps the pause at
+    FAST_START from taking effect.
+    """
+    vdd = corner.vdd
     codes = [code] + ([code + 1] if code < 15 else [])
     starts = [0.0, CONFIRM_FIRST][:len(codes)]
     stop = starts[-1] + CONFIRM_SECOND * corner.rscale * corner.cscale if len(codes) > 1 else CONFIRM_FIRST
     initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
-    deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial) + ".end\n"
+    deck = full_deck(corner, kit, band, control, [code], [0.0], zero=None, initial=initial) + ".end\n"
 
     def attempt(replacements):
         session = Session(replaced(deck, replacements, "confirm"), "confirm", folder, stop)
         try:
             session.send([*alters, PATH_SAVE])
             session.fast_start()
+            session.run_to(CONFIRM_ZERO)
+            session.send([f"alter vzero = {vdd:.6g}"])
+            if len(codes) > 1:
+                session.run_to(CONFIRM_FIRST)
+                session.send([f"alter vtrim{bit} = {0.0 if (codes[1] >> bit) & 1 else vdd:.6g}" for bit in range(4)])
             session.run_to(stop)
             session.send([PATH_WRITE])
         finally:

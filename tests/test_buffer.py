@@ -408,3 +408,47 @@ def test_a_fast_start_without_the_resistor_fails(reply):
     with pytest.raises(buffer.spicerun.SimulationError):
         session.fast_start()
     assert session.closed and not any(line.startswith("alter") for line in session.sent)
+
+
+def confirming(tmp_path, monkeypatch, rise):
+    """confirm on a stand-in session whose duty_hi rises at rise, and the commands that it got."""
+    sessions = []
+
+    class Stand(Recorder):
+        def __init__(self, deck, name, folder, stop):
+            super().__init__("@r.xout.rramp_bias[resistance] = 1e5\n")
+            self.deck, self.stop = deck, stop
+            sessions.append(self)
+
+        def send(self, lines):
+            if lines == [buffer.PATH_WRITE]:
+                time = np.arange(0, self.stop + 1e-12, 10e-12)
+                columns = [np.zeros_like(time)] * 3 + [np.where(time > rise, 0.7, 0.0), np.zeros_like(time)]
+                np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
+            return super().send(lines)
+    monkeypatch.setattr(buffer, "Session", Stand)
+    monkeypatch.setattr(buffer, "full_deck", lambda *args, **keywords: f"deck with zero={keywords['zero']}\n")
+    corner = bench_corner(tmp_path)
+    found = {code: {"seen": 49.8 + 0.9 * (code - 7), "averages": {"clk_average": 0.33, "clkb_average": 0.34}}
+             for code in (7, 8)}
+    errors = buffer.confirm(corner, tmp_path, None, 10, 0.35, 7, found, 50.5,
+                            {"clk_average": 0.98, "clkb_average": 1.0}, [])
+    return errors, sessions[-1]
+
+
+def test_the_confirming_run_ends_the_zero_phase_and_steps_the_code_by_alter(tmp_path, monkeypatch):
+    errors, session = confirming(tmp_path, monkeypatch, buffer.CONFIRM_FIRST + 5e-9)
+    print(f"commands: {session.sent}")
+    assert errors == 0 and session.deck.startswith("deck with zero=None")
+    zero = session.sent.index(f"run to {buffer.CONFIRM_ZERO:.3g}")
+    assert session.sent[zero + 1] == "alter vzero = 0.665"
+    step = session.sent.index(f"run to {buffer.CONFIRM_FIRST:.3g}")
+    assert session.sent[step + 1:step + 5] == ["alter vtrim0 = 0.665", "alter vtrim1 = 0.665", "alter vtrim2 = 0.665",
+                                               "alter vtrim3 = 0"]
+
+
+@pytest.mark.parametrize("rise", [buffer.CONFIRM_ZERO + 2e-9, 1.0])
+def test_a_decision_against_the_reading_counts_as_an_error(tmp_path, monkeypatch, rise):
+    errors, _ = confirming(tmp_path, monkeypatch, rise)
+    print(f"duty_hi rising at {rise:.3g} s: {errors} errors")
+    assert errors == 1
