@@ -19,8 +19,8 @@ FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
 CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
-START = 7e-9                    # oscillator start-up ahead of the first code, until its frequency settles
-FREQUENCY_CHECK = 6e-9          # the frequency is read here, so that a run off TARGET stops early
+START = 6e-9                    # oscillator start-up ahead of the first code, until its frequency settles
+FREQUENCY_CHECK = START         # the frequency is read here, so that a run off TARGET stops early
 # Once the ramp switches, its gate-drain charge moves the converter's ramp bias, which settles through its
 # 100 kOhm and 50 fF low-pass with a time constant of 5 ns and moves the duty by up to 0.8 % from the operating
 # point. Every path run holds that resistor at a tenth of its value until FAST_START and then restores it, so
@@ -28,7 +28,7 @@ FREQUENCY_CHECK = 6e-9          # the frequency is read here, so that a run off 
 RAMP_BIAS = "@r.xout.rramp_bias[resistance]"
 FAST_START = 3e-9
 FAST_SHARE = 0.1
-CODE_TIME = 3e-9
+CODE_TIME = 2.75e-9             # about 0.7 ns for a code step to settle ahead of the periods read
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
 PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
