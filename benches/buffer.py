@@ -31,6 +31,7 @@ FAST_SHARE = 0.1
 CODE_TIME = 2.75e-9             # about 0.7 ns for a code step to settle ahead of the periods read
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
+STOP_TOLERANCE = 1e-12          # a pause may come this late, well inside EDGE
 PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
 # 50 steps a cycle at 4.75 GHz; at 6 ps the duty seen over 9 periods wandered by 1 % from window to window
 PATH_STEP = "4p"
@@ -557,11 +558,15 @@ class Session:
             raise spicerun.SimulationError(f"{self.name}: a run to {stop:.4g} s goes past the end of its analysis")
         run = "resume" if self.started else f"tran {PATH_STEP} {self.stop:.6g}"
         self.started = True
-        self.send([f"stop when time = {stop:.6g}", run])
+
+        # pause at the first point from stop on
+        # A condition of equality is missed where ngspice lands a hair before its breakpoint at stop, and an
+        # earlier condition of this kind would pause the run again at once, so each pause clears the last.
+        self.send(["delete all", f"stop when time >= {stop:.6g}", run])
         text = self.send(["print time[length(time)-1]"])
         match = re.search(r"=\s*(\S+)", text)
         reached = float(match.group(1)) if match else float("nan")
-        if not abs(reached - stop) < 1e-15:
+        if not -1e-15 < reached - stop <= STOP_TOLERANCE:
             self.close()
             raise spicerun.SimulationError(f"{self.name}: the run stopped at {reached:.4g} s, not at {stop:.4g} s; "
                                            f"see {self.folder / self.name}.log")
