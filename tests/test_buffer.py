@@ -1,6 +1,7 @@
 """Code choice of the buffer bench's adaptive runs."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -452,3 +453,32 @@ def test_a_decision_against_the_reading_counts_as_an_error(tmp_path, monkeypatch
     errors, _ = confirming(tmp_path, monkeypatch, rise)
     print(f"duty_hi rising at {rise:.3g} s: {errors} errors")
     assert errors == 1
+
+
+class Paused(buffer.Session):
+    """A session whose run pauses at reached."""
+
+    def __init__(self, reached):
+        self.name, self.folder, self.stop, self.started = "path", Path("."), 10e-9, False
+        self.reached, self.sent, self.closed = reached, [], False
+
+    def send(self, lines):
+        self.sent += list(lines)
+        return f"time[length(time)-1] = {self.reached:.10e}\n" if lines[0].startswith("print ") else ""
+
+    def close(self):
+        self.closed = True
+
+
+def test_a_pause_a_hair_late_is_taken_and_the_last_pause_cleared():
+    session = Paused(3.0004e-9)
+    session.run_to(3e-9)
+    print(f"commands: {session.sent}")
+    assert session.sent[:3] == ["delete all", "stop when time >= 3e-09", f"tran {buffer.PATH_STEP} 1e-08"]
+
+
+@pytest.mark.parametrize("reached", [2.9e-9, 3.6e-8, math.nan])
+def test_a_run_that_does_not_pause_at_its_stop_fails(reached):
+    print(f"paused at {reached} s for a stop at 3 ns")
+    with pytest.raises(buffer.spicerun.SimulationError):
+        Paused(reached).run_to(3e-9)
