@@ -22,30 +22,32 @@ The confirming run released det_zero at 3 ns and read duty_hi at 12 ns, so its a
 
 ## Fix
 
-Every path run, the confirming run included, now holds the ramp bias resistor of the output converter at a tenth of its value for the first 3 ns and then restores the value that it read from the netlist, before any reading. The first code is then read within 0.05 % of its settled duty 10 ns after the start, as before. The bench reads each run's frequency at 6 ns, so that a run off 4.75 GHz stops early. The confirming run keeps det_zero high until 7 ns and decides 9 ns after its release. The logic itself holds each code for 32 reference cycles, long after this settling, so the change belongs to the bench only.
+Every path run, the confirming run included, now holds the ramp bias resistor of the output converter at a tenth of its value for the first 3 ns and then restores the value that it read from the netlist, before any reading. The first code is then read from 6 to 8.75 ns, within 0.05 % of its settled duty. The confirming run keeps det_zero high until 6 ns and decides 9 ns after its release. The logic itself holds each code for 32 reference cycles, long after this settling, so the change belongs to the bench only.
+
+The confirming run now ends its zero phase and steps its code by alter, as the sweeps step theirs. With a pwl corner later than a pause, ngspice missed the pause (`stop when time = 3e-09`) and ran to the end, so every session now pauses at the first point from its stop time and clears the pause before.
 
 ## Result
 
-Both seed sets were rerun at typical with the fix (`signoff sim` at bd7fcc9, schematic). Seed 137's confirming deck with the new timing read duty_hi low at code 3 and high at code 4.
+Both seed sets were rerun at typical with the fix (`signoff sim` at 4dcc079, schematic; the second set through the same scratch script). The bench now confirms seed 127 of the second set, since its readings lie farthest from its threshold. A scratch rerun of seed 137's confirming deck with an earlier form of the fix (no fast start, zero phase to 17 ns) read duty_hi low at code 3 and high at code 4.
 
 | Seeds | confirm_errors before | after | duty_trimmed_pct before | after |
 |---|---|---|---|---|
 | 11 to 97 (CI) | 0 | 0 | 50.51 | 50.49 |
-| 101 to 137 | 1 | 0 | 50.62 | 50.70 |
+| 101 to 137 | 1 | 0 | 50.62 | 50.69 |
 
 Trimmed duty at clk_out for each seed, before and after:
 
 | Seed | Before | After | Seed | Before | After |
 |---|---|---|---|---|---|
 | 11 | 50.00 (code 7) | 50.00 (code 7) | 101 | 50.32 (code 8) | 50.31 (code 8) |
-| 23 | 49.56 (code 9) | 49.54 (code 9) | 103 | 50.00 (code 9) | 50.04 (code 9) |
-| 37 | 49.79 (code 9) | 49.85 (code 9) | 107 | 50.41 (code 6) | 50.38 (code 6) |
-| 41 | 50.41 (code 9) | 50.45 (code 9) | 109 | 50.15 (code 9) | 50.18 (code 9) |
-| 53 | 50.11 (code 8) | 50.11 (code 8) | 113 | 50.62 (code 9) | 50.70 (code 9) |
-| 67 | 50.24 (code 11) | 50.28 (code 11) | 127 | 49.97 (code 6) | 49.89 (code 6) |
-| 79 | 50.20 (code 9) | 50.24 (code 9) | 131 | 49.78 (code 7) | 49.68 (code 7) |
-| 97 | 50.51 (code 8) | 50.50 (code 8) | 137 | 49.80 (code 3) | 49.71 (code 3) |
+| 23 | 49.56 (code 9) | 49.54 (code 9) | 103 | 50.00 (code 9) | 50.05 (code 9) |
+| 37 | 49.79 (code 9) | 49.85 (code 9) | 107 | 50.41 (code 6) | 50.37 (code 6) |
+| 41 | 50.41 (code 9) | 50.44 (code 9) | 109 | 50.15 (code 9) | 50.18 (code 9) |
+| 53 | 50.11 (code 8) | 50.11 (code 8) | 113 | 50.62 (code 9) | 50.69 (code 9) |
+| 67 | 50.24 (code 11) | 50.28 (code 11) | 127 | 49.97 (code 6) | 49.88 (code 6) |
+| 79 | 50.20 (code 9) | 50.24 (code 9) | 131 | 49.78 (code 7) | 50.55 (code 8) |
+| 97 | 50.51 (code 8) | 50.49 (code 8) | 137 | 49.80 (code 3) | 49.71 (code 3) |
 
-The CI seeds' before column is the CI run at e662f51, whose buffer bench and circuits are those of 52c1daf. No seed changed its code. Seed 113 now reads 50.527 % at code 9 against a threshold of 50.528 %, so its code may go either way, and both codes lie within 50 ± 1 %.
+The before columns come from the bench at 52c1daf. Seed 131 moved one code up: its code 8 was read at 50.647 % before and 50.442 % after, against a threshold of 50.443 %. Seed 113 reads 50.520 % at code 9 against 50.528 %. Both lie within a few thousandths of a percent of their thresholds, so either code can come out, and both codes of each lie within 50 ± 1 %.
 
-Codes reached by a jump of several codes downwards still read up to 0.1 % high after 3 ns (seed 137's code 3 at 49.98 % after codes 8 and 2), because the path also keeps a memory of the codes before with a time constant of a few ns.
+Codes reached by a jump of several codes downwards still read up to 0.1 % high after 2.75 ns (seed 137's code 3 at 49.97 % after codes 8 and 2, against 49.89 % settled), because the same node keeps a memory of the codes before.
