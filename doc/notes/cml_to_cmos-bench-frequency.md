@@ -28,3 +28,5 @@ A step of vctrl inside a run does not serve, because the varactor gates take ten
 The runs were `signoff sim signoff/okegyratorsynth.toml buffer --corner typical` and `--corner fast`, at 43221fe, on the schematic. Before the probes, every seed but one at typical needed a second run and one needed a third (buffer bench at 758f4cd). The probe extrapolates linearly, so a seed far off, such as seed 41 at fast at +1.24 % on its first run, still needs one correction.
 
 The band stays the one that the search picks for the oscillator without mismatch, so a seed's vctrl ends anywhere between 0.27 and 0.47 V. For a seed whose oscillator runs 7 % slow or fast, the logic's search would pick a neighbouring band instead, and the duty at that band was not run.
+
+The first seed's tuning runs are gone. Every seed, the first included, now runs in one adaptive run that reads its frequency 6 ns after the start and starts again at a corrected vctrl when it lies more than 0.2 % from 4.75 GHz (see "Buffer bench: CPU time a corner").
