@@ -20,7 +20,6 @@ CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
 START = 6e-9                    # oscillator start-up ahead of the first code, until its frequency settles
-FREQUENCY_CHECK = START         # the frequency is read here, so that a run off TARGET stops early
 # Once the ramp switches, its gate-drain charge moves the converter's ramp bias, which settles through its
 # 100 kOhm and 50 fF low-pass with a time constant of 5 ns and moves the duty by up to 0.8 % from the operating
 # point. Every path run holds that resistor at a tenth of its value until FAST_START and then restores it, so
@@ -596,8 +595,8 @@ class Session:
 def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan, step, previous, replacements=()):
     """One seed's run, each code chosen by plan from the duty seen at the codes run so far.
 
-    Returns the readings, vctrl, and the vctrl and frequency at FREQUENCY_CHECK. When the path runs off
-    TARGET there, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
+    Returns the readings, vctrl, and the vctrl and frequency of the first code. When the first code runs off
+    TARGET, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
     A step of vctrl within the run would move the duty for tens of ns while the varactor gates settle.
     """
     vdd = corner.vdd
@@ -607,25 +606,23 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan,
     try:
         session.send([*alters, PATH_SAVE])
         session.fast_start()
-
-        # check the frequency once it has settled
-        session.run_to(FREQUENCY_CHECK)
-        session.send([PATH_WRITE])
-        frequency = frequency_before(folder, vdd, FREQUENCY_CHECK, name)
-        measured = (control, frequency)
-        moved = next_control(control, frequency, *scan, step, previous)
-        print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, {100 * (frequency / TARGET - 1):+.2f} %"
-              + ("" if moved is None else f", run again at {moved:.4f} V"))
-        if moved is not None:
-            return None, moved, measured
-
-        # read each code, then ask for the next
         codes, found = [code], {}
         while True:
             end = START + len(codes) * CODE_TIME
             session.run_to(end)
             session.send([PATH_WRITE])
             readings, _ = read_codes(folder, vdd, codes[-1:], [end], name)
+
+            # check the frequency on the first code
+            # At slow the frequency still rises by 0.1 % between 6 and 9 ns, so it is not read earlier.
+            if not found:
+                frequency = readings[code]["frequency"]
+                measured = (control, frequency)
+                moved = next_control(control, frequency, *scan, step, previous)
+                print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, "
+                      f"{100 * (frequency / TARGET - 1):+.2f} %" + ("" if moved is None else f", run again at {moved:.4f} V"))
+                if moved is not None:
+                    return None, moved, measured
             found |= readings
             code = plan({trial: values["seen"] for trial, values in found.items()})
             if code is None:
@@ -636,16 +633,6 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan,
             session.send([f"alter vtrim{bit} = {0.0 if (code >> bit) & 1 else vdd:.6g}" for bit in range(4)])
     finally:
         session.close()
-
-
-def frequency_before(folder, vdd, end, name):
-    """Frequency of converter_out over the MEASURED whole periods that end before end."""
-    table = measure.read_table(Path(folder) / "path.txt", PATH_COLUMNS)
-    rises, _, _ = clock_measure.swings(table["time"], table["converter_out"], vdd)
-    rises = rises[rises <= end - EDGE]
-    if rises.size < MEASURED + 1:
-        raise measure.MeasureError(f"{name}: {rises.size} clock edges by {end * 1e9:.1f} ns, not {MEASURED + 1}")
-    return MEASURED / float(rises[-1] - rises[-1 - MEASURED])
 
 
 def every_code(seen):
@@ -662,7 +649,7 @@ def search_plan(threshold, reference):
 
 def adaptive(corner, folder, kit, band, control, alters, name, plan, scan):
     """adaptive_sweep from control, again from each corrected vctrl; each run goes again with each of
-    PATH_RETRIES when its time step collapses. Returns the readings, vctrl and the frequency at FREQUENCY_CHECK."""
+    PATH_RETRIES when its time step collapses. Returns the readings, vctrl and the frequency of the first code."""
     previous = None
     for step in range(CORRECTIONS + 1):
         run = name if step == 0 else f"{name}_retuned{step}"

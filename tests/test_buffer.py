@@ -350,31 +350,10 @@ def test_a_search_plan_starts_at_the_neutral_code_and_then_follows_next_code():
     assert plan(seen) == buffer.next_code(seen, THRESHOLD, REFERENCE) == 9
 
 
-def write_clock(folder, frequency, stop=10e-9):
-    time = np.arange(0, stop, 1e-12)
-    clock = 0.7 * (0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * frequency * time)))
-    columns = [clock, 0.7 - clock, clock, np.zeros_like(time), np.full_like(time, -1e-4)]
-    np.savetxt(folder / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
-
-
-@pytest.mark.parametrize("frequency", [4.70e9, 4.80e9])
-def test_the_early_frequency_is_read_over_whole_periods(tmp_path, frequency):
-    write_clock(tmp_path, frequency)
-    found = buffer.frequency_before(tmp_path, 0.7, buffer.FREQUENCY_CHECK, "path")
-    print(f"clock at {frequency / 1e9} GHz read as {found / 1e9:.4f} GHz")
-    assert found == pytest.approx(frequency, rel=1e-3)
-
-
-def test_too_few_edges_for_the_early_frequency_fail(tmp_path):
-    write_clock(tmp_path, 4.75e9, stop=1.5e-9)
-    with pytest.raises(MeasureError):
-        buffer.frequency_before(tmp_path, 0.7, 1.5e-9, "path")
-
-
-def test_the_path_settles_before_the_frequency_check_and_the_confirming_decision():
-    print(f"ramp bias restored at {buffer.FAST_START * 1e9} ns, frequency read at {buffer.FREQUENCY_CHECK * 1e9} ns, "
-          f"first code from {buffer.START * 1e9} ns, confirm zero phase to {buffer.CONFIRM_ZERO * 1e9} ns")
-    assert buffer.FAST_START < buffer.FREQUENCY_CHECK <= buffer.START and 0 < buffer.FAST_SHARE < 1
+def test_the_path_settles_before_the_first_code_and_the_confirming_decision():
+    print(f"ramp bias restored at {buffer.FAST_START * 1e9} ns, first code from {buffer.START * 1e9} ns, "
+          f"confirm zero phase to {buffer.CONFIRM_ZERO * 1e9} ns")
+    assert buffer.FAST_START < buffer.START and 0 < buffer.FAST_SHARE < 1
     assert buffer.CONFIRM_ZERO >= buffer.START and buffer.CONFIRM_FIRST - buffer.CONFIRM_ZERO == pytest.approx(9e-9)
 
 
