@@ -68,7 +68,7 @@ OFF_TIME = 20e-9
 # The truncation check, with chgtol at its default of 1e-14 C, does not see the femtofarad nodes of the comparator's
 # output stages. ngspice then takes a whole 20 ps edge in one step of up to 50 ps and finds no next point even at
 # 1e-22 s. A charge tolerance of 1e-19 C cuts the steps to about 10 ps at those edges only, so the long steady
-# spans keep steps of 50 ps and the retries below stay a fallback.
+# spans keep steps of 50 ps. At fast, 6 of 9 runs still collapse once and go again with the 20 ps step.
 DETECTOR_CHARGE_TOLERANCE = 1e-19
 # The model bench runs its detector decks through the same list. Its timing run has no charge tolerance, and at
 # -40 C only the shorter step cures its collapses, so that step comes first.

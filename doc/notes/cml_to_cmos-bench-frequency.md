@@ -29,4 +29,4 @@ The runs were `signoff sim signoff/okegyratorsynth.toml buffer --corner typical`
 
 The band stays the one that the search picks for the oscillator without mismatch, so a seed's vctrl ends anywhere between 0.27 and 0.47 V. For a seed whose oscillator runs 7 % slow or fast, the logic's search would pick a neighbouring band instead, and the duty at that band was not run.
 
-The first seed's tuning runs are gone. Every seed, the first included, now runs in one adaptive run that reads its frequency 6 ns after the start and starts again at a corrected vctrl when it lies more than 0.2 % from 4.75 GHz (see "Buffer bench: CPU time a corner").
+The first seed's tuning runs are gone. Every seed, the first included, now runs in one adaptive run that reads its frequency on its first code, 8.75 ns after the start, and starts again at a corrected vctrl when it lies more than 0.2 % from 4.75 GHz (see "Buffer bench: CPU time a corner").

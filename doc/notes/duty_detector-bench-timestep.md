@@ -24,4 +24,4 @@ At 50 ps, chgtol at 1e-19 C also gave 0 of 9 stops at fast, at the same cost as 
 
 The 10 ps step costs CPU time. At typical the nominal run, with its hold to the end of the search, took 62.7 CPU-seconds instead of 10.8, and each seed took 9 instead of 2 (buffer bench at d8c66d8). The thresholds moved by at most 0.003 %.
 
-The detector runs now set chgtol to 1e-19 C with the 50 ps step instead of the 10 ps step, which gives the same thresholds within 0.001 % at a fifth of the cost (see "Buffer bench: CPU time a corner").
+The detector runs now set chgtol to 1e-19 C with the 50 ps step instead of the 10 ps step, which gives the same thresholds within 0.001 % at a fifth of the cost at typical and slow (see "Buffer bench: CPU time a corner"). At fast 6 of the 9 runs collapsed once that way and ran through with the 20 ps step, the first fallback, which still left the detector runs at half their earlier cost there.

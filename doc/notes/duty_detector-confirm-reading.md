@@ -28,7 +28,7 @@ The confirming run now ends its zero phase and steps its code by alter, as the s
 
 ## Result
 
-Both seed sets were rerun at typical with the fix (`signoff sim` at 4dcc079, schematic; the second set through the same scratch script). The bench now confirms seed 127 of the second set, since its readings lie farthest from its threshold. A scratch rerun of seed 137's confirming deck with an earlier form of the fix (no fast start, zero phase to 17 ns) read duty_hi low at code 3 and high at code 4.
+Both seed sets were rerun at typical with the fix (`signoff sim` at d1c84c1, schematic; the second set through the same scratch script). The bench now confirms seed 127 of the second set, since its readings lie farthest from its threshold. A scratch rerun of seed 137's confirming deck with an earlier form of the fix (no fast start, zero phase to 17 ns) read duty_hi low at code 3 and high at code 4.
 
 | Seeds | confirm_errors before | after | duty_trimmed_pct before | after |
 |---|---|---|---|---|
@@ -45,9 +45,11 @@ Trimmed duty at clk_out for each seed, before and after:
 | 41 | 50.41 (code 9) | 50.44 (code 9) | 109 | 50.15 (code 9) | 50.18 (code 9) |
 | 53 | 50.11 (code 8) | 50.11 (code 8) | 113 | 50.62 (code 9) | 50.69 (code 9) |
 | 67 | 50.24 (code 11) | 50.28 (code 11) | 127 | 49.97 (code 6) | 49.88 (code 6) |
-| 79 | 50.20 (code 9) | 50.24 (code 9) | 131 | 49.78 (code 7) | 50.55 (code 8) |
-| 97 | 50.51 (code 8) | 50.49 (code 8) | 137 | 49.80 (code 3) | 49.71 (code 3) |
+| 79 | 50.20 (code 9) | 50.24 (code 9) | 131 | 49.78 (code 7) | 49.66 (code 7) |
+| 97 | 50.51 (code 8) | 50.50 (code 8) | 137 | 49.80 (code 3) | 49.71 (code 3) |
 
-The before columns come from the bench at 52c1daf. Seed 131 moved one code up: its code 8 was read at 50.647 % before and 50.442 % after, against a threshold of 50.443 %. Seed 113 reads 50.520 % at code 9 against 50.528 %. Both lie within a few thousandths of a percent of their thresholds, so either code can come out, and both codes of each lie within 50 ± 1 %.
+The before columns come from the bench at 52c1daf. No seed changed its code. Seed 131's code 8 reads 50.445 % against a threshold of 50.443 % (50.647 % before), and seed 113's code 9 reads 50.524 % against 50.528 %. Both lie within a few thousandths of a percent of their thresholds, so either code can come out: a run at 4dcc079 read seed 131's code 8 at 50.442 % and ended it on code 8 (50.55 %). Both codes of each seed lie within 50 ± 1 %.
+
+At slow the CI seeds' seed 67 moved from code 12 (50.47 %) to code 11 (49.45 %) for the same reason, its code 12 read at 50.496 % before and 50.533 % after, against 50.522 %.
 
 Codes reached by a jump of several codes downwards still read up to 0.1 % high after 2.75 ns (seed 137's code 3 at 49.97 % after codes 8 and 2, against 49.89 % settled), because the same node keeps a memory of the codes before.
