@@ -46,3 +46,5 @@ With the pull-up in place, seed 23's path run at slow, -40 C and passives 0.85 s
 | a 1-fin switch from the first stage to the mirror during auto-zero | lost |
 
 The pull-up does what it should. In every solution found, the second stage sits high and the first stage at its balance point, the state that the circuit holds during auto-zero. What fails is Newton's search on the whole deck. It depends on where a node is pinned and on the shunt resistance, and holding the first stage as well does not cure it, so the detector's circuit is not changed for it. The .ic rescue stays in the single retry path that the buffer and model benches share, and it runs only when an operating point is lost.
+
+At d1c84c1, whose path runs start with the ramp bias fast start, the same setting found every operating point without the rescue and met every buffer row (duty 50.59 % trimmed, confirm_errors 0), which shows again how little it takes to move a lost operating point.
