@@ -19,10 +19,18 @@ FREQUENCY_LIMIT = 0.005         # the path must run within this share of TARGET
 CORRECTIONS = 2
 NEUTRAL = 8
 CODES = range(16)
-START = 7e-9                    # oscillator start-up ahead of the first code, until its frequency settles
-CODE_TIME = 3e-9
+START = 6e-9                    # oscillator start-up ahead of the first code, until its frequency settles
+# Once the ramp switches, its gate-drain charge moves the converter's ramp bias, which settles through its
+# 100 kOhm and 50 fF low-pass with a time constant of 5 ns and moves the duty by up to 0.8 % from the operating
+# point. Every path run holds that resistor at a tenth of its value until FAST_START and then restores it, so
+# that the first code is read within 0.05 % of its settled duty.
+RAMP_BIAS = "@r.xout.rramp_bias[resistance]"
+FAST_START = 3e-9
+FAST_SHARE = 0.1
+CODE_TIME = 2.75e-9             # about 0.7 ns for a code step to settle ahead of the periods read
 MEASURED = 9                    # whole periods read at the end of each code
 EDGE = 20e-12
+STOP_TOLERANCE = 1e-12          # a pause may come this late, well inside EDGE
 PATH_COLUMNS = ["converter_out", "converter_outb", "clk_out", "duty_hi", "current"]
 # 50 steps a cycle at 4.75 GHz; at 6 ps the duty seen over 9 periods wandered by 1 % from window to window
 PATH_STEP = "4p"
@@ -59,19 +67,24 @@ LATE = 640e-9                   # the search's 5 decisions of 32 reference cycle
 OFF_TIME = 20e-9
 # The truncation check, with chgtol at its default of 1e-14 C, does not see the femtofarad nodes of the comparator's
 # output stages. ngspice then takes a whole 20 ps edge in one step of up to 50 ps and finds no next point even at
-# 1e-22 s. The largest step is 10 ps, shorter than those edges, so the retries below stay a fallback.
-DETECTOR_LARGEST_STEP = 10e-12
-DETECTOR_RETRIES = [("the sparse solver", (SOLVER,)), ("a 20 ps step", (("tran 50p ", "tran 20p "),)),
+# 1e-22 s. A charge tolerance of 1e-19 C cuts the steps to about 10 ps at those edges only, so the long steady
+# spans keep steps of 50 ps. At fast, 6 of 9 runs still collapse once and go again with the 20 ps step.
+DETECTOR_CHARGE_TOLERANCE = 1e-19
+# The model bench runs its detector decks through the same list. Its timing run has no charge tolerance, and at
+# -40 C only the shorter step cures its collapses, so that step comes first.
+DETECTOR_RETRIES = [("a 20 ps step", (("tran 50p ", "tran 20p "),)), ("the sparse solver", (SOLVER,)),
                     ("a 10 ps step", (("tran 50p ", "tran 10p "),)), ("both", (SOLVER, ("tran 50p ", "tran 20p "))),
                     ("1 GOhm shunts", (SHUNT,))]
 
 # confirming run: auto-zero at the chosen code, its decision, then the code above once the averages have settled
-# The second phase scales with rscale and cscale, like the averages' time constants.
-CONFIRM_ZERO = 3e-9
+# The second phase scales with rscale and cscale, like the averages' time constants. The zero phase lasts until
+# the path has settled from its operating point, as the sweeps' readings do, because a decision taken earlier
+# follows the settling duty and not the code's own.
+CONFIRM_ZERO = START
 # Every path run starts in the auto-zero phase, as the logic does, so that the operating point is solved with the
 # comparator's second stage held, and releases det_zero at once.
 PATH_ZERO = 0.5e-9
-CONFIRM_FIRST = 12e-9
+CONFIRM_FIRST = CONFIRM_ZERO + 9e-9
 CONFIRM_SECOND = 20e-9
 
 
@@ -162,22 +175,6 @@ def next_control(control, frequency, controls, curve, step, previous=None):
         raise measure.MeasureError(f"the output path runs {100 * error:+.2f} % from {TARGET / 1e9} GHz "
                                    f"after {CORRECTIONS} corrections")
     return None
-
-
-def tune_path(corner, folder, kit, band, control, controls, curve, alters, name):
-    """vctrl at which one seed's output path runs at TARGET, from short runs at the neutral code.
-
-    The bias block's offsets move the oscillator's current, and the path loads the oscillator otherwise
-    than the oscillator bench does, so each seed's preset is corrected as the loop would.
-    """
-    previous = None
-    for step in range(CORRECTIONS + 1):
-        _, frequency = sweep(corner, folder, kit, band, control, [NEUTRAL], alters, f"{name}_{step}")
-        print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, {100 * (frequency / TARGET - 1):+.2f} %")
-        moved = next_control(control, frequency, controls, curve, step, previous)
-        if moved is None:
-            return control
-        previous, control = (control, frequency), moved
 
 
 def seed_oscillator(corner, folder, kit, band, control, alters, name):
@@ -355,10 +352,10 @@ def detector_deck(corner, kit, alters, hold):
                            [(time, vdd - level) for time, level in enable],
                            [(0, 0), (ZERO_TIME, 0), (ZERO_TIME + EDGE, vdd)], own_supply=True)
     lines += ["", *static_codes(), "",
-              ".options method=trap klu rshunt=1e10",
+              f".options method=trap klu rshunt=1e10 chgtol={DETECTOR_CHARGE_TOLERANCE:.6g}",
               ".control", *alters,
               "save duty_hi i(vdetector) xdetector.clk_average xdetector.clkb_average",
-              f"tran 50p {stop:.6g} 0 {DETECTOR_LARGEST_STEP:.6g}",
+              f"tran 50p {stop:.6g}",
               "wrdata detector.txt v(duty_hi) i(vdetector) v(xdetector.clk_average) v(xdetector.clkb_average)",
               f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
@@ -389,8 +386,9 @@ def detector_threshold(corner, folder, kit, alters, name, hold=False):
 def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial=None):
     """Oscillator, both converters, detector and open gate, each code of the trim from its start.
 
-    zero is the end of the auto-zero phase, and initial sets the detector's averages. With one
-    code, the trim comes from steady sources that an adaptive run can alter.
+    zero is the end of the auto-zero phase, or None for a steady phase that a run can end by alter, and
+    initial sets the detector's averages. With one code, the trim comes from steady sources that an
+    adaptive run can alter.
     """
     vdd = corner.vdd
     bits = " ".join("high" if (band >> bit) & 1 else "low" for bit in range(4))
@@ -419,8 +417,8 @@ def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial
         source = f"dc {levels[0]:.6g}" if len(codes) == 1 else pwl(steps(levels, starts))
         lines += [f"vtrim{bit} trim{bit}_bar 0 {source}",
                   f"xtrim{bit} 0 vddb trim{bit}_bar trim{bit} INVx2_ASAP7_75t_R"]
-    zero_points = [(0, 0), (zero, 0), (zero + EDGE, vdd)]
-    lines += [f"vzero zero_bar 0 {pwl(zero_points)}",
+    zero_source = "dc 0" if zero is None else pwl([(0, 0), (zero, 0), (zero + EDGE, vdd)])
+    lines += [f"vzero zero_bar 0 {zero_source}",
               "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
               "* wire loads between blocks"]
     nets = ("outp", "outn", "converter_out", "converter_outb", "clk_out", "div_clk", "div_clkb", "pre_clk", "duty_hi",
@@ -482,15 +480,6 @@ def read_codes(folder, vdd, codes, ends, name):
     return found, 1 / period
 
 
-def sweep(corner, folder, kit, band, control, codes, alters, name):
-    """Readings of each code of one run, in the order given, and the frequency."""
-    ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
-    deck = full_deck(corner, kit, band, control, codes, [0.0] + ends[:-1])
-    retry("\n".join([deck, *path_control(alters, ends[-1]), ".end", ""]), name, folder, PATH_RETRIES,
-          comparator_hold(corner.vdd))
-    return read_codes(folder, corner.vdd, codes, ends, name)
-
-
 def search(found, threshold):
     """The logic's code for one seed, the codes it tried, and the codes still needed to settle it."""
     return clock_measure.trim_code({code: values["seen"] for code, values in found.items()}, threshold)
@@ -522,9 +511,10 @@ def next_code(seen, threshold, reference):
 class Session:
     """ngspice in pipe mode on one deck, so that a run can pause, take new trim levels and go on."""
 
-    def __init__(self, deck, name, folder):
+    def __init__(self, deck, name, folder, stop=START + len(CODES) * CODE_TIME):
         self.folder = Path(folder)
         self.name = name
+        self.stop = stop
         (self.folder / f"{name}.sp").write_text(deck)
         self.commands = []
         self.output = []
@@ -561,16 +551,35 @@ class Session:
 
     def run_to(self, stop):
         """Go on to stop, from the start or from the last pause, and check that the run got there."""
-        run = "resume" if self.started else f"tran {PATH_STEP} {START + len(CODES) * CODE_TIME:.6g}"
+        if stop > self.stop:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: a run to {stop:.4g} s goes past the end of its analysis")
+        run = "resume" if self.started else f"tran {PATH_STEP} {self.stop:.6g}"
         self.started = True
-        self.send([f"stop when time = {stop:.6g}", run])
+
+        # pause at the first point from stop on
+        # A condition of equality is missed where ngspice lands a hair before its breakpoint at stop, and an
+        # earlier condition of this kind would pause the run again at once, so each pause clears the last.
+        self.send(["delete all", f"stop when time >= {stop:.6g}", run])
         text = self.send(["print time[length(time)-1]"])
         match = re.search(r"=\s*(\S+)", text)
         reached = float(match.group(1)) if match else float("nan")
-        if not abs(reached - stop) < 1e-15:
+        if not -1e-15 < reached - stop <= STOP_TOLERANCE:
             self.close()
             raise spicerun.SimulationError(f"{self.name}: the run stopped at {reached:.4g} s, not at {stop:.4g} s; "
                                            f"see {self.folder / self.name}.log")
+
+    def fast_start(self):
+        """Run to FAST_START with the converter's ramp bias resistor at FAST_SHARE of its value, then restore it."""
+        text = self.send([f"print {RAMP_BIAS}"])
+        match = re.search(r"=\s*(\S+)", text)
+        resistance = float(match.group(1)) if match else float("nan")
+        if not resistance > 0:
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: no value read for {RAMP_BIAS}")
+        self.send([f"alter {RAMP_BIAS} = {FAST_SHARE * resistance:.6g}"])
+        self.run_to(FAST_START)
+        self.send([f"alter {RAMP_BIAS} = {resistance:.6g}"])
 
     def close(self):
         if self.process.poll() is None:
@@ -582,29 +591,31 @@ class Session:
         (self.folder / f"{self.name}.log").write_text("".join(self.output))
 
 
-def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
-                   replacements=()):
-    """One seed's run from the neutral code, each further code chosen by next_code from the readings so far.
+def adaptive_sweep(corner, folder, kit, band, control, alters, name, plan, scan, step, previous, replacements=()):
+    """One seed's run, each code chosen by plan from the duty seen at the codes run so far.
 
-    Returns the readings, vctrl, and the vctrl and frequency of the neutral code. When the neutral code runs
-    off TARGET, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
+    Returns the readings, vctrl, and the vctrl and frequency of the first code. When the first code runs off
+    TARGET, the run ends at once and returns no readings and the corrected vctrl, for a run of its own.
     A step of vctrl within the run would move the duty for tens of ns while the varactor gates settle.
     """
     vdd = corner.vdd
-    deck = replaced(full_deck(corner, kit, band, control, [NEUTRAL], [0.0]) + ".end\n", replacements, name)
+    code = plan({})
+    deck = replaced(full_deck(corner, kit, band, control, [code], [0.0]) + ".end\n", replacements, name)
     session = Session(deck, name, folder)
     try:
         session.send([*alters, PATH_SAVE])
-        codes, found = [NEUTRAL], {}
+        session.fast_start()
+        codes, found = [code], {}
         while True:
-            ends = [START + (index + 1) * CODE_TIME for index in range(len(codes))]
-            session.run_to(ends[-1])
+            end = START + len(codes) * CODE_TIME
+            session.run_to(end)
             session.send([PATH_WRITE])
-            readings, _ = read_codes(folder, vdd, codes[-1:], ends[-1:], name)
+            readings, _ = read_codes(folder, vdd, codes[-1:], [end], name)
 
-            # check the frequency on the neutral code
+            # check the frequency on the first code
+            # At slow the frequency still rises by 0.1 % between 6 and 9 ns, so it is not read earlier.
             if not found:
-                frequency = readings[NEUTRAL]["frequency"]
+                frequency = readings[code]["frequency"]
                 measured = (control, frequency)
                 moved = next_control(control, frequency, *scan, step, previous)
                 print(f"{name}: {frequency / 1e9:.4f} GHz at vctrl {control:.4f} V, "
@@ -612,43 +623,73 @@ def adaptive_sweep(corner, folder, kit, band, control, alters, name, threshold, 
                 if moved is not None:
                     return None, moved, measured
             found |= readings
-
-            code = next_code({trial: values["seen"] for trial, values in found.items()}, threshold, reference)
+            code = plan({trial: values["seen"] for trial, values in found.items()})
             if code is None:
                 return found, control, measured
-            if len(codes) == len(CODES):
-                raise measure.MeasureError(f"{name}: the search is still open after every code")
+            if code in found or len(codes) == len(CODES):
+                raise measure.MeasureError(f"{name}: the search asks for code {code} after codes {codes}")
             codes.append(code)
             session.send([f"alter vtrim{bit} = {0.0 if (code >> bit) & 1 else vdd:.6g}" for bit in range(4)])
     finally:
         session.close()
 
 
-def adaptive(corner, folder, kit, band, control, alters, name, threshold, reference, scan):
+def every_code(seen):
+    """The first seed's plan: every code, upwards from code 0."""
+    return next((code for code in CODES if code not in seen), None)
+
+
+def search_plan(threshold, reference):
+    """A seed's plan: the neutral code first, then each code that next_code asks for."""
+    def plan(seen):
+        return NEUTRAL if not seen else next_code(seen, threshold, reference)
+    return plan
+
+
+def adaptive(corner, folder, kit, band, control, alters, name, plan, scan):
     """adaptive_sweep from control, again from each corrected vctrl; each run goes again with each of
-    PATH_RETRIES when its time step collapses."""
+    PATH_RETRIES when its time step collapses. Returns the readings, vctrl and the frequency of the first code."""
     previous = None
     for step in range(CORRECTIONS + 1):
         run = name if step == 0 else f"{name}_retuned{step}"
         found, moved, measured = with_retries(
-            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, threshold, reference,
-                                                scan, step, previous, replacements),
+            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, plan, scan, step,
+                                                previous, replacements),
             run, folder, PATH_RETRIES, comparator_hold(corner.vdd))
         if found is not None:
-            return found, moved
+            return found, moved, measured[1]
         previous, control = measured, moved
     raise measure.MeasureError(f"{name}: no readings after {CORRECTIONS} corrections of vctrl")
 
 
 def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, alters):
-    """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next."""
+    """Detector in the loop: after auto-zero, duty_hi must be low at the chosen code and high at the next.
+
+    det_zero and the code step come by alter, because a later corner of a pwl source keeps the pause at
+    FAST_START from taking effect.
+    """
+    vdd = corner.vdd
     codes = [code] + ([code + 1] if code < 15 else [])
     starts = [0.0, CONFIRM_FIRST][:len(codes)]
     stop = starts[-1] + CONFIRM_SECOND * corner.rscale * corner.cscale if len(codes) > 1 else CONFIRM_FIRST
     initial = {node: ratios[node] * value for node, value in found[code]["averages"].items()}
-    deck = full_deck(corner, kit, band, control, codes, starts, zero=CONFIRM_ZERO, initial=initial)
-    retry("\n".join([deck, *path_control(alters, stop), ".end", ""]), "confirm", folder, PATH_RETRIES,
-          comparator_hold(corner.vdd))
+    deck = full_deck(corner, kit, band, control, [code], [0.0], zero=None, initial=initial) + ".end\n"
+
+    def attempt(replacements):
+        session = Session(replaced(deck, replacements, "confirm"), "confirm", folder, stop)
+        try:
+            session.send([*alters, PATH_SAVE])
+            session.fast_start()
+            session.run_to(CONFIRM_ZERO)
+            session.send([f"alter vzero = {vdd:.6g}"])
+            if len(codes) > 1:
+                session.run_to(CONFIRM_FIRST)
+                session.send([f"alter vtrim{bit} = {0.0 if (codes[1] >> bit) & 1 else vdd:.6g}" for bit in range(4)])
+            session.run_to(stop)
+            session.send([PATH_WRITE])
+        finally:
+            session.close()
+    with_retries(attempt, "confirm", folder, PATH_RETRIES, comparator_hold(corner.vdd))
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
     errors = 0
     for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):
@@ -696,14 +737,14 @@ def main():
                                                       for control, value in zip(*probes[seed])))
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
-    # the first seed through every code, tuned from its probe, which then gives the path's loading
+    # the first seed through every code, from its probe, which then gives the path's loading
     results, controls = {}, {}
     first = mismatch.SEEDS[0]
     start = predicted_control(probes[first], 0.0, *scan)
-    controls[first] = tune_path(corner, folder, kit, band, start, *scan, alters_for(circuits, first), f"tune_seed{first}")
-    found, frequency = sweep(corner, folder, kit, band, controls[first], list(CODES), alters_for(circuits, first),
-                             f"sweep_seed{first}")
-    loading = found[NEUTRAL]["frequency"] / probe_frequency(probes[first], controls[first]) - 1
+    found, controls[first], checked = adaptive(corner, folder, kit, band, start, alters_for(circuits, first),
+                                               f"sweep_seed{first}", every_code, scan)
+    frequency = found[NEUTRAL]["frequency"]
+    loading = checked / probe_frequency(probes[first], controls[first]) - 1
     print(f"oscillator at {frequency / 1e9:.4f} GHz, the path's loading {100 * loading:+.2f} % on the oscillator deck")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "
@@ -713,8 +754,8 @@ def main():
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
     for seed in mismatch.SEEDS[1:]:
         start = predicted_control(probes[seed], loading, *scan)
-        found, controls[seed] = adaptive(corner, folder, kit, band, start, alters_for(circuits, seed), f"sweep_seed{seed}",
-                                         thresholds[seed], reference, scan)
+        found, controls[seed], _ = adaptive(corner, folder, kit, band, start, alters_for(circuits, seed),
+                                            f"sweep_seed{seed}", search_plan(thresholds[seed], reference), scan)
         print(f"seed {seed}: detector sees " + ", ".join(f"{values['seen']:.3f} % at {code}" for code, values in found.items()))
         results[seed] = found
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
@@ -754,9 +795,15 @@ def main():
     steps_pct = np.diff([results[first][code]["out"] for code in CODES])
     worst_trimmed = clock_measure.worst_duty(trimmed)
     worst_untrimmed = clock_measure.worst_duty(untrimmed)
-    print(f"worst trimmed seed {worst_trimmed[0]}, worst untrimmed seed {worst_untrimmed[0]}")
+    mean, sigma, low, high = mismatch.seed_spread(trimmed, mismatch.SEEDS)
+    print(f"worst trimmed seed {worst_trimmed[0]}, worst untrimmed seed {worst_untrimmed[0]}; trimmed duty over "
+          f"{len(trimmed)} seeds {mean:.3f} % mean, {sigma:.3f} % sigma (n - 1)")
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
     print(f"duty_trimmed_pct = {worst_trimmed[1]:.4f}")
+    print(f"duty_trimmed_mean_pct = {mean:.4f}")
+    print(f"duty_trimmed_sigma_pct = {sigma:.4f}")
+    print(f"duty_trimmed_low3_pct = {low:.4f}")
+    print(f"duty_trimmed_high3_pct = {high:.4f}")
     print(f"duty_untrimmed_pct = {worst_untrimmed[1]:.4f}")
     print(f"detector_residual_pct = {max(residuals.values(), key=abs):.4f}")
     print(f"detector_drift_pct = {drift:.4f}")

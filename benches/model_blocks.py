@@ -21,13 +21,6 @@ DECISION_SPAN = 60e-9
 DUTY_UP = ENABLE_TIME + ZERO_PHASE + DECISION_SPAN
 DUTY_DOWN = DUTY_UP + DECISION_SPAN
 DETECTOR_STOP = DUTY_DOWN + DECISION_SPAN
-# The detector runs try the shorter step ahead of the sparse solver, because at -40 C the time step collapses in
-# most of them and only the shorter step cures it.
-DETECTOR_RETRIES = buffer.DETECTOR_RETRIES[1:2] + buffer.DETECTOR_RETRIES[:1] + buffer.DETECTOR_RETRIES[2:]
-# The ramps take a largest step of 15 ps instead of the buffer bench's 10 ps, still shorter than the comparator's
-# 20 ps edges. At fast and at slow and -40 C every ramp then runs without a collapse of the time step, which a
-# 20 ps step gave in one of the nine ramps at fast.
-RAMP_LARGEST_STEP = 15e-12
 # The stored difference counts as settled within 1 % of its change, so that the unsettled share of the
 # preamplifier's own offset stays a small part of the residual that the auto-zero leaves.
 ZERO_SHARE = 0.01
@@ -200,37 +193,18 @@ def signed_worst(values):
     return values[key], key
 
 
-def detector_retries(corner):
-    """DETECTOR_RETRIES with the comparator's second stage held at the supply for the operating point, second.
-
-    With det_zero high the comparator's inputs are shorted and its second stage sits near its trip point,
-    where ngspice can lose the whole operating point (seed 11 at slow and -40 C). Holding that node only
-    while the operating point is solved picks one of its states and leaves the transient as it is.
-    """
-    held = ("the second stage held for the operating point",
-            ((".control\n", f".ic v(xdetector.second_stage)={corner.vdd:.6g}\n.control\n"),))
-    return DETECTOR_RETRIES[:1] + [held] + DETECTOR_RETRIES[1:]
-
-
-def ramp_deck(corner, kit, alters):
-    """The buffer bench's detector deck for one ramp, with the storage nodes written and RAMP_LARGEST_STEP."""
-    lines = buffer.detector_deck(corner, kit, alters, False).splitlines()
+def detector_run(corner, folder, kit, alters, name):
+    """One ramp of the buffer bench's detector deck, with the storage nodes written as well."""
+    deck = buffer.detector_deck(corner, kit, alters, False)
+    lines = deck.splitlines()
     saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
     writes = [index for index, line in enumerate(lines) if line.startswith("wrdata detector.txt ")]
-    largest = f" 0 {buffer.DETECTOR_LARGEST_STEP:.6g}"
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran 50p ") and line.endswith(largest)]
-    if len(saves) != 1 or len(writes) != 1 or len(trans) != 1:
-        raise measure.MeasureError("the buffer bench's detector deck no longer has one save, one wrdata and one tran line")
-    lines[trans[0]] = lines[trans[0]][:-len(largest)] + f" 0 {RAMP_LARGEST_STEP:.6g}"
+    if len(saves) != 1 or len(writes) != 1:
+        raise measure.MeasureError("the buffer bench's detector deck no longer has one save and one wrdata line")
     lines[saves[0]] += " " + " ".join(f"xdetector.{node}" for node in STORAGE)
     lines[writes[0]] = ("wrdata detector_storage.txt v(duty_hi) "
                         + " ".join(f"v(xdetector.{node})" for node in STORAGE))
-    return "\n".join(lines) + "\n"
-
-
-def detector_run(corner, folder, kit, alters, name):
-    """One ramp of the detector deck, and its threshold."""
-    buffer.retry(ramp_deck(corner, kit, alters), name, folder, detector_retries(corner))
+    buffer.retry("\n".join(lines) + "\n", name, folder, buffer.DETECTOR_RETRIES, buffer.comparator_hold(corner.vdd))
     table = measure.read_table(Path(folder) / "detector_storage.txt", ["duty_hi", *STORAGE])
     points, windows = buffer.detector_ramp(False)
     times = [time for time, _ in points]
@@ -343,7 +317,7 @@ def detector_timing(corner, folder, kit, alters, low, high):
     end of the zero phase changes the offset.
     """
     buffer.retry(detector_timing_deck(corner, kit, alters, low / 100, high / 100), "detector_timing", folder,
-                 detector_retries(corner))
+                 buffer.DETECTOR_RETRIES, buffer.comparator_hold(corner.vdd))
     table = measure.read_table(Path(folder) / "detector_timing.txt", ["duty_hi", "det_en", *STORAGE])
     time = table["time"]
     zero_end = ENABLE_TIME + ZERO_PHASE

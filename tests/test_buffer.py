@@ -1,6 +1,7 @@
 """Code choice of the buffer bench's adaptive runs."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -154,13 +155,14 @@ def test_a_replacement_that_finds_nothing_fails():
 
 
 def test_each_code_is_read_at_its_own_frequency(tmp_path):
-    print("clock at 6 GHz to 7 ns, then 4.75 GHz after a vctrl step")
-    time = np.arange(0, 10e-9, 1e-12)
-    phase = np.cumsum(np.where(time < 7e-9, 6e9, 4.75e9)) * 1e-12
+    step = buffer.START + buffer.CODE_TIME
+    print(f"clock at 6 GHz to {step * 1e9:.0f} ns, then 4.75 GHz after a vctrl step")
+    time = np.arange(0, step + buffer.CODE_TIME, 1e-12)
+    phase = np.cumsum(np.where(time < step, 6e9, 4.75e9)) * 1e-12
     clock = 0.7 * (0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase)))
     columns = [clock, 0.7 - clock, clock, np.zeros_like(time), np.full_like(time, -1e-4)]
     np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
-    found, _ = buffer.read_codes(tmp_path, 0.7, [8, 9], [7e-9, 10e-9], "path")
+    found, _ = buffer.read_codes(tmp_path, 0.7, [8, 9], [step, step + buffer.CODE_TIME], "path")
     assert found[8]["frequency"] == pytest.approx(6e9, rel=1e-3)
     assert found[9]["frequency"] == pytest.approx(4.75e9, rel=1e-3)
     assert found[9]["out"] == pytest.approx(50, abs=0.1)
@@ -201,54 +203,22 @@ def test_the_correction_takes_the_segment_around_vctrl():
     assert moved == pytest.approx(0.40 - 0.15e9 / 3e9, abs=1e-9)
 
 
-def runs_of(path, monkeypatch):
-    """tune_path on a path whose frequency is path(vctrl), and the controls that it ran."""
-    ran = []
-
-    def sweep(corner, folder, kit, band, control, codes, alters, name):
-        assert codes == [buffer.NEUTRAL] and alters == ["seed lines"]
-        ran.append(control)
-        return {}, path(control)
-    monkeypatch.setattr(buffer, "sweep", sweep)
-    return buffer.tune_path(None, None, None, 15, 0.35, CONTROLS, SCAN, ["seed lines"], "tune"), ran
-
-
-def test_a_path_with_a_flatter_slope_reaches_the_target(monkeypatch):
-    print("path 70 MHz fast with 0.7 times the scan's slope")
-    def path(control):
-        return 4.82e9 + 0.7 * 2.5e9 * (control - 0.35)
-    control, ran = runs_of(path, monkeypatch)
-    errors = [abs(path(value) / buffer.TARGET - 1) for value in ran]
-    assert len(ran) == 3 and control == ran[-1]
-    assert errors[0] > errors[1] > buffer.FREQUENCY_CLOSE and errors[2] < 1e-9
-
-
-def test_a_path_on_target_runs_once(monkeypatch):
-    control, ran = runs_of(lambda control: 4.752e9, monkeypatch)
-    assert ran == [0.35] and control == 0.35
-
-
-def test_a_path_that_hardly_tunes_fails(monkeypatch):
-    print("path 70 MHz fast with a tenth of the scan's slope")
-    with pytest.raises(MeasureError):
-        runs_of(lambda control: 4.82e9 + 0.25e9 * (control - 0.35), monkeypatch)
-
-
 def test_a_seed_off_the_target_starts_again_at_the_corrected_vctrl(monkeypatch):
     print("seed 3 % slow at the preset, with 0.8 times the scan's slope")
     started = []
 
-    def sweep(corner, folder, kit, band, control, alters, name, threshold, reference, scan, step, previous,
-              replacements):
+    def sweep(corner, folder, kit, band, control, alters, name, plan, scan, step, previous, replacements):
         started.append((name, control, previous))
         frequency = 4.6075e9 + 0.8 * 2.5e9 * (control - 0.35)
         moved = buffer.next_control(control, frequency, *scan, step, previous)
         return (None if moved is not None else {8: "readings"}), moved or control, (control, frequency)
     monkeypatch.setattr(buffer, "adaptive_sweep", sweep)
     corner = buffer.spicerun.Corner("fast", "ff", 0.735, -40, 0.85, 0.85, 1.0, None, None, None)
-    found, control = buffer.adaptive(corner, None, None, 15, 0.35, [], "seed", 50.5, {}, (CONTROLS, SCAN))
+    found, control, checked = buffer.adaptive(corner, None, None, 15, 0.35, [], "seed", buffer.every_code,
+                                              (CONTROLS, SCAN))
     names = [name for name, _, _ in started]
     assert found == {8: "readings"} and names == ["seed", "seed_retuned1", "seed_retuned2"]
+    assert checked == pytest.approx(4.6075e9 + 0.8 * 2.5e9 * (control - 0.35))
     assert started[1][1] > 0.35 and control == started[-1][1]
     first_correction = (started[1][1], pytest.approx(4.6075e9 + 0.8 * 2.5e9 * (started[1][1] - 0.35)))
     assert started[0][2] is None and started[2][2] == first_correction
@@ -284,12 +254,13 @@ def test_a_garbled_correction_input_fails(control, frequency, controls, curve):
         buffer.corrected_control(control, frequency, controls, curve)
 
 
-def test_the_detector_deck_keeps_its_largest_step_and_every_fallback(tmp_path):
+def test_the_detector_deck_keeps_its_charge_tolerance_and_every_fallback(tmp_path):
     corner = bench_corner(tmp_path)
     deck = buffer.detector_deck(corner, tmp_path / "kit.sp", [], True)
     line, = [text for text in deck.splitlines() if text.startswith("tran ")]
-    print(f"detector run: {line}")
-    assert line.split()[3:] == ["0", "1e-11"]
+    options, = [text for text in deck.splitlines() if text.startswith(".options ")]
+    print(f"detector run: {line}, {options}")
+    assert line.split()[1] == "50p" and len(line.split()) == 3 and options.endswith(" chgtol=1e-19")
     for name, replacements in buffer.DETECTOR_RETRIES:
         assert buffer.replaced(deck, replacements, name) != deck
 
@@ -361,3 +332,132 @@ def test_the_path_takes_50_steps_a_cycle():
     step = float(line.split()[1].replace("p", "e-12"))
     print(f"path run: {line}, {1 / buffer.TARGET / step:.1f} steps a cycle")
     assert 1 / buffer.TARGET / step >= 50
+
+
+def test_the_first_seed_runs_every_code_upwards():
+    seen, asked = {}, []
+    while (code := buffer.every_code(seen)) is not None:
+        asked.append(code)
+        seen[code] = 42.0 + code
+    print(f"codes asked: {asked}")
+    assert asked == list(range(16))
+
+
+def test_a_search_plan_starts_at_the_neutral_code_and_then_follows_next_code():
+    plan = buffer.search_plan(THRESHOLD, REFERENCE)
+    seen = {8: REFERENCE[8] - 2.0}
+    assert plan({}) == buffer.NEUTRAL
+    assert plan(seen) == buffer.next_code(seen, THRESHOLD, REFERENCE) == 9
+
+
+def test_the_path_settles_before_the_first_code_and_the_confirming_decision():
+    print(f"ramp bias restored at {buffer.FAST_START * 1e9} ns, first code from {buffer.START * 1e9} ns, "
+          f"confirm zero phase to {buffer.CONFIRM_ZERO * 1e9} ns")
+    assert buffer.FAST_START < buffer.START and 0 < buffer.FAST_SHARE < 1
+    assert buffer.CONFIRM_ZERO >= buffer.START and buffer.CONFIRM_FIRST - buffer.CONFIRM_ZERO == pytest.approx(9e-9)
+
+
+class Recorder(buffer.Session):
+    """A session that records its commands and answers a print with reply."""
+
+    def __init__(self, reply):
+        self.name, self.sent, self.reply, self.closed = "path", [], reply, False
+
+    def send(self, lines):
+        self.sent += list(lines)
+        return self.reply if lines[0].startswith("print ") else ""
+
+    def run_to(self, stop):
+        self.sent.append(f"run to {stop:.3g}")
+
+    def close(self):
+        self.closed = True
+
+
+def test_the_fast_start_restores_the_resistor_that_it_read():
+    session = Recorder("@r.xout.rramp_bias[resistance] = 1.150000e+05\n")
+    session.fast_start()
+    print(f"commands: {session.sent}")
+    assert session.sent == [f"print {buffer.RAMP_BIAS}", f"alter {buffer.RAMP_BIAS} = 11500",
+                            f"run to {buffer.FAST_START:.3g}", f"alter {buffer.RAMP_BIAS} = 115000"]
+
+
+@pytest.mark.parametrize("reply", ["", "@r.xout.rramp_bias[resistance] = nan\n", "no such vector\n"])
+def test_a_fast_start_without_the_resistor_fails(reply):
+    session = Recorder(reply)
+    with pytest.raises(buffer.spicerun.SimulationError):
+        session.fast_start()
+    assert session.closed and not any(line.startswith("alter") for line in session.sent)
+
+
+def confirming(tmp_path, monkeypatch, rise):
+    """confirm on a stand-in session whose duty_hi rises at rise, and the commands that it got."""
+    sessions = []
+
+    class Stand(Recorder):
+        def __init__(self, deck, name, folder, stop):
+            super().__init__("@r.xout.rramp_bias[resistance] = 1e5\n")
+            self.deck, self.stop = deck, stop
+            sessions.append(self)
+
+        def send(self, lines):
+            if lines == [buffer.PATH_WRITE]:
+                time = np.arange(0, self.stop + 1e-12, 10e-12)
+                columns = [np.zeros_like(time)] * 3 + [np.where(time > rise, 0.7, 0.0), np.zeros_like(time)]
+                np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
+            return super().send(lines)
+    monkeypatch.setattr(buffer, "Session", Stand)
+    monkeypatch.setattr(buffer, "full_deck", lambda *args, **keywords: f"deck with zero={keywords['zero']}\n")
+    corner = bench_corner(tmp_path)
+    found = {code: {"seen": 49.8 + 0.9 * (code - 7), "averages": {"clk_average": 0.33, "clkb_average": 0.34}}
+             for code in (7, 8)}
+    errors = buffer.confirm(corner, tmp_path, None, 10, 0.35, 7, found, 50.5,
+                            {"clk_average": 0.98, "clkb_average": 1.0}, [])
+    return errors, sessions[-1]
+
+
+def test_the_confirming_run_ends_the_zero_phase_and_steps_the_code_by_alter(tmp_path, monkeypatch):
+    errors, session = confirming(tmp_path, monkeypatch, buffer.CONFIRM_FIRST + 5e-9)
+    print(f"commands: {session.sent}")
+    assert errors == 0 and session.deck.startswith("deck with zero=None")
+    zero = session.sent.index(f"run to {buffer.CONFIRM_ZERO:.3g}")
+    assert session.sent[zero + 1] == "alter vzero = 0.665"
+    step = session.sent.index(f"run to {buffer.CONFIRM_FIRST:.3g}")
+    assert session.sent[step + 1:step + 5] == ["alter vtrim0 = 0.665", "alter vtrim1 = 0.665", "alter vtrim2 = 0.665",
+                                               "alter vtrim3 = 0"]
+
+
+@pytest.mark.parametrize("rise", [buffer.CONFIRM_ZERO + 2e-9, 1.0])
+def test_a_decision_against_the_reading_counts_as_an_error(tmp_path, monkeypatch, rise):
+    errors, _ = confirming(tmp_path, monkeypatch, rise)
+    print(f"duty_hi rising at {rise:.3g} s: {errors} errors")
+    assert errors == 1
+
+
+class Paused(buffer.Session):
+    """A session whose run pauses at reached."""
+
+    def __init__(self, reached):
+        self.name, self.folder, self.stop, self.started = "path", Path("."), 10e-9, False
+        self.reached, self.sent, self.closed = reached, [], False
+
+    def send(self, lines):
+        self.sent += list(lines)
+        return f"time[length(time)-1] = {self.reached:.10e}\n" if lines[0].startswith("print ") else ""
+
+    def close(self):
+        self.closed = True
+
+
+def test_a_pause_a_hair_late_is_taken_and_the_last_pause_cleared():
+    session = Paused(3.0004e-9)
+    session.run_to(3e-9)
+    print(f"commands: {session.sent}")
+    assert session.sent[:3] == ["delete all", "stop when time >= 3e-09", f"tran {buffer.PATH_STEP} 1e-08"]
+
+
+@pytest.mark.parametrize("reached", [2.9e-9, 3.6e-8, math.nan])
+def test_a_run_that_does_not_pause_at_its_stop_fails(reached):
+    print(f"paused at {reached} s for a stop at 3 ns")
+    with pytest.raises(buffer.spicerun.SimulationError):
+        Paused(reached).run_to(3e-9)

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import model_blocks  # noqa: E402
+from benches import buffer, model_blocks  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -241,36 +241,16 @@ def test_seed_kicks_alternate_once_a_spacing():
     assert amps == pytest.approx([200e-9, 200e-9, -200e-9, -200e-9, 200e-9, 200e-9])
 
 
-def test_detector_retries_hold_the_second_stage_at_the_corner_supply():
+def test_the_detector_decks_take_the_buffer_benchs_retries_and_rescue(tmp_path):
     from benches.spicerun import Corner
 
-    corner = Corner("slow", "ss", 0.665, 125, 1.15, 1.15, 1, Path("h"), Path("n"), Path("f"))
-    retries = model_blocks.detector_retries(corner)
-    (old, new), = retries[1][1]
-    assert "tran 20p" in retries[0][1][0][1]
-    assert new == ".ic v(xdetector.second_stage)=0.665\n.control\n" and old == ".control\n"
-    assert len(retries) == len(model_blocks.DETECTOR_RETRIES) + 1
+    corner = Corner("slow", "ss", 0.665, -40, 1.15, 1.15, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    deck = model_blocks.detector_timing_deck(corner, tmp_path / "kit.sp", [], 50.2 / 100, 50.8 / 100)
+    print(f"first fallback: {buffer.DETECTOR_RETRIES[0][0]}")
+    assert buffer.DETECTOR_RETRIES[0][0] == "a 20 ps step"
+    for name, replacements in buffer.DETECTOR_RETRIES:
+        assert buffer.replaced(deck, replacements + buffer.comparator_hold(corner.vdd), name) != deck
+    held = buffer.replaced(deck, buffer.comparator_hold(corner.vdd), "held")
+    assert held.count(".ic v(xdetector.second_stage)=0.665\n.options method=trap") == 1
+    assert not hasattr(model_blocks, "detector_retries") and not hasattr(model_blocks, "DETECTOR_RETRIES")
 
-
-def ramp_corner():
-    from benches import spicerun
-    return spicerun.Corner("test", "tt", VDD, 25, 1.0, 1.0, 1.0, Path("header.spice"), Path("cells.spice"), Path("."))
-
-
-def test_ramp_deck_takes_its_own_largest_step_and_writes_the_storage():
-    deck = model_blocks.ramp_deck(ramp_corner(), Path("kit.sp"), [])
-    trans = [line for line in deck.splitlines() if line.startswith("tran ")]
-    print(trans)
-    assert trans == ["tran 50p 1.06e-07 0 1.5e-11"]
-    # the retries still find the step they replace
-    assert deck.count("tran 50p ") == 1
-    assert "wrdata detector_storage.txt v(duty_hi) v(xdetector.preamp_plus)" in deck
-    assert "wrdata detector.txt" not in deck
-
-
-def test_ramp_deck_fails_on_a_deck_without_its_tran_line(monkeypatch):
-    from benches import buffer
-    original = buffer.detector_deck
-    monkeypatch.setattr(buffer, "detector_deck", lambda *arguments: original(*arguments).replace(" 0 1e-11", ""))
-    with pytest.raises(MeasureError, match="one tran line"):
-        model_blocks.ramp_deck(ramp_corner(), Path("kit.sp"), [])
