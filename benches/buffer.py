@@ -404,7 +404,7 @@ def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial
              f"vpath vdd_path 0 {vdd}",
              "xout outp outn trim0 trim1 trim2 trim3 vbn converter_out converter_outb vdd_path 0 cml_to_cmos",
              "xdetector converter_out converter_outb high det_zero vbn duty_hi vdd 0 duty_detector",
-             "xgate converter_out high clk_out vdd_path 0 clock_gate",
+             "xgate converter_out gate_enable clk_out vdd_path 0 clock_gate",
              "xfeed outp outn low low low high vbn div_clk div_clkb vdd_path 0 cml_to_cmos",
              "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
              "* next stages: the kit's BUFx12f and 1 fF, and a logic input on duty_hi",
@@ -420,9 +420,13 @@ def full_deck(corner, kit, band, control, codes, starts, zero=PATH_ZERO, initial
     zero_source = "dc 0" if zero is None else pwl([(0, 0), (zero, 0), (zero + EDGE, vdd)])
     lines += [f"vzero zero_bar 0 {zero_source}",
               "xzero 0 vddb zero_bar det_zero INVx2_ASAP7_75t_R", "",
+              "* clk_en from the logic, low for the operating point and raised at once",
+              "* With clk_en high from the start the gate's clock timers leave the operating point without a unique state.",
+              f"venable_gate gate_enable_bar 0 pwl(0 {vdd:.6g} 0.1n {vdd:.6g} 0.12n 0)",
+              "xgate_enable 0 vddb gate_enable_bar gate_enable INVx2_ASAP7_75t_R", "",
               "* wire loads between blocks"]
     nets = ("outp", "outn", "converter_out", "converter_outb", "clk_out", "div_clk", "div_clkb", "pre_clk", "duty_hi",
-            "det_zero", "trim0", "trim1", "trim2", "trim3", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl")
+            "det_zero", "gate_enable", "trim0", "trim1", "trim2", "trim3", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl")
     lines += [f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}" for net in nets]
     lines += ["", *static_codes(), "",
               "* start-up kick",

@@ -14,12 +14,4 @@ The loop and edge noise rows come from a script outside the repository that buil
 
 With that change made to the path deck by a wrapper outside the repository, the buffer bench at slow met every row: duty after trim 50.466 % and untrimmed 45.818 % with the CI seeds (511.8 CPU seconds), which are the figures of the CI run at e662f51, and 49.047 % and 54.019 % with the seeds 101, 103, 107, 109, 113, 127, 131 and 137 (544.8 CPU seconds, worst seed 137, confirm_errors 0).
 
-The edge noise bench's output deck now raises clk_en that way. The buffer bench's path deck still ties clk_en high and needs the same change: in its `full_deck`, the gate's line becomes
-
-```
-xgate converter_out gate_enable clk_out vdd_path 0 clock_gate
-venable_gate gate_enable_bar 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
-xgate_enable 0 vddb gate_enable_bar gate_enable INVx2_ASAP7_75t_R
-```
-
-with a wire load on gate_enable like the other nets between blocks. The gate opens long before the first trim code at 7 ns.
+The edge noise bench's output deck and the buffer bench's path deck now raise clk_en that way, from a kit inverter whose input falls at 0.1 ns, with a wire load on the enable like the other nets between blocks. The gate opens long before the first trim code is read at 6 ns. The loop bench's transistor deck still ties clk_en high, and its operating point converged at the three corners in the check above.
