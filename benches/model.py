@@ -628,7 +628,7 @@ def main():
         for level in (lock, CONTROL_LOW, CONTROL_HIGH):
             loop = loop_at(band, ratio, level)
             width, margin = loop_model.bandwidth(loop) / 1e6, loop_model.phase_margin(loop)
-            print(f"N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == lock else ''}: "
+            print(f"lock point N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == lock else ''}: "
                   f"Kvco {loop.kvco / 1e9:.3f} GHz/V, Icp {loop.icp * 1e6:.2f} uA, bandwidth {width:.2f} MHz, "
                   f"phase margin {margin:.1f} deg")
             if level == lock:
@@ -638,7 +638,7 @@ def main():
                 ends.append((width, margin))
         geometric = curves[band].geometric_slope()
         needed = loop_model.pump_current_for(loop_model.Loop(1e-6, *filter_network, geometric, ratio, REFERENCE), 12.5e6)
-        print(f"N = {ratio}, band {band}: geometric-mean gain {geometric / 1e9:.3f} GHz/V wants Icp {needed * 1e6:.1f} uA "
+        print(f"pump for N = {ratio}, band {band}: geometric-mean gain {geometric / 1e9:.3f} GHz/V wants Icp {needed * 1e6:.1f} uA "
               f"for 12.5 MHz, largest over smallest slope {curves[band].slope_ratio():.2f}")
 
     # measure the output path, the detector, the oscillator's start and the prescaler, except in the loop bench

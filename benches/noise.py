@@ -277,7 +277,7 @@ def main():
 
     # pick the band and vctrl of 4.5 GHz
     band, control, kvco = find_lock(corner, folder)
-    print(f"N = {RATIO}: band {band}, vctrl {control:.4f} V for {CARRIER / 1e9:g} GHz, Kvco {kvco / 1e9:.3f} GHz/V")
+    print(f"carrier at N = {RATIO}: band {band}, vctrl {control:.4f} V for {CARRIER / 1e9:g} GHz, Kvco {kvco / 1e9:.3f} GHz/V")
 
     # kick the running oscillator to get its sensitivity
     phases, weights, steady, period, points = sensitivity(corner, folder, kit, probes, band, control)

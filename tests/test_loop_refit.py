@@ -32,7 +32,7 @@ def write_run(folder, line):
 
 
 def test_refit_of_a_known_run(tmp_path):
-    write_run(tmp_path, "N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, "
+    write_run(tmp_path, "lock point N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, "
                         "phase margin 60.0 deg")
     rows = loop_refit.refit(tmp_path)
     assert len(rows) == 1
@@ -49,9 +49,9 @@ def test_refit_of_a_known_run(tmp_path):
 
 
 @pytest.mark.parametrize("line", [
-    "N = 19, band 10 at 0.3500 V (lock): Kvco 3.300 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
-    "N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 40.00 uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
-    "N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp garbled uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
+    "lock point N = 19, band 10 at 0.3500 V (lock): Kvco 3.300 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
+    "lock point N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 40.00 uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
+    "lock point N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp garbled uA, bandwidth 12.00 MHz, phase margin 60.0 deg",
     "no loop line"])
 def test_refit_refuses_a_log_that_does_not_match(tmp_path, line):
     write_run(tmp_path, line)
@@ -60,7 +60,7 @@ def test_refit_refuses_a_log_that_does_not_match(tmp_path, line):
 
 
 def test_refit_refuses_garbled_params(tmp_path):
-    write_run(tmp_path, "N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, "
+    write_run(tmp_path, "lock point N = 19, band 10 at 0.3500 V (lock): Kvco 3.000 GHz/V, Icp 39.00 uA, bandwidth 12.00 MHz, "
                         "phase margin 60.0 deg")
     with open(tmp_path / "model.params", "a") as handle:
         handle.write("filter_r_ohm twelve\n")

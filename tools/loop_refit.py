@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop_model, measure, model  # noqa: E402
 
-LINE = re.compile(r"^N = (\d+), band (\d+) at ([0-9.]+) V( \(lock\))?: Kvco ([0-9.]+) GHz/V, Icp ([0-9.]+) uA, "
+LINE = re.compile(r"^lock point N = (\d+), band (\d+) at ([0-9.]+) V( \(lock\))?: Kvco ([0-9.]+) GHz/V, Icp ([0-9.]+) uA, "
                   r"bandwidth ([0-9.]+) MHz, phase margin ([0-9.-]+) deg$")
 
 
@@ -34,7 +34,7 @@ def read_points(log):
     """(ratio, band, lock or end, printed vctrl, Kvco, Icp, bandwidth, margin) of each loop line of a bench's log."""
     points = []
     for line in Path(log).read_text().splitlines():
-        if line.startswith("N = ") and " at " in line and "Kvco" in line:
+        if line.startswith("lock point N = ") and " at " in line and "Kvco" in line:
             found = LINE.match(line.strip())
             if not found:
                 raise measure.MeasureError(f"{log}: cannot read {line.strip()!r}")
