@@ -68,3 +68,7 @@ At fast the loop bench saved only 23 CPU-seconds in its transistor run, against 
 At fast one point of the pump sweeps (vctrl 0.68 V) failed under source stepping, and the whole pump deck ran again with gmin stepping. The pump took 114 CPU-seconds instead of 76, and the model bench printed 554 instead of 517. The fix left for a later change is a fallback that reruns only the sweep that failed, or the 10 mV grid with gmin stepping alone, which took 3.6 instead of 5.4 CPU-seconds for six sweeps at typical.
 
 In the model bench run at typical with the 15 ps ramps, the detector's timing run, which these changes do not touch, lost its time step once and ran again with a 20 ps step, for 12.6 more CPU-seconds.
+
+## Later changes
+
+The buffer bench's detector deck now bounds its step by a charge tolerance (chgtol 1e-19) instead of a largest step, and the model bench runs the same deck, so the 15 ps ramps above were dropped with it (doc/notes/duty_detector-bench-timestep.md). The pump sweeps now use gmin stepping alone on the 10 mV grid, with no fallback. The model bench at fast then printed 514.5 CPU-seconds, of which 54.0 in the pump sweeps, and the same figures as before (`signoff sim signoff/okegyratorsynth.toml model --corner fast` at 17a96ad, schematic).
