@@ -71,4 +71,4 @@ In the model bench run at typical with the 15 ps ramps, the detector's timing ru
 
 ## Later changes
 
-The buffer bench's detector deck now bounds its step by a charge tolerance (chgtol 1e-19) instead of a largest step, and the model bench runs the same deck, so the 15 ps ramps above were dropped with it (doc/notes/duty_detector-bench-timestep.md). The pump sweeps now use gmin stepping alone on the 10 mV grid, with no fallback. The model bench at fast then printed 514.5 CPU-seconds, of which 54.0 in the pump sweeps, and the same figures as before (`signoff sim signoff/okegyratorsynth.toml model --corner fast` at 17a96ad, schematic).
+The buffer bench's detector deck now bounds its step by a charge tolerance (chgtol 1e-19) instead of a largest step, and the model bench runs the same deck, so the 15 ps ramps above were dropped with it (doc/notes/duty_detector-bench-timestep.md). The pump sweeps now use gmin stepping alone on the 10 mV grid, with no fallback. With that change and still the 15 ps ramps, the model bench at fast printed 514.5 CPU-seconds, of which 54.0 in the pump sweeps, and the same figures as before (`signoff sim signoff/okegyratorsynth.toml model --corner fast` at 17a96ad, schematic). The model bench with the charge tolerance was first run in the CI run named in the datasheet.
