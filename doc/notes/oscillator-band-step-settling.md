@@ -61,3 +61,15 @@ A run with every dwell at 150 ns (bench at 3f8a6e9, same command, typical and sl
 A run with the time step halved to 2 ps (bench at bd65638 with STEP changed to 2p and not committed, `signoff sim build/bandstep.toml band_step --corner fast`, schematic) gave a settle_ns of 11.604 ns against 11.887 ns, 2.4 % less, and per-step times within 0.7 ns. Its final frequencies lie 0.07 to 0.13 % higher, which is the trapezoidal rule's known error at 4 ps and cancels in the relative readings. The fit of the largest step moved more, to 1.118 ns from -7.50 % (1.342 ns from -5.37 % at 4 ps), because it leans on the first periods after the change. That run printed 530.5 bench CPU seconds.
 
 The bench costs about 5 CPU minutes a corner against the 1 minute planned. Nearly all of it goes into the 280 ns of transient at a 4 ps step. The times themselves lie within 12 ns of each change, but each final frequency must be read after its tail, and the tail of the largest step still lies 0.02 % from its final value 40 ns after the change at typical.
+
+## Cost
+
+The bench prints about 5 CPU-minutes a corner, against the minute that the plan budgets. Three cheaper forms were run on copies of the bench and dropped (`signoff sim signoff/okegyratorsynth.toml band_step`, schematic, at 5f77366 with one constant changed):
+
+| Change | typical | fast |
+|---|---|---|
+| Largest step 8 ps instead of 4 ps | code 8's final frequency still drifted by more than 1/8192, so the bench failed | ngspice stopped with "Timestep too small" |
+| Dwells of 30 ns, and 60 ns for the largest step | settle_ns 5.50, 239 CPU-seconds | code 4's final frequency still drifted, so the bench failed |
+| Largest step 5 ps | settle_ns 6.45, 299 CPU-seconds, no saving | code 8's final frequency still drifted, so the bench failed |
+
+The truncation check, not the largest step, sets most time points, and the fast corner's tail needs the 40 ns dwells.
