@@ -4,7 +4,7 @@ The models in this folder are real-number SystemVerilog models of the analog blo
 
 | Model | Block | Behaviour |
 |---|---|---|
-| `vco_model` | vco | Frequency from the band's table at the present vctrl, one half period at a time; starts `vco_start_ns` after enable; after a band change the frequency starts `vco_settle_pct` high and settles exponentially with `vco_settle_ns` |
+| `vco_model` | vco | Frequency from the band's table at the present vctrl, one half period at a time; starts `vco_start_ns` after enable; after a band change the frequency starts `vco_settle_pct` off its final value and settles exponentially with `vco_settle_ns` |
 | `divider_model` | prescaler, program_counter, swallow_counter | pre_clk is the oscillator divided by 4, or by 5 for the first S of every 4 prescaler cycles; fb_clk rises once in N oscillator cycles |
 | `pfd_model` | pfd | up and dn rise `pfd_delay_ps` after their edges and clear together `pfd_reset_ps` after both are set; held low while pfd_en is low |
 | `charge_pump_model` | charge_pump, cp_buffer | DN current from the band's table, UP as DN times the ratio; each source fades to zero within `pump_headroom_v` of its rail |
@@ -46,7 +46,7 @@ The file is named by the plusarg `+params=FILE`. Each line holds one name and on
 | `detector_settle_ns` | ns | From a duty or offset change to the new duty_hi |
 | `gate_delay_ps` | ps | From the oscillator edge to clk_out |
 
-Tables are linear between grid points and are extended linearly beyond the ends. `tests/cases/model_typical.txt` holds the typical set that the logic bench uses, typed in from the design's targets by `tb/typical_params.py`. The model bench measures every key at its corner except `vco_settle_ns` and `vco_settle_pct`, which it takes from `SETTLE_NS` and `SETTLE_PCT` in `tb/typical_params.py` and lists among the figures taken from the design targets. Put the band step bench's measured settling there and run `python3 tb/typical_params.py` to rewrite the typical file.
+Tables are linear between grid points and are extended linearly beyond the ends. `tests/cases/model_typical.txt` holds the typical set that the logic bench uses, typed in from the design's targets by `tb/typical_params.py`. The model bench measures every key at its corner except `vco_settle_ns` and `vco_settle_pct`, which it takes from `SETTLE_NS` and `SETTLE_PCT` in `tb/typical_params.py` and lists among the figures taken from the design targets. They hold the band step bench's fit to the step from code 8 to 0 at typical (1.15 ns and -5.02 %). After a new band step run, put its figures there and run `python3 tb/typical_params.py` to rewrite the typical file.
 
 ## Running the start-up
 

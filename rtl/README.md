@@ -34,13 +34,13 @@ You start the synthesizer by writing CTRL with enable set and the divide ratio i
 5. Otherwise preset falls, pfd_en rises and S is set on the same reference edge, and the loop acquires.
 6. Lock is declared after two windows of 32 reference cycles whose count is 128 ± 1.
 
-After each band change the oscillator must settle before its edges are counted. The wait is set by `WINDOW_OPEN_CYCLES` in `band_search.sv` (24 reference cycles, 96 ns), counted from the band change at the oscillator to the first pre_clk edge that the window counts. The band's output register and the two-flop synchroniser of the count are part of it, so the search itself waits 27 cycles. The value comes from the band step bench: the time that the oscillator takes to come within 1/1024 of its final frequency after the largest band step, at every corner, with half of it again as margin. Changing that one number is enough. A window on a band that did not change follows the previous one at once.
+After each band change the oscillator must settle before its edges are counted. The wait is set by `WINDOW_OPEN_CYCLES` in `band_search.sv` (5 reference cycles, 20 ns), counted from the band change at the oscillator to the first pre_clk edge that the window counts. The band's output register and the two-flop synchroniser of the count are part of it, so the search itself waits 8 cycles. The value comes from the band step bench: the time that the oscillator takes to come within 1/1024 of its final frequency after the largest band step, at every corner, with half of it again as margin. The worst is 11.9 ns, after the step from code 8 to 0 at fast (band step bench, transistors), so the window must open 17.8 ns after the change. Changing that one number is enough. A window on a band that did not change follows the previous one at once.
 
 The window, the tolerance and the band and trim overrides are read when a search starts. A write during a search takes effect at the next one.
 
 The duty trim starts when the band is verified and runs while the loop acquires. The detector is auto-zeroed first (det_en high, det_zero high for 80 reference cycles). Then one successive-approximation search sets the trim from the top bit, with a decision every 32 reference cycles, and keeps a trial bit while duty_hi is low. The detector's threshold sits half a trim step above 50 %, so the search ends on the code nearest 50 %. The clock gate opens once lock is declared and the trim is done.
 
-With the typical models, lock is declared 2.13 to 2.37 µs after the reset release at N = 16 to 19, and the gate opens at 2.71 to 2.82 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.73 µs and opens the gate at 3.18 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 37 on. These figures come from `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at 39d4479 (model, typical typed-in parameters). The model bench's start-ups lock at 2.37 µs at typical (`signoff sim signoff/okegyratorsynth.toml model --corner typical` at 0b2aeae, model fitted to the schematic).
+With the typical models, lock is declared 1.95 to 1.99 µs after the reset release at N = 16 to 19, and the gate opens at 2.40 to 2.44 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.15 µs and opens the gate at 2.73 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 37 on. These figures come from `python3 tb/run_logic.py` at 07e82c5 (model, typical typed-in parameters), and the model bench's start-ups at each corner are given in the datasheet.
 
 ## Lock detection
 

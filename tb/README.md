@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF, and an oscillator that settles from 0.5 % high with a 25 ns time constant after a band change), and scales it where a case needs other blocks. Nothing in it is measured, so the bench runs once and not at each corner. The model bench runs the same start-up with parameters fitted at its corner.
+The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF, and an oscillator that settles from 5.02 % low with a 1.15 ns time constant after a band change, as the band step bench's typical run gave for the step from code 8 to 0), and scales it where a case needs other blocks. Nothing in it is measured, so the bench runs once and not at each corner. The model bench runs the same start-up with parameters fitted at its corner.
 
 You run it through the sign-off with `make sim-logic`, or on its own with `make logic`. `tb/run_logic.py --case NAME` runs single cases. The bench prints `cases`, `failures` and `unknown_outputs`, and each failed check by name. A case that cannot run, a model assertion and a run that stops before its end each count as a failure.
 
@@ -48,18 +48,18 @@ The reset test (`reset_test.sv`) holds rst_n low with ref_clk and pclk running a
 
 ## Results
 
-From `signoff sim signoff/okegyratorsynth.toml logic --corner typical` at 39d4479 (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 24):
+From `python3 tb/run_logic.py --folder build/logic` at 07e82c5 (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 5):
 
 | Case | Lock from reset | Gate open from reset | Band | vctrl at lock | Earliest window opening |
 |---|---|---|---|---|---|
-| lock_n16 | 2.37 µs | 2.82 µs | 8 | 0.336 V | 96.3 ns |
-| lock_n17 | 2.13 µs | 2.71 µs | 9 | 0.391 V | 96.6 ns |
-| lock_n18 | 2.13 µs | 2.71 µs | 11 | 0.336 V | 96.5 ns |
-| lock_n19 | 2.24 µs | 2.82 µs | 12 | 0.374 V | 96.2 ns |
-| search_code_zero | 2.62 µs | 3.07 µs | 0 | 0.341 V | 96.2 ns |
-| search_code_one | 2.73 µs | 3.18 µs | 1 | 0.315 V | 96.1 ns |
-| band_gap | 2.26 µs | 2.71 µs | 11 | 0.318 V | 96.0 ns |
-| settle_tie | 2.13 µs | 2.71 µs | 11 | 0.294 V | 96.1 ns |
-| pclk_from_reference | 2.13 µs | 2.71 µs | 9 | 0.391 V | 96.6 ns |
+| lock_n16 | 1.99 µs | 2.44 µs | 8 | 0.336 V | 20.2 ns |
+| lock_n17 | 1.95 µs | 2.41 µs | 9 | 0.392 V | 20.1 ns |
+| lock_n18 | 1.95 µs | 2.41 µs | 11 | 0.337 V | 20.1 ns |
+| lock_n19 | 1.99 µs | 2.44 µs | 12 | 0.375 V | 20.2 ns |
+| search_code_zero | 2.24 µs | 2.69 µs | 0 | 0.341 V | 20.1 ns |
+| search_code_one | 2.15 µs | 2.73 µs | 1 | 0.315 V | 20.0 ns |
+| band_gap | 1.95 µs | 2.41 µs | 11 | 0.317 V | 20.1 ns |
+| settle_tie | 1.95 µs | 2.41 µs | 11 | 0.294 V | 20.1 ns |
+| pclk_from_reference | 1.95 µs | 2.40 µs | 9 | 0.392 V | 20.1 ns |
 
-All 38 cases passed with no failure, and the reset test found no unknown output. The bench took 43.8 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time. With the band search's comparison reversed (`tests/faults/band_search_keeps_high.patch`) the same bench counts 95 failures (`python3 tb/run_logic.py` at 39d4479).
+All 38 cases passed with no failure, and the reset test found no unknown output. The bench took 44.2 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time (logic bench at 39d4479). The CI run's fault run applies the band search's reversed comparison (`tests/faults/band_search_keeps_high.patch`) and counts the bench's failures; the datasheet gives its figure.
