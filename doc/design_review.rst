@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show (R1 to R13). A second reading of the plan and the specification added cases S1 to S6, and one more reading of the changed plan added R14 to R19. "Held" means that the case applies to the plan as first written. S1 and S2 were shown on the first cut by the drift and tuning benches; S3 to S6 were worked through the plan without simulation, and each now has the bench case named beside it.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through it at the worst corner and reported only faults they could show (R1 to R13). A second reading of the plan and the specification added cases S1 to S6, and one more reading of the changed plan added R14 to R19. A reading of the built design, with logic simulations of mode changes that the logic bench did not try, added R20 to R25. "Held" means that the case applies to the plan as first written. S1 and S2 were shown on the first cut by the drift and tuning benches; S3 to S6 were worked through the plan without simulation, and each now has the bench case named beside it.
 
 The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Items not met stand in ``signoff/pending``.
 
@@ -129,6 +129,16 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - Minor
      - No logic change. The register map and the datasheet say that trim_range at code 15 means that the duty may lie up to one trim step below 50 %, and the gate still opens.
      - Logic bench case duty_code15_at_50.
+   * - R24
+     - The search waited 5 reference cycles after a band change, but the count reaches the reference domain two flip-flops late, so each window opened 6.7 to 8.2 ns after the change, while the oscillator needs up to 11.9 ns (fast, step from code 8 to 0) to come within 1/1024 of its final frequency.
+     - Moderate
+     - The wait is counted from the band change at the oscillator to the opening of the window, synchroniser included (WINDOW_OPEN_CYCLES), and set from the band step bench's worst settling at the three corners with half of it again as margin: 5 cycles, 20 ns. The logic's VCO model settles as the typical band step.
+     - Band step bench row settle_margin at the three corners; logic bench check window_open in every case and case settle_tie.
+   * - R25
+     - The clock gate, started with its stored state open and clk_en low, held clk_out high while the clock stood still, and its dynamic nodes had no DC path, so benches needed initial conditions on it and lost their operating point with other seeds.
+     - Serious
+     - A timer clears both flip-flops and the latch once clk_en has stayed low for about 3.5 ns, and two more clear the second flip-flop and the latch once the clock has stood high or low for about 1.4 ns, so every storage node has a static state. No bench sets an initial condition on the gate.
+     - Gate bench rows gate_closed_pulses (every stored state with clk_en low, and a clock stopped with the gate open, counted from time zero), runt_pulses, gate_missing_pulses and gate_early_pulses.
    * - S1
      - The band is searched once at -40 C; the die then heats to 125 C and drifts by more than the band has left on one side, so vctrl leaves its range and the core loses its clock.
      - Serious
@@ -209,3 +219,18 @@ These cases were found by the benches, not by a separate review, and each change
      - Moderate
      - The detector holds its comparator's second stage high while det_zero is high, and every path run starts in that phase.
      - Buffer bench at both crossings (datasheet, Crossings).
+   * - N8
+     - Typical, mismatch seeds 101 to 137: the buffer bench's confirming run, with the detector in the loop, disagreed with the trim's reading for seed 137 (confirm_errors = 1). The converter's ramp-bias node settles with a 5 ns time constant after the operating point and moves the duty by up to 0.8 %, and the confirm and the code sweeps read during that settling.
+     - Moderate (bench)
+     - Every path run holds that node's resistor at a tenth of its value for the first 3 ns and reads from 6 ns, and the confirm decides 9 ns after its zero phase ends. The logic waits 128 ns for each decision, so the circuit is unchanged.
+     - Row confirm_errors; both seed sets give 0 at typical (doc/notes/duty_detector-confirm-reading.md).
+   * - N9
+     - Every corner: the linear loop model that gives bandwidth and phase margin trailed the transistors by about 20 % of a 200 ps step over the first cycles (87 against 60 ps at the third edge at typical), because it spread the pump's charge over the period and delayed it by half a period, while the proportional charge acts within the cycle of the error.
+     - Moderate
+     - A loop model sampled at the reference edges, L(z), with the charge into C2 draining through R within the cycle. Bandwidth, phase margin and the noise transfers come from it.
+     - Row linear_model_agreement (at most 10 %) at the three corners.
+   * - N10
+     - Typical, N = 16: a reference held for 12 ns in the verify count, too short for the stop watch, raised above_range.
+     - Moderate
+     - A window is also thrown away when one reference cycle brings more than 3 pre_clk edges over the cycle before.
+     - Logic bench cases glitch_in_verify and short_stop_in_verify.
