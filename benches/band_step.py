@@ -164,18 +164,7 @@ def deck(corner, kit, codes=CODES, dwells=DWELLS, step=STEP):
         raise measure.MeasureError("every code needs its dwell")
     changes, stop = schedule(dwells)
     vdd = corner.vdd
-    lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd),
-             "* next stages: the output buffer and the prescaler at divide by 4",
-             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
-             "Cload clk_out 0 1f",
-             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
-             "* wire loads between blocks"]
-    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl",
-                "band0", "band1", "band2", "band3"):
-        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
-    lines += ["", "* codes from kit inverters",
-              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
-              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd), *oscillator.next_stages()]
     starts = [0.0, *changes]
     for bit in range(4):
         levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]

@@ -91,6 +91,22 @@ def _staircase(starts, values):
     return points
 
 
+def next_stages():
+    """Output buffer, prescaler at S = 0, the wire loads between blocks and the code levels, after _core."""
+    lines = ["* next stages: the output buffer and the prescaler",
+             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
+             "Cload clk_out 0 1f",
+             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
+             "* wire loads between blocks"]
+    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl",
+                "band0", "band1", "band2", "band3"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
+    lines += ["", "* codes from kit inverters",
+              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
+              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    return lines
+
+
 def _core(corner, kit, title, vdd, override=()):
     """Title, supplies, bias, oscillator and both converters at mid-trim, shared by the oscillator decks."""
     return [title, spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', *override, "",
@@ -113,18 +129,7 @@ def deck(corner, kit, steps, temp=None, vdd=None, weak=False):
     starts, _, stop = schedule(steps)
     vdd = corner.vdd if vdd is None else vdd
     override = [] if temp is None else [f".temp {temp}"]
-    lines = [*_core(corner, kit, f"* oscillator steps, {corner.name}", vdd, override),
-             "* next stages: the output buffer and the prescaler",
-             "xload 0 vddb clk_out clk_out_buffered BUFx12f_ASAP7_75t_R",
-             "Cload clk_out 0 1f",
-             "xprescaler div_clk low pre_clk vdd 0 prescaler", "",
-             "* wire loads between blocks"]
-    for net in ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb", "pre_clk", "icp_ref", "ivco_ref", "vbn", "vmid", "vctrl",
-                "band0", "band1", "band2", "band3"):
-        lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale*cscale}}")
-    lines += ["", "* codes from kit inverters",
-              "xhigh 0 vddb 0 high INVx2_ASAP7_75t_R",
-              "xlow 0 vddb vddb low INVx2_ASAP7_75t_R"]
+    lines = [*_core(corner, kit, f"* oscillator steps, {corner.name}", vdd, override), *next_stages()]
     for bit in range(4):
         levels = [0.0 if (step.band >> bit) & 1 else vdd for step in steps]
         lines += [f"vband{bit} band{bit}_in 0 {_pwl(_staircase(starts, levels))}",
