@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-23 at commit e662f51.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-23 at commit 0a5882e.
 
 ## Ports of the analog top
 
@@ -38,34 +38,58 @@ Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at 
 
 ![Tuning curves, drawn by tools/plots.py from the CI run](tuning_curves.png)
 
+After a band change the frequency moves to the new band within a nanosecond, overshoots or lags by up to 1.7 % and settles as the pair's swing and the cell's bias recover. The band step bench steps the code at vmid as a search does (8, 4, 6, 7, then the largest step, 8 to 0) and reads every pre_clk period. The band search opens its count window 5 reference cycles (20 ns) after each change, counted from the change at the oscillator with the count's synchroniser included, which is the worst settling time below with half of it again as margin.
+
+| Corner | Settled within 1/1024, worst step | Step from 8 to 0 | Fit to the step from 8 to 0 | settle_margin |
+|---|---|---|---|---|
+| typical | 6.30 ns | 6.30 ns | 1.15 ns, starting 5.02 % low | 217.7 % |
+| slow | 6.24 ns (8 to 4) | 4.41 ns | 1.97 ns, starting 6.40 % high | 220.8 % |
+| fast | 11.89 ns | 11.89 ns | 1.34 ns, starting 5.37 % low | 68.3 % |
+
+Band step bench, transistors. At fast a tail of about 0.2 % decays with about 11 ns after the largest step, and it sets the worst time. The logic bench's oscillator model settles as the typical fit.
+
 ## Loop
 
 The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds (pump bench, schematic), within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
-| Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Model agreement |
-|---|---|---|---|---|---|---|
-| typical | 12.4 MHz | 11.5 to 13.0 MHz | 60.0 deg | 1.93 us | 3.0 ps | 3.3 % |
-| slow | 12.1 MHz | 9.0 to 11.5 MHz | 61.4 deg | 1.93 us | 1.4 ps | 4.3 % |
-| fast | 15.0 MHz | 13.9 to 15.2 MHz | 56.0 deg | 1.80 us | 1.2 ps | 3.9 % |
+Bandwidth and phase margin come from a loop model sampled at the reference edges. The pump's charge for a phase error enters C2 at the reference edge and drains into C1 through R within the same cycle, so most of the proportional correction reaches the oscillator before the next feedback edge. The open-loop gain is
 
-The table's figures come from the CI run of 2026-12-23 at e662f51. Bandwidth, margin and lock time come from the model bench (model); lock error and agreement from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step; the loop closes from a 50 ps phase error 152 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.38 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last. The pump bench (same CI run, schematic, 8 seeds) gives a static phase error of at most 7.1, 8.6 and 7.2 ps at typical, slow and fast, and a reference spur of -57.2 dBc at slow.
+L(z) = Icp Kvco / (N fref) [T / (C1 + C2) z / (z - 1)^2 + R (C1 / (C1 + C2))^2 (1 - a) z / ((z - 1)(z - a))], with a = exp(-T / (R C1 C2 / (C1 + C2))),
+
+and the bandwidth is its unity-gain frequency below fref/2. A continuous model that spreads the charge over the period and delays it by half a period trailed the transistors by about 20 % of a phase step over the first cycles; the sampled model agrees within the figures of the last column.
+
+| Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Block models against transistors | Sampled model against transistors |
+|---|---|---|---|---|---|---|---|
+| typical | 12.6 MHz | 11.7 to 13.2 MHz | 66.6 deg | 1.99 us | 2.3 ps | 3.4 % | 2.7 % |
+| slow | 12.3 MHz | 9.1 to 11.7 MHz | 68.1 deg | 1.86 us | 1.7 ps | 4.2 % | 5.2 % |
+| fast | 15.4 MHz | 14.2 to 15.5 MHz | 63.8 deg | 1.99 us | 1.1 ps | 4.1 % | 8.5 % |
+
+Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.44 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
+
+The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, whose mean less and plus three standard deviations the rows static_phase_low3 and static_phase_high3 hold within ±20 ps, and the worst seed of all three. The reference spur is -57.2 dBc at slow.
+
+| Corner | Mean at 0.15 V | Standard deviation | Mean - 3 sigma | Mean + 3 sigma | Worst seed |
+|---|---|---|---|---|---|
+| typical | -2.42 ps | 2.95 ps | -11.28 ps | +6.44 ps | 7.07 ps |
+| slow | -1.47 ps | 3.50 ps | -11.97 ps | +9.03 ps | 8.59 ps |
+| fast | -2.33 ps | 2.57 ps | -10.05 ps | +5.39 ps | 7.23 ps |
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 3.07 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit e662f51, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.73 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit 0a5882e, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 2.93 | 2.1 |
-| Bias block, through the oscillator | 0.55 | with the pump |
-| Pump, its buffer amplifier and its bias | 0.34 | 1.0 with the filter resistor |
-| Filter resistor | 0.59 | |
-| Divider and PFD | 0.25 | 0.9 with the output path |
+| Oscillator devices | 2.60 | 2.1 |
+| Bias block, through the oscillator | 0.50 | with the pump |
+| Pump, its buffer amplifier and its bias | 0.30 | 1.0 with the filter resistor |
+| Filter resistor | 0.52 | |
+| Divider and PFD | 0.23 | 0.9 with the output path |
 | Output path | 0.17 | |
-| Reference, taken as -150 dBc/Hz | 0.15 | 0.2 |
-| Root sum of squares | 3.07 | 2.5 |
+| Reference, taken as -150 dBc/Hz | 0.14 | 0.2 |
+| Root sum of squares | 2.73 | 2.5 |
 
 The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339 V), 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
 
@@ -75,38 +99,48 @@ The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 16 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
 3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.75 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the loop's transfers at the lock point (12.4 MHz, 60.0 deg in that run). The bench took 326 CPU-seconds.
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.57 MHz, 66.6 deg in that run). The bench took 397 CPU-seconds.
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
 - Slow changes of a varactor gate's bias move the frequency directly, as vctrl does. That path is not in the frozen analysis. A hand estimate for the largest group (x_top, fed through 40 kOhm) gives about -117 dBc/Hz at 10 MHz.
-- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 3.1 ps.
+- The noise of the converter's input resistors, about 0.3 ps at clk_out by a separate noise run, and of the divider's own converter copy, about 0.3 ps by a hand estimate, are not in the figure. With them the divider, PFD and output path come to about 0.5 ps, and the root sum of squares to about 2.8 ps.
 
 ## Output path
 
-After trim the duty cycle at clk_out lies within 49.52 to 50.51 % at every corner with 8 mismatch seeds, and at slow with the passives at 0.85 (buffer bench, schematic); untrimmed it lies between 45.8 % (slow) and 52.4 % (fast). The output path runs within 0.5 % of 4.75 GHz for every seed, because each seed's vctrl is set from a short run of the oscillator with that seed's offsets. The clock gate passes no runt, closed or missing pulse at the three corners (gate bench, schematic).
+After trim the duty cycle at clk_out lies within 49.45 to 50.49 % at every corner with 8 mismatch seeds, and at slow with the passives at 0.85 (buffer bench, schematic); untrimmed it lies between 45.9 % (slow) and 52.4 % (fast). The output path runs within 0.5 % of 4.75 GHz for every seed, because each seed's vctrl is set from a short run of the oscillator with that seed's offsets.
+
+| Corner | Worst seed | Mean | Standard deviation | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| typical | 50.49 % | 50.12 % | 0.32 % | 49.16 % | 51.08 % |
+| slow | 49.45 % | 49.89 % | 0.35 % | 48.85 % | 50.93 % |
+| fast | 50.44 % | 50.17 % | 0.28 % | 49.35 % | 51.00 % |
+
+Trimmed duty over the 8 seeds, buffer bench, schematic. The rows duty_cycle_low3 and duty_cycle_high3 hold the mean less and plus three standard deviations within 48 to 52 %. The bench reads each code once the converter's ramp bias has settled from the operating point. That node settles with a 5 ns time constant and moves the duty by up to 0.8 % on the way, so each path run holds its resistor at a tenth of its value for the first 3 ns and reads from 6 ns, and the confirming run decides 9 ns after its zero phase. The logic gives each decision 128 ns, so the circuit itself is unaffected. With another set of seeds (101 to 137) the trimmed duty lies within 49.66 to 50.69 % at typical and the confirming run agrees with every reading (buffer bench at d1c84c1, outside CI, schematic).
+
+The clock gate keeps its synchroniser and latch on dynamic nodes while the clock runs. A timer clears both flip-flops and the latch once clk_en has stayed low for about 3.5 ns, and two more clear the second flip-flop and the latch once the clock has stood high or low for about 1.4 ns. So clk_out is low from power-up until clk_en opens the gate, and whenever the clock stands with clk_en low. No timer acts on a running clock, so a closing never cuts a pulse, and an opening from a standing clock passes its first pulse on the third clock edge. The gate bench starts the gate from each stored state with clk_en low, stops the clock at each level with the gate open, and opens it from a standing clock. It finds no runt, closed, missing or early pulse at the three corners, and the gate adds 13.5, 18.5 and 10.5 ps of delay and -0.007, -0.013 and -0.026 % of duty at typical, slow and fast (gate bench, schematic). No bench sets an initial condition on the gate.
 
 The trim search picked codes 6 to 13 in that run (buffer bench, 8 seeds at each of its four runs), so codes 14 and 15 are left above the highest code picked and six codes below the lowest. Note that trim_range is raised whenever the search ends on code 15. The detector has only its threshold half a step above 50 %, so it cannot tell a code 15 that lies within half a step of 50 % from one that falls short. A trim_range error at code 15 therefore means that the duty may lie up to one step below 50 %, and the gate still opens.
 
 While det_zero is high the detector holds its comparator's second stage high, so the comparator has a defined state when its inputs are shorted. The auto-zero phase of the logic is 80 reference cycles (320 ns), because from off the stored offset takes 153, 141 and 115 ns to settle within 1 % at typical, slow and fast, and 286 ns at slow and -40 C (model bench, schematic).
 
-The block models of the logic bench take these figures from the model bench at each corner, with nothing left to the design targets (CI run at e662f51, schematic; the seen duty is the average that the detector compares):
+The block models of the logic bench take these figures from the model bench at each corner (schematic; the seen duty is the average that the detector compares). Only the oscillator's settling after a band change is taken from the band step bench's typical run instead of the corner, and stands in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Duty the detector sees, code 0 to 15 | 43.4 to 56.7 % | 39.8 to 57.3 % | 45.4 to 56.6 % |
-| Detector threshold after auto-zero | 50.50 % | 50.51 % | 50.50 % |
+| Duty the detector sees, code 0 to 15 | 43.4 to 56.7 % | 39.8 to 57.3 % | 45.4 to 56.5 % |
+| Detector threshold after auto-zero | 50.50 % | 50.52 % | 50.50 % |
 | Offset stored within 1 %, from off | 153 ns | 141 ns | 115 ns |
 | duty_hi after a step of a quarter trim step | 13.3 ns | 16.9 ns | 10.0 ns |
 | clk_out behind converter_out | 13.6 ps | 18.6 ps | 10.5 ps |
 | Oscillator steady after enable, bias from off | 63.4 ns | 68.9 ns | 35.9 ns |
 | Worst offset of 8 seeds before auto-zero | -1.15 % | -1.35 % | -1.03 % |
-| Worst offset of 8 seeds left after auto-zero | 0.094 % | 0.149 % | 0.071 % |
+| Worst offset of 8 seeds left after auto-zero | 0.095 % | 0.148 % | 0.072 % |
 | Highest prescaler input tried that counts 19 at S = 3 | 16 GHz | 9.5 GHz | 19 GHz, the highest tried |
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator, tuning and gate rows come from the design of commit ca6caff (2026-12-22), whose oscillator, converter and gate are those of today's design. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator and tuning rows come from the design of commit ca6caff (2026-12-22), whose oscillator and converter are those of today's design, and the gate rows from ebe2f46 (2026-12-23), with today's gate and its timers. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Since those runs the clock gate gained its timers, the buffer bench reads each code after the converter's ramp bias has settled, and bandwidth and phase margin come from the sampled loop model, which at the three corners raised the margin by 6.6 to 7.7 deg and the bandwidth by 1 to 2 %. The buffer, pump and model benches were not run again at the crossings. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.
 
 | Crossing | Settings |
 |---|---|
@@ -133,6 +167,7 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 | gate | runt_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 | gate | gate_closed_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 | gate | gate_missing_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
+| gate | gate_early_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
 | buffer | duty_cycle | at least 48, at most 52 % | 49.2896 met | 50.3586 met | 49.5239 met | 49.4475 met |
 | buffer | duty_cycle_stretch | at least 49, at most 51 % | 49.2896 met | 50.3586 met | 49.5239 met | 49.4475 met |
 | buffer | duty_untrimmed | reported | 47.4112 reported | 46.6731 reported | 46.0653 reported | 53.0297 reported |
@@ -283,23 +318,26 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.541 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.9 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
 <!-- end of margin table -->
 
-`make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
+The margin table was not run again for this design. Since e662f51 the clock gate gained its timers, the band search waits 5 reference cycles counted to the window, the band step bench was added, and bandwidth, margin and jitter come from the sampled loop model. `make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
 
 Two tuning rows fail at slow with doubled wires, as listed above. The top band's reach over 4.75 GHz falls by 5.8 points to -1.6 %, so the band search would have no band above the target at slow if the extracted loads were twice the estimate, and the worst slope ratio rises from 1.34 to 1.41. The oscillator's layout must therefore keep its wire loads well under twice the estimate.
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the CI run of 2026-12-23 at e662f51 (one ngspice thread a run, 8 cores, 32 minutes of wall time). The bench runs printed 157 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 8 more, 166 CPU-minutes against the 180 that CI may take. For the first 20 minutes of it one more buffer bench run, outside CI, shared the machine. A second CI run at d554f28, whose circuits are those of e662f51, had the machine to itself and printed 168 CPU-minutes of bench time and 9 in the fault runs, 177 in all, so the total lies within the 180 minutes by a few minutes only and moves by about 7 % from run to run.
+CPU seconds of each bench as printed in the CI run of 2026-12-23 at 0a5882e (one ngspice thread a run, 8 cores, 40 minutes of wall time). The bench runs printed 205 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 12 more (band_bits_reversed 99 s, band_search_keeps_high 57 s, pump_mirror_doubled 536 s), 217 CPU-minutes against the 180 that CI may take. The total is over its budget and stands in `signoff/pending`.
+
+The benches whose circuits and decks did not change since the CI run at e662f51 (gyrator, tuning, drift and pump) printed 3 to 28 % more than in that run, most of them 13 to 21 %, so part of the rise is the machine. The rest is the new band step bench (19 minutes at the three corners), the gate's timers, which every deck with the gate carries (gate, buffer, model, loop and noise), and one path start of the model bench at typical, whose time step collapsed and which ran again with the sparse solver (135 s). Run alone, with the gate of e662f51, the loop bench printed 688 and the buffer bench 410 CPU-seconds at typical (doc/notes/bench-model-loop-cost.md and doc/notes/cml_to_cmos-bench-cost.md).
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
-| gyrator | 18 | 12 | 37 |  |
-| tuning | 264 | 216 | 300 | fast temp 125 vdd 0.665: 235; slow cscale 0.85 rscale 0.85: 223; slow temp -40: 307 |
-| drift | 295 | 269 | 280 |  |
-| gate | 17 | 15 | 29 |  |
-| buffer | 539 | 480 | 525 | slow cscale 0.85 rscale 0.85: 484 |
-| pump | 134 | 125 | 140 |  |
-| model | 429 | 441 | 525 | slow temp -40: 455 |
-| loop | 766 | 732 | 805 |  |
-| noise | 326 | not run | not run |  |
-| logic | 19 | not run | not run |  |
+| gyrator | 23 | 14 | 38 |  |
+| tuning | 320 | 255 | 361 | fast temp 125 vdd 0.665: 292; slow cscale 0.85 rscale 0.85: 257; slow temp -40: 341 |
+| drift | 344 | 314 | 331 |  |
+| band_step | 377 | 347 | 412 |  |
+| gate | 59 | 53 | 74 |  |
+| buffer | 586 | 514 | 651 | slow cscale 0.85 rscale 0.85: 554 |
+| pump | 152 | 138 | 150 |  |
+| model | 612 | 485 | 548 | slow temp -40: 517 |
+| loop | 947 | 863 | 940 |  |
+| noise | 397 | not run | not run |  |
+| logic | 48 | not run | not run |  |
