@@ -61,18 +61,18 @@ N30 clk_out gated vdd vdd pmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={j
 * low phase.
 Nidle_bar_n clk_en_bar clk_en vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
 Nidle_bar_p clk_en_bar clk_en vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; drives the timer resistor and a NAND input
-Ridle clk_en_bar idle {500k*rscale}
-Cidle idle vss {10f*cscale}
+Ridle clk_en_bar idle {500k*rscale} ; clk_en low for about 3.5 ns before the clear
+Cidle idle vss {10f*cscale} ; with Ridle, well past the synchroniser's 1.2 ns closing
 Nidle_reset idle clk_en vss vss nmos_lvt l=20n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} ; empties Cidle in about 0.1 ns, so every opening restarts the delay
 Nidle_enable_p idle_clear_bar clk_en_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; ends the clear two gate delays after clk_en rises
 Nidle_timer_p idle_clear_bar idle vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
 Nidle_enable_n idle_clear_bar clk_en_bar idle_foot vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
 Nidle_timer_n idle_foot idle vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum, its fall is not timed
-Rhigh clk_bar high_bar {750k*rscale}
-Chigh high_bar vss {2f*cscale}
+Rhigh clk_bar high_bar {750k*rscale} ; clock high for about 1.4 ns before the clear
+Chigh high_bar vss {2f*cscale} ; with Rhigh, seven times the longest half-period
 Nhigh_reset high_bar clk_late vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; fills Chigh within 20 ps of a falling edge
-Rlow clk_late low_bar {750k*rscale}
-Clow low_bar vss {2f*cscale}
+Rlow clk_late low_bar {750k*rscale} ; clock low for about 1.4 ns, as the high timer
+Clow low_bar vss {2f*cscale} ; with Rlow, seven times the longest half-period
 Nlow_reset low_bar clk_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; fills Clow within 20 ps of a rising edge
 Nstage_idle_p stage_clear idle_clear_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
 Nstage_high_p stage_clear high_bar vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; minimum
