@@ -53,7 +53,7 @@ N30 clk_out gated vdd vdd pmos_slvt l=20n nfin=9 asej={junction_area(9)} adej={j
 * clear while the clock or clk_en stands still
 * Three timers close the gate with a static path on every node it stores on. One acts once clk_en has stayed
 * low for about 3.5 ns and clears both flip-flops and the latch. The others act once the clock has stood high or
-* low for about 1.2 ns, whatever clk_en, and clear the second flip-flop and the latch. Every delay outlasts the
+* low for about 1.4 ns, whatever clk_en, and clear the second flip-flop and the latch. Every delay outlasts the
 * longest clock half-period (0.2 ns at the lowest band) and the synchroniser's closing (three periods, 1.2 ns),
 * so no timer acts on a running clock or cuts a pulse. The clock timers leave the first flip-flop alone, because
 * they would fight clk_en there. The high timer lets go on the first falling edge, a whole low phase before the
