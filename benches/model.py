@@ -280,7 +280,7 @@ def divider_delay_only(corner, folder):
     clock = measure.crossings(table["time"], table["clk_s3"], level, "rise")
     feedback = measure.crossings(table["time"], table["fb_clk_s3"], level, "rise")
     delay = edge_delay(clock, feedback[1:])
-    print(f"divider: {delay * 1e12:.1f} ps from the clock edge to fb_clk, ratios not checked in the loop bench")
+    print(f"divider: {delay * 1e12:.1f} ps from the clock edge to fb_clk, ratios not checked in this mode")
     return delay
 
 
@@ -557,19 +557,17 @@ def cpu_since(label, begin):
     return now
 
 
-def main():
-    parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop")
-    parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
-    arguments = parser.parse_args()
-    corner = spicerun.corner_from_environment()
-    folder = corner.folder
-    kit = spicerun.kit_cells(KIT_CELLS, folder)
-    controls = (CONTROL_LOW, 0.25, corner.vdd / 2, 0.45, CONTROL_HIGH)
-    # the loop bench needs only the band of the highest ratio scanned
-    ratios = RATIOS[-1:] if arguments.loop else RATIOS
-    clock = spicerun.cpu_seconds()
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop; with --gain, the loop "
+                                                 "figures alone")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
+    modes.add_argument("--gain", action="store_true", help="measure only what the loop's bandwidth and phase margin need")
+    return parser.parse_args(argv)
 
-    # count every band at vmid and pick the band of each ratio
+
+def pick_bands(corner, folder, controls, ratios):
+    """Count every band at vmid, pick the band of each ratio and scan the picked bands' curves."""
     middle_band = middle_counts(corner, folder, controls[2])
     print("bands at vmid (GHz): " + " ".join(f"{band}:{value / 1e9:.3f}" for band, value in enumerate(middle_band)))
     choices = {ratio: search_choices(middle_band, ratio) for ratio in ratios}
@@ -585,14 +583,14 @@ def main():
             break
         print(f"picks moved from {choices} to {rechosen} with the scanned readings")
         choices = rechosen
-    picked = {ratio: options[0] for ratio, options in choices.items()}
     print("picked bands: " + ", ".join(f"N = {ratio}: {' or '.join(map(str, options))}" for ratio, options in choices.items())
           + "; where two are given, their counts lie within one of a tie, and the figures cover both")
-    bands = sorted({band for options in choices.values() for band in options})
-    clock = cpu_since("band counts and curves", clock)
+    return middle_band, choices, curves
 
-    # measure the pump currents of every band, or of the picked bands only in the loop bench
-    control, middle, pumps = pump_currents(corner, folder, kit, bands if arguments.loop else range(16))
+
+def measure_pumps(corner, folder, kit, bands, swept, controls):
+    """Pump currents of the swept bands, and the headroom of the picked bands toward both rails."""
+    control, middle, pumps = pump_currents(corner, folder, kit, swept)
     pump_headroom = max(max(headroom(control, pumps[band][1], 0.0, CONTROL_LOW),
                             headroom(control, pumps[band][0], corner.vdd, CONTROL_HIGH)) for band in bands)
     for band in bands:
@@ -601,32 +599,26 @@ def main():
             f"{np.interp(v, control, up) * 1e6:.2f}" for v in controls[::2]) + ", DN " + " ".join(
             f"{np.interp(v, control, down) * 1e6:.2f}" for v in controls[::2]))
     print(f"vmid {middle:.4f} V, pump headroom {pump_headroom:.3f} V")
-    clock = cpu_since("pump currents", clock)
+    return control, middle, pumps, pump_headroom
 
-    # time the PFD, check the divider (only its delay in the loop bench) and fit the impedance at vctrl
-    top = picked[RATIOS[-1]]
-    pfd = pfd_timing(corner, folder, kit, top)
-    if arguments.loop:
-        ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
-    else:
-        ratio_errors, divider_delay = divider_figures(corner, folder)
-    filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
-    clock = cpu_since("PFD, divider and vctrl impedance", clock)
 
-    # work out the loop at each lock point and at the ends of the control range
-    def loop_at(band, ratio, level):
-        up, down = pumps[band]
-        # the weaker source stays on longer in lock, so its current sets the gain
-        icp = min(np.interp(level, control, up), np.interp(level, control, down))
-        return loop_model.Loop(float(icp), *filter_network, curves[band].slope(level), ratio, REFERENCE)
+def loop_at(pumps, control, filter_network, curve, band, ratio, level):
+    """Small-signal loop of one band and ratio with vctrl at level."""
+    up, down = pumps[band]
+    # the weaker source stays on longer in lock, so its current sets the gain
+    icp = min(np.interp(level, control, up), np.interp(level, control, down))
+    return loop_model.Loop(float(icp), *filter_network, curve.slope(level), ratio, REFERENCE)
 
+
+def loop_figures(ratios, choices, picked, curves, pumps, control, filter_network):
+    """Bandwidth and phase margin of every picked band at its lock point and at the ends of the control range."""
     widths, margins, ends, locks = [], [], [], {}
     for ratio, band in ((ratio, band) for ratio in ratios for band in choices[ratio]):
         lock = curves[band].lock(ratio * REFERENCE)
         if band == picked[ratio]:
             locks[ratio] = lock
         for level in (lock, CONTROL_LOW, CONTROL_HIGH):
-            loop = loop_at(band, ratio, level)
+            loop = loop_at(pumps, control, filter_network, curves[band], band, ratio, level)
             width, margin = loop_model.bandwidth(loop) / 1e6, loop_model.phase_margin(loop)
             print(f"lock point N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == lock else ''}: "
                   f"Kvco {loop.kvco / 1e9:.3f} GHz/V, Icp {loop.icp * 1e6:.2f} uA, bandwidth {width:.2f} MHz, "
@@ -640,6 +632,55 @@ def main():
         needed = loop_model.pump_current_for(loop_model.Loop(1e-6, *filter_network, geometric, ratio, REFERENCE), 12.5e6)
         print(f"pump for N = {ratio}, band {band}: geometric-mean gain {geometric / 1e9:.3f} GHz/V wants Icp {needed * 1e6:.1f} uA "
               f"for 12.5 MHz, largest over smallest slope {curves[band].slope_ratio():.2f}")
+    return widths, margins, ends, locks
+
+
+def print_loop_figures(widths, margins, ends):
+    print(f"bandwidth_mhz = {loop_model.worst_of(widths, low=8, high=16):.3f}")
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"bandwidth_ends_low_mhz = {min(width for width, _ in ends):.3f}")
+    print(f"bandwidth_ends_high_mhz = {max(width for width, _ in ends):.3f}")
+    print(f"phase_margin_ends_deg = {min(margin for _, margin in ends):.2f}")
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    corner = spicerun.corner_from_environment()
+    folder = corner.folder
+    kit = spicerun.kit_cells(KIT_CELLS, folder)
+    controls = (CONTROL_LOW, 0.25, corner.vdd / 2, 0.45, CONTROL_HIGH)
+    # the loop bench needs only the band of the highest ratio scanned
+    ratios = RATIOS[-1:] if arguments.loop else RATIOS
+    clock = spicerun.cpu_seconds()
+
+    # count every band at vmid and pick the band of each ratio
+    middle_band, choices, curves = pick_bands(corner, folder, controls, ratios)
+    picked = {ratio: options[0] for ratio, options in choices.items()}
+    bands = sorted({band for options in choices.values() for band in options})
+    clock = cpu_since("band counts and curves", clock)
+
+    # Sweep the pump of every band for the block models' tables. The loop figures read the picked bands
+    # alone, so the loop and gain modes sweep only those.
+    swept = bands if arguments.loop or arguments.gain else range(16)
+    control, middle, pumps, pump_headroom = measure_pumps(corner, folder, kit, bands, swept, controls)
+    clock = cpu_since("pump currents", clock)
+
+    # time the PFD, check the divider (only its delay in the loop and gain modes) and fit the impedance at vctrl
+    top = picked[RATIOS[-1]]
+    pfd = pfd_timing(corner, folder, kit, top)
+    if arguments.loop or arguments.gain:
+        ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
+    else:
+        ratio_errors, divider_delay = divider_figures(corner, folder)
+    filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+    clock = cpu_since("PFD, divider and vctrl impedance", clock)
+
+    # work out the loop at each lock point and at the ends of the control range
+    widths, margins, ends, locks = loop_figures(ratios, choices, picked, curves, pumps, control, filter_network)
+    if arguments.gain:
+        print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
+        print_loop_figures(widths, margins, ends)
+        return
 
     # measure the output path, the detector, the oscillator's start and the prescaler, except in the loop bench
     blocks = {}
@@ -659,8 +700,9 @@ def main():
 
     if arguments.loop:
         ratio = RATIOS[-1]
-        figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio],
-                                  loop_at(picked[ratio], ratio, locks[ratio]), curves[picked[ratio]])
+        linear = loop_at(pumps, control, filter_network, curves[picked[ratio]], picked[ratio], ratio, locks[ratio])
+        figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio], linear,
+                                  curves[picked[ratio]])
         cpu_since("transistor loop", clock)
         print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
         for name, value in figures.items():
@@ -679,11 +721,7 @@ def main():
                                        f"{' or '.join(map(str, choices[ratio]))}")
 
     print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
-    print(f"bandwidth_mhz = {loop_model.worst_of(widths, low=8, high=16):.3f}")
-    print(f"phase_margin_deg = {min(margins):.2f}")
-    print(f"bandwidth_ends_low_mhz = {min(width for width, _ in ends):.3f}")
-    print(f"bandwidth_ends_high_mhz = {max(width for width, _ in ends):.3f}")
-    print(f"phase_margin_ends_deg = {min(margin for _, margin in ends):.2f}")
+    print_loop_figures(widths, margins, ends)
     print(f"lock_time_us = {max(result['lock_time_us'] for result in startups.values()):.4f}")
     print(f"gate_open_us = {max(result['gate_open_us'] for result in startups.values()):.4f}")
     print(f"startup_failures = {sum(result['failures'] for result in startups.values())}")
