@@ -13,8 +13,8 @@ START = "<!-- results table: written by tools/results.py from the last sign-off 
 END = "<!-- end of results table -->"
 CORNERS = ("typical", "slow", "fast")
 SOURCES = {"tuning": "schematic", "gyrator": "schematic", "drift": "schematic", "gate": "schematic", "loop": "schematic",
-           "pump": "schematic", "buffer": "schematic", "noise": "model estimate", "model": "model", "logic": "logic",
-           "flow": "layout flow"}
+           "pump": "schematic", "buffer": "schematic", "noise": "model estimate", "model": "model", "loop_gain": "model",
+           "logic": "logic", "flow": "layout flow"}
 
 
 def read_values(path):
