@@ -36,6 +36,10 @@ SEED_SPACING = 1e-9
 CODES_START = 64e-9
 START_TOLERANCE = 0.02          # share of the settled period within which every later period must lie
 STEADY_PERIODS = 8
+# The start runs with the sparse solver, and with KLU only when that loses the time step. With KLU the typical
+# corner lost the time step at the first trim step, 110 to 130 CPU-seconds into the run, and ran again with the
+# sparse solver. Where KLU runs through, the sparse solver takes about a tenth longer and reads the same.
+START_RETRIES = [("KLU", (("method=trap rshunt", "method=trap klu rshunt"),))]
 
 # prescaler: one divider copy at S = 3, so that both moduli run, tried from the highest clock down
 # Each run lasts PRESCALER_CYCLES division cycles of its own clock, the first of which starts from the
@@ -113,7 +117,8 @@ def start_and_duty(corner, folder, kit, band, control):
     """
     codes = list(buffer.CODES)
     ends = [CODES_START + (index + 1) * buffer.CODE_TIME for index in range(len(codes))]
-    buffer.retry(path_start_deck(corner, kit, band, control, codes, ends), "path_start", folder, buffer.PATH_RETRIES)
+    deck = buffer.replaced(path_start_deck(corner, kit, band, control, codes, ends), (buffer.SOLVER,), "path_start")
+    buffer.retry(deck, "path_start", folder, START_RETRIES)
     found, _ = buffer.read_codes(Path(folder), corner.vdd, codes, ends, "path_start")
     table = measure.read_table(Path(folder) / "path.txt", buffer.PATH_COLUMNS)
     start = start_time(table["time"], table["converter_out"], corner.vdd, ENABLE_TIME)

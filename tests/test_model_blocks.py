@@ -254,3 +254,26 @@ def test_the_detector_decks_take_the_buffer_benchs_retries_and_rescue(tmp_path):
     assert held.count(".ic v(xdetector.second_stage)=0.665\n.options method=trap") == 1
     assert not hasattr(model_blocks, "detector_retries") and not hasattr(model_blocks, "DETECTOR_RETRIES")
 
+
+
+def test_the_start_runs_sparse_first_and_falls_back_to_klu(tmp_path, monkeypatch):
+    from benches import spicerun
+    from benches.spicerun import Corner
+
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    runs = []
+
+    def fake_run(deck, name, folder):
+        runs.append(deck)
+        (Path(folder) / f"{name}.log").write_text("timestep too small" if len(runs) == 1 else "")
+        if len(runs) == 1:
+            raise spicerun.SimulationError("time step collapsed")
+        raise MeasureError("stop after the retry")
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    with pytest.raises(MeasureError, match="stop after the retry"):
+        model_blocks.start_and_duty(corner, tmp_path, tmp_path / "kit.sp", 10, 0.34)
+    options = [next(line for line in deck.splitlines() if line.startswith(".options")) for deck in runs]
+    print(f"attempts: {options}")
+    assert options == [".options method=trap rshunt=1e9", ".options method=trap klu rshunt=1e9"]
+    assert runs[1].replace(" klu", "", 1) == runs[0]
