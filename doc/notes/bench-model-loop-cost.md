@@ -72,3 +72,35 @@ In the model bench run at typical with the 15 ps ramps, the detector's timing ru
 ## Later changes
 
 The buffer bench's detector deck now bounds its step by a charge tolerance (chgtol 1e-19) instead of a largest step, and the model bench runs the same deck, so the 15 ps ramps above were dropped with it (doc/notes/duty_detector-bench-timestep.md). The pump sweeps now use gmin stepping alone on the 10 mV grid, with no fallback. With that change and still the 15 ps ramps, the model bench at fast printed 514.5 CPU-seconds, of which 54.0 in the pump sweeps, and the same figures as before (`signoff sim signoff/okegyratorsynth.toml model --corner fast` at 17a96ad, schematic). The model bench with the charge tolerance was first run in the CI run named in the datasheet.
+
+## The output path start at typical
+
+In a run of the model bench at typical (`signoff sim signoff/okegyratorsynth.toml model --corner typical --at temp=25` at 61aa904, schematic) the parts printed these CPU-seconds, 661.3 in all.
+
+| Part | CPU-seconds |
+|---|---|
+| Band counts at vmid and the picked bands' curves | 126.2 |
+| Pump sweeps of all 16 bands | 41.0 |
+| PFD, divider check and vctrl impedance | 38.2 |
+| Output path start with KLU, which lost the time step | 130.8 |
+| Output path start again with the sparse solver | 250.6 |
+| Nine detector ramps | 19.5 |
+| Detector timing, once lost at a 50 ps step and again at 20 ps | 40.9 |
+| Prescaler, two clocks | about 12 |
+| Logic start-ups | about 2 |
+
+The output path start needs its whole length. At typical the oscillator's period comes within 2 % of its settled value only 63.4 ns after enable, because the bias starts from off, and at slow and -40 C only after 93.4 ns. The 16 trim codes then take 2.75 ns each. The other parts also simulate no more than their readings need.
+
+The time lost is the KLU attempt. Rerun by hand from the run's own deck, it lost the time step at 66.73 ns ("trouble with node clk_out"), at the first trim step, after 113 CPU-seconds. The same happened in the CI run at 0a5882e and in every typical run here, so every model bench at typical paid for about two thirds of a path start that it threw away.
+
+The path start now runs with the sparse solver first, and with KLU only when that loses the time step. On the slow, -40 C deck, where KLU runs through, the two solvers ran side by side by hand and took 162.1 (KLU) and 178.1 (sparse) CPU-seconds. The oscillator start, frequency and gate delay read the same, and the duty readings of the 16 codes differ by at most 0.008 %.
+
+| Run (schematic, model bench) | Commit | Path start | Bench | Printed figures |
+|---|---|---|---|---|
+| typical, temp=25 | 61aa904 | 130.8 + 250.6 | 661.3 | bandwidth 12.576 MHz, margin 66.65 deg, ends 11.687 to 13.231 MHz and 66.49 deg, lock time 1.9860 us, gate open 2.4380 us, 0 start-up failures, 0 ratio errors |
+| typical, temp=25 | d7249ab | 123.5 + 232.8 | 698.8 | the same |
+| typical, temp=25, sparse first | b4beabe | 182.8 | 418.8 | the same |
+| slow, temp=-40 | d7249ab | 207.4 | 577.5 | bandwidth 9.948 MHz, margin 68.73 deg, ends 5.939 to 11.337 MHz and 66.87 deg, lock time 1.9860 us, gate open 2.4380 us, 0 start-up failures, 0 ratio errors |
+| slow, temp=-40, sparse first | b4beabe | 164.2 | 413.1 | the same |
+
+Every printed figure stayed as it was. At typical every line of the bench's output is the same, and at slow and -40 C only the last digit of four duty readings and one detector decision level moved. The runs with the change ran while the machine was less loaded, so their whole-bench CPU overstates the saving. The like-for-like saving is the KLU attempt, 110 to 130 CPU-seconds at typical, less about a tenth of the path start at each corner where KLU ran through (16 CPU-seconds at slow and -40 C). The model bench was not run at plain slow or fast with the change, so whether the sparse solver runs through there first time is not known yet. Where it does not, the run goes on with KLU as before.
