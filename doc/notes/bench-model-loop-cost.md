@@ -85,13 +85,13 @@ In a run of the model bench at typical (`signoff sim signoff/okegyratorsynth.tom
 | Output path start with KLU, which lost the time step | 130.8 |
 | Output path start again with the sparse solver | 250.6 |
 | Nine detector ramps | 19.5 |
-| Detector timing, once lost at a 50 ps step and again at 20 ps | 40.9 |
+| Detector timing, which lost its time step with a 50 ps step and ran again with 20 ps | 40.9 |
 | Prescaler, two clocks | about 12 |
 | Logic start-ups | about 2 |
 
 The output path start needs its whole length. At typical the oscillator's period comes within 2 % of its settled value only 63.4 ns after enable, because the bias starts from off, and at slow and -40 C only after 93.4 ns. The 16 trim codes then take 2.75 ns each. The other parts also simulate no more than their readings need.
 
-The time lost is the KLU attempt. Rerun by hand from the run's own deck, it lost the time step at 66.73 ns ("trouble with node clk_out"), at the first trim step, after 113 CPU-seconds. The same happened in the CI run at 0a5882e and in every typical run here, so every model bench at typical paid for about two thirds of a path start that it threw away.
+The time lost is the KLU attempt. Rerun by hand from the run's own deck, it lost the time step at 66.73 ns ("trouble with node clk_out"), at the first trim step, after 113 CPU-seconds. The path start at typical also lost its time step in the CI run at 0a5882e and in both typical runs here, so the model bench at typical paid for about two thirds of a path start that it threw away.
 
 The path start now runs with the sparse solver first, and with KLU only when that loses the time step. On the slow, -40 C deck, where KLU runs through, the two solvers ran side by side by hand and took 162.1 (KLU) and 178.1 (sparse) CPU-seconds. The oscillator start, frequency and gate delay read the same, and the duty readings of the 16 codes differ by at most 0.008 %.
 
