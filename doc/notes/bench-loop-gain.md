@@ -49,4 +49,4 @@ The fault run copied the work tree to a folder of its own and applied tests/faul
 
 ## Cost in CI
 
-In the CI run at 0a5882e the model bench at slow and -40 C printed 517 CPU-seconds and the pump_mirror_doubled fault 536. With the rows on the loop gain bench, CI runs the loop gain bench at slow and -40 C (about 210 CPU-seconds) in place of the model bench there, and the fault reruns the loop gain bench at typical (about 175 to 200). The model bench still runs at typical for its other rows, and the loop gain bench now runs at typical as well for bandwidth_typical (about 200). On the runs above that saves about 470 CPU-seconds, or 8 CPU-minutes, of the CI total. No row changed its limit, corner or setting, and no figure moved.
+In the CI run at 0a5882e the model bench at slow and -40 C printed 517 CPU-seconds and the pump_mirror_doubled fault 536. With the rows on the loop gain bench, CI runs the loop gain bench at slow and -40 C (about 210 CPU-seconds) in place of the model bench there, since no other row of the model bench sits at a crossing, and the fault reruns the loop gain bench at typical (about 175 to 200). The model bench still runs at typical for its other rows, and the loop gain bench now runs at typical as well for bandwidth_typical (about 200). On the runs above that saves about 470 CPU-seconds, or 8 CPU-minutes, of the CI total. No row changed its limit, corner or setting, and no figure moved.
