@@ -38,7 +38,7 @@ START_TOLERANCE = 0.02          # share of the settled period within which every
 STEADY_PERIODS = 8
 # The start runs with the sparse solver, and with KLU only when that loses the time step. With KLU the typical
 # corner lost the time step at the first trim step, 110 to 130 CPU-seconds into the run, and ran again with the
-# sparse solver. Where KLU runs through, the sparse solver takes about a tenth longer and reads the same.
+# sparse solver. Where KLU runs through, the sparse solver takes about as long and reads the same.
 START_RETRIES = [("KLU", (("method=trap rshunt", "method=trap klu rshunt"),))]
 
 # prescaler: one divider copy at S = 3, so that both moduli run, tried from the highest clock down

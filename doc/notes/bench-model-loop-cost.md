@@ -93,7 +93,15 @@ The output path start needs its whole length. At typical the oscillator's period
 
 The time lost is the KLU attempt. Rerun by hand from the run's own deck, it lost the time step at 66.73 ns ("trouble with node clk_out"), at the first trim step, after 113 CPU-seconds. The path start at typical also lost its time step in the CI run at 0a5882e and in both typical runs here, so the model bench at typical paid for about two thirds of a path start that it threw away.
 
-The path start now runs with the sparse solver first, and with KLU only when that loses the time step. On the slow, -40 C deck, where KLU runs through, the two solvers ran side by side by hand and took 162.1 (KLU) and 178.1 (sparse) CPU-seconds. The oscillator start, frequency and gate delay read the same, and the duty readings of the 16 codes differ by at most 0.008 %.
+The path start now runs with the sparse solver first, and with KLU only when that loses the time step. Where KLU runs through, each corner's deck was run by hand with both solvers, two runs at a time, from the decks of the runs named below. The start time moved by at most 0.4 ps, the frequency by at most 0.0006 % and the gate delay by at most 0.01 ps, and the duty readings of the 16 codes differ by at most 0.014 %.
+
+| Deck | KLU, CPU-seconds | Sparse, CPU-seconds |
+|---|---|---|
+| slow, temp=-40 (both at once) | 162.1 | 178.1 |
+| slow, temp=125 | 172.2 | 161.1 |
+| fast | 201.6 | 178.6 |
+
+At slow and fast the two KLU runs ran together, and the two sparse runs a few minutes later, so the load differed between the solvers there. The sparse solver took from 11 % less to 10 % more than KLU, which is within the spread of the load.
 
 | Run (schematic, model bench) | Commit | Path start | Bench | Printed figures |
 |---|---|---|---|---|
@@ -103,4 +111,4 @@ The path start now runs with the sparse solver first, and with KLU only when tha
 | slow, temp=-40 | d7249ab | 207.4 | 577.5 | bandwidth 9.948 MHz, margin 68.73 deg, ends 5.939 to 11.337 MHz and 66.87 deg, lock time 1.9860 us, gate open 2.4380 us, 0 start-up failures, 0 ratio errors |
 | slow, temp=-40, sparse first | b4beabe | 164.2 | 413.1 | the same |
 
-Every printed figure stayed as it was. At typical every line of the bench's output is the same, and at slow and -40 C only the last digit of four duty readings and one detector decision level moved. The runs with the change ran while the machine was less loaded, so their whole-bench CPU overstates the saving. The like-for-like saving is the KLU attempt, 110 to 130 CPU-seconds at typical, less about a tenth of the path start at each corner where KLU ran through (16 CPU-seconds at slow and -40 C). The model bench was not run at plain slow or fast with the change, so whether the sparse solver runs through there first time is not known yet. Where it does not, the run goes on with KLU as before.
+Every printed figure stayed as it was. At typical every line of the bench's output is the same, and at slow and -40 C only the last digit of four duty readings and one detector decision level moved. The runs with the change ran while the machine was less loaded, so their whole-bench CPU overstates the saving. The like-for-like saving is the KLU attempt, 110 to 130 CPU-seconds in each model bench run at typical. At slow (temp=125) and fast the model bench with the change ran through with the sparse solver at the first attempt (path start 153.7 and 173.7 CPU-seconds, bench 395.7 and 456.9, `signoff sim signoff/okegyratorsynth.toml model --corner slow --at temp=125` and `--corner fast` at d044431, whose benches are those of b4beabe, schematic). Its figures there were bandwidth 12.264 and 15.371 MHz, margin 68.07 and 63.77 deg, ends 9.064 to 11.661 and 14.181 to 15.546 MHz with 68.32 and 63.74 deg, lock time 1.858 and 1.986 us, gate open 2.438 us, no start-up failure and no ratio error. The model bench was not run at those two corners before the change at this design, so only the path start's readings above compare the two solvers there. Where the sparse solver loses the time step, the run goes on with KLU.
