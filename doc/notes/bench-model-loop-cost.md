@@ -89,7 +89,7 @@ In a run of the model bench at typical (`signoff sim signoff/okegyratorsynth.tom
 | Prescaler, two clocks | about 12 |
 | Logic start-ups | about 2 |
 
-The output path start needs its whole length. At typical the oscillator's period comes within 2 % of its settled value only 63.4 ns after enable, because the bias starts from off, and at slow and -40 C only after 93.4 ns. The 16 trim codes then take 2.75 ns each. The other parts also simulate no more than their readings need.
+The output path start needs its whole length. At typical the oscillator's period comes within 2 % of its settled value only 63.4 ns after enable, because the bias starts from off, and at slow and -40 C only after 93.4 ns. The 16 trim codes then take 2.75 ns each. The oscillator runs of the band counts and curves were also looked at, and they hold only the settling and counting windows that their readings use. The other parts were not looked at in detail.
 
 The time lost is the KLU attempt. Rerun by hand from the run's own deck, it lost the time step at 66.73 ns ("trouble with node clk_out"), at the first trim step, after 113 CPU-seconds. The path start at typical also lost its time step in the CI run at 0a5882e and in both typical runs here, so the model bench at typical paid for about two thirds of a path start that it threw away.
 
