@@ -550,13 +550,6 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
             "spur_ripple_dbc": ripple_spur, "spur_edges_dbc": edge_spur}
 
 
-def cpu_since(label, begin):
-    """Print the CPU seconds of the ngspice runs since begin, and return the present count."""
-    now = spicerun.cpu_seconds()
-    print(f"{label}: {now - begin:.1f} cpu seconds")
-    return now
-
-
 def main():
     parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop")
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
@@ -589,7 +582,7 @@ def main():
     print("picked bands: " + ", ".join(f"N = {ratio}: {' or '.join(map(str, options))}" for ratio, options in choices.items())
           + "; where two are given, their counts lie within one of a tie, and the figures cover both")
     bands = sorted({band for options in choices.values() for band in options})
-    clock = cpu_since("band counts and curves", clock)
+    clock = spicerun.cpu_since("band counts and curves", clock)
 
     # measure the pump currents of every band, or of the picked bands only in the loop bench
     control, middle, pumps = pump_currents(corner, folder, kit, bands if arguments.loop else range(16))
@@ -601,7 +594,7 @@ def main():
             f"{np.interp(v, control, up) * 1e6:.2f}" for v in controls[::2]) + ", DN " + " ".join(
             f"{np.interp(v, control, down) * 1e6:.2f}" for v in controls[::2]))
     print(f"vmid {middle:.4f} V, pump headroom {pump_headroom:.3f} V")
-    clock = cpu_since("pump currents", clock)
+    clock = spicerun.cpu_since("pump currents", clock)
 
     # time the PFD, check the divider (only its delay in the loop bench) and fit the impedance at vctrl
     top = picked[RATIOS[-1]]
@@ -611,7 +604,7 @@ def main():
     else:
         ratio_errors, divider_delay = divider_figures(corner, folder)
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
-    clock = cpu_since("PFD, divider and vctrl impedance", clock)
+    clock = spicerun.cpu_since("PFD, divider and vctrl impedance", clock)
 
     # work out the loop at each lock point and at the ends of the control range
     def loop_at(band, ratio, level):
@@ -661,7 +654,7 @@ def main():
         ratio = RATIOS[-1]
         figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio],
                                   loop_at(picked[ratio], ratio, locks[ratio]), curves[picked[ratio]])
-        cpu_since("transistor loop", clock)
+        spicerun.cpu_since("transistor loop", clock)
         print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")

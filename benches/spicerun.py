@@ -93,3 +93,10 @@ def run(deck, name, folder):
 def cpu_seconds():
     """CPU time of every ngspice run this process has waited for."""
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def cpu_since(label, begin):
+    """Print the CPU seconds of the ngspice runs since begin, and return the present count."""
+    now = cpu_seconds()
+    print(f"{label}: {now - begin:.1f} cpu seconds")
+    return now

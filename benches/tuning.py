@@ -18,6 +18,7 @@ def main():
     middle = corner.vdd / 2
     # the middle step is vmid, half the supply, where the band search counts
     controls = (0.15, 0.25, middle, 0.45, 0.55)
+    clock = spicerun.cpu_seconds()
 
     # tuning curves, one run a band from its own operating point
     # A run through all bands reads up to 1% off at the slow corner, because the cell's bias
@@ -40,6 +41,7 @@ def main():
     (folder / "tuning.csv").write_text(
         "band," + ",".join(f"f_{control:.4g}V_ghz" for control in controls) + "\n"
         + "".join(f"{band}," + ",".join(f"{value:.5f}" for value in row) + "\n" for band, row in zip(BANDS, ghz)))
+    clock = spicerun.cpu_since("tuning curves", clock)
 
     # start with the core bias cut: each band from a stopped pair, in one run
     steps = [oscillator.Step(band, middle, restart=True) for band in BANDS]
@@ -49,6 +51,7 @@ def main():
               f"then {reading.later * 1e3:.1f} mV")
         if not reading.alive:
             dead.append(band)
+    clock = spicerun.cpu_since("weak-bias run", clock)
 
     # start with threshold mismatch, from the pair's conductance at resonance with the core bias cut
     # A small-signal run a seed keeps this within a minute. Offsets between the cells split the
@@ -64,6 +67,7 @@ def main():
     weakest = int(np.argmax(worst))
     print(f"bands that do not start with every seed: {mismatch_dead}; weakest band {weakest}, "
           f"{worst[weakest] * 1e3:+.2f} mS at its worst seed")
+    spicerun.cpu_since("mismatch start check", clock)
 
     # gain of each band for the pump's current per code
     ratios, gains = [], []
