@@ -20,6 +20,7 @@ WEAK_FINS = 29           # beside the cells' 40 fins of reference diode, leaves 
 SWING_MIN = 0.02         # smallest differential swing, in volts, counted as oscillating
 INSTANCES = (("xbias", "bias"), ("xvco", "vco"))   # blocks that get threshold offsets in the start check
 SWEEP = (1.5e9, 12e9)    # start check, around every band's resonance at every corner
+BANDS = range(16)        # every band code of the cell
 SOURCE_STEPPING = " gminsteps=0 srcsteps=1"                # operating point, with gmin stepping behind it
 
 

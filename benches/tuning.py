@@ -1,4 +1,4 @@
-"""Tuning curves and the weak-bias start."""
+"""Tuning curves of every band."""
 
 import sys
 from pathlib import Path
@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, mismatch, oscillator, spicerun  # noqa: E402
+from benches import measure, oscillator, spicerun  # noqa: E402
 
-BANDS = range(16)
+BANDS = oscillator.BANDS
 
 
 def main():
@@ -18,7 +18,6 @@ def main():
     middle = corner.vdd / 2
     # the middle step is vmid, half the supply, where the band search counts
     controls = (0.15, 0.25, middle, 0.45, 0.55)
-    clock = spicerun.cpu_seconds()
 
     # tuning curves, one run a band from its own operating point
     # A run through all bands reads up to 1% off at the slow corner, because the cell's bias
@@ -41,33 +40,6 @@ def main():
     (folder / "tuning.csv").write_text(
         "band," + ",".join(f"f_{control:.4g}V_ghz" for control in controls) + "\n"
         + "".join(f"{band}," + ",".join(f"{value:.5f}" for value in row) + "\n" for band, row in zip(BANDS, ghz)))
-    clock = spicerun.cpu_since("tuning curves", clock)
-
-    # start with the core bias cut: each band from a stopped pair, in one run
-    steps = [oscillator.Step(band, middle, restart=True) for band in BANDS]
-    dead = []
-    for band, reading in zip(BANDS, oscillator.run(corner, folder, steps, "weak", weak=True)):
-        print(f"band {band:2d} with 60% bias: {reading.frequency / 1e9:.3f} GHz, swing {reading.swing * 1e3:.1f} "
-              f"then {reading.later * 1e3:.1f} mV")
-        if not reading.alive:
-            dead.append(band)
-    clock = spicerun.cpu_since("weak-bias run", clock)
-
-    # start with threshold mismatch, from the pair's conductance at resonance with the core bias cut
-    # A small-signal run a seed keeps this within a minute. Offsets between the cells split the
-    # node1s at the operating point, so a seed that stops the pair shows here as a positive conductance.
-    print(f"threshold mismatch {mismatch.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin) on the bias and the pair, seeds {list(mismatch.SEEDS)}")
-    conductances = np.full((len(BANDS), len(mismatch.SEEDS)), np.nan)
-    for column, seed in enumerate(mismatch.SEEDS):
-        found = oscillator.start_conductances(corner, folder, BANDS, middle, oscillator.mismatch_alters(corner, seed), f"start_seed{seed}")
-        conductances[:, column] = found[:, 1]
-        print(f"seed {seed}, 60% bias at vmid, conductance at resonance (mS): " + " ".join(f"{value * 1e3:+.2f}" for value in found[:, 1]))
-    mismatch_dead = measure.dead_bands(conductances)
-    worst = np.where(np.isnan(conductances), np.inf, conductances).max(axis=1)
-    weakest = int(np.argmax(worst))
-    print(f"bands that do not start with every seed: {mismatch_dead}; weakest band {weakest}, "
-          f"{worst[weakest] * 1e3:+.2f} mS at its worst seed")
-    spicerun.cpu_since("mismatch start check", clock)
 
     # gain of each band for the pump's current per code
     ratios, gains = [], []
@@ -99,8 +71,6 @@ def main():
         print(f"slope_ratio = {ratios[worst]:.3f}")
     else:
         print("note: slope_ratio is not printed, because a band has no complete rising curve")
-    print(f"weak_bias_dead_bands = {len(dead)}")
-    print(f"mismatch_dead_bands = {len(mismatch_dead)}")
 
 
 if __name__ == "__main__":

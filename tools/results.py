@@ -12,9 +12,9 @@ from pathlib import Path
 START = "<!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORNERS = ("typical", "slow", "fast")
-SOURCES = {"tuning": "schematic", "gyrator": "schematic", "drift": "schematic", "gate": "schematic", "loop": "schematic",
-           "pump": "schematic", "buffer": "schematic", "noise": "model estimate", "model": "model", "logic": "logic",
-           "flow": "layout flow"}
+SOURCES = {"tuning": "schematic", "start": "schematic", "gyrator": "schematic", "drift": "schematic", "gate": "schematic",
+           "loop": "schematic", "pump": "schematic", "buffer": "schematic", "noise": "model estimate", "model": "model",
+           "logic": "logic", "flow": "layout flow"}
 
 
 def read_values(path):
