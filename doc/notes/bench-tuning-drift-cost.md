@@ -18,8 +18,11 @@ The changes below were dropped because they moved a printed frequency by more th
 | The same in the drift bench | +0.24 % | band 11 at 0.15 V, -40 C and 0.735 V |
 | Start-up after a restart 0.8 ns instead of 1.5 ns, with the same windows | +0.19 % | weak-bias run, band 12 |
 | Running band step read after 0.6 ns | +0.19 % | drift vmid, band 9 at 125 C and 0.735 V |
+| Control-range ends of the drift bench read upward through the picked bands at 0.15 V, then downward at 0.55 V, each band change without a kick and read after 0.8 ns | -0.76 % | band 8 at 0.55 V, 125 C and 0.735 V |
 
 The table's figures come from `signoff sim` runs of the two benches at typical with these changes uncommitted on 6e5317f, set against the run at 6e5317f (transistor-level schematic).
+
+The last row was tried later, with the change uncommitted on 414964f, in `signoff sim signoff/okegyratorsynth.toml drift --corner typical` against the same command on 61aa904 (transistor-level schematic). It removed the 0.4 V control step from every band change of the ends runs, so 16 of their 17 steps took the running band step's 0.8 ns wait, and it cut the simulated time of the four ends runs from 146 ns to 133 ns, 5 % of the bench. hold_margin_pct moved from 4.861 to 4.766, within a tenth of its margin, but the readings moved with the band step before them. The 0.55 V readings, each now taken after a step down from the band above, moved by -0.76 % (band 8 at 125 C and 0.735 V) to +0.56 % (band 3 at 125 C and 0.665 V), and the 0.15 V readings by up to -0.24 % (band 7 at 125 C and 0.665 V). The cell's bias still follows the band step when the window opens, so the change was dropped. The two runs printed 373.7 and 385.6 CPU seconds at different loads of the machine.
 
 The stop before a restart disturbs the bias, and the frequency then falls by about 0.2 % over the next nanosecond. At 125 C and 0.735 V a running band step first overshoots and then falls by 0.1 to 0.2 % over 1.5 ns while the swing relaxes. A longer time step is ruled out by the trapezoidal rule, which lowers the frequency by (2 pi f h)^2 / 12, 0.13 % at 5 GHz with 4 ps, so a 5 ps step adds 0.08 %.
 
