@@ -17,7 +17,7 @@ No row of the locked limits reads a figure that moved. The rows, their limits, c
 
 ## Runs
 
-Every run below is `signoff sim` on the transistor-level schematic. `--corner typical` alone would also run each crossing row's settings at the typical corner, so the runs name every setting of the point (`--corner typical --at temp=25 --at vdd=0.7 --at rscale=1 --at cscale=1 -j 1`, with the corner's own values). The slow crossings were run with `--corner slow --at temp=-40 --at vdd=0.665 --at rscale=1.15 --at cscale=1.15` and `--corner slow --at temp=125 --at vdd=0.665 --at rscale=0.85 --at cscale=0.85`. The bench before the split is commit 0e10594, which is 61aa904 with the part times printed. The fast crossing was run with `--corner fast --at temp=125 --at vdd=0.665 --at rscale=0.85 --at cscale=0.85`. Neither bench was run at the slow or the fast corner itself.
+Every run below is `signoff sim` on the transistor-level schematic. `--corner typical` alone would also run each crossing row's settings at the typical corner, so the runs name every setting of the point (`--corner typical --at temp=25 --at vdd=0.7 --at rscale=1 --at cscale=1 -j 1`, with the corner's own values). The slow crossings were run with `--corner slow --at temp=-40 --at vdd=0.665 --at rscale=1.15 --at cscale=1.15` and `--corner slow --at temp=125 --at vdd=0.665 --at rscale=0.85 --at cscale=0.85`. The fast crossing was run with `--corner fast --at temp=125 --at vdd=0.665 --at rscale=0.85 --at cscale=0.85`. The bench before the split is commit 0e10594, which is 61aa904 with the part times printed. Neither bench was run at the slow or the fast corner itself.
 
 | Bench | Commit | Point | Curves | Weak-bias run | Mismatch check | Printed CPU s |
 |---|---|---|---|---|---|---|
@@ -37,4 +37,4 @@ At the two slow crossings the new tuning bench prints the same curves and figure
 
 At the fast, hot, low-supply crossing the start bench prints the same weak-bias table, conductances and counts as the old bench (weakest band 15 at -0.88 mS, mismatch_dead_bands 0).
 
-The CI run drops the start checks at the two slow crossings, which cost 205.6 and 89.5 CPU seconds in the runs above, about 5 CPU minutes in all. The mismatch check took 31 to 138 s at the three points. Every operating point of the check went through dynamic gmin stepping in all three runs, and the cause of the spread was not looked into.
+The CI run drops the start checks at the two slow crossings, which cost 205.6 and 89.5 CPU seconds in the runs above, about 5 CPU minutes in all. The mismatch check took 31 to 138 s at the four points of the old bench. Every operating point of the check went through dynamic gmin stepping in all four runs, and the cause of the spread was not looked into.
