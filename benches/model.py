@@ -550,13 +550,6 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
             "spur_ripple_dbc": ripple_spur, "spur_edges_dbc": edge_spur}
 
 
-def cpu_since(label, begin):
-    """Print the CPU seconds of the ngspice runs since begin, and return the present count."""
-    now = spicerun.cpu_seconds()
-    print(f"{label}: {now - begin:.1f} cpu seconds")
-    return now
-
-
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description="model bench; with --loop, then the transistor loop; with --gain, the loop "
                                                  "figures alone")
@@ -657,13 +650,13 @@ def main(argv=None):
     middle_band, choices, curves = pick_bands(corner, folder, controls, ratios)
     picked = {ratio: options[0] for ratio, options in choices.items()}
     bands = sorted({band for options in choices.values() for band in options})
-    clock = cpu_since("band counts and curves", clock)
+    clock = spicerun.cpu_since("band counts and curves", clock)
 
     # Sweep the pump of every band for the block models' tables. The loop figures read the picked bands
     # alone, so the loop and gain modes sweep only those.
     swept = bands if arguments.loop or arguments.gain else range(16)
     control, middle, pumps, pump_headroom = measure_pumps(corner, folder, kit, bands, swept, controls)
-    clock = cpu_since("pump currents", clock)
+    clock = spicerun.cpu_since("pump currents", clock)
 
     # time the PFD, check the divider (only its delay in the loop and gain modes) and fit the impedance at vctrl
     top = picked[RATIOS[-1]]
@@ -673,7 +666,7 @@ def main(argv=None):
     else:
         ratio_errors, divider_delay = divider_figures(corner, folder)
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
-    clock = cpu_since("PFD, divider and vctrl impedance", clock)
+    clock = spicerun.cpu_since("PFD, divider and vctrl impedance", clock)
 
     # work out the loop at each lock point and at the ends of the control range
     widths, margins, ends, locks = loop_figures(ratios, choices, picked, curves, pumps, control, filter_network)
@@ -703,7 +696,7 @@ def main(argv=None):
         linear = loop_at(pumps, control, filter_network, curves[picked[ratio]], picked[ratio], ratio, locks[ratio])
         figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio], linear,
                                   curves[picked[ratio]])
-        cpu_since("transistor loop", clock)
+        spicerun.cpu_since("transistor loop", clock)
         print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
