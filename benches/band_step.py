@@ -13,11 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, oscillator, spicerun  # noqa: E402
 
 CODES = (8, 4, 6, 7, 8, 0)   # a search's first trials, then back to 8 for the largest step
-# The largest step leaves a tail near 0.1 % that fades over tens of nanoseconds, so its final
-# frequency is read after a longer dwell than the others.
-DWELLS = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)
 FINAL = 10e-9                # last part of each dwell, whose mean is the final frequency
 DRIFT = 1 / 8192             # largest move of the final frequency from the part before it
+# Each code runs until its final frequency has moved by no more than DRIFT, judged every CHECK from
+# its shortest dwell on. A step's shortest dwell holds the longest settling seen (12 ns, fast, 8 to 0),
+# both parts of the final frequency and 4 ns besides. The start has no settling to hold.
+# The largest step keeps 80 ns, because its tail moves the final frequency by up to 0.02 % after the
+# drift is met, which moves its settling time by a whole pre_clk period at typical.
+SHORTEST = (24e-9, 36e-9, 36e-9, 36e-9, 36e-9, 80e-9)
+LONGEST = 12                 # windows of FINAL a code may run before its final frequency counts as drifting
+CHECK = 1e-9
+LAG = 10e-12                 # from a dwell's end to its band change, past the point where the run paused
+TIME_STEP = 4e-12            # the largest step that ngspice takes with STEP
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
 REFERENCE_PERIOD = 4e-9
@@ -39,10 +46,138 @@ def window_open_cycles(text):
     return cycles
 
 
-def schedule(dwells=DWELLS):
-    """Change times of each later code and the end of the run."""
-    ends = np.cumsum(dwells)
-    return ends[:-1], float(ends[-1])
+def band_levels(code, vdd):
+    """Input level of each band bit's inverter for code."""
+    if not 0 <= code <= 15:
+        raise measure.MeasureError(f"band code {code} is outside 0 to 15")
+    return [0.0 if (code >> bit) & 1 else vdd for bit in range(4)]
+
+
+def _window_frequency(name, begin, end):
+    # mean oscillator frequency over the pre_clk edges from begin to end, as in final_frequency
+    return [f"let {name}_edges = rising * (crossing ge {begin}) * (crossing le {end})",
+            f"let {name}_count = mean({name}_edges) * length({name}_edges)",
+            f"let {name}_first = vecmin(crossing * {name}_edges + 1 - {name}_edges)",
+            f"let {name}_last = vecmax(crossing * {name}_edges)"]
+
+
+def _dwell(index, code, shortest, longest, step, stop):
+    """Control lines that run one code until its final frequency is trusted or its longest dwell has passed."""
+    return [f"* code {code}",
+            f"let check = change + {shortest:.6g}",
+            f"let bound = change + {longest:.6g}",
+            "let checks = 0",
+            "let steady = 0",
+            "while steady eq 0",
+            "delete all",
+            "stop when time > $&check",
+            "if started eq 0",
+            "let started = 1",
+            f"tran {step} {stop:.6g}",
+            "else",
+            "resume",
+            "end",
+            "let checks = checks + 1",
+            "let before_time = time[0,length(time)-2]",
+            "let after_time = time[1,length(time)-1]",
+            "let before_clock = v(pre_clk)[0,length(time)-2]",
+            "let after_clock = v(pre_clk)[1,length(time)-1]",
+            "let rising = (before_clock lt level) * (after_clock ge level)",
+            "let crossing = before_time + (level - before_clock) * (after_time - before_time) / (after_clock - before_clock + 1 - rising)",
+            *_window_frequency("older", "check - 2 * window", "check - window"),
+            *_window_frequency("newer", "check - window", "check"),
+            "let drift = 1",
+            "if (older_count ge 3) * (newer_count ge 3)",
+            "let drift = ((newer_count - 1) / (newer_last - newer_first)) / ((older_count - 1) / (older_last - older_first)) - 1",
+            "end",
+            "if abs(drift) le limit",
+            "let steady = 1",
+            "else",
+            "if check ge bound - 1p",
+            "let steady = -1",
+            "else",
+            f"let check = check + {CHECK:.6g}",
+            "end",
+            "end",
+            "end",
+            "let paused = time[length(time)-1]",
+            f'echo "dwell {index}: code {code} ends $&check after $&checks checks, drift $&drift, steady $&steady, paused at $&paused"',
+            "if steady lt 0",
+            "let failed = 1",
+            "end"]
+
+
+def control(codes, vdd, shortest=SHORTEST, longest=LONGEST, step=STEP):
+    """Control section that steps the band code once each code's final frequency is trusted.
+
+    A dwell ends at the first check, from its shortest dwell on, where the mean over its last FINAL
+    has moved by no more than DRIFT from the FINAL before. The band bits then switch LAG later. A code
+    that has not settled after longest windows ends the run, and its dwell line says so.
+    """
+    if not (len(codes) == len(shortest) >= 2 and longest * FINAL >= max(shortest) and min(shortest) >= 2 * FINAL):
+        raise measure.MeasureError("every code needs a shortest dwell of two windows at least, within its longest")
+    stop = len(codes) * (longest * FINAL + LAG)
+    lines = [".control",
+             "save pre_clk outp outn",
+             f"let level = {vdd / 2:.6g}",
+             f"let window = {FINAL:.6g}",
+             f"let limit = {DRIFT:.9g}",
+             "let change = 0",
+             "let started = 0",
+             "let failed = 0"]
+    for index, code in enumerate(codes):
+        body = _dwell(index, code, shortest[index], longest * FINAL, step, stop)
+        if index == 0:
+            lines += body
+            continue
+        lines += ["if failed eq 0", f"let change = check + {LAG:.6g}"]
+        for bit, (before, after) in enumerate(zip(band_levels(codes[index - 1], vdd), band_levels(code, vdd))):
+            if before != after:
+                lines.append(f"alter @vband{bit}[pulse] = [ {before:.6g} {after:.6g} $&change {EDGE:.6g} {EDGE:.6g} 1 2 ]")
+        lines += [*body, "end"]
+    lines += ["wrdata steps.txt v(pre_clk) v(outp)-v(outn)", f'echo "{spicerun.DONE}"', ".endc"]
+    return lines
+
+
+DWELL_LINE = re.compile(r"^dwell (\d+): code (\d+) ends (\S+) after (\S+) checks, drift (\S+), steady (\S+), paused at (\S+)\s*$", re.M)
+
+
+def read_dwells(log, codes=CODES, shortest=SHORTEST, longest=LONGEST):
+    """End of each code's dwell from the run's log, checked against its shortest and longest dwells.
+
+    A code whose final frequency still drifted after longest windows raises, and so does a log
+    that lacks a dwell or gives one out of order or out of its bounds.
+    """
+    found = DWELL_LINE.findall(log)
+    if not found:
+        raise measure.MeasureError("the run printed no dwell")
+    ends, start = [], 0.0
+    for line, (index, code, end, checks, drift, steady, paused) in enumerate(found):
+        if int(index) != line or line >= len(codes) or int(code) != codes[line]:
+            raise measure.MeasureError(f"dwell line {line} is for code {code} at place {index}, not for code "
+                                       f"{codes[line] if line < len(codes) else 'none'}")
+        try:
+            end, checks, drift, steady, paused = (float(value) for value in (end, checks, drift, steady, paused))
+        except ValueError:
+            raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in (end, checks, drift, steady, paused)):
+            raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not finite")
+        dwell = end - start
+        if steady < 0:
+            raise measure.MeasureError(f"code {code} still drifts by {100 * drift:+.4f} % after {longest} windows of "
+                                       f"{FINAL * 1e9:.0f} ns ({checks:.0f} checks)")
+        if steady != 1 or abs(drift) > DRIFT:
+            raise measure.MeasureError(f"the dwell of code {code} ended with drift {drift!r} and steady {steady!r}")
+        if not shortest[line] - 1e-12 <= dwell <= longest * FINAL + 1e-12:
+            raise measure.MeasureError(f"code {code} ran {dwell * 1e9:.3f} ns, outside {shortest[line] * 1e9:.0f} to "
+                                       f"{longest * FINAL * 1e9:.0f} ns")
+        if not end <= paused < end + min(LAG, TIME_STEP + 1e-15):
+            raise measure.MeasureError(f"the run paused at {paused * 1e9:.4f} ns for a dwell that ends at {end * 1e9:.4f} ns")
+        ends.append(end)
+        start = end + LAG
+    if len(ends) != len(codes):
+        raise measure.MeasureError(f"the run printed {len(ends)} dwells for {len(codes)} codes")
+    return ends
 
 
 def _edges(rises):
@@ -158,21 +293,12 @@ def settle_margin(cycles, settle, reference_period=REFERENCE_PERIOD):
     return 100 * (cycles * reference_period / settle - 1)
 
 
-def deck(corner, kit, codes=CODES, dwells=DWELLS, step=STEP):
-    """Oscillator, both converters, the output buffer and the prescaler, with the band code stepped at vmid."""
-    if len(dwells) != len(codes):
-        raise measure.MeasureError("every code needs its dwell")
-    changes, stop = schedule(dwells)
+def deck(corner, kit, codes=CODES, shortest=SHORTEST, longest=LONGEST, step=STEP):
+    """Oscillator, both converters, the output buffer and the prescaler at vmid, with the band code stepped by control."""
     vdd = corner.vdd
     lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd), *oscillator.next_stages()]
-    starts = [0.0, *changes]
-    for bit in range(4):
-        levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]
-        points = [(0.0, levels[0])]
-        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
-            if after != before:
-                points += [(start, before), (start + EDGE, after)]
-        lines += [f"vband{bit} band{bit}_in 0 {oscillator._pwl(points)}",
+    for bit, level in enumerate(band_levels(codes[0], vdd)):
+        lines += [f"vband{bit} band{bit}_in 0 pulse({level:.6g} {level:.6g} 1 {EDGE:.6g} {EDGE:.6g} 1 2)",
                   f"xband{bit} 0 vddb band{bit}_in band{bit} INVx2_ASAP7_75t_R"]
     lines += ["", "* control voltage at vmid",
               f"vcontrol vctrl_source 0 {vdd / 2:.6g}",
@@ -185,12 +311,7 @@ def deck(corner, kit, codes=CODES, dwells=DWELLS, step=STEP):
               ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
               ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
               f".options method=trap klu rshunt=1e10{oscillator.SOURCE_STEPPING}",
-              ".control",
-              "save pre_clk outp outn",
-              f"tran {step} {stop:.6g}",
-              "wrdata steps.txt v(pre_clk) v(outp)-v(outn)",
-              f'echo "{spicerun.DONE}"',
-              ".endc", ".end", ""]
+              *control(codes, vdd, shortest, longest, step), ".end", ""]
     return "\n".join(lines)
 
 
@@ -202,11 +323,14 @@ def main():
 
     # run one transient through every code
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
-    oscillator.transient(deck(corner, kit), "band_step", folder)
+    log = oscillator.transient(deck(corner, kit), "band_step", folder)
+    ends = read_dwells(log)
+    changes, stop = [end + LAG for end in ends[:-1]], ends[-1]
+    starts = [0.0, *changes]
+    print("dwells " + ", ".join(f"code {code} {(end - start) * 1e9:.0f} ns" for code, start, end in zip(CODES, starts, ends)) +
+          f", {stop * 1e9:.0f} ns in all")
     table = measure.read_table(folder / "steps.txt", ["pre_clk", "difference"])
     rises = measure.crossings(table["time"], table["pre_clk"], corner.vdd / 2, "rise")
-    changes, stop = schedule()
-    ends = [*changes, stop]
 
     # read each code's final frequency at the end of its dwell
     finals = []

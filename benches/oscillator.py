@@ -202,26 +202,26 @@ def readings(path, steps, level):
 
 
 def transient(text, name, folder):
-    """Run an oscillator deck, trying the slower operating-point routes when one fails."""
+    """Run an oscillator deck, trying the slower operating-point routes when one fails; return the log of the run that ended."""
     # source stepping lands on the operating point that gmin stepping finds, in about a third of the iterations
     # a failed source stepping falls through to a short transient, whose end is not trusted as the operating point
     try:
-        if "source stepping failed" not in spicerun.run(text, name, folder).lower():
-            return
+        log = spicerun.run(text, name, folder)
+        if "source stepping failed" not in log.lower():
+            return log
         print(f"note: {name}: source stepping missed the operating point; running it again with gmin stepping")
     except spicerun.SimulationError as error:
         print(f"note: {error}; running it again with gmin stepping")
     text = text.replace(SOURCE_STEPPING, "")
     try:
-        spicerun.run(text, f"{name}_gmin", folder)
-        return
+        return spicerun.run(text, f"{name}_gmin", folder)
     except spicerun.SimulationError:
         if "operating point could not be simulated" not in (folder / f"{name}_gmin.log").read_text():
             raise
 
     # KLU loses the operating point in a few runs where the sparse solver finds it, so such a run goes once more without it
     print(f"note: {name}: no operating point with KLU, running it again with the sparse solver")
-    spicerun.run(text.replace("method=trap klu", "method=trap"), f"{name}_sparse", folder)
+    return spicerun.run(text.replace("method=trap klu", "method=trap"), f"{name}_sparse", folder)
 
 
 def run(corner, folder, steps, name, temp=None, vdd=None, weak=False):
