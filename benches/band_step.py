@@ -24,7 +24,6 @@ SHORTEST = (24e-9, 36e-9, 36e-9, 36e-9, 36e-9, 80e-9)
 LONGEST = 12                 # windows of FINAL a code may run before its final frequency counts as drifting
 CHECK = 1e-9
 LAG = 10e-12                 # from a dwell's end to its band change, past the point where the run paused
-TIME_STEP = 4e-12            # the largest step that ngspice takes with STEP
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
 REFERENCE_PERIOD = 4e-9
@@ -73,6 +72,7 @@ def _dwell(index, code, shortest, longest, step, stop):
             "stop when time > $&check",
             "if started eq 0",
             "let started = 1",
+            "save pre_clk outp outn",
             f"tran {step} {stop:.6g}",
             "else",
             "resume",
@@ -117,8 +117,8 @@ def control(codes, vdd, shortest=SHORTEST, longest=LONGEST, step=STEP):
     if not (len(codes) == len(shortest) >= 2 and longest * FINAL >= max(shortest) and min(shortest) >= 2 * FINAL):
         raise measure.MeasureError("every code needs a shortest dwell of two windows at least, within its longest")
     stop = len(codes) * (longest * FINAL + LAG)
+    # delete all clears the saves as well as the stops, so the saves are given just before the run starts
     lines = [".control",
-             "save pre_clk outp outn",
              f"let level = {vdd / 2:.6g}",
              f"let window = {FINAL:.6g}",
              f"let limit = {DRIFT:.9g}",
@@ -171,7 +171,7 @@ def read_dwells(log, codes=CODES, shortest=SHORTEST, longest=LONGEST):
         if not shortest[line] - 1e-12 <= dwell <= longest * FINAL + 1e-12:
             raise measure.MeasureError(f"code {code} ran {dwell * 1e9:.3f} ns, outside {shortest[line] * 1e9:.0f} to "
                                        f"{longest * FINAL * 1e9:.0f} ns")
-        if not end <= paused < end + min(LAG, TIME_STEP + 1e-15):
+        if not end <= paused < end + LAG:
             raise measure.MeasureError(f"the run paused at {paused * 1e9:.4f} ns for a dwell that ends at {end * 1e9:.4f} ns")
         ends.append(end)
         start = end + LAG

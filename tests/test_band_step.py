@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import band_step
+from benches import band_step, measure, spicerun
 from benches.measure import MeasureError
 
 CHANGE = 100e-9
@@ -188,3 +188,95 @@ def test_too_few_edges_after_the_change_fail():
         band_step.final_frequency(rises, CHANGE + 2e-9, END)
     with pytest.raises(MeasureError):
         band_step.fit_settling(rises, CHANGE, END, 4.0e9)
+
+
+# adaptive dwells
+
+def test_band_levels_drive_inverted_bits():
+    assert band_step.band_levels(8, 0.7) == [0.7, 0.7, 0.7, 0.0]
+    assert band_step.band_levels(6, 0.7) == [0.7, 0.0, 0.0, 0.7]
+    with pytest.raises(MeasureError):
+        band_step.band_levels(16, 0.7)
+
+
+def test_control_switches_only_the_bits_that_change():
+    lines = band_step.control((8, 4), 0.7, shortest=(24e-9, 36e-9))
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters == ["alter @vband2[pulse] = [ 0.7 0 $&change 2e-11 2e-11 1 2 ]",
+                      "alter @vband3[pulse] = [ 0 0.7 $&change 2e-11 2e-11 1 2 ]"]
+    with pytest.raises(MeasureError):
+        band_step.control((8, 4), 0.7, shortest=(24e-9,))
+    with pytest.raises(MeasureError):
+        band_step.control((8, 4), 0.7, shortest=(24e-9, 36e-9), longest=3)
+
+
+def dwell_log(lines):
+    return "".join(f"dwell {index}: code {code} ends {end} after {checks} checks, drift {drift}, steady {steady}, paused at {paused}\n"
+                   for index, (code, end, checks, drift, steady, paused) in enumerate(lines))
+
+
+SHORT = (24e-9, 36e-9, 80e-9)
+GOOD = [(8, "2.7E-08", 4, "-0.000105", 1, "2.70031E-08"), (4, "6.401E-08", 2, "3.2E-05", 1, "6.40138E-08"),
+        (0, "1.4402E-07", 1, "1E-06", 1, "1.44021E-07")]
+
+
+def test_read_dwells_gives_each_end():
+    assert band_step.read_dwells("noise\n" + dwell_log(GOOD), (8, 4, 0), SHORT) == \
+        [pytest.approx(27e-9), pytest.approx(64.01e-9), pytest.approx(144.02e-9)]
+
+
+def test_a_dwell_that_never_settles_fails():
+    lines = GOOD[:1] + [(4, "1.2001E-07", 93, "0.000231", -1, "1.20013E-07")]
+    with pytest.raises(MeasureError, match="still drifts"):
+        band_step.read_dwells(dwell_log(lines), (8, 4, 0), SHORT)
+
+
+@pytest.mark.parametrize("lines", [[], GOOD[:2], [GOOD[1], GOOD[0], GOOD[2]], GOOD + GOOD[2:],
+                                   [GOOD[0], (4, "6.4O1E-08", 2, "3.2E-05", 1, "6.40138E-08"), GOOD[2]],
+                                   [GOOD[0], (4, "5.0E-08", 2, "3.2E-05", 1, "5.00038E-08"), GOOD[2]],
+                                   [GOOD[0], (4, "6.401E-08", 2, "0.000123", 1, "6.40138E-08"), GOOD[2]],
+                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "6.4021E-08"), GOOD[2]],
+                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "6.40E-08"), GOOD[2]],
+                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "inf"), GOOD[2]]])
+def test_a_missing_or_garbled_dwell_fails(lines):
+    with pytest.raises(MeasureError):
+        band_step.read_dwells(dwell_log(lines), (8, 4, 0), SHORT)
+
+
+def clock_deck(phase, codes, shortest, longest, vdd=0.7):
+    """pre_clk as a sine whose cycles follow phase(time), a netlist expression, beside the band sources of control."""
+    lines = ["* adaptive dwells on a known clock",
+             f"bclock pre_clk 0 v = {vdd / 2} + {vdd / 2} * sin(2 * pi * ({phase}))", "rclock pre_clk 0 1k",
+             "voutp outp 0 0", "voutn outn 0 0"]
+    for bit, level in enumerate(band_step.band_levels(codes[0], vdd)):
+        lines += [f"vband{bit} band{bit}_in 0 pulse({level} {level} 1 20p 20p 1 2)", f"rband{bit} band{bit}_in 0 1k"]
+    return "\n".join(lines + band_step.control(codes, vdd, shortest, longest) + [".end", ""])
+
+
+def test_the_run_steps_at_the_first_check_that_meets_the_drift(tmp_path):
+    # pre_clk at 1.1 GHz settling from 1.08 % above with a 5 ns time constant meets the drift near 37.5 ns
+    frequency, deviation, tau = 4.4e9, 0.0108, 5e-9
+    phase = f"{frequency / 4} * (time + {deviation * tau} * (1 - exp(-time / {tau})))"
+    rises = edge_train(lambda time: frequency * (1 + deviation * np.exp(-time / tau)), stop=60e-9)
+    checks = np.arange(24, 60) * 1e-9
+    drifts = np.array([abs(band_step.final_and_drift(rises, check)[1]) for check in checks])
+    first = int(np.nonzero(drifts <= band_step.DRIFT)[0][0])
+    assert checks[first] == pytest.approx(38e-9)
+    assert drifts[first] < 0.95 * band_step.DRIFT < 1.05 * band_step.DRIFT < drifts[first - 1]
+
+    log = spicerun.run(clock_deck(phase, (8, 0), (24e-9, 30e-9), 6), "clock", tmp_path)
+    ends = band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 6)
+    assert ends == [pytest.approx(38e-9), pytest.approx(68.01e-9)]
+    table = measure.read_table(tmp_path / "steps.txt", ["pre_clk", "difference"])
+    simulated = measure.crossings(table["time"], table["pre_clk"], 0.35, "rise")
+    assert abs(band_step.final_and_drift(simulated, ends[0])[1]) <= band_step.DRIFT
+    assert abs(band_step.final_and_drift(simulated, ends[0] - 1e-9)[1]) > band_step.DRIFT
+
+
+def test_a_run_that_keeps_drifting_stops_after_its_longest_dwell(tmp_path):
+    # 0.03 % a 10 ns, never within the drift
+    phase = "1.1e9 * (time + 3e4 * time * time / 2)"
+    log = spicerun.run(clock_deck(phase, (8, 0), (24e-9, 30e-9), 4), "drifting", tmp_path)
+    assert "dwell 1" not in log
+    with pytest.raises(MeasureError, match="after 4 windows"):
+        band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 4)
