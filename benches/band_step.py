@@ -15,14 +15,16 @@ from benches import measure, oscillator, spicerun  # noqa: E402
 CODES = (8, 4, 6, 7, 8, 0)   # a search's first trials, then back to 8 for the largest step
 FINAL = 10e-9                # last part of each dwell, whose mean is the final frequency
 DRIFT = 1 / 8192             # largest move of the final frequency from the part before it
-# Each code runs until its final frequency has moved by no more than DRIFT, judged every CHECK from
-# its shortest dwell on. A step's shortest dwell holds the longest settling seen (12 ns, fast, 8 to 0),
+# Each code runs until its final frequency has moved by no more than DRIFT, checked once a pre_clk period
+# from its shortest dwell on. The checks keep the phase of pre_clk at each band change that the fixed
+# schedule NOMINAL gave, because a step's settling time ends on a pre_clk edge and moves by up to one
+# period with that phase. A step's shortest dwell holds the longest settling seen (12 ns, fast, 8 to 0),
 # both parts of the final frequency and 4 ns besides. The start has no settling to hold.
 # The largest step keeps 80 ns, because its tail moves the final frequency by up to 0.02 % after the
 # drift is met, which moves its settling time by a whole pre_clk period at typical.
+NOMINAL = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)
 SHORTEST = (24e-9, 36e-9, 36e-9, 36e-9, 36e-9, 80e-9)
 LONGEST = 12                 # windows of FINAL a code may run before its final frequency counts as drifting
-CHECK = 1e-9
 LAG = 10e-12                 # from a dwell's end to its band change, past the point where the run paused
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
@@ -60,11 +62,14 @@ def _window_frequency(name, begin, end):
             f"let {name}_last = vecmax(crossing * {name}_edges)"]
 
 
-def _dwell(index, code, shortest, longest, step, stop):
+def _dwell(index, code, nominal, shortest, longest, step, stop):
     """Control lines that run one code until its final frequency is trusted or its longest dwell has passed."""
     return [f"* code {code}",
-            f"let check = change + {shortest:.6g}",
-            f"let bound = change + {longest:.6g}",
+            f"let nominal = change + {nominal - LAG:.6g}",
+            f"let check = change + {shortest - LAG:.6g}",
+            f"let bound = change + {longest - LAG:.6g}",
+            "let period = 1n",
+            "let aligned = 0",
             "let checks = 0",
             "let steady = 0",
             "while steady eq 0",
@@ -78,25 +83,39 @@ def _dwell(index, code, shortest, longest, step, stop):
             "resume",
             "end",
             "let checks = checks + 1",
+            "",
+            "* rising edges of pre_clk, interpolated as in the readings",
             "let before_time = time[0,length(time)-2]",
             "let after_time = time[1,length(time)-1]",
             "let before_clock = v(pre_clk)[0,length(time)-2]",
             "let after_clock = v(pre_clk)[1,length(time)-1]",
             "let rising = (before_clock lt level) * (after_clock ge level)",
             "let crossing = before_time + (level - before_clock) * (after_time - before_time) / (after_clock - before_clock + 1 - rising)",
+            "",
+            "* drift of the mean frequency over the last window from the window before",
             *_window_frequency("older", "check - 2 * window", "check - window"),
             *_window_frequency("newer", "check - window", "check"),
             "let drift = 1",
             "if (older_count ge 3) * (newer_count ge 3)",
             "let drift = ((newer_count - 1) / (newer_last - newer_first)) / ((older_count - 1) / (older_last - older_first)) - 1",
+            "let period = (newer_last - newer_first) / (newer_count - 1)",
             "end",
-            "if abs(drift) le limit",
+            "",
+            "* step on a trusted frequency, else check again a whole pre_clk period on from the fixed change",
+            "if aligned * (abs(drift) le limit)",
             "let steady = 1",
             "else",
-            "if check ge bound - 1p",
+            "if aligned",
+            "let cut = floor((nominal - check) / period - 0.5)",
+            "else",
+            "let cut = floor((nominal - check) / period + 1e-6)",
+            "end",
+            "let aligned = 1",
+            "let following = floor((nominal - cut * period) / 1p + 0.5) * 1p",
+            "if following gt bound",
             "let steady = -1",
             "else",
-            f"let check = check + {CHECK:.6g}",
+            "let check = following",
             "end",
             "end",
             "end",
@@ -107,15 +126,17 @@ def _dwell(index, code, shortest, longest, step, stop):
             "end"]
 
 
-def control(codes, vdd, shortest=SHORTEST, longest=LONGEST, step=STEP):
+def control(codes, vdd, nominal=NOMINAL, shortest=SHORTEST, longest=LONGEST, step=STEP):
     """Control section that steps the band code once each code's final frequency is trusted.
 
     A dwell ends at the first check, from its shortest dwell on, where the mean over its last FINAL
-    has moved by no more than DRIFT from the FINAL before. The band bits then switch LAG later. A code
-    that has not settled after longest windows ends the run, and its dwell line says so.
+    has moved by no more than DRIFT from the FINAL before. The checks lie a whole number of pre_clk
+    periods from the change of the fixed schedule nominal, so that the band changes at the phase of
+    pre_clk that it would have had there. The band bits switch LAG after the check. A code that has
+    not settled after longest windows ends the run, and its dwell line says so.
     """
-    if not (len(codes) == len(shortest) >= 2 and longest * FINAL >= max(shortest) and min(shortest) >= 2 * FINAL):
-        raise measure.MeasureError("every code needs a shortest dwell of two windows at least, within its longest")
+    if not (len(codes) == len(shortest) == len(nominal) >= 2 and all(2 * FINAL <= least <= longest * FINAL for least in shortest)):
+        raise measure.MeasureError("every code needs a nominal and a shortest dwell of two windows at least, within its longest")
     stop = len(codes) * (longest * FINAL + LAG)
     # delete all clears the saves as well as the stops, so the saves are given just before the run starts
     lines = [".control",
@@ -126,16 +147,16 @@ def control(codes, vdd, shortest=SHORTEST, longest=LONGEST, step=STEP):
              "let started = 0",
              "let failed = 0"]
     for index, code in enumerate(codes):
-        body = _dwell(index, code, shortest[index], longest * FINAL, step, stop)
+        body = _dwell(index, code, nominal[index], shortest[index], longest * FINAL, step, stop)
         if index == 0:
             lines += body
             continue
-        lines += ["if failed eq 0", f"let change = check + {LAG:.6g}"]
+        lines += ["", "if failed eq 0", f"let change = check + {LAG:.6g}"]
         for bit, (before, after) in enumerate(zip(band_levels(codes[index - 1], vdd), band_levels(code, vdd))):
             if before != after:
                 lines.append(f"alter @vband{bit}[pulse] = [ {before:.6g} {after:.6g} $&change {EDGE:.6g} {EDGE:.6g} 1 2 ]")
         lines += [*body, "end"]
-    lines += ["wrdata steps.txt v(pre_clk) v(outp)-v(outn)", f'echo "{spicerun.DONE}"', ".endc"]
+    lines += ["", "wrdata steps.txt v(pre_clk) v(outp)-v(outn)", f'echo "{spicerun.DONE}"', ".endc"]
     return lines
 
 
@@ -162,7 +183,7 @@ def read_dwells(log, codes=CODES, shortest=SHORTEST, longest=LONGEST):
             raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not a number") from None
         if not all(math.isfinite(value) for value in (end, checks, drift, steady, paused)):
             raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not finite")
-        dwell = end - start
+        dwell = end + LAG - start
         if steady < 0:
             raise measure.MeasureError(f"code {code} still drifts by {100 * drift:+.4f} % after {longest} windows of "
                                        f"{FINAL * 1e9:.0f} ns ({checks:.0f} checks)")
@@ -293,7 +314,7 @@ def settle_margin(cycles, settle, reference_period=REFERENCE_PERIOD):
     return 100 * (cycles * reference_period / settle - 1)
 
 
-def deck(corner, kit, codes=CODES, shortest=SHORTEST, longest=LONGEST, step=STEP):
+def deck(corner, kit, codes=CODES, nominal=NOMINAL, shortest=SHORTEST, longest=LONGEST, step=STEP):
     """Oscillator, both converters, the output buffer and the prescaler at vmid, with the band code stepped by control."""
     vdd = corner.vdd
     lines = [*oscillator._core(corner, kit, f"* band steps, {corner.name}", vdd), *oscillator.next_stages()]
@@ -311,7 +332,7 @@ def deck(corner, kit, codes=CODES, shortest=SHORTEST, longest=LONGEST, step=STEP
               ".nodeset v(xbias.unit)=0.21 v(xbias.wide)=0.21 v(xbias.pgate)=0.33 v(xbias.core_drive)=0.28",
               ".nodeset v(xbias.tail)=0.47 v(xbias.drive)=0.3 v(ivco_ref)=0.38", "",
               f".options method=trap klu rshunt=1e10{oscillator.SOURCE_STEPPING}",
-              *control(codes, vdd, shortest, longest, step), ".end", ""]
+              *control(codes, vdd, nominal, shortest, longest, step), ".end", ""]
     return "\n".join(lines)
 
 
@@ -327,8 +348,8 @@ def main():
     ends = read_dwells(log)
     changes, stop = [end + LAG for end in ends[:-1]], ends[-1]
     starts = [0.0, *changes]
-    print("dwells " + ", ".join(f"code {code} {(end - start) * 1e9:.0f} ns" for code, start, end in zip(CODES, starts, ends)) +
-          f", {stop * 1e9:.0f} ns in all")
+    print("dwells " + ", ".join(f"code {code} {(end + LAG - start) * 1e9:.2f} ns" for code, start, end in zip(CODES, starts, ends)) +
+          f", {(stop + LAG) * 1e9:.2f} ns in all")
     table = measure.read_table(folder / "steps.txt", ["pre_clk", "difference"])
     rises = measure.crossings(table["time"], table["pre_clk"], corner.vdd / 2, "rise")
 

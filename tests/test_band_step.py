@@ -200,14 +200,16 @@ def test_band_levels_drive_inverted_bits():
 
 
 def test_control_switches_only_the_bits_that_change():
-    lines = band_step.control((8, 4), 0.7, shortest=(24e-9, 36e-9))
+    lines = band_step.control((8, 4), 0.7, nominal=(40e-9, 40e-9), shortest=(24e-9, 36e-9))
     alters = [line for line in lines if line.startswith("alter")]
     assert alters == ["alter @vband2[pulse] = [ 0.7 0 $&change 2e-11 2e-11 1 2 ]",
                       "alter @vband3[pulse] = [ 0 0.7 $&change 2e-11 2e-11 1 2 ]"]
     with pytest.raises(MeasureError):
-        band_step.control((8, 4), 0.7, shortest=(24e-9,))
+        band_step.control((8, 4), 0.7, nominal=(40e-9, 40e-9), shortest=(24e-9,))
     with pytest.raises(MeasureError):
-        band_step.control((8, 4), 0.7, shortest=(24e-9, 36e-9), longest=3)
+        band_step.control((8, 4), 0.7, nominal=(40e-9, 40e-9), shortest=(24e-9, 36e-9), longest=3)
+    with pytest.raises(MeasureError):
+        band_step.control((8, 4), 0.7, nominal=(40e-9, 40e-9), shortest=(14e-9, 36e-9))
 
 
 def dwell_log(lines):
@@ -243,14 +245,14 @@ def test_a_missing_or_garbled_dwell_fails(lines):
         band_step.read_dwells(dwell_log(lines), (8, 4, 0), SHORT)
 
 
-def clock_deck(phase, codes, shortest, longest, vdd=0.7):
+def clock_deck(phase, codes, nominal, shortest, longest, vdd=0.7):
     """pre_clk as a sine whose cycles follow phase(time), a netlist expression, beside the band sources of control."""
     lines = ["* adaptive dwells on a known clock",
              f"bclock pre_clk 0 v = {vdd / 2} + {vdd / 2} * sin(2 * pi * ({phase}))", "rclock pre_clk 0 1k",
              "voutp outp 0 0", "voutn outn 0 0"]
     for bit, level in enumerate(band_step.band_levels(codes[0], vdd)):
         lines += [f"vband{bit} band{bit}_in 0 pulse({level} {level} 1 20p 20p 1 2)", f"rband{bit} band{bit}_in 0 1k"]
-    return "\n".join(lines + band_step.control(codes, vdd, shortest, longest) + [".end", ""])
+    return "\n".join(lines + band_step.control(codes, vdd, nominal, shortest, longest) + [".end", ""])
 
 
 def test_the_run_steps_at_the_first_check_that_meets_the_drift(tmp_path):
@@ -258,25 +260,34 @@ def test_the_run_steps_at_the_first_check_that_meets_the_drift(tmp_path):
     frequency, deviation, tau = 4.4e9, 0.0108, 5e-9
     phase = f"{frequency / 4} * (time + {deviation * tau} * (1 - exp(-time / {tau})))"
     rises = edge_train(lambda time: frequency * (1 + deviation * np.exp(-time / tau)), stop=60e-9)
-    checks = np.arange(24, 60) * 1e-9
+
+    # checks a whole period apart back from 40 ns, less the lag to the band change
+    period = 4 / frequency
+    checks = 40e-9 - band_step.LAG - period * np.arange(17, -1, -1)
+    assert checks[0] >= 24e-9 > checks[0] - period
     drifts = np.array([abs(band_step.final_and_drift(rises, check)[1]) for check in checks])
     first = int(np.nonzero(drifts <= band_step.DRIFT)[0][0])
-    assert checks[first] == pytest.approx(38e-9)
+    assert 37e-9 < checks[first] < 39e-9
     assert drifts[first] < 0.95 * band_step.DRIFT < 1.05 * band_step.DRIFT < drifts[first - 1]
 
-    log = spicerun.run(clock_deck(phase, (8, 0), (24e-9, 30e-9), 6), "clock", tmp_path)
+    print("running ngspice on a settling clock")
+    log = spicerun.run(clock_deck(phase, (8, 0), (40e-9, 40e-9), (24e-9, 30e-9), 6), "clock", tmp_path)
     ends = band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 6)
-    assert ends == [pytest.approx(38e-9), pytest.approx(68.01e-9)]
+    assert ends[0] == pytest.approx(checks[first], abs=2e-12)
+    # the second code is settled at once, so it ends on the first check from 30 ns on
+    second = ends[0] + 40e-9 - period * math.floor(10e-9 / period)
+    assert ends[1] == pytest.approx(second, abs=2e-12)
     table = measure.read_table(tmp_path / "steps.txt", ["pre_clk", "difference"])
     simulated = measure.crossings(table["time"], table["pre_clk"], 0.35, "rise")
     assert abs(band_step.final_and_drift(simulated, ends[0])[1]) <= band_step.DRIFT
-    assert abs(band_step.final_and_drift(simulated, ends[0] - 1e-9)[1]) > band_step.DRIFT
+    assert abs(band_step.final_and_drift(simulated, ends[0] - period)[1]) > band_step.DRIFT
 
 
 def test_a_run_that_keeps_drifting_stops_after_its_longest_dwell(tmp_path):
     # 0.03 % a 10 ns, never within the drift
     phase = "1.1e9 * (time + 3e4 * time * time / 2)"
-    log = spicerun.run(clock_deck(phase, (8, 0), (24e-9, 30e-9), 4), "drifting", tmp_path)
+    print("running ngspice on a drifting clock")
+    log = spicerun.run(clock_deck(phase, (8, 0), (30e-9, 30e-9), (24e-9, 30e-9), 4), "drifting", tmp_path)
     assert "dwell 1" not in log
     with pytest.raises(MeasureError, match="after 4 windows"):
         band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 4)
