@@ -25,7 +25,7 @@ DRIFT = 1 / 8192             # largest move of the final frequency from the part
 NOMINAL = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)
 SHORTEST = (24e-9, 36e-9, 36e-9, 36e-9, 36e-9, 80e-9)
 LONGEST = 12                 # windows of FINAL a code may run before its final frequency counts as drifting
-LAG = 10e-12                 # from a dwell's end to its band change, past the point where the run paused
+LANDING = 5e-12              # latest band change after a dwell's end, where ngspice pauses a step late
 TOLERANCE = 1 / 1024         # one count of a 64-cycle window at N = 16
 DIVIDE = 4                   # pre_clk is the oscillator over 4 with S = 0
 REFERENCE_PERIOD = 4e-9
@@ -65,16 +65,16 @@ def _window_frequency(name, begin, end):
 def _dwell(index, code, nominal, shortest, longest, step, stop):
     """Control lines that run one code until its final frequency is trusted or its longest dwell has passed."""
     return [f"* code {code}",
-            f"let nominal = change + {nominal - LAG:.6g}",
-            f"let check = change + {shortest - LAG:.6g}",
-            f"let bound = change + {longest - LAG:.6g}",
+            f"let nominal = change + {nominal:.6g}",
+            f"let check = change + {shortest:.6g}",
+            f"let bound = change + {longest:.6g}",
             "let period = 1n",
             "let aligned = 0",
             "let checks = 0",
             "let steady = 0",
             "while steady eq 0",
             "delete all",
-            "stop when time > $&check",
+            "stop when time ge $&check",
             "if started eq 0",
             "let started = 1",
             "save pre_clk outp outn",
@@ -119,8 +119,12 @@ def _dwell(index, code, nominal, shortest, longest, step, stop):
             "end",
             "end",
             "end",
+            "",
+            "* change the band at the pause, which is the dwell's end unless ngspice landed a hair short of it",
             "let paused = time[length(time)-1]",
-            f'echo "dwell {index}: code {code} ends $&check after $&checks checks, drift $&drift, steady $&steady, paused at $&paused"',
+            "let change = ceil(paused / 1p - 1e-3) * 1p",
+            f'echo "dwell {index}: code {code} ends $&check, changes at $&change after $&checks checks, drift $&drift, '
+            'steady $&steady, paused at $&paused"',
             "if steady lt 0",
             "let failed = 1",
             "end"]
@@ -132,12 +136,12 @@ def control(codes, vdd, nominal=NOMINAL, shortest=SHORTEST, longest=LONGEST, ste
     A dwell ends at the first check, from its shortest dwell on, where the mean over its last FINAL
     has moved by no more than DRIFT from the FINAL before. The checks lie a whole number of pre_clk
     periods from the change of the fixed schedule nominal, so that the band changes at the phase of
-    pre_clk that it would have had there. The band bits switch LAG after the check. A code that has
-    not settled after longest windows ends the run, and its dwell line says so.
+    pre_clk that it would have had there. The band bits switch where the run paused for the check. A
+    code that has not settled after longest windows ends the run, and its dwell line says so.
     """
     if not (len(codes) == len(shortest) == len(nominal) >= 2 and all(2 * FINAL <= least <= longest * FINAL for least in shortest)):
         raise measure.MeasureError("every code needs a nominal and a shortest dwell of two windows at least, within its longest")
-    stop = len(codes) * (longest * FINAL + LAG)
+    stop = len(codes) * (longest * FINAL + LANDING)
     # delete all clears the saves as well as the stops, so the saves are given just before the run starts
     lines = [".control",
              f"let level = {vdd / 2:.6g}",
@@ -151,20 +155,24 @@ def control(codes, vdd, nominal=NOMINAL, shortest=SHORTEST, longest=LONGEST, ste
         if index == 0:
             lines += body
             continue
-        lines += ["", "if failed eq 0", f"let change = check + {LAG:.6g}"]
+        lines += ["", "if failed eq 0"]
         for bit, (before, after) in enumerate(zip(band_levels(codes[index - 1], vdd), band_levels(code, vdd))):
             if before != after:
                 lines.append(f"alter @vband{bit}[pulse] = [ {before:.6g} {after:.6g} $&change {EDGE:.6g} {EDGE:.6g} 1 2 ]")
-        lines += [*body, "end"]
+        # An altered source sets no breakpoints of its own, so a pause marks the end of the edge as the
+        # fixed schedule's PWL corner did, and the time points after the change follow the same pattern.
+        lines += [f"let edge_end = change + {EDGE:.6g}", "delete all", "stop when time ge $&edge_end", "resume",
+                  *body, "end"]
     lines += ["", "wrdata steps.txt v(pre_clk) v(outp)-v(outn)", f'echo "{spicerun.DONE}"', ".endc"]
     return lines
 
 
-DWELL_LINE = re.compile(r"^dwell (\d+): code (\d+) ends (\S+) after (\S+) checks, drift (\S+), steady (\S+), paused at (\S+)\s*$", re.M)
+DWELL_LINE = re.compile(r"^dwell (\d+): code (\d+) ends (\S+), changes at (\S+) after (\S+) checks, drift (\S+), steady (\S+), "
+                        r"paused at (\S+)\s*$", re.M)
 
 
 def read_dwells(log, codes=CODES, shortest=SHORTEST, longest=LONGEST):
-    """End of each code's dwell from the run's log, checked against its shortest and longest dwells.
+    """End of each code's dwell and the band change after it, from the run's log.
 
     A code whose final frequency still drifted after longest windows raises, and so does a log
     that lacks a dwell or gives one out of order or out of its bounds.
@@ -172,33 +180,34 @@ def read_dwells(log, codes=CODES, shortest=SHORTEST, longest=LONGEST):
     found = DWELL_LINE.findall(log)
     if not found:
         raise measure.MeasureError("the run printed no dwell")
-    ends, start = [], 0.0
-    for line, (index, code, end, checks, drift, steady, paused) in enumerate(found):
+    ends, changes, start = [], [], 0.0
+    for line, (index, code, *values) in enumerate(found):
         if int(index) != line or line >= len(codes) or int(code) != codes[line]:
             raise measure.MeasureError(f"dwell line {line} is for code {code} at place {index}, not for code "
                                        f"{codes[line] if line < len(codes) else 'none'}")
         try:
-            end, checks, drift, steady, paused = (float(value) for value in (end, checks, drift, steady, paused))
+            end, change, checks, drift, steady, paused = (float(value) for value in values)
         except ValueError:
             raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not a number") from None
-        if not all(math.isfinite(value) for value in (end, checks, drift, steady, paused)):
+        if not all(math.isfinite(value) for value in (end, change, checks, drift, steady, paused)):
             raise measure.MeasureError(f"the dwell line of code {code} holds a value that is not finite")
-        dwell = end + LAG - start
         if steady < 0:
             raise measure.MeasureError(f"code {code} still drifts by {100 * drift:+.4f} % after {longest} windows of "
                                        f"{FINAL * 1e9:.0f} ns ({checks:.0f} checks)")
         if steady != 1 or abs(drift) > DRIFT:
             raise measure.MeasureError(f"the dwell of code {code} ended with drift {drift!r} and steady {steady!r}")
-        if not shortest[line] - 1e-12 <= dwell <= longest * FINAL + 1e-12:
-            raise measure.MeasureError(f"code {code} ran {dwell * 1e9:.3f} ns, outside {shortest[line] * 1e9:.0f} to "
+        if not shortest[line] - 1e-12 <= end - start <= longest * FINAL + 1e-12:
+            raise measure.MeasureError(f"code {code} ran {(end - start) * 1e9:.3f} ns, outside {shortest[line] * 1e9:.0f} to "
                                        f"{longest * FINAL * 1e9:.0f} ns")
-        if not end <= paused < end + LAG:
-            raise measure.MeasureError(f"the run paused at {paused * 1e9:.4f} ns for a dwell that ends at {end * 1e9:.4f} ns")
+        if not end <= paused <= change <= end + LANDING:
+            raise measure.MeasureError(f"code {code} ends at {end * 1e9:.4f} ns, the run paused at {paused * 1e9:.4f} ns and "
+                                       f"the band changes at {change * 1e9:.4f} ns")
         ends.append(end)
-        start = end + LAG
+        changes.append(change)
+        start = change
     if len(ends) != len(codes):
         raise measure.MeasureError(f"the run printed {len(ends)} dwells for {len(codes)} codes")
-    return ends
+    return ends, changes[:-1]
 
 
 def _edges(rises):
@@ -345,11 +354,10 @@ def main():
     # run one transient through every code
     kit = spicerun.kit_cells(["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"], folder)
     log = oscillator.transient(deck(corner, kit), "band_step", folder)
-    ends = read_dwells(log)
-    changes, stop = [end + LAG for end in ends[:-1]], ends[-1]
-    starts = [0.0, *changes]
-    print("dwells " + ", ".join(f"code {code} {(end + LAG - start) * 1e9:.2f} ns" for code, start, end in zip(CODES, starts, ends)) +
-          f", {(stop + LAG) * 1e9:.2f} ns in all")
+    ends, changes = read_dwells(log)
+    stop = ends[-1]
+    print("dwells " + ", ".join(f"code {code} {(end - start) * 1e9:.2f} ns" for code, start, end in zip(CODES, [0.0, *changes], ends)) +
+          f", {stop * 1e9:.2f} ns in all")
     table = measure.read_table(folder / "steps.txt", ["pre_clk", "difference"])
     rises = measure.crossings(table["time"], table["pre_clk"], corner.vdd / 2, "rise")
 

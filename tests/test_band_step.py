@@ -213,33 +213,42 @@ def test_control_switches_only_the_bits_that_change():
 
 
 def dwell_log(lines):
-    return "".join(f"dwell {index}: code {code} ends {end} after {checks} checks, drift {drift}, steady {steady}, paused at {paused}\n"
-                   for index, (code, end, checks, drift, steady, paused) in enumerate(lines))
+    return "".join(f"dwell {index}: code {code} ends {end}, changes at {change} after {checks} checks, drift {drift}, "
+                   f"steady {steady}, paused at {paused}\n"
+                   for index, (code, end, change, checks, drift, steady, paused) in enumerate(lines))
 
 
 SHORT = (24e-9, 36e-9, 80e-9)
-GOOD = [(8, "2.7E-08", 4, "-0.000105", 1, "2.70031E-08"), (4, "6.401E-08", 2, "3.2E-05", 1, "6.40138E-08"),
-        (0, "1.4402E-07", 1, "1E-06", 1, "1.44021E-07")]
+GOOD = [(8, "2.7E-08", "2.7E-08", 4, "-0.000105", 1, "2.7E-08"), (4, "6.4E-08", "6.4001E-08", 2, "3.2E-05", 1, "6.40004E-08"),
+        (0, "1.4401E-07", "1.4401E-07", 1, "1E-06", 1, "1.4401E-07")]
 
 
-def test_read_dwells_gives_each_end():
-    assert band_step.read_dwells("noise\n" + dwell_log(GOOD), (8, 4, 0), SHORT) == \
-        [pytest.approx(27e-9), pytest.approx(64.01e-9), pytest.approx(144.02e-9)]
+def test_read_dwells_gives_each_end_and_change():
+    ends, changes = band_step.read_dwells("noise\n" + dwell_log(GOOD), (8, 4, 0), SHORT)
+    assert ends == [pytest.approx(27e-9), pytest.approx(64e-9), pytest.approx(144.01e-9)]
+    assert changes == [pytest.approx(27e-9), pytest.approx(64.001e-9)]
 
 
 def test_a_dwell_that_never_settles_fails():
-    lines = GOOD[:1] + [(4, "1.2001E-07", 93, "0.000231", -1, "1.20013E-07")]
+    lines = GOOD[:1] + [(4, "1.2E-07", "1.2E-07", 93, "0.000231", -1, "1.2E-07")]
     with pytest.raises(MeasureError, match="still drifts"):
         band_step.read_dwells(dwell_log(lines), (8, 4, 0), SHORT)
 
 
+def changed(line, **values):
+    names = ("code", "end", "change", "checks", "drift", "steady", "paused")
+    return tuple(values.get(name, value) for name, value in zip(names, line))
+
+
 @pytest.mark.parametrize("lines", [[], GOOD[:2], [GOOD[1], GOOD[0], GOOD[2]], GOOD + GOOD[2:],
-                                   [GOOD[0], (4, "6.4O1E-08", 2, "3.2E-05", 1, "6.40138E-08"), GOOD[2]],
-                                   [GOOD[0], (4, "5.0E-08", 2, "3.2E-05", 1, "5.00038E-08"), GOOD[2]],
-                                   [GOOD[0], (4, "6.401E-08", 2, "0.000123", 1, "6.40138E-08"), GOOD[2]],
-                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "6.4021E-08"), GOOD[2]],
-                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "6.40E-08"), GOOD[2]],
-                                   [GOOD[0], (4, "6.401E-08", 2, "3.2E-05", 1, "inf"), GOOD[2]]])
+                                   [GOOD[0], changed(GOOD[1], end="6.4O1E-08"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], end="5.0E-08", change="5.0E-08", paused="5.0E-08"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], drift="0.000123"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], steady=0), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], change="6.4006E-08", paused="6.4006E-08"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], change="6.4E-08"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], paused="6.3999E-08"), GOOD[2]],
+                                   [GOOD[0], changed(GOOD[1], paused="inf"), GOOD[2]]])
 def test_a_missing_or_garbled_dwell_fails(lines):
     with pytest.raises(MeasureError):
         band_step.read_dwells(dwell_log(lines), (8, 4, 0), SHORT)
@@ -261,9 +270,9 @@ def test_the_run_steps_at_the_first_check_that_meets_the_drift(tmp_path):
     phase = f"{frequency / 4} * (time + {deviation * tau} * (1 - exp(-time / {tau})))"
     rises = edge_train(lambda time: frequency * (1 + deviation * np.exp(-time / tau)), stop=60e-9)
 
-    # checks a whole period apart back from 40 ns, less the lag to the band change
+    # checks a whole period apart back from 40 ns
     period = 4 / frequency
-    checks = 40e-9 - band_step.LAG - period * np.arange(17, -1, -1)
+    checks = 40e-9 - period * np.arange(17, -1, -1)
     assert checks[0] >= 24e-9 > checks[0] - period
     drifts = np.array([abs(band_step.final_and_drift(rises, check)[1]) for check in checks])
     first = int(np.nonzero(drifts <= band_step.DRIFT)[0][0])
@@ -272,10 +281,10 @@ def test_the_run_steps_at_the_first_check_that_meets_the_drift(tmp_path):
 
     print("running ngspice on a settling clock")
     log = spicerun.run(clock_deck(phase, (8, 0), (40e-9, 40e-9), (24e-9, 30e-9), 6), "clock", tmp_path)
-    ends = band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 6)
+    ends, changes = band_step.read_dwells(log, (8, 0), (24e-9, 30e-9), 6)
     assert ends[0] == pytest.approx(checks[first], abs=2e-12)
     # the second code is settled at once, so it ends on the first check from 30 ns on
-    second = ends[0] + 40e-9 - period * math.floor(10e-9 / period)
+    second = changes[0] + 40e-9 - period * math.floor(10e-9 / period)
     assert ends[1] == pytest.approx(second, abs=2e-12)
     table = measure.read_table(tmp_path / "steps.txt", ["pre_clk", "difference"])
     simulated = measure.crossings(table["time"], table["pre_clk"], 0.35, "rise")
