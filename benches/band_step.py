@@ -20,8 +20,8 @@ DRIFT = 1 / 8192             # largest move of the final frequency from the part
 # schedule NOMINAL gave, because a step's settling time ends on a pre_clk edge and moves by up to one
 # period with that phase. A step's shortest dwell holds the longest settling seen (12 ns, fast, 8 to 0),
 # both parts of the final frequency and 4 ns besides. The start has no settling to hold.
-# The largest step keeps 80 ns, because its tail moves the final frequency by up to 0.02 % after the
-# drift is met, which moves its settling time by a whole pre_clk period at typical.
+# The largest step keeps 80 ns, because after its drift is met the tail still moves its final frequency
+# by up to 0.022 %, which moves its settling time by a whole pre_clk period at typical and slow.
 NOMINAL = (40e-9, 40e-9, 40e-9, 40e-9, 40e-9, 80e-9)
 SHORTEST = (24e-9, 36e-9, 36e-9, 36e-9, 36e-9, 80e-9)
 LONGEST = 12                 # windows of FINAL a code may run before its final frequency counts as drifting

@@ -4,13 +4,19 @@ When the band search changes the band code, the oscillator's frequency moves to 
 
 ## Bench
 
-The band step bench (benches/band_step.py) simulates the schematic of the oscillator with both converters at mid-trim, the output buffer and its 1 fF load, and the prescaler at divide by 4 (mc low, as with S = 0). vctrl is held at vmid, half the supply, through 1 kOhm. The band bits come from kit inverters whose inputs switch in 20 ps, so the bits at the cells have the edges of the logic's flip-flops. The pair is started by one current kick at time zero and is never kicked again. In one transient the code steps as a search steps it:
+The band step bench (benches/band_step.py) simulates the schematic of the oscillator with both converters at mid-trim, the output buffer and its 1 fF load, and the prescaler at divide by 4 (mc low, as with S = 0). vctrl is held at vmid, half the supply, through 1 kOhm. The band bits come from kit inverters whose inputs switch in 20 ps, so the bits at the cells have the edges of the logic's flip-flops. The pair is started by one current kick at time zero and is never kicked again. In one transient the code steps as a search steps it, and each code stays until its final frequency can be trusted:
 
-| Code | 8 | 4 | 6 | 7 | 8 | 0 |
+| Code | 8 (start) | 4 | 6 | 7 | 8 | 0 |
 |---|---|---|---|---|---|---|
-| Dwell | 40 ns, from the start | 40 ns | 40 ns | 40 ns | 40 ns | 80 ns |
+| Shortest dwell | 24 ns | 36 ns | 36 ns | 36 ns | 36 ns | 80 ns |
+| Fixed schedule, for the phase of the change | 40 ns | 40 ns | 40 ns | 40 ns | 40 ns | 80 ns |
+| Longest dwell | 120 ns | 120 ns | 120 ns | 120 ns | 120 ns | 120 ns |
 
-Each rising edge of pre_clk is taken where it crosses half the supply, interpolated between time points, and each pre_clk period gives the oscillator frequency as 4 over the period. The final frequency of a code is the mean over the last 10 ns of its dwell. The bench fails when that mean has moved by more than 1/8192 from the 10 ns before it, so that you can trust it as final.
+Each rising edge of pre_clk is taken where it crosses half the supply, interpolated between time points, and each pre_clk period gives the oscillator frequency as 4 over the period. The final frequency of a code is the mean over the last 10 ns of its dwell. A dwell ends at the first check where that mean has moved by no more than 1/8192 from the 10 ns before it, so that you can trust it as final. A code that still moves by more after 12 such windows (120 ns) ends the run, and the bench fails.
+
+The checks are made by the control section of the one ngspice run. ngspice pauses at each check, takes the pre_clk edges of both windows from the waveform so far, and either runs on to the next check or alters the band bits' sources and goes on with the next code. The checks start at the shortest dwell and lie a whole pre_clk period apart, counted back from the band change of the fixed schedule in the table, so the band changes at the same phase of pre_clk as it did there. This matters because a step's settling time ends on a pre_clk edge and moves by up to one period with that phase. An altered source sets no breakpoint, so the run also pauses at the end of the 20 ps edge. The time points after each change then follow the same pattern as with the fixed schedule's PWL sources, which keeps the periods after the change the same to about 0.001 %. The bench reads the dwells from the run's log, fails on a dwell outside its shortest and longest, and checks each drift again on the written waveform.
+
+A step's shortest dwell holds the longest settling time seen (12 ns, fast, 8 to 0), the two 10 ns windows of the final frequency and 4 ns more. The start has no settling time to hold, only the pair's start-up of about 2 ns. The largest step keeps 80 ns, because its tail is slow. Its drift is met after 26 ns at slow and 48 ns at typical, but its final frequency then still lies 0.022 % and 0.017 % from the value after 80 ns, and at typical that moves the step's settling time by a whole pre_clk period (see Cost).
 
 Every period is judged on its own against the band of ±1/1024 around the final frequency, and settle_ns is the time from the band change to the end of the last period outside the band. The periods scatter by 0.001 to 0.006 % rms once settled, a twentieth of the band or less, so no period leaves the band by noise. A running mean was not used, because it lags the frequency by half its length and mixes periods from both sides of the change, which hides the first excursion. Because the time is the last exit from the band, ringing or an overshoot that returns through the band would count in full.
 
@@ -18,7 +24,7 @@ vco_settle_ns and vco_settle_pct come from a least-squares fit of f = f_final (1
 
 ## Results
 
-The runs were `signoff sim build/bandstep.toml band_step --corner CORNER`, with the band step bench and its settle_margin row added to a copy of the project's configuration (transistor-level schematic). Typical ran at b1e4220, slow and fast at bd65638, and the bench is the same in both. The margin uses a placeholder of 24 cycles.
+The runs were `signoff sim build/bandstep.toml band_step --corner CORNER`, with the band step bench and its settle_margin row added to a copy of the project's configuration (transistor-level schematic). Typical ran at b1e4220, slow and fast at bd65638, and the bench is the same in both, with the fixed schedule of 40 and 80 ns dwells. The margin uses a placeholder of 24 cycles.
 
 | Corner | Step | Final frequency (GHz) | settle_ns | Fitted tau (ns) | Fitted d (%) | Largest excursion past the final value (%) |
 |---|---|---|---|---|---|---|
@@ -60,16 +66,46 @@ A run with every dwell at 150 ns (bench at 3f8a6e9, same command, typical and sl
 
 A run with the time step halved to 2 ps (bench at bd65638 with STEP changed to 2p and not committed, `signoff sim build/bandstep.toml band_step --corner fast`, schematic) gave a settle_ns of 11.604 ns against 11.887 ns, 2.4 % less, and per-step times within 0.7 ns. Its final frequencies lie 0.07 to 0.13 % higher, which is the trapezoidal rule's known error at 4 ps and cancels in the relative readings. The fit of the largest step moved more, to 1.118 ns from -7.50 % (1.342 ns from -5.37 % at 4 ps), because it leans on the first periods after the change. That run printed 530.5 bench CPU seconds.
 
-The bench costs about 5 CPU minutes a corner against the 1 minute planned. Nearly all of it goes into the 280 ns of transient at a 4 ps step. The times themselves lie within 12 ns of each change, but each final frequency must be read after its tail, and the tail of the largest step still lies 0.02 % from its final value 40 ns after the change at typical.
+With fixed dwells the bench cost about 5 CPU minutes a corner against the 1 minute planned. Nearly all of it went into the 280 ns of transient at a 4 ps step. The times themselves lie within 12 ns of each change, but each final frequency must be read after its tail, and the tail of the largest step still lies 0.02 % from its final value 40 ns after the change at typical.
 
 ## Cost
 
-The bench prints about 5 CPU-minutes a corner, against the minute that the plan budgets. Three cheaper forms were run on copies of the bench and dropped (`signoff sim signoff/okegyratorsynth.toml band_step`, schematic, at 5f77366 with one constant changed):
+With fixed dwells the bench printed about 5 CPU-minutes a corner, against the minute that the plan budgets. The adaptive dwells simulate 249 to 253 ns instead of 280 ns and take 8 to 13 % less CPU, with every reading kept.
 
-| Change | typical | fast |
-|---|---|---|
-| Largest step 8 ps instead of 4 ps | code 8's final frequency still drifted by more than 1/8192, so the bench failed | ngspice stopped with "Timestep too small" |
-| Dwells of 30 ns, and 60 ns for the largest step | settle_ns 5.50, 239 CPU-seconds | code 4's final frequency still drifted, so the bench failed |
-| Largest step 5 ps | settle_ns 6.45, 299 CPU-seconds, no saving | code 8's final frequency still drifted, so the bench failed |
+The runs below were all `signoff sim signoff/okegyratorsynth.toml band_step --corner CORNER` (schematic), with the fixed dwells at 61aa904 and the adaptive dwells at a0ec5e6. The machine was shared with other runs, so the printed CPU moves with the load, and the rows marked "together" were started at the same time.
 
-The truncation check, not the largest step, sets most time points, and the fast corner's tail needs the 40 ns dwells.
+| Corner | Simulated time, fixed and adaptive | Time points, fixed and adaptive | CPU seconds, fixed then adaptive, separate runs | CPU seconds, fixed and adaptive together |
+|---|---|---|---|---|
+| typical | 280 and 249.2 ns | 70071 and 62357 | 358.6, then 283.8 | 339.1 and 295.3 |
+| slow | 280 and 253.1 ns | 70071 and 63332 | 429.3, then 253.3 | 288.2 and 265.2 |
+| fast | 280 and 251.4 ns | 70071 and 62917 | 371.3, then 273.1 | 342.6 and 300.3 |
+
+Over the three corners run together the bench took 970 CPU-seconds with fixed dwells and 861 with adaptive ones, 11 % or 1.8 CPU-minutes less.
+
+The figures against the fixed dwells:
+
+| Corner | settle_ns | settle_margin_pct | vco_settle_ns | vco_settle_pct | Largest move of a step's settling time | Largest move of a final frequency |
+|---|---|---|---|---|---|---|
+| typical | 6.295, then 6.295 | 217.70, then 217.70 | 1.150, then 1.149 | -5.0238, then -5.0330 | 0.001 ns | 0.0015 % |
+| slow | 6.235, then 6.234 | 220.77, then 220.84 | 1.970, then 1.975 | +6.4018, then +6.3861 | 0.003 ns | 0.0039 % |
+| fast | 11.887, then 11.888 | 68.25, then 68.23 | 1.342, then 1.335 | -5.3705, then -5.3872 | 0.002 ns | 0.0048 % |
+
+settle_margin_pct moved by 0.07 at most, against a tenth of its margin of 6.8 (fast) to 22 (slow). The final frequencies moved by less than the 1/8192 (0.0122 %) that the drift check accepts. The largest move is that of code 4 at fast, whose tail is the slowest of the short steps. The band changes lie within 3 ps of the fixed schedule's phase of pre_clk. At fast the change before the largest step lies 2 ps after a pre_clk edge. A move of that phase by 2 ps or more gives the fit of that step one whole period more, and the fit then lands on another minimum, as in a dropped form below.
+
+Every form below was run as `signoff sim signoff/okegyratorsynth.toml band_step` on the schematic and dropped.
+
+| Change | typical | slow | fast |
+|---|---|---|---|
+| Largest step 8 ps instead of 4 ps (5f77366, one constant changed) | code 8's final frequency still drifted by more than 1/8192, so the bench failed | not run | ngspice stopped with "Timestep too small" |
+| Dwells of 30 ns, and 60 ns for the largest step (5f77366, one constant changed) | settle_ns 5.50, 239 CPU-seconds | not run | code 4's final frequency still drifted, so the bench failed |
+| Largest step 5 ps (5f77366, one constant changed) | settle_ns 6.45, 299 CPU-seconds, no saving | not run | code 8's final frequency still drifted, so the bench failed |
+| Adaptive dwells checked every 1 ns, band change 10 ps after the check (9fa62b8) | settle_ns 5.477, step 4 to 6 moved by 0.81 ns, vco_settle_ns 1.476 | not run | settle_ns 12.549, step 7 to 8 moved by 0.76 ns, vco_settle_ns 1.131 |
+| Checks on whole pre_clk periods from the fixed change, band change 10 ps after the check (3c002eb) | settle_ns 5.177, step 4 to 6 moved by 0.94 ns | every figure within 0.003 ns | settle_ns 11.890, vco_settle_ns 3.828 from -1.33 % |
+
+The first adaptive form changed the band at an arbitrary phase of pre_clk, which moves a step's settling time by up to one period. The second kept the phase, but its changes had no breakpoints, so the time points after a change differed from the fixed schedule's. The periods then differed by up to 0.01 %, and at typical the last period outside the band after the largest step lies only 0.0035 % outside it. The same form with the fixed dwells (3c002eb with the shortest dwells set to the fixed ones) gave the same 5.177 ns and 3.054 ns, so these moves come from the time points and not from the shorter dwells.
+
+Ending the largest step by the drift alone was not simulated. On the waveform of the fixed typical run its drift is met 48 ns after the change, where the final frequency lies 0.017 % below the value after 80 ns, and settle_ns would read 5.18 ns. At slow the drift is met after 26 ns, the final frequency lies 0.022 % low, and the step's own time would read 5.60 ns instead of 4.41 ns. At fast the drift is met after 46 ns and the time is unchanged.
+
+A first adaptive version (e121bb4) cleared its save list with `delete all` before the run started, since the stops and the saves share one list. ngspice then kept every node, grew to 600 MB and took more than 6 CPU-minutes before it was stopped. The saves are now given just before the run starts.
+
+At the 4 ps step nearly every time point is one largest step (70071 points in 280 ns), while at 5 ps the truncation check sets most of them, so the cost goes with the simulated time. Of the short steps only code 4 at fast runs past its shortest dwell, to 37 ns, because its tail is the slowest of them.
