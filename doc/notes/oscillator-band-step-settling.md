@@ -108,4 +108,4 @@ Ending the largest step by the drift alone was not simulated. On the waveform of
 
 A first adaptive version (e121bb4) cleared its save list with `delete all` before the run started, since the stops and the saves share one list. ngspice then kept every node, grew to 600 MB and took more than 6 CPU-minutes before it was stopped. The saves are now given just before the run starts.
 
-At the 4 ps step nearly every time point is one largest step (70071 points in 280 ns), while at 5 ps the truncation check sets most of them, so the cost goes with the simulated time. Of the short steps only code 4 at fast runs past its shortest dwell, to 37 ns, because its tail is the slowest of them.
+At the 4 ps step nearly every time point is one largest step (70071 points in 280 ns), while at 5 ps the truncation check sets most of them, so the cost goes with the simulated time. Each dwell ended within one pre_clk period of its shortest, except the start at slow (26.4 ns) and code 4 at fast (37.1 ns), whose drift was met a check or two later.
