@@ -45,16 +45,25 @@ PATH_RETRIES = [("the sparse solver", (SOLVER,))]
 # phase. A run whose operating point still fails goes again with an .ic at that level, which gives ngspice the
 # state that the circuit holds. No reading depends on the comparator's state at the start.
 OPERATING_POINT_FAILED = "operating point could not be simulated"
+# ngspice's default gmin stepping takes about 1900 iterations for the path deck's operating point, a fifth of a
+# seed's run, and source stepping finds the same point within 10 uV in about 400. Every path run tries source
+# stepping first and goes again with gmin stepping when it fails, because a failed source stepping falls through
+# to a short transient whose end is not the operating point.
+PATH_SOURCE_STEPPING = ("rshunt=1e9\n", f"rshunt=1e9{oscillator.SOURCE_STEPPING}\n")
+SOURCE_STEPPING_FAILED = "source stepping failed"
 # The oscillator, the divider copy and the prescaler keep their nominal thresholds. The duty depends on them
 # only through the oscillator's swing, which the converter's AC-coupled pair takes differentially, and their
 # mismatch belongs to their own benches.
 INSTANCES = [("xbias", "bias"), ("xout", "cml_to_cmos"), ("xdetector", "duty_detector"), ("xgate", "clock_gate")]
 DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
-# The bias block's offsets move the oscillator by up to 8 %, so each seed's vctrl is predicted from two readings of
-# the oscillator bench's deck with the seed's bias and converter offsets, PROBE_STEP apart. That deck is a third of
-# the cost of a path run, and a path run off TARGET must be thrown away.
+# The bias block's offsets move the oscillator by up to 8 %, so each seed's vctrl is predicted from one reading of
+# the oscillator bench's deck with the seed's bias and converter offsets, at the preset. The seed's tuning curve is
+# taken as the scan's, scaled by that reading. A second reading 50 mV away came 0.4 ns after its vctrl step, while
+# the varactor gates still lagged, and gave slopes 8 to 17 % low.
 OSCILLATOR_INSTANCES = INSTANCES[:2]
-PROBE_STEP = 0.05
+# The path reads 0.3 to 0.6 % below the oscillator deck at the same vctrl (typical, with and without the passives
+# at 0.85), so the first seed starts from this guess, and its run then gives the share for the other seeds.
+LOADING_GUESS = -0.005
 
 # detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
 # The operating point is solved with det_zero high, so it is the settled end of the logic's 320 ns auto-zero
@@ -123,22 +132,45 @@ def operating_point(corner, folder):
     return band, control, controls, curve
 
 
+def checked_scan(controls, curve):
+    """The scan as arrays, once it holds two or more points that rise strictly in vctrl and in frequency."""
+    controls = np.asarray(controls, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if controls.ndim != 1 or curve.shape != controls.shape or controls.size < 2:
+        raise measure.MeasureError(f"the scan needs two or more points of vctrl and frequency, "
+                                   f"got {controls.shape} and {curve.shape}")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(curve))):
+        raise measure.MeasureError("the scan holds a value that is not a finite number")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(curve) <= 0):
+        raise measure.MeasureError("the scan must rise strictly in vctrl and in frequency")
+    return controls, curve
+
+
+def scan_frequency(control, controls, curve):
+    """Frequency of the scan at control, on its segments, the end segments carried on beyond its ends."""
+    controls, curve = checked_scan(controls, curve)
+    segment = min(max(int(np.searchsorted(controls, control)) - 1, 0), controls.size - 2)
+    slope = (curve[segment + 1] - curve[segment]) / (controls[segment + 1] - controls[segment])
+    return float(curve[segment] + slope * (control - controls[segment]))
+
+
+def scan_control(frequency, controls, curve):
+    """vctrl at which the scan gives frequency, the inverse of scan_frequency."""
+    controls, curve = checked_scan(controls, curve)
+    segment = min(max(int(np.searchsorted(curve, frequency)) - 1, 0), curve.size - 2)
+    slope = (curve[segment + 1] - curve[segment]) / (controls[segment + 1] - controls[segment])
+    return float(controls[segment] + (frequency - curve[segment]) / slope)
+
+
 def corrected_control(control, frequency, controls, curve, previous=None):
     """vctrl that moves a run at control and frequency to TARGET, with the slope of the scan around control.
 
     Outside the scanned controls the slope of the nearest end segment serves. previous, the (vctrl,
     frequency) of the same seed's run before, gives the slope between the two runs instead.
     """
-    controls = np.asarray(controls, dtype=float)
-    curve = np.asarray(curve, dtype=float)
-    if controls.ndim != 1 or curve.shape != controls.shape or controls.size < 2:
-        raise measure.MeasureError(f"the scan needs two or more points of vctrl and frequency, "
-                                   f"got {controls.shape} and {curve.shape}")
-    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(curve))
-            and math.isfinite(control) and math.isfinite(frequency)):
-        raise measure.MeasureError("the scan or the run holds a value that is not a finite number")
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(curve) <= 0):
-        raise measure.MeasureError("the scan must rise strictly in vctrl and in frequency")
+    controls, curve = checked_scan(controls, curve)
+    if not (math.isfinite(control) and math.isfinite(frequency)):
+        raise measure.MeasureError("the run holds a value that is not a finite number")
     if frequency <= 0 or not CONTROL_RANGE[0] <= control <= CONTROL_RANGE[1]:
         raise measure.MeasureError(f"no run at {frequency:.4g} Hz and vctrl {control:.4g} V")
 
@@ -178,36 +210,43 @@ def next_control(control, frequency, controls, curve, step, previous=None):
 
 
 def seed_oscillator(corner, folder, kit, band, control, alters, name):
-    """vctrl and frequency of the oscillator bench's deck with one seed's offsets, at control and PROBE_STEP away."""
-    other = control + PROBE_STEP if control + PROBE_STEP <= CONTROL_RANGE[1] else control - PROBE_STEP
-    controls = sorted([control, other])
-    steps = [oscillator.Step(band, value) for value in controls]
+    """vctrl and frequency of the oscillator bench's deck with one seed's offsets, at control."""
+    steps = [oscillator.Step(band, control)]
     deck = replaced(oscillator.deck(corner, kit, steps), ((".control\n", "\n".join([".control", *alters, ""])),), name)
     # take the oscillator bench's own routes to an operating point, gmin stepping behind source stepping
     oscillator.transient(deck, name, Path(folder))
-    readings = oscillator.readings(Path(folder) / "scan.txt", steps, corner.vdd / 2)
-    if not all(reading.alive for reading in readings):
-        raise measure.MeasureError(f"{name}: the oscillator does not run at vctrl {controls}")
-    return controls, [reading.frequency for reading in readings]
+    reading, = oscillator.readings(Path(folder) / "scan.txt", steps, corner.vdd / 2)
+    if not reading.alive:
+        raise measure.MeasureError(f"{name}: the oscillator does not run at vctrl {control}")
+    return control, reading.frequency
+
+
+def probe_frequency(probe, control, controls, curve):
+    """The frequency of a seed's oscillator deck at control, from its probe and the scan's curve."""
+    at, frequency = probe
+    if not (math.isfinite(at) and math.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError(f"no probe reading in {probe!r}")
+    return frequency / scan_frequency(at, controls, curve) * scan_frequency(control, controls, curve)
 
 
 def predicted_control(probe, loading, controls, curve):
     """vctrl at which a seed's path runs at TARGET, from its oscillator probe and the path's loading.
 
-    probe holds the seed's two vctrl and oscillator frequencies, and loading is the path's frequency over the
-    oscillator deck's, less one. controls and curve are the scan that corrected_control checks.
+    probe holds the seed's vctrl and oscillator frequency, and loading is the path's frequency over the
+    oscillator deck's, less one.
     """
-    (low, high), frequencies = probe
+    at, _ = probe
     if not math.isfinite(loading) or abs(loading) > 0.05:
         raise measure.MeasureError(f"the path's loading of {loading!r} is no share of a few percent")
-    moved = [frequency * (1 + loading) for frequency in frequencies]
-    return corrected_control(low, moved[0], controls, curve, (high, moved[1]))
-
-
-def probe_frequency(probe, control):
-    """The oscillator frequency of a probe at control, on the line through its two readings."""
-    (low, high), (f_low, f_high) = probe
-    return f_low + (f_high - f_low) * (control - low) / (high - low)
+    share = probe_frequency(probe, at, controls, curve) / scan_frequency(at, controls, curve)
+    share *= 1 + loading
+    if not 0.8 < share < 1.25:
+        raise measure.MeasureError(f"the probe {probe!r} lies {100 * (share - 1):+.1f} % from the scan")
+    moved = scan_control(TARGET / share, controls, curve)
+    if not CONTROL_RANGE[0] <= moved <= CONTROL_RANGE[1]:
+        raise measure.MeasureError(f"vctrl {moved:.4f} V for {TARGET / 1e9} GHz lies outside "
+                                   f"{CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V")
+    return moved
 
 
 def pwl(points):
@@ -266,6 +305,21 @@ def comparator_hold(vdd):
     """Replacements that start the detector's second stage at the supply, the level it holds during auto-zero."""
     return ((".options method=trap", f"* second stage at its auto-zero level for the operating point\n"
                                      f".ic v(xdetector.second_stage)={vdd:.6g}\n.options method=trap"),)
+
+
+class SourceSteppingFailed(spicerun.SimulationError):
+    """Source stepping found no operating point for a path run."""
+
+
+def stepped(attempt, name):
+    """attempt(replacements) with source stepping for the operating point, again with gmin stepping if that fails."""
+    def run(replacements):
+        try:
+            return attempt(tuple(replacements) + (PATH_SOURCE_STEPPING,))
+        except SourceSteppingFailed:
+            print(f"note: {name}: source stepping missed the operating point; running it again with gmin stepping")
+            return attempt(tuple(replacements))
+    return run
 
 
 def with_retries(attempt, name, folder, alternatives, rescue=()):
@@ -546,6 +600,9 @@ class Session:
             raise spicerun.SimulationError(f"{self.name}: ngspice ended early; see {self.folder / self.name}.log")
         text = "".join(text)
         self.output.append(text)
+        if SOURCE_STEPPING_FAILED in text.lower():
+            self.close()
+            raise SourceSteppingFailed(f"{self.name}: {SOURCE_STEPPING_FAILED}; see {self.folder / self.name}.log")
         found = spicerun.ERROR.search(text)
         if found:
             self.close()
@@ -657,8 +714,8 @@ def adaptive(corner, folder, kit, band, control, alters, name, plan, scan):
     for step in range(CORRECTIONS + 1):
         run = name if step == 0 else f"{name}_retuned{step}"
         found, moved, measured = with_retries(
-            lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, plan, scan, step,
-                                                previous, replacements),
+            stepped(lambda replacements: adaptive_sweep(corner, folder, kit, band, control, alters, run, plan, scan,
+                                                        step, previous, replacements), run),
             run, folder, PATH_RETRIES, comparator_hold(corner.vdd))
         if found is not None:
             return found, moved, measured[1]
@@ -693,7 +750,7 @@ def confirm(corner, folder, kit, band, control, code, found, threshold, ratios, 
             session.send([PATH_WRITE])
         finally:
             session.close()
-    with_retries(attempt, "confirm", folder, PATH_RETRIES, comparator_hold(corner.vdd))
+    with_retries(stepped(attempt, "confirm"), "confirm", folder, PATH_RETRIES, comparator_hold(corner.vdd))
     table = measure.read_table(folder / "path.txt", PATH_COLUMNS)
     errors = 0
     for index, (trial, end) in enumerate(zip(codes, starts[1:] + [stop])):
@@ -737,18 +794,17 @@ def main():
     for seed in mismatch.SEEDS:
         probes[seed] = seed_oscillator(corner, folder, kit, band, preset, alters_for(circuits, seed, OSCILLATOR_INSTANCES),
                                        f"oscillator_seed{seed}")
-        print(f"seed {seed}: oscillator " + ", ".join(f"{value / 1e9:.4f} GHz at {control:.4f} V"
-                                                      for control, value in zip(*probes[seed])))
+        print(f"seed {seed}: oscillator {probes[seed][1] / 1e9:.4f} GHz at {probes[seed][0]:.4f} V")
     print(f"cpu seconds so far: {spicerun.cpu_seconds():.1f}")
 
     # the first seed through every code, from its probe, which then gives the path's loading
     results, controls = {}, {}
     first = mismatch.SEEDS[0]
-    start = predicted_control(probes[first], 0.0, *scan)
+    start = predicted_control(probes[first], LOADING_GUESS, *scan)
     found, controls[first], checked = adaptive(corner, folder, kit, band, start, alters_for(circuits, first),
                                                f"sweep_seed{first}", every_code, scan)
     frequency = found[NEUTRAL]["frequency"]
-    loading = checked / probe_frequency(probes[first], controls[first]) - 1
+    loading = checked / probe_frequency(probes[first], controls[first], *scan) - 1
     print(f"oscillator at {frequency / 1e9:.4f} GHz, the path's loading {100 * loading:+.2f} % on the oscillator deck")
     for code in CODES:
         print(f"seed {first} code {code:2d}: clk_out {found[code]['out']:.3f} %, converter {found[code]['converter']:.3f} %, "

@@ -1,6 +1,7 @@
 """Code choice of the buffer bench's adaptive runs."""
 
 import math
+import io
 from pathlib import Path
 
 import numpy as np
@@ -273,50 +274,76 @@ def test_every_path_run_starts_in_the_zero_phase(tmp_path):
     assert line == f"vzero zero_bar 0 pwl(0 0 5e-10 0 5.2e-10 {corner.vdd:.6g})"
 
 
+def test_the_scan_gives_frequency_and_vctrl_on_its_segments_and_beyond():
+    curve = [4.5e9, 4.7e9, 5.0e9]
+    print("scan with 2 and 3 GHz/V segments")
+    for control, frequency in [(0.30, 4.6e9), (0.40, 4.85e9), (0.20, 4.4e9), (0.50, 5.15e9), (0.35, 4.7e9)]:
+        assert buffer.scan_frequency(control, CONTROLS, curve) == pytest.approx(frequency, rel=1e-12)
+        assert buffer.scan_control(frequency, CONTROLS, curve) == pytest.approx(control, abs=1e-12)
+
+
+@pytest.mark.parametrize("controls, curve", [([0.25], [4.5e9]), (CONTROLS, [4.5e9, 4.4e9, 5.0e9]),
+                                             (CONTROLS, [4.5e9, math.nan, 5.0e9]), ([0.35, 0.25, 0.45], SCAN)])
+def test_a_garbled_scan_gives_no_frequency(controls, curve):
+    print(f"scan {controls} {curve}")
+    with pytest.raises(MeasureError):
+        buffer.scan_frequency(0.35, controls, curve)
+    with pytest.raises(MeasureError):
+        buffer.scan_control(4.75e9, controls, curve)
+
+
+def test_a_probe_scales_the_scan():
+    print("seed oscillator 2 % slow at 0.35 V on a scan of 2 and 3 GHz/V segments")
+    curve = [4.5e9, 4.7e9, 5.0e9]
+    probe = (0.35, 0.98 * 4.7e9)
+    assert buffer.probe_frequency(probe, 0.40, CONTROLS, curve) == pytest.approx(0.98 * 4.85e9, rel=1e-12)
+    assert buffer.probe_frequency(probe, 0.30, CONTROLS, curve) == pytest.approx(0.98 * 4.6e9, rel=1e-12)
+
+
 def test_a_probe_predicts_vctrl_with_the_loading():
-    print("seed oscillator 4.60 and 4.70 GHz at 0.35 and 0.40 V, path 1 % faster than the deck")
-    probe = ([0.35, 0.40], [4.60e9, 4.70e9])
+    print("seed oscillator 4.60 GHz at 0.35 V on a 2.5 GHz/V scan, path 1 % faster than the deck")
+    probe = (0.35, 4.60e9)
     moved = buffer.predicted_control(probe, 0.01, CONTROLS, SCAN)
-    assert 4.60e9 * 1.01 + 2e9 * 1.01 * (moved - 0.35) == pytest.approx(buffer.TARGET, rel=1e-12)
-    assert buffer.predicted_control(probe, 0.0, CONTROLS, SCAN) == pytest.approx(0.425, abs=1e-9)
-    assert buffer.predicted_control(probe, 0.01, CONTROLS, SCAN) < 0.425
+    share = 4.60e9 / 4.75e9 * 1.01
+    assert share * (4.75e9 + 2.5e9 * (moved - 0.35)) == pytest.approx(buffer.TARGET, rel=1e-12)
+    assert buffer.predicted_control(probe, 0.0, CONTROLS, SCAN) == pytest.approx(0.35 + 0.15e9 / 0.968421 / 2.5e9,
+                                                                                 abs=1e-6)
+    assert buffer.predicted_control(probe, 0.01, CONTROLS, SCAN) < buffer.predicted_control(probe, 0.0, CONTROLS, SCAN)
 
 
 def test_a_probe_above_and_below_the_target_moves_vctrl_each_way():
-    slow = buffer.predicted_control(([0.35, 0.40], [4.60e9, 4.70e9]), 0.0, CONTROLS, SCAN)
-    fast = buffer.predicted_control(([0.30, 0.35], [4.85e9, 4.95e9]), 0.0, CONTROLS, SCAN)
+    slow = buffer.predicted_control((0.35, 4.60e9), 0.0, CONTROLS, SCAN)
+    fast = buffer.predicted_control((0.35, 4.90e9), 0.0, CONTROLS, SCAN)
     print(f"slow seed to {slow:.4f} V, fast seed to {fast:.4f} V")
     assert slow > 0.40 and fast < 0.30
 
 
 @pytest.mark.parametrize("probe, loading", [
-    (([0.35, 0.40], [4.70e9, 4.60e9]), 0.0), (([0.35, 0.40], [4.60e9, math.nan]), 0.0),
-    (([0.35, 0.35], [4.60e9, 4.70e9]), 0.0), (([0.35, 0.40], [4.60e9, 4.70e9]), math.nan),
-    (([0.35, 0.40], [4.60e9, 4.70e9]), 0.5), (([0.35, 0.40], [3.0e9, 3.1e9]), 0.0)])
+    ((0.35, math.nan), 0.0), ((math.nan, 4.6e9), 0.0), ((0.35, 0.0), 0.0), ((0.35, 4.6e9), math.nan),
+    ((0.35, 4.6e9), 0.5), ((0.35, 3.0e9), 0.0), ((0.35, 4.2e9), 0.0)])
 def test_a_garbled_probe_fails(probe, loading):
     print(f"probe {probe}, loading {loading}")
     with pytest.raises(MeasureError):
         buffer.predicted_control(probe, loading, CONTROLS, SCAN)
 
 
-def test_the_probe_line_gives_the_frequency_between_and_beyond_its_readings():
-    probe = ([0.35, 0.40], [4.60e9, 4.70e9])
-    assert buffer.probe_frequency(probe, 0.375) == pytest.approx(4.65e9)
-    assert buffer.probe_frequency(probe, 0.45) == pytest.approx(4.80e9)
+def test_the_first_seed_starts_from_a_loading_of_a_few_tenths_below_the_deck():
+    print(f"loading guess {100 * buffer.LOADING_GUESS:+.2f} %")
+    assert -0.01 < buffer.LOADING_GUESS < 0
 
 
-@pytest.mark.parametrize("control, expected", [(0.33, [0.33, 0.38]), (0.53, [0.48, 0.53])])
-def test_a_seed_probe_runs_the_oscillator_deck_with_its_offsets(tmp_path, monkeypatch, control, expected):
+def test_a_seed_probe_runs_the_oscillator_deck_with_its_offsets(tmp_path, monkeypatch):
     decks = []
     monkeypatch.setattr(buffer.oscillator, "transient", lambda deck, name, folder: decks.append(deck))
     monkeypatch.setattr(buffer.oscillator, "readings", lambda path, steps, level: [
         buffer.oscillator.Reading(4.7e9 + step.control * 1e9, 0.3, 0.3) for step in steps])
     corner = bench_corner(tmp_path)
-    controls, frequencies = buffer.seed_oscillator(corner, tmp_path, tmp_path / "kit.sp", 10, control,
-                                                   ["alter @n.xbias.n1[delvtrand] = 0.001"], "probe")
-    print(f"probe at {controls} V: {frequencies}")
-    assert controls == pytest.approx(expected) and frequencies[1] > frequencies[0]
+    control, frequency = buffer.seed_oscillator(corner, tmp_path, tmp_path / "kit.sp", 10, 0.33,
+                                                ["alter @n.xbias.n1[delvtrand] = 0.001"], "probe")
+    print(f"probe at {control} V: {frequency}")
+    assert control == 0.33 and frequency == pytest.approx(5.03e9)
     assert ".control\nalter @n.xbias.n1[delvtrand] = 0.001\nsave clk_out" in decks[0]
+    assert decks[0].count("vcontrol vctrl_source 0 pwl(0 0.33)") == 1
 
 
 def test_a_seed_probe_without_oscillation_fails(tmp_path, monkeypatch):
@@ -407,7 +434,8 @@ def confirming(tmp_path, monkeypatch, rise):
                 np.savetxt(tmp_path / "path.txt", np.column_stack([part for column in columns for part in (time, column)]))
             return super().send(lines)
     monkeypatch.setattr(buffer, "Session", Stand)
-    monkeypatch.setattr(buffer, "full_deck", lambda *args, **keywords: f"deck with zero={keywords['zero']}\n")
+    monkeypatch.setattr(buffer, "full_deck", lambda *args, **keywords: f"deck with zero={keywords['zero']}\n"
+                                                                       ".options method=trap klu rshunt=1e9\n")
     corner = bench_corner(tmp_path)
     found = {code: {"seen": 49.8 + 0.9 * (code - 7), "averages": {"clk_average": 0.33, "clkb_average": 0.34}}
              for code in (7, 8)}
@@ -420,6 +448,7 @@ def test_the_confirming_run_ends_the_zero_phase_and_steps_the_code_by_alter(tmp_
     errors, session = confirming(tmp_path, monkeypatch, buffer.CONFIRM_FIRST + 5e-9)
     print(f"commands: {session.sent}")
     assert errors == 0 and session.deck.startswith("deck with zero=None")
+    assert "rshunt=1e9 gminsteps=0 srcsteps=1\n" in session.deck
     zero = session.sent.index(f"run to {buffer.CONFIRM_ZERO:.3g}")
     assert session.sent[zero + 1] == "alter vzero = 0.665"
     step = session.sent.index(f"run to {buffer.CONFIRM_FIRST:.3g}")
@@ -461,3 +490,69 @@ def test_a_run_that_does_not_pause_at_its_stop_fails(reached):
     print(f"paused at {reached} s for a stop at 3 ns")
     with pytest.raises(buffer.spicerun.SimulationError):
         Paused(reached).run_to(3e-9)
+
+
+def test_every_path_run_tries_source_stepping_with_each_fallback(tmp_path):
+    corner = bench_corner(tmp_path)
+    deck = buffer.full_deck(corner, tmp_path / "kit.sp", 7, 0.33, [8], [0.0]) + ".end\n"
+    text = buffer.replaced(deck, (buffer.SOLVER,) + buffer.comparator_hold(corner.vdd) + (buffer.PATH_SOURCE_STEPPING,),
+                           "path")
+    options, = [line for line in text.splitlines() if line.startswith(".options ")]
+    print(f"path options: {options}")
+    assert options == ".options method=trap rshunt=1e9 gminsteps=0 srcsteps=1"
+
+
+def test_a_failed_source_stepping_runs_again_with_gmin_stepping():
+    calls = []
+
+    def attempt(replacements):
+        calls.append(replacements)
+        if buffer.PATH_SOURCE_STEPPING in replacements:
+            raise buffer.SourceSteppingFailed("path: source stepping failed")
+        return "readings"
+    assert buffer.stepped(attempt, "path")(buffer.PATH_RETRIES[0][1]) == "readings"
+    print(f"attempts: {calls}")
+    assert calls == [(buffer.SOLVER, buffer.PATH_SOURCE_STEPPING), (buffer.SOLVER,)]
+
+
+def test_other_failures_pass_through_the_source_stepping():
+    calls = []
+
+    def attempt(replacements):
+        calls.append(replacements)
+        raise buffer.spicerun.SimulationError("path: timestep too small")
+    with pytest.raises(buffer.spicerun.SimulationError) as raised:
+        buffer.stepped(attempt, "path")(())
+    assert not isinstance(raised.value, buffer.SourceSteppingFailed) and calls == [(buffer.PATH_SOURCE_STEPPING,)]
+
+
+class Answering(buffer.Session):
+    """A session on a stand-in ngspice that answers every command with text."""
+
+    def __init__(self, folder, text):
+        self.folder, self.name, self.commands, self.output, self.marks = Path(folder), "path", [], [], 0
+
+        class Process:
+            stdin = io.StringIO()
+            stdout = iter([*text.splitlines(keepends=True), f"{buffer.spicerun.DONE} 1\n"])
+
+            def poll(self):
+                return 0
+        self.process = Process()
+
+
+@pytest.mark.parametrize("text, failure", [
+    ("Note: Starting source stepping\nNote: Source stepping completed\n", None),
+    ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n",
+     buffer.SourceSteppingFailed),
+    ("doAnalyses: TRAN:  Timestep too small\n", buffer.spicerun.SimulationError)])
+def test_a_session_tells_a_failed_source_stepping_from_other_failures(tmp_path, text, failure):
+    session = Answering(tmp_path, text)
+    print(f"ngspice says: {text!r}")
+    if failure is None:
+        assert "completed" in session.send(["tran 4p 5e-08"])
+        return
+    with pytest.raises(failure) as raised:
+        session.send(["tran 4p 5e-08"])
+    assert isinstance(raised.value, buffer.SourceSteppingFailed) == (failure is buffer.SourceSteppingFailed)
+    assert (tmp_path / "path.log").is_file()
