@@ -314,10 +314,12 @@ class SourceSteppingFailed(spicerun.SimulationError):
 def stepped(attempt, name):
     """attempt(replacements) with source stepping for the operating point, again with gmin stepping if that fails."""
     def run(replacements):
+        begin = spicerun.cpu_seconds()
         try:
             return attempt(tuple(replacements) + (PATH_SOURCE_STEPPING,))
         except SourceSteppingFailed:
-            print(f"note: {name}: source stepping missed the operating point; running it again with gmin stepping")
+            print(f"note: {name}: source stepping missed the operating point after {spicerun.cpu_seconds() - begin:.1f} "
+                  f"cpu seconds; running it again with gmin stepping")
             return attempt(tuple(replacements))
     return run
 
