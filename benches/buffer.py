@@ -61,9 +61,10 @@ DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
 # taken as the scan's, scaled by that reading. A second reading 50 mV away came 0.4 ns after its vctrl step, while
 # the varactor gates still lagged, and gave slopes 8 to 17 % low.
 OSCILLATOR_INSTANCES = INSTANCES[:2]
-# The path reads 0.3 to 0.6 % below the oscillator deck at the same vctrl (typical, with and without the passives
-# at 0.85), so the first seed starts from this guess, and its run then gives the share for the other seeds.
-LOADING_GUESS = -0.005
+# The path's frequency at its first code lay between 0.73 % below and 0.71 % above the deck's at the same vctrl,
+# mostly because the deck is read 2 ns after its start, before the oscillator has settled. The first seed starts
+# from this guess, which came within 0.2 % at typical and fast, and its run then gives the share for the others.
+LOADING_GUESS = -0.006
 
 # detector run: auto-zero, a ramp of the duty up and down, a hold to the end of the search, and a second ramp
 # The operating point is solved with det_zero high, so it is the settled end of the logic's 320 ns auto-zero
@@ -118,8 +119,12 @@ def operating_point(corner, folder):
             band |= bit
     band = min([band] + [band + 1] * (band < 15), key=lambda code: abs(count(code) - TARGET))
     print("band search at vmid (GHz): " + " ".join(f"{code}:{value / 1e9:.3f}" for code, value in sorted(counted.items())))
+    # read each end of the scan in a run of its own
+    # A reading that follows a step of vctrl in the same run is taken while the varactor gates still lag, and
+    # such a scan put the slope above vmid about 10 % below the path's at fast.
     controls = [0.25, 0.45]
-    curve = oscillator.frequencies(corner, folder, [(band, control) for control in controls], "control_scan")
+    curve = [oscillator.frequencies(corner, folder, [(band, control)], f"control_scan{index}")[0]
+             for index, control in enumerate(controls)]
     controls, curve = np.array(controls + [middle]), np.append(curve, counted[band])
     order = np.argsort(controls)
     controls, curve = controls[order], curve[order]

@@ -556,3 +556,20 @@ def test_a_session_tells_a_failed_source_stepping_from_other_failures(tmp_path, 
         session.send(["tran 4p 5e-08"])
     assert isinstance(raised.value, buffer.SourceSteppingFailed) == (failure is buffer.SourceSteppingFailed)
     assert (tmp_path / "path.log").is_file()
+
+
+def test_each_end_of_the_control_scan_runs_on_its_own(tmp_path, monkeypatch):
+    runs = []
+
+    def frequencies(corner, folder, plan, name):
+        runs.append((name, plan))
+        return np.array([4.02e9 + 0.1e9 * band + 3e9 * (control - 0.35) for band, control in plan])
+    monkeypatch.setattr(buffer.oscillator, "frequencies", frequencies)
+    corner = bench_corner(tmp_path)
+    corner.vdd = 0.7
+    band, control, controls, curve = buffer.operating_point(corner, tmp_path)
+    print(f"runs: {runs}")
+    scans = [plan for name, plan in runs if name.startswith("control_scan")]
+    assert band == 7 and scans == [[(7, 0.25)], [(7, 0.45)]]
+    assert list(controls) == [0.25, 0.35, 0.45] and control == pytest.approx(0.35 + 0.03e9 / 3e9)
+    assert list(curve) == pytest.approx([4.42e9, 4.72e9, 5.02e9])
