@@ -317,12 +317,20 @@ class SourceSteppingFailed(spicerun.SimulationError):
 
 
 def stepped(attempt, name):
-    """attempt(replacements) with source stepping for the operating point, again with gmin stepping if that fails."""
+    """attempt(replacements) with source stepping for the operating point, again with gmin stepping if that fails.
+
+    Once source stepping has failed, the later retries of the same run go straight to gmin stepping.
+    """
+    failed = []
+
     def run(replacements):
+        if failed:
+            return attempt(tuple(replacements))
         begin = spicerun.cpu_seconds()
         try:
             return attempt(tuple(replacements) + (PATH_SOURCE_STEPPING,))
         except SourceSteppingFailed:
+            failed.append(True)
             print(f"note: {name}: source stepping missed the operating point after {spicerun.cpu_seconds() - begin:.1f} "
                   f"cpu seconds; running it again with gmin stepping")
             return attempt(tuple(replacements))

@@ -515,6 +515,22 @@ def test_a_failed_source_stepping_runs_again_with_gmin_stepping():
     assert calls == [(buffer.SOLVER, buffer.PATH_SOURCE_STEPPING), (buffer.SOLVER,)]
 
 
+def test_the_retries_after_a_failed_source_stepping_take_gmin_stepping_at_once(tmp_path):
+    calls = []
+
+    def attempt(replacements):
+        calls.append(replacements)
+        if buffer.PATH_SOURCE_STEPPING in replacements:
+            raise buffer.SourceSteppingFailed("path: source stepping failed")
+        if len(calls) == 2:
+            (tmp_path / "path.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise buffer.spicerun.SimulationError("path: timestep too small")
+        return "readings"
+    found = buffer.with_retries(buffer.stepped(attempt, "path"), "path", tmp_path, buffer.PATH_RETRIES)
+    print(f"attempts: {calls}")
+    assert found == "readings" and calls == [(buffer.PATH_SOURCE_STEPPING,), (), (buffer.SOLVER,)]
+
+
 def test_other_failures_pass_through_the_source_stepping():
     calls = []
 
