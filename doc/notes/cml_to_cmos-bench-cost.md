@@ -31,3 +31,61 @@ At d1c84c1 the bench printed 357 CPU-seconds at slow and 458 at fast, against 47
 The shorter dwell times moved no printed figure by more than 0.01 % against the run with a 17 ns start and 3 ns a code (bd7fcc9, typical, CI seeds): duty_trimmed_pct 50.4946 and 50.4919, duty_untrimmed_pct 47.7266 and 47.7272, trim_step_max_pct 1.4170 and 1.4125, path_difference_pct -0.2167 and -0.2230. The detector's figures moved by at most 0.001 % with the charge tolerance (nominal threshold 50.502 % after auto-zero in both, drift 0.0107 and 0.0116 %, largest residual 0.0944 and 0.0949 %).
 
 The model bench runs the same detector deck for its offsets, so its detector runs shorten in the same way.
+
+## Probes, first vctrl and operating point
+
+In the run at 61aa904 (`signoff sim signoff/okegyratorsynth.toml buffer --corner typical`, schematic), the bench printed 535 CPU-seconds at typical. The path runs took 1.8 to 2 CPU-seconds for each ns simulated, and 76 s went into four path runs that stopped on their first code because they ran more than 0.2 % from 4.75 GHz. Seed 11, the first seed, started with no loading and read -0.62 %. Seed 41 read +0.70 % and seed 67 +0.28 %. Each path run also spent about 4.5 s on its operating point, which ngspice found by dynamic gmin stepping in about 1900 to 2500 iterations.
+
+### Changes
+
+Three changes cut the cost, and none of them changes the circuit, a seed, a code or a reading window.
+
+Each seed's oscillator probe now reads once, at the preset, and the seed's tuning curve is taken as the control scan scaled by that reading. The second reading, 50 mV above the preset, came 0.4 ns after its vctrl step while the varactor gates still lagged, so the probes' slopes came out 8 to 16 % below the path's (seed 41 at typical, 2.76 GHz/V from the probe against 3.30 GHz/V between its two path runs). Each end of the control scan (0.25 and 0.45 V) is now also read in a run of its own for the same reason. At typical with the passives at 0.85, the fresh reading at 0.45 V came out 0.37 % above the reading taken after the step.
+
+The first seed starts from a loading guess of -0.6 % instead of none. The path's first code ran between 0.73 % below and 0.71 % above the oscillator deck at the same vctrl. Most of that comes from the oscillator itself, because the deck is read from 1.5 to 2.5 ns after its start. In a scratch run of the bench's own path deck for seed 97 at typical (61aa904), the frequency fell from 4.776 GHz over that window to 4.754 GHz from 6 ns on. The guess lands the first seed within 0.2 % at typical and fast, and a first seed that still misses costs what it did before.
+
+| Setting | Path loading on the first seed |
+|---|---|
+| typical | -0.56 % |
+| typical, passives 0.85 | -0.32 % |
+| slow | -0.02 % |
+| slow, passives 0.85 | +0.71 % |
+| fast | -0.73 % |
+
+Every path run now asks ngspice for source stepping (gminsteps=0, srcsteps=1) first, as the oscillator decks do. For seed 97's path deck at typical it took 417 iterations where gmin stepping took 1923, and no node moved by more than 10 µV. Source stepping fails in a few runs (1 to 4 of the 9 or 10 runs of a setting), which then start again with gmin stepping. Such a failure costs about as much as the gmin stepping that follows it (2568 iterations for the confirming run at typical), and the bench prints its CPU time. The model bench builds its own path deck from the same function and keeps gmin stepping.
+
+### Tried and dropped
+
+Looser Newton tolerances did not pay. The path runs take about 3.85 iterations for each time point at the largest step of 4 ps. For seed 97's path deck at typical, 11.5 ns with two codes, vntol at 10 µV, abstol at 0.1 nA or reltol at 2e-3 cut the transient iterations by 1.3 to 2.2 % (11202 against 11053, 11055 and 10960), while the readings moved by up to 0.006 %. The figures would have moved for almost nothing, so the tolerances keep their defaults.
+
+### Result
+
+The runs below were made with `signoff sim signoff/okegyratorsynth.toml buffer --corner typical -j 1` on the schematic. The runs before (61aa904) and after (62c215f) ran at the same time on a shared machine. With the --corner option, the passives row also runs at typical.
+
+| Part of the run (typical) | CPU-seconds before | after |
+|---|---|---|
+| Band search and control scan | 18 | 19 |
+| Detector, nominal and 8 seeds | 25 | 24 |
+| Oscillator probes | 43 | 29 |
+| First seed, its correction and all 16 codes | 111 | 86 |
+| Seven other seeds, corrections included | 212 | 177 |
+| Confirming run | 55 | 68 |
+| Bench total | 463 | 401 |
+
+The confirming run after the change lost 3.4 CPU-seconds on a failed source stepping, and the rest of its excess over the run before is the load on the machine, which moves the printed CPU by 5 to 25 %. With the passives at 0.85, the same pair printed 481 and 411 CPU-seconds. At typical no seed needed a correction, against three before and the first seed. With the passives at 0.85 only the first seed needed one, against three before.
+
+No printed figure moved by more than 0.01 % at typical.
+
+| Figure (typical) | Before | After |
+|---|---|---|
+| duty_trimmed_pct | 50.4939 | 50.4918 |
+| duty_trimmed_low3_pct | 49.1646 | 49.1573 |
+| duty_trimmed_high3_pct | 51.0755 | 51.0769 |
+| duty_untrimmed_pct | 47.7345 | 47.7297 |
+| trim_step_min_pct | 0.7569 | 0.7511 |
+| trim_step_max_pct | 1.4162 | 1.4165 |
+| path_difference_pct | -0.2194 | -0.2242 |
+| confirm_errors | 0 | 0 |
+| path_frequency_error_pct | 0.1417 | -0.0934 |
+
+The detector's figures did not move, because its runs did not change.
