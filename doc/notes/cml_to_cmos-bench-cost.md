@@ -34,7 +34,7 @@ The model bench runs the same detector deck for its offsets, so its detector run
 
 ## Probes, first vctrl and operating point
 
-In the run at 61aa904 (`signoff sim signoff/okegyratorsynth.toml buffer --corner typical`, schematic), the bench printed 535 CPU-seconds at typical. The path runs took 1.8 to 2 CPU-seconds for each ns simulated, and 76 s went into four path runs that stopped on their first code because they ran more than 0.2 % from 4.75 GHz. Seed 11, the first seed, started with no loading and read -0.62 %. Seed 41 read +0.70 % and seed 67 +0.28 %. Each path run also spent about 4.5 s on its operating point, which ngspice found by dynamic gmin stepping in about 1900 to 2500 iterations.
+In the run at 61aa904 (`signoff sim signoff/okegyratorsynth.toml buffer --corner typical`, schematic), the bench printed 535 CPU-seconds at typical. The path runs took 1.8 to 2 CPU-seconds for each ns simulated, and 58 s went into three path runs that stopped on their first code because they ran more than 0.2 % from 4.75 GHz. Seed 11, the first seed, started with no loading and read -0.62 %. Seed 41 read +0.70 % and seed 67 +0.28 %. Each path run also spent about 4.5 s on its operating point, which ngspice found by dynamic gmin stepping in about 1900 to 2500 iterations.
 
 ### Changes
 
@@ -52,7 +52,7 @@ The first seed starts from a loading guess of -0.6 % instead of none. The path's
 | slow, passives 0.85 | +0.71 % |
 | fast | -0.73 % |
 
-Every path run now asks ngspice for source stepping (gminsteps=0, srcsteps=1) first, as the oscillator decks do. For seed 97's path deck at typical it took 417 iterations where gmin stepping took 1923, and no node moved by more than 10 µV. Source stepping fails in a few runs (1 to 4 of the 9 or 10 runs of a setting), which then start again with gmin stepping. Such a failure costs about as much as the gmin stepping that follows it (2568 iterations for the confirming run at typical), and the bench prints its CPU time. The model bench builds its own path deck from the same function and keeps gmin stepping.
+Every path run now asks ngspice for source stepping (gminsteps=0, srcsteps=1) first, as the oscillator decks do. For seed 97's path deck at typical it took 417 iterations where gmin stepping took 1923, and no node moved by more than 10 µV. Source stepping failed in 0 to 2 of the 9 to 11 path runs of a setting, and such a run starts again with gmin stepping. A failure costs about as much as the gmin stepping that follows it (2568 iterations for the confirming run at typical), and the bench prints its CPU time. Once it has failed, the later retries of the same run go straight to gmin stepping. Before that change, seed 53 at fast, whose gmin stepping also needs the comparator held and then the sparse solver, paid for source stepping three times (12 CPU-seconds). The model bench builds its own path deck from the same function and keeps gmin stepping.
 
 ### Tried and dropped
 
@@ -72,7 +72,7 @@ The runs below were made with `signoff sim signoff/okegyratorsynth.toml buffer -
 | Confirming run | 55 | 68 |
 | Bench total | 463 | 401 |
 
-The confirming run after the change lost 3.4 CPU-seconds on a failed source stepping, and the rest of its excess over the run before is the load on the machine, which moves the printed CPU by 5 to 25 %. With the passives at 0.85, the same pair printed 481 and 411 CPU-seconds. At typical no seed needed a correction, against three before and the first seed. With the passives at 0.85 only the first seed needed one, against three before.
+The confirming run after the change lost 3.4 CPU-seconds on a failed source stepping, and the rest of its excess over the run before is the load on the machine, which moves the printed CPU by 5 to 25 %. With the passives at 0.85, the same pair printed 481 and 411 CPU-seconds. At typical no seed needed a correction, against three before, the first seed among them. With the passives at 0.85 only the first seed needed one, against three before.
 
 No printed figure moved by more than 0.01 % at typical.
 
@@ -89,3 +89,28 @@ No printed figure moved by more than 0.01 % at typical.
 | path_frequency_error_pct | 0.1417 | -0.0934 |
 
 The detector's figures did not move, because its runs did not change.
+
+At slow and fast the runs before (61aa904) and after were made with `--corner slow -j 1` and `--corner fast -j 1`, on the schematic, one after the other on the same shared machine, so their CPU figures compare less closely than the typical pair. The runs after are at 62c215f for slow and at 5bf7e98 for fast, whose bench differs from 62c215f only in the retries after a failed source stepping. At fast the corner's passives are already at 0.85, so only one setting was run there.
+
+| Setting | CPU-seconds in the last CI run | before | after | Path runs thrown away, before | after |
+|---|---|---|---|---|---|
+| typical | 586 | 463 | 401 | 3 | 0 |
+| typical, passives 0.85 | not run | 481 | 411 | 3 | 1 |
+| slow | 514 | 512 | 440 | 0 | 1 |
+| slow, passives 0.85 | 554 | 479 | 383 | 2 | 1 |
+| fast | 651 | 670 | 465 | 3 | 1 |
+
+The figures moved by at most 0.04 %, at fast, where the seeds now run at other vctrl than before. That is under a tenth of each figure's margin to its limit (0.056 % for duty_trimmed_pct against the stretch goal of 49 to 51 %).
+
+| Figure | slow before | after | slow, passives 0.85, before | after | fast before | after |
+|---|---|---|---|---|---|---|
+| duty_trimmed_pct | 49.4478 | 49.4507 | 49.5457 | 49.5450 | 50.4413 | 50.4180 |
+| duty_trimmed_low3_pct | 48.8464 | 48.8458 | 49.2421 | 49.2403 | 49.3470 | 49.3809 |
+| duty_trimmed_high3_pct | 50.9304 | 50.9317 | 50.7304 | 50.7298 | 50.9992 | 50.9595 |
+| duty_untrimmed_pct | 45.8948 | 45.8963 | 46.1111 | 46.1138 | 52.4089 | 52.4102 |
+| trim_step_min_pct | 0.7602 | 0.7583 | 0.7333 | 0.7330 | 0.6703 | 0.6604 |
+| trim_step_max_pct | 1.7010 | 1.7037 | 1.3558 | 1.3530 | 1.2807 | 1.2777 |
+| path_difference_pct | 0.2696 | 0.2733 | 0.2587 | 0.2574 | -0.1829 | -0.1794 |
+| confirm_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The bench still lies over the plan of 5 CPU-minutes a corner at every setting. What is left is mostly simulated time on the path at 1.6 to 2 CPU-seconds a ns: the first seed's 50 ns, about 14 ns for each other seed and 35 ns for the confirming run.
