@@ -59,7 +59,7 @@ DETECTOR_INSTANCES = INSTANCES[:1] + INSTANCES[2:3]
 # The bias block's offsets move the oscillator by up to 8 %, so each seed's vctrl is predicted from one reading of
 # the oscillator bench's deck with the seed's bias and converter offsets, at the preset. The seed's tuning curve is
 # taken as the scan's, scaled by that reading. A second reading 50 mV away came 0.4 ns after its vctrl step, while
-# the varactor gates still lagged, and gave slopes 8 to 17 % low.
+# the varactor gates still lagged, and gave slopes 8 to 16 % low.
 OSCILLATOR_INSTANCES = INSTANCES[:2]
 # The path's frequency at its first code lay between 0.73 % below and 0.71 % above the deck's at the same vctrl,
 # mostly because the deck is read 2 ns after its start, before the oscillator has settled. The first seed starts
