@@ -129,11 +129,17 @@ def headroom(control, current, rail, inside):
     return 2 * float(half)
 
 
-def pfd_deck(corner, kit, band, lead):
-    """Reference and feedback edges together, then the reference ahead by lead, then behind by lead."""
+def pfd_deck(corner, kit, band, lead, lead_check=True):
+    """Reference and feedback edges together, then the reference ahead by lead, then behind by lead.
+
+    Without lead_check the deck holds the first pair alone and stops 3.4 ns after it.
+    """
     vdd = corner.vdd
     edge = 20e-12
     rises = [(2e-9, 2e-9), (6e-9, 6e-9 + lead), (10e-9 + lead, 10e-9)]
+    if not lead_check:
+        rises = rises[:1]
+    stop = max(max(pair) for pair in rises) + 3.4e-9
 
     def source(times):
         points = [(0.0, vdd)]
@@ -153,7 +159,7 @@ def pfd_deck(corner, kit, band, lead):
              *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
              ".options method=trap rshunt=1e10",
              ".control",
-             "tran 2p 13.5n 0 4p",
+             f"tran 2p {stop:.6g} 0 4p",
              "wrdata pfd.txt v(ref_in) v(fb_clk) v(up) v(dn)",
              f'echo "{spicerun.DONE}"',
              ".endc", ".end", ""]
@@ -175,11 +181,14 @@ def pulses(time, value, level, starts, span=1.5e-9):
 
 
 def pfd_figures(time, ref_in, up, dn, level, rises):
-    """PFD delay, reset pulse and the extra UP and DN widths from the three edge pairs of pfd_deck.
+    """PFD delay, reset pulse and the extra UP and DN widths from the edge pairs of pfd_deck.
 
     The first pair arrives together, the second with the reference ahead and
-    the third with the feedback ahead.
+    the third with the feedback ahead. With the first pair alone, both extras
+    are None.
     """
+    if len(rises) not in (1, 3):
+        raise measure.MeasureError(f"the PFD deck has {len(rises)} edge pairs, not 1 or 3")
     starts = [min(pair) - 0.2e-9 for pair in rises]
     up_pulses = pulses(time, up, level, starts)
     dn_pulses = pulses(time, dn, level, starts)
@@ -189,17 +198,27 @@ def pfd_figures(time, ref_in, up, dn, level, rises):
         raise measure.MeasureError("the reference gave no single rising edge at the first pair")
     reset = (up_pulses[0][1] + dn_pulses[0][1]) / 2
     delay = up_pulses[0][0] - first[0]
+    if len(rises) == 1:
+        return delay, reset, None, None
     extra_up = up_pulses[1][1] - dn_pulses[1][1]
     extra_dn = dn_pulses[2][1] - up_pulses[2][1]
     return delay, reset, extra_up, extra_dn
 
 
-def pfd_timing(corner, folder, kit, band, lead=100e-12):
-    """PFD delay from ref_in to up and reset pulse, with a check that a lead turns into pulse width."""
-    deck, rises = pfd_deck(corner, kit, band, lead)
+def pfd_timing(corner, folder, kit, band, lead=100e-12, lead_check=True):
+    """PFD delay from ref_in to up and reset pulse, with a check that a lead turns into pulse width.
+
+    The loop bench leaves the lead check out, because the step comparison
+    reads only the delay and the reset pulse, and the model bench checks the
+    lead at the same corner.
+    """
+    deck, rises = pfd_deck(corner, kit, band, lead, lead_check)
     spicerun.run(deck, "pfd", folder)
     table = measure.read_table(folder / "pfd.txt", ["ref_in", "fb_clk", "up", "dn"])
     delay, reset, extra_up, extra_dn = pfd_figures(table["time"], table["ref_in"], table["up"], table["dn"], corner.vdd / 2, rises)
+    if not lead_check:
+        print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, lead not checked in this mode")
+        return delay, reset
     print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, "
           f"{lead * 1e12:.0f} ps lead gives {extra_up * 1e12:.1f} ps more UP and {extra_dn * 1e12:.1f} ps more DN")
     if not (0.5 * lead < extra_up < 1.5 * lead and 0.5 * lead < extra_dn < 1.5 * lead):
@@ -660,7 +679,7 @@ def main(argv=None):
 
     # time the PFD, check the divider (only its delay in the loop and gain modes) and fit the impedance at vctrl
     top = picked[RATIOS[-1]]
-    pfd = pfd_timing(corner, folder, kit, top)
+    pfd = pfd_timing(corner, folder, kit, top, lead_check=not arguments.loop)
     if arguments.loop or arguments.gain:
         ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
     else:

@@ -1,5 +1,6 @@
 """Model bench measurement tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
+from benches.spicerun import Corner  # noqa: E402
 
 # equal-ratio bands, 5 % apart, code 0 at 3.0 GHz
 BANDS = [3.0e9 * 1.05 ** code for code in range(16)]
@@ -135,6 +137,36 @@ def test_pfd_figures_fail_on_a_missing_pulse():
     up = square(time, [(2.05e-9, 2.08e-9), (6.05e-9, 6.18e-9)])
     with pytest.raises(MeasureError, match="0 rises"):
         model.pfd_figures(time, ref_in, up, up, 0.35, rises)
+
+
+def test_pfd_figures_from_the_first_pair_alone():
+    time = np.arange(0, 5.4e-9, 1e-12)
+    ref_in = square(time, [(2e-9, 4e-9)])
+    up = square(time, [(2.06e-9, 2.09e-9)])
+    dn = square(time, [(2.06e-9, 2.08e-9)])
+    delay, reset, extra_up, extra_dn = model.pfd_figures(time, ref_in, up, dn, 0.35, [(2e-9, 2e-9)])
+    print(f"one pair: delay {delay * 1e12:.1f} ps, reset {reset * 1e12:.1f} ps")
+    assert delay == pytest.approx(60e-12, abs=2e-12)
+    assert reset == pytest.approx(25e-12, abs=2e-12)
+    assert extra_up is None and extra_dn is None
+    with pytest.raises(MeasureError, match="2 edge pairs"):
+        model.pfd_figures(time, ref_in, up, dn, 0.35, [(2e-9, 2e-9), (6e-9, 6.1e-9)])
+
+
+def test_pfd_deck_without_the_lead_check_stops_after_the_first_pair():
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("."))
+    full, full_rises = model.pfd_deck(corner, Path("kit.sp"), 10, 100e-12)
+    short, short_rises = model.pfd_deck(corner, Path("kit.sp"), 10, 100e-12, lead_check=False)
+    print(f"tran lines: {re.findall(r'^tran .*$', full, re.M)} and {re.findall(r'^tran .*$', short, re.M)}")
+    assert len(full_rises) == 3 and short_rises == full_rises[:1]
+    assert re.search(r"^tran 2p 1\.35e-08 0 4p$", full, re.M)
+    assert re.search(r"^tran 2p 5\.4e-09 0 4p$", short, re.M)
+
+    def points(deck):
+        found = re.search(r"^vreference ref_source 0 pwl\((.*)\)$", deck, re.M)
+        return len(found.group(1).split()) // 2
+
+    assert points(full) == 13 and points(short) == 5
 
 
 def test_headroom_of_a_straight_fade():
