@@ -112,3 +112,55 @@ At slow and fast the two KLU runs ran together, and the two sparse runs a few mi
 | slow, temp=-40, sparse first | b4beabe | 164.2 | 413.1 | the same |
 
 Every printed figure stayed as it was. At typical every line of the bench's output is the same, and at slow and -40 C only the last digit of four duty readings and one detector decision level moved. The runs with the change ran while the machine was less loaded, so their whole-bench CPU overstates the saving. The like-for-like saving is the KLU attempt, 110 to 130 CPU-seconds in each model bench run at typical. At slow (temp=125) and fast the model bench with the change ran through with the sparse solver at the first attempt (path start 153.7 and 173.7 CPU-seconds, bench 395.7 and 456.9, `signoff sim signoff/okegyratorsynth.toml model --corner slow --at temp=125` and `--corner fast` at d044431, whose benches are those of b4beabe, schematic). Its figures there were bandwidth 12.264 and 15.371 MHz, margin 68.07 and 63.77 deg, ends 9.064 to 11.661 and 14.181 to 15.546 MHz with 68.32 and 63.74 deg, lock time 1.858 and 1.986 us, gate open 2.438 us, no start-up failure and no ratio error. The model bench was not run at those two corners before the change at this design, so only the path start's readings above compare the two solvers there. Where the sparse solver loses the time step, the run goes on with KLU.
+
+## The loop bench by parts, and the sparse solver on its transistor deck
+
+The loop bench at typical (`signoff sim signoff/okegyratorsynth.toml loop --corner typical --at temp=25` at 6b7ba5f, schematic, one point run) printed these CPU-seconds, 921.8 in all, with a by-hand run of its deck beside it. Its figures were lock error 2.3134 ps, power 1.7768 mW, agreement 3.3737 % against the block models and 2.7244 % against the linear model, and spurs of -59.756 and -61.292 dBc.
+
+| Part | CPU-seconds |
+|---|---|
+| Band counts at vmid and the picked band's curve | 56.8 |
+| Pump sweeps of the picked band | 2.7 |
+| PFD, divider delay and vctrl impedance | 13.1 |
+| Transistor loop with KLU | 849.2 |
+
+The transistor run has no time to lose with KLU. Its 68 074 time points are all accepted, every step sits at the 4 ps cap, and it takes 260 828 Newton iterations (3.83 a point). The device evaluation takes 87 % of the run (734 of 840 seconds with the sparse solver). With KLU the factor and solve take 5 % of the run, against 9.5 % with the sparse solver.
+
+The run's own deck was rerun by hand with `.options method=trap` instead of `method=trap klu`, with SPICE_USERINIT_DIR set to the run's .spiceinit. It took 858.7 CPU-seconds (`time`, 859.7 s of ngspice's own analysis time), 1.2 % more than KLU beside it. Its readings were taken with the bench's own reading code from the run's other logs. The release, step and end times are the same to the printed digit, and lock error and power read as with KLU. The agreements moved by 0.0001 and 0.0002 %, and the spurs by 0.0007 and 0.0006 dB. The sparse solver was dropped, so the deck stays on KLU.
+
+Options that cut Newton iterations were tried over the deck's first 30 ns.
+
+| Options | Transient iterations | Time points | CPU-seconds |
+|---|---|---|---|
+| `method=trap klu rshunt=1e10` (the bench's) | 29 106 | 7 603 | 94.0 |
+| the same with `vntol=1e-5 abstol=1e-10` | 28 363 | 7 603 | 81.6 |
+
+The looser tolerances saved 2.6 % of the iterations, no more than reltol 2e-3 did. The two runs ran one after the other at a varying load, so the iteration count is the like-for-like measure, not the CPU time. No full run was made with them. No option cuts the time points, because every step already sits at the 4 ps cap with none rejected, so trtol and chgtol do not act. The operating point takes 3 984 iterations (1.5 % of the run), so options that act on it alone cannot save much either.
+
+## The model part of the loop bench
+
+The step comparison reads the parameter file of the block models, the linear model at the lock point and the picked band's curve. In that file the band counts at vmid set the codes that the logic's search tries, and the curve, pump, PFD delay and reset pulse, divider delay and fitted filter set the loop. The PFD deck also checks that a 100 ps lead of either input turns into the matching pulse width, from two more edge pairs. Nothing in the loop bench reads that check, and the model bench runs it at every corner. The loop bench's PFD deck now holds the first edge pair alone and stops at 5.4 ns instead of 13.5 ns.
+
+| Corner | 13.5 ns deck by hand, CPU-seconds | Delay | Reset pulse |
+|---|---|---|---|
+| typical | 6.1 (2.7 with the 5.4 ns deck) | 50.3511 ps | 30.4890 ps |
+| slow | 6.0 | 71.4710 ps | 40.2856 ps |
+| fast | 6.1 | 37.3985 ps | 23.9710 ps |
+
+The delay and the reset pulse read the same to the fourth decimal of a picosecond with both decks at every corner (the 13.5 ns deck by hand from each run's own folder), because the first pair's transient is the same up to 5.4 ns. At typical the bench with the change (at dc543e6, stopped by hand once its transistor run had begun) wrote the same parameter file and the same transistor deck as the run at 6b7ba5f. The change saves about 3.4 CPU-seconds a corner.
+
+The other parts were looked at and kept. The curve's ten readings, up and down, set the lock point and the tables that the model's lock reads. The vmid staircase steps every code up from 0, and the logic's search tries only four of them at N = 19 (8, 12, 10 and 9 at typical and fast). The codes above the highest one tried (13 to 15 at typical and fast, about 6 of the run's 32.5 ns) could go, but which codes those are is known only once the counts are in, and every reading depends on the code before it, so the staircase was left whole.
+
+## Runs with the change
+
+| Run (schematic, loop bench) | Commit | Parts, CPU-seconds | Bench | Printed figures |
+|---|---|---|---|---|
+| typical, temp=25 | 6b7ba5f (before) | 56.8, 2.7, 13.1, 849.2 | 921.8 | lock 2.3134 ps, power 1.7768 mW, agreement 3.3737 % and 2.7244 %, spurs -59.756 and -61.292 dBc |
+| slow, temp=125 | dc543e6 | 54.6, 1.1, 9.0, 649.7 | 714.4 | lock 1.7392 ps, power 1.755 mW, agreement 4.207 % and 5.1955 %, spurs -74.672 and -69.402 dBc |
+| fast, temp=-40 | dc543e6 | 55.9, 3.2, 9.2, not finished | not finished | not finished |
+
+The slow and fast runs were not made before the change here. Their PFD readings are those of the 13.5 ns deck, so their parameter files and transistor decks are those of the deck before the change, and their figures agree with the datasheet's CI run at 0a5882e (slow 1.7 ps, 4.2 % and 5.2 %). The typical run's transistor loop ran beside the by-hand sparse run, and the slow and fast runs beside each other, so their whole-bench CPU is not comparable with the CI's 947, 863 and 940.
+
+## Open
+
+The loop gain bench (`model.py --gain`) runs the PFD and the divider delay decks, about 9 CPU-seconds a corner, though its bandwidth and margin read neither.
