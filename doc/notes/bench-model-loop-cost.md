@@ -157,9 +157,9 @@ The other parts were looked at and kept. The curve's ten readings, up and down, 
 |---|---|---|---|---|
 | typical, temp=25 | 6b7ba5f (before) | 56.8, 2.7, 13.1, 849.2 | 921.8 | lock 2.3134 ps, power 1.7768 mW, agreement 3.3737 % and 2.7244 %, spurs -59.756 and -61.292 dBc |
 | slow, temp=125 | dc543e6 | 54.6, 1.1, 9.0, 649.7 | 714.4 | lock 1.7392 ps, power 1.755 mW, agreement 4.207 % and 5.1955 %, spurs -74.672 and -69.402 dBc |
-| fast, temp=-40 | dc543e6 | 55.9, 3.2, 9.2, not finished | not finished | not finished |
+| fast, temp=-40 | dc543e6 | 55.9, 3.2, 9.2, 720.1 | 788.3 | lock 1.0691 ps, power 1.9307 mW, agreement 4.1427 % and 8.5302 %, spurs -66.216 and -68.399 dBc |
 
-The slow and fast runs were not made before the change here. Their PFD readings are those of the 13.5 ns deck, so their parameter files and transistor decks are those of the deck before the change, and their figures agree with the datasheet's CI run at 0a5882e (slow 1.7 ps, 4.2 % and 5.2 %). The typical run's transistor loop ran beside the by-hand sparse run, and the slow and fast runs beside each other, so their whole-bench CPU is not comparable with the CI's 947, 863 and 940.
+The slow and fast runs were not made before the change here. Their PFD readings are those of the 13.5 ns deck, so their parameter files and transistor decks are those of the deck before the change, and their figures agree with the datasheet's CI run at 0a5882e (slow 1.7 ps, 4.2 % and 5.2 %, fast 1.1 ps, 4.1 % and 8.5 %). The typical run's transistor loop ran beside the by-hand sparse run, and the slow and fast runs beside other runs of this work, so their whole-bench CPU is not comparable with the CI's 947, 863 and 940.
 
 ## Open
 
