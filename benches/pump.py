@@ -17,7 +17,7 @@ LEVELS = (0.15, 0.35, 0.55)
 SCAN = (0.15, 0.25, 0.35, 0.45, 0.55)
 OFFSETS = (-10e-12, 10e-12)
 WARM_CYCLES = 1
-MEASURED_CYCLES = 2
+MEASURED_CYCLES = 1
 FIRST_EDGE = 1e-9
 SAMPLE_LEAD = 0.5e-9
 EDGE = 20e-12
@@ -226,7 +226,7 @@ def lock_figures(table, vdd):
         inside = (reference > window[0]) & (reference < window[-1])
         if inside.sum() != MEASURED_CYCLES:
             raise measure.MeasureError(f"{inside.sum()} reference edges in a window of {MEASURED_CYCLES} cycles")
-        offsets.append(float(np.mean(measure.phase_errors(reference[inside], feedback))))
+        offsets.append(float(np.mean(pump_measure.edge_offsets(reference[inside], feedback, PERIOD))))
         charges.append(float(np.mean(pump_measure.cycle_charges(time, table["charge"], window))))
         ripples.append(pump_measure.fundamental(time, table["vctrl"], REFERENCE, window[0], MEASURED_CYCLES))
     phase = pump_measure.static_phase(offsets, charges)

@@ -80,6 +80,25 @@ def cycle_charges(time, charge, samples):
     return np.diff(np.interp(samples, time, charge))
 
 
+def edge_offsets(reference, feedback, period):
+    """Feedback edge less reference edge for each reference edge, the nearest feedback edge taken.
+
+    A single reference edge is enough, since the period is given. A reference
+    edge with no feedback edge within half a period is an error.
+    """
+    reference = _times("reference edges", reference, 1)
+    feedback = _times("feedback edges", feedback, 1)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError("the period must be a positive number")
+    found = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
+        found.append(nearest - edge)
+    return np.array(found)
+
+
 def static_phase(offsets, charges):
     """Feedback edge less reference edge at which the net charge per cycle is zero.
 
