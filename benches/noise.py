@@ -18,7 +18,7 @@ REFERENCE_NOISE = -150.0     # dBc/Hz, flat, taken for the reference clock
 BAND = (1e4, 1e8)            # integration band of the jitter row
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 
-KICKS = 20                   # kicks spread over one cycle
+KICKS = 16                   # kicks spread over one cycle
 KICK_CHARGE = 0.5e-15        # shifts the edges by about a picosecond, under 1 % of the swing
 KICK_RISE = 1e-12
 KICK_FLAT = 2e-12
@@ -27,7 +27,7 @@ FIT = 4                      # crossings fitted each side of a kick
 SETTLE = 3                   # cycles left after a kick before its later crossings are fitted
 SPACING = SETTLE + FIT       # the crossings after one kick are the crossings before the next
 STEPS = 200                  # time steps a cycle
-PHASES = 16                  # frozen bias points a cycle
+PHASES = 8                  # frozen bias points a cycle
 STEP_CURRENT = 5e-6          # steady current into outp after the kicks, in the pattern below
 STEP_PATTERN = (0, 1, -1, 1, -1)
 STEP_LEAD = 1.5e-9           # settling after each current step
