@@ -89,6 +89,29 @@ def test_cycle_charges_refuse_samples_outside_the_run():
         pump_measure.cycle_charges(time, np.zeros(11), [0.5 * PERIOD, 2 * PERIOD])
 
 
+def test_edge_offsets_of_one_and_of_several_edges():
+    print("a single reference edge gives its offset, a late feedback edge a positive one")
+    feedback = np.array([1e-9 - 10e-12, 1e-9 + PERIOD + 7e-12, 1e-9 + 2 * PERIOD + 3e-12])
+    assert pump_measure.edge_offsets([1e-9], feedback, PERIOD) == pytest.approx([-10e-12], rel=1e-9)
+    assert pump_measure.edge_offsets([1e-9 + PERIOD], feedback, PERIOD) == pytest.approx([7e-12], rel=1e-9)
+    found = pump_measure.edge_offsets(1e-9 + PERIOD * np.arange(3), feedback, PERIOD)
+    assert found == pytest.approx([-10e-12, 7e-12, 3e-12], rel=1e-9)
+
+
+@pytest.mark.parametrize("reference, feedback, period", [
+    ([], [1e-9], PERIOD),
+    ([1e-9], [], PERIOD),
+    ([1e-9], [1e-9 + 0.6 * PERIOD], PERIOD),
+    ([1e-9, 0.5e-9], [1e-9], PERIOD),
+    ([float("nan")], [1e-9], PERIOD),
+    ([1e-9], [1e-9], 0.0),
+])
+def test_edge_offsets_refuse_a_missing_or_garbled_edge(reference, feedback, period):
+    print("a missing, far or garbled edge and a zero period fail")
+    with pytest.raises(MeasureError):
+        pump_measure.edge_offsets(reference, feedback, period)
+
+
 def test_static_phase_of_a_pump_with_weak_dn():
     # 65 uA pump; DN 10 % weak over a 30 ps reset pulse leaves 0.195 fC of UP a cycle,
     # which the loop cancels with the feedback edge 3 ps early
