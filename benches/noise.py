@@ -276,11 +276,14 @@ def main():
     probes.write_text(probe_cells(corner.netlist.read_text(), (spicerun.ROOT / "spice" / "vco.sp").read_text()))
 
     # pick the band and vctrl of 4.5 GHz
+    clock = spicerun.cpu_seconds()
     band, control, kvco = find_lock(corner, folder)
+    clock = spicerun.cpu_since("band counts and curve", clock)
     print(f"carrier at N = {RATIO}: band {band}, vctrl {control:.4f} V for {CARRIER / 1e9:g} GHz, Kvco {kvco / 1e9:.3f} GHz/V")
 
     # kick the running oscillator to get its sensitivity
     phases, weights, steady, period, points = sensitivity(corner, folder, kit, probes, band, control)
+    clock = spicerun.cpu_since("kicks", clock)
     order = np.argsort(phases)
     print(f"period {period * 1e12:.2f} ps; edge shift per fC at outp by phase: " + " ".join(
         f"{phase:.2f}:{weight * 1e-15 * 1e12:+.4f}ps" for phase, weight in zip(phases[order], weights[order])))
@@ -293,6 +296,7 @@ def main():
     # freeze the oscillator at each bias point and take its weighted noise
     spicerun.run(frozen_deck(corner, kit, probes, band, control, points, frozen_weights, mean, steady), "frozen",
                  folder)
+    clock = spicerun.cpu_since("frozen bias points", clock)
     rate, frequency = frozen_rate(folder)
     # the bench's vctrl resistor and code drivers are left out; the loop's own vctrl noise is the pump's and the filter's
     free = sum(value for group, value in rate.items() if group != "bench") / (2 * math.pi * frequency) ** 2
@@ -303,6 +307,7 @@ def main():
 
     # pump, buffer and filter at the two bias points of a locked cycle
     pump_noise, icp, on_share, filter_network = pump_and_filter(corner, folder, kit, band, control)
+    clock = spicerun.cpu_since("PFD, pump and filter", clock)
     loop = loop_model.Loop(icp, *filter_network, kvco, RATIO, REFERENCE)
     print(f"loop at the lock point: Icp {icp * 1e6:.2f} uA, R {loop.resistance / 1e3:.2f} kOhm, C1 {loop.c_zero * 1e12:.3f} pF, "
           f"C2 {loop.c_pole * 1e15:.1f} fF, bandwidth {loop_model.bandwidth(loop) / 1e6:.2f} MHz, "
@@ -310,6 +315,7 @@ def main():
 
     # edges of the divider, PFD and output path
     edges = edge_noise.edge_noise(corner, folder)
+    spicerun.cpu_since("divider, PFD and output path edges", clock)
 
     # the budget at the output
     reference_path, own_path = noise_budget.loop_transfers(loop, frequency)

@@ -293,7 +293,9 @@ def main():
           f"{mismatch.SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin) sigma, seeds {', '.join(map(str, seeds))}")
 
     # measure the oscillator's gain at the lock points on transistors
+    clock = spicerun.cpu_seconds()
     band, curve = pick_band(corner, folder)
+    clock = spicerun.cpu_since("band search and gain", clock)
     gains = pump_measure.slopes(SCAN, curve, LEVELS)
     print("VCO gain at " + ", ".join(f"{level} V: {gain / 1e9:.3f} GHz/V" for level, gain in zip(LEVELS, gains)))
 
@@ -301,6 +303,7 @@ def main():
     unclocked = [device for device in devices if not device[0].startswith("xpfd.")]
     text = spicerun.run(match_deck(corner, kit, band, seeds, unclocked, load), "match", folder)
     currents = read_match(text, seeds)
+    clock = spicerun.cpu_since("match", clock)
     ratios = {key: up / down for key, (up, down) in currents.items()}
     strong_over_weak = max(max(ratio, 1 / ratio) for ratio in ratios.values())
     spreads = [np.std([ratios[(seed, level)] for seed in seeds], ddof=1) for level in LEVELS]
@@ -331,8 +334,11 @@ def main():
                   f"ripple {abs(found['ripple']) * 1e3:.3f} mV, spur {found['spur']:.1f} dBc, reset {found['reset'] * 1e12:.1f} ps, "
                   f"switch swing {found['swing'] * 100:.0f} %", flush=True)
 
+    clock = spicerun.cpu_since("lock runs", clock)
+
     # hold the PFD with pfd_en low
     spicerun.run(hold_deck(corner, kit, band, load), "hold", folder)
+    spicerun.cpu_since("hold", clock)
     hold = measure.read_table(folder / "hold.txt", ["up", "dn", "vctrl"])
     held = max(hold["up"].max(), hold["dn"].max())
     print(f"pfd_en low for {HOLD_TIME * 1e9:.0f} ns with the feedback at {HOLD_FEEDBACK / 1e6:.0f} MHz: "
