@@ -18,7 +18,7 @@ REFERENCE_NOISE = -150.0     # dBc/Hz, flat, taken for the reference clock
 BAND = (1e4, 1e8)            # integration band of the jitter row
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 
-KICKS = 16                   # kicks spread over one cycle
+KICKS = 20                   # kicks spread over one cycle
 KICK_CHARGE = 0.5e-15        # shifts the edges by about a picosecond, under 1 % of the swing
 KICK_RISE = 1e-12
 KICK_FLAT = 2e-12

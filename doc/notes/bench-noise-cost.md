@@ -1,6 +1,6 @@
 # Benches: the noise and pump benches at lower cost
 
-The noise bench spends about half of its time in one transient, the oscillator kicked at outp and then stepped with steady currents, which takes 200 time steps a cycle throughout. The pump bench spends three quarters of its time in its three lock runs of 8 seeds each. Both were cut where they simulated more than their readings need. The noise bench now kicks 16 times over the cycle instead of 20 and freezes the oscillator at 8 bias points instead of 16. The pump bench reads each phase offset over one reference cycle after its warm-up cycle instead of two.
+The noise bench spends about half of its time in one transient, the oscillator kicked at outp and then stepped with steady currents, which takes 200 time steps a cycle throughout. The pump bench spends three quarters of its time in its three lock runs of 8 seeds each. Both were cut where they simulated more than their readings need. The noise bench now freezes the oscillator at 8 bias points instead of 16 and keeps its 20 kicks. The pump bench reads each phase offset over one reference cycle after its warm-up cycle instead of two.
 
 ## Where the time goes
 
@@ -31,7 +31,6 @@ In a lock run each seed takes about 4 780 Newton iterations, of which about 550 
 | Change | Simulated | Bench |
 |---|---|---|
 | Lock runs read each of the two phase offsets over one cycle after one warm-up cycle, instead of two cycles | 24.75 ns to 16.75 ns a seed | pump |
-| Kicks over the cycle 16 instead of 20 | kick run 56.2 ns to 50.0 ns | noise |
 | Frozen bias points 8 instead of 16 | 16 to 8 carrier noise points | noise |
 
 The lock run needs a phase offset from a single reference edge, so `edge_offsets` in the pump measurements takes the period as given and accepts one edge. Its tests cover one and several edges, a late and an early feedback edge, and a missing, far or garbled edge.
@@ -40,11 +39,11 @@ On the records of the run before the change (typical, vctrl 0.55 V, 8 seeds) the
 
 ## Runs
 
-All runs are `signoff sim signoff/okegyratorsynth.toml BENCH --corner CORNER` (typical with `--at temp=25`), schematic for the pump figures, and schematic sensitivities and device noise with the model's loop for the jitter. Each log shows one point. The runs before the change ran at 6b7ba5f. The pump runs after the change ran at 621b368, and the noise run at 4792e48. The later commit 138c1c9 adds only the part-by-part CPU prints. Printed CPU moves with the load of the machine, so the simulated times above are the like-for-like measure.
+All runs are `signoff sim signoff/okegyratorsynth.toml BENCH --corner CORNER` (typical with `--at temp=25`), schematic for the pump figures, and schematic sensitivities and device noise with the model's loop for the jitter. Each log shows one point. The runs before the change ran at 6b7ba5f. The pump runs after the change ran at 621b368, and the noise run at 4792e48 with 16 kicks, which were then dropped (below). The bench as committed, 20 kicks and 8 bias points, was first run whole in the CI run named in the datasheet; the 2.7269 ps below for that form comes from the frozen deck rerun by hand with the 20 kicks of the run before. The later commit 138c1c9 adds only the part-by-part CPU prints. Printed CPU moves with the load of the machine, so the simulated times above are the like-for-like measure.
 
 | Bench and corner | CPU-seconds before | after |
 |---|---|---|
-| noise, typical | 372.1 | 312.1 |
+| noise, typical, 16 kicks and 8 bias points (kicks dropped later) | 372.1 | 312.1 |
 | pump, typical | 152.3 | 112.9 |
 | pump, slow | 138 (CI run at 0a5882e) | 98.8 |
 | pump, fast | 150 (CI run at 0a5882e) | 120.9 |
@@ -84,6 +83,7 @@ The slow and fast figures before are those of the datasheet: static phase, low3,
 
 | Change | Result |
 |---|---|
+| Noise bench with 16 kicks over the cycle instead of 20 (kick run 56.2 to 50.0 ns), with the 8 bias points | jitter 2.6325 ps, 0.100 ps lower, within a tenth of the margin to 5 ps but 13 % of the stretch goal's margin, and below the 20 to 50 kicks that the kit notes give for the impulse sensitivity. The kicked mean sensitivity moved from +0.054 to +0.030 ps per fC, the least settled input. Dropped, so the bench keeps 20 kicks and saves only the frozen bias points. |
 | Noise bench with 10 kicks over the cycle, taken as every other kick of the run before, and the frozen deck run again with those weights | jitter 2.6843 ps, oscillator 2.547 ps. Within a tenth of the margin to 5 ps, but far below the 20 to 50 kicks that the kit notes give for the impulse sensitivity, so it was not taken. |
 | Pump lock runs without the warm-up cycle, read on the records of the run before the change | phases 0.02 to 0.13 ps higher than from the settled cycles at 0.55 V, so the warm-up cycle stays. |
 
