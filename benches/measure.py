@@ -77,7 +77,11 @@ def phase_errors(reference, feedback):
         raise MeasureError("there are no feedback edges")
     if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
         raise MeasureError("edge times must rise strictly")
-    period = float(np.median(np.diff(reference)))
+    return nearest_offsets(reference, feedback, float(np.median(np.diff(reference))))
+
+
+def nearest_offsets(reference, feedback, period):
+    """Nearest feedback edge less each reference edge, none further than half a period."""
     errors = []
     for edge in reference:
         nearest = feedback[np.argmin(np.abs(feedback - edge))]

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from benches.measure import MeasureError, crossings
+from benches.measure import MeasureError, crossings, nearest_offsets
 
 
 def _times(name, values, least):
@@ -90,13 +90,7 @@ def edge_offsets(reference, feedback, period):
     feedback = _times("feedback edges", feedback, 1)
     if not (period > 0 and math.isfinite(period)):
         raise MeasureError("the period must be a positive number")
-    found = []
-    for edge in reference:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(nearest - edge) > period / 2:
-            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
-        found.append(nearest - edge)
-    return np.array(found)
+    return nearest_offsets(reference, feedback, period)
 
 
 def static_phase(offsets, charges):
