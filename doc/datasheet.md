@@ -34,7 +34,7 @@ Each gyrator cell has a common-source transistor from its inductor node x to nod
 | slow | 2.89 GHz | 5.51 GHz | 87.1 % | 1.34 | 4.6 % |
 | fast | 3.15 GHz | 6.61 GHz | 88.3 % | 1.24 | 4.5 % |
 
-Tuning and drift benches, schematic. With 8 mismatch seeds every band starts at vmid with the core bias cut to 60 % at the three corners (mismatch_dead_bands = 0). At slow and -40 C the slope ratio is 1.89, above the 1.4 of the plan; this is listed as out of reach.
+Tuning, start and drift benches, schematic. With 8 mismatch seeds every band starts at vmid with the core bias cut to 60 % at the three corners (mismatch_dead_bands = 0). At slow and -40 C the slope ratio is 1.89, above the 1.4 of the plan; this is listed as out of reach.
 
 ![Tuning curves, drawn by tools/plots.py from the CI run](tuning_curves.png)
 
@@ -97,7 +97,7 @@ The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339
 
 The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
-2. It freezes the oscillator at 16 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
+2. It freezes the oscillator at 8 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
 3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.75 %).
 4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.57 MHz, 66.6 deg in that run). The bench took 397 CPU-seconds.
 
@@ -140,7 +140,7 @@ The block models of the logic bench take these figures from the model bench at e
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator and tuning rows come from the design of commit ca6caff (2026-12-22), whose oscillator and converter are those of today's design, and the gate rows from ebe2f46 (2026-12-23), with today's gate and its timers. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Since those runs the clock gate gained its timers, the buffer bench reads each code after the converter's ramp bias has settled, and bandwidth and phase margin come from the sampled loop model, which at the three corners raised the margin by 6.6 to 7.7 deg and the bandwidth by 1 to 2 %. The buffer, pump and model benches were not run again at the crossings. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. "—" marks a row that belongs to another crossing.
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator and tuning rows come from the design of commit ca6caff (2026-12-22), whose oscillator and converter are those of today's design, and the gate rows from ebe2f46 (2026-12-23), with today's gate and its timers. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Since those runs the clock gate gained its timers, the buffer bench reads each code after the converter's ramp bias has settled, and bandwidth and phase margin come from the sampled loop model, which at the three corners raised the margin by 6.6 to 7.7 deg and the bandwidth by 1 to 2 %. The buffer, pump and model benches were not run again at the crossings. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. The two start rows came from the tuning bench of that commit. They now have a bench of their own (start) with the same decks, which CI runs only at fast, hot and low supply among the crossings, so at slow and cold and at slow with the passives at 0.85 they have no run on record. "—" marks a row that belongs to another crossing.
 
 | Crossing | Settings |
 |---|---|
@@ -160,8 +160,8 @@ Each block's shortest bench was run once, outside CI, at the four crossings of t
 | tuning | search_bottom | at least 0 % | not run here | 2.34 met | not run here | 34.194 met |
 | tuning | search_top | at least 0 % | not run here | 21.244 met | not run here | 0.666 met |
 | tuning | slope_ratio | at most 1.4 | not run here | 1.241 met | not run here | 1.272 met |
-| tuning | weak_bias_dead_bands | at most 0 count | not run here | 0 met | not run here | 0 met |
-| tuning | mismatch_dead_bands | at most 0 count | not run here | 0 met | not run here | 0 met |
+| start | weak_bias_dead_bands | at most 0 count | not run here | 0 met | not run here | 0 met |
+| start | mismatch_dead_bands | at most 0 count | not run here | 0 met | not run here | 0 met |
 | tuning | slope_ratio_slow_cold | at most 1.4 | not run here | — | — | — |
 | tuning | slope_ratio_slow_fast_passives | at most 1.4 | — | — | not run here | — |
 | gate | runt_pulses | at most 0 count | 0 met | 0 met | 0 met | 0 met |
