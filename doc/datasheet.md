@@ -2,7 +2,7 @@
 
 okegyratorsynth multiplies a 250 MHz reference by N = 16 to 19 to make 4.00 to 4.75 GHz on ASAP7 at 0.7 V. It is a schematic design: every analog block is transistors with ideal resistors and capacitors, and no layout exists. The control logic searches the band, detects lock, trims the duty cycle and opens the output gate once the clock is locked and trimmed. `signoff/pending` lists every row and part not met yet.
 
-Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-23 at commit 0a5882e.
+Every figure below names its run. "Schematic" figures come from the block netlists simulated with ngspice (BSIM-CMG through OSDI), with junction areas from the fin count and estimated wire loads; "model" figures come from the Python loop model fitted to those benches at the corner. Unless a paragraph names another run, the figures come from the CI run (`.ci/run` on a clean clone with an empty HOME) of 2026-12-23 at commit c463740.
 
 ## Ports of the analog top
 
@@ -42,11 +42,11 @@ After a band change the frequency moves to the new band within a nanosecond, ove
 
 | Corner | Settled within 1/1024, worst step | Step from 8 to 0 | Fit to the step from 8 to 0 | settle_margin |
 |---|---|---|---|---|
-| typical | 6.30 ns | 6.30 ns | 1.15 ns, starting 5.02 % low | 217.7 % |
-| slow | 6.24 ns (8 to 4) | 4.41 ns | 1.97 ns, starting 6.40 % high | 220.8 % |
-| fast | 11.89 ns | 11.89 ns | 1.34 ns, starting 5.37 % low | 68.3 % |
+| typical | 6.30 ns | 6.30 ns | 1.15 ns, starting 5.03 % low | 217.7 % |
+| slow | 6.23 ns (8 to 4) | 4.41 ns | 1.98 ns, starting 6.39 % high | 220.8 % |
+| fast | 11.89 ns | 11.89 ns | 1.34 ns, starting 5.39 % low | 68.2 % |
 
-Band step bench, transistors. At fast a tail of about 0.2 % decays with about 11 ns after the largest step, and it sets the worst time. The logic bench's oscillator model settles as the typical fit.
+Band step bench, transistors. At fast a tail of about 0.2 % decays with about 11 ns after the largest step, and it sets the worst time. Each code is held until its final frequency has stopped drifting by the bench's own rule, at least 36 ns after a short step and 80 ns after the largest. The logic bench's oscillator model settles as the typical fit of the band step run before the hold became adaptive (1.15 ns, starting 5.02 % low, typed into tb/typical_params.py), which this run reads as 1.149 ns and 5.03 %.
 
 ## Loop
 
@@ -70,19 +70,19 @@ The pump bench (schematic, 8 seeds) gives the static phase error at three contro
 
 | Corner | Mean at 0.15 V | Standard deviation | Mean - 3 sigma | Mean + 3 sigma | Worst seed |
 |---|---|---|---|---|---|
-| typical | -2.42 ps | 2.95 ps | -11.28 ps | +6.44 ps | 7.07 ps |
-| slow | -1.47 ps | 3.50 ps | -11.97 ps | +9.03 ps | 8.59 ps |
-| fast | -2.33 ps | 2.57 ps | -10.05 ps | +5.39 ps | 7.23 ps |
+| typical | -2.41 ps | 2.97 ps | -11.32 ps | +6.49 ps | 7.07 ps |
+| slow | -1.39 ps | 3.55 ps | -12.04 ps | +9.26 ps | 8.59 ps |
+| fast | -2.34 ps | 2.57 ps | -10.05 ps | +5.37 ps | 7.24 ps |
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.73 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit 0a5882e, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.73 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit c463740, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 2.60 | 2.1 |
+| Oscillator devices | 2.59 | 2.1 |
 | Bias block, through the oscillator | 0.50 | with the pump |
 | Pump, its buffer amplifier and its bias | 0.30 | 1.0 with the filter resistor |
 | Filter resistor | 0.52 | |
@@ -99,7 +99,7 @@ The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 8 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
 3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.75 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.57 MHz, 66.6 deg in that run). The bench took 397 CPU-seconds.
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.57 MHz, 66.6 deg in that run). The bench took 352 CPU-seconds.
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
@@ -114,7 +114,7 @@ After trim the duty cycle at clk_out lies within 49.45 to 50.49 % at every corne
 |---|---|---|---|---|---|
 | typical | 50.49 % | 50.12 % | 0.32 % | 49.16 % | 51.08 % |
 | slow | 49.45 % | 49.89 % | 0.35 % | 48.85 % | 50.93 % |
-| fast | 50.44 % | 50.17 % | 0.28 % | 49.35 % | 51.00 % |
+| fast | 50.42 % | 50.17 % | 0.26 % | 49.38 % | 50.96 % |
 
 Trimmed duty over the 8 seeds, buffer bench, schematic. The rows duty_cycle_low3 and duty_cycle_high3 hold the mean less and plus three standard deviations within 48 to 52 %. The bench reads each code once the converter's ramp bias has settled from the operating point. That node settles with a 5 ns time constant and moves the duty by up to 0.8 % on the way, so each path run holds its resistor at a tenth of its value for the first 3 ns and reads from 6 ns, and the confirming run decides 9 ns after its zero phase. The logic gives each decision 128 ns, so the circuit itself is unaffected. With another set of seeds (101 to 137) the trimmed duty lies within 49.66 to 50.69 % at typical and the confirming run agrees with every reading (buffer bench at d1c84c1, outside CI, schematic).
 
@@ -324,20 +324,31 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the CI run of 2026-12-23 at 0a5882e (one ngspice thread a run, 8 cores, 40 minutes of wall time). The bench runs printed 205 CPU-minutes in all, of which 28 at the crossing rows' settings, and the fault runs 12 more (band_bits_reversed 99 s, band_search_keeps_high 57 s, pump_mirror_doubled 536 s), 217 CPU-minutes against the 180 that CI may take. The total is over its budget and stands in `signoff/pending`.
+CPU seconds of each bench as printed in the CI run of 2026-12-23 at c463740 (one ngspice thread a run, 8 cores, 25.5 minutes of wall time). The bench runs printed 161 CPU-minutes in all, of which 17.5 at the crossing rows' settings, and the fault runs 4 more (band_bits_reversed 73 s, band_search_keeps_high 42 s, pump_mirror_doubled 132 s), 165 CPU-minutes against the 180 that CI may take.
 
-The benches whose circuits and decks did not change since the CI run at e662f51 (gyrator, tuning, drift and pump) printed 3 to 28 % more than in that run, most of them 13 to 21 %, so part of the rise is the machine. The rest is the new band step bench (19 minutes at the three corners), the gate's timers, which every deck with the gate carries (gate, buffer, model, loop and noise), and one path start of the model bench at typical, whose time step collapsed and which ran again with the sparse solver (135 s). Run alone, with the gate of e662f51, the loop bench printed 688 and the buffer bench 410 CPU-seconds at typical (doc/notes/bench-model-loop-cost.md and doc/notes/cml_to_cmos-bench-cost.md).
+The margin is thinner than it looks, because the printed time moves with the load of the host. The gyrator bench, unchanged since the CI run at 0a5882e, printed the same there and here, but the drift and gate benches, also unchanged, printed 11 to 29 % less here. With the drift bench's 12 % the same code would have printed about 185 CPU-minutes in that run. The cuts since that run keep every row, corner, seed and step:
+
+- The start checks (weak bias and mismatch) have a bench of their own, so the two slow crossings that judge only the slope ratio run the curves alone.
+- The slow and cold bandwidth row and the pump fault's bandwidth row read a loop gain bench (`benches/model.py --gain`), which measures only the oscillator's curves, the pump, the PFD, the divider delay and the impedance at vctrl, in place of the whole model bench.
+- The model bench starts its output path with the sparse solver, because KLU lost the time step there at typical and the run started again.
+- The band step bench holds each code until its final frequency has stopped drifting, not for a fixed 40 ns.
+- The buffer bench reads each seed's oscillator probe once and guesses the first seed's loading, so fewer path runs start again, and finds its operating points by source stepping.
+- The pump bench reads each phase offset over one cycle after its warm-up cycle, and the noise bench freezes the oscillator at 8 bias points instead of 16.
+
+The notes in doc/notes (bench-loop-gain.md, bench-tuning-start-split.md, oscillator-band-step-settling.md, cml_to_cmos-bench-cost.md, bench-noise-cost.md and bench-model-loop-cost.md) give the runs and the figures before and after each cut.
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
-| gyrator | 23 | 14 | 38 |  |
-| tuning | 320 | 255 | 361 | fast temp 125 vdd 0.665: 292; slow cscale 0.85 rscale 0.85: 257; slow temp -40: 341 |
-| drift | 344 | 314 | 331 |  |
-| band_step | 377 | 347 | 412 |  |
-| gate | 59 | 53 | 74 |  |
-| buffer | 586 | 514 | 651 | slow cscale 0.85 rscale 0.85: 554 |
-| pump | 152 | 138 | 150 |  |
-| model | 612 | 485 | 548 | slow temp -40: 517 |
-| loop | 947 | 863 | 940 |  |
-| noise | 397 | not run | not run |  |
-| logic | 48 | not run | not run |  |
+| gyrator | 22 | 14 | 38 |  |
+| tuning | 162 | 156 | 199 | fast temp 125 vdd 0.665: 145; slow cscale 0.85 rscale 0.85: 144; slow temp -40: 154 |
+| start | 129 | 88 | 153 | fast temp 125 vdd 0.665: 82 |
+| drift | 305 | 280 | 280 |  |
+| band_step | 269 | 260 | 281 |  |
+| gate | 42 | 41 | 60 |  |
+| buffer | 428 | 428 | 482 | slow cscale 0.85 rscale 0.85: 372 |
+| pump | 112 | 106 | 120 |  |
+| model | 437 | 436 | 507 |  |
+| loop_gain | 127 | not run | not run | slow temp -40: 154 |
+| loop | 763 | 726 | 766 |  |
+| noise | 352 | not run | not run |  |
+| logic | 45 | not run | not run |  |
