@@ -129,15 +129,15 @@ def headroom(control, current, rail, inside):
     return 2 * float(half)
 
 
-def pfd_deck(corner, kit, band, lead, lead_check=True):
-    """Reference and feedback edges together, then the reference ahead by lead, then behind by lead.
+def pfd_deck(corner, kit, band, offset, offset_check=True):
+    """Reference and feedback edges together, then the reference ahead by offset, then behind by offset.
 
-    Without lead_check the deck holds the first pair alone and stops 3.4 ns after it.
+    Without offset_check the deck holds the first pair alone and stops 3.4 ns after it.
     """
     vdd = corner.vdd
     edge = 20e-12
-    rises = [(2e-9, 2e-9), (6e-9, 6e-9 + lead), (10e-9 + lead, 10e-9)]
-    if not lead_check:
+    rises = [(2e-9, 2e-9), (6e-9, 6e-9 + offset), (10e-9 + offset, 10e-9)]
+    if not offset_check:
         rises = rises[:1]
     stop = max(max(pair) for pair in rises) + 3.4e-9
 
@@ -205,24 +205,24 @@ def pfd_figures(time, ref_in, up, dn, level, rises):
     return delay, reset, extra_up, extra_dn
 
 
-def pfd_timing(corner, folder, kit, band, lead=100e-12, lead_check=True):
-    """PFD delay from ref_in to up and reset pulse, with a check that a lead turns into pulse width.
+def pfd_timing(corner, folder, kit, band, offset=100e-12, offset_check=True):
+    """PFD delay from ref_in to up and reset pulse, with a check that an offset turns into pulse width.
 
-    The loop bench leaves the lead check out, because the step comparison
+    The loop bench leaves the offset check out, because the step comparison
     reads only the delay and the reset pulse, and the model bench checks the
-    lead at the same corner.
+    offset at the same corner.
     """
-    deck, rises = pfd_deck(corner, kit, band, lead, lead_check)
+    deck, rises = pfd_deck(corner, kit, band, offset, offset_check)
     spicerun.run(deck, "pfd", folder)
     table = measure.read_table(folder / "pfd.txt", ["ref_in", "fb_clk", "up", "dn"])
     delay, reset, extra_up, extra_dn = pfd_figures(table["time"], table["ref_in"], table["up"], table["dn"], corner.vdd / 2, rises)
-    if not lead_check:
-        print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, lead not checked in this mode")
+    if not offset_check:
+        print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, offset not checked in this mode")
         return delay, reset
     print(f"PFD: delay {delay * 1e12:.1f} ps, reset pulse {reset * 1e12:.1f} ps, "
-          f"{lead * 1e12:.0f} ps lead gives {extra_up * 1e12:.1f} ps more UP and {extra_dn * 1e12:.1f} ps more DN")
-    if not (0.5 * lead < extra_up < 1.5 * lead and 0.5 * lead < extra_dn < 1.5 * lead):
-        raise measure.MeasureError("the PFD does not turn a phase lead into the matching pulse width")
+          f"{offset * 1e12:.0f} ps offset gives {extra_up * 1e12:.1f} ps more UP and {extra_dn * 1e12:.1f} ps more DN")
+    if not (0.5 * offset < extra_up < 1.5 * offset and 0.5 * offset < extra_dn < 1.5 * offset):
+        raise measure.MeasureError("the PFD does not turn a phase offset into the matching pulse width")
     return delay, reset
 
 
@@ -679,7 +679,7 @@ def main(argv=None):
 
     # time the PFD, check the divider (only its delay in the loop and gain modes) and fit the impedance at vctrl
     top = picked[RATIOS[-1]]
-    pfd = pfd_timing(corner, folder, kit, top, lead_check=not arguments.loop)
+    pfd = pfd_timing(corner, folder, kit, top, offset_check=not arguments.loop)
     if arguments.loop or arguments.gain:
         ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
     else:

@@ -153,10 +153,10 @@ def test_pfd_figures_from_the_first_pair_alone():
         model.pfd_figures(time, ref_in, up, dn, 0.35, [(2e-9, 2e-9), (6e-9, 6.1e-9)])
 
 
-def test_pfd_deck_without_the_lead_check_stops_after_the_first_pair():
+def test_pfd_deck_without_the_offset_check_stops_after_the_first_pair():
     corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("."))
     full, full_rises = model.pfd_deck(corner, Path("kit.sp"), 10, 100e-12)
-    short, short_rises = model.pfd_deck(corner, Path("kit.sp"), 10, 100e-12, lead_check=False)
+    short, short_rises = model.pfd_deck(corner, Path("kit.sp"), 10, 100e-12, offset_check=False)
     print(f"tran lines: {re.findall(r'^tran .*$', full, re.M)} and {re.findall(r'^tran .*$', short, re.M)}")
     assert len(full_rises) == 3 and short_rises == full_rises[:1]
     assert re.search(r"^tran 2p 1\.35e-08 0 4p$", full, re.M)

@@ -49,8 +49,8 @@ class Stubs:
             (model.spicerun, "cpu_seconds"): lambda: 0.0,
             (model.oscillator, "run"): self.oscillator_run,
             (model, "pump_currents"): self.pump_currents,
-            (model, "pfd_timing"): lambda corner, folder, kit, band, lead_check=True: self.called(
-                "pfd" if lead_check else "pfd without the lead check", (50e-12, 30e-12)),
+            (model, "pfd_timing"): lambda corner, folder, kit, band, offset_check=True: self.called(
+                "pfd" if offset_check else "pfd without the offset check", (50e-12, 30e-12)),
             (model, "divider_delay_only"): lambda corner, folder: self.called("divider delay", 60e-12),
             (model, "divider_figures"): lambda corner, folder: self.called("divider check", (0, 60e-12)),
             (model, "vctrl_impedance"): lambda corner, folder, kit, band, control: self.called("impedance", FILTER),
@@ -181,7 +181,7 @@ def test_gain_mode_fails_on_a_dead_band(monkeypatch, tmp_path, capsys):
     assert not printed_figures(capsys.readouterr().out)
 
 
-def test_loop_mode_times_the_pfd_without_the_lead_check(monkeypatch, tmp_path, capsys):
+def test_loop_mode_times_the_pfd_without_the_offset_check(monkeypatch, tmp_path, capsys):
     stubs = Stubs(monkeypatch, tmp_path)
     figures = {"lock_error_ps": 2.0, "power_mw": 1.8, "step_agreement_pct": 3.0, "step_agreement_linear_pct": 4.0,
                "spur_ripple_dbc": -60.0, "spur_edges_dbc": -61.0}
@@ -189,7 +189,7 @@ def test_loop_mode_times_the_pfd_without_the_lead_check(monkeypatch, tmp_path, c
     model.main(["--loop"])
     printed = printed_figures(capsys.readouterr().out)
     print(f"loop mode calls {stubs.calls}, printed {printed}")
-    assert stubs.calls == ["pfd without the lead check", "divider delay", "impedance", "params", "transistor loop"]
+    assert stubs.calls == ["pfd without the offset check", "divider delay", "impedance", "params", "transistor loop"]
     assert printed == figures
     middle = [band_frequency(code, 0.35) for code in range(16)]
     assert stubs.swept == model.search_choices(middle, model.RATIOS[-1])
