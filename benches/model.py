@@ -677,13 +677,15 @@ def main(argv=None):
     control, middle, pumps, pump_headroom = measure_pumps(corner, folder, kit, bands, swept, controls)
     clock = spicerun.cpu_since("pump currents", clock)
 
-    # time the PFD, check the divider (only its delay in the loop and gain modes) and fit the impedance at vctrl
+    # Time the PFD, check the divider (only its delay in the loop bench) and fit the impedance at vctrl. The loop
+    # figures read the impedance alone, so the gain mode leaves the PFD and the divider out.
     top = picked[RATIOS[-1]]
-    pfd = pfd_timing(corner, folder, kit, top, offset_check=not arguments.loop)
-    if arguments.loop or arguments.gain:
-        ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
-    else:
-        ratio_errors, divider_delay = divider_figures(corner, folder)
+    if not arguments.gain:
+        pfd = pfd_timing(corner, folder, kit, top, offset_check=not arguments.loop)
+        if arguments.loop:
+            ratio_errors, divider_delay = None, divider_delay_only(corner, folder)
+        else:
+            ratio_errors, divider_delay = divider_figures(corner, folder)
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
     clock = spicerun.cpu_since("PFD, divider and vctrl impedance", clock)
 

@@ -117,7 +117,7 @@ def test_gain_mode_prints_the_loop_figures_alone(monkeypatch, tmp_path, capsys):
     assert list(figures) == LOOP_FIGURES
     assert "bench cpu seconds: 0.0" in printed
     assert stubs.swept == picked_bands()
-    assert stubs.calls == ["pfd", "divider delay", "impedance"]
+    assert stubs.calls == ["impedance"]
 
 
 def test_gain_mode_prints_the_full_benchs_values(monkeypatch, tmp_path, capsys):

@@ -9,8 +9,8 @@ The loop gain bench (`python3 benches/model.py --gain`) runs the front half of t
 | Every band at vmid, and the picks | all four ratios | all four ratios | N = 19 |
 | Tuning curves | picked bands | picked bands | picked bands |
 | Pump sweeps | all 16 bands | picked bands | picked bands |
-| PFD timing | yes | yes | yes |
-| Divider | ratio check and delay | delay alone | delay alone |
+| PFD timing | yes | no | first edge pair |
+| Divider | ratio check and delay | no | delay alone |
 | vctrl impedance | yes | yes | yes |
 | Loop at the lock points and the range's ends | yes | yes | no |
 | Output path start, detector, oscillator start, prescaler | yes | no | no |
@@ -19,7 +19,7 @@ The loop gain bench (`python3 benches/model.py --gain`) runs the front half of t
 
 The three modes share the functions `pick_bands`, `measure_pumps`, `loop_figures` and `print_loop_figures` in benches/model.py. The loop figures read the pump currents of the picked bands alone, so the loop gain bench sweeps only those, as the loop bench already did. The full bench sweeps all 16 bands, because the block models need a pump table for every band. The pump headroom is worked out from the picked bands in every mode. The printed vmid in the loop gain bench comes from the last picked band's sweep rather than band 15's, and no figure uses it.
 
-Note that the loop model takes the pump current, the fitted filter, the oscillator's gain, the ratio and the reference frequency, and no PFD or divider timing. The loop gain bench still runs the PFD deck and the divider's delay run as the loop bench does, which keeps the PFD's check that a 100 ps lead turns into pulse width. Together with the impedance fit these took 14 to 18 CPU-seconds a run below.
+The loop model takes the pump current, the fitted filter, the oscillator's gain, the ratio and the reference frequency, and no PFD or divider timing, so the loop gain bench runs neither deck. The runs below still ran both, which took 14 to 18 CPU-seconds a run together with the impedance fit. The change that dropped them was first run whole in the CI run named in the datasheet.
 
 You can run the bench at one corner with `signoff sim signoff/okegyratorsynth.toml loop_gain --corner typical --at temp=25`. Without the `--at`, signoff sim also runs the slow, cold row's temp = -40 at the typical corner, which doubles the cost.
 

@@ -163,4 +163,4 @@ The slow and fast runs were not made before the change here. Their PFD readings 
 
 ## Open
 
-The loop gain bench (`model.py --gain`) runs the PFD and the divider delay decks, about 9 CPU-seconds a corner, though its bandwidth and margin read neither.
+The loop gain bench (`model.py --gain`) ran the PFD and the divider delay decks, about 9 CPU-seconds a corner, though its bandwidth and margin read neither. It no longer runs them (doc/notes/bench-loop-gain.md).
