@@ -50,7 +50,7 @@ OPERATING_POINT_FAILED = "operating point could not be simulated"
 # stepping first and goes again with gmin stepping when it fails, because a failed source stepping falls through
 # to a short transient whose end is not the operating point.
 PATH_SOURCE_STEPPING = ("rshunt=1e9\n", f"rshunt=1e9{oscillator.SOURCE_STEPPING}\n")
-SOURCE_STEPPING_FAILED = "source stepping failed"
+SOURCE_STEPPING_FAILED = oscillator.SOURCE_STEPPING_FAILED
 # The oscillator, the divider copy and the prescaler keep their nominal thresholds. The duty depends on them
 # only through the oscillator's swing, which the converter's AC-coupled pair takes differentially, and their
 # mismatch belongs to their own benches.

@@ -22,6 +22,7 @@ INSTANCES = (("xbias", "bias"), ("xvco", "vco"))   # blocks that get threshold o
 SWEEP = (1.5e9, 12e9)    # start check, around every band's resonance at every corner
 BANDS = range(16)        # every band code of the cell
 SOURCE_STEPPING = " gminsteps=0 srcsteps=1"                # operating point, with gmin stepping behind it
+SOURCE_STEPPING_FAILED = "source stepping failed"          # ngspice's log line when that route misses
 
 
 @dataclasses.dataclass
@@ -208,7 +209,7 @@ def transient(text, name, folder):
     # a failed source stepping falls through to a short transient, whose end is not trusted as the operating point
     try:
         log = spicerun.run(text, name, folder)
-        if "source stepping failed" not in log.lower():
+        if SOURCE_STEPPING_FAILED not in log.lower():
             return log
         print(f"note: {name}: source stepping missed the operating point; running it again with gmin stepping")
     except spicerun.SimulationError as error:
