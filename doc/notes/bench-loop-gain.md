@@ -19,7 +19,7 @@ The loop gain bench (`python3 benches/model.py --gain`) runs the front half of t
 
 The three modes share the functions `pick_bands`, `measure_pumps`, `loop_figures` and `print_loop_figures` in benches/model.py. The loop figures read the pump currents of the picked bands alone, so the loop gain bench sweeps only those, as the loop bench already did. The full bench sweeps all 16 bands, because the block models need a pump table for every band. The pump headroom is worked out from the picked bands in every mode. The printed vmid in the loop gain bench comes from the last picked band's sweep rather than band 15's, and no figure uses it.
 
-The loop model takes the pump current, the fitted filter, the oscillator's gain, the ratio and the reference frequency, and no PFD or divider timing, so the loop gain bench runs neither deck. The runs below still ran both, which took 14 to 18 CPU-seconds a run together with the impedance fit. The change that dropped them was first run whole in the CI run named in the datasheet.
+The loop model takes the pump current, the fitted filter, the oscillator's gain, the ratio and the reference frequency, and no PFD or divider timing, so the loop gain bench runs neither deck. The runs below still ran both, which took 14 to 18 CPU-seconds a run together with the impedance fit. The change that dropped them was run by its tests with ngspice stubbed and then in a clean-clone CI run. The datasheet's run table comes from the CI run before that change, so its loop_gain times still include both decks.
 
 You can run the bench at one corner with `signoff sim signoff/okegyratorsynth.toml loop_gain --corner typical --at temp=25`. Without the `--at`, signoff sim also runs the slow, cold row's temp = -40 at the typical corner, which doubles the cost.
 
