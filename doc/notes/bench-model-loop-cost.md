@@ -139,7 +139,7 @@ The looser tolerances saved 2.6 % of the iterations, no more than reltol 2e-3 di
 
 ## The model part of the loop bench
 
-The step comparison reads the parameter file of the block models, the linear model at the lock point and the picked band's curve. In that file the band counts at vmid set the codes that the logic's search tries, and the curve, pump, PFD delay and reset pulse, divider delay and fitted filter set the loop. The PFD deck also checks that a 100 ps lead of either input turns into the matching pulse width, from two more edge pairs. Nothing in the loop bench reads that check, and the model bench runs it at every corner. The loop bench's PFD deck now holds the first edge pair alone and stops at 5.4 ns instead of 13.5 ns.
+The step comparison reads the parameter file of the block models, the linear model at the lock point and the picked band's curve. In that file the band counts at vmid set the codes that the logic's search tries, and the curve, pump, PFD delay and reset pulse, divider delay and fitted filter set the loop. The PFD deck also checks that a 100 ps offset of either input turns into the matching pulse width, from two more edge pairs. Nothing in the loop bench reads that check, and the model bench runs it at every corner. The loop bench's PFD deck now holds the first edge pair alone and stops at 5.4 ns instead of 13.5 ns.
 
 | Corner | 13.5 ns deck by hand, CPU-seconds | Delay | Reset pulse |
 |---|---|---|---|
