@@ -225,17 +225,36 @@ def startup(params, nsel, folder):
     return result
 
 
-def phase_step(params, nsel, folder):
-    """In lock, delay the reference by 200 ps; the phase error (reference minus feedback) at each reference edge."""
+def phase_step(params, nsel, folder, small_ps=0.0, small_cycles=0):
+    """In lock, delay the reference by small_ps and small_cycles later by 200 ps.
+
+    Returns the phase error (reference minus feedback, in ps) at the reference
+    edges from four ahead of the small step to its last cycle, and at the
+    first edges after the 200 ps step.
+    """
     if nsel not in (0, 1, 2, 3):
         raise LogicSimError(f"nsel is {nsel!r}; N = 16 + nsel takes 0 to 3")
-    run = simulate(folder, f"step_n{16 + nsel}", params, "step", nsel=nsel, limit_us=12)
+    if small_cycles < 0 or (small_cycles > 0) != (small_ps != 0):
+        raise LogicSimError(f"a small step of {small_ps} ps for {small_cycles} cycles: both or neither must be given")
+    run = simulate(folder, f"step_n{16 + nsel}", params, "step", nsel=nsel, limit_us=12, small_step_ps=small_ps,
+                   small_cycles=small_cycles)
     step = _first(run.traces, "step", "200", 0.0)
     if step is None:
         raise LogicSimError(f"the step run never applied its step; see {run.log}")
+    result = {"failures": run.failures}
+    if small_cycles:
+        small = _first(run.traces, "step", "small", 0.0)
+        if small is None or small >= step:
+            raise LogicSimError(f"the step run never applied its small step ahead of the 200 ps step; see {run.log}")
+        around = [edge for edge in run.edges["ref"] if edge <= small][-4:]
+        around += [edge for edge in run.edges["ref"] if small < edge <= step]
+        if len(around) != 4 + small_cycles:
+            raise LogicSimError(f"{len(around)} reference edges around the small step, {4 + small_cycles} expected")
+        result["small_error_ps"] = phase_errors_ps(around, run.edges["fb"], len(around))
     reference = [edge for edge in run.edges["ref"] if edge > step]
-    return {"failures": run.failures, "phase_error_ps": phase_errors_ps(reference, run.edges["fb"]),
-            "edge_times_us": [edge * 1e-3 for edge in reference[:STEP_CYCLES]]}
+    result["phase_error_ps"] = phase_errors_ps(reference, run.edges["fb"])
+    result["edge_times_us"] = [edge * 1e-3 for edge in reference[:STEP_CYCLES]]
+    return result
 
 
 def main(arguments=None):

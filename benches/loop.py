@@ -10,6 +10,10 @@ from benches import measure, spicerun
 
 REFERENCE = 250e6
 PHASE_STEP = 200e-12
+# A small step ahead of the large one shows the loop near lock, where the PFD's pulses are short. It is held for
+# SMALL_CYCLES, by when its response has fallen to about a tenth, and the models take both steps in the same order.
+SMALL_STEP = 10e-12
+SMALL_CYCLES = 16
 RELEASE_ERROR = 20e-12    # phase error at which the loop closes
 FREE_RUN = 13e-9          # oscillator start and divider edges before the loop closes
 # The feedback period is read from 5 ns on, once the oscillator is within 0.05 % of its later period.
@@ -24,7 +28,7 @@ CLOSED_LEAST = 250e-9     # the loop stays closed at least this long
 KICK = "pwl(0 0 20p 0 30p 200u 60p 200u 70p 0)"
 LOCK_CYCLES = 20
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
-RESULT_LINE = re.compile(r"^(release_time|step_time|end_time|free_period) = (\S+)\s*$", re.M)
+RESULT_LINE = re.compile(r"^(release_time|small_step_time|step_time|end_time|free_period) = (\S+)\s*$", re.M)
 
 
 def top_ports():
@@ -55,11 +59,13 @@ class Plan:
 
     free_run: float = FREE_RUN
     settle_cycles: int = SETTLE_CYCLES
+    small_cycles: int = SMALL_CYCLES
     after_step: int = AFTER_STEP
 
     @property
     def settle(self):
-        return self.settle_cycles / REFERENCE
+        """From the loop closing to the large step."""
+        return (self.settle_cycles + self.small_cycles) / REFERENCE
 
     def end(self, step_time, release_time):
         """End of the run: the recorded cycles after the step, and never less than CLOSED_LEAST closed."""
@@ -77,8 +83,9 @@ def deck(corner, kit, band, ratio, control, plan=None):
 
     The run stops after the free run, places the reference edge RELEASE_ERROR
     behind a coming feedback edge, releases the PFD and runs on. It stops
-    again in lock, delays the reference by PHASE_STEP, and ends once the
-    response is recorded and the loop has been closed for CLOSED_LEAST.
+    again in lock and delays the reference by SMALL_STEP, and again
+    small_cycles later to delay it by PHASE_STEP. It ends once the response
+    is recorded and the loop has been closed for CLOSED_LEAST.
     """
     plan = plan or Plan()
     vdd = corner.vdd
@@ -141,8 +148,15 @@ def deck(corner, kit, band, ratio, control, plan=None):
               "let enable_end = enable_time + 20p",
               f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]",
               f"alter @venable_pfd[pwl] = [ 0 {vdd} $&enable_time {vdd} $&enable_end 0 1 0 ]", "",
-              "* stop again in lock, in the reference's low phase",
-              f"let step_time = release_time + {plan.settle_cycles * period:.6g} + 3n",
+              "* stop again in lock, in the reference's low phase, and delay the reference by SMALL_STEP",
+              f"let small_step_time = release_time + {plan.settle_cycles * period:.6g} + 3n",
+              "delete all",
+              "stop when time > $&small_step_time",
+              "resume",
+              f"let delay = delay + {SMALL_STEP:.6g}",
+              f"alter @vreference[pulse] = [ {pulse.format('$&delay')} ]", "",
+              "* stop again after the small step's cycles",
+              f"let step_time = small_step_time + {plan.small_cycles * period:.6g}",
               "delete all",
               "stop when time > $&step_time",
               "resume", "",
@@ -160,6 +174,7 @@ def deck(corner, kit, band, ratio, control, plan=None):
               "resume", "",
               "echo \"free_period = $&free_period\"",
               "echo \"release_time = $&release_time\"",
+              "echo \"small_step_time = $&small_step_time\"",
               "echo \"step_time = $&step_time\"",
               "echo \"end_time = $&end_time\"",
               "wrdata loop.txt v(ref_in) v(xtop.fb_clk) v(xtop.vctrl) i(vsupply) v(clk_out)",
@@ -183,7 +198,7 @@ def run(text, folder):
 def read_times(log):
     """Free-running feedback period, loop release, step and end times that the run printed."""
     found = dict(RESULT_LINE.findall(log))
-    missing = {"free_period", "release_time", "step_time", "end_time"} - set(found)
+    missing = {"free_period", "release_time", "small_step_time", "step_time", "end_time"} - set(found)
     if missing:
         raise measure.MeasureError(f"the loop run did not print {', '.join(sorted(missing))}")
     try:
@@ -209,3 +224,17 @@ def step_errors(reference, feedback, step_time, cycles):
     if after.size < cycles:
         raise measure.MeasureError(f"{after.size} reference edges after the step, {cycles} needed")
     return -measure.phase_errors(after[:cycles], feedback)
+
+
+def small_step_errors(errors, baseline=4):
+    """Phase errors from the step on, less their mean over the baseline edges ahead of it.
+
+    errors holds the baseline edges' errors first. The loop's own static phase
+    and what is left of its closing transient are the same in the baseline.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= baseline or baseline < 1:
+        raise measure.MeasureError(f"{errors.size} phase errors hold no step after {baseline} baseline edges")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not a finite number")
+    return errors[baseline:] - float(np.mean(errors[:baseline]))

@@ -21,8 +21,15 @@ KIT_CELLS = ["INVx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R"]
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 PHASE_STEP = loop.PHASE_STEP
+SMALL_STEP = loop.SMALL_STEP
+SMALL_CYCLES = loop.SMALL_CYCLES
+SMALL_BASELINE = 4
 DELAY_CYCLES = 2.6
 BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "vctrl", "dummy")
+# feedback edge less reference edge of each pair in the charge runs, each held for a warm-up cycle and a measured one
+GAIN_OFFSETS = (-10e-12, -5e-12, -2e-12, 2e-12, 5e-12, 10e-12)
+GAIN_SPAN = 6e-12
+GAIN_LEAD = 0.5e-9
 
 
 def _static_codes(band, extra=()):
@@ -129,32 +136,33 @@ def headroom(control, current, rail, inside):
     return 2 * float(half)
 
 
+def clock_complement(rises, vdd, edge=20e-12, high=2e-9):
+    """PWL of a clock's complement that falls at each rise time and rises high later, for a kit inverter to drive."""
+    points = [(0.0, vdd)]
+    for time in rises:
+        points += [(time - edge / 2, vdd), (time + edge / 2, 0.0), (time + high - edge / 2, 0.0), (time + high + edge / 2, vdd)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
 def pfd_deck(corner, kit, band, offset, offset_check=True):
     """Reference and feedback edges together, then the reference ahead by offset, then behind by offset.
 
     Without offset_check the deck holds the first pair alone and stops 3.4 ns after it.
     """
     vdd = corner.vdd
-    edge = 20e-12
     rises = [(2e-9, 2e-9), (6e-9, 6e-9 + offset), (10e-9 + offset, 10e-9)]
     if not offset_check:
         rises = rises[:1]
     stop = max(max(pair) for pair in rises) + 3.4e-9
-
-    def source(times):
-        points = [(0.0, vdd)]
-        for time in times:
-            points += [(time - edge / 2, vdd), (time + edge / 2, 0.0), (time + 2e-9 - edge / 2, 0.0), (time + 2e-9 + edge / 2, vdd)]
-        return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
     lines = [f"* PFD delay and reset pulse, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
              "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
              "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *_pump_and_bias(),
              f"vforce vctrl 0 {vdd / 2}", "",
              "* reference and feedback through kit inverters, each from its complement",
-             f"vreference ref_source 0 {source([r for r, _ in rises])}",
+             f"vreference ref_source 0 {clock_complement([r for r, _ in rises], vdd)}",
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
-             f"vfeedback fb_source 0 {source([f for _, f in rises])}",
+             f"vfeedback fb_source 0 {clock_complement([f for _, f in rises], vdd)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
              *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
              ".options method=trap rshunt=1e10",
@@ -224,6 +232,113 @@ def pfd_timing(corner, folder, kit, band, offset=100e-12, offset_check=True):
     if not (0.5 * offset < extra_up < 1.5 * offset and 0.5 * offset < extra_dn < 1.5 * offset):
         raise measure.MeasureError("the PFD does not turn a phase offset into the matching pulse width")
     return delay, reset
+
+
+def gain_schedule():
+    """Reference and feedback rise times and the start of each measured cycle, a warm-up cycle ahead of each."""
+    period = 1 / REFERENCE
+    reference = 1e-9 + period * np.arange(2 * len(GAIN_OFFSETS))
+    feedback = reference + np.repeat(GAIN_OFFSETS, 2)
+    return reference, feedback, reference[1::2] - GAIN_LEAD
+
+
+def charge_deck(corner, kit, band, levels):
+    """PFD into the pump with vctrl held at each level, the feedback edge stepped against the reference."""
+    vdd = corner.vdd
+    reference, feedback, starts = gain_schedule()
+    stop = starts[-1] + 1 / REFERENCE
+    lines = [f"* net charge against phase offset, band {band}, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *_pump_and_bias(), "",
+             "* vctrl held by the bench", f"vforce vctrl 0 {levels[0]}", "",
+             "* reference and feedback through kit inverters, each from its complement",
+             f"vreference ref_source 0 {clock_complement(reference, vdd)}",
+             "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
+             f"vfeedback fb_source 0 {clock_complement(feedback, vdd)}",
+             "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
+             *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
+             "* chgtol is cut because the default lets the solver step over the 0.15 fF wire loads. A step",
+             "* cap of 20 ps read the charge per ps at lock 3 to 4 % high, and 4 ps agrees with 1 ps within 1 %.",
+             ".options method=trap rshunt=1e10 chgtol=1e-16",
+             ".control"]
+    for index, level in enumerate(levels):
+        lines += [f"alter vforce dc={level:.6g}", f"tran 1p {stop:.6g} 0 4p",
+                  f"wrdata charge_{index}.txt v(ref_in) v(fb_clk) i(vforce)", "destroy all"]
+    lines += [f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cycle_charges(time, current, starts, period):
+    """Charge that the source takes from vctrl over one period from each start."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    found = []
+    for start in starts:
+        if start < time[0] or start + period > time[-1] * (1 + 1e-12):
+            raise measure.MeasureError(f"the cycle from {start * 1e9:.3f} ns lies outside the run")
+        inside = (time > start) & (time < start + period)
+        grid = np.concatenate([[start], time[inside], [start + period]])
+        found.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
+    return np.array(found)
+
+
+def pump_gains(corner, folder, kit, band, levels):
+    """Lock offset and net charge per second of offset near it at each level, from the PFD and pump on transistors."""
+    spicerun.run(charge_deck(corner, kit, band, levels), "charge", folder)
+    reference, _, starts = gain_schedule()
+    period = 1 / REFERENCE
+    found = []
+    for index, level in enumerate(levels):
+        table = measure.read_table(Path(folder) / f"charge_{index}.txt", ["ref_in", "fb_clk", "current"])
+        half = corner.vdd / 2
+        rises = measure.crossings(table["time"], table["ref_in"], half, "rise")
+        falls = measure.crossings(table["time"], table["fb_clk"], half, "rise")
+        offsets = []
+        for start in starts:
+            inside = rises[(rises > start) & (rises < start + period)]
+            if inside.size != 1:
+                raise measure.MeasureError(f"{inside.size} reference edges in the measured cycle from {start * 1e9:.3f} ns")
+            offsets.append(float(pump_measure.edge_offsets(inside, falls, period)[0]))
+        # the source's current runs from vctrl through it, so it is the charge that the pump puts on vctrl
+        charges = cycle_charges(table["time"], table["current"], starts, period)
+        zero, slope = pump_measure.lock_gain(offsets, charges, GAIN_SPAN)
+        print(f"band {band} at vctrl {level:.4f} V: net charge (fC) at offsets (ps) " + " ".join(
+            f"{offset * 1e12:+.1f}:{charge * 1e15:+.3f}" for offset, charge in zip(offsets, charges))
+            + f"; zero at {zero * 1e12:+.2f} ps, {slope * 1e6:.2f} uA near it")
+        found.append((float(level), zero, slope))
+    return found
+
+
+def gain_ratios(pumps, control, band, gains):
+    """Levels, and the pump's gain at lock over its weaker source's DC current there, from pump_gains of one band."""
+    levels = np.array([level for level, _, _ in gains])
+    ratios = np.array([slope / weaker_current(pumps, control, band, level) for level, _, slope in gains])
+    order = np.argsort(levels)
+    return levels[order], ratios[order]
+
+
+def weaker_current(pumps, control, band, level):
+    """DC current of the weaker source of a band at level, both switches held on."""
+    up, down = pumps[band]
+    return float(min(np.interp(level, control, up), np.interp(level, control, down)))
+
+
+def lock_current(pumps, control, gain, band, level):
+    """The pump's gain at lock for a band at level: its weaker source's DC current times the measured ratio there.
+
+    gain holds the levels and ratios of gain_ratios; between them the ratio is
+    interpolated, and beyond them the nearest one is taken.
+    """
+    levels, values = gain
+    return weaker_current(pumps, control, band, level) * float(np.interp(level, levels, values))
+
+
+def write_gains(path, band, gains, gain):
+    """The charge runs' figures, for tools that rebuild the loop from a run folder."""
+    levels, values = gain
+    rows = [f"{band},{level:.6g},{zero:.6g},{slope:.6g},{float(np.interp(level, levels, values)):.6g}\n"
+            for level, zero, slope in gains]
+    Path(path).write_text("band,vctrl_v,zero_s,gain_a_per_s,over_weaker_dc\n" + "".join(rows))
 
 
 def impedance_deck(corner, kit, band, control):
@@ -513,8 +628,8 @@ def sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_head
 
 
 def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, curve):
-    """Whole transistor deck: lock from a 50 ps error, then a 200 ps reference step in lock, against the models."""
-    # record only the reference cycles that the step comparison reads
+    """Whole transistor deck: lock from a 20 ps error, then a small and a 200 ps reference step in lock, against the models."""
+    # record only the reference cycles that the step comparisons read
     plan = loop.Plan(after_step=STEP_CYCLES)
     log = loop.run(loop.deck(corner, kit, band, ratio, control, plan), folder)
     times = loop.read_times(log)
@@ -531,10 +646,10 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
         f"{edge * 1e9:.4f},{error * 1e12:.3f},{np.interp(edge, run['time'], run['vctrl']):.5f}\n"
         for edge, error in zip(reference, errors)))
 
-    # measure lock, power and spurs over the cycles before the step
-    before = reference[reference < times["step_time"]]
-    if before.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"only {before.size} reference edges between the release and the step")
+    # measure lock, power and spurs over the cycles before the small step
+    before = reference[reference < times["small_step_time"]]
+    if before.size < LOCK_CYCLES + SMALL_BASELINE:
+        raise measure.MeasureError(f"only {before.size} reference edges between the release and the small step")
     start, stop = before[-LOCK_CYCLES - 1], before[-1]
     settled = measure.lock_error(before, feedback, LOCK_CYCLES)
     power = measure.average_power(run["time"], -run["supply"], corner.vdd, start, stop)
@@ -544,28 +659,49 @@ def transistor_loop(corner, folder, kit, params, band, ratio, control, linear, c
     ripple_spur = pump_measure.reference_spur(run["time"], run["vctrl"], gain, REFERENCE, start, LOCK_CYCLES)
     edges = measure.crossings(run["time"], run["clk_out"], level, "rise")
     edge_spur = pump_measure.spur_from_edges(edges[(edges >= start) & (edges <= stop)], REFERENCE)
-    print(f"in lock before the step: largest error {settled * 1e12:.2f} ps, mean vctrl {mean_control:.4f} V "
+    print(f"in lock before the steps: largest error {settled * 1e12:.2f} ps, mean vctrl {mean_control:.4f} V "
           f"(model lock point {control:.4f} V), spur {ripple_spur:.1f} dBc from the vctrl ripple, "
           f"{edge_spur:.1f} dBc from the clk_out edges")
 
-    # compare the step response with the block models and the linear model
-    transistor = loop.step_errors(reference, feedback, times["step_time"], STEP_CYCLES)
-    stepped = logic_sim.phase_step(params, ratio - 16, folder / "logic")
+    # run the block models through the same two steps
+    stepped = logic_sim.phase_step(params, ratio - 16, folder / "logic", SMALL_STEP * 1e12, SMALL_CYCLES)
     if stepped["failures"]:
         raise measure.MeasureError(f"the models' step run had {stepped['failures']} failures")
+
+    # compare the small step's response, each trace from its own level ahead of the step
+    around = reference[(reference > times["small_step_time"] - SMALL_BASELINE / REFERENCE - 1e-9)
+                       & (reference < times["step_time"])]
+    if around.size != SMALL_BASELINE + SMALL_CYCLES:
+        raise measure.MeasureError(f"{around.size} reference edges around the small step, {SMALL_BASELINE + SMALL_CYCLES} "
+                                   f"expected")
+    small = loop.small_step_errors(-measure.phase_errors(around, feedback), SMALL_BASELINE)
+    small_model = loop.small_step_errors(np.array(stepped["small_error_ps"]) * 1e-12, SMALL_BASELINE)
+    small_linear = loop_model.phase_step(linear, SMALL_STEP, SMALL_CYCLES + STEP_CYCLES)
+    (folder / "small_step.csv").write_text("cycle,transistor_ps,model_ps,linear_ps\n" + "".join(
+        f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f},{c * 1e12:.3f}\n"
+        for cycle, (a, b, c) in enumerate(zip(small, small_model, small_linear))))
+    print(f"{SMALL_STEP * 1e12:.0f} ps step response, reference less feedback less its level ahead (ps), "
+          "transistors / models / linear:")
+    for cycle in range(0, SMALL_CYCLES, 3):
+        print(f"  cycle {cycle:2d}: {small[cycle] * 1e12:7.2f} {small_model[cycle] * 1e12:7.2f} {small_linear[cycle] * 1e12:7.2f}")
+
+    # compare the 200 ps step's response; the linear model adds what is left of the small step
+    transistor = loop.step_errors(reference, feedback, times["step_time"], STEP_CYCLES)
     model = np.array(stepped["phase_error_ps"]) * 1e-12
-    linear_errors = loop_model.phase_step(linear, PHASE_STEP, STEP_CYCLES)
+    linear_errors = loop_model.phase_step(linear, PHASE_STEP, STEP_CYCLES) + small_linear[SMALL_CYCLES:]
     (folder / "step.csv").write_text("cycle,transistor_ps,model_ps,linear_ps\n" + "".join(
         f"{cycle},{a * 1e12:.3f},{b * 1e12:.3f},{c * 1e12:.3f}\n"
         for cycle, (a, b, c) in enumerate(zip(transistor, model, linear_errors))))
-    print("step response, reference less feedback (ps), transistors / models / linear:")
+    print("200 ps step response, reference less feedback (ps), transistors / models / linear:")
     for cycle in range(0, STEP_CYCLES, 3):
         print(f"  cycle {cycle:2d}: {transistor[cycle] * 1e12:7.1f} {model[cycle] * 1e12:7.1f} {linear_errors[cycle] * 1e12:7.1f}")
-    print(f"wrote {folder / 'phase_error.csv'} and {folder / 'step.csv'}")
+    print(f"wrote {folder / 'phase_error.csv'}, {folder / 'small_step.csv'} and {folder / 'step.csv'}")
     return {"lock_error_ps": settled * 1e12,
             "power_mw": power * 1e3,
             "step_agreement_pct": loop_model.step_agreement(transistor, model, PHASE_STEP, STEP_CYCLES),
             "step_agreement_linear_pct": loop_model.step_agreement(transistor, linear_errors, PHASE_STEP, STEP_CYCLES),
+            "small_step_agreement_pct": loop_model.step_agreement(small, small_model, SMALL_STEP, SMALL_CYCLES),
+            "small_step_agreement_linear_pct": loop_model.step_agreement(small, small_linear, SMALL_STEP, SMALL_CYCLES),
             "spur_ripple_dbc": ripple_spur, "spur_edges_dbc": edge_spur}
 
 
@@ -614,15 +750,13 @@ def measure_pumps(corner, folder, kit, bands, swept, controls):
     return control, middle, pumps, pump_headroom
 
 
-def loop_at(pumps, control, filter_network, curve, band, ratio, level):
-    """Small-signal loop of one band and ratio with vctrl at level."""
-    up, down = pumps[band]
-    # the weaker source stays on longer in lock, so its current sets the gain
-    icp = min(np.interp(level, control, up), np.interp(level, control, down))
-    return loop_model.Loop(float(icp), *filter_network, curve.slope(level), ratio, REFERENCE)
+def loop_at(pumps, control, gain, filter_network, curve, band, ratio, level):
+    """Small-signal loop of one band and ratio with vctrl at level, with the pump's gain at lock."""
+    icp = lock_current(pumps, control, gain, band, level)
+    return loop_model.Loop(icp, *filter_network, curve.slope(level), ratio, REFERENCE)
 
 
-def loop_figures(ratios, choices, picked, curves, pumps, control, filter_network):
+def loop_figures(ratios, choices, picked, curves, pumps, control, gain, filter_network):
     """Bandwidth and phase margin of every picked band at its lock point and at the ends of the control range."""
     widths, margins, ends, locks = [], [], [], {}
     for ratio, band in ((ratio, band) for ratio in ratios for band in choices[ratio]):
@@ -630,7 +764,7 @@ def loop_figures(ratios, choices, picked, curves, pumps, control, filter_network
         if band == picked[ratio]:
             locks[ratio] = lock
         for level in (lock, CONTROL_LOW, CONTROL_HIGH):
-            loop = loop_at(pumps, control, filter_network, curves[band], band, ratio, level)
+            loop = loop_at(pumps, control, gain, filter_network, curves[band], band, ratio, level)
             width, margin = loop_model.bandwidth(loop) / 1e6, loop_model.phase_margin(loop)
             print(f"lock point N = {ratio}, band {band} at {level:.4f} V{' (lock)' if level == lock else ''}: "
                   f"Kvco {loop.kvco / 1e9:.3f} GHz/V, Icp {loop.icp * 1e6:.2f} uA, bandwidth {width:.2f} MHz, "
@@ -689,8 +823,18 @@ def main(argv=None):
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
     clock = spicerun.cpu_since("PFD, divider and vctrl impedance", clock)
 
+    # Step the phase offset through the lock point with vctrl held, for the pump's gain in lock. The loop bench's
+    # linear model needs it at its one lock point; the other modes take both ends of the control range and vmid.
+    levels = (curves[top].lock(RATIOS[-1] * REFERENCE),) if arguments.loop else (CONTROL_LOW, middle, CONTROL_HIGH)
+    gains = pump_gains(corner, folder, kit, top, levels)
+    gain = gain_ratios(pumps, control, top, gains)
+    write_gains(folder / "pump_gain.csv", top, gains, gain)
+    print("pump gain at lock over the weaker source's DC current: " + ", ".join(
+        f"{value:.3f} at {level:.4f} V" for level, value in zip(*gain)))
+    clock = spicerun.cpu_since("charge against phase offset", clock)
+
     # work out the loop at each lock point and at the ends of the control range
-    widths, margins, ends, locks = loop_figures(ratios, choices, picked, curves, pumps, control, filter_network)
+    widths, margins, ends, locks = loop_figures(ratios, choices, picked, curves, pumps, control, gain, filter_network)
     if arguments.gain:
         print(f"bench cpu seconds: {spicerun.cpu_seconds():.1f}")
         print_loop_figures(widths, margins, ends)
@@ -714,7 +858,7 @@ def main(argv=None):
 
     if arguments.loop:
         ratio = RATIOS[-1]
-        linear = loop_at(pumps, control, filter_network, curves[picked[ratio]], picked[ratio], ratio, locks[ratio])
+        linear = loop_at(pumps, control, gain, filter_network, curves[picked[ratio]], picked[ratio], ratio, locks[ratio])
         figures = transistor_loop(corner, folder, kit, params, picked[ratio], ratio, locks[ratio], linear,
                                   curves[picked[ratio]])
         spicerun.cpu_since("transistor loop", clock)

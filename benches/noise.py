@@ -361,10 +361,8 @@ def pump_and_filter(corner, folder, kit, band, control):
     """Noise current into vctrl by block, averaged over the locked cycle, with the loop's pump current and filter."""
     _, reset = model.pfd_timing(corner, folder, kit, band)
     on_share = reset * REFERENCE
-    controls, _, pumps = model.pump_currents(corner, folder, kit, [band])
-    up, down = pumps[band]
-    # the weaker source stays on longer in lock, so its current sets the gain
-    icp = float(min(np.interp(control, controls, up), np.interp(control, controls, down)))
+    # the loop's gain is the pump's net charge per second of phase offset at the lock point
+    (_, _, icp), = model.pump_gains(corner, folder, kit, band, (control,))
     filter_network = model.vctrl_impedance(corner, folder, kit, band, control)
     spicerun.run(pump_deck(corner, kit, band, control), "pump_noise", folder)
     found = {}

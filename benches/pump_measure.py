@@ -114,6 +114,41 @@ def static_phase(offsets, charges):
     return float(-intercept / slope)
 
 
+def lock_gain(offsets, charges, span):
+    """Offset of zero net charge, and the net charge per second of offset around it.
+
+    The zero is interpolated between the two offsets whose charges bracket it,
+    and a straight line is fitted to the charges of every offset within span
+    of it, three at least. The charge must cross zero once, from below as the
+    feedback edge comes later, so swapped inputs or swapped UP and DN raise.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasureError("offsets and charges must be 1-D and of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets and charges must be finite")
+    if not (span > 0 and math.isfinite(span)):
+        raise MeasureError("the span must be a positive time")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("each offset must appear once")
+    above = charges > 0
+    flips = np.nonzero(above[1:] != above[:-1])[0]
+    if flips.size != 1 or above[0] or not above[-1]:
+        raise MeasureError("the net charge must cross zero once, rising as the feedback edge comes later")
+    index = flips[0]
+    zero = float(np.interp(0.0, charges[index:index + 2], offsets[index:index + 2]))
+    near = np.abs(offsets - zero) <= span
+    if near.sum() < 3:
+        raise MeasureError(f"only {near.sum()} offsets lie within {span * 1e12:.1f} ps of the zero at {zero * 1e12:.2f} ps")
+    slope = float(np.polyfit(offsets[near], charges[near], 1)[0])
+    if slope <= 0:
+        raise MeasureError(f"the net charge falls as the feedback edge comes later (slope {slope:.3g} C/s)")
+    return zero, slope
+
+
 def fundamental(time, value, frequency, start, cycles, points=256):
     """Complex amplitude (peak) at frequency over whole cycles from start.
 

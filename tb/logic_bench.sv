@@ -648,24 +648,37 @@ module logic_bench;
   endtask
 
   task automatic case_step();
-    bit seen;
+    bit  seen;
+    real small_ps;
+    int  small_cycles;
+    if (!$value$plusargs("small_step_ps=%f", small_ps))
+      small_ps = 0.0;
+    if (!$value$plusargs("small_cycles=%d", small_cycles))
+      small_cycles = 0;
     start(nsel);
     wait_locked(6000, seen);
     wait_gate(1'b1, 3000, seen);
     #1000;
 
-    // Delay the reference by 200 ps and record the edges
-    @(posedge ref_clk);
-    ref_delay = 0.2;
-    $display("trace %0.3f step 200", $realtime);
+    // Delay the reference by the small step, then by 200 ps, and record the edges from four cycles ahead
     fork
-      repeat (40) begin
+      repeat (small_cycles + 44) begin
         @(posedge ref_clk);
         $display("edge ref %0.6f", $realtime);
       end
-      repeat (40) begin
+      repeat (small_cycles + 44) begin
         @(posedge fb_clk);
         $display("edge fb %0.6f", $realtime);
+      end
+      begin
+        repeat (4) @(posedge ref_clk);
+        if (small_cycles > 0) begin
+          ref_delay = small_ps * 1e-3;
+          $display("trace %0.3f step small", $realtime);
+          repeat (small_cycles) @(posedge ref_clk);
+        end
+        ref_delay = 0.2;
+        $display("trace %0.3f step 200", $realtime);
       end
     join
   endtask

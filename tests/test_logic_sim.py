@@ -68,6 +68,42 @@ def test_phase_error_sign_follows_the_later_edge():
     assert logic_sim.phase_errors_ps(reference, feedback)[5] == pytest.approx(-50.0, abs=1e-6)
 
 
+def step_output(small_ps, small_cycles, small_at=1000.0):
+    """What the step case prints: four edges, the small step, its cycles, the 200 ps step and 40 edges, fb 3 ps late."""
+    lines, delay = [], 0.0
+    for index in range(small_cycles + 44):
+        nominal = small_at - 12.0 + 4.0 * index
+        if index == 4:
+            delay += small_ps * 1e-3
+        if index == 4 + small_cycles:
+            delay += 0.2
+        lines += [f"edge ref {nominal + delay:.6f}", f"edge fb {nominal + 0.003:.6f}"]
+        if index in (3, 3 + small_cycles):
+            lines.append(f"trace {nominal + delay:.3f} step {'small' if index == 3 else '200'}")
+    return "\n".join(lines + ["bench done"])
+
+
+def test_phase_step_reads_the_small_step_and_the_large_one(monkeypatch):
+    print("edges that jump 10 ps, then 16 cycles later 200 ps, against feedback that stays put")
+    text = step_output(10.0, 16)
+    monkeypatch.setattr(logic_sim, "simulate", lambda folder, name, params, case, **plusargs: logic_sim.parse(text))
+    result = logic_sim.phase_step({}, 3, "unused", 10.0, 16)
+    assert len(result["small_error_ps"]) == 20
+    assert result["small_error_ps"][:4] == pytest.approx([-3.0] * 4, abs=1e-3)
+    assert result["small_error_ps"][4] == pytest.approx(7.0, abs=1e-3)
+    assert result["phase_error_ps"][0] == pytest.approx(207.0, abs=1e-3)
+    assert len(result["phase_error_ps"]) == logic_sim.STEP_CYCLES
+
+
+def test_phase_step_refuses_a_small_step_without_its_cycles_or_trace(monkeypatch):
+    text = step_output(10.0, 16).replace("step small", "step tiny")
+    monkeypatch.setattr(logic_sim, "simulate", lambda folder, name, params, case, **plusargs: logic_sim.parse(text))
+    with pytest.raises(LogicSimError):
+        logic_sim.phase_step({}, 3, "unused", 10.0, 16)
+    with pytest.raises(LogicSimError):
+        logic_sim.phase_step({}, 3, "unused", 10.0, 0)
+
+
 @pytest.mark.parametrize("reference, feedback", [
     ([4.0 * cycle for cycle in range(10)], [4.0 * cycle for cycle in range(40)]),
     ([4.0 * cycle for cycle in range(40)], [1.0]),

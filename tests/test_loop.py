@@ -33,19 +33,22 @@ def test_step_errors_need_enough_edges():
 
 
 def test_read_times_from_the_log():
-    log = ("x\nfree_period = 3.99995E-09\nrelease_time = 3.62351E-08\nstep_time = 1.87235E-07\n"
-           "end_time = 3.09235E-07\nbench run complete\n")
-    assert loop.read_times(log) == {"free_period": 3.99995e-9, "release_time": 3.62351e-8, "step_time": 1.87235e-7,
-                                    "end_time": 3.09235e-7}
+    log = ("x\nfree_period = 3.99995E-09\nrelease_time = 3.62351E-08\nsmall_step_time = 1.23235E-07\n"
+           "step_time = 1.87235E-07\nend_time = 3.09235E-07\nbench run complete\n")
+    assert loop.read_times(log) == {"free_period": 3.99995e-9, "release_time": 3.62351e-8, "small_step_time": 1.23235e-7,
+                                    "step_time": 1.87235e-7, "end_time": 3.09235e-7}
 
 
 def test_read_times_fail_on_a_missing_line():
     with pytest.raises(MeasureError, match="step_time"):
-        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nend_time = 3e-7\n")
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nsmall_step_time = 1e-7\nend_time = 3e-7\n")
+    with pytest.raises(MeasureError, match="small_step_time"):
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = 1.5e-7\nend_time = 3e-7\n")
     with pytest.raises(MeasureError, match="end_time"):
-        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = 1.5e-7\n")
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nsmall_step_time = 1e-7\nstep_time = 1.5e-7\n")
     with pytest.raises(MeasureError):
-        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nstep_time = garbled\nend_time = 3e-7\n")
+        loop.read_times("free_period = 4e-9\nrelease_time = 3e-8\nsmall_step_time = 1e-7\nstep_time = garbled\n"
+                        "end_time = 3e-7\n")
 
 
 def test_length_check_passes_a_whole_run():
@@ -97,4 +100,24 @@ def test_plan_ends_after_the_recorded_cycles_or_the_closed_time():
     assert plan.end(step, 20e-9) == pytest.approx(step + 122e-9)
     # a run whose step came early still keeps the loop closed for 250 ns
     assert plan.end(100e-9, 20e-9) == pytest.approx(271e-9)
-    assert plan.settle == pytest.approx(loop.SETTLE_CYCLES * 4e-9)
+    assert plan.settle == pytest.approx((loop.SETTLE_CYCLES + loop.SMALL_CYCLES) * 4e-9)
+
+
+def test_deck_steps_the_reference_twice_in_order():
+    corner = type("Corner", (), {"name": "typical", "vdd": 0.7, "header": Path("h"), "netlist": Path("n")})()
+    deck = loop.deck(corner, Path("k"), 8, 18, 0.34)
+    small = deck.index(f"let delay = delay + {loop.SMALL_STEP:.6g}")
+    large = deck.index(f"let delay = delay + {loop.PHASE_STEP:.6g}")
+    assert deck.index("stop when time > $&small_step_time") < small < deck.index("stop when time > $&step_time") < large
+    assert f"let step_time = small_step_time + {loop.SMALL_CYCLES * 4e-9:.6g}" in deck
+
+
+def test_small_step_errors_take_the_level_ahead_of_the_step():
+    print("a 10 ps step on a loop sitting 3 ps off")
+    errors = np.array([3.1, 2.9, 3.0, 3.0, 13.0, 9.0, 5.0]) * 1e-12
+    assert loop.small_step_errors(errors, 4) == pytest.approx(np.array([10.0, 6.0, 2.0]) * 1e-12)
+    assert loop.small_step_errors(-errors, 4) == pytest.approx(np.array([-10.0, -6.0, -2.0]) * 1e-12)
+    with pytest.raises(MeasureError):
+        loop.small_step_errors(errors[:4], 4)
+    with pytest.raises(MeasureError):
+        loop.small_step_errors(np.append(errors, np.nan), 4)

@@ -37,10 +37,11 @@ def pump_of(band, scale=1.0):
 class Stubs:
     """Every ngspice-backed measurement of the model bench, replaced by known values."""
 
-    def __init__(self, monkeypatch, tmp_path, pump_scale=1.0, dead_band=None):
+    def __init__(self, monkeypatch, tmp_path, pump_scale=1.0, dead_band=None, lock_excess=1.0):
         self.swept = None
         self.calls = []
         self.pump_scale = pump_scale
+        self.lock_excess = lock_excess
         self.dead_band = dead_band
         corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
         patches = {
@@ -54,6 +55,7 @@ class Stubs:
             (model, "divider_delay_only"): lambda corner, folder: self.called("divider delay", 60e-12),
             (model, "divider_figures"): lambda corner, folder: self.called("divider check", (0, 60e-12)),
             (model, "vctrl_impedance"): lambda corner, folder, kit, band, control: self.called("impedance", FILTER),
+            (model, "pump_gains"): self.pump_gains,
             (model.model_blocks, "block_parameters"): lambda *arguments: self.called("blocks", block_figures()),
             (model.logic_sim, "write_params"): lambda params, path: self.called("params", None),
             (model.logic_sim, "startup"): self.startup,
@@ -73,6 +75,13 @@ class Stubs:
     def pump_currents(self, corner, folder, kit, bands):
         self.swept = list(bands)
         return SWEEP, 0.35, {band: pump_of(band, self.pump_scale) for band in self.swept}
+
+    def pump_gains(self, corner, folder, kit, band, levels):
+        """The pump's charge per second of offset at lock: lock_excess times its weaker source."""
+        self.calls.append(f"charge at {len(levels)} levels")
+        up, down = pump_of(band, self.pump_scale)
+        return [(level, -1e-12, self.lock_excess * min(np.interp(level, SWEEP, up), np.interp(level, SWEEP, down)))
+                for level in levels]
 
     def startup(self, params, swallow, folder):
         self.calls.append("startup")
@@ -117,7 +126,7 @@ def test_gain_mode_prints_the_loop_figures_alone(monkeypatch, tmp_path, capsys):
     assert list(figures) == LOOP_FIGURES
     assert "bench cpu seconds: 0.0" in printed
     assert stubs.swept == picked_bands()
-    assert stubs.calls == ["impedance"]
+    assert stubs.calls == ["impedance", "charge at 3 levels"]
 
 
 def test_gain_mode_prints_the_full_benchs_values(monkeypatch, tmp_path, capsys):
@@ -174,6 +183,54 @@ def test_gain_mode_follows_a_doubled_pump(monkeypatch, tmp_path, capsys):
     assert double["phase_margin_deg"] < single["phase_margin_deg"]
 
 
+def test_gain_mode_reads_the_pump_gain_at_lock(monkeypatch, tmp_path, capsys):
+    print("a pump whose charge per ps at lock is 1.5 times its DC current widens the loop by about that much")
+    Stubs(monkeypatch, tmp_path)
+    model.main(["--gain"])
+    plain = printed_figures(capsys.readouterr().out)
+    Stubs(monkeypatch, tmp_path, lock_excess=1.5)
+    model.main(["--gain"])
+    steep = printed_figures(capsys.readouterr().out)
+    rise = steep["bandwidth_ends_high_mhz"] / plain["bandwidth_ends_high_mhz"]
+    print(f"ends up to {plain['bandwidth_ends_high_mhz']} MHz, with the gain at lock 1.5 times {steep['bandwidth_ends_high_mhz']} MHz")
+    assert 1.3 < rise < 1.6
+    assert steep["phase_margin_deg"] < plain["phase_margin_deg"]
+    rows = (tmp_path / "pump_gain.csv").read_text().splitlines()
+    assert rows[0] == "band,vctrl_v,zero_s,gain_a_per_s,over_weaker_dc" and len(rows) == 4
+    assert all(float(row.split(",")[-1]) == pytest.approx(1.5, rel=1e-5) for row in rows[1:])
+
+
+def test_lock_current_scales_each_band_by_the_measured_ratio():
+    pumps = {3: pump_of(3), 9: pump_of(9)}
+    gain = model.gain_ratios(pumps, SWEEP, 9, [(0.55, 0.0, 1.2 * model.weaker_current(pumps, SWEEP, 9, 0.55)),
+                                              (0.15, 0.0, 1.6 * model.weaker_current(pumps, SWEEP, 9, 0.15))])
+    assert list(gain[0]) == [0.15, 0.55] and gain[1] == pytest.approx([1.6, 1.2])
+    weaker = model.weaker_current(pumps, SWEEP, 3, 0.35)
+    assert weaker == pytest.approx(min(np.interp(0.35, SWEEP, pumps[3][0]), np.interp(0.35, SWEEP, pumps[3][1])))
+    assert model.lock_current(pumps, SWEEP, gain, 3, 0.35) == pytest.approx(1.4 * weaker, rel=1e-9)
+    assert model.lock_current(pumps, SWEEP, gain, 3, 0.6) == pytest.approx(1.2 * model.weaker_current(pumps, SWEEP, 3, 0.6))
+
+
+def test_cycle_charges_of_known_pulses():
+    print("a 38 uA pulse of 30 ps and a -38 uA pulse of 10 ps in two cycles")
+    time = np.array([0.0, 1.0, 1.0001, 1.0301, 1.0302, 5.0, 5.0001, 5.0101, 5.0102, 9.0]) * 1e-9
+    current = np.array([0, 0, 38, 38, 0, 0, -38, -38, 0, 0]) * 1e-6
+    charges = model.cycle_charges(time, current, [0.5e-9, 4.5e-9], 4e-9)
+    assert charges == pytest.approx([38e-6 * 30.05e-12, -38e-6 * 10.05e-12], rel=1e-3)
+    with pytest.raises(MeasureError):
+        model.cycle_charges(time, current, [5.5e-9], 4e-9)
+
+
+def test_charge_deck_runs_each_level_and_holds_each_offset_two_cycles(tmp_path):
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
+    deck = model.charge_deck(corner, Path("k"), 8, (0.15, 0.35, 0.55))
+    assert deck.count("tran ") == 3 and deck.count("wrdata charge_") == 3
+    assert "alter vforce dc=0.35" in deck
+    reference, feedback, starts = model.gain_schedule()
+    assert np.allclose(feedback - reference, np.repeat(model.GAIN_OFFSETS, 2))
+    assert np.allclose(starts, reference[1::2] - model.GAIN_LEAD)
+
+
 def test_gain_mode_fails_on_a_dead_band(monkeypatch, tmp_path, capsys):
     Stubs(monkeypatch, tmp_path, dead_band=7)
     with pytest.raises(MeasureError, match="band 7"):
@@ -189,7 +246,8 @@ def test_loop_mode_times_the_pfd_without_the_offset_check(monkeypatch, tmp_path,
     model.main(["--loop"])
     printed = printed_figures(capsys.readouterr().out)
     print(f"loop mode calls {stubs.calls}, printed {printed}")
-    assert stubs.calls == ["pfd without the offset check", "divider delay", "impedance", "params", "transistor loop"]
+    assert stubs.calls == ["pfd without the offset check", "divider delay", "impedance", "charge at 1 levels", "params",
+                           "transistor loop"]
     assert printed == figures
     middle = [band_frequency(code, 0.35) for code in range(16)]
     assert stubs.swept == model.search_choices(middle, model.RATIOS[-1])

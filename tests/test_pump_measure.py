@@ -139,6 +139,53 @@ def test_static_phase_refuses_garbled_input(offsets, charges):
         pump_measure.static_phase(offsets, charges)
 
 
+def _expanding_pump(offsets, zero=-2e-12, icp=38e-6, excess=0.6, reach=8e-12):
+    """A pump whose gain is icp far from the zero and (1 + excess) icp at it, fading over reach."""
+    shifted = np.asarray(offsets) - zero
+    return icp * shifted + excess * icp * reach * np.tanh(shifted / reach)
+
+
+def test_lock_gain_of_a_straight_pump_in_both_orders():
+    offsets = np.array([-10, -5, -2, 2, 5, 10]) * 1e-12
+    charges = 38e-6 * (offsets - 1.5e-12)
+    for order in (slice(None), slice(None, None, -1)):
+        zero, slope = pump_measure.lock_gain(offsets[order], charges[order], 8e-12)
+        assert zero == pytest.approx(1.5e-12, rel=1e-9)
+        assert slope == pytest.approx(38e-6, rel=1e-9)
+
+
+def test_lock_gain_reads_the_gain_at_the_zero_and_not_far_from_it():
+    print("a pump 1.6 times steeper at its zero than far out gives about 1.5 times the far gain near the zero")
+    offsets = np.array([-40, -10, -6, -3, 0, 3, 6, 10, 40, 100]) * 1e-12
+    charges = _expanding_pump(offsets)
+    zero, slope = pump_measure.lock_gain(offsets, charges, 6e-12)
+    assert zero == pytest.approx(-2e-12, abs=0.05e-12)
+    assert 1.4 < slope / 38e-6 < 1.6
+    far = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    assert far == pytest.approx(38e-6, rel=0.02)
+
+
+def test_lock_gain_refuses_swapped_inputs():
+    offsets = np.array([-10, -5, 0, 5, 10]) * 1e-12
+    with pytest.raises(MeasureError):
+        pump_measure.lock_gain(offsets, -38e-6 * offsets, 8e-12)
+
+
+@pytest.mark.parametrize("offsets, charges, span", [
+    ([-10e-12, 0.0, 10e-12], [1e-15, 2e-15, 3e-15], 8e-12),
+    ([-10e-12, 0.0, 10e-12], [-3e-15, -2e-15, -1e-15], 8e-12),
+    ([-10e-12, -5e-12, 5e-12, 10e-12], [-1e-15, 1e-15, -1e-15, 1e-15], 8e-12),
+    ([-10e-12, 0.0, 10e-12], [-1e-15, 0.1e-15, 1e-15], 5e-12),
+    ([-10e-12, 0.0, 0.0, 10e-12], [-1e-15, 0.0, 0.1e-15, 1e-15], 20e-12),
+    ([-10e-12, 0.0, 10e-12], [-1e-15, math.nan, 1e-15], 20e-12),
+    ([-10e-12, 0.0, 10e-12], [-1e-15, 1e-15], 20e-12),
+    ([-10e-12, 0.0, 10e-12], [-1e-15, 0.1e-15, 1e-15], 0.0),
+])
+def test_lock_gain_refuses_missing_or_garbled_input(offsets, charges, span):
+    with pytest.raises(MeasureError):
+        pump_measure.lock_gain(offsets, charges, span)
+
+
 # reference spur from vctrl
 
 def test_fundamental_of_a_sine_on_a_ramp():

@@ -53,7 +53,7 @@ def curve_of(params, band):
 
 
 def pump_of(folder, band):
-    """vctrl grid and the weaker source's current, read as the model bench reads its pump sweep."""
+    """vctrl grid and the UP and DN currents, read as the model bench reads its pump sweep."""
     tables = {name: measure.read_table(Path(folder) / f"pump_{name}_{band}.txt", ["current"] + (["vmid"] if name == "off" else []))
               for name in ("up", "dn", "off")}
     control = tables["off"]["time"]
@@ -62,6 +62,19 @@ def pump_of(folder, band):
             raise measure.MeasureError(f"pump sweep {name} of band {band} does not share the vctrl grid")
     leak = tables["off"]["current"]
     return control, tables["up"]["current"] - leak, leak - tables["dn"]["current"]
+
+
+def gain_of(folder):
+    """Levels and the pump's gain at lock over its weaker source's DC current, from the run's pump_gain.csv."""
+    path = Path(folder) / "pump_gain.csv"
+    try:
+        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if table.shape[1] != 5 or table.shape[0] < 1 or not np.all(np.isfinite(table)) or np.any(table[:, 4] <= 0):
+        raise measure.MeasureError(f"{path}: expected rows of five finite columns with a positive ratio")
+    order = np.argsort(table[:, 1])
+    return table[order, 1], table[order, 4]
 
 
 def refit(folder):
@@ -74,7 +87,8 @@ def refit(folder):
         curve = curve_of(params, band)
         level = curve.lock(ratio * model.REFERENCE) if lock else printed
         control, up, down = pump_of(folder, band)
-        icp = min(np.interp(level, control, up), np.interp(level, control, down))
+        gain = gain_of(folder)
+        icp = min(np.interp(level, control, up), np.interp(level, control, down)) * np.interp(level, *gain)
         loop = loop_model.Loop(float(icp), *network, curve.slope(level), ratio, model.REFERENCE)
         # check the rebuilt loop against the log's own rounding
         if abs(loop.kvco / kvco_printed - 1) > 1e-3 or abs(loop.icp / icp_printed - 1) > 1e-3 or abs(level - printed) > 6e-5:
