@@ -341,15 +341,17 @@ def pfd_paths():
     """Kicked nodes of the PFD, each path read where it ends.
 
     The four readings add up to the pump's net on-time, up less dn, and every kick is read
-    as the change of their sum. The reset NAND and the reset node end both pulses alike,
+    as the change of their sum. The both-high NAND and the delay line end both pulses alike,
     so they leave the net on-time alone and are not kicked.
     """
-    return [EdgePath("reference", ["xpfd.ref_inv", "xpfd.ref_buf", "xpfd.up_edge", "xpfd.up_state", "xpfd.up_stage", "up"],
+    return [EdgePath("reference", ["xpfd.ref_inv", "xpfd.ref_buf", "xpfd.up_edge", "xpfd.up_state", "xpfd.up_state_b",
+                                   "xpfd.up_level", "xpfd.up_stage", "up"],
                      ("reference", "up_rise"), ("reference", "up_rise"), -1.0),
-            EdgePath("feedback", ["xpfd.fb_inv", "xpfd.fb_buf", "xpfd.dn_edge", "xpfd.dn_state", "xpfd.dn_stage", "dn"],
+            EdgePath("feedback", ["xpfd.fb_inv", "xpfd.fb_buf", "xpfd.dn_edge", "xpfd.dn_state", "xpfd.dn_state_b",
+                                  "xpfd.dn_level", "xpfd.dn_stage", "dn"],
                      ("feedback", "dn_rise"), ("feedback", "dn_rise")),
-            EdgePath("up_reset", ["xpfd.up_state", "xpfd.up_stage", "up"], ("reset", "up_fall"), ("reset", "up_fall")),
-            EdgePath("dn_reset", ["xpfd.dn_state", "xpfd.dn_stage", "dn"], ("reset", "dn_fall"), ("reset", "dn_fall"), -1.0)]
+            EdgePath("up_end", ["xpfd.up_stage", "up"], ("end", "up_fall"), ("end", "up_fall")),
+            EdgePath("dn_end", ["xpfd.dn_stage", "dn"], ("end", "dn_fall"), ("end", "dn_fall"), -1.0)]
 
 
 def clock_wave(edges, vdd, period, edge):
@@ -414,7 +416,7 @@ def pfd_circuit(corner, kit, text, cycles):
     block = ["", "* clocks through kit inverters",
              "xreference 0 vddb reference_source ref_in INVx2_ASAP7_75t_R",
              "xfeedback 0 vddb feedback_source fb_clk INVx2_ASAP7_75t_R", "",
-             "xpfd ref_in fb_clk high up upb dn dnb vdd 0 pfd", "",
+             "xpfd ref_in fb_clk high up upb dn dnb vdd 0 pfd", *spicerun.pfd_idle("xpfd"), "",
              "* the pump's switches on up, upb, dn and dnb, their channels at mid-rail",
              *switch_loads(text, ("up", "upb", "dn", "dnb")), "",
              "* wire loads between blocks"]
@@ -433,7 +435,7 @@ def observations(table, vdd, names):
 
 DIVIDER_EDGES = {"clock": ("clk", "rise"), "pre_clock": ("pre_clk", "rise"), "feedback": ("fb_clk", "rise")}
 PFD_EDGES = {"reference": ("ref_in", "rise"), "feedback": ("fb_clk", "rise"), "up_rise": ("up", "rise"), "dn_rise": ("dn", "rise"),
-             "reset": ("xpfd.reset", "rise"), "up_fall": ("up", "fall"), "dn_fall": ("dn", "fall")}
+             "end": ("xpfd.end_b", "fall"), "up_fall": ("up", "fall"), "dn_fall": ("dn", "fall")}
 
 
 def nearest(edges, time, name):
@@ -592,7 +594,7 @@ def twin_differences(table, vdd, names, marks, paths, cycles, period):
 
 
 def pfd_plan(paths):
-    """One kick a cycle: a kick on one path moves the others' readings through the reset."""
+    """One kick a cycle: a kick on one path moves the others' readings through the shared pulse end."""
     return schedule(paths, parallel=False)
 
 
@@ -619,7 +621,8 @@ def pfd_noise(corner, folder, kit, text):
     shared, block = pfd_circuit(corner, kit, text, len(plan) + 1)
     sources = kick_sources(plan, kicks, period, range(1, len(plan) + 1), every_cycle=False)
     watched = sorted(set(kicked + observed) | {twin_name(net) for net in observed})
-    table = run_edge(corner, folder, "pfd_kicks", shared + block + twin(block, PFD_SHARED) + sources, [], watched,
+    copy = twin(block, PFD_SHARED) + spicerun.pfd_idle(twin_name("xpfd"))
+    table = run_edge(corner, folder, "pfd_kicks", shared + block + copy + sources, [], watched,
                      PFD_FIRST + len(plan) * period + 0.3e-9, "100p")
     differences = twin_differences(table, vdd, PFD_EDGES, marks, paths, range(len(plan) + 1), period)
     net = np.sum([differences[path.name] for path in paths], axis=0)

@@ -26,8 +26,9 @@ SMALL_CYCLES = loop.SMALL_CYCLES
 SMALL_BASELINE = 4
 DELAY_CYCLES = 2.6
 BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "vctrl", "dummy")
-# feedback edge less reference edge of each pair in the charge runs, each held for a warm-up cycle and a measured one
-GAIN_OFFSETS = (-10e-12, -5e-12, -2e-12, 2e-12, 5e-12, 10e-12)
+# feedback edge less reference edge of each pair in the charge runs, each held for a warm-up cycle and a measured one;
+# the fit reads those within GAIN_SPAN of the zero, which lies within 3 ps of coincidence at every corner
+GAIN_OFFSETS = (-6e-12, -2e-12, 2e-12, 6e-12)
 GAIN_SPAN = 6e-12
 GAIN_LEAD = 0.5e-9
 
@@ -164,7 +165,7 @@ def pfd_deck(corner, kit, band, offset, offset_check=True):
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
              f"vfeedback fb_source 0 {clock_complement([f for _, f in rises], vdd)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
-             *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
+             *_static_codes(band, {"pfd_en": 1}), "", *spicerun.pfd_idle("xpfd"), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
              ".options method=trap rshunt=1e10",
              ".control",
              f"tran 2p {stop:.6g} 0 4p",
@@ -242,28 +243,34 @@ def gain_schedule():
     return reference, feedback, reference[1::2] - GAIN_LEAD
 
 
-def charge_deck(corner, kit, band, levels):
-    """PFD into the pump with vctrl held at each level, the feedback edge stepped against the reference."""
+def charge_deck(corner, kit, band, levels, varactors):
+    """PFD into the pump with vctrl on the filter and the varactors' capacitance, the feedback edge stepped against the reference."""
     vdd = corner.vdd
     reference, feedback, starts = gain_schedule()
     stop = starts[-1] + 1 / REFERENCE
+    pump = [line.replace(" vctrl dummy ", " pump_out dummy ") if line.startswith("xpump") else line for line in _pump_and_bias()]
     lines = [f"* net charge against phase offset, band {band}, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
              "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
-             "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *_pump_and_bias(), "",
-             "* vctrl held by the bench", f"vforce vctrl 0 {levels[0]}", "",
+             "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *pump,
+             "vmeasure pump_out vctrl 0", "",
+             "* vctrl free on the filter, as in the loop. Held at the supply's level, it took 20 to 30 % more charge",
+             "* per ps at lock than the loop sees, because the switches' transients then draw on a stiff node.",
+             "xfilter vctrl low vmid vdd 0 loop_filter", f"Cvaractors vctrl 0 {varactors:.6g}",
+             "* the level through a choke that carries the operating point's current and is open over the run",
+             f"vhold hold 0 {levels[0]}", "Lhold hold vctrl 1e6", "",
              "* reference and feedback through kit inverters, each from its complement",
              f"vreference ref_source 0 {clock_complement(reference, vdd)}",
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
              f"vfeedback fb_source 0 {clock_complement(feedback, vdd)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
-             *_static_codes(band, {"pfd_en": 1}), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
+             *_static_codes(band, {"pfd_en": 1}), "", *spicerun.pfd_idle("xpfd"), "", *_wires(BLOCK_WIRES + ("ref_in", "fb_clk", "pfd_en")), "",
              "* chgtol is cut because the default lets the solver step over the 0.15 fF wire loads. A step",
              "* cap of 20 ps read the charge per ps at lock 3 to 4 % high, and 4 ps agrees with 1 ps within 1 %.",
              ".options method=trap rshunt=1e10 chgtol=1e-16",
              ".control"]
     for index, level in enumerate(levels):
-        lines += [f"alter vforce dc={level:.6g}", f"tran 1p {stop:.6g} 0 4p",
-                  f"wrdata charge_{index}.txt v(ref_in) v(fb_clk) i(vforce)", "destroy all"]
+        lines += [f"alter vhold dc={level:.6g}", f"tran 1p {stop:.6g} 0 4p",
+                  f"wrdata charge_{index}.txt v(ref_in) v(fb_clk) i(vmeasure)", "destroy all"]
     lines += [f'echo "{spicerun.DONE}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -282,9 +289,9 @@ def cycle_charges(time, current, starts, period):
     return np.array(found)
 
 
-def pump_gains(corner, folder, kit, band, levels):
+def pump_gains(corner, folder, kit, band, levels, varactors):
     """Lock offset and net charge per second of offset near it at each level, from the PFD and pump on transistors."""
-    spicerun.run(charge_deck(corner, kit, band, levels), "charge", folder)
+    spicerun.run(charge_deck(corner, kit, band, levels, varactors), "charge", folder)
     reference, _, starts = gain_schedule()
     period = 1 / REFERENCE
     found = []
@@ -299,7 +306,7 @@ def pump_gains(corner, folder, kit, band, levels):
             if inside.size != 1:
                 raise measure.MeasureError(f"{inside.size} reference edges in the measured cycle from {start * 1e9:.3f} ns")
             offsets.append(float(pump_measure.edge_offsets(inside, falls, period)[0]))
-        # the source's current runs from vctrl through it, so it is the charge that the pump puts on vctrl
+        # the current runs from the pump's output through the zero-volt source into vctrl
         charges = cycle_charges(table["time"], table["current"], starts, period)
         zero, slope = pump_measure.lock_gain(offsets, charges, GAIN_SPAN)
         print(f"band {band} at vctrl {level:.4f} V: net charge (fC) at offsets (ps) " + " ".join(
@@ -341,22 +348,25 @@ def write_gains(path, band, gains, gain):
     Path(path).write_text("band,vctrl_v,zero_s,gain_a_per_s,over_weaker_dc\n" + "".join(rows))
 
 
-def impedance_deck(corner, kit, band, control):
-    """AC impedance at vctrl with the filter, the pump switched off, the buffer and the VCO's varactors."""
+def impedance_deck(corner, kit, band, control, oscillator=True):
+    """AC impedance at vctrl with the filter, the pump switched off, the buffer and, unless left out, the VCO's varactors."""
     vdd = corner.vdd
-    lines = [f"* vctrl impedance, band {band}, {corner.name}", spicerun.includes(corner, "vco.sp"), f'.include "{kit}"', "",
+    name = "impedance" if oscillator else "impedance_local"
+    blocks = ["xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
+              "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
+              "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos"] if oscillator else []
+    wires = ("outp", "outn", "clk_out", "clk_outb", "div_clk", "div_clkb") if oscillator else ()
+    lines = [f"* vctrl impedance, band {band}, {corner.name}" + ("" if oscillator else ", without the oscillator"),
+             spicerun.includes(corner, *(("vco.sp",) if oscillator else ())), f'.include "{kit}"', "",
              "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
              "* blocks on vctrl",
              "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
-             "xvco outp outn vctrl band0 band1 band2 band3 ivco_ref high vdd 0 vco",
-             "xout outp outn low low low high vbn clk_out clk_outb vdd 0 cml_to_cmos",
-             "xfeed outp outn low low low high vbn div_clk div_clkb vdd 0 cml_to_cmos",
+             *blocks,
              "xpump low high low high icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
              "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
              "xfilter vctrl low vmid vdd 0 loop_filter", "",
              *_static_codes(band), "",
-             *_wires(("icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "dummy", "outp", "outn", "clk_out", "clk_outb", "div_clk",
-                      "div_clkb")), "",
+             *_wires(("icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "dummy") + wires), "",
              "* DC feed through a choke that is open over the sweep, and the AC probe current",
              f"vhold hold 0 {control:.6g}", "Lfeed hold vctrl 1e6", "iprobe 0 vctrl dc 0 ac 1", "",
              ".options rshunt=1e10",
@@ -364,7 +374,7 @@ def impedance_deck(corner, kit, band, control):
              "ac dec 20 100k 2g",
              "let resistance = real(v(vctrl))",
              "let reactance = imag(v(vctrl))",
-             "wrdata impedance.txt resistance reactance",
+             f"wrdata {name}.txt resistance reactance",
              f'echo "{spicerun.DONE}"',
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -451,6 +461,18 @@ def vctrl_impedance(corner, folder, kit, band, control):
     print(f"vctrl impedance fitted: R {resistance / 1e3:.2f} kOhm, C1 {c_zero * 1e12:.3f} pF, C2 {c_pole * 1e15:.1f} fF, "
           f"largest admittance error {100 * worst:.1f} %")
     return resistance, c_zero, c_pole
+
+
+def oscillator_capacitance(corner, folder, kit, band, control, network):
+    """The oscillator's share of the capacitance at vctrl: the fitted C2 less that of the same network without it."""
+    spicerun.run(impedance_deck(corner, kit, band, control, oscillator=False), "impedance_local", folder)
+    table = measure.read_table(folder / "impedance_local.txt", ["resistance", "reactance"])
+    (_, _, c_local), _ = fit_filter(table["time"], table["resistance"] + 1j * table["reactance"])
+    share = network[2] - c_local
+    if not share > 0:
+        raise measure.MeasureError(f"C2 is {network[2] * 1e15:.1f} fF with the oscillator and {c_local * 1e15:.1f} fF without it")
+    print(f"C2 without the oscillator {c_local * 1e15:.1f} fF, so the varactors bring {share * 1e15:.1f} fF")
+    return share
 
 
 def search_band(middle, ratio, reference=REFERENCE):
@@ -823,10 +845,11 @@ def main(argv=None):
     filter_network = vctrl_impedance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
     clock = spicerun.cpu_since("PFD, divider and vctrl impedance", clock)
 
-    # Step the phase offset through the lock point with vctrl held, for the pump's gain in lock. The loop bench's
+    # Step the phase offset through the lock point with vctrl on the filter, for the pump's gain in lock. The loop bench's
     # linear model needs it at its one lock point; the other modes take both ends of the control range and vmid.
     levels = (curves[top].lock(RATIOS[-1] * REFERENCE),) if arguments.loop else (CONTROL_LOW, middle, CONTROL_HIGH)
-    gains = pump_gains(corner, folder, kit, top, levels)
+    varactors = oscillator_capacitance(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE), filter_network)
+    gains = pump_gains(corner, folder, kit, top, levels, varactors)
     gain = gain_ratios(pumps, control, top, gains)
     write_gains(folder / "pump_gain.csv", top, gains, gain)
     print("pump gain at lock over the weaker source's DC current: " + ", ".join(

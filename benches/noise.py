@@ -362,8 +362,9 @@ def pump_and_filter(corner, folder, kit, band, control):
     _, reset = model.pfd_timing(corner, folder, kit, band)
     on_share = reset * REFERENCE
     # the loop's gain is the pump's net charge per second of phase offset at the lock point
-    (_, _, icp), = model.pump_gains(corner, folder, kit, band, (control,))
     filter_network = model.vctrl_impedance(corner, folder, kit, band, control)
+    varactors = model.oscillator_capacitance(corner, folder, kit, band, control, filter_network)
+    (_, _, icp), = model.pump_gains(corner, folder, kit, band, (control,), varactors)
     spicerun.run(pump_deck(corner, kit, band, control), "pump_noise", folder)
     found = {}
     for state, share in (("off", 1 - on_share), ("on", on_share)):

@@ -142,7 +142,7 @@ def lock_deck(corner, kit, band, level, seeds, devices, load):
              "xreference 0 vddb ref_source ref_in INVx2_ASAP7_75t_R",
              f"vfeedback fb_source 0 {clock_source(feedback, vdd, PERIOD)}",
              "xfeedback 0 vddb fb_source fb_clk INVx2_ASAP7_75t_R", "",
-             *_codes(band, {"pfd_en": 1, "preset": 0}), "", *_blocks(load), "",
+             *_codes(band, {"pfd_en": 1, "preset": 0}), "", *_blocks(load), "", *spicerun.pfd_idle("xpfd"), "",
              "* start in lock",
              f".ic v(vctrl)={level} v(xfilter.zero)={level}", "",
              "* guide the operating point of the bias loops, which some mismatch seeds otherwise lose at fast",

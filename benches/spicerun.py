@@ -56,6 +56,16 @@ def includes(corner, *composing):
     return "\n".join(lines)
 
 
+def pfd_idle(*instances):
+    """Lines that start each PFD instance with both states low, as after a reset.
+
+    The state latches have two stable states with pfd_en high, and an operating
+    point left to itself may start with a pulse held on.
+    """
+    return ["* start the PFD with both states low, as after a reset"] + [
+        f".ic v({instance}.up_state)=0 v({instance}.dn_state)=0" for instance in instances]
+
+
 def kit_cells(names, folder):
     """Copy kit standard cells that a bench uses as drivers or loads into the run folder."""
     from benches import extract_kit_cell

@@ -234,3 +234,8 @@ These cases were found by the benches, not by a separate review, and each change
      - Moderate
      - A window is also thrown away when one reference cycle brings more than 3 pre_clk edges over the cycle before.
      - Logic bench cases glitch_in_verify and short_stop_in_verify.
+   * - N11
+     - Every corner: near lock, PFD and pump gave 1.4 to 1.6 times the DC pump current per ps; bandwidth at lock 18 to 20 MHz.
+     - High
+     - PFD states restored; a fixed delay line ends both outputs.
+     - Row bandwidth; small-step rows.

@@ -9,18 +9,18 @@ Nbias_diode pbias pbias vdd vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} a
 Ntail_p ptail pbias vdd vdd pmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; 10 uA
 
 * n input pair
-Ninput_n_dummy nload dummy ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
-Ninput_n_vctrl first vctrl ntail vss nmos_lvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; lvt keeps the tail low at 0.55 V
+Ninput_n_dummy nload dummy ntail vss nmos_lvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; wide for a low offset at 0.55 V
+Ninput_n_vctrl first vctrl ntail vss nmos_lvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; wide for a low offset at 0.55 V
 Nload_diode nload nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
 Nload_mirror first nload vdd vdd pmos_slvt l=40n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} ; low density for drain headroom
 
 * p input pair folded into the n pair load
-Ninput_p_dummy fold_dummy dummy ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
-Ninput_p_vctrl fold_vctrl vctrl ptail vdd pmos_slvt l=40n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} ; 3.7 mV offset sigma
-Nfold_diode_dummy fold_dummy fold_dummy vss vss nmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; fold diode
-Nfold_diode_vctrl fold_vctrl fold_vctrl vss vss nmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; fold diode
-Nfold_dummy first fold_dummy vss vss nmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; fold into the load
-Nfold_vctrl nload fold_vctrl vss vss nmos_slvt l=40n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} ; fold into the load
+Ninput_p_dummy fold_dummy dummy ptail vdd pmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; wide for a low offset at 0.15 V
+Ninput_p_vctrl fold_vctrl vctrl ptail vdd pmos_slvt l=40n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} ; wide for a low offset at 0.15 V
+Nfold_diode_dummy fold_dummy fold_dummy vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; 2 mV of offset each at 0.15 V, 4.8 mV at 8 fins
+Nfold_diode_vctrl fold_vctrl fold_vctrl vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; 2 mV of offset each at 0.15 V, 4.8 mV at 8 fins
+Nfold_dummy first fold_dummy vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; matches its diode
+Nfold_vctrl nload fold_vctrl vss vss nmos_slvt l=40n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} ; matches its diode
 
 * output stage
 * Class A. The 20 uA sink covers the UP and DN mismatch current, while the

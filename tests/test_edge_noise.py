@@ -92,7 +92,7 @@ def test_serial_schedule_kicks_once_a_cycle():
 
 
 def test_pump_reading_is_up_on_time_less_dn_on_time():
-    times = {"reference": 0.0, "feedback": 1e-12, "up_rise": 10e-12, "dn_rise": 12e-12, "reset": 30e-12, "up_fall": 50e-12,
+    times = {"reference": 0.0, "feedback": 1e-12, "up_rise": 10e-12, "dn_rise": 12e-12, "end": 30e-12, "up_fall": 50e-12,
              "dn_fall": 51e-12}
     marks = {name: (name, time) for name, time in times.items()}
     edges = {name: np.array([time, time + 4e-9]) for name, time in times.items()}

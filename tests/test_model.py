@@ -308,3 +308,43 @@ def test_search_choices_keep_one_code_away_from_a_tie():
     assert model.search_choices(BANDS, 16) == [6]
     with pytest.raises(MeasureError):
         model.search_choices(BANDS[:15], 16)
+
+
+def _local_impedance_file(folder, network):
+    frequency = np.geomspace(1e5, 2e9, 121)
+    impedance = 1 / model.admittance(network, 2 * np.pi * frequency)
+    rows = np.column_stack([frequency, impedance.real, frequency, impedance.imag])
+    np.savetxt(Path(folder) / "impedance_local.txt", rows)
+
+
+def test_oscillator_capacitance_is_the_fitted_c2_less_the_local_one(monkeypatch, tmp_path):
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
+    monkeypatch.setattr(model.spicerun, "run", lambda deck, name, folder: _local_impedance_file(
+        folder, (12.5e3, 5.48e-12, 70e-15)))
+    share = model.oscillator_capacitance(corner, tmp_path, Path("k"), 8, 0.35, (12.4e3, 5.48e-12, 200e-15))
+    assert share == pytest.approx(130e-15, rel=1e-2)
+
+
+def test_oscillator_capacitance_refuses_a_local_c2_above_the_whole(monkeypatch, tmp_path):
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
+    monkeypatch.setattr(model.spicerun, "run", lambda deck, name, folder: _local_impedance_file(
+        folder, (12.5e3, 5.48e-12, 250e-15)))
+    with pytest.raises(MeasureError):
+        model.oscillator_capacitance(corner, tmp_path, Path("k"), 8, 0.35, (12.4e3, 5.48e-12, 200e-15))
+
+
+def test_oscillator_capacitance_fails_without_its_table(monkeypatch, tmp_path):
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
+    monkeypatch.setattr(model.spicerun, "run", lambda deck, name, folder: None)
+    with pytest.raises((MeasureError, OSError)):
+        model.oscillator_capacitance(corner, tmp_path, Path("k"), 8, 0.35, (12.4e3, 5.48e-12, 200e-15))
+
+
+def test_impedance_deck_without_the_oscillator_keeps_the_rest():
+    corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), Path("."))
+    whole = model.impedance_deck(corner, Path("k"), 8, 0.35)
+    local = model.impedance_deck(corner, Path("k"), 8, 0.35, oscillator=False)
+    assert "xvco " in whole and "xvco " not in local and "xout " not in local
+    for line in ("xpump ", "xbuffer ", "xfilter "):
+        assert line in local
+    assert "wrdata impedance_local.txt" in local

@@ -55,6 +55,8 @@ class Stubs:
             (model, "divider_delay_only"): lambda corner, folder: self.called("divider delay", 60e-12),
             (model, "divider_figures"): lambda corner, folder: self.called("divider check", (0, 60e-12)),
             (model, "vctrl_impedance"): lambda corner, folder, kit, band, control: self.called("impedance", FILTER),
+            (model, "oscillator_capacitance"): lambda corner, folder, kit, band, control, network: self.called(
+                "varactors", 130e-15),
             (model, "pump_gains"): self.pump_gains,
             (model.model_blocks, "block_parameters"): lambda *arguments: self.called("blocks", block_figures()),
             (model.logic_sim, "write_params"): lambda params, path: self.called("params", None),
@@ -76,7 +78,7 @@ class Stubs:
         self.swept = list(bands)
         return SWEEP, 0.35, {band: pump_of(band, self.pump_scale) for band in self.swept}
 
-    def pump_gains(self, corner, folder, kit, band, levels):
+    def pump_gains(self, corner, folder, kit, band, levels, varactors):
         """The pump's charge per second of offset at lock: lock_excess times its weaker source."""
         self.calls.append(f"charge at {len(levels)} levels")
         up, down = pump_of(band, self.pump_scale)
@@ -126,7 +128,7 @@ def test_gain_mode_prints_the_loop_figures_alone(monkeypatch, tmp_path, capsys):
     assert list(figures) == LOOP_FIGURES
     assert "bench cpu seconds: 0.0" in printed
     assert stubs.swept == picked_bands()
-    assert stubs.calls == ["impedance", "charge at 3 levels"]
+    assert stubs.calls == ["impedance", "varactors", "charge at 3 levels"]
 
 
 def test_gain_mode_prints_the_full_benchs_values(monkeypatch, tmp_path, capsys):
@@ -223,9 +225,10 @@ def test_cycle_charges_of_known_pulses():
 
 def test_charge_deck_runs_each_level_and_holds_each_offset_two_cycles(tmp_path):
     corner = Corner("typical", "tt", 0.7, 25, 1, 1, 1, Path("h"), Path("n"), tmp_path)
-    deck = model.charge_deck(corner, Path("k"), 8, (0.15, 0.35, 0.55))
+    deck = model.charge_deck(corner, Path("k"), 8, (0.15, 0.35, 0.55), 130e-15)
     assert deck.count("tran ") == 3 and deck.count("wrdata charge_") == 3
-    assert "alter vforce dc=0.35" in deck
+    assert "alter vhold dc=0.35" in deck and "Cvaractors vctrl 0 1.3e-13" in deck
+    assert " pump_out dummy " in deck and "vmeasure pump_out vctrl 0" in deck
     reference, feedback, starts = model.gain_schedule()
     assert np.allclose(feedback - reference, np.repeat(model.GAIN_OFFSETS, 2))
     assert np.allclose(starts, reference[1::2] - model.GAIN_LEAD)
@@ -246,7 +249,7 @@ def test_loop_mode_times_the_pfd_without_the_offset_check(monkeypatch, tmp_path,
     model.main(["--loop"])
     printed = printed_figures(capsys.readouterr().out)
     print(f"loop mode calls {stubs.calls}, printed {printed}")
-    assert stubs.calls == ["pfd without the offset check", "divider delay", "impedance", "charge at 1 levels", "params",
+    assert stubs.calls == ["pfd without the offset check", "divider delay", "impedance", "varactors", "charge at 1 levels", "params",
                            "transistor loop"]
     assert printed == figures
     middle = [band_frequency(code, 0.35) for code in range(16)]
