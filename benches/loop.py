@@ -227,14 +227,17 @@ def step_errors(reference, feedback, step_time, cycles):
 
 
 def small_step_errors(errors, baseline=4):
-    """Phase errors from the step on, less their mean over the baseline edges ahead of it.
+    """Phase errors from the step on, less the straight line through the baseline edges ahead of it.
 
-    errors holds the baseline edges' errors first. The loop's own static phase
-    and what is left of its closing transient are the same in the baseline.
+    errors holds the baseline edges' errors first. The loop's static phase is
+    the line's level. What is left of its closing transient still drifts by up
+    to 0.09 ps a cycle there (typical), which over the step's 16 cycles is a
+    tenth of a 10 ps step, so the line carries that drift on through the step.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size <= baseline or baseline < 1:
-        raise measure.MeasureError(f"{errors.size} phase errors hold no step after {baseline} baseline edges")
+    if errors.ndim != 1 or errors.size <= baseline or baseline < 2:
+        raise measure.MeasureError(f"{errors.size} phase errors hold no step after {baseline} baseline edges, two at least")
     if not np.all(np.isfinite(errors)):
         raise measure.MeasureError("a phase error is not a finite number")
-    return errors[baseline:] - float(np.mean(errors[:baseline]))
+    slope, level = np.polyfit(np.arange(baseline), errors[:baseline], 1)
+    return errors[baseline:] - (level + slope * np.arange(baseline, errors.size))

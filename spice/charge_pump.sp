@@ -36,7 +36,7 @@ Nband3_p band3_b band3 vdd vdd pmos_lvt l=20n nfin=1 asej={junction_area(1)} ade
 Nband3_n band3_b band3 vss vss nmos_lvt l=20n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} ; static inverter, minimum size
 
 * sink diode
-* Icp is 128/240 of the leg current, not half. The loop's gain at lock lies 1 to 12 % under the weaker
+* Icp is 128/240 of the leg current, not half. The loop's gain at lock lies within 12 % of the weaker
 * source's DC current, and 128/240 centres the bandwidth between slow (lowest) and fast (highest).
 Ndiode_top nbias nbias diode_mid vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink
 Ndiode_bottom diode_mid nbias diode_foot vss nmos_lvt l=40n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} ; 128/240 of the leg current to the DN sink

@@ -114,10 +114,20 @@ def test_deck_steps_the_reference_twice_in_order():
 
 def test_small_step_errors_take_the_level_ahead_of_the_step():
     print("a 10 ps step on a loop sitting 3 ps off")
-    errors = np.array([3.1, 2.9, 3.0, 3.0, 13.0, 9.0, 5.0]) * 1e-12
+    errors = np.array([3.0, 3.0, 3.0, 3.0, 13.0, 9.0, 5.0]) * 1e-12
     assert loop.small_step_errors(errors, 4) == pytest.approx(np.array([10.0, 6.0, 2.0]) * 1e-12)
     assert loop.small_step_errors(-errors, 4) == pytest.approx(np.array([-10.0, -6.0, -2.0]) * 1e-12)
     with pytest.raises(MeasureError):
         loop.small_step_errors(errors[:4], 4)
     with pytest.raises(MeasureError):
         loop.small_step_errors(np.append(errors, np.nan), 4)
+    with pytest.raises(MeasureError):
+        loop.small_step_errors(errors, 1)
+
+
+def test_small_step_errors_carry_the_drift_ahead_of_the_step_on():
+    print("a 10 ps step on a loop drifting up by 0.1 ps a cycle from 1 ps, and the same drifting down")
+    drift = 1.0 + 0.1 * np.arange(7)
+    step = np.array([0.0, 0.0, 0.0, 0.0, 10.0, 6.0, 2.0])
+    assert loop.small_step_errors((drift + step) * 1e-12, 4) == pytest.approx(np.array([10.0, 6.0, 2.0]) * 1e-12)
+    assert loop.small_step_errors((drift[::-1] + step) * 1e-12, 4) == pytest.approx(np.array([10.0, 6.0, 2.0]) * 1e-12)

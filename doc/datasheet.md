@@ -140,7 +140,7 @@ The block models of the logic bench take these figures from the model bench at e
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator and tuning rows come from the design of commit ca6caff (2026-12-22), whose oscillator and converter are those of today's design, and the gate rows from ebe2f46 (2026-12-23), with today's gate and its timers. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Since those runs the clock gate gained its timers, the buffer bench reads each code after the converter's ramp bias has settled, and bandwidth and phase margin come from the sampled loop model, which at the three corners raised the margin by 6.6 to 7.7 deg and the bandwidth by 1 to 2 %. The buffer, pump and model benches were not run again at the crossings. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. The two start rows came from the tuning bench of that commit. They now have a bench of their own (start) with the same decks, which CI runs only at fast, hot and low supply among the crossings, so at slow and cold and at slow with the passives at 0.85 they have no run on record. "—" marks a row that belongs to another crossing.
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges below (`signoff sim signoff/okegyratorsynth.toml BENCH --corner C --at ...`). The gyrator and tuning rows come from the design of commit ca6caff (2026-12-22), whose oscillator and converter are those of today's design, and the gate rows from ebe2f46 (2026-12-23), with today's gate and its timers. The buffer rows come from 2533a12, the pump rows from 2ce6e60 and the model rows from 06273e3 (2026-12-23), each with the circuits of the CI run at e662f51. Since those runs the clock gate gained its timers, the buffer bench reads each code after the converter's ramp bias has settled, and bandwidth and phase margin come from the sampled loop model, which at the three corners raised the margin by 6.6 to 7.7 deg and the bandwidth by 1 to 2 %. The buffer, pump and model benches were not run again at the crossings, so their rows below come from the PFD, pump buffer and loop model before the PFD's mend for its gain near lock (Loop), whose bandwidth took the pump's DC current in place of its gain at lock. Gyrator, tuning, gate, buffer and pump figures come from the schematic, and the model bench's loop figures from the model fitted to the schematic at the same point. The tuning bench runs in CI at slow and cold and at slow with the passives at 0.85, so it ran here at the other two crossings. The two start rows came from the tuning bench of that commit. They now have a bench of their own (start) with the same decks, which CI runs only at fast, hot and low supply among the crossings, so at slow and cold and at slow with the passives at 0.85 they have no run on record. "—" marks a row that belongs to another crossing.
 
 | Crossing | Settings |
 |---|---|
