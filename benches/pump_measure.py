@@ -93,6 +93,17 @@ def edge_offsets(reference, feedback, period):
     return nearest_offsets(reference, feedback, period)
 
 
+def _offsets_and_charges(offsets, charges):
+    """Offsets and net charges as float arrays, checked to be 1-D, of equal length and finite."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasureError("offsets and charges must be 1-D and of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets and charges must be finite")
+    return offsets, charges
+
+
 def static_phase(offsets, charges):
     """Feedback edge less reference edge at which the net charge per cycle is zero.
 
@@ -100,12 +111,7 @@ def static_phase(offsets, charges):
     later feedback edge must give more UP charge, so a slope that is not positive
     means swapped inputs or swapped UP and DN, and raises.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape:
-        raise MeasureError("offsets and charges must be 1-D and of equal length")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise MeasureError("offsets and charges must be finite")
+    offsets, charges = _offsets_and_charges(offsets, charges)
     if np.unique(offsets).size < 2:
         raise MeasureError("the static phase needs charges at two different offsets at least")
     slope, intercept = np.polyfit(offsets, charges, 1)
@@ -122,12 +128,7 @@ def lock_gain(offsets, charges, span):
     of it, three at least. The charge must cross zero once, from below as the
     feedback edge comes later, so swapped inputs or swapped UP and DN raise.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape:
-        raise MeasureError("offsets and charges must be 1-D and of equal length")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise MeasureError("offsets and charges must be finite")
+    offsets, charges = _offsets_and_charges(offsets, charges)
     if not (span > 0 and math.isfinite(span)):
         raise MeasureError("the span must be a positive time")
     order = np.argsort(offsets)

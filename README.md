@@ -21,65 +21,69 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 <!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->
 | Row | Limit | Typical | Slow | Fast | From | Run |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.08 | 2.887 | 3.146 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| range_high | at least 4.75 GHz | 6.264 | 5.511 | 6.609 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| band_overlap | at least 30 % | 88.55 | 87.1 | 88.34 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| jitter | at most 5.0 ps | 2.727 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench noise |
-| jitter_stretch (stretch) | at most 3.5 ps | 2.727 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench noise |
-| static_phase_error | at most 20 ps | 7.065 | 8.586 | 7.236 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| reference_spur | at most -32 dBc | — | -57.2 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| duty_cycle | 48 to 52 % | 50.49 | 49.45 | 50.42 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| duty_cycle_stretch (stretch) | 49 to 51 % | 50.49 | 49.45 | 50.42 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| duty_untrimmed (stretch) | reported | 47.73 | 45.9 | 52.41 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| bandwidth | 8 to 16 MHz | 12.58 | 12.26 | 15.37 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| phase_margin | at least 50 deg | 66.65 | 68.07 | 63.77 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| lock_time | at most 3.0 us | 1.986 | 1.858 | 1.986 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| lock_typical | at most 50 ps | 2.313 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop |
-| lock_corners | at most 50 ps | 2.313 | 1.739 | 1.069 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop |
-| model_agreement | at most 20 % | 3.374 | 4.207 | 4.143 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop |
-| power | at most 13 mW | 1.777 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop |
-| gyrator_inductance (stretch) | reported | 2.694 | 2.296 | 2.766 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gyrator |
-| gyrator_negative_resistance (stretch) | reported | 0.1195 | 0.1048 | 0.126 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gyrator |
-| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench logic |
-| logic_cases | at least 6 count | 38 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench logic |
-| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench logic |
+| range_low | at most 4.0 GHz | 3.08 | 2.887 | 3.146 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| range_high | at least 4.75 GHz | 6.264 | 5.511 | 6.609 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| band_overlap | at least 30 % | 88.55 | 87.1 | 88.34 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| jitter | at most 5.0 ps | 2.755 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench noise |
+| jitter_stretch (stretch) | at most 3.5 ps | 2.755 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench noise |
+| static_phase_error | at most 20 ps | 5.289 | 9.591 | 5.586 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| reference_spur | at most -32 dBc | — | -61.75 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| duty_cycle | 48 to 52 % | not run | not run | not run | schematic | not run yet |
+| duty_cycle_stretch (stretch) | 49 to 51 % | not run | not run | not run | schematic | not run yet |
+| duty_untrimmed (stretch) | reported | not run | not run | not run | schematic | not run yet |
+| bandwidth | 8 to 16 MHz | 12.12 | 11.94 | 14.16 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| phase_margin | at least 50 deg | 66.66 | 68.13 | 63.69 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| lock_time | at most 3.0 us | 1.986 | 1.858 | 1.986 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| lock_typical | at most 50 ps | 1.778 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| lock_corners | at most 50 ps | 1.778 | 6.184 | 2.885 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| model_agreement | at most 20 % | 8.455 | 9.127 | 7.484 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| power | at most 13 mW | 1.783 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| gyrator_inductance (stretch) | reported | 2.694 | 2.296 | 2.766 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
+| gyrator_negative_resistance (stretch) | reported | 0.1195 | 0.1048 | 0.126 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
+| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
+| logic_cases | at least 6 count | 38 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
+| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
 | flow_route | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_antenna | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_setup | at least 0 ns | pending | — | — | layout flow | not run yet |
 | flow_hold | at least 0 ns | pending | — | — | layout flow | not run yet |
-| search_bottom | at least 0 % | 12.85 | 19.94 | 9.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| search_top | at least 0 % | 17.02 | 4.221 | 21.75 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| slope_ratio | at most 1.4 | 1.119 | 1.342 | 1.237 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench start |
-| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench start |
-| hold_margin | at least 0 % | 4.861 | 4.619 | 4.511 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench drift |
-| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gyrator |
-| slope_ratio_slow_cold | at most 1.4 | — | 1.892 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.291 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| search_bottom_fast_hot_low_supply | at least 0 % | — | — | 2.34 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench tuning |
-| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | — | — | 0 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench start |
-| settle_margin | at least 0 % | 217.7 | 220.8 | 68.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench band_step |
-| confirm_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| duty_cycle_low3 | at least 48 % | 49.16 | 48.85 | 49.38 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| duty_cycle_high3 | at most 52 % | 51.08 | 50.93 | 50.96 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| duty_cycle_slow_fast_passives | 48 to 52 % | — | 49.55 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench buffer |
-| bandwidth_ends_low_slow_cold | at least 8 MHz | — | 5.939 (temp=-40) | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop_gain |
-| bandwidth_typical | 8 to 16 MHz | 12.58 | — | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop_gain |
-| bandwidth_ends_low | at least 8 MHz | 11.69 | 9.064 | 14.18 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| bandwidth_ends_high | at most 16 MHz | 13.23 | 11.66 | 15.55 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| phase_margin_ends | at least 50 deg | 66.49 | 68.32 | 63.74 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench model |
-| linear_model_agreement | at most 10 % | 2.724 | 5.196 | 8.53 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench loop |
-| reset_pulse | at most 50 ps | — | 42.47 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| pump_ratio | at most 1.3 | 1.04 | 1.074 | 1.038 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| pfd_hold | at most 35 mV | 0.13 | 0.29 | 0.09 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| static_phase_low3 | at least -20 ps | -11.32 | -12.04 | -10.05 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| static_phase_high3 | at most 20 ps | 6.495 | 9.263 | 5.371 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench pump |
-| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gate |
-| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gate |
-| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gate |
-| gate_early_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-23 at c463740, bench gate |
+| search_bottom | at least 0 % | 12.85 | 19.94 | 9.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| search_top | at least 0 % | 17.02 | 4.221 | 21.75 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| slope_ratio | at most 1.4 | 1.119 | 1.342 | 1.237 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
+| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
+| hold_margin | at least 0 % | 4.861 | 4.619 | 4.511 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench drift |
+| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
+| slope_ratio_slow_cold | at most 1.4 | — | 1.892 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.291 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| search_bottom_fast_hot_low_supply | at least 0 % | — | — | 2.34 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
+| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | — | — | 0 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
+| settle_margin | at least 0 % | 217.7 | 220.8 | 68.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench band_step |
+| confirm_errors | at most 0 count | not run | not run | not run | schematic | not run yet |
+| duty_cycle_low3 | at least 48 % | not run | not run | not run | schematic | not run yet |
+| duty_cycle_high3 | at most 52 % | not run | not run | not run | schematic | not run yet |
+| duty_cycle_slow_fast_passives | 48 to 52 % | — | 49.55 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench buffer |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | — | 5.517 (temp=-40) | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop_gain |
+| bandwidth_typical | 8 to 16 MHz | 12.12 | — | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop_gain |
+| bandwidth_ends_low | at least 8 MHz | 10.65 | 9.149 | 13.23 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| bandwidth_ends_high | at most 16 MHz | 14.22 | 12.06 | 14.25 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| phase_margin_ends | at least 50 deg | 66.1 | 68.08 | 63.85 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
+| linear_model_agreement | at most 10 % | 6.032 | 7.095 | 8.43 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| model_agreement_small_step | at most 20 % | 5.472 | 6.693 | 18.7 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| linear_model_agreement_small_step | at most 10 % | 4.308 | 3.516 | 12.69 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
+| reset_pulse | at most 50 ps | — | 35.31 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| pump_ratio | at most 1.3 | 1.04 | 1.074 | 1.038 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| pfd_hold | at most 35 mV | 0.01 | 0.23 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| static_phase_low3 | at least -20 ps | -7.776 | -17.59 | -6.44 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| static_phase_high3 | at most 20 ps | 8.255 | 11.81 | 8.269 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
+| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
+| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
+| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
+| gate_early_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
 <!-- end of results table -->
+
+In the CI run at fc09877 the buffer bench passed its 20 minutes of wall time at slow and fast, so the duty rows and confirm_errors have no value there; it now has 40. The CI run at 28eee2b, with the same circuits, gave duty_cycle 50.49, 49.45 and 50.42 %, duty_cycle_low3 from 48.85 %, duty_cycle_high3 up to 51.08 % and confirm_errors 0 at typical, slow and fast (schematic).
 
 ## Using the project
 

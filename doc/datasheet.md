@@ -50,46 +50,57 @@ Band step bench, transistors. At fast a tail of about 0.2 % decays with about 11
 
 ## Loop
 
+The PFD is the three-state NOR type. Each state is restored to full swing by two inverters before the reset NAND or the output drivers read it, and a four-inverter delay line from the NAND ends both outputs through a gated stage before it resets the states, so each output's width follows the input offset however close the edges come. The outputs and their complements are one stage deep each, with 8 ps edges into the pump's switches, and both are high together for 26, 35 and 21 ps at typical, slow and fast (pump bench in the CI run of 2026-12-24 at fc09877, schematic).
+
 The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds (pump bench, schematic), within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
 Bandwidth and phase margin come from a loop model sampled at the reference edges. The pump's charge for a phase error enters C2 at the reference edge and drains into C1 through R within the same cycle, so most of the proportional correction reaches the oscillator before the next feedback edge. The open-loop gain is
 
 L(z) = Icp Kvco / (N fref) [T / (C1 + C2) z / (z - 1)^2 + R (C1 / (C1 + C2))^2 (1 - a) z / ((z - 1)(z - a))], with a = exp(-T / (R C1 C2 / (C1 + C2))),
 
-and the bandwidth is its unity-gain frequency below fref/2. A continuous model that spreads the charge over the period and delays it by half a period trailed the transistors by about 20 % of a phase step over the first cycles; the sampled model agrees within the figures of the last column.
+and the bandwidth is its unity-gain frequency below fref/2. A continuous model that spreads the charge over the period and delays it by half a period trailed the transistors by about 20 % of a phase step over the first cycles; the sampled model agrees within the figures of the last column of the table below.
+
+Icp in L(z) is the pump's gain at lock: the model bench steps the feedback edge 2 and 6 ps either side of the reference into the transistor PFD and pump, with vctrl on the loop filter and the varactors' share of C2, and fits the net charge per cycle within 6 ps of its zero at 0.15 V, vmid and 0.55 V. A vctrl held by a source gave 10 to 25 % more charge per ps than the loop sees, because the switches' transients then draw on a stiff node. Each band's weaker DC source is scaled by the ratio, interpolated between the three levels (model bench in the CI run of 2026-12-24 at fc09877):
+
+| Corner | Gain at lock over DC current at 0.15 V | at vmid | at 0.55 V |
+|---|---|---|---|
+| typical | 1.078 | 0.955 | 0.906 |
+| slow | 1.035 | 0.966 | 1.009 |
+| fast | 0.957 | 0.920 | 0.882 |
+
 
 | Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Block models against transistors | Sampled model against transistors |
 |---|---|---|---|---|---|---|---|
-| typical | 12.6 MHz | 11.7 to 13.2 MHz | 66.6 deg | 1.99 us | 2.3 ps | 3.4 % | 2.7 % |
-| slow | 12.3 MHz | 9.1 to 11.7 MHz | 68.1 deg | 1.86 us | 1.7 ps | 4.2 % | 5.2 % |
-| fast | 15.4 MHz | 14.2 to 15.5 MHz | 63.8 deg | 1.99 us | 1.1 ps | 4.1 % | 8.5 % |
+| typical | 12.1 MHz | 10.7 to 14.2 MHz | 66.7 deg | 1.99 us | 1.8 ps | 8.5 % | 6.0 % |
+| slow | 11.9 MHz | 9.1 to 12.1 MHz | 68.1 deg | 1.86 us | 6.2 ps | 9.1 % | 7.1 % |
+| fast | 14.2 MHz | 13.2 to 14.3 MHz | 63.7 deg | 1.99 us | 2.9 ps | 7.5 % | 8.4 % |
 
-Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.44 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
+Every figure of the table comes from the CI run of 2026-12-24 at fc09877. Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The loop bench also steps the reference by 10 ps 16 cycles ahead of the 200 ps step, and compares each trace less the straight line through the 4 edges ahead of it, because the loop is still closing its release transient there by up to 0.09 ps a cycle. The block models then agree within 5.5, 6.7 and 18.7 % of that step and the sampled model within 4.3, 3.5 and 12.7 % at typical, slow and fast. The sampled model's 12.7 % at fast misses its row's 10 % and stands in signoff/pending: in the first cycle the transistors correct 0.80 of the model's correction there, and the cause is not yet found. The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.44 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
 
-The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, whose mean less and plus three standard deviations the rows static_phase_low3 and static_phase_high3 hold within ±20 ps, and the worst seed of all three. The reference spur is -57.2 dBc at slow.
+The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, and the worst seed of all three levels. The rows static_phase_low3 and static_phase_high3 take the lowest mean less three standard deviations and the highest mean plus three over the three levels (-7.78 and +8.26 ps at typical) and hold them within ±20 ps. The reference spur is -61.8 dBc at slow (CI run of 2026-12-24 at fc09877).
 
-| Corner | Mean at 0.15 V | Standard deviation | Mean - 3 sigma | Mean + 3 sigma | Worst seed |
+| Corner | Mean at 0.55 V | Standard deviation | Mean - 3 sigma | Mean + 3 sigma | Worst seed |
 |---|---|---|---|---|---|
-| typical | -2.41 ps | 2.97 ps | -11.32 ps | +6.49 ps | 7.07 ps |
-| slow | -1.39 ps | 3.55 ps | -12.04 ps | +9.26 ps | 8.59 ps |
-| fast | -2.34 ps | 2.57 ps | -10.05 ps | +5.37 ps | 7.24 ps |
+| typical | +0.31 ps | 2.64 ps | -7.60 ps | +8.22 ps | 5.29 ps |
+| slow | -2.89 ps | 4.90 ps | -17.59 ps | +11.81 ps | 9.59 ps |
+| fast | +0.91 ps | 2.45 ps | -6.44 ps | +8.27 ps | 5.59 ps |
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.73 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-23 at commit c463740, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.76 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-24 at commit fc09877, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
-| Oscillator devices | 2.59 | 2.1 |
-| Bias block, through the oscillator | 0.50 | with the pump |
-| Pump, its buffer amplifier and its bias | 0.30 | 1.0 with the filter resistor |
-| Filter resistor | 0.52 | |
-| Divider and PFD | 0.23 | 0.9 with the output path |
+| Oscillator devices | 2.63 | 2.1 |
+| Bias block, through the oscillator | 0.51 | with the pump |
+| Pump, its buffer amplifier and its bias | 0.28 | 1.0 with the filter resistor |
+| Filter resistor | 0.53 | |
+| Divider and PFD | 0.16 | 0.9 with the output path |
 | Output path | 0.17 | |
 | Reference, taken as -150 dBc/Hz | 0.14 | 0.2 |
-| Root sum of squares | 2.73 | 2.5 |
+| Root sum of squares | 2.76 | 2.5 |
 
 The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339 V), 5 dB above the -80 dBc/Hz that the plan's budget gives it. The loop removes most of that, and the oscillator's share of the jitter comes mainly from offsets near and above the loop bandwidth.
 
@@ -98,8 +109,8 @@ The oscillator running free reaches -75.3 dBc/Hz at 1 MHz (band 8 at vctrl 0.339
 The bench works in four steps:
 1. It picks the band that the logic's search takes for N = 18 and the vctrl of 4.5 GHz, then kicks outp with 20 charges of 0.5 fC of alternating sign, spread over one cycle, in one transient (trap, 200 steps a cycle). The edge shift of each kick gives the impulse sensitivity. Steady current steps into outp, in the same run, give the sensitivity to slow noise.
 2. It freezes the oscillator at 8 bias points of its cycle. outp and outn are held by sources at their transient voltages, and the inner nodes of each cell are fed through chokes. A noise analysis (without KLU) takes the noise current into the held outputs, weighted by the sensitivity. Noise near the carrier is taken at 4.5 GHz through the sensitivity less its mean, and noise at the offset through the steady sensitivity, with the cell at its average bias.
-3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.75 %).
-4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.57 MHz, 66.6 deg in that run). The bench took 352 CPU-seconds.
+3. It takes the pump, its buffer amplifier and the filter with vctrl held at the lock point, with both switches off and with both on, weighted by the share of the cycle that the PFD's reset pulse holds them on (0.67 %).
+4. It kicks the switching nodes of the divider, the PFD and the output path along their edges, and takes their noise at bias points 2 ps apart along each edge. It then combines every source with the sampled loop's transfers at the lock point (12.27 MHz, 66.6 deg in that run). The bench printed 834 CPU-seconds on this host (Bench run time).
 
 The estimate leaves out the following:
 - Flicker noise is averaged in power over the bias points, which overstates its upconversion.
@@ -318,37 +329,28 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.541 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.9 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
 <!-- end of margin table -->
 
-The margin table was not run again for this design. Since e662f51 the clock gate gained its timers, the band search waits 5 reference cycles counted to the window, the band step bench was added, and bandwidth, margin and jitter come from the sampled loop model. `make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
+The margin table was not run again for this design. Since e662f51 the clock gate gained its timers, the band search waits 5 reference cycles counted to the window, the band step bench was added, and bandwidth, margin and jitter come from the sampled loop model. The PFD, the pump's buffer and the model's pump gain then changed too (Loop): the loop figures below took the pump's DC current, and the gain at lock is 0.88 to 1.08 times it, so the doubled-wire figure of 8.17 MHz at slow and the top of the range could now lie under 8 MHz. That was not run. `make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
 
 Two tuning rows fail at slow with doubled wires, as listed above. The top band's reach over 4.75 GHz falls by 5.8 points to -1.6 %, so the band search would have no band above the target at slow if the extracted loads were twice the estimate, and the worst slope ratio rises from 1.34 to 1.41. The oscillator's layout must therefore keep its wire loads well under twice the estimate.
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the CI run of 2026-12-23 at c463740 (one ngspice thread a run, 8 cores, 25.5 minutes of wall time). The bench runs printed 161 CPU-minutes in all, of which 17.5 at the crossing rows' settings, and the fault runs 4 more (band_bits_reversed 73 s, band_search_keeps_high 42 s, pump_mirror_doubled 132 s), 165 CPU-minutes against the 180 that CI may take.
+CPU seconds of each bench as printed in the CI run of 2026-12-24 at 28eee2b (one ngspice thread a run, 8 cores, 55 minutes for the sign-off's bench rows and 6 for its fault runs). The benches printed 393 CPU-minutes in all, against the 180 that CI may take. The limit is not met on this host. The benches that this design's PFD mend left unchanged (gyrator, tuning, start, drift, band_step, gate, buffer and logic) printed 2.18 times what they printed in the CI run of 2026-12-23 at c463740 (11044 against 5059 CPU-seconds), and eight copies of one Python loop run at once on this host printed up to 1.5 times the CPU time of one copy alone. The changed benches (pump, model, loop_gain, loop and noise) printed 2.72 times their figures there; at that run's speed the whole would be about 180 CPU-minutes, of which about 20 come from this mend: a PFD of more devices in every pump, model, loop and noise deck, the charge against phase offset (4 offsets at up to 3 levels, about 1000 CPU-seconds in all here) and the loop bench's 10 ps step (16 more reference cycles of the closed loop).
 
-The margin is thinner than it looks, because the printed time moves with the load of the host. The gyrator bench, unchanged since the CI run at 0a5882e, printed the same there and here, but the drift and gate benches, also unchanged, printed 11 to 29 % less here. With the drift bench's 12 % the same code would have printed about 185 CPU-minutes in that run. The cuts since that run keep every row, corner, seed and step:
-
-- The start checks (weak bias and mismatch) have a bench of their own, so the two slow crossings that judge only the slope ratio run the curves alone.
-- The slow and cold bandwidth row and the pump fault's bandwidth row read a loop gain bench (`benches/model.py --gain`), which measures only the oscillator's curves, the pump, the PFD, the divider delay and the impedance at vctrl, in place of the whole model bench.
-- The model bench starts its output path with the sparse solver, because KLU lost the time step there at typical and the run started again.
-- The band step bench holds each code until its final frequency has stopped drifting, not for a fixed 40 ns.
-- The buffer bench reads each seed's oscillator probe once and guesses the first seed's loading, so fewer path runs start again, and finds its operating points by source stepping.
-- The pump bench reads each phase offset over one cycle after its warm-up cycle, and the noise bench freezes the oscillator at 8 bias points instead of 16.
-
-The notes in doc/notes (bench-loop-gain.md, bench-tuning-start-split.md, oscillator-band-step-settling.md, cml_to_cmos-bench-cost.md, bench-noise-cost.md and bench-model-loop-cost.md) give the runs and the figures before and after each cut.
+The next CI run on the same host, at fc09877, took longer still: at slow and fast the buffer bench passed the 20 minutes of wall time that its bench then had, so its rows had no value there. That bench now has 40 minutes. The notes named bench-*-cost.md in doc/notes give the earlier cuts of the benches' run time, with their runs.
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
-| gyrator | 22 | 14 | 38 |  |
-| tuning | 162 | 156 | 199 | fast temp 125 vdd 0.665: 145; slow cscale 0.85 rscale 0.85: 144; slow temp -40: 154 |
-| start | 129 | 88 | 153 | fast temp 125 vdd 0.665: 82 |
-| drift | 305 | 280 | 280 |  |
-| band_step | 269 | 260 | 281 |  |
-| gate | 42 | 41 | 60 |  |
-| buffer | 428 | 428 | 482 | slow cscale 0.85 rscale 0.85: 372 |
-| pump | 112 | 106 | 120 |  |
-| model | 437 | 436 | 507 |  |
-| loop_gain | 127 | not run | not run | slow temp -40: 154 |
-| loop | 763 | 726 | 766 |  |
-| noise | 352 | not run | not run |  |
-| logic | 45 | not run | not run |  |
+| gyrator | 41 | 32 | 63 |  |
+| tuning | 358 | 336 | 402 | fast temp 125 vdd 0.665: 320; slow cscale 0.85 rscale 0.85: 334; slow temp -40: 366 |
+| start | 299 | 176 | 407 | fast temp 125 vdd 0.665: 176 |
+| drift | 700 | 639 | 674 |  |
+| band_step | 527 | 561 | 569 |  |
+| gate | 85 | 110 | 129 |  |
+| buffer | 947 | 897 | 1018 | slow cscale 0.85 rscale 0.85: 753 |
+| pump | 301 | 278 | 319 |  |
+| model | 1074 | 1083 | 1184 |  |
+| loop_gain | 413 | not run | not run | slow temp -40: 470 |
+| loop | 2230 | 2130 | 2204 |  |
+| noise | 834 | not run | not run |  |
+| logic | 125 | not run | not run |  |

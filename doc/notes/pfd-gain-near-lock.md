@@ -15,7 +15,7 @@ Two effects added up.
 - The end pass gate is 2 fins, a little slower than the gated stage, so the complement's PMOS turns off after the NMOS switch. With 6 fins the static phase at zero mismatch was -1.8 and -5.4 ps at 0.15 and 0.55 V (typical) and -2.5 and -6.5 ps (slow); with 2 fins it is +1.5 and +0.6 ps, and +0.8 and -0.9 ps.
 - The lower gain near lock turns the pump buffer's offset into more static phase. At slow the pump bench's mean less three sigma at 0.55 V came to -19.75 ps against -20. The buffer's input pairs went from 32 to 64 fins and its fold devices from 8 to 48, which brings the offset sigma at 0.15 V from 11 to 6.3 mV (typical).
 - The charge deck held vctrl at its level with a source. The loop's vctrl is free on the filter, and there the switches' transients draw on a soft node: a 10 ps offset gave 0.30 fC a cycle free against 0.37 fC held, and a 200 ps offset 6.43 against 7.06 fC (a deck of the PFD, pump, buffer, bias and filter written for this note and run once, typical, band 10, free on the filter with 134 fF for the varactors). The transistor loop followed the held gain's model about 20 % slower on both steps (linear model 12.8 % off at slow against 10, loop bench, signoff sim of 2026-12-24, schematic). The deck now leaves vctrl on the filter, with the varactors' share of C2 taken from the impedance runs with and without the oscillator.
-- With that gain, 0.88 to 0.99 times the weaker source's DC current (loop gain bench at -40 C at the three corners, signoff sim of 2026-12-24), the sink diode stays at 240 fins, Icp 128/240 of the leg current.
+- With that gain, 0.88 to 1.08 times the weaker source's DC current, the sink diode stays at 240 fins and Icp at 128/240 of the leg current. A diode of 256 fins, taken while the deck held vctrl, would bring slow's smallest bandwidth at the control range's ends from 9.1 to about 8.6 MHz by the ratio of the currents (an estimate, not run).
 
 ## Attempts on the way
 
@@ -33,4 +33,12 @@ The charge deck's time step also matters: with a 20 ps limit the gain read 3 to 
 
 ## After the fix
 
-The datasheet's Loop section gives the figures of the CI run.
+CI run of 2026-12-24 at fc09877 (model fitted to the schematic for the model bench, schematic for the loop and pump benches):
+
+| Corner | Gain at lock over DC current (0.15 V, vmid, 0.55 V) | Bandwidth at lock | Ends of the control range | Phase margin | Linear model on the 200 ps step | on the 10 ps step |
+|---|---|---|---|---|---|---|
+| typical | 1.078, 0.955, 0.906 | 12.1 MHz | 10.7 to 14.2 MHz | 66.7 deg | 6.0 % | 4.3 % |
+| slow | 1.035, 0.966, 1.009 | 11.9 MHz | 9.1 to 12.1 MHz | 68.1 deg | 7.1 % | 3.5 % |
+| fast | 0.957, 0.920, 0.882 | 14.2 MHz | 13.2 to 14.3 MHz | 63.7 deg | 8.4 % | 12.7 % |
+
+The 10 ps step at fast still misses the linear model's 10 % and stands in signoff/pending. The first run at 28eee2b also missed it at typical (11.2 %), because the loop was still closing its release transient, 0.09 ps a cycle, when the step came; the bench now takes a straight line through the four edges ahead of the step as each trace's baseline.
