@@ -83,7 +83,7 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 | gate_early_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
 <!-- end of results table -->
 
-In the CI run at fc09877 the buffer bench passed its 20 minutes of wall time at slow and fast, so the duty rows and confirm_errors have no value there; it now has 40. The CI run at 28eee2b, with the same circuits, gave duty_cycle 50.49, 49.45 and 50.42 %, duty_cycle_low3 from 48.85 %, duty_cycle_high3 up to 51.08 % and confirm_errors 0 at typical, slow and fast (schematic).
+In the CI run at fc09877 the buffer bench passed its 20 minutes of wall time at slow and fast, so the duty rows and confirm_errors have no value there; it now has 60. The CI run at 28eee2b, with the same circuits, gave duty_cycle 50.49, 49.45 and 50.42 %, duty_cycle_low3 from 48.85 %, duty_cycle_high3 up to 51.08 % and confirm_errors 0 at typical, slow and fast (schematic).
 
 ## Using the project
 

@@ -337,7 +337,7 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 CPU seconds of each bench as printed in the CI run of 2026-12-24 at 28eee2b (one ngspice thread a run, 8 cores, 55 minutes for the sign-off's bench rows and 6 for its fault runs). The benches printed 393 CPU-minutes in all, against the 180 that CI may take. The limit is not met on this host. The benches that this design's PFD mend left unchanged (gyrator, tuning, start, drift, band_step, gate, buffer and logic) printed 2.18 times what they printed in the CI run of 2026-12-23 at c463740 (11044 against 5059 CPU-seconds), and eight copies of one Python loop run at once on this host printed up to 1.5 times the CPU time of one copy alone. The changed benches (pump, model, loop_gain, loop and noise) printed 2.72 times their figures there; at that run's speed the whole would be about 180 CPU-minutes, of which about 20 come from this mend: a PFD of more devices in every pump, model, loop and noise deck, the charge against phase offset (4 offsets at up to 3 levels, about 1000 CPU-seconds in all here) and the loop bench's 10 ps step (16 more reference cycles of the closed loop).
 
-The next CI run on the same host, at fc09877, took longer still: at slow and fast the buffer bench passed the 20 minutes of wall time that its bench then had, so its rows had no value there. That bench now has 40 minutes. The notes named bench-*-cost.md in doc/notes give the earlier cuts of the benches' run time, with their runs.
+The next CI run on the same host, at fc09877, took longer still: at slow and fast the buffer bench passed the 20 minutes of wall time that its bench then had, so its rows had no value there. That bench now has 60 minutes: run alone at slow and fast together on the same host, it took more than 28 minutes a corner. The notes named bench-*-cost.md in doc/notes give the earlier cuts of the benches' run time, with their runs.
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
