@@ -27,7 +27,7 @@ SMALL_BASELINE = 4
 DELAY_CYCLES = 2.6
 BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "vctrl", "dummy")
 # feedback edge less reference edge of each pair in the charge runs, each held for a warm-up cycle and a measured one;
-# the fit reads those within GAIN_SPAN of the zero, which lies within 3 ps of coincidence at every corner
+# the fit reads those within GAIN_SPAN of the zero, which lay within 4 ps of coincidence at every corner and level
 GAIN_OFFSETS = (-6e-12, -2e-12, 2e-12, 6e-12)
 GAIN_SPAN = 6e-12
 GAIN_LEAD = 0.5e-9
@@ -253,7 +253,7 @@ def charge_deck(corner, kit, band, levels, varactors):
              "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
              "* PFD into the pump", "xpfd ref_in fb_clk pfd_en up upb dn dnb vdd 0 pfd", *pump,
              "vmeasure pump_out vctrl 0", "",
-             "* vctrl free on the filter, as in the loop. Held at the supply's level, it took 20 to 30 % more charge",
+             "* vctrl free on the filter, as in the loop. Held at its level by a source, it took 10 to 25 % more charge",
              "* per ps at lock than the loop sees, because the switches' transients then draw on a stiff node.",
              "xfilter vctrl low vmid vdd 0 loop_filter", f"Cvaractors vctrl 0 {varactors:.6g}",
              "* the level through a choke that carries the operating point's current and is open over the run",
@@ -454,20 +454,23 @@ def fit_filter(frequency, impedance, start=(25e3, 2.74e-12, 0.098e-12)):
 
 
 def vctrl_impedance(corner, folder, kit, band, control):
-    spicerun.run(impedance_deck(corner, kit, band, control), "impedance", folder)
-    table = measure.read_table(folder / "impedance.txt", ["resistance", "reactance"])
-    impedance = table["resistance"] + 1j * table["reactance"]
-    (resistance, c_zero, c_pole), worst = fit_filter(table["time"], impedance)
+    (resistance, c_zero, c_pole), worst = _fitted_impedance(corner, folder, kit, band, control, True)
     print(f"vctrl impedance fitted: R {resistance / 1e3:.2f} kOhm, C1 {c_zero * 1e12:.3f} pF, C2 {c_pole * 1e15:.1f} fF, "
           f"largest admittance error {100 * worst:.1f} %")
     return resistance, c_zero, c_pole
 
 
+def _fitted_impedance(corner, folder, kit, band, control, oscillator):
+    """Run the impedance deck with or without the oscillator and fit the filter network to it."""
+    name = "impedance" if oscillator else "impedance_local"
+    spicerun.run(impedance_deck(corner, kit, band, control, oscillator), name, folder)
+    table = measure.read_table(Path(folder) / f"{name}.txt", ["resistance", "reactance"])
+    return fit_filter(table["time"], table["resistance"] + 1j * table["reactance"])
+
+
 def oscillator_capacitance(corner, folder, kit, band, control, network):
     """The oscillator's share of the capacitance at vctrl: the fitted C2 less that of the same network without it."""
-    spicerun.run(impedance_deck(corner, kit, band, control, oscillator=False), "impedance_local", folder)
-    table = measure.read_table(folder / "impedance_local.txt", ["resistance", "reactance"])
-    (_, _, c_local), _ = fit_filter(table["time"], table["resistance"] + 1j * table["reactance"])
+    (_, _, c_local), _ = _fitted_impedance(corner, folder, kit, band, control, False)
     share = network[2] - c_local
     if not share > 0:
         raise measure.MeasureError(f"C2 is {network[2] * 1e15:.1f} fF with the oscillator and {c_local * 1e15:.1f} fF without it")
