@@ -10,7 +10,7 @@ WIRES_BASE ?= build/signoff/okegyratorsynth/spec/values.csv
 WIRES_BASE_RUN ?= sign-off run
 WIRES_BASE_COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all signoff results plots drift wires wires-clear wires-table test logic sim-% clean
+.PHONY: all signoff results plots drift wires wires-clear wires-table fitted-params test logic sim-% clean
 
 all: signoff results
 
@@ -51,6 +51,13 @@ wires-table:
 	$(PYTHON) tools/margins.py $(WIRES_BASE) $(foreach bench,$(WIRES_BENCHES),build/wires/$(bench)/spec/values.csv) \
 		--base-run "$(WIRES_BASE_RUN)" --base-commit $(WIRES_BASE_COMMIT) --wires-run "make wires" \
 		--wires-commit $$(git rev-parse --short HEAD) --datasheet doc/datasheet.md
+
+# the model bench at each corner, and its fitted parameters copied into the logic bench's cases; not in CI
+# signoff sim exits 1 on a missed row, and the copy fails only where a corner wrote no parameter file.
+fitted-params:
+	mkdir -p build
+	-signoff sim $(CONFIG) model --corner typical,slow,fast -j 3 --out build/fitted > build/fitted.log 2>&1
+	$(PYTHON) tools/fitted_params.py build/fitted/spec --commit $$(git describe --always --dirty)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,6 +31,11 @@ BLOCK_WIRES = ("icp_ref", "ivco_ref", "vbn", "vmid", "up", "upb", "dn", "dnb", "
 GAIN_OFFSETS = (-6e-12, -2e-12, 2e-12, 6e-12)
 GAIN_SPAN = 6e-12
 GAIN_LEAD = 0.5e-9
+# preset climbs: preset rises with vctrl and the filter's zero node at a rail, as after a stopped reference
+PRESET_RISE = 5e-9
+PRESET_RUN = 4e-6
+PRESET_GRID = 1e-9
+PRESET_FLOOR = 0.3e-3
 
 
 def _static_codes(band, extra=()):
@@ -478,6 +483,105 @@ def oscillator_capacitance(corner, folder, kit, band, control, network):
     return share
 
 
+def preset_deck(corner, kit, start, varactors):
+    """Bias and filter with the pump off and the varactors' share of C2, preset raised with vctrl and the zero node at start."""
+    vdd = corner.vdd
+    lines = [f"* preset climb from {start:.4g} V, {corner.name}", spicerun.includes(corner), f'.include "{kit}"', "",
+             "* supplies, the block's own and the bench's", f"vsupply vdd 0 {vdd}", f"vbench vddb 0 {vdd}", "",
+             "* bias, pump held off, buffer and filter",
+             "xbias high icp_ref ivco_ref vbn vmid vdd 0 bias",
+             "Rivco vdd ivco_ref 2k",
+             "xpump low high low high icp_ref band0 band1 band2 band3 vctrl dummy vdd 0 charge_pump",
+             "xbuffer vctrl dummy vbn vdd 0 cp_buffer",
+             "xfilter vctrl preset vmid vdd 0 loop_filter", f"Cvaractors vctrl 0 {varactors:.6g}", "",
+             "* preset from a kit inverter, as the logic drives it",
+             f"vpreset preset_in 0 pwl(0 {vdd} {PRESET_RISE:.6g} {vdd} {PRESET_RISE + 20e-12:.6g} 0)",
+             "xpreset 0 vddb preset_in preset INVx2_ASAP7_75t_R", "",
+             *_static_codes(0), "",
+             *_wires(("icp_ref", "ivco_ref", "vbn", "vmid", "vctrl", "dummy", "preset")), "",
+             "* the filter starts at the rail and is released at the operating point",
+             f".ic v(vctrl)={start:.6g} v(xfilter.zero)={start:.6g}", "",
+             "* reltol is cut so that the last millivolt of the climb lies well above the solver's error",
+             ".options rshunt=1e10 reltol=1e-5",
+             ".control",
+             f"tran 0.2n {PRESET_RUN:.6g} 0 {PRESET_GRID:.6g}",
+             "wrdata preset.txt v(vctrl) v(vmid)",
+             f'echo "{spicerun.DONE}"',
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def preset_time_constant(time, vctrl, target, start, rise, floor=PRESET_FLOOR):
+    """Time constant of one exponential from start toward target that best fits the climb's tail.
+
+    The fit takes the climb from a tenth of its first error down to floor, on a grid of PRESET_GRID,
+    as ln(first error / error) against the time since rise, through the origin, so that the model's
+    climb starts where the transistors' does.
+    """
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 4:
+        raise measure.MeasureError("a preset climb needs four samples at least, a vctrl for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("a preset climb holds a value that is not a finite number, or its time does not rise")
+    first = abs(start - target)
+    if not first > 10 * floor:
+        raise measure.MeasureError(f"the climb starts {first * 1e3:.2f} mV from its target, too near to fit")
+    grid = np.arange(rise, time[-1], PRESET_GRID)
+    error = np.abs(np.interp(grid, time, vctrl) - target)
+    inside = np.nonzero((error <= 0.1 * first) & (error >= floor))[0]
+    if inside.size < 3 or error[-1] > floor:
+        raise measure.MeasureError(f"the climb does not come within {floor * 1e3:.2f} mV of {target:.4f} V in the run")
+    since = grid[inside] - rise
+    logs = np.log(first / error[inside])
+    return float(np.sum(since ** 2) / np.sum(since * logs))
+
+
+def preset_settling(time, vctrl, target, tolerance, rise):
+    """Time from rise until vctrl last lies further than tolerance from target."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2 or not tolerance > 0:
+        raise measure.MeasureError("a settling time needs a vctrl for each time and a positive tolerance")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))):
+        raise measure.MeasureError("a preset climb holds a value that is not a finite number")
+    outside = np.nonzero((np.abs(vctrl - target) > tolerance) & (time >= rise))[0]
+    if outside.size and outside[-1] == time.size - 1:
+        raise measure.MeasureError(f"vctrl is still {abs(vctrl[-1] - target) * 1e3:.2f} mV from {target:.4f} V at the end of the run")
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    # where the error crosses the tolerance between the last sample outside and the next
+    before, after = abs(vctrl[last] - target), abs(vctrl[last + 1] - target)
+    share = (before - tolerance) / (before - after)
+    return float(time[last] + share * (time[last + 1] - time[last]) - rise)
+
+
+def preset_path(corner, folder, kit, varactors, network, tolerance):
+    """Resistance of the preset path from the climbs off both rails, the slower one, and the longer settling time."""
+    capacitance = network[1] + network[2]
+    found = []
+    for name, start in (("preset_low", 0.0), ("preset_high", corner.vdd)):
+        spicerun.run(preset_deck(corner, kit, start, varactors).replace("preset.txt", f"{name}.txt"), name, folder)
+        table = measure.read_table(Path(folder) / f"{name}.txt", ["vctrl", "vmid"])
+        target = float(table["vmid"][-1])
+        tau = preset_time_constant(table["time"], table["vctrl"], target, start, PRESET_RISE)
+        settle = preset_settling(table["time"], table["vctrl"], target, tolerance, PRESET_RISE)
+        model_settle = tau * math.log(abs(start - target) / tolerance)
+        print(f"preset from {start:.3f} V to {target:.4f} V: time constant {tau * 1e9:.1f} ns, "
+              f"{tolerance * 1e3:.2f} mV reached after {settle * 1e9:.1f} ns (model {model_settle * 1e9:.1f} ns)")
+        found.append((tau, settle))
+    tau = max(tau for tau, _ in found)
+    settle = max(settle for _, settle in found)
+    print(f"preset path {tau / capacitance / 1e3:.2f} kOhm into C1 + C2 = {capacitance * 1e12:.3f} pF")
+    return tau / capacitance, settle
+
+
+def preset_tolerance(curves, middle):
+    """vctrl offset from vmid that moves the steepest scanned band by 1/1024 of its frequency there."""
+    return min(curve(middle) / (1024 * curve.slope(middle)) for curve in curves.values())
+
+
 def search_band(middle, ratio, reference=REFERENCE):
     """Band that the logic's search picks from the frequency of each code at vmid.
 
@@ -870,6 +974,11 @@ def main(argv=None):
     blocks = {}
     if not arguments.loop:
         blocks = model_blocks.block_parameters(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+
+        # raise preset with vctrl at each rail, for the model's preset path
+        tolerance = preset_tolerance(curves, middle)
+        blocks["filter_preset_ohm"], _ = preset_path(corner, folder, kit, varactors, filter_network, tolerance)
+        clock = spicerun.cpu_since("preset climbs", clock)
 
     # write the block models' parameters
     params, targets = sv_parameters(corner, middle, middle_band, curves, control, pumps, pump_headroom, pfd, divider_delay,

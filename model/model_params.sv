@@ -26,7 +26,7 @@ package model_params;
     keys = '{"vdd", "vmid", "vctrl_points", "vco_start_ns", "vco_settle_ns", "vco_settle_pct", "prescaler_max_hz",
              "divider_delay_ps",
              "pfd_delay_ps", "pfd_reset_ps", "pump_headroom_v", "filter_r_ohm", "filter_c1_farad",
-             "filter_c2_farad", "detector_threshold_pct", "detector_offset_pct", "detector_residual_pct",
+             "filter_c2_farad", "filter_preset_ohm", "detector_threshold_pct", "detector_offset_pct", "detector_residual_pct",
              "detector_zero_ns", "detector_settle_ns", "gate_delay_ps"};
     for (int i = 0; i < grid; i++)
       keys.push_back($sformatf("vctrl_%0d", i));

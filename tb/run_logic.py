@@ -16,6 +16,7 @@ from benches.spicerun import cpu_seconds  # noqa: E402
 
 ROOT = logic_sim.ROOT
 TYPICAL = ROOT / "tests" / "cases" / "model_typical.txt"
+FITTED = {corner: ROOT / "tests" / "cases" / f"model_fitted_{corner}.txt" for corner in ("typical", "slow", "fast")}
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 UNKNOWN_LINE = re.compile(r"^unknown_outputs (\d+)$", re.M)
 BAND_SEARCH = ROOT / "rtl" / "band_search.sv"
@@ -29,6 +30,8 @@ class Case:
     nsel: int
     vary: object = None
     plusargs: dict = dataclasses.field(default_factory=dict)
+    # the typed-in typical set, or the model bench's fit at a corner
+    params: str = "typed"
 
 
 # parameter variations
@@ -152,6 +155,11 @@ CASES = [
                                                          "restore_after": 200}),
 ]
 
+# a stopped reference in lock with the models fitted at each corner, N = 18
+CASES += [Case(f"stop_{length}_{corner}", "stop_anywhere", 2, params=corner,
+               plusargs={"stop_state": 4, "stop_at": 300, "stop_ns": stop_ns})
+          for corner in FITTED for length, stop_ns in (("300ns", 300), ("2us", 2000))]
+
 
 def window_open_cycles(path=BAND_SEARCH):
     """WINDOW_OPEN_CYCLES as the band search's source gives it; a source without exactly one raises."""
@@ -213,13 +221,22 @@ def main(arguments=None):
     folder = Path(options.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    params = logic_sim.read_params(TYPICAL)
     chosen = [case for case in CASES if not options.case or case.name in options.case]
     if not chosen:
         print(f"no case named {options.case}")
         return 1
 
-    failures = sum(run_case(case, params, folder) for case in chosen)
+    failures = 0
+    sets = {"typed": TYPICAL} | FITTED
+    for name in dict.fromkeys(case.params for case in chosen):
+        try:
+            params = logic_sim.read_params(sets[name])
+        except logic_sim.LogicSimError as error:
+            cases = [case for case in chosen if case.params == name]
+            print(f"cases {', '.join(case.name for case in cases)}: could not run: {error}", flush=True)
+            failures += len(cases)
+            continue
+        failures += sum(run_case(case, params, folder) for case in chosen if case.params == name)
     unknown = reset_test(folder)
 
     print(f"cases = {len(chosen)}")

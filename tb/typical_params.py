@@ -19,6 +19,9 @@ CURVATURE_PER_V2 = -0.25
 PUMP_AMPS = 32e-6
 UP_RATIO_PER_V = -0.25
 
+# preset path: the vmid divider's 150 kohm halves in parallel and the switch
+PRESET_OHM = 80e3
+
 # converter duty at code 8, and the trim step
 DUTY_CODE8 = 48.7
 DUTY_STEP = 1.0
@@ -42,6 +45,7 @@ SCALARS = {
     "filter_r_ohm": 25.0e3,
     "filter_c1_farad": 2.74e-12,
     "filter_c2_farad": 0.098e-12,
+    "filter_preset_ohm": PRESET_OHM,
     "detector_threshold_pct": 50.0 + DUTY_STEP / 2,
     "detector_offset_pct": 0.8,
     "detector_residual_pct": 0.1,

@@ -363,3 +363,64 @@ def test_code_one_puts_band_one_1p5_percent_above_and_band_zero_below_16_n():
     varied = run_logic.code_one(logic_sim.read_params(run_logic.TYPICAL))
     assert run_logic.band_at_vmid(varied, 1) * 64e-9 == pytest.approx(256 * 1.015, abs=1e-6)
     assert run_logic.band_at_vmid(varied, 0) * 64e-9 < 256 < run_logic.band_at_vmid(varied, 1) * 64e-9
+
+
+# the loop filter model's preset path
+
+FILTER_TOP = """`timescale 1ns / 1fs
+module filter_top;
+  import model_params::*;
+  real  current = 0.0;
+  logic preset = 1'b0;
+  logic sample = 1'b0;
+  real  vctrl;
+  loop_filter_model filter (.current(current), .preset(preset), .sample(sample), .vctrl(vctrl));
+  initial begin
+    #1;
+    filter.v1    = 0.0;
+    filter.vctrl = 0.0;
+    filter.last  = $realtime;
+    preset       = 1'b1;
+    #100 sample = 1'b1;
+    #0.001 $display("after 100 ns %0.6f", vctrl);
+    #299.999 sample = 1'b0;
+    #0.001 $display("after 400 ns %0.6f", vctrl);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def filter_program(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filter")
+    (folder / "top.sv").write_text(FILTER_TOP)
+    program = folder / "top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic_sim.ROOT / "model" / "model_params.sv"),
+                    str(logic_sim.ROOT / "model" / "loop_filter_model.sv"), str(folder / "top.sv")], check=True)
+    return program
+
+
+@pytest.mark.parametrize("preset_ohm", [10e3, 20e3])
+@needs_icarus
+def test_filter_model_climbs_to_vmid_with_the_preset_time_constant(filter_program, tmp_path, preset_ohm):
+    typical = logic_sim.read_params(run_logic.TYPICAL)
+    typical.update(filter_preset_ohm=preset_ohm)
+    done = load(filter_program, [f"{name} {value!r}" for name, value in typical.items()], tmp_path)
+    assert done.returncode == 0, done.stdout
+    tau_ns = preset_ohm * (typical["filter_c1_farad"] + typical["filter_c2_farad"]) * 1e9
+    for span in (100, 400):
+        level = float(re.search(rf"after {span} ns (\S+)", done.stdout).group(1))
+        # vctrl starts at 0 V as preset rises, and climbs toward vmid
+        assert level == pytest.approx(typical["vmid"] * (1 - math.exp(-span / tau_ns)), rel=2e-3)
+
+
+# the model bench's corner sets for the logic bench
+
+@pytest.mark.parametrize("corner", sorted(run_logic.FITTED))
+def test_fitted_sets_hold_the_keys_of_the_typical_set_and_name_their_run(corner):
+    path = run_logic.FITTED[corner]
+    fitted = logic_sim.read_params(path)
+    assert set(fitted) == set(logic_sim.read_params(run_logic.TYPICAL))
+    assert "tools/fitted_params.py" in path.read_text().splitlines()[1]
+    assert f"at the {corner} corner" in path.read_text().splitlines()[0]

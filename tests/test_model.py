@@ -1,5 +1,6 @@
 """Model bench measurement tests"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -223,14 +224,16 @@ def test_model_parameters_scale_unscanned_bands():
     assert params["pump_up_ratio_3_4"] == pytest.approx(70 / 53)
     assert params["pfd_reset_ps"] == pytest.approx(30.0) and params["divider_delay_ps"] == pytest.approx(60.0)
     assert "duty_pct_8" in targets and "vco_start_ns" in targets
-    assert not any(name.startswith(("vco_hz", "pump_", "vctrl", "filter", "pfd")) for name in targets)
+    # the preset path is measured with the other blocks, not with the loop's network
+    assert "filter_preset_ohm" in targets
+    assert not any(name.startswith(("vco_hz", "pump_", "vctrl", "filter", "pfd")) for name in targets if name != "filter_preset_ohm")
 
 
 def block_figures():
     figures = {f"duty_pct_{code}": 43.0 + 0.9 * code for code in range(16)}
     return figures | {"detector_threshold_pct": 50.5, "detector_offset_pct": -1.2, "detector_residual_pct": 0.09,
                       "detector_zero_ns": 140.0, "detector_settle_ns": 13.0, "gate_delay_ps": 14.0, "vco_start_ns": 63.0,
-                      "prescaler_max_hz": 16e9}
+                      "prescaler_max_hz": 16e9, "filter_preset_ohm": 6.2e3}
 
 
 def test_model_parameters_take_the_measured_blocks_and_the_nearest_pump():
@@ -348,3 +351,55 @@ def test_impedance_deck_without_the_oscillator_keeps_the_rest():
     for line in ("xpump ", "xbuffer ", "xfilter "):
         assert line in local
     assert "wrdata impedance_local.txt" in local
+
+
+# preset climbs
+
+def climb(tau, start=0.0, target=0.35, rise=5e-9, stop=2e-6, step=0.5e-9):
+    time = np.arange(0, stop, step)
+    since = np.clip(time - rise, 0, None)
+    return time, target + (start - target) * np.exp(-since / tau)
+
+
+@pytest.mark.parametrize("tau, start", [(40e-9, 0.0), (80e-9, 0.7)])
+def test_preset_time_constant_of_a_known_climb(tau, start):
+    time, vctrl = climb(tau, start)
+    assert model.preset_time_constant(time, vctrl, 0.35, start, 5e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_preset_settling_of_a_known_climb():
+    time, vctrl = climb(40e-9)
+    assert model.preset_settling(time, vctrl, 0.35, 1e-3, 5e-9) == pytest.approx(40e-9 * math.log(350), rel=0.01)
+    # from the other rail the error has the other sign and the same size
+    time, vctrl = climb(40e-9, start=0.7)
+    assert model.preset_settling(time, vctrl, 0.35, 1e-3, 5e-9) == pytest.approx(40e-9 * math.log(350), rel=0.01)
+
+
+def test_preset_climb_that_never_arrives_fails():
+    time, vctrl = climb(1e-6)
+    with pytest.raises(MeasureError):
+        model.preset_time_constant(time, vctrl, 0.35, 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        model.preset_settling(time, vctrl, 0.35, 1e-3, 5e-9)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "unordered"])
+def test_preset_climb_rejects_garbled_input(change):
+    time, vctrl = climb(40e-9)
+    if change == "nan":
+        vctrl[100] = np.nan
+    elif change == "short":
+        time, vctrl = time[:3], vctrl[:3]
+    else:
+        time[50], time[51] = time[51], time[50]
+    with pytest.raises(MeasureError):
+        model.preset_time_constant(time, vctrl, 0.35, 0.0, 5e-9)
+
+
+def test_preset_tolerance_takes_the_steepest_band():
+    controls = (0.15, 0.25, 0.35, 0.45, 0.55)
+    flat = model.Curve(controls, [4.0e9, 4.1e9, 4.2e9, 4.3e9, 4.4e9])
+    steep = model.Curve(controls, [4.0e9, 4.2e9, 4.4e9, 4.6e9, 4.8e9])
+    # 4.4 GHz over 2 GHz/V and 1024, in either order
+    assert model.preset_tolerance({1: flat, 2: steep}, 0.35) == pytest.approx(4.4e9 / 2e9 / 1024)
+    assert model.preset_tolerance({2: steep, 1: flat}, 0.35) == pytest.approx(4.4e9 / 2e9 / 1024)
