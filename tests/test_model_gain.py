@@ -58,6 +58,8 @@ class Stubs:
             (model, "oscillator_capacitance"): lambda corner, folder, kit, band, control, network: self.called(
                 "varactors", 130e-15),
             (model, "pump_gains"): self.pump_gains,
+            (model, "preset_path"): lambda corner, folder, kit, varactors, network, tolerance: self.called(
+                "preset", (84e3, 2.6e-6)),
             (model.model_blocks, "block_parameters"): lambda *arguments: self.called("blocks", block_figures()),
             (model.logic_sim, "write_params"): lambda params, path: self.called("params", None),
             (model.logic_sim, "startup"): self.startup,
