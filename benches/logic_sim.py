@@ -208,10 +208,10 @@ def phase_errors_ps(reference, feedback, cycles=STEP_CYCLES):
 # entry points for the model bench
 
 def startup(params, nsel, folder):
-    """The logic's whole start-up around the models: reset to lock, band search and trim included."""
+    """The logic's whole start-up around the models, from the filter at ground: reset to lock, band search and trim included."""
     if nsel not in (0, 1, 2, 3):
         raise LogicSimError(f"nsel is {nsel!r}; N = 16 + nsel takes 0 to 3")
-    run = simulate(folder, f"startup_n{16 + nsel}", params, "lock", nsel=nsel, limit_us=12)
+    run = simulate(folder, f"startup_n{16 + nsel}", params, "lock", nsel=nsel, limit_us=12, vctrl_start=0.0)
     result = {"failures": run.failures, "checks": len(run.checks),
               "trace": [(time * 1e-3, vctrl, frequency) for time, vctrl, frequency in run.samples]}
     try:

@@ -36,6 +36,8 @@ PRESET_RISE = 5e-9
 PRESET_RUN = 4e-6
 PRESET_GRID = 1e-9
 PRESET_FLOOR = 0.3e-3
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
+PRESET_WAIT = re.compile(r"localparam\b[^;]*\bPRESET_CYCLES\s*=\s*(?:\d+'d)?(\d+)")
 
 
 def _static_codes(band, extra=()):
@@ -573,8 +575,18 @@ def preset_path(corner, folder, kit, varactors, network, tolerance):
         found.append((tau, settle))
     tau = max(tau for tau, _ in found)
     settle = max(settle for _, settle in found)
+    if not settle > 0:
+        raise measure.MeasureError("vctrl started within the tolerance of vmid, so the climb gives no settling time")
     print(f"preset path {tau / capacitance / 1e3:.2f} kOhm into C1 + C2 = {capacitance * 1e12:.3f} pF")
     return tau / capacitance, settle
+
+
+def preset_cycles(path=SEQUENCER):
+    """The sequencer's wait from the rise of preset to a search, in reference cycles, as its source gives it."""
+    found = PRESET_WAIT.findall(Path(path).read_text())
+    if len(found) != 1 or int(found[0]) <= 0:
+        raise measure.MeasureError(f"{path} must give one positive PRESET_CYCLES, found {found}")
+    return int(found[0])
 
 
 def preset_tolerance(curves, middle):
@@ -974,10 +986,14 @@ def main(argv=None):
     blocks = {}
     if not arguments.loop:
         blocks = model_blocks.block_parameters(corner, folder, kit, top, curves[top].lock(RATIOS[-1] * REFERENCE))
+        clock = spicerun.cpu_since("output path, detector, start and prescaler", clock)
 
-        # raise preset with vctrl at each rail, for the model's preset path
+        # raise preset with vctrl at each rail, for the model's preset path and the sequencer's wait
         tolerance = preset_tolerance(curves, middle)
-        blocks["filter_preset_ohm"], _ = preset_path(corner, folder, kit, varactors, filter_network, tolerance)
+        blocks["filter_preset_ohm"], preset_settle = preset_path(corner, folder, kit, varactors, filter_network, tolerance)
+        preset_wait = preset_cycles() / REFERENCE
+        print(f"the sequencer waits {preset_wait * 1e9:.0f} ns from the rise of preset, and vctrl comes within "
+              f"{tolerance * 1e3:.2f} mV of vmid after {preset_settle * 1e9:.1f} ns")
         clock = spicerun.cpu_since("preset climbs", clock)
 
     # write the block models' parameters
@@ -1018,6 +1034,7 @@ def main(argv=None):
     print(f"lock_time_us = {max(result['lock_time_us'] for result in startups.values()):.4f}")
     print(f"gate_open_us = {max(result['gate_open_us'] for result in startups.values()):.4f}")
     print(f"startup_failures = {sum(result['failures'] for result in startups.values())}")
+    print(f"preset_margin_pct = {100 * (preset_wait / preset_settle - 1):.2f}")
     print(f"ratio_errors = {ratio_errors}")
 
 

@@ -43,6 +43,10 @@ module sequencer (
 
   localparam logic [4:0] START_CYCLES = 5'd24;
 
+  // Reference cycles from the rise of preset to the start of a search, for vctrl to come from a rail to within
+  // 1/1024 of the frequency of vmid; the model bench's preset climb at the slowest corner and half of it again
+  localparam logic [6:0] PRESET_CYCLES = 7'd104;
+
   typedef enum logic [2:0] {OFF, START, SEARCH, ACQUIRE, LOCKED, HOLD, FAIL} state_t;
 
   state_t      state;
@@ -55,6 +59,8 @@ module sequencer (
   logic [7:0]  window_cycles;
   logic [19:0] tolerance_product;
   logic        search_start;
+  logic [6:0]  preset_timer;
+  logic        preset_settled;
   logic        trim_start;
   logic        restart;
   logic        band_override_used;
@@ -89,7 +95,18 @@ module sequencer (
   // Only a new divide ratio restarts a search; the other settings are read when a search starts
   assign restart = nsel != nsel_applied;
 
-  assign search_start = state == SEARCH && timer == 5'd0 && !band_override;
+  assign search_start = state == SEARCH && timer == 5'd0 && preset_settled && !band_override;
+
+  // Time vctrl's climb to vmid from the rise of preset; the count restarts whenever the loop closes
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      preset_timer <= '0;
+    else if (loop_closed)
+      preset_timer <= '0;
+    else if (!preset_settled)
+      preset_timer <= preset_timer + 7'd1;
+
+  assign preset_settled = preset_timer == PRESET_CYCLES;
 
   // A stop seen by the prescaler-domain watch reaches this domain once the reference runs again
   assign stop_event = reference_stopped && !stopped_seen;
@@ -195,8 +212,8 @@ module sequencer (
               timer        <= '0;
               nsel_applied <= nsel;
             end else if (timer == 5'd0) begin
-              // Read the overrides once a search
-              timer              <= 5'd1;
+              // Wait for vctrl at vmid, then read the overrides once a search
+              timer              <= preset_settled ? 5'd1 : 5'd0;
               band_override_used <= band_override;
               band_value_used    <= band_value;
               trim_override_used <= trim_override;

@@ -7,8 +7,9 @@ Rref_top vdd vref {466.7k*rscale}
 Rref_bottom vref vss {233.3k*rscale}
 
 * preset divider
-Rmid_top vdd vmid {150k*rscale}
-Rmid_bottom vmid vss {150k*rscale}
+* 5 kohm from vmid brings C1 from a rail to within a millivolt in 0.3 us at slow, for 35 uA.
+Rmid_top vdd vmid {10k*rscale}
+Rmid_bottom vmid vss {10k*rscale}
 
 * error amplifier
 * The tail is a resistor, so the amplifier conducts as soon as enable rises.

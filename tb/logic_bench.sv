@@ -22,8 +22,8 @@ module logic_bench;
   localparam int LOCKED_STATE = 4;
   localparam int FAIL_STATE   = 6;
 
-  // Relock limit where no limit of the specification applies: the longest search at the RTL's settling wait,
-  // six windows of 64 cycles, and 2 us for the start, acquisition and lock detection
+  // Relock limit where no limit of the specification applies: the RTL's wait for preset, the longest search at
+  // its settling wait, six windows of 64 cycles, and 2 us for the start, acquisition and lock detection
   real relock_ns;
 
   // Case settings from plusargs
@@ -40,6 +40,7 @@ module logic_bench;
   string write_during;
   int    stop_before;
   real   stop_ns;
+  real   vctrl_start;
 
   // Clocks and reset
   logic rst_n   = 1'b1;
@@ -255,6 +256,7 @@ module logic_bench;
   realtime window_opened_before = 0;
   int      windows_opened = 0;
   real     window_open_min_ns = 1e9;
+  real     window_offset_max = 0.0;
   int      search_starts = 0;
   int      window_shortest = 0;
   int      window_longest = 0;
@@ -275,6 +277,7 @@ module logic_bench;
     int      first;
     realtime changed;
     real     open_ns;
+    real     offset;
     #0.01;
     if (dut.sequencing.search.step == SEARCH_MEASURE && rst_n === 1'b1) begin
       base             = dut.sequencing.search.base;
@@ -286,9 +289,14 @@ module logic_bench;
         @(posedge pre_clk) #0.001;
       open_ns = gray_edge_at[first] - changed;
       windows_opened++;
+      // frequency error of the counted band from vctrl's distance to vmid as the window opens
+      offset = $abs(lookup(VCO, band, vctrl) / lookup(VCO, band, get("vmid")) - 1.0);
+      if (offset > window_offset_max)
+        window_offset_max = offset;
       if (open_ns < window_open_min_ns)
         window_open_min_ns = open_ns;
       $display("trace %0.3f window_open %0.3f", $realtime, open_ns);
+      $display("trace %0.3f window_vctrl %0.5f", $realtime, vctrl);
     end
   end
 
@@ -319,10 +327,13 @@ module logic_bench;
     if ($value$plusargs("window_open_cycles=%d", expected))
       check("window_open_parameter", expected == limit_cycles,
             $sformatf("WINDOW_OPEN_CYCLES %0d in the RTL, %0d read from its source", limit_cycles, expected));
-    if (windows_opened > 0)
+    if (windows_opened > 0) begin
       check("window_open", window_open_min_ns >= limit_cycles * ref_ns - 1e-6,
             $sformatf("%0d windows, the earliest opened %0.3f ns after its band change, limit %0d cycles (%0.3f ns)",
                       windows_opened, window_open_min_ns, limit_cycles, limit_cycles * ref_ns));
+      check("window_vctrl", window_offset_max <= 1.0 / 1024,
+            $sformatf("the counted band at most %0.4f %% off its vmid frequency as a window opened, limit 1/1024", 100 * window_offset_max));
+    end
   endtask
 
   // APB transfers
@@ -365,7 +376,7 @@ module logic_bench;
     realtime stop_at;
     stop_at = $realtime + limit_ns;
     while (!(dut.sequencing.locked === 1'b1) && $realtime < stop_at)
-      #4;
+      #(stop_at - $realtime < 4 ? stop_at - $realtime : 4);
     seen = dut.sequencing.locked === 1'b1;
   endtask
 
@@ -415,7 +426,8 @@ module logic_bench;
     real         locked_vctrl;
     bit          seen;
 
-    wait_locked(lock_limit_ns, seen);
+    // the limit counts from lock_time, which the caller set before its write
+    wait_locked(lock_limit_ns - ($realtime - lock_time), seen);
     check({label, "_lock_time"}, seen,
           $sformatf("locked %0.3f us after the start, limit %0.3f us", ($realtime - lock_time) * 1e-3, lock_limit_ns * 1e-3));
     if (!seen)
@@ -998,7 +1010,14 @@ module logic_bench;
     if (!$value$plusargs("stop_ns=%f", stop_ns))
       stop_ns = 1000.0;
     load();
-    relock_ns = 6.0 * (dut.sequencing.search.WINDOW_OPEN_CYCLES + 3 + 64) * ref_ns + 2000.0;
+
+    // A supply that has just come up leaves the filter at ground
+    if ($value$plusargs("vctrl_start=%f", vctrl_start)) begin
+      #0.001;
+      filter.v1    = vctrl_start;
+      filter.vctrl = vctrl_start;
+    end
+    relock_ns = (dut.sequencing.PRESET_CYCLES + 6.0 * (dut.sequencing.search.WINDOW_OPEN_CYCLES + 3 + 64)) * ref_ns + 2000.0;
     $display("case %s nsel %0d reference %0.3f ns pclk divide %0d", case_name, nsel, ref_ns, pclk_divide);
 
     // Reset: a falling edge, so that domains without a running clock reset too

@@ -155,7 +155,9 @@ CASES = [
                                                          "restore_after": 200}),
 ]
 
-# a stopped reference in lock with the models fitted at each corner, N = 18
+# with the models fitted at each corner: a start with the filter at ground, and a stopped reference in lock at N = 18
+CASES += [Case(f"power_up_n{16 + nsel}_{corner}", "lock", nsel, params=corner, plusargs={"vctrl_start": 0.0})
+          for corner in FITTED for nsel in (0, 3)]
 CASES += [Case(f"stop_{length}_{corner}", "stop_anywhere", 2, params=corner,
                plusargs={"stop_state": 4, "stop_at": 300, "stop_ns": stop_ns})
           for corner in FITTED for length, stop_ns in (("300ns", 300), ("2us", 2000))]

@@ -19,8 +19,8 @@ CURVATURE_PER_V2 = -0.25
 PUMP_AMPS = 32e-6
 UP_RATIO_PER_V = -0.25
 
-# preset path: the vmid divider's 150 kohm halves in parallel and the switch
-PRESET_OHM = 80e3
+# preset path: the vmid divider's 10 kohm halves in parallel and the switches
+PRESET_OHM = 6.1e3
 
 # converter duty at code 8, and the trim step
 DUTY_CODE8 = 48.7

@@ -403,3 +403,27 @@ def test_preset_tolerance_takes_the_steepest_band():
     # 4.4 GHz over 2 GHz/V and 1024, in either order
     assert model.preset_tolerance({1: flat, 2: steep}, 0.35) == pytest.approx(4.4e9 / 2e9 / 1024)
     assert model.preset_tolerance({2: steep, 1: flat}, 0.35) == pytest.approx(4.4e9 / 2e9 / 1024)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("  localparam logic [6:0] PRESET_CYCLES = 7'd104;\n", 104),
+    ("  localparam int PRESET_CYCLES = 96;\n", 96),
+])
+def test_preset_cycles_known_forms(tmp_path, text, value):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module sequencer;\n" + text + "endmodule\n")
+    assert model.preset_cycles(path) == value
+
+
+@pytest.mark.parametrize("text", ["  localparam int START_CYCLES = 24;\n",
+                                  "  localparam int PRESET_CYCLES = 0;\n",
+                                  "  localparam int PRESET_CYCLES = 9;\n  localparam int PRESET_CYCLES = 10;\n"])
+def test_preset_cycles_missing_zero_or_repeated_fails(tmp_path, text):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module sequencer;\n" + text + "endmodule\n")
+    with pytest.raises(MeasureError):
+        model.preset_cycles(path)
+
+
+def test_preset_cycles_reads_the_sequencer():
+    assert model.preset_cycles() > 0

@@ -15,7 +15,7 @@ from benches.spicerun import Corner  # noqa: E402
 
 LOOP_FIGURES = ["bandwidth_mhz", "phase_margin_deg", "bandwidth_ends_low_mhz", "bandwidth_ends_high_mhz",
                 "phase_margin_ends_deg"]
-BLOCK_FIGURES = ["lock_time_us", "gate_open_us", "startup_failures", "ratio_errors"]
+BLOCK_FIGURES = ["lock_time_us", "gate_open_us", "startup_failures", "preset_margin_pct", "ratio_errors"]
 FILTER = (25e3, 2.74e-12, 0.098e-12)
 SWEEP = np.linspace(0, 0.7, 71)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -59,7 +59,7 @@ class Stubs:
                 "varactors", 130e-15),
             (model, "pump_gains"): self.pump_gains,
             (model, "preset_path"): lambda corner, folder, kit, varactors, network, tolerance: self.called(
-                "preset", (84e3, 2.6e-6)),
+                "preset", (6.1e3, 270e-9)),
             (model.model_blocks, "block_parameters"): lambda *arguments: self.called("blocks", block_figures()),
             (model.logic_sim, "write_params"): lambda params, path: self.called("params", None),
             (model.logic_sim, "startup"): self.startup,
@@ -146,6 +146,9 @@ def test_gain_mode_prints_the_full_benchs_values(monkeypatch, tmp_path, capsys):
     assert list(full) == LOOP_FIGURES + BLOCK_FIGURES
     assert stubs.swept == list(range(16))
     assert "blocks" in stubs.calls and "divider check" in stubs.calls and stubs.calls.count("startup") == 2
+    # the sequencer's wait over the 270 ns climb
+    assert "preset" in stubs.calls
+    assert full["preset_margin_pct"] == pytest.approx(100 * (model.preset_cycles() * 4e-9 / 270e-9 - 1), abs=0.01)
     assert {name: full[name] for name in LOOP_FIGURES} == gain
 
 

@@ -28,11 +28,13 @@ rst_n resets every domain asynchronously and is released by two flops in each do
 You start the synthesizer by writing CTRL with enable set and the divide ratio in nsel. The sequence then runs by itself:
 
 1. The bias and oscillator are enabled, and the logic waits 100 ns.
-2. The band is searched with preset high, pfd_en low, the clock gate closed and S = 0, so pre_clk is the oscillator divided by 4. Each band bit is tried from the top. pre_clk edges are counted over the search window (64 reference cycles), and the bit is kept when the count is at most the target N × window / 4. Each trial's count is kept.
+2. The band is searched with preset high, pfd_en low, the clock gate closed and S = 0, so pre_clk is the oscillator divided by 4. The search starts once preset has been high for `PRESET_CYCLES` in `sequencer.sv` (104 reference cycles, 416 ns), counted from the reset release or from the edge that raised preset. Each band bit is tried from the top. pre_clk edges are counted over the search window (64 reference cycles), and the bit is kept when the count is at most the target N × window / 4. Each trial's count is kept.
 3. The search ends at the highest code k at or below the target. Code k + 1 was counted as the rejected trial at k's lowest zero bit, and the nearer of the two is chosen. When every trial is rejected, code 0 is counted before the choice between 0 and 1.
 4. A last count at the chosen band verifies it. A count further from the target than the verify tolerance is an error (below range or above range by its sign), and the loop stays open.
 5. Otherwise preset falls, pfd_en rises and S is set on the same reference edge, and the loop acquires.
 6. Lock is declared after two windows of 32 reference cycles whose count is 128 ± 1.
+
+A search counts the oscillator at vmid, so vctrl must first come back from wherever the last run left it. A stopped reference leaves it at ground, because fb_clk keeps running and the PFD holds DN, and a supply that has just come up leaves it there too. preset ties vctrl and the filter's zero node to vmid through the bias's 10 kOhm divider, and vctrl comes within 1/1024 of the band's vmid frequency 272 ns after preset rises at slow, from either rail (model bench, transistors). `PRESET_CYCLES` is that time with half of it again as margin. A count taken earlier reads a slow oscillator, keeps trial bits that it should drop and ends one or two codes high, or in above_range.
 
 After each band change the oscillator must settle before its edges are counted. The wait is set by `WINDOW_OPEN_CYCLES` in `band_search.sv` (5 reference cycles, 20 ns), counted from the band change at the oscillator to the first pre_clk edge that the window counts. The band's output register and the two-flop synchroniser of the count are part of it, so the search itself waits 8 cycles. The value comes from the band step bench: the time that the oscillator takes to come within 1/1024 of its final frequency after the largest band step, at every corner, with half of it again as margin. The worst is 11.9 ns, after the step from code 8 to 0 at fast (band step bench, transistors), so the window must open 17.8 ns after the change. Changing that one number is enough. A window on a band that did not change follows the previous one at once.
 
@@ -44,13 +46,13 @@ With the typical models, lock is declared 1.95 to 1.99 µs after the reset relea
 
 ## Lock detection
 
-From lock on, a running sum of (count − 128) is kept over back-to-back windows of 32 reference cycles. Lock is lost when the sum reaches ±4, one slipped feedback cycle, or when one window is off by 3 or more. This catches a frequency error of 0.2 %, which 128 ± 1 alone would pass. Loss of lock closes the gate. With auto_relock set, the search runs again; otherwise the sequencer holds with the loop closed and the gate shut until nsel changes, or enable is cleared and set again. Lock must be declared within 16 windows (2.05 µs) of the preset release, or the lock timeout error is raised and handled the same way.
+From lock on, a running sum of (count − 128) is kept over back-to-back windows of 32 reference cycles. Lock is lost when the sum reaches ±4, one slipped feedback cycle, or when one window is off by 3 or more. This catches a frequency error of 0.2 %, which 128 ± 1 alone would pass. Loss of lock closes the gate. With auto_relock set, preset rises and the search runs again after the preset wait; otherwise the sequencer holds with the loop closed and the gate shut until nsel changes, or enable is cleared and set again. Lock must be declared within 16 windows (2.05 µs) of the preset release, or the lock timeout error is raised and handled the same way.
 
 ## Stopped reference
 
 The APB domain and the prescaler domain each watch the reference by a toggle handshake. The watch sends a toggle into the reference domain through two flops, the reference domain returns it through two more, and the reference counts as stopped when no reply arrives within 16 pclk cycles or 32 pre_clk cycles. A sampled heartbeat would alias against a pclk derived from the reference. The prescaler-domain watch covers a pclk that stops with the reference.
 
-Either watch closes the clock gate at once and keeps it closed until its handshake is answered again. The first reply after a restart answers a toggle sent before the stop, so the watch waits for the reply to its next toggle. By then the reference domain has seen the stop and closed its own gate enable, unless the gate override holds it open, so the gate never opens for a moment on a clock that has not been searched again. With the override set, the gate opens again as soon as both watches have their reply. The APB watch also clears STATUS.locked and sets the error bit while the reference is stopped. When the reference runs again, the reference domain sees the prescaler watch's flag, raises the same error and treats the stop as a loss of lock.
+Either watch closes the clock gate at once and keeps it closed until its handshake is answered again. The first reply after a restart answers a toggle sent before the stop, so the watch waits for the reply to its next toggle. By then the reference domain has seen the stop and closed its own gate enable, unless the gate override holds it open, so the gate never opens for a moment on a clock that has not been searched again. With the override set, the gate opens again as soon as both watches have their reply. The APB watch also clears STATUS.locked and sets the error bit while the reference is stopped. When the reference runs again, the reference domain sees the prescaler watch's flag, raises the same error and treats the stop as a loss of lock, so the search runs again from the preset wait.
 
 A search count whose window a stop reached is thrown away, and the same band is counted again. A window is marked when the prescaler watch's flag is set during it, or when one reference cycle brings more than 3 pre_clk edges beyond the cycle before it. At a steady frequency two cycles differ by 3 edges at most, because the true count takes two neighbouring values and each Gray sample is off by one at most. The second rule catches a stop shorter than the watch's timeout, which would otherwise add up to 32 edges to a count, once it adds 4 to 7 edges. A stop that adds fewer can still move a count by that much.
 
