@@ -239,3 +239,8 @@ These cases were found by the benches, not by a separate review, and each change
      - High
      - PFD states restored; a fixed delay line ends both outputs.
      - Row bandwidth; small-step rows.
+   * - N12
+     - Slow and fast: a relock after a stopped reference counted while preset still brought vctrl from ground; above_range, fail.
+     - High
+     - 10 kOhm vmid divider into both filter nodes; search waits 416 ns.
+     - Row preset_margin; logic bench window_vctrl.

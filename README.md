@@ -97,6 +97,7 @@ You need the tools of this machine's image on `PATH`: ngspice 45 with the BSIM-C
 | `make sim-BENCH` | Runs one bench at the typical corner, for example `make sim-tuning` |
 | `make logic` | Runs the control logic's bench around the typical models, without the sign-off |
 | `make drift` | Runs the drift bench at the three corners |
+| `make fitted-params` | Runs the model bench at the three corners and copies its fitted parameters into the logic bench's corner sets in `tests/cases`; run it after a change to a block that the models fit |
 | `make plots` | Redraws the datasheet's plots from the last sign-off run |
 | `make -j 3 wires` | Runs every bench with doubled wire loads, three benches at a time and outside CI, and rewrites the datasheet's margin table from that run and the last sign-off run (`make wires-table` rewrites the table alone; WIRES_BASE names the sign-off values) |
 

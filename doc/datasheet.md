@@ -17,7 +17,7 @@ Every figure below names its run. "Schematic" figures come from the block netlis
 | swallow0, swallow1 | in | swallow count S, N = 16 + S |
 | trim0 to trim3 | in | duty trim, offset binary, 8 neutral, a higher code gives a higher duty |
 | enable | in | bias and oscillator on |
-| preset | in | ties vctrl to vmid |
+| preset | in | ties vctrl and the filter's zero node to vmid |
 | pfd_en | in | releases the PFD; low holds up and dn low |
 | det_en, det_zero | in | detector on; detector auto-zero phase |
 | clk_en | in | opens the clock gate, asynchronous |
@@ -53,6 +53,14 @@ Band step bench, transistors. At fast a tail of about 0.2 % decays with about 11
 The PFD is the three-state NOR type. Each state is restored to full swing by two inverters before the reset NAND or the output drivers read it, and a four-inverter delay line from the NAND ends both outputs through a gated stage before it resets the states, so each output's width follows the input offset however close the edges come. The outputs and their complements are one stage deep each, with 8 ps edges into the pump's switches, and both are high together for 26, 35 and 21 ps at typical, slow and fast (pump bench in the CI run of 2026-12-24 at fc09877, schematic).
 
 The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds (pump bench, schematic), within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
+
+While preset is high, two 8-fin transmission gates tie vctrl and the filter's zero node to vmid, which the bias takes from a divider of two 10 kOhm resistors (35 uA). A stopped reference or a fresh supply leaves vctrl at a rail, and the band search must count the oscillator at vmid, so the control logic starts each search 416 ns after preset rises. The model bench raises preset with vctrl and the zero node at either rail and times the climb to within 1/1024 of the steepest picked band's vmid frequency (model bench, `make fitted-params` at 32c0f02, transistors):
+
+| Corner | Preset path into C1 + C2 | Tolerance | Climb from the slower rail | preset_margin |
+|---|---|---|---|---|
+| typical | 6.10 kOhm | 1.45 mV | 191 ns | 118.1 % |
+| slow | 7.40 kOhm | 1.42 mV | 263 ns | 58.2 % |
+| fast | 4.94 kOhm | 1.50 mV | 133 ns | 213.5 % |
 
 Bandwidth and phase margin come from a loop model sampled at the reference edges. The pump's charge for a phase error enters C2 at the reference edge and drains into C1 through R within the same cycle, so most of the proportional correction reaches the oscillator before the next feedback edge. The open-loop gain is
 
@@ -329,7 +337,7 @@ The wire_scale 1 columns come from the CI run (.ci/run on a clean clone with an 
 Each margin is in the unit of its limit and positive where the row is met, and the change is the wire_scale 2 margin less the wire_scale 1 margin. The rows of the logic bench are left out because it simulates no wire load. With wire_scale 2 these rows fail: search_top at slow (-1.611 against at least 0 %); slope_ratio at slow (1.405 against at most 1.4); slope_ratio_slow_cold at slow (2.036 against at most 1.4); bandwidth_ends_low_slow_cold at slow (5.541 against at least 8 MHz). These stretch rows miss their goal, which gates nothing: duty_cycle_stretch at slow (48.9 against 49 to 51 %). These rows have no bench yet: flow_route, flow_antenna, flow_setup, flow_hold.
 <!-- end of margin table -->
 
-The margin table was not run again for this design. Since e662f51 the clock gate gained its timers, the band search waits 5 reference cycles counted to the window, the band step bench was added, and bandwidth, margin and jitter come from the sampled loop model. The PFD, the pump's buffer and the model's pump gain then changed too (Loop): the loop figures below took the pump's DC current, and the gain at lock is 0.88 to 1.08 times it, so the doubled-wire figure of 8.17 MHz at slow and the top of the range could now lie under 8 MHz. That was not run. `make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
+The margin table was not run again for this design. Since e662f51 the clock gate gained its timers, the band search waits 5 reference cycles counted to the window, the band step bench was added, and bandwidth, margin and jitter come from the sampled loop model. The preset path and the search's wait for it changed after that too (Loop), and so did the PFD, the pump's buffer and the model's pump gain: the loop figures below took the pump's DC current, and the gain at lock is 0.88 to 1.08 times it, so the doubled-wire figure of 8.17 MHz at slow and the top of the range could now lie under 8 MHz. That was not run. `make wires` ran every bench of the design of e662f51; the commit it names differs from e662f51 only in documents and in one printed label of the model bench. With doubled wires the loop's bandwidth stays within 8 to 16 MHz at every corner, at the lock points and at both ends of the control range, from 8.17 MHz (slow, top of the range) to 14.53 MHz (fast), and the transistor loop locks at the three corners with at most 3.6 ps of error. The margin that shrinks most is that bandwidth at slow and the top of the range, 0.17 MHz above its 8 MHz. Jitter at typical is 2.97 ps (noise bench, model estimate). With doubled wires the trimmed duty at slow is 48.90 %, within the specification's 48 to 52 % and below the stretch goal's 49 %.
 
 Two tuning rows fail at slow with doubled wires, as listed above. The top band's reach over 4.75 GHz falls by 5.8 points to -1.6 %, so the band search would have no band above the target at slow if the extracted loads were twice the estimate, and the worst slope ratio rises from 1.34 to 1.41. The oscillator's layout must therefore keep its wire loads well under twice the estimate.
 

@@ -34,7 +34,7 @@ You start the synthesizer by writing CTRL with enable set and the divide ratio i
 5. Otherwise preset falls, pfd_en rises and S is set on the same reference edge, and the loop acquires.
 6. Lock is declared after two windows of 32 reference cycles whose count is 128 ± 1.
 
-A search counts the oscillator at vmid, so vctrl must first come back from wherever the last run left it. A stopped reference leaves it at ground, because fb_clk keeps running and the PFD holds DN, and a supply that has just come up leaves it there too. preset ties vctrl and the filter's zero node to vmid through the bias's 10 kOhm divider, and vctrl comes within 1/1024 of the band's vmid frequency 272 ns after preset rises at slow, from either rail (model bench, transistors). `PRESET_CYCLES` is that time with half of it again as margin. A count taken earlier reads a slow oscillator, keeps trial bits that it should drop and ends one or two codes high, or in above_range.
+A search counts the oscillator at vmid, so vctrl must first come back from wherever the last run left it. A stopped reference leaves it at ground, because fb_clk keeps running and the PFD holds DN, and a supply that has just come up leaves it there too. preset ties vctrl and the filter's zero node to vmid through the bias's 10 kOhm divider, and at slow vctrl comes within 1/1024 of the steepest band's vmid frequency 263 ns after preset rises, from the slower rail (model bench in `make fitted-params` at 32c0f02, transistors). `PRESET_CYCLES` is that time with half of it again as margin. A count taken earlier reads a slow oscillator, keeps trial bits that it should drop and ends one or two codes high, or in above_range.
 
 After each band change the oscillator must settle before its edges are counted. The wait is set by `WINDOW_OPEN_CYCLES` in `band_search.sv` (5 reference cycles, 20 ns), counted from the band change at the oscillator to the first pre_clk edge that the window counts. The band's output register and the two-flop synchroniser of the count are part of it, so the search itself waits 8 cycles. The value comes from the band step bench: the time that the oscillator takes to come within 1/1024 of its final frequency after the largest band step, at every corner, with half of it again as margin. The worst is 11.9 ns, after the step from code 8 to 0 at fast (band step bench, transistors), so the window must open 17.8 ns after the change. Changing that one number is enough. A window on a band that did not change follows the previous one at once.
 
@@ -42,7 +42,7 @@ The window, the tolerance and the band and trim overrides are read when a search
 
 The duty trim starts when the band is verified and runs while the loop acquires. The detector is auto-zeroed first (det_en high, det_zero high for 80 reference cycles). Then one successive-approximation search sets the trim from the top bit, with a decision every 32 reference cycles, and keeps a trial bit while duty_hi is low. The detector's threshold sits half a trim step above 50 %, so the search ends on the code nearest 50 %. The clock gate opens once lock is declared and the trim is done.
 
-With the typical models, lock is declared 1.95 to 1.99 µs after the reset release at N = 16 to 19, and the gate opens at 2.40 to 2.44 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.15 µs and opens the gate at 2.73 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 37 on. These figures come from `python3 tb/run_logic.py` at 07e82c5 (model, typical typed-in parameters), and the model bench's start-ups at each corner are given in the datasheet.
+With the typical models, lock is declared 2.10 to 2.26 µs after the reset release at N = 16 to 19, and the gate opens at 2.68 to 2.71 µs. The longest search, which counts code 0 and then ends on code 1, locks at 2.55 µs and opens the gate at 3.00 µs. That search misses the 3 µs lock time from `WINDOW_OPEN_CYCLES` = 24 on. These figures come from `python3 tb/run_logic.py` on 32c0f02 (model, typical typed-in parameters), and the model bench's start-ups at each corner are given in the datasheet.
 
 ## Lock detection
 

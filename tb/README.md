@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF, and an oscillator that settles from 5.02 % low with a 1.15 ns time constant after a band change, as the band step bench's typical run gave for the step from code 8 to 0), and scales it where a case needs other blocks. Nothing in it is measured, so the bench runs once and not at each corner. The model bench runs the same start-up with parameters fitted at its corner.
+The logic bench closes the control logic's loops around the block models in Icarus and checks every sequence of the start-up, the search, lock detection, the trim and the registers. It uses the typical parameter set `tests/cases/model_typical.txt`, typed in from the design's targets (bands 4 % apart, a gain of 40 % of the band frequency per volt, 32 µA of pump current, 25 kΩ, 2.74 pF and 0.098 pF, and an oscillator that settles from 5.02 % low with a 1.15 ns time constant after a band change, as the band step bench's typical run gave for the step from code 8 to 0), and scales it where a case needs other blocks. The cases that start with the filter at ground or stop the reference in lock also run with the model bench's own fits at each corner, `tests/cases/model_fitted_typical.txt`, `model_fitted_slow.txt` and `model_fitted_fast.txt`, which `make fitted-params` writes from a model bench run at the three corners and which name the commit of that run. Write them again after a change to a block that the models fit. The bench runs once and not at each corner, and the model bench runs the start-up with parameters that it fits in the same run.
 
 You run it through the sign-off with `make sim-logic`, or on its own with `make logic`. `tb/run_logic.py --case NAME` runs single cases. The bench prints `cases`, `failures` and `unknown_outputs`, and each failed check by name. A case that cannot run, a model assertion and a run that stops before its end each count as a failure.
 
@@ -39,27 +39,37 @@ You run it through the sign-off with `make sim-logic`, or on its own with `make 
 | stop_in_acquire | Reference stopped for 500 ns 100 ns into the acquisition, N = 17 | The lock checks after the restart, and no error but reference_stopped or lost_lock |
 | glitch_in_lock | A 20 ns stop 300 ns after lock | As above |
 | enable_toggle | Enable cleared 700 ns into the search and set again 200 ns later | The lock checks and an empty ERROR |
+| power_up_n16_CORNER, power_up_n19_CORNER | Start-up at N = 16 and 19 with the filter at ground, as from a supply that has just come up, with the models fitted at typical, slow and fast | The lock checks |
+| stop_300ns_CORNER, stop_2us_CORNER | Reference stopped for 0.3 or 2 µs 300 ns after lock at N = 18, with the models fitted at each corner | As stop_in_acquire |
 
 Three checks run at every falling edge of the reference in every case: pfd_en is low whenever preset is high, clk_en is low while the sequencer starts or searches, and clk_en is high only in lock with the trim done. The last two do not apply while the gate override is set. The models report a vctrl outside 0 to vdd, a frequency above the prescaler's rating, unknown codes and runt pulses at clk_out.
 
-Every case also times each search window from the band change at the VCO model to the first pre_clk edge that the window counts, found from the prescaler counter's value at the window's start. The check window_open fails when any window opens sooner than `WINDOW_OPEN_CYCLES` reference periods after its band change. `run_logic.py` reads that number from `rtl/band_search.sv` with the pattern `localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)`, which the band step bench uses too, and the check window_open_parameter compares it with the value in the simulation. Limits on a relock, where the specification sets none, are the longest search at that number (six windows of 64 cycles, each after its wait) and 2 µs, so a new value needs no other change.
+Every case also times each search window from the band change at the VCO model to the first pre_clk edge that the window counts, found from the prescaler counter's value at the window's start. The check window_open fails when any window opens sooner than `WINDOW_OPEN_CYCLES` reference periods after its band change. `run_logic.py` reads that number from `rtl/band_search.sv` with the pattern `localparam\b[^;]*\bWINDOW_OPEN_CYCLES\s*=\s*(?:\d+'d)?(\d+)`, which the band step bench uses too, and the check window_open_parameter compares it with the value in the simulation. Limits on a relock, where the specification sets none, are the sequencer's `PRESET_CYCLES`, the longest search at that number (six windows of 64 cycles, each after its wait) and 2 µs, so a new value needs no other change. As each window opens, the check window_vctrl also reads the counted band's frequency at the filter model's vctrl, and fails when it lies more than 1/1024 from the band's frequency at vmid. A search that starts before preset has brought vctrl back to vmid fails it.
 
 The reset test (`reset_test.sv`) holds rst_n low with ref_clk and pclk running and pre_clk stopped, then releases it, and counts every output bit that is X or Z at each of the five register addresses. `synth_check.sh` lints rtl/ with Verilator and synthesises it with Yosys (read_slang), and fails on any error or latch. `make test` runs it.
 
 ## Results
 
-From `python3 tb/run_logic.py --folder build/logic` at 07e82c5 (model, typical typed-in parameters, `WINDOW_OPEN_CYCLES` = 5):
+From `python3 tb/run_logic.py --folder build/logic` on 32c0f02 with the fitted sets that `make fitted-params` wrote from it (model; typed-in typical parameters, and the model bench's fits at each corner for the power_up and stop cases; `WINDOW_OPEN_CYCLES` = 5, `PRESET_CYCLES` = 104):
 
 | Case | Lock from reset | Gate open from reset | Band | vctrl at lock | Earliest window opening |
 |---|---|---|---|---|---|
-| lock_n16 | 1.99 µs | 2.44 µs | 8 | 0.336 V | 20.2 ns |
-| lock_n17 | 1.95 µs | 2.41 µs | 9 | 0.392 V | 20.1 ns |
-| lock_n18 | 1.95 µs | 2.41 µs | 11 | 0.337 V | 20.1 ns |
-| lock_n19 | 1.99 µs | 2.44 µs | 12 | 0.375 V | 20.2 ns |
-| search_code_zero | 2.24 µs | 2.69 µs | 0 | 0.341 V | 20.1 ns |
-| search_code_one | 2.15 µs | 2.73 µs | 1 | 0.315 V | 20.0 ns |
-| band_gap | 1.95 µs | 2.41 µs | 11 | 0.317 V | 20.1 ns |
-| settle_tie | 1.95 µs | 2.41 µs | 11 | 0.294 V | 20.1 ns |
-| pclk_from_reference | 1.95 µs | 2.40 µs | 9 | 0.392 V | 20.1 ns |
+| lock_n16 | 2.13 µs | 2.71 µs | 8 | 0.336 V | 20.1 ns |
+| lock_n17 | 2.23 µs | 2.68 µs | 9 | 0.392 V | 20.2 ns |
+| lock_n18 | 2.10 µs | 2.68 µs | 11 | 0.336 V | 20.1 ns |
+| lock_n19 | 2.26 µs | 2.71 µs | 12 | 0.374 V | 20.1 ns |
+| search_code_zero | 2.52 µs | 2.97 µs | 0 | 0.341 V | 20.1 ns |
+| search_code_one | 2.55 µs | 3.00 µs | 1 | 0.315 V | 20.1 ns |
+| band_gap | 2.23 µs | 2.68 µs | 11 | 0.318 V | 20.0 ns |
+| settle_tie | 2.10 µs | 2.68 µs | 11 | 0.294 V | 20.2 ns |
+| pclk_from_reference | 2.23 µs | 2.68 µs | 9 | 0.392 V | 20.3 ns |
+| power_up_n16_typical | 2.26 µs | 2.71 µs | 4 | 0.341 V | 20.1 ns |
+| power_up_n19_typical | 2.13 µs | 2.71 µs | 10 | 0.341 V | 20.1 ns |
+| power_up_n16_slow | 2.23 µs | 2.68 µs | 7 | 0.353 V | 20.1 ns |
+| power_up_n19_slow | 2.26 µs | 2.71 µs | 14 | 0.325 V | 20.0 ns |
+| power_up_n16_fast | 2.26 µs | 2.71 µs | 2 | 0.383 V | 20.2 ns |
+| power_up_n19_fast | 2.13 µs | 2.71 µs | 8 | 0.375 V | 20.2 ns |
 
-All 38 cases passed with no failure, and the reset test found no unknown output. The bench took 44.2 CPU-seconds. With `WINDOW_OPEN_CYCLES` set to 37 or more, search_code_one misses the 3 µs lock time (logic bench at 39d4479). The CI run's fault run applies the band search's reversed comparison (`tests/faults/band_search_keeps_high.patch`) and counts the bench's failures; the datasheet gives its figure.
+After a stop of 0.3 or 2 µs in lock the loop locks again on the nearest band 2.14 to 2.27 µs after the reference returns at every corner (band 8, 12 and 6 at typical, slow and fast). Every window of every case opened with the counted band within 0.002 % of its vmid frequency.
+
+All 50 cases passed with no failure, and the reset test found no unknown output. The bench took 234 CPU-seconds on this host. With `WINDOW_OPEN_CYCLES` set to 24 or more, search_code_one misses the 3 µs lock time (logic bench on a copy of 32c0f02 with that one number changed). The CI run's fault run applies the band search's reversed comparison (`tests/faults/band_search_keeps_high.patch`) and counts the bench's failures; the datasheet gives its figure.
