@@ -327,14 +327,18 @@ endmodule
 """
 
 
-@pytest.fixture(scope="module")
-def vco_program(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vco")
-    (folder / "top.sv").write_text(VCO_TOP)
+def model_program(folder, top, model):
+    """Compile a small top around one block model and the parameter package."""
+    (folder / "top.sv").write_text(top)
     program = folder / "top.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic_sim.ROOT / "model" / "model_params.sv"),
-                    str(logic_sim.ROOT / "model" / "vco_model.sv"), str(folder / "top.sv")], check=True)
+                    str(logic_sim.ROOT / "model" / model), str(folder / "top.sv")], check=True)
     return program
+
+
+@pytest.fixture(scope="module")
+def vco_program(tmp_path_factory):
+    return model_program(tmp_path_factory.mktemp("vco"), VCO_TOP, "vco_model.sv")
 
 
 @pytest.mark.parametrize("settle_ns, settle_pct", [(25.0, 0.5), (12.0, -5.0)])
@@ -393,12 +397,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def filter_program(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("filter")
-    (folder / "top.sv").write_text(FILTER_TOP)
-    program = folder / "top.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(logic_sim.ROOT / "model" / "model_params.sv"),
-                    str(logic_sim.ROOT / "model" / "loop_filter_model.sv"), str(folder / "top.sv")], check=True)
-    return program
+    return model_program(tmp_path_factory.mktemp("filter"), FILTER_TOP, "loop_filter_model.sv")
 
 
 @pytest.mark.parametrize("preset_ohm", [10e3, 20e3])

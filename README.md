@@ -21,69 +21,70 @@ Each figure comes from the run named in its row; the datasheet (`doc/datasheet.m
 <!-- results table: written by tools/results.py from the last sign-off run; do not edit by hand -->
 | Row | Limit | Typical | Slow | Fast | From | Run |
 |---|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.08 | 2.887 | 3.146 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| range_high | at least 4.75 GHz | 6.264 | 5.511 | 6.609 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| band_overlap | at least 30 % | 88.55 | 87.1 | 88.34 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| jitter | at most 5.0 ps | 2.755 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench noise |
-| jitter_stretch (stretch) | at most 3.5 ps | 2.755 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench noise |
-| static_phase_error | at most 20 ps | 5.289 | 9.591 | 5.586 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| reference_spur | at most -32 dBc | — | -61.75 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| duty_cycle | 48 to 52 % | not run | not run | not run | schematic | not run yet |
-| duty_cycle_stretch (stretch) | 49 to 51 % | not run | not run | not run | schematic | not run yet |
-| duty_untrimmed (stretch) | reported | not run | not run | not run | schematic | not run yet |
-| bandwidth | 8 to 16 MHz | 12.12 | 11.94 | 14.16 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| phase_margin | at least 50 deg | 66.66 | 68.13 | 63.69 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| lock_time | at most 3.0 us | 1.986 | 1.858 | 1.986 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| lock_typical | at most 50 ps | 1.778 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| lock_corners | at most 50 ps | 1.778 | 6.184 | 2.885 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| model_agreement | at most 20 % | 8.455 | 9.127 | 7.484 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| power | at most 13 mW | 1.783 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| gyrator_inductance (stretch) | reported | 2.694 | 2.296 | 2.766 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
-| gyrator_negative_resistance (stretch) | reported | 0.1195 | 0.1048 | 0.126 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
-| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
-| logic_cases | at least 6 count | 38 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
-| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench logic |
+| range_low | at most 4.0 GHz | 3.08 | 2.887 | 3.146 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| range_high | at least 4.75 GHz | 6.264 | 5.511 | 6.609 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| band_overlap | at least 30 % | 88.55 | 87.1 | 88.34 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| jitter | at most 5.0 ps | 2.741 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench noise |
+| jitter_stretch (stretch) | at most 3.5 ps | 2.741 | — | — | model estimate | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench noise |
+| static_phase_error | at most 20 ps | 5.306 | 9.473 | 5.602 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| reference_spur | at most -32 dBc | — | -62.18 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| duty_cycle | 48 to 52 % | 50.49 | 49.45 | 50.42 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| duty_cycle_stretch (stretch) | 49 to 51 % | 50.49 | 49.45 | 50.42 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| duty_untrimmed (stretch) | reported | 47.73 | 45.9 | 52.41 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| bandwidth | 8 to 16 MHz | 12.12 | 11.97 | 14.23 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| phase_margin | at least 50 deg | 66.66 | 68.12 | 63.71 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| lock_time | at most 3.0 us | 2.262 | 2.262 | 2.262 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| lock_typical | at most 50 ps | 1.784 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| lock_corners | at most 50 ps | 1.784 | 6.18 | 2.888 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| model_agreement | at most 20 % | 8.45 | 9.123 | 7.482 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| power | at most 13 mW | 1.806 | — | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| gyrator_inductance (stretch) | reported | 2.694 | 2.296 | 2.766 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gyrator |
+| gyrator_negative_resistance (stretch) | reported | 0.1195 | 0.1048 | 0.126 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gyrator |
+| logic_failures | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench logic |
+| logic_cases | at least 6 count | 50 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench logic |
+| logic_reset | at most 0 count | 0 | — | — | logic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench logic |
 | flow_route | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_antenna | at most 0 count | pending | — | — | layout flow | not run yet |
 | flow_setup | at least 0 ns | pending | — | — | layout flow | not run yet |
 | flow_hold | at least 0 ns | pending | — | — | layout flow | not run yet |
-| search_bottom | at least 0 % | 12.85 | 19.94 | 9.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| search_top | at least 0 % | 17.02 | 4.221 | 21.75 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| slope_ratio | at most 1.4 | 1.119 | 1.342 | 1.237 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
-| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
-| hold_margin | at least 0 % | 4.861 | 4.619 | 4.511 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench drift |
-| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gyrator |
-| slope_ratio_slow_cold | at most 1.4 | — | 1.892 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.291 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| search_bottom_fast_hot_low_supply | at least 0 % | — | — | 2.34 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench tuning |
-| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | — | — | 0 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench start |
-| settle_margin | at least 0 % | 217.7 | 220.8 | 68.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench band_step |
-| confirm_errors | at most 0 count | not run | not run | not run | schematic | not run yet |
-| duty_cycle_low3 | at least 48 % | not run | not run | not run | schematic | not run yet |
-| duty_cycle_high3 | at most 52 % | not run | not run | not run | schematic | not run yet |
-| duty_cycle_slow_fast_passives | 48 to 52 % | — | 49.55 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench buffer |
-| bandwidth_ends_low_slow_cold | at least 8 MHz | — | 5.517 (temp=-40) | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop_gain |
-| bandwidth_typical | 8 to 16 MHz | 12.12 | — | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop_gain |
-| bandwidth_ends_low | at least 8 MHz | 10.65 | 9.149 | 13.23 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| bandwidth_ends_high | at most 16 MHz | 14.22 | 12.06 | 14.25 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| phase_margin_ends | at least 50 deg | 66.1 | 68.08 | 63.85 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench model |
-| linear_model_agreement | at most 10 % | 6.032 | 7.095 | 8.43 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| model_agreement_small_step | at most 20 % | 5.472 | 6.693 | 18.7 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| linear_model_agreement_small_step | at most 10 % | 4.308 | 3.516 | 12.69 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench loop |
-| reset_pulse | at most 50 ps | — | 35.31 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| pump_ratio | at most 1.3 | 1.04 | 1.074 | 1.038 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| pfd_hold | at most 35 mV | 0.01 | 0.23 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| static_phase_low3 | at least -20 ps | -7.776 | -17.59 | -6.44 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| static_phase_high3 | at most 20 ps | 8.255 | 11.81 | 8.269 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench pump |
-| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
-| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
-| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
-| gate_early_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-24 at fc09877, bench gate |
+| search_bottom | at least 0 % | 12.85 | 19.94 | 9.657 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| search_top | at least 0 % | 17.02 | 4.221 | 21.75 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| slope_ratio | at most 1.4 | 1.119 | 1.342 | 1.237 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| weak_bias_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench start |
+| mismatch_dead_bands | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench start |
+| hold_margin | at least 0 % | 4.861 | 4.619 | 4.511 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench drift |
+| order_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gyrator |
+| slope_ratio_slow_cold | at most 1.4 | — | 1.892 (temp=-40) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| slope_ratio_slow_fast_passives | at most 1.4 | — | 1.291 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| search_bottom_fast_hot_low_supply | at least 0 % | — | — | 2.34 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench tuning |
+| mismatch_dead_bands_fast_hot_low_supply | at most 0 count | — | — | 0 (temp=125 vdd=0.665) | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench start |
+| settle_margin | at least 0 % | 217.7 | 220.8 | 68.23 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench band_step |
+| confirm_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| duty_cycle_low3 | at least 48 % | 49.16 | 48.85 | 49.38 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| duty_cycle_high3 | at most 52 % | 51.08 | 50.93 | 50.96 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| duty_cycle_slow_fast_passives | 48 to 52 % | — | 49.55 (cscale=0.85 rscale=0.85) | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench buffer |
+| bandwidth_ends_low_slow_cold | at least 8 MHz | — | 5.507 (temp=-40) | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop_gain |
+| bandwidth_typical | 8 to 16 MHz | 12.12 | — | — | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop_gain |
+| bandwidth_ends_low | at least 8 MHz | 10.57 | 8.648 | 13.25 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| bandwidth_ends_high | at most 16 MHz | 14.18 | 12.1 | 14.27 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| phase_margin_ends | at least 50 deg | 66.12 | 68.07 | 63.85 | model | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| ratio_errors | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| preset_margin | at least 0 % | 118.1 | 58.18 | 213.4 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench model |
+| linear_model_agreement | at most 10 % | 6.024 | 7.163 | 7.414 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| model_agreement_small_step | at most 20 % | 4.96 | 6.779 | 18.77 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| linear_model_agreement_small_step | at most 10 % | 4.241 | 3.586 | 11.74 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench loop |
+| reset_pulse | at most 50 ps | — | 35.31 | — | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| pump_ratio | at most 1.3 | 1.04 | 1.074 | 1.038 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| pfd_hold | at most 35 mV | 0.01 | 0.23 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| static_phase_low3 | at least -20 ps | -7.766 | -17.48 | -6.421 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| static_phase_high3 | at most 20 ps | 8.259 | 11.93 | 8.285 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench pump |
+| runt_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gate |
+| gate_closed_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gate |
+| gate_missing_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gate |
+| gate_early_pulses | at most 0 count | 0 | 0 | 0 | schematic | CI run (.ci/run on a clean clone with an empty HOME) of 2026-12-25 at dfad37c, bench gate |
 <!-- end of results table -->
 
-In the CI run at fc09877 the buffer bench passed its 20 minutes of wall time at slow and fast, so the duty rows and confirm_errors have no value there; it now has 60. The CI run at 28eee2b, with the same circuits, gave duty_cycle 50.49, 49.45 and 50.42 %, duty_cycle_low3 from 48.85 %, duty_cycle_high3 up to 51.08 % and confirm_errors 0 at typical, slow and fast (schematic).
+With 60 minutes of wall time the buffer bench ran at every corner in the CI run at dfad37c, whose duty figures equal those of the CI run at 28eee2b with the same output path.
 
 ## Using the project
 

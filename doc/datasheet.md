@@ -54,7 +54,7 @@ The PFD is the three-state NOR type. Each state is restored to full swing by two
 
 The pump current follows 1/(Kvco/f) of each band code, about 38 uA at code 0 at typical. Its DN sink and UP source are stacks of two lvt devices over source resistors (2 x 128 and 2 x 256 fins), each matched by a replica, and the UP/DN ratio has a mismatch sigma of 2.67, 2.86 and 2.81 % at typical, slow and fast over 8 seeds (pump bench, schematic), within the 3 % that the pump budget gives the mirrors. The filter is 12.5 kOhm in series with 5.48 pF, with 62 fF at vctrl, and the varactors bring the total to about 195 fF.
 
-While preset is high, two 8-fin transmission gates tie vctrl and the filter's zero node to vmid, which the bias takes from a divider of two 10 kOhm resistors (35 uA). A stopped reference or a fresh supply leaves vctrl at a rail, and the band search must count the oscillator at vmid, so the control logic starts each search 416 ns after preset rises. The model bench raises preset with vctrl and the zero node at either rail and times the climb to within 1/1024 of the steepest picked band's vmid frequency (model bench, `make fitted-params` at 32c0f02, transistors):
+While preset is high, two 8-fin transmission gates tie vctrl and the filter's zero node to vmid, which the bias takes from a divider of two 10 kOhm resistors (35 uA). A stopped reference or a fresh supply leaves vctrl at a rail, and the band search must count the oscillator at vmid, so the control logic starts each search 416 ns after preset rises. The model bench raises preset with vctrl and the zero node at either rail and times the climb to within 1/1024 of the steepest picked band's vmid frequency (model bench, `make fitted-params` at 32c0f02 and the CI run of 2026-12-25 at dfad37c alike, transistors):
 
 | Corner | Preset path into C1 + C2 | Tolerance | Climb from the slower rail | preset_margin |
 |---|---|---|---|---|
@@ -68,36 +68,38 @@ L(z) = Icp Kvco / (N fref) [T / (C1 + C2) z / (z - 1)^2 + R (C1 / (C1 + C2))^2 (
 
 and the bandwidth is its unity-gain frequency below fref/2. A continuous model that spreads the charge over the period and delays it by half a period trailed the transistors by about 20 % of a phase step over the first cycles; the sampled model agrees within the figures of the last column of the table below.
 
-Icp in L(z) is the pump's gain at lock: the model bench steps the feedback edge 2 and 6 ps either side of the reference into the transistor PFD and pump, with vctrl on the loop filter and the varactors' share of C2, and fits the net charge per cycle within 6 ps of its zero at 0.15 V, vmid and 0.55 V. A vctrl held by a source gave 10 to 25 % more charge per ps than the loop sees, because the switches' transients then draw on a stiff node. Each band's weaker DC source is scaled by the ratio, interpolated between the three levels (model bench in the CI run of 2026-12-24 at fc09877):
+Icp in L(z) is the pump's gain at lock: the model bench steps the feedback edge 2 and 6 ps either side of the reference into the transistor PFD and pump, with vctrl on the loop filter and the varactors' share of C2, and fits the net charge per cycle within 6 ps of its zero at 0.15 V, vmid and 0.55 V. A vctrl held by a source gave 10 to 25 % more charge per ps than the loop sees, because the switches' transients then draw on a stiff node. Each band's weaker DC source is scaled by the ratio, interpolated between the three levels (model bench in the CI run of 2026-12-25 at dfad37c):
 
 | Corner | Gain at lock over DC current at 0.15 V | at vmid | at 0.55 V |
 |---|---|---|---|
-| typical | 1.078 | 0.955 | 0.906 |
-| slow | 1.035 | 0.966 | 1.009 |
-| fast | 0.957 | 0.920 | 0.882 |
+| typical | 1.074 | 0.954 | 0.899 |
+| slow | 1.039 | 0.968 | 0.951 |
+| fast | 0.959 | 0.925 | 0.884 |
+
+At slow and 0.55 V the ratio read 1.009 in the CI run at fc09877. The preset mend's smaller vmid divider and second switch, on the filter's zero node, are the only changes in that deck. Hand runs of the same deck at slow, band 14 and 0.55 V (not kept in the project) gave 30.2 uA near lock with both, 32.1 uA with the new divider alone and 31.5 uA with neither. Whether the off switch's leakage at 125 C or the fit's sensitivity to a few aC at its four offsets makes the difference was not separated. The smallest bandwidth at the control range's ends at slow fell with it from 9.1 to 8.6 MHz.
 
 
 | Corner | Bandwidth at lock | Bandwidth at the range's ends | Phase margin | Lock time | Lock error | Block models against transistors | Sampled model against transistors |
 |---|---|---|---|---|---|---|---|
-| typical | 12.1 MHz | 10.7 to 14.2 MHz | 66.7 deg | 1.99 us | 1.8 ps | 8.5 % | 6.0 % |
-| slow | 11.9 MHz | 9.1 to 12.1 MHz | 68.1 deg | 1.86 us | 6.2 ps | 9.1 % | 7.1 % |
-| fast | 14.2 MHz | 13.2 to 14.3 MHz | 63.7 deg | 1.99 us | 2.9 ps | 7.5 % | 8.4 % |
+| typical | 12.1 MHz | 10.6 to 14.2 MHz | 66.7 deg | 2.26 us | 1.8 ps | 8.4 % | 6.0 % |
+| slow | 12.0 MHz | 8.6 to 12.1 MHz | 68.1 deg | 2.26 us | 6.2 ps | 9.1 % | 7.2 % |
+| fast | 14.2 MHz | 13.3 to 14.3 MHz | 63.7 deg | 2.26 us | 2.9 ps | 7.5 % | 7.4 % |
 
-Every figure of the table comes from the CI run of 2026-12-24 at fc09877. Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.78 mW (loop bench, schematic). The loop bench also steps the reference by 10 ps 16 cycles ahead of the 200 ps step, and compares each trace less the straight line through the 4 edges ahead of it, because the loop is still closing its release transient there by up to 0.09 ps a cycle. The block models then agree within 5.5, 6.7 and 18.7 % of that step and the sampled model within 4.3, 3.5 and 12.7 % at typical, slow and fast. The sampled model's 12.7 % at fast misses its row's 10 % and stands in signoff/pending: in the first cycle the transistors correct 0.80 of the model's correction there, and the cause is not yet found. The bandwidth column gives the worst lock point of N = 16 to 19. In the model bench's start-ups the clock gate opens at 2.44 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
+Every figure of the table comes from the CI run of 2026-12-25 at dfad37c. Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.81 mW (loop bench, schematic), of which the vmid divider takes 25 uW. The loop bench also steps the reference by 10 ps 16 cycles ahead of the 200 ps step, and compares each trace less the straight line through the 4 edges ahead of it, because the loop is still closing its release transient there by up to 0.09 ps a cycle. The block models then agree within 5.0, 6.8 and 18.8 % of that step and the sampled model within 4.2, 3.6 and 11.7 % at typical, slow and fast. The sampled model's 11.7 % at fast misses its row's 10 % and stands in signoff/pending: in the first cycle the transistors correct 0.80 of the model's correction there, and the cause is not yet found. The bandwidth column gives the worst lock point of N = 16 to 19. The model bench's start-ups begin with the filter at ground and declare lock at 2.13 to 2.26 us from the reset release, and the clock gate opens at 2.71 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
 
-The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, and the worst seed of all three levels. The rows static_phase_low3 and static_phase_high3 take the lowest mean less three standard deviations and the highest mean plus three over the three levels (-7.78 and +8.26 ps at typical) and hold them within ±20 ps. The reference spur is -61.8 dBc at slow (CI run of 2026-12-24 at fc09877).
+The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, and the worst seed of all three levels. The rows static_phase_low3 and static_phase_high3 take the lowest mean less three standard deviations and the highest mean plus three over the three levels (-7.77 and +8.26 ps at typical) and hold them within ±20 ps. The reference spur is -62.2 dBc at slow (CI run of 2026-12-25 at dfad37c).
 
 | Corner | Mean at 0.55 V | Standard deviation | Mean - 3 sigma | Mean + 3 sigma | Worst seed |
 |---|---|---|---|---|---|
-| typical | +0.31 ps | 2.64 ps | -7.60 ps | +8.22 ps | 5.29 ps |
-| slow | -2.89 ps | 4.90 ps | -17.59 ps | +11.81 ps | 9.59 ps |
-| fast | +0.91 ps | 2.45 ps | -6.44 ps | +8.27 ps | 5.59 ps |
+| typical | +0.33 ps | 2.64 ps | -7.58 ps | +8.24 ps | 5.31 ps |
+| slow | -2.77 ps | 4.90 ps | -17.48 ps | +11.93 ps | 9.47 ps |
+| fast | +0.93 ps | 2.45 ps | -6.42 ps | +8.28 ps | 5.60 ps |
 
 ![Lock transient, drawn by tools/plots.py from the CI run](lock_transient.png)
 
 ## Noise and jitter
 
-Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.76 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-24 at commit fc09877, schematic and model). It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
+Integrated jitter at 4.5 GHz from 10 kHz to 100 MHz is 2.76 ps rms at typical, against 5 ps and the stretch goal of 3.5 ps (noise bench in the CI run of 2026-12-24 at commit fc09877, schematic and model). The CI run of 2026-12-25 at dfad37c, after the preset mend, gave 2.74 ps, and the figures below are those of fc09877. It is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is never the jitter of a noiseless run.
 
 | Source | Jitter (ps rms) | Budget of the plan (ps rms) |
 |---|---|---|
@@ -214,6 +216,7 @@ Each case that failed at a crossing on the way is now a row of the configuration
 - At fast, hot and low supply the buffer bench's confirming run read the detector too early; it now reads later (row confirm_errors).
 - At slow and cold, and at fast with the passives at 1.15, the buffer bench once stopped because ngspice found no operating point with one mismatch seed. The duty detector's comparator inputs are shorted while det_zero is high, and its second stage then sat at its trip point. The detector now holds that stage high during auto-zero and every path run starts in that phase, so both crossings run through (buffer rows above).
 - At slow, -40 C and passives 0.85, a run that `signoff sim` adds for the row duty_cycle_slow_fast_passives, the buffer bench's oscillator probe for seed 67 found no operating point by source stepping. The probe now takes the oscillator bench's own fallback to gmin stepping, and the run meets every buffer row (duty 50.57 % trimmed, 47.57 % untrimmed, confirm_errors 0; `signoff sim signoff/okegyratorsynth.toml buffer --corner slow --at temp=-40 --at rscale=0.85 --at cscale=0.85 -j 1` at e662f51, schematic).
+- The preset climb was timed at the four crossings with the model bench's own preset deck and fit, run alone by a script that is not kept in the project, with a fixed 1 mV tolerance and 126 fF of varactors scaled by the passives (design of 32c0f02, transistors). vctrl comes within 1 mV of vmid from the slower rail 283, 147, 165 and 250 ns after preset rises at slow_cold, fast_hot_low_supply, slow_fast_passives and fast_slow_passives, inside the logic's 416 ns wait.
 - The pump's mirror sigma, which the plan budgets at 3 % and no row judges, is 3.15 % at slow and cold and 2.81 to 2.96 % at the other three crossings (pump bench at 2ce6e60, 8 seeds, schematic).
 
 ## Margins with doubled wire loads
@@ -343,22 +346,22 @@ Two tuning rows fail at slow with doubled wires, as listed above. The top band's
 
 ## Bench run time
 
-CPU seconds of each bench as printed in the CI run of 2026-12-24 at 28eee2b (one ngspice thread a run, 8 cores, 55 minutes for the sign-off's bench rows and 6 for its fault runs). The benches printed 393 CPU-minutes in all, against the 180 that CI may take. The limit is not met on this host. The benches that this design's PFD mend left unchanged (gyrator, tuning, start, drift, band_step, gate, buffer and logic) printed 2.18 times what they printed in the CI run of 2026-12-23 at c463740 (11044 against 5059 CPU-seconds), and eight copies of one Python loop run at once on this host printed up to 1.5 times the CPU time of one copy alone. The changed benches (pump, model, loop_gain, loop and noise) printed 2.72 times their figures there; at that run's speed the whole would be about 180 CPU-minutes, of which about 20 come from this mend: a PFD of more devices in every pump, model, loop and noise deck, the charge against phase offset (4 offsets at up to 3 levels, about 1000 CPU-seconds in all here) and the loop bench's 10 ps step (16 more reference cycles of the closed loop).
+CPU seconds of each bench as printed in the CI run of 2026-12-25 at dfad37c (one ngspice thread a run, 8 cores, 68 minutes for the sign-off's bench rows and 8 for its fault runs). The benches printed 516 CPU-minutes in all, against the 180 that CI may take. The limit is not met on this host. The benches that the preset mend left unchanged (gyrator, tuning, start, drift, band_step, gate and buffer) printed 1.30 times what they printed in the CI run of 2026-12-24 at 28eee2b (14224 against 10919 CPU-seconds), which printed 2.18 times the CI run of 2026-12-23 at c463740 for the same benches, and eight copies of one Python loop run at once on this host printed up to 1.5 times the CPU time of one copy alone. Scaled by both factors the whole would be about 182 CPU-minutes at the speed of c463740. The preset mend adds about 1.5 CPU-minutes for the model bench's preset climbs at three corners and about 1 for the logic bench's twelve cases with the fitted corner sets.
 
-The next CI run on the same host, at fc09877, took longer still: at slow and fast the buffer bench passed the 20 minutes of wall time that its bench then had, so its rows had no value there. That bench now has 60 minutes: run alone at slow and fast together on the same host, it took more than 28 minutes a corner. The notes named bench-*-cost.md in doc/notes give the earlier cuts of the benches' run time, with their runs.
+The buffer bench has 60 minutes of wall time, because in the CI run at fc09877 it passed the 20 minutes it then had at slow and fast. The notes named bench-*-cost.md in doc/notes give the earlier cuts of the benches' run time, with their runs.
 
 | Bench | Typical | Slow | Fast | At the crossing rows' settings |
 |---|---|---|---|---|
-| gyrator | 41 | 32 | 63 |  |
-| tuning | 358 | 336 | 402 | fast temp 125 vdd 0.665: 320; slow cscale 0.85 rscale 0.85: 334; slow temp -40: 366 |
-| start | 299 | 176 | 407 | fast temp 125 vdd 0.665: 176 |
-| drift | 700 | 639 | 674 |  |
-| band_step | 527 | 561 | 569 |  |
-| gate | 85 | 110 | 129 |  |
-| buffer | 947 | 897 | 1018 | slow cscale 0.85 rscale 0.85: 753 |
-| pump | 301 | 278 | 319 |  |
-| model | 1074 | 1083 | 1184 |  |
-| loop_gain | 413 | not run | not run | slow temp -40: 470 |
-| loop | 2230 | 2130 | 2204 |  |
-| noise | 834 | not run | not run |  |
-| logic | 125 | not run | not run |  |
+| gyrator | 52 | 33 | 93 |  |
+| tuning | 508 | 487 | 567 | fast temp 125 vdd 0.665: 431; slow cscale 0.85 rscale 0.85: 417; slow temp -40: 410 |
+| start | 347 | 225 | 388 | fast temp 125 vdd 0.665: 260 |
+| drift | 868 | 804 | 793 |  |
+| band_step | 749 | 737 | 776 |  |
+| gate | 98 | 88 | 126 |  |
+| buffer | 1338 | 1258 | 1397 | slow cscale 0.85 rscale 0.85: 974 |
+| pump | 437 | 415 | 464 |  |
+| model | 1494 | 1527 | 1682 |  |
+| loop_gain | 441 | not run | not run | slow temp -40: 602 |
+| loop | 2977 | 2574 | 2679 |  |
+| noise | 1223 | not run | not run |  |
+| logic | 198 | not run | not run |  |
