@@ -85,7 +85,7 @@ At slow and 0.55 V the ratio read 1.009 in the CI run at fc09877. The preset men
 | slow | 12.0 MHz | 8.6 to 12.1 MHz | 68.1 deg | 2.26 us | 6.2 ps | 9.1 % | 7.2 % |
 | fast | 14.2 MHz | 13.3 to 14.3 MHz | 63.7 deg | 2.26 us | 2.9 ps | 7.5 % | 7.4 % |
 
-Every figure of the table comes from the CI run of 2026-12-25 at dfad37c. Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.81 mW (loop bench, schematic), of which the vmid divider takes 25 uW. The loop bench also steps the reference by 10 ps 16 cycles ahead of the 200 ps step, and compares each trace less the straight line through the 4 edges ahead of it, because the loop is still closing its release transient there by up to 0.09 ps a cycle. The block models then agree within 5.0, 6.8 and 18.8 % of that step and the sampled model within 4.2, 3.6 and 11.7 % at typical, slow and fast. The sampled model's 11.7 % at fast misses its row's 10 % and stands in signoff/pending: in the first cycle the transistors correct 0.80 of the model's correction there, and the cause is not yet found. The bandwidth column gives the worst lock point of N = 16 to 19. The model bench's start-ups begin with the filter at ground and declare lock at 2.13 to 2.26 us from the reset release, and the clock gate opens at 2.71 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
+Every figure of the table comes from the CI run of 2026-12-25 at dfad37c. Bandwidth, margin and lock time come from the model bench (model); lock error and the two agreements from the loop bench (schematic, N = 19, the largest phase error over the 20 reference cycles before a 200 ps phase step, and the largest difference at each reference edge over the 30 cycles after it, as a share of the step; the loop closes from a 20 ps phase error about 250 ns before the step). Power at typical is 1.81 mW (loop bench, schematic), of which the vmid divider takes 25 uW (0.7 V across its 20 kOhm, worked out, not a bench figure). The loop bench also steps the reference by 10 ps 16 cycles ahead of the 200 ps step, and compares each trace less the straight line through the 4 edges ahead of it, because the loop is still closing its release transient there by up to 0.09 ps a cycle. The block models then agree within 5.0, 6.8 and 18.8 % of that step and the sampled model within 4.2, 3.6 and 11.7 % at typical, slow and fast. The sampled model's 11.7 % at fast misses its row's 10 % and stands in signoff/pending: in the first cycle the transistors correct 0.80 of the model's correction there, and the cause is not yet found. The bandwidth column gives the worst lock point of N = 16 to 19. The model bench's start-ups begin with the filter at ground and declare lock at 2.13 to 2.26 us from the reset release, and the clock gate opens at 2.71 us at every corner, after the duty trim, whose auto-zero phase of 80 reference cycles ends last.
 
 The pump bench (schematic, 8 seeds) gives the static phase error at three control voltages. The table gives the lock point with the widest spread, and the worst seed of all three levels. The rows static_phase_low3 and static_phase_high3 take the lowest mean less three standard deviations and the highest mean plus three over the three levels (-7.77 and +8.26 ps at typical) and hold them within ±20 ps. The reference spur is -62.2 dBc at slow (CI run of 2026-12-25 at dfad37c).
 
